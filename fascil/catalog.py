@@ -1,0 +1,42 @@
+"""The fixed cells `make cells` builds: PCell name, parameters, LVS reference.
+
+Each entry becomes build/gds/<name>.gds (one top cell of that name).  ``cdl`` names the
+hand-written reference in cdl/ (never derived from the layout); an entry without one
+carries the reason in ``no_lvs`` and is checked by DRC only.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CDL_DIR = ROOT / "cdl"
+
+
+@dataclass(frozen=True)
+class Entry:
+    name: str
+    pcell: str
+    params: dict = field(default_factory=dict)
+    cdl: str | None = None          # file name in cdl/
+    no_lvs: str | None = None       # why there is no LVS (DRC only)
+    in_arrays: bool = True          # take part in the abutment array
+
+    @property
+    def cdl_path(self) -> Path | None:
+        return CDL_DIR / self.cdl if self.cdl else None
+
+
+CELLS: list[Entry] = [
+    Entry("fascil_frame5", "frame", {"sites": 5},
+          no_lvs="template frame without devices: nothing to compare"),
+    Entry("fascil_frame8", "frame", {"sites": 8},
+          no_lvs="template frame without devices: nothing to compare"),
+]
+
+
+def by_name(name: str) -> Entry:
+    for e in CELLS:
+        if e.name == name:
+            return e
+    raise KeyError(f"no cell '{name}' in the catalogue; known: {[e.name for e in CELLS]}")

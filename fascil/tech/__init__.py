@@ -1,0 +1,136 @@
+"""Kit facts for IHP SG13G2, taken from the c4m-pdk-ihpsg13g2 / PDKMaster tech object.
+
+Every rule value used by Fascil's geometry comes from here.  Numbers read from the
+tech object are exposed as functions/attributes; the few facts the tech object does
+not carry are listed in ``HAND_RULES`` with the rule name from the kit's DRC deck.
+
+Device names: c4m-pdk-ihpsg13g2 calls the transistors ``sg13g2_lv_nmos`` /
+``sg13g2_lv_pmos``; the kit's SPICE models and LVS deck call them ``sg13_lv_nmos`` /
+``sg13_lv_pmos``.  ``SPICE_NAME`` / ``PDKM_NAME`` map between the two (the only place).
+"""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from c4m.pdk import ihpsg13g2 as _kit
+
+tech = _kit.tech
+prims = tech.primitives
+layoutfab = _kit.layoutfab
+cktfab = _kit.cktfab
+#: (layer, datatype) per PDKMaster mask name; pins are datatype 2, pin texts 25.
+gds_layers = _kit.gds_layers
+textgds_layers = _kit.textgds_layers
+
+GRID = tech.grid  # 0.005 um manufacturing grid
+
+# --- primitives by kit name -------------------------------------------------------
+Activ = prims["Activ"]
+GatPoly = prims["GatPoly"]
+NWell = prims["NWell"]
+pSD = prims["pSD"]
+Cont = prims["Cont"]
+Metal1 = prims["Metal1"]
+Metal2 = prims["Metal2"]
+Metal3 = prims["Metal3"]
+Via1 = prims["Via1"]
+Via2 = prims["Via2"]
+Rppd = prims["Rppd"]
+Rsil = prims["Rsil"]
+lvmosgate = prims["lvmosgate"]
+
+# --- name mapping: PDKMaster <-> SPICE/LVS --------------------------------------
+SPICE_NAME = {
+    "sg13g2_lv_nmos": "sg13_lv_nmos",
+    "sg13g2_lv_pmos": "sg13_lv_pmos",
+    "sg13g2_hv_nmos": "sg13_hv_nmos",
+    "sg13g2_hv_pmos": "sg13_hv_pmos",
+    "Rppd": "rppd",
+    "Rsil": "rsil",
+}
+PDKM_NAME = {v: k for k, v in SPICE_NAME.items()}
+
+
+def mosfet(spice_name: str):
+    """PDKMaster MOSFET primitive for a SPICE model name (``sg13_lv_nmos`` ...)."""
+    try:
+        return prims[PDKM_NAME[spice_name]]
+    except KeyError:
+        raise ValueError(f"unknown device '{spice_name}'; known: {sorted(PDKM_NAME)}") from None
+
+
+def resistor(spice_name: str):
+    """PDKMaster Resistor primitive for ``rppd`` or ``rsil``."""
+    if spice_name not in ("rppd", "rsil"):
+        raise ValueError(f"unknown resistor '{spice_name}'; use 'rppd' or 'rsil'")
+    return prims[PDKM_NAME[spice_name]]
+
+
+# --- rules the tech object carries ------------------------------------------------
+def min_width(prim) -> float:
+    return prim.min_width
+
+
+def min_space(prim) -> float:
+    return prim.min_space
+
+
+def enclosure(via, bottom_or_top, *, top: bool = False) -> tuple[float, float]:
+    """(narrow, wide) enclosure of ``via`` by ``bottom_or_top`` as the tech gives it."""
+    layers = via.top if top else via.bottom
+    encs = via.min_top_enclosure if top else via.min_bottom_enclosure
+    enc = encs[layers.index(bottom_or_top)]
+    return enc.spec if isinstance(enc.spec, tuple) else (enc.spec, enc.spec)
+
+
+MOS_MIN_L = lvmosgate.min_width          # Gat.a via the gate's poly width
+MOS_MIN_SD = lvmosgate.min_sd_width       # contacted source/drain width
+POLY_ACTIVE_EXT = lvmosgate.min_polyactive_extension
+CONT_GATE_SPACE = lvmosgate.min_contactgate_space
+ACTIV_IN_NWELL_ENC = Activ.min_well_enclosure[0].max()        # NW.c (p+ in NWell)
+ACTIV_OUTSIDE_NWELL = Activ.min_substrate_enclosure.max()    # NW.d (Activ outside NWell)
+PSD_ACTIV_ENC = Activ.min_implant_enclosure[0].max()
+
+#: Facts the PDKMaster tech object does not carry (value, kit DRC rule name).
+HAND_RULES = {
+    # MOS channel width minimum: the tech object has min_w=None for sg13g2_lv_*.
+    "MOS_MIN_W": (0.15, "Act.a (min Activ width)"),
+    # Latch-up: max distance from N+Activ in PWell to a pSD tie (kit deck LU.b).
+    "LU_B": (20.0, "LU.b"),
+    # Max distance from P+Activ in NWell to an NWell tie (kit deck LU.a).
+    "LU_A": (20.0, "LU.a"),
+}
+MOS_MIN_W = max(Activ.min_width, HAND_RULES["MOS_MIN_W"][0])
+
+# --- kit paths, models, corners -----------------------------------------------------
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "ihp-sg13g2"
+KLAYOUT_TECH = KIT / "libs.tech" / "klayout" / "tech"
+RUN_DRC = KLAYOUT_TECH / "drc" / "run_drc.py"
+RUN_LVS = KLAYOUT_TECH / "lvs" / "run_lvs.py"
+NGSPICE_DIR = KIT / "libs.tech" / "ngspice"
+MODELS_DIR = NGSPICE_DIR / "models"
+SPICEINIT = NGSPICE_DIR / ".spiceinit"
+STDCELL_GDS = KIT / "libs.ref" / "sg13g2_stdcell" / "gds" / "sg13g2_stdcell.gds"
+KIT_PYTHON = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python")
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A process/voltage/temperature corner, kept the same in every report."""
+    name: str
+    mos: str   # section of cornerMOSlv.lib
+    res: str   # section of cornerRES.lib
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", "res_typ", 1.20, 27.0),
+    # Slow: slow MOS, high-resistance corner (res_wcs, rsh_rppd 286 ohm/sq), low
+    # supply, hot.  Fast: the opposite.  cornerRES.lib's "bcs" is the low-R corner.
+    "ss": Corner("ss", "mos_ss", "res_wcs", 1.08, 125.0),
+    "ff": Corner("ff", "mos_ff", "res_bcs", 1.32, -40.0),
+}

@@ -1,0 +1,125 @@
+"""Run the kit DRC or LVS over every built cell, in parallel, with a progress line per
+cell and a summary table.  Exit status 1 when any cell fails.
+
+    python -m fascil.verify drc [--jobs N] [--build build] [NAME ...]
+    python -m fascil.verify lvs [--jobs N] [--build build] [NAME ...]
+    python -m fascil.verify array [--build build]     # (re)build the abutment array
+
+Targets: every catalogue cell whose GDS is in <build>/gds, the abutment array
+(<build>/gds/fascil_abut.gds, DRC only) and the driver self-test case
+(<build>/cases/nmos_tap.gds against tests/cases/nmos_tap.cdl).
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..catalog import CELLS, ROOT
+from .arrays import build_array
+from .drc import run_drc
+from .lvs import run_lvs
+
+ARRAY = "fascil_abut"
+
+
+@dataclass
+class Target:
+    name: str
+    gds: Path
+    cdl: Path | None
+    no_lvs: str | None = None
+
+
+def targets(build: Path) -> list[Target]:
+    out = []
+    for e in CELLS:
+        g = build / "gds" / f"{e.name}.gds"
+        if g.is_file():
+            out.append(Target(e.name, g, e.cdl_path, e.no_lvs))
+    arr = build / "gds" / f"{ARRAY}.gds"
+    if arr.is_file():
+        out.append(Target(ARRAY, arr, None, "abutment array: DRC only"))
+    case = build / "cases" / "nmos_tap.gds"
+    if case.is_file():
+        out.append(Target("nmos_tap", case, ROOT / "tests" / "cases" / "nmos_tap.cdl"))
+    return out
+
+
+def make_array(build: Path) -> Path:
+    files = [build / "gds" / f"{e.name}.gds" for e in CELLS if e.in_arrays]
+    missing = [str(f) for f in files if not f.is_file()]
+    if missing:
+        raise SystemExit(f"build the cells first (make cells); missing: {missing}")
+    return build_array(files, build / "gds" / f"{ARRAY}.gds", ARRAY)
+
+
+def _table(rows: list[tuple[str, str, str]], head: tuple[str, str, str]) -> str:
+    w = [max(len(r[i]) for r in [head, *rows]) for i in range(3)]
+    fmt = "| " + " | ".join(f"{{:{n}}}" for n in w) + " |"
+    lines = [fmt.format(*head), "|" + "|".join("-" * (n + 2) for n in w) + "|"]
+    lines += [fmt.format(*r) for r in rows]
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m fascil.verify")
+    ap.add_argument("what", choices=("drc", "lvs", "array"))
+    ap.add_argument("names", nargs="*")
+    ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))
+    ap.add_argument("--build", type=Path, default=ROOT / "build")
+    a = ap.parse_args(argv)
+    build = a.build.resolve()
+    if a.what == "array":
+        print(f"wrote {make_array(build)}")
+        return 0
+    todo = [tg for tg in targets(build) if not a.names or tg.name in a.names]
+    if a.names and len(todo) != len(set(a.names)):
+        known = [tg.name for tg in targets(build)]
+        raise SystemExit(f"unknown or unbuilt cell(s) in {a.names}; built: {known}")
+    if not todo:
+        raise SystemExit(f"nothing to check in {build}: run `make cells` first")
+    rows, failed = {}, 0
+    t0 = time.monotonic()
+
+    def job(tg: Target):
+        rd = build / a.what / tg.name
+        if a.what == "drc":
+            return run_drc(tg.gds, run_dir=rd, topcell=tg.name)
+        if tg.cdl is None:
+            return None
+        return run_lvs(tg.gds, tg.cdl, topcell=tg.name, run_dir=rd)
+
+    print(f"{a.what.upper()}: {len(todo)} cell(s) on {a.jobs} job(s)", flush=True)
+    with ThreadPoolExecutor(max_workers=a.jobs) as pool:
+        futs = {pool.submit(job, tg): tg for tg in todo}
+        for k, fut in enumerate(as_completed(futs), 1):
+            tg = futs[fut]
+            res = fut.result()
+            if res is None:
+                status, detail = "n/a", tg.no_lvs or "no reference CDL"
+                if not tg.no_lvs:
+                    failed += 1
+                    status = "FAIL"
+            else:
+                status = "pass" if res.clean else "FAIL"
+                detail = res.summary()
+                failed += not res.clean
+            rows[tg.name] = (tg.name, status, detail)
+            print(f"[{k}/{len(todo)}] {tg.name}: {status} ({detail})", flush=True)
+    table = _table([rows[tg.name] for tg in todo], ("cell", a.what.upper(), "detail"))
+    print("\n" + table)
+    print(f"\n{len(todo) - failed} passed, {failed} failed "
+          f"({time.monotonic() - t0:.0f} s)")
+    rep = build / "reports" / f"{a.what}.md"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(f"# {a.what.upper()} summary\n\n{table}\n")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,118 @@
+"""Kit DRC driver: IHP's run_drc.py with --no_density, every other rule on.
+
+A cell passes only when the run finished normally, left its report, logged no
+exception and the report holds zero violations.  A crashed run, a run that logged a
+traceback or left no .lyrdb is a failure, whatever the kit's summary line said.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import xml.etree.ElementTree as ET
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import tech
+
+#: The only switches passed to run_drc.py besides path/run_dir/topcell.  Never add
+#: --disable_extra_rules, --no_feol, --no_beol, --no_offgrid ... (they skip rules).
+DRC_SWITCHES = ("--no_density",)
+
+# Log lines that mean the run went wrong even if the process exited 0.
+_BAD_LOG = re.compile(
+    r"Traceback|\bERROR\b|[Ee]xception|Segmentation fault|signal 11|core dumped|"
+    r"has died|Killed"
+)
+# ERROR lines the kit prints when it found rule violations (a normal outcome).
+_VIOLATION_BANNER = re.compile(r"={20,}|DRC Check Failed: Violations were detected|Violated rules are")
+
+
+@dataclass
+class DrcResult:
+    gds: Path
+    topcell: str | None
+    violations: Counter = field(default_factory=Counter)
+    problems: list[str] = field(default_factory=list)  # run failures (not rule hits)
+    run_dir: Path | None = None
+    seconds: float = 0.0
+
+    @property
+    def clean(self) -> bool:
+        return not self.problems and sum(self.violations.values()) == 0
+
+    @property
+    def count(self) -> int:
+        return sum(self.violations.values())
+
+    def summary(self) -> str:
+        if self.problems:
+            return "FAILED RUN: " + "; ".join(self.problems)
+        if not self.violations:
+            return "clean"
+        return ", ".join(f"{r}:{n}" for r, n in sorted(self.violations.items()))
+
+
+def parse_lyrdb(path: Path) -> Counter:
+    """Violations by rule name from a KLayout report database."""
+    root = ET.parse(path).getroot()
+    found: Counter = Counter()
+    items = root.find("items")
+    if items is None:
+        return found
+    for item in items.findall("item"):
+        cat = (item.findtext("category") or "?").strip().strip("'")
+        found[cat] += 1
+    return found
+
+
+def run_drc(gds: Path | str, *, run_dir: Path | str, topcell: str | None = None,
+            mp: int = 1, timeout: float = 1800.0) -> DrcResult:
+    """Run the kit DRC deck on ``gds`` and return violations by rule."""
+    import time
+
+    gds = Path(gds).resolve()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for old in run_dir.glob("*.lyrdb"):
+        old.unlink()
+    cmd = [tech.KIT_PYTHON, str(tech.RUN_DRC), f"--path={gds}", f"--run_dir={run_dir}",
+           *DRC_SWITCHES]
+    if topcell:
+        cmd.append(f"--topcell={topcell}")
+    if mp > 1:
+        cmd.append(f"--mp={mp}")
+    res = DrcResult(gds=gds, topcell=topcell, run_dir=run_dir)
+    t0 = time.monotonic()
+    log = run_dir / "run_drc.out"
+    try:
+        with open(log, "w") as fh:
+            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout,
+                                  cwd=run_dir)
+    except subprocess.TimeoutExpired:
+        res.problems.append(f"timed out after {timeout:.0f} s")
+        return res
+    res.seconds = time.monotonic() - t0
+    text = log.read_text(errors="replace")
+    text += "".join(p.read_text(errors="replace") for p in run_dir.glob("*.log"))
+    bad = [ln for ln in text.splitlines()
+           if _BAD_LOG.search(ln) and not _VIOLATION_BANNER.search(ln)]
+    if bad:
+        res.problems.append(f"log says: {bad[0].strip()[:160]}")
+    found_violations = "Violations were detected" in text
+    reports = sorted(run_dir.glob("*.lyrdb"))
+    if not reports:
+        res.problems.append("no .lyrdb report written")
+    for rep in reports:
+        try:
+            res.violations.update(parse_lyrdb(rep))
+        except ET.ParseError as exc:
+            res.problems.append(f"unreadable report {rep.name}: {exc}")
+    # Exit code 1 is how the kit reports violations; anything else non-zero, or a
+    # non-zero exit without violations in the report, is a broken run.
+    if proc.returncode != 0 and not (proc.returncode == 1 and found_violations
+                                     and res.count > 0):
+        res.problems.append(f"run_drc.py exit code {proc.returncode}")
+    if proc.returncode == 0 and res.count > 0:
+        res.problems.append("kit reported success but its report holds violations")
+    return res

@@ -1,0 +1,143 @@
+"""The template as drawn matches docs/template.md and the kit's tech LEF tracks;
+the PCell library loads in `klayout -zz -r` and refuses bad parameters by name."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from conftest import BUILD, ROOT
+from fascil import tech as t
+from fascil import template as T
+
+TECH_LEF = Path("/opt/orfs/flow/platforms/ihp-sg13g2/lef/sg13g2_tech.lef")
+KPY = ROOT / ".venvs" / "py313" / "lib" / "python3.13" / "site-packages"
+
+
+def _lef_layer(name):
+    text = TECH_LEF.read_text()
+    m = re.search(rf"LAYER {name}\b(.*?)END {name}", text, re.S)
+    d = dict(re.findall(r"^\s*(DIRECTION|PITCH|OFFSET)\s+(\S+)\s*;", m.group(1), re.M))
+    return d["DIRECTION"], float(d["PITCH"]), float(d["OFFSET"])
+
+
+@pytest.mark.skipif(not TECH_LEF.is_file(), reason="ORFS ihp-sg13g2 platform not here")
+def test_tracks_match_tech_lef():
+    for layer in ("Metal1", "Metal3", "Metal5"):
+        d, p, o = _lef_layer(layer)
+        assert d == "HORIZONTAL" and p == T.H_PITCH and o == 0.0
+    for layer in ("Metal2", "Metal4"):
+        d, p, o = _lef_layer(layer)
+        assert d == "VERTICAL" and p == T.V_PITCH and o == 0.0
+    assert round(T.HEIGHT / T.H_PITCH, 9) == 18
+    assert T.SITE_W == T.V_PITCH
+    assert round(T.BIAS_Y / T.H_PITCH, 9) == T.BIAS_TRACK
+
+
+@pytest.fixture(scope="module")
+def frame():
+    g = BUILD / "gds" / "fascil_frame8.gds"
+    assert g.is_file(), "run `make cells` first"
+    ly = kdb.Layout()
+    ly.read(str(g))
+    return ly, ly.cell("fascil_frame8")
+
+
+def _region(ly, cell, name):
+    li = ly.find_layer(*t.gds_layers[name])
+    assert li is not None, f"no {name} in the frame"
+    return kdb.Region(cell.begin_shapes_rec(li)).merged()
+
+
+def _texts(ly, cell, name):
+    li = ly.find_layer(*t.textgds_layers[name])
+    return {s.text.string: (s.text.x * ly.dbu, s.text.y * ly.dbu)
+            for s in cell.shapes(li).each() if s.is_text()}
+
+
+def test_frame_outline_and_rails(frame):
+    ly, c = frame
+    box = c.dbbox()
+    assert (box.left, box.bottom) == (0, 0) and box.top == pytest.approx(T.HEIGHT)
+    assert abs(box.width() / T.SITE_W - round(box.width() / T.SITE_W)) < 1e-9
+    m1 = _region(ly, c, "Metal1")
+    um = 1 / ly.dbu
+    vss = kdb.Region(kdb.Box(0, 0, box.right * um, T.RAIL_IN * um))
+    vdd = kdb.Region(kdb.Box(0, (T.HEIGHT - T.RAIL_IN) * um, box.right * um, T.HEIGHT * um))
+    assert (vss - m1).is_empty() and (vdd - m1).is_empty()
+    texts = _texts(ly, c, "Metal1.pin")
+    assert texts["VSS"][1] < T.RAIL_IN and texts["VDD"][1] > T.HEIGHT - T.RAIL_IN
+
+
+def test_frame_nwell_band(frame):
+    ly, c = frame
+    nw = _region(ly, c, "NWell")
+    assert nw.count() == 1
+    b = nw.bbox()
+    assert b.bottom * ly.dbu == pytest.approx(T.NWELL_Y)
+    assert b.top * ly.dbu == pytest.approx(T.HEIGHT)
+    assert (b.left, b.right) == (0, c.bbox().right)
+
+
+def test_frame_bias_track(frame):
+    ly, c = frame
+    m3 = _region(ly, c, "Metal3")
+    assert m3.count() == 1
+    b = m3.bbox()
+    assert (b.top + b.bottom) / 2 * ly.dbu == pytest.approx(T.BIAS_Y)
+    assert (b.top - b.bottom) * ly.dbu == pytest.approx(T.BIAS_W)
+    assert "VB" in _texts(ly, c, "Metal3.pin")
+
+
+def test_frame_ptap_ring_is_closed_and_inset(frame):
+    ly, c = frame
+    act = _region(ly, c, "Activ")
+    psd = _region(ly, c, "pSD")
+    ring = act & psd
+    assert ring.count() == 1, "the ptap ring is one closed loop"
+    assert ring.holes().count() == 1
+    b = ring.bbox()
+    assert b.left * ly.dbu == pytest.approx(T.RING_INSET)
+    assert b.top * ly.dbu == pytest.approx(T.RING_TOP)
+    # pSD stays inside the cell by half a pSD space, so any neighbour abuts
+    assert psd.bbox().left * ly.dbu >= T.HALO["pSD"] - 1e-9
+    assert (c.bbox().right - psd.bbox().right) * ly.dbu >= T.HALO["pSD"] - 1e-9
+    # ring Activ stays outside the NWell by the substrate-enclosure rule
+    nw = _region(ly, c, "NWell")
+    assert ring.separation_check(nw, int(t.ACTIV_OUTSIDE_NWELL / ly.dbu)).is_empty()
+
+
+def _klayout(script, tmp_path):
+    env = dict(os.environ, KLAYOUT_PYTHONPATH=f"{KPY}:{ROOT}")
+    return subprocess.run(["klayout", "-zz", "-r", str(script)], env=env, cwd=ROOT,
+                          capture_output=True, text=True, timeout=300)
+
+
+def test_pcell_library_loads_in_klayout(tmp_path):
+    r = _klayout(ROOT / "scripts" / "fascil_lib.py", tmp_path)
+    assert r.returncode == 0, r.stderr
+    assert re.search(r"library Fascil: \d+ PCells: .*\bframe\b", r.stdout), r.stdout
+
+
+def test_pcell_refuses_narrow_frame(tmp_path):
+    script = tmp_path / "bad.py"
+    script.write_text(
+        "import pya\n"
+        "from fascil.pcells.klayout_lib import register_library\n"
+        "register_library()\n"
+        "ly = pya.Layout()\n"
+        "c = ly.create_cell('frame', 'Fascil', {'sites': 2})\n"
+        "print('AREA', c.dbbox().area())\n")
+    r = _klayout(script, tmp_path)
+    out = r.stdout + r.stderr
+    assert "ValueError: sites=2" in out and "pSD.b" in out, out
+    assert "AREA 0.0" in out, "nothing may be drawn for a bad parameter"
+
+
+def test_generator_refuses_narrow_frame():
+    from fascil.pcells.frames import MIN_SITES, frame
+    with pytest.raises(ValueError, match=r"sites=\d+.*pSD\.b"):
+        frame(sites=MIN_SITES - 1)
+    assert frame(sites=MIN_SITES).cell.name == f"fascil_frame{MIN_SITES}"

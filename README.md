@@ -1,0 +1,68 @@
+# Fascil — FAst SCfl Interface Library
+
+KLayout PCells for current-mode (SCFL/CML) primitives and cells on IHP SG13G2, the
+CML/CMOS converters and the CMOS row cells around them. Geometry is generated with
+PDKMaster + c4m-pdk-ihpsg13g2 and wrapped as KLayout PCells; every cell is checked with
+the kit's own DRC and LVS decks.
+
+## The two commands
+
+```sh
+make          # set up everything (three venvs) and build every cell into build/
+make test     # set up, build, and run the test suite (kit DRC/LVS included) — what CI runs
+```
+
+`.ci/run` calls `make test`. Needs a machine of the `chip` kind: KLayout, ngspice,
+the IHP kit at `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`), `/opt/eda/bin/python` for
+the kit's `run_drc.py`/`run_lvs.py`, Python 3.11, `/usr/bin/python3` (3.13) and
+Python 3.12 (pyenv). Nothing else is installed by hand: `make setup` creates
+
+| venv | interpreter | holds | used for |
+|---|---|---|---|
+| `.venvs/py311` | python3.11 | `requirements-py311.txt`: PDKMaster, c4m-flexcell, c4m-pdk-ihpsg13g2, pdkmaster-io-klayout, klayout (module), pytest | the package, drivers, tests |
+| `.venvs/py313` | /usr/bin/python3 (3.13) | `requirements-klayout.txt`: the same PDKMaster packages | inside the `klayout` application, via `KLAYOUT_PYTHONPATH` (klayout ignores `PYTHONPATH`) |
+| `.venvs/py312` | Python 3.12 | `requirements-pex.txt`: klayout-pex | parasitic extraction (`kpex`) |
+
+All versions are pinned. Every package the mission names is served by PyPI here; none
+was replaced.
+
+## Other targets
+
+| target | does |
+|---|---|
+| `make cells` | builds every catalogue cell (`fascil/catalog.py`) through the KLayout PCell library into `build/gds/`, the driver self-test layouts into `build/cases/`, and the abutment array `build/gds/fascil_abut.gds` |
+| `make drc` | kit DRC (`run_drc.py --no_density`, no rule skipped) on every built cell and the array, in parallel (`JOBS=`), a line per cell and a table |
+| `make lvs` | kit LVS (`run_lvs.py --run_mode=deep`) of every built cell against its hand-written CDL in `cdl/` |
+| `make figures` | redraws `docs/img/template.png` |
+| `make clean` / `make distclean` | remove `build/` / also the venvs |
+
+Targets from `mk/*.mk` (sizing, operating point, …) are described in their docs.
+
+## Using the PCells in KLayout
+
+```sh
+KLAYOUT_PYTHONPATH=$PWD/.venvs/py313/lib/python3.13/site-packages:$PWD \
+  klayout -zz -r scripts/fascil_lib.py        # batch: registers and lists library "Fascil"
+KLAYOUT_PYTHONPATH=... klayout -e -rm scripts/fascil_lib.py   # GUI: library "Fascil" in the cell browser
+```
+
+A PCell refuses a parameter below a rule with an error that names the parameter and
+the rule, and draws nothing.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `fascil/tech` | kit facts from the c4m-pdk-ihpsg13g2 tech object; the PDKMaster ↔ SPICE device-name map (`sg13g2_lv_nmos` ↔ `sg13_lv_nmos`); corners; kit paths |
+| `fascil/template` | the template's numbers (`docs/template.md`) and the drawing of its rails, NWell band, ptap ring and bias track |
+| `fascil/layout` | PDKMaster drawing helpers (contacts meeting M1.d, taps, GDS export) |
+| `fascil/pcells` | PCell generators and their KLayout library wrapper |
+| `fascil/verify` | kit DRC and LVS drivers, abutment arrays, the `make drc`/`make lvs` runner |
+| `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`) |
+| `fascil/catalog.py` | the fixed cells `make cells` builds, with their LVS reference |
+| `cdl/` | hand-written cell schematics (LVS references, never generated from layout) |
+| `tests/` | pytest; `tests/cases/` holds inputs the project writes itself |
+| `docs/` | template, sizing and PCell documentation |
+
+Generated files (GDS, reports of runs, extraction output, waveforms) go to `build/`,
+which git ignores.

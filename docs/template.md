@@ -1,0 +1,104 @@
+# The Fascil cell template
+
+Every number here is a constant in `fascil/template/__init__.py` (the one place in
+code); values that follow from a kit rule are computed there from the PDKMaster tech
+object (`fascil/tech`), so this page quotes them but the code never retypes them.
+Coordinates in µm, origin at the cell's lower-left corner.
+
+![empty template cell, 8 sites](img/template.png)
+
+*`make figures` redraws this picture with `klayout -zz` from the `frame` PCell
+(8 sites = 3.84 µm wide).*
+
+## Rows and sites
+
+| item | value | reason |
+|---|---|---|
+| cell height | **7.56** | 18 horizontal tracks of 0.42 µm (tech LEF Metal1/3/5 pitch, offset 0), so horizontal tracks line up in every row; twice the kit's 3.78 µm row |
+| site width | **0.48** (`FascilSite`) | the tech LEF Metal2/4 pitch (vertical, offset 0): vertical tracks fall on site edges |
+| cell width | integer number of sites | checked by `template.check_width()` |
+| orientation | rows alternate by flipping about x (VSS meets VSS, VDD meets VDD); cells may also be mirrored about y (LEF `SYMMETRY X Y`) | what OpenROAD does with rows; the abutment array exercises all four orientations |
+
+## Supply rails (Metal1)
+
+| rail | where | width |
+|---|---|---|
+| VSS | centred on the bottom edge, y = 0 | **0.60** (0.30 inside each of the two rows that share it) |
+| VDD | centred on the top edge, y = 7.56 | **0.60** |
+
+The kit's rails are 0.44 µm; ours are wider because a current-mode cell draws its full
+tail current (0.5–2 mA) continuously, not only when it switches. Each cell draws only
+its in-cell half (0 … 0.30 and 7.26 … 7.56); the pin shape is that half. A rail ≥ 0.30
+µm wide is "wide metal" for Metal1 (space 0.22 µm instead of 0.18 µm), which the cells'
+own Metal1 keeps from it.
+
+## NWell: the CMOS half
+
+| item | value | reason |
+|---|---|---|
+| NWell | from **y = 3.78** to the top edge, across the full cell width | the upper half of every cell is the PMOS half of a CMOS row; current-mode cells use the same band, so a current-mode cell and a row cell abut with one continuous NWell |
+| flipped rows | VDD to VDD | the NWell bands of the two rows merge across the shared VDD rail |
+| ntap strip (cells without tap cells, e.g. current-mode cells) | n+ Activ y = 6.95 … 7.25, 0.335 from the left/right edges, contacts to a Metal1 strip joined to the VDD rail | Activ stays 0.31 µm inside the NWell (`Activ.min_well_enclosure`), below the rail |
+
+In a row cell the lower half (0 … 3.78) holds the NMOS, the upper half the PMOS. In a
+current-mode cell the lower half holds the NMOS switching pairs, tails and mirrors
+inside the ptap ring; the NWell band holds the ntap and is where PMOS loads
+(`pmosload`) and the CMOS half of the CML-to-CMOS converters go.
+
+## Bias track (Metal3)
+
+| item | value | reason |
+|---|---|---|
+| net / pin | `VB`, Metal3 pin shape with text | |
+| y | **1.68** (Metal3 track 4: 4 × 0.42) | on a tech-LEF track, in the substrate half where the tail and mirror gates sit |
+| width | **0.20** (`Metal3.min_width`) | a gate bias carries no DC current; one track wide so the router keeps tracks 3 and 5 |
+| extent | full cell width, edge to edge | abutted cells chain the bias without routing |
+
+## CMOS outputs (Metal2)
+
+Vertical Metal2 tracks at x = k × 0.48 (tech LEF pitch 0.48, offset 0), k = 1 … n−1
+inside a cell of n sites (the edge tracks are shared between neighbours and left
+empty); width 0.20 (`Metal2.min_width`). `template.metal2_tracks(width)` lists them.
+
+## Edge keep-out
+
+Every shape except the rails, the NWell band and the bias track keeps half its layer's
+spacing rule from the cell's left and right edges, so any two cells abut:
+
+| layer | keep-out |
+|---|---|
+| Activ | 0.105 (½ × 0.21) |
+| GatPoly | 0.09 (½ × 0.18) |
+| Metal1 | 0.09 (½ × 0.18; 0.11 beside Metal1 ≥ 0.30 µm wide) |
+| Metal2, Metal3 | 0.105 |
+| pSD | 0.155 (½ × 0.31) |
+
+## The ptap ring (current-mode cells)
+
+| item | value | reason |
+|---|---|---|
+| ring | closed loop of p+ Activ (pSD) with a row of contacts and Metal1, tied to VSS | every current-mode cell is ringed by ptap to ground |
+| Activ width | **0.30** | one contact (0.16) plus the Activ enclosure of Cont (0.07) on each side |
+| Metal1 width | **0.26** | contact plus 0.05 end enclosure; kept below 0.30 µm so the 0.18 µm (not 0.22 µm) Metal1 space applies between the rings of two abutted cells |
+| outer edge inset | **0.335** from the left, right and bottom edges | the pSD around the ring (0.18 µm implant enclosure) then stays 0.155 µm (half the pSD space) inside the cell: any neighbour, ring or row cell, abuts without a pSD or Activ conflict |
+| top of the ring | **y = 3.47** | 0.31 µm below the NWell edge (`Activ.min_substrate_enclosure`) |
+| inside, free for devices | Activ from y = 0.845 to 2.96 (ring + Activ space 0.21) | |
+| join to VSS | the bottom side's Metal1 is joined to the VSS rail | |
+| narrowest frame | 5 sites (2.40 µm) | two ring sides, their inset, and between them two pSD enclosures plus the pSD space (rule pSD.b); the `frame` PCell refuses fewer, naming the rule |
+
+**Two abutted current-mode cells do not merge their ring sides:** each keeps its own
+side, 0.67 µm apart Activ-to-Activ, and they share the VSS rail (which both rings join)
+and the NWell band. Sharing a single ring side across the edge would save about
+0.6 µm per abutment, but would force every row cell to keep its n+ Activ clear of a
+ptap in the neighbour; the inset ring lets row cells and current-mode cells abut in
+any order. Latch-up rule LU.b (every n+ Activ within 20 µm of a pSD tie) is met by
+construction, since no device in a 7.56 µm cell is more than 3.8 µm from the ring.
+
+## Checks
+
+`make test` builds the `frame` PCell at 5 and 8 sites, places them in the abutment
+array (`fascil_abut`: every ordered pair of cells side by side in a normal row and in a
+flipped, alternately mirrored row, plus rows of 4 of each) and runs the kit DRC
+(`run_drc.py --no_density`, no rule skipped) on every cell and on the array;
+`tests/test_template.py` checks the drawn rails, NWell band, bias track and ring against
+these numbers and the tech LEF's tracks.
