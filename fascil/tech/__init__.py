@@ -93,6 +93,25 @@ ACTIV_IN_NWELL_ENC = Activ.min_well_enclosure[0].max()        # NW.c (p+ in NWel
 ACTIV_OUTSIDE_NWELL = Activ.min_substrate_enclosure.max()    # NW.d (Activ outside NWell)
 PSD_ACTIV_ENC = Activ.min_implant_enclosure[0].max()
 
+
+
+def spacing(a: str, b: str) -> float:
+    """Minimum space between two different layers, from the tech's Spacing rules."""
+    for p in tech.primitives:
+        if type(p).__name__ != "Spacing" or p.primitives2 is None:
+            continue
+        n1 = {x.name for x in p.primitives1}
+        n2 = {x.name for x in p.primitives2}
+        if (a in n1 and b in n2) or (b in n1 and a in n2):
+            return p.min_space
+    raise KeyError(f"no spacing rule between {a} and {b} in the tech object")
+
+
+CONT_ACTIV_SPACE = spacing("Cont", "Activ")        # Cnt.f: poly contact to Activ
+GATE_POLY_ACTIV_SPACE = spacing("Activ", "GatPoly")  # Gat.d: field poly to Activ
+NWELL_NACTIV_SPACE = spacing("NWell", "Activ")     # NW.d-like: n+ Activ outside NWell
+NMOS_GATE_PSD_SPACE = spacing("gate:mosfet:sg13g2_lv_nmos", "pSD")
+
 #: Facts the PDKMaster tech object does not carry (value, kit DRC rule name).
 HAND_RULES = {
     # MOS channel width minimum: the tech object has min_w=None for sg13g2_lv_*.

@@ -1,0 +1,150 @@
+"""Minimal ngspice batch runner for the IHP SG13G2 open PDK.
+
+Every deck is written under ``build/sim/<name>/`` together with a copy of the
+kit's ``.spiceinit`` (which loads the PSP103 / r3_cmc OSDI models and extends
+the source path with the model directory).  ngspice is started with
+``PDK=ihp-sg13g2`` and ``PDK_ROOT`` pointing at the kit install; the shell
+default on this machine (sky130A) would make the OSDI loads fail.
+
+Results are exchanged through ``wrdata`` text files written by the deck's
+``.control`` block (see :func:`control_block`), never by scraping the log.
+"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+REPO = Path(__file__).resolve().parents[2]
+BUILD = REPO / "build" / "sim"
+PDK = "ihp-sg13g2"
+
+
+def _pdk_root() -> Path:
+    """FASCIL_PDK_ROOT, else PDK_ROOT if it holds ihp-sg13g2, else /opt/pdk."""
+    for cand in (os.environ.get("FASCIL_PDK_ROOT"), os.environ.get("PDK_ROOT")):
+        if cand and (Path(cand) / PDK).is_dir():
+            return Path(cand)
+    return Path("/opt/pdk")
+
+
+PDK_ROOT = _pdk_root()
+NGSPICE = os.environ.get("NGSPICE", "ngspice")
+
+
+def spiceinit_path() -> Path:
+    return PDK_ROOT / PDK / "libs.tech" / "ngspice" / ".spiceinit"
+
+
+def models_dir() -> Path:
+    return PDK_ROOT / PDK / "libs.tech" / "ngspice" / "models"
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A PVT corner.  ``mos``/``res`` are section names of the kit's
+    cornerMOSlv.lib / cornerRES.lib."""
+
+    name: str
+    mos: str
+    res: str
+    vdd: float
+    temp: float
+
+
+# The three corners kept for every report.  Resistors go with the MOS corner
+# that hurts headroom the most: slow MOS with the high-sheet (res_wcs) poly,
+# fast MOS with res_bcs.
+CORNERS: dict[str, Corner] = {
+    "tt": Corner("tt", "mos_tt", "res_typ", 1.20, 27.0),
+    "ss": Corner("ss", "mos_ss", "res_wcs", 1.08, 125.0),
+    "ff": Corner("ff", "mos_ff", "res_bcs", 1.32, -40.0),
+}
+
+
+class NgspiceError(RuntimeError):
+    pass
+
+
+def header(title: str, corner: Corner, resistors: bool = True) -> str:
+    """Deck header: title, kit corner libraries, temperature."""
+    lines = [
+        f"* {title}",
+        f"* corner {corner.name}: {corner.mos} / {corner.res}, "
+        f"VDD={corner.vdd:g} V, T={corner.temp:g} C",
+        "* sg13_lv_nmos subckts are used with their default pre_layout=1",
+        f".lib cornerMOSlv.lib {corner.mos}",
+    ]
+    if resistors:
+        lines.append(f".lib cornerRES.lib {corner.res}")
+    lines.append(f".temp {corner.temp:g}")
+    lines.append(".option tnom=27")
+    return "\n".join(lines) + "\n"
+
+
+def control_block(analysis: str, vectors: list[str], datafile: str = "out.dat",
+                  saves: list[str] | None = None) -> str:
+    """``.control`` block running *analysis* and writing *vectors* with
+    ``wrdata`` (one column per vector, single scale column first)."""
+    saves = saves if saves is not None else vectors
+    out = [".control", "set num_threads=1", "set wr_singlescale",
+           "set wr_vecnames", "option numdgt=8"]
+    # ngspice limits the length of a control line; chunk the save list.
+    for i in range(0, len(saves), 8):
+        out.append("save " + " ".join(saves[i:i + 8]))
+    out.append(analysis)
+    out.append(f"wrdata {datafile} " + " ".join(vectors))
+    out += [".endc", ".end"]
+    return "\n".join(out) + "\n"
+
+
+def read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    with open(path) as fh:
+        names = fh.readline().split()
+        rows = [list(map(float, ln.split())) for ln in fh if ln.strip()]
+    arr = np.array(rows, dtype=float).reshape(len(rows), len(names))
+    return {n: arr[:, i] for i, n in enumerate(names)}
+
+
+def run(deck: str, name: str, datafile: str = "out.dat",
+        timeout: float = 300.0) -> dict[str, np.ndarray]:
+    """Run *deck* in ``build/sim/<name>/`` and return the wrdata columns.
+
+    Column keys are the vector names as ngspice writes them (lower case)."""
+    work = BUILD / name
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit_path(), work / ".spiceinit")
+    (work / "deck.sp").write_text(deck)
+    out = work / datafile
+    if out.exists():
+        out.unlink()
+    env = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT),
+               OMP_NUM_THREADS="1")
+    proc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=work, env=env,
+                          capture_output=True, text=True, timeout=timeout)
+    (work / "ngspice.log").write_text(proc.stdout + "\n--- stderr ---\n"
+                                      + proc.stderr)
+    bad = [ln for ln in (proc.stdout + proc.stderr).splitlines()
+           if ln.lower().startswith(("error", "fatal"))
+           or "could not find" in ln.lower()
+           or "no such vector" in ln.lower()]
+    if proc.returncode != 0 or not out.exists() or bad:
+        raise NgspiceError(
+            f"ngspice failed for {name} (rc={proc.returncode}); see "
+            f"{work / 'ngspice.log'}:\n" + "\n".join(bad[:10]))
+    return read_wrdata(out)
+
+
+def run_many(jobs: list[tuple[str, str]], workers: int | None = None
+             ) -> list[dict[str, np.ndarray]]:
+    """Run several (deck, name) jobs, at most *workers* ngspice processes at a
+    time (default: env FASCIL_JOBS or 2)."""
+    workers = workers or int(os.environ.get("FASCIL_JOBS", "2"))
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        return list(ex.map(lambda j: run(*j), jobs))

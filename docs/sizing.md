@@ -1,0 +1,327 @@
+# Sizing method for 1.2 V sg13_lv current-mode cells
+
+This page explains how `fascil.sizing` sizes the CML buffer and the SCFL
+D-latch on IHP SG13G2 `sg13_lv_nmos`, and why. Every number below comes from
+one of two commands:
+
+* `make nmos-table`: characterises the device and writes
+  `data/sg13_lv_nmos_gmid.csv` and `docs/img/nmos_gmid_ft.png` (about 1 s).
+* `make op`: sizes the report variants and runs their DC operating points at
+  tt/ss/ff. It writes `reports/op_point.md` (about 4 s) and exits non-zero
+  if a device that must be saturated is not.
+
+All simulations use ngspice 45 with the kit's PSP103/r3_cmc OSDI models
+(`cornerMOSlv.lib` mos_tt/mos_ss/mos_ff, `cornerRES.lib`
+res_typ/res_wcs/res_bcs). The MOS subcircuits keep their default
+`pre_layout=1`: this is pre-layout sizing, with no extracted parasitics.
+
+## Corners
+
+| corner | MOS | resistors | VDD | T |
+|---|---|---|---|---|
+| tt | mos_tt | res_typ | 1.20 V | 27 C |
+| ss | mos_ss | res_wcs | 1.08 V | 125 C |
+| ff | mos_ff | res_bcs | 1.32 V | -40 C |
+
+ss is the slow corner that every report keeps. Its resistor section is the
+high-sheet one because that section costs the most headroom.
+
+## Inputs and definitions
+
+`size_cml(i_tail, v_sw, gain, res_type)` returns a frozen `CmlSizes`:
+
+* **I_tail** = 2 I0 is the tail current, and I0 is the current in each
+  branch at balance.
+* **V_sw** = 2 I0 R = I_tail R is the single-ended logic swing (output high
+  minus output low), so the differential output swings between +V_sw and
+  -V_sw.
+* **gain** is the differential small-signal DC gain at balance,
+  |A_v| = gm (R || r_ds).
+* **res_type** is `"rppd"` or `"rsil"`.
+
+All widths and lengths are in µm. A `MosSize` has `w` (total), `l` and `ng`
+fingers, with finger width `wf = w/ng` ≤ 2.5 µm on the 5 nm grid. A
+`ResSize` has `w`, `l` (per segment), `segments` in series, and `r` at
+tt/27 C.
+
+The result also carries:
+
+* `vbias`;
+* the data and clock levels: `v_data_high/low`, `vcm_data`,
+  `v_clk_high/low` and `vcm_clk`;
+* the mirror reference: `m_ref`, `i_ref` and `r_ref`;
+* the table estimates that the method used.
+
+## Device table (`make nmos-table`)
+
+The table sweeps VGS of a 4 µm wide device (2 fingers of 2 µm) at each
+corner and resamples the result onto 28 log-spaced densities, from 0.1 µA/µm
+up to the density at VGS = VDD of that corner. It covers three sets:
+
+* switching devices: L = 0.13 µm, VDS = 0.40 V, with VSB = 0 and VSB = 0.5 V;
+* current sources: L = 0.26 µm, VDS = 0.30 V, VSB = 0. This set is optional;
+  the default tail uses the L = 0.13 µm set.
+
+Each row gives VGS, gm/ID, gds/W, C_gg/W, the fT proxy and VDSAT:
+
+* C_gg is the PSP intrinsic `cgg` plus the overlap caps `cgsol + cgdol`.
+* The fT proxy is gm / (2π C_gg), which equals PSP's `fug`.
+* VDSAT is PSP's `vdss`.
+
+The code interpolates in log(J) and linearly in VSB. A density outside the
+characterised range raises `SizingError`. The file is 16 kB.
+
+![gm/ID and fT vs current density](img/nmos_gmid_ft.png)
+
+Values read from the table at L = 0.13 µm and VSB = 0:
+
+* The fT proxy peaks at 62 GHz at 248 µA/µm (tt). At ss it peaks at 47 GHz
+  (191 µA/µm) and at ff at 71 GHz (265 µA/µm).
+* The characterised range at tt runs from 0.1 to 290 µA/µm. The upper limit
+  comes from the VSB = 0.5 V set at VGS = 1.2 V.
+* PSP's VDSAT does not fall below about 0.125 V at tt and about 0.147 V at
+  ss, even at 0.1 µA/µm. This floor is what makes stacking hard at 1.2 V.
+
+## The method (`fascil/sizing/method.py`)
+
+The method follows Crain & Perrott as summarised in the power-model thesis,
+§2.9.2 (`I0 = I_bias/2`, `V_sw = 2 I0 R`, and
+`gm0(J) = (2|A_v|/V_sw) J + |A_v| gds0(J)`).
+
+1. **Load resistor.** R = V_sw / I_tail. The geometry uses the kit's own
+   model (source: `resistors_mod.lib` and `cornerRES.lib`; the constants and
+   their origin are in `fascil/sizing/resistor.py`):
+
+   R = rsh · l / (w + 2·dw) + 2 · rzspec / w
+
+   | type | rsh (typ) | dw | rzspec |
+   |---|---|---|---|
+   | rppd | 260 Ω/sq | 0.006 µm | 35 Ω·µm |
+   | rsil | 7 Ω/sq | 0.01 µm | 4.5 Ω·µm |
+
+   `dw` enters twice because the subcircuit widens `w` by it and the r3_cmc
+   card adds `xw` again. The formula includes the kit's temperature
+   coefficients. `tests/test_sizing.py` simulates the kit subcircuit and
+   requires agreement within 1 % at all three corners; it matches to the
+   printed digit.
+
+   Width choice: the narrowest width (0.5 µm and up, in 0.05 µm steps) whose
+   segment is at least 0.5 µm long and whose sheet part is at least half of
+   R. Resistors longer than 10 µm are split into series segments. If you
+   pass a fixed `res_w` and the length falls below 0.5 µm, `SizingError`
+   reports the minimum length.
+
+2. **Switching-pair density.** At the balance point the gates sit at
+   V_CM = VDD − V_sw/2 and the common source is solved with body effect. The
+   method takes the largest J on the tt table for which
+
+   gm/W(J) ≥ |A_v| · (2J/V_sw + gds/W(J))
+
+   holds, i.e. the fastest (smallest) device that still meets the gain. If no
+   density in the table meets the gain, or if every density meets it (the
+   crossing lies above the table), `SizingError` says the current density is
+   beyond the characterised range. Then W = I0 / J, split into fingers of at
+   most 2.5 µm. The latching pair uses the same device as the sampling pair,
+   as in the thesis.
+
+3. **Swing limit from the supply (ss).** The gate of the conducting device
+   sits at VDD, because its driver's output high is VDD. It carries I_tail at
+   density 2J, so the common source is A = VDD − VGS(2J, VSB = A). Its drain
+   is at VDD − V_sw,ss, where V_sw,ss includes the res_wcs sheet and the
+   temperature coefficient at 125 C. The method requires
+
+   VGS(2J) − V_sw,ss ≥ VDSAT + 50 mV.
+
+   If this fails, the error reads "V_sw … is above what the supply allows"
+   and gives the largest V_sw that would pass.
+
+4. **Tail density.** J_tail is the largest density that meets two
+   conditions:
+
+   * (a) ss headroom: VDSAT,ss(J_tail) ≤ A_ss − 50 mV;
+   * (b) the clock swing V_clk (default V_sw) must cut the clocked tail that
+     is off down to 1 % of I_tail at tt and ss:
+     VGS(J_tail) − VGS(J_tail/100) ≤ V_clk.
+
+   At 125 C the subthreshold slope makes (b) the binding condition for the
+   default request. W_tail = I_tail / J_tail.
+
+5. **Bias.** V_bias = VGS(J_tail) at tt. It comes from a 1:4 mirror
+   reference (W_tail/4, fed with I_tail/4 from an ideal reference current).
+   A resistor r_ref sits between the reference's gate and drain, so the
+   reference drain sits at the tail drain voltage expected at tt (0.501 V).
+   Without it, at L = 0.13 µm the copy would be skewed by DIBL. When V_bias
+   is already below that voltage, r_ref is `None` and the reference is a
+   plain diode.
+
+## Supply and headroom decision
+
+**VDD stays at the nominal 1.2 V** (1.08 V at ss). The question is whether
+the three-level SCFL latch of thesis Fig. 3.24 fits. That latch has a data
+pair on a clock pair on a constant tail. `make op` answers in two ways, both
+for the 1 mA, 0.30 V, gain 1.5 request.
+
+**Sweep of the real three-level latch.** The three-level latch uses the same
+pairs and tail, with a clock pair twice the tail width. Its clock high level
+is swept at each corner and the best operating point is kept:
+
+| corner | best clock high | worst VDS−VDSAT | tail current |
+|---|---|---|---|
+| tt | 0.855 V | +81 mV | 858 µA |
+| ss | 0.795 V | **+2 mV** (clock +7 mV, tail +2 mV) | 796 µA |
+| ff | 0.905 V | +156 mV | 922 µA |
+
+At ss, the tail current of 796 µA is 15 % below the 938 µA that the
+constant-tail buffer of the same variant carries at ss.
+
+**Bound from the table.** At the chosen density, the conducting data device
+puts the common source at 0.378 V at ss. The clock device and the tail each
+need at least the 0.147 V VDSAT floor. That leaves **+83 mV for both margins
+together**, even with unbounded widths. The bound against the switching
+density:
+
+| J = I0/W | fT proxy at I0 (tt) | common source (ss) | left for clock + tail margins |
+|---|---|---|---|
+| 5 µA/µm | 9.4 GHz | 0.478 V | +183 mV |
+| 10 µA/µm | 14.6 GHz | 0.415 V | +120 mV |
+| 14.15 µA/µm (chosen) | 18.1 GHz | 0.378 V | +83 mV |
+| 20 µA/µm | 22.3 GHz | 0.336 V | +41 mV |
+| 30 µA/µm | 28.2 GHz | 0.276 V | −18 mV |
+
+So the three-level stack fits at ss only with switching densities of about
+5 µA/µm or less (fT proxy under about 10 GHz), combined with very wide clock
+and tail devices.
+
+**Other remedies are weaker:**
+
+* Level-shifting the clock does not help. The clock level does not move the
+  data pair's common source, which is fixed by VDD − VGS.
+* Source followers shift down by one VGS (0.6 V or more), which only makes
+  the problem worse.
+* A resistor tail replaces one VDSAT by an I·R drop of similar size, and its
+  current then depends on the clock level and the corner.
+
+**Decision: a clocked-tail latch.** The sampling pair (M1/M2) and the
+latching pair (M3/M4) each get their own current-source transistor (M5/M6),
+and the clock drives the gates of those tails. That leaves two levels under
+the load: pair plus tail. The clock levels are:
+
+* clock high = V_bias, the mirror's gate node, so the conducting tail copies
+  the reference current;
+* clock low = V_bias − V_clk.
+
+Two consequences for the clock generator, which is not part of this issue:
+
+* It must deliver those levels: CM 0.467 V and swing 0.30 V at tt for the
+  default request.
+* The tail current depends on the clock high level. A clock that is
+  AC-coupled and biased from the mirror is the natural driver.
+
+The CML buffer is a plain pair on a constant tail (gate at V_bias), with the
+same devices.
+
+**Levels.**
+
+* Data inputs and outputs: high = VDD, low = VDD − V_sw (1.200 / 0.900 V,
+  CM 1.050 V at tt). The latches drive each other directly, with no level
+  shift.
+* Clock: 0.617 / 0.317 V (CM 0.467 V) at tt, tracking V_bias at other
+  corners.
+
+## Chosen design point and figures (`make op`)
+
+`reports/op_point.md` covers I_tail = 0.5, 1 and 2 mA with V_sw = 0.30 V,
+gain 1.5 and rppd, plus a 1 mA rsil variant. The swing of 0.30 V is
+single-ended (0.6 Vpp differential). It leaves about 0.1 V to the ss swing
+limit; the table gives a maximum V_sw of 0.400 V at ss for this density. A
+gain of 1.5 is in line with the thesis buffers (3.2 dB, about 1.45).
+
+The 1 mA design:
+
+| item | value |
+|---|---|
+| load | rppd w = 0.7 µm, l = 0.55 µm, 300.8 Ω (target 300 Ω) |
+| switching and latching pairs (each) | W = 35.325 µm (15 × 2.355 µm), L = 0.13 µm |
+| switching density | J = 14.15 µA/µm at balance (28.3 µA/µm conducting) |
+| gm/ID | 11.32 /V |
+| fT proxy | 18.1 GHz at I0, 27.3 GHz at I_tail |
+| tail / clocked tails (each) | W = 45.315 µm (19 × 2.385 µm), L = 0.13 µm, J = 22.07 µA/µm |
+| mirror reference | W = 11.35 µm (5 fingers), I_ref = 250.5 µA, r_ref rppd 0.5 × 0.635 µm = 462.5 Ω |
+| V_bias | 0.617 V (tt) |
+
+The 0.5 mA and 2 mA variants use the same densities, so their widths scale
+with I_tail and R scales inversely: 600 Ω and 150 Ω.
+
+Simulated results for the 1 mA design:
+
+* **Swing (buffer, IN=1):**
+  * tt: 0.299 V
+  * ss: 0.281 V
+  * ff: 0.309 V
+
+  Latch track and hold states: 0.297–0.301 V at tt and 0.272–0.285 V at ss.
+* **DC gain (buffer, at balance):**
+  * tt: 1.49
+  * ss: 1.33
+  * ff: 1.60
+* **Tail current with an ideal reference:** 1016 µA (tt), 938 µA (ss),
+  1094 µA (ff). The common source, and with it the tail's VDS, tracks VDD;
+  the reference's VDS does not. The resistor corner moves the other way, so
+  the swing spread stays smaller than the current spread. `l_tail=0.26` is
+  available (that set is in the table), but the default keeps
+  L = 0.13 µm, the smallest device.
+* **Off clocked tail at clock low:** 5.3 µA at tt, 11.7 µA at ss (1.2 %) and
+  2.6 µA at ff.
+* **Saturation margins (VDS − VDSAT) at ss:**
+
+  | cell, state | conducting switch | tail |
+  |---|---|---|
+  | buffer | +180 mV | +175 mV |
+  | latch, track | +177 mV | +175 mV |
+  | latch, hold | +190 mV (latching device) | +170 mV |
+
+  Worst must-saturate margin over all corners, variants and states: +97 mV
+  (rsil variant at ss). Every must-saturate device is saturated.
+* **Headroom at ss (buffer):**
+
+  VDD 1.080 V → R drop 0.289 V → output low 0.791 V → M1 VDS 0.404 V →
+  common source 0.387 V → tail VDS 0.387 V → 0.
+
+**rppd rather than rsil.** rsil's +3100 ppm/K (kit tc1) and the res_wcs
+sheet (7.98 vs 7 Ω/sq) raise its resistance by about 1.5× at ss. `size_cml(1e-3, 0.30, 1.5, "rsil")` is
+therefore rejected (listed under "Rejected requests" in the report): at ss
+the conducting switch would have 30 mV of margin,
+and the maximum V_sw is 0.287 V. The rsil variant in the report, at
+V_sw = 0.25 V, swings 0.247 V (tt), 0.342 V (ss) and 0.175 V (ff), against
+0.281–0.309 V for rppd. rsil also needs 2 × 7.95 µm of poly. rppd
+(+170 ppm/K) is the default.
+
+## Tests (`tests/test_sizing.py`, about 5 s)
+
+* **Kit resistor model:** the rppd/rsil formula matches the kit subcircuit
+  at tt, ss and ff.
+* **Table spot check:** the CSV matches a fresh simulation.
+* **Rules and the gain relation:** device and resistor rules hold, and the
+  gain relation holds at the chosen density.
+* **Round trip:** for every report variant, the simulated tt swing (buffer
+  and both latch states) is within 10 % of V_sw, and the simulated tt gain
+  is within 10 % of the request.
+* **Bad requests raise errors that name the limit:**
+  * swing above the ss supply limit, and swing at or above VDD;
+  * rsil at 0.3 V;
+  * density below or above the characterised range;
+  * resistor shorter than 0.5 µm or narrower than 0.5 µm;
+  * unknown resistor type.
+* **Op-point check:** all 12 default operating points (two cells, both
+  states, three corners) are saturated where required, and the latch holds
+  Q in the hold state.
+* **Negative control:** loads 2.5× too long push the switch into triode at
+  ss, and the check must flag it.
+
+## Not covered here
+
+* Layout parasitics; this is pre-layout sizing (`pre_layout=1`).
+* Transient speed.
+* Mismatch.
+* The clock level generator and the bias reference current source, which is
+  ideal in the decks.
