@@ -23,7 +23,7 @@ KLAYOUT := KLAYOUT_PYTHONPATH=$(KPY_SITE):$(ROOT) klayout
 JOBS ?= $(shell nproc)
 LVS_JOBS ?= $(JOBS)
 
-.PHONY: all setup cells array drc lvs test clean distclean figures
+.PHONY: all setup cells array drc lvs test clean distclean figures pcell-doc
 
 all: setup cells
 
@@ -65,6 +65,10 @@ lvs: cells
 
 figures: setup
 	$(KLAYOUT) -zz -r scripts/template_figure.py -rd out=docs/img/template.png
+	$(KLAYOUT) -zz -r scripts/pcell_figures.py -rd outdir=docs/img
+
+pcell-doc: setup
+	$(PY) scripts/pcell_doc.py docs/pcells.md
 
 # ---------------------------------------------------------------- tests
 test: cells

@@ -141,3 +141,24 @@ def test_generator_refuses_narrow_frame():
     with pytest.raises(ValueError, match=r"sites=\d+.*pSD\.b"):
         frame(sites=MIN_SITES - 1)
     assert frame(sites=MIN_SITES).cell.name == f"fascil_frame{MIN_SITES}"
+
+
+def test_every_pcell_draws_in_klayout(tmp_path):
+    """Each registered PCell at its defaults, through KLayout's PCell machinery."""
+    from fascil.pcells import load_all
+    names = sorted(load_all())
+    script = tmp_path / "all.py"
+    script.write_text(
+        "import pya\n"
+        "from fascil.pcells import REGISTRY\n"
+        "from fascil.pcells.klayout_lib import register_library\n"
+        "register_library()\n"
+        "for name, pdef in sorted(REGISTRY.items()):\n"
+        "    ly = pya.Layout()\n"
+        "    c = ly.create_cell(name, 'Fascil', {p.name: p.default for p in pdef.params})\n"
+        "    print('CELL', name, c.dbbox().area())\n")
+    r = _klayout(script, tmp_path)
+    areas = {m.group(1): float(m.group(2))
+             for m in re.finditer(r"^CELL (\w+) ([\d.e+-]+)$", r.stdout, re.M)}
+    assert sorted(areas) == names, r.stdout + r.stderr
+    assert all(a > 0 for a in areas.values()), areas

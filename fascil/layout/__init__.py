@@ -103,6 +103,21 @@ class Canvas:
         self.rect(net, layer, x - s, y - s, x + s, y + s, pin=True)
 
 
+def insert_gds_extra(kdb_layout, kdb_cell, pdk_cell) -> int:
+    """Insert the shapes a cell keeps for layers the PDKMaster tech lacks (e.g. the
+    kit's PolyRes 128/0 that its LVS deck needs on rppd/rsil bodies):
+    ``pdk_cell.gds_extra`` = {(layer, datatype): [(x0, y0, x1, y1) um, ...]}."""
+    import pya
+
+    n = 0
+    for (layer, dt), boxes in getattr(pdk_cell, "gds_extra", {}).items():
+        li = kdb_layout.layer(layer, dt)
+        for b in boxes:
+            kdb_cell.shapes(li).insert(pya.DBox(*b))
+            n += 1
+    return n
+
+
 def export_gds(cells, path: Path | str, top: str | None = None):
     """Write PDKMaster cells to one GDS (pin texts on the kit's text layers)."""
     from pdkmaster.io.klayout import export2db
@@ -115,5 +130,6 @@ def export_gds(cells, path: Path | str, top: str | None = None):
     for c in cells if isinstance(cells, (list, tuple)) else [cells]:
         export2db(c, pya_layout=layout, gds_layers=t.gds_layers,
                   textgds_layers=t.textgds_layers, add_pin_label=True, merge=True)
+        insert_gds_extra(layout, layout.cell(c.name), c)
     layout.write(str(path))
     return layout

@@ -48,5 +48,9 @@ def register(pdef: PCellDef) -> PCellDef:
 
 def load_all() -> dict[str, PCellDef]:
     """Import every module that registers PCells."""
+    import importlib
+
     from . import frames  # noqa: F401
+    for mod in ("diffpair", "mirror", "pmosload", "resload", "guardring"):
+        importlib.import_module(f"fascil.primitives.{mod}")
     return REGISTRY

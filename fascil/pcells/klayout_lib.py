@@ -51,11 +51,13 @@ def _make_class(pdef):
         def produce_impl(self):
             from pdkmaster.io.klayout import export2db
             from .. import tech as t
+            from ..layout import insert_gds_extra
 
             values = {p.name: getattr(self, p.name) for p in pdef.params}
             cv = pdef.generator(**values)   # raises ValueError on a bad parameter
             export2db(cv.cell.layout, pya_cell=self.cell, gds_layers=t.gds_layers,
                       textgds_layers=t.textgds_layers, add_pin_label=True)
+            insert_gds_extra(self.layout, self.cell, cv.cell)
             merge_cell(self.cell)
 
     _PCell.__name__ = f"PCell_{pdef.name}"

@@ -120,6 +120,9 @@ HAND_RULES = {
     "LU_B": (20.0, "LU.b"),
     # Max distance from P+Activ in NWell to an NWell tie (kit deck LU.a).
     "LU_A": (20.0, "LU.a"),
+    "ACT_E": (0.15, "Act.e (min Activ enclosed area, um2)"),
+    "PSD_L": (0.25, "pSD.l (min pSD enclosed area, um2)"),
+    "RSIL_B": (0.12, "Rsil.b (min RES space to Cont)"),
 }
 MOS_MIN_W = max(Activ.min_width, HAND_RULES["MOS_MIN_W"][0])
 

@@ -102,16 +102,19 @@ def run_lvs(gds: Path | str, cdl: Path | str, *, topcell: str, run_dir: Path | s
     bad = [ln for ln in text.splitlines() if _BAD_LOG.search(ln)]
     if bad:
         res.problems.append(f"log says: {bad[0].strip()[:160]}")
-    lvsdb = run_dir / f"{topcell}.lvsdb"
-    if not lvsdb.is_file():
-        res.problems.append("no .lvsdb written")
+    # the kit names the database after the GDS file, not the top cell
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if len(dbs) != 1:
+        res.problems.append(f"expected one .lvsdb, found {len(dbs)}")
         return res
+    lvsdb = dbs[0]
     status = re.search(r"\|\s*Status\s*\|\s*(\w+)", text)
     said_match = "Netlists match" in text and "don't match" not in text
     res.matched = bool(status and status.group(1) == "PASS" and said_match)
     if not res.matched:
-        res.mismatches += [ln.split("ERROR :", 1)[-1].strip()
-                           for ln in text.splitlines() if "ERROR :" in ln][:10]
+        res.mismatches += list(dict.fromkeys(
+            ln.split("ERROR :", 1)[-1].strip() for ln in text.splitlines()
+            if "ERROR :" in ln))[:10]
         if not res.mismatches:
             res.mismatches.append("kit status not PASS")
     res.mismatches += _xref_mismatches(lvsdb)

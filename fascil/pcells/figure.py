@@ -1,0 +1,42 @@
+"""PNG pictures of PCells (inside the klayout application: needs pya.LayoutView)."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import pya
+
+from . import LIB_NAME
+
+
+def render(pcell: str, params: dict, out: Path | str, *, lines=(), size=(900, 700),
+           margin: float = 0.6) -> Path:
+    """Draw PCell ``pcell`` of library Fascil with ``params`` to ``out``; ``lines`` are
+    (y, label) horizontal rulers."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    view = pya.LayoutView()
+    cvi = view.create_layout(True)
+    ly = view.cellview(cvi).layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(f"fig_{pcell}")
+    pc = ly.create_cell(pcell, LIB_NAME, params)
+    top.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans()))
+    view.select_cell(top.cell_index(), cvi)
+    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+    if lyp.is_file():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    box = top.dbbox()
+    for y, label in lines:
+        a = pya.Annotation()
+        a.p1 = pya.DPoint(box.left - margin, y)
+        a.p2 = pya.DPoint(box.right + margin, y)
+        a.fmt = label
+        a.style = pya.Annotation.StyleLine
+        view.insert_annotation(a)
+    view.zoom_box(box.enlarged(margin + 0.4, margin))
+    view.save_image(str(out), *size)
+    return out

@@ -1,0 +1,420 @@
+"""``resload``: a matched pair of poly load resistors (rppd or rsil) for a CML stage,
+inside its own ptap guard ring.
+
+Nets: ``VDD`` -- R_P -- ``OUTP`` and ``VDD`` -- R_N -- ``OUTN``; the resistors' substrate
+terminal is ``VSS`` (the ptap ring drawn by :func:`fascil.primitives.guardring.ring_around`).
+CDL pin order: ``VDD OUTP OUTN VSS``.
+
+Geometry
+--------
+* Each resistor is ``segments`` equal vertical strips in series (strip length
+  ``l / segments``), drawn with the PDKMaster ``Rppd``/``Rsil`` primitive
+  (``cv.layouter.place`` of a circuit instance, params width/length).
+* Strip order, left to right, for the 2 x segments strips: pairs ``AB``, ``BA``,
+  ``AB``, ``BA`` ... (A = R_P, B = R_N), i.e. ``AB BA AB BA``: common-centroid for an
+  even segment count, mirror-symmetric pairs otherwise.
+* Strips of one resistor are joined head to head by Metal1 (top and bottom
+  alternately).  With this order the links never cross: a link between two adjacent
+  strips runs along the head pads (level 0), a link over another resistor's link runs
+  in a Metal1 track outside the heads (level 1), reached by Metal1 stubs.
+* Each head has as many contacts across the strip width as fit (the PDKMaster
+  primitive's contact row: ``floor((w - 2 enc - cont) / pitch) + 1``); the head's
+  Metal1 pad spans the whole strip width and is tall enough for rule M1.d and for the
+  design current (``i_ma``, Metal1 DC current density from the kit's tech LEF).
+* ``PolyRes`` (GDS 128/0), which the kit LVS needs to recognise rppd/rsil and which
+  the PDKMaster tech has no layer for, is added over each strip body at GDS export
+  (``cell.gds_extra``, written by :func:`fascil.layout.export_gds` and the PCell library); rsil also gets the EXTBlock the kit deck
+  requires (Rsil.e: 0.18 um around the poly).
+
+Current per contact
+-------------------
+``i_ma`` is the DC current of one resistor (the whole tail current of the CML stage,
+which one load carries at a time).  The current per contact is ``i_ma / contacts per
+end``.  The kit's tech LEF gives no DC limit for Cont; the limit used here is the LEF's
+Via1 ``DCCURRENTDENSITY AVERAGE`` (mA per cut), an ASSUMPTION stated in
+:data:`CONT_IMAX_SOURCE`.  A parameter set above it raises ``ValueError``.
+
+Resistance from ``ohms``
+------------------------
+``R = segments * (rsh * ls / (w + dw_subckt + dw_model) + 2 * rzspec / w)`` (per
+strip: body plus two heads), with ``rsh`` from cornerRES.lib section ``res_typ`` and
+``dw``/``rzspec`` from the subckt and model card in resistors_mod.lib -- both parsed
+from the kit's files at import (:func:`model_params`).
+"""
+from __future__ import annotations
+
+import functools
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import tech as t
+from ..layout import Canvas, export_gds, snap, snap_up
+from ..pcells import Param, PCellDef, register
+from .guardring import ring_around, _m1_space
+
+G = t.GRID
+G2 = round(2 * G, 6)   # strip width/length step: the strips are centred on grid points
+
+
+def _snap2(v: float) -> float:
+    return round(round(v / G2) * G2, 6)
+NETS = ["VDD", "OUTP", "OUTN", "VSS"]
+POLYRES_GDS = (128, 0)   # kit layer PolyRes (sg13g2.lyp 128/0), absent from the PDKMaster tech
+_EXTBlock = t.prims["EXTBlock"]
+KINDS = ("rppd", "rsil")
+#: kit DRC rule names for the resistor minimum width / length
+_RULE_W = {"rppd": "Rppd.a (min GatPoly width)", "rsil": "Rsil.a (min GatPoly width)"}
+_RULE_L = {"rppd": "Rppd.e (min SalBlock length)", "rsil": "Rsil.f (min RES length)"}
+MAX_SEGMENTS = 16
+
+
+# --- kit model numbers (parsed from the kit's files) -----------------------------------------
+def _num(s: str) -> float:
+    s = s.strip().lower()
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    m = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]*)", s)
+    if not m:
+        raise ValueError(f"not a number: {s!r}")
+    v = float(m.group(1))
+    if m.group(2):
+        v *= scale.get(m.group(2)[0], 1.0) if m.group(2) != "meg" else 1e6
+    return v
+
+
+@dataclass(frozen=True)
+class ResModel:
+    kind: str
+    rsh: float      # ohm/sq, cornerRES.lib res_typ
+    dw: float       # um added to w: subckt weff (w + x) plus model card xw
+    rzspec: float   # ohm*um per end (divided by w in um)
+    source: str
+
+
+@functools.lru_cache(maxsize=None)
+def model_params(kind: str, section: str = "res_typ") -> ResModel:
+    """rsh, dw, rzspec of ``kind`` from the kit's cornerRES.lib / resistors_mod.lib."""
+    corner = t.MODELS_DIR / "cornerRES.lib"
+    mod = t.MODELS_DIR / "resistors_mod.lib"
+    ctext = corner.read_text()
+    sec = re.search(rf"^\.LIB\s+{section}\b(.*?)^\.ENDL", ctext, re.M | re.S | re.I)
+    if not sec:
+        raise RuntimeError(f"no section {section} in {corner}")
+    m = re.search(rf"rsh_{kind}\s*=\s*(\S+)", sec.group(1))
+    rsh = _num(m.group(1))
+    mtext = mod.read_text()
+    sub = re.search(rf"^\.subckt\s+{kind}\b(.*?)^\.ends", mtext, re.M | re.S | re.I).group(1)
+    weff = re.search(r"weff\s*=\s*w\s*\+\s*(\S+)", sub).group(1)
+    rz = re.search(r"rzspec\s*=\s*(\S+)", sub).group(1)
+    xw = re.search(r"^\+\s*xw\s*=\s*(\S+)", sub, re.M).group(1)   # model card, in um
+    dw = _num(weff) * 1e6 + float(xw)
+    return ResModel(kind, rsh, dw, _num(rz) * 1e6,
+                    f"{corner.name} {section} rsh_{kind}; {mod.name} .subckt {kind} "
+                    f"weff/rzspec and model card xw")
+
+
+def resistance(kind: str, w: float, l: float, segments: int = 1) -> float:
+    """Typical (res_typ, 27 C) resistance of ``segments`` series strips of total
+    body length ``l``."""
+    m = model_params(kind)
+    ls = l / segments
+    return segments * (m.rsh * ls / (w + m.dw) + 2 * m.rzspec / w)
+
+
+# --- current limits (kit tech LEF) -----------------------------------------------------------
+TECH_LEF = t.KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
+CONT_IMAX_SOURCE = ("ASSUMPTION: the kit gives no DC limit for Cont; the tech LEF's Via1 "
+                    "DCCURRENTDENSITY AVERAGE (mA per cut) is used for Cont")
+
+
+@functools.lru_cache(maxsize=None)
+def lef_dc_density(layer: str) -> float:
+    """``DCCURRENTDENSITY AVERAGE`` of ``layer`` in the kit tech LEF (mA/um or mA/cut)."""
+    text = TECH_LEF.read_text()
+    m = re.search(rf"^LAYER\s+{layer}\b(.*?)^END\s+{layer}\b", text, re.M | re.S)
+    d = re.search(r"DCCURRENTDENSITY\s+AVERAGE\s+([\d.eE+-]+)", m.group(1))
+    return float(d.group(1))
+
+
+def cont_imax_ma() -> float:
+    return lef_dc_density("Via1")
+
+
+def m1_jmax_ma_per_um() -> float:
+    return lef_dc_density("Metal1")
+
+
+# --- geometry from the tech ---------------------------------------------------------------
+_CW = t.Cont.width
+_CS = t.Cont.min_space
+_ENC_POLY = t.enclosure(t.Cont, t.GatPoly)[0]
+_M1_END = t.enclosure(t.Cont, t.Metal1, top=True)[1]
+
+
+def contacts_per_end(kind: str, w: float) -> int:
+    """Contacts across a head of width ``w`` (as many as fit)."""
+    return int(math.floor((w - 2 * _ENC_POLY - _CW) / (_CW + _CS) + 1e-9)) + 1
+
+
+def strip_gap() -> float:
+    """Space between neighbouring strips: poly space (Gat.b) and the wide-metal Metal1
+    space (M1.e) between their full-width head pads."""
+    return snap_up(max(t.GatPoly.min_space, _m1_space()[0]))
+
+
+def head_ext(kind: str) -> float:
+    """Poly head beyond the body: contact space to the body, contact, enclosure."""
+    r = t.resistor(kind)
+    return snap(r.min_contact_space + _CW + _ENC_POLY)
+
+
+def cont_y(kind: str) -> float:
+    """Contact row centre distance from the body end."""
+    return snap(t.resistor(kind).min_contact_space + _CW / 2)
+
+
+@dataclass(frozen=True)
+class Plan:
+    kind: str
+    w: float
+    seg_l: float
+    segments: int
+    total_l: float
+    ohms: float          # typical resistance of one resistor as drawn
+    contacts: int        # per head
+    i_ma: float
+    ma_per_contact: float
+    pad_h: float         # head pad / link track height
+    order: str           # strip order, e.g. "ABBAAB"
+
+
+def plan(kind: str = "rppd", w: float = 1.0, l: float | None = None,
+         ohms: float | None = None,
+         segments: int = 1, i_ma: float = 0.3) -> Plan:
+    """Check the parameters and work out the drawn sizes (ValueError names the rule)."""
+    if kind not in KINDS:
+        raise ValueError(f"kind={kind!r}: must be 'rppd' or 'rsil'")
+    prim = t.resistor(kind)
+    if int(segments) != segments or not 1 <= segments <= MAX_SEGMENTS:
+        raise ValueError(f"segments={segments}: must be an integer 1..{MAX_SEGMENTS}")
+    segments = int(segments)
+    if not w >= prim.min_width - 1e-9:
+        raise ValueError(f"w={w}: below the {kind} minimum width {prim.min_width} um "
+                         f"({_RULE_W[kind]})")
+    if abs(w / G2 - round(w / G2)) > 1e-6:
+        raise ValueError(f"w={w}: not a multiple of {G2} um (twice the {G} um grid: the "
+                         f"strip is centred on grid points)")
+    w = snap(w)
+    l = l or 0.0
+    ohms = ohms or 0.0
+    if (l > 0) == (ohms > 0):
+        raise ValueError(f"l={l}, ohms={ohms}: give exactly one of l (total body length "
+                         f"per resistor, um) or ohms (per resistor, typical)")
+    if l < 0 or ohms < 0:
+        raise ValueError(f"l={l}, ohms={ohms}: must not be negative")
+    m = model_params(kind)
+    if ohms > 0:
+        ends = segments * 2 * m.rzspec / w
+        if ohms <= ends:
+            raise ValueError(f"ohms={ohms}: not above the {ends:.4g} ohm the {2 * segments} "
+                             f"heads alone give at w={w} ({_RULE_L[kind]} cannot be met)")
+        seg_l = _snap2((ohms / segments - 2 * m.rzspec / w) * (w + m.dw) / m.rsh)
+        what = f"ohms={ohms} (l/segment {seg_l} um at w={w}, segments={segments})"
+    else:
+        seg_l = l / segments
+        if abs(seg_l / G2 - round(seg_l / G2)) > 1e-6:
+            near = _snap2(seg_l) * segments
+            raise ValueError(f"l={l}: l/segments={seg_l:g} um is not a multiple of {G2} um "
+                             f"(twice the {G} um grid, strips are centred on grid points); "
+                             f"e.g. l={near:g}")
+        seg_l = snap(seg_l)
+        what = f"l={l} (l/segment {seg_l} um, segments={segments})"
+    if seg_l < prim.min_length - 1e-9:
+        raise ValueError(f"{what}: strip length below the {kind} minimum length "
+                         f"{prim.min_length} um ({_RULE_L[kind]})")
+    n = contacts_per_end(kind, w)
+    if not i_ma > 0:
+        raise ValueError(f"i_ma={i_ma}: the design current must be positive")
+    per = i_ma / n
+    if per > cont_imax_ma() + 1e-12:
+        raise ValueError(f"i_ma={i_ma}: {per:.3g} mA per contact ({n} per head at w={w}) "
+                         f"exceeds {cont_imax_ma()} mA ({CONT_IMAX_SOURCE})")
+    jm1 = m1_jmax_ma_per_um()
+    if i_ma / w > jm1 + 1e-12:
+        raise ValueError(f"i_ma={i_ma}: Metal1 stubs of width w={w} would carry more than "
+                         f"{jm1} mA/um (tech LEF Metal1 DCCURRENTDENSITY)")
+    pad_h = snap_up(max(_CW + 2 * _M1_END, t.Metal1.min_area / w, i_ma / jm1))
+    order = "".join("AB" if k % 2 == 0 else "BA" for k in range(segments))
+    total = snap(seg_l * segments)
+    return Plan(kind, w, seg_l, segments, total, resistance(kind, w, total, segments),
+                n, i_ma, per, pad_h, order)
+
+
+# --- links between strips --------------------------------------------------------------------
+def _chains(p: Plan):
+    """Per resistor: strip positions in chain order, link list [(pos_a, pos_b, side)],
+    the free end (pos, side) and the start (pos, 'bottom')."""
+    out = {}
+    for r in "AB":
+        pos = [i for i, c in enumerate(p.order) if c == r]
+        links = []
+        for k in range(len(pos) - 1):
+            side = "top" if k % 2 == 0 else "bottom"
+            links.append((pos[k], pos[k + 1], side))
+        end_side = "top" if (len(pos) - 1) % 2 == 0 else "bottom"
+        out[r] = (pos, links, (pos[-1], end_side))
+    return out
+
+
+def _levels(links):
+    """Nesting level of every link on one side (0: nothing inside)."""
+    iv = sorted(links, key=lambda x: x[1] - x[0])
+    lev = {}
+    for a, b in iv:
+        inner = [lev[(c, d)] for (c, d) in lev if a < c and d < b]
+        for (c, d) in lev:   # no crossing links on one layer
+            if (a < c < b < d) or (c < a < d < b):
+                raise AssertionError(f"links {(a, b)} and {(c, d)} cross")
+        lev[(a, b)] = 1 + max(inner) if inner else 0
+    return lev
+
+
+# --- the generator ---------------------------------------------------------------------------
+def _name(p: Plan) -> str:
+    def f(v):
+        return f"{v:g}".replace(".", "p")
+    return f"fascil_resload_{p.kind}_w{f(p.w)}_l{f(p.total_l)}_s{p.segments}"
+
+
+def resload(kind: str = "rppd", w: float = 1.0, l: float | None = None,
+            ohms: float | None = None,
+            segments: int = 1, i_ma: float = 0.3, name: str | None = None) -> Canvas:
+    """Matched load pair VDD-R-OUTP / VDD-R-OUTN in a ptap ring to VSS."""
+    p = plan(kind, w, l, ohms, segments, i_ma)
+    cv = Canvas.new(name or _name(p), list(NETS))
+    prim = t.resistor(kind)
+    w, ls = p.w, p.seg_l
+    pitch = snap(w + strip_gap())
+    xs = [snap(i * pitch) for i in range(2 * p.segments)]
+    chains = _chains(p)
+    out_net = {"A": "OUTP", "B": "OUTN"}
+
+    # nets of every strip end: node k of resistor r sits between its strips k-1 and k
+    ends = {}   # (pos, side) -> net
+    for r, (pos, links, _end) in chains.items():
+        nodes = ["VDD"] + [f"n{r}{k}" for k in range(1, p.segments)] + [out_net[r]]
+        for k, x in enumerate(pos):
+            lo, hi = nodes[k], nodes[k + 1]
+            bottom, top = (lo, hi) if k % 2 == 0 else (hi, lo)
+            ends[(x, "bottom")], ends[(x, "top")] = bottom, top
+            inst = cv.ckt.instantiate(prim, name=f"R{r}{k}", width=w, length=ls)
+            cv.net(bottom).childports += inst.ports["port1"]
+            cv.net(top).childports += inst.ports["port2"]
+            cv.layouter.place(inst, x=xs[x], y=snap(ls / 2))
+
+    # head pads: the full strip width, centred on the contact row
+    hp = p.pad_h
+    yc = {"bottom": snap(-cont_y(kind)), "top": snap(ls + cont_y(kind))}
+    for (x, side), net in ends.items():
+        cv.rect(net, t.Metal1, xs[x] - w / 2, yc[side] - hp / 2, xs[x] + w / 2,
+                yc[side] + hp / 2)
+
+    # links; VDD joins the two chain starts (positions 0 and 1, bottom) at level 0
+    sp = _m1_space()[0]
+    links = {"top": [], "bottom": [(0, 1, "VDD")]}
+    for r, (pos, lk, _e) in chains.items():
+        for a, b, side in lk:
+            links[side].append((a, b, ends[(a, side)]))
+    for side, lst in links.items():
+        lev = _levels([(a, b) for a, b, _n in lst])
+        sgn = -1 if side == "bottom" else 1
+        for a, b, net in lst:
+            k = lev[(a, b)]
+            x0, x1 = xs[a] - w / 2, xs[b] + w / 2
+            c = yc[side] + sgn * k * (hp + sp)     # track centre
+            cv.rect(net, t.Metal1, x0, c - hp / 2, x1, c + hp / 2)
+            if k:
+                for xx in (xs[a], xs[b]):         # stubs from the pads out to the track
+                    y0, y1 = sorted((yc[side], c))
+                    cv.rect(net, t.Metal1, xx - w / 2, y0 - hp / 2, xx + w / 2, y1 + hp / 2)
+
+    # pins
+    cv.label("VDD", t.Metal1, (xs[0] + xs[1]) / 2, yc["bottom"])
+    for r, (_pos, _lk, (x, side)) in chains.items():
+        cv.label(out_net[r], t.Metal1, xs[x], yc[side])
+
+    # rsil: EXTBlock around all the poly (Rsil.e), one rectangle
+    if kind == "rsil":
+        enc = _tech_enc_extblock()
+        he = head_ext(kind)
+        cv.shape(_EXTBlock, xs[0] - w / 2 - enc, -he - enc, xs[-1] + w / 2 + enc,
+                 ls + he + enc)
+
+    # PolyRes over each body: added at GDS export (no such layer in the PDKMaster tech)
+    cv.cell.gds_extra = {POLYRES_GDS: [(xs[i] - w / 2, 0.0, xs[i] + w / 2, ls)
+                                       for i in range(2 * p.segments)]}
+    cv.cell.resload_plan = p
+
+    ring_around(cv, kind="p", net="VSS")
+    return cv
+
+
+def _tech_enc_extblock() -> float:
+    """EXTBlock enclosure of the rsil poly (Rsil.e): the tech's GatPoly-EXTBlock
+    spacing primitive carries the same 0.18 um; Rppd's implant enclosure gives it too."""
+    encs = [e.max() for i, e in zip(t.Rppd.implant, t.Rppd.min_implant_enclosure)
+            if i is _EXTBlock]
+    return encs[0]
+
+
+# --- GDS export with the layers the PDKMaster tech lacks ---------------------------------------
+
+# --- schematic from the parameters ----------------------------------------------------------
+def _um(v: float) -> str:
+    return f"{round(v, 6):g}u"
+
+
+def schematic(kind: str = "rppd", w: float = 1.0, l: float | None = None,
+              ohms: float | None = None,
+              segments: int = 1, i_ma: float = 0.3, name: str | None = None,
+              series: str = "merged") -> str:
+    """CDL, pins ``VDD OUTP OUTN VSS``, written from the parameters.
+
+    ``series="merged"``: one resistor per load with the total length (what a designer
+    writes; the kit LVS merges the layout's series strips).  ``series="split"``: every
+    strip as its own resistor with internal nets.
+    """
+    p = plan(kind, w, l, ohms, segments, i_ma)
+    nm = name or _name(p)
+    lines = [f"* resload {kind} w={p.w} l={p.total_l} ({p.segments} x {p.seg_l}) um, "
+             f"typ {p.ohms:.1f} ohm per load, {p.contacts} contacts per head",
+             f".SUBCKT {nm} VDD OUTP OUTN VSS"]
+    for r, out in (("P", "OUTP"), ("N", "OUTN")):
+        if series == "merged":
+            lines.append(f"R{r} VDD {out} VSS {kind} w={_um(p.w)} l={_um(p.total_l)} b=0 m=1")
+        elif series == "split":
+            nodes = ["VDD"] + [f"n{r}{k}" for k in range(1, p.segments)] + [out]
+            for k in range(p.segments):
+                lines.append(f"R{r}{k} {nodes[k]} {nodes[k + 1]} VSS {kind} w={_um(p.w)} "
+                             f"l={_um(p.seg_l)} b=0 m=1")
+        else:
+            raise ValueError(f"series={series!r}: 'merged' or 'split'")
+    lines.append(f".ENDS {nm}")
+    return "\n".join(lines) + "\n"
+
+
+RESLOAD = register(PCellDef(
+    name="resload",
+    description="Matched poly load pair VDD-R-OUTP / VDD-R-OUTN (rppd/rsil) in a ptap ring",
+    params=(Param("kind", "string", "rppd", "rppd or rsil", choices=KINDS),
+            Param("w", "double", 1.0, "Resistor width (um)"),
+            Param("l", "double", 10.0, "Total body length per resistor (um); 0 = use ohms"),
+            Param("ohms", "double", 0.0, "Target resistance per resistor, typical (ohm); "
+                                         "0 = use l"),
+            Param("segments", "int", 1, "Series strips per resistor (order AB BA AB ...)"),
+            Param("i_ma", "double", 0.3, "Design DC current per resistor (mA)")),
+    generator=resload,
+    schematic=schematic,
+    tags=("primitive",),
+))
