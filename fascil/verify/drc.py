@@ -7,13 +7,13 @@ traceback or left no .lyrdb is a failure, whatever the kit's summary line said.
 from __future__ import annotations
 
 import re
-import subprocess
 import xml.etree.ElementTree as ET
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import tech
+from ._kit import run_kit
 
 #: The only switches passed to run_drc.py besides path/run_dir/topcell.  Never add
 #: --disable_extra_rules, --no_feol, --no_beol, --no_offgrid ... (they skip rules).
@@ -69,8 +69,6 @@ def parse_lyrdb(path: Path) -> Counter:
 def run_drc(gds: Path | str, *, run_dir: Path | str, topcell: str | None = None,
             mp: int = 1, timeout: float = 1800.0) -> DrcResult:
     """Run the kit DRC deck on ``gds`` and return violations by rule."""
-    import time
-
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -83,18 +81,10 @@ def run_drc(gds: Path | str, *, run_dir: Path | str, topcell: str | None = None,
     if mp > 1:
         cmd.append(f"--mp={mp}")
     res = DrcResult(gds=gds, topcell=topcell, run_dir=run_dir)
-    t0 = time.monotonic()
-    log = run_dir / "run_drc.out"
-    try:
-        with open(log, "w") as fh:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout,
-                                  cwd=run_dir)
-    except subprocess.TimeoutExpired:
+    rc, res.seconds, text = run_kit(cmd, run_dir, "run_drc.out", timeout)
+    if rc is None:
         res.problems.append(f"timed out after {timeout:.0f} s")
         return res
-    res.seconds = time.monotonic() - t0
-    text = log.read_text(errors="replace")
-    text += "".join(p.read_text(errors="replace") for p in run_dir.glob("*.log"))
     bad = [ln for ln in text.splitlines()
            if _BAD_LOG.search(ln) and not _VIOLATION_BANNER.search(ln)]
     if bad:
@@ -110,9 +100,9 @@ def run_drc(gds: Path | str, *, run_dir: Path | str, topcell: str | None = None,
             res.problems.append(f"unreadable report {rep.name}: {exc}")
     # Exit code 1 is how the kit reports violations; anything else non-zero, or a
     # non-zero exit without violations in the report, is a broken run.
-    if proc.returncode != 0 and not (proc.returncode == 1 and found_violations
+    if rc != 0 and not (rc == 1 and found_violations
                                      and res.count > 0):
-        res.problems.append(f"run_drc.py exit code {proc.returncode}")
-    if proc.returncode == 0 and res.count > 0:
+        res.problems.append(f"run_drc.py exit code {rc}")
+    if rc == 0 and res.count > 0:
         res.problems.append("kit reported success but its report holds violations")
     return res

@@ -11,12 +11,11 @@ reports every circuit as matched.
 from __future__ import annotations
 
 import re
-import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import tech
+from ._kit import run_kit
 
 LVS_SWITCHES = ("--run_mode=deep",)
 
@@ -85,20 +84,12 @@ def run_lvs(gds: Path | str, cdl: Path | str, *, topcell: str, run_dir: Path | s
         return res
     cmd = [tech.KIT_PYTHON, str(tech.RUN_LVS), f"--layout={gds}", f"--netlist={cdl}",
            f"--run_dir={run_dir}", f"--topcell={topcell}", *LVS_SWITCHES]
-    log = run_dir / "run_lvs.out"
-    t0 = time.monotonic()
-    try:
-        with open(log, "w") as fh:
-            proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT, timeout=timeout,
-                                  cwd=run_dir)
-    except subprocess.TimeoutExpired:
+    rc, res.seconds, text = run_kit(cmd, run_dir, "run_lvs.out", timeout)
+    if rc is None:
         res.problems.append(f"timed out after {timeout:.0f} s")
         return res
-    res.seconds = time.monotonic() - t0
-    text = log.read_text(errors="replace")
-    text += "".join(p.read_text(errors="replace") for p in run_dir.glob("*.log"))
-    if proc.returncode != 0:
-        res.problems.append(f"run_lvs.py exit code {proc.returncode}")
+    if rc != 0:
+        res.problems.append(f"run_lvs.py exit code {rc}")
     bad = [ln for ln in text.splitlines() if _BAD_LOG.search(ln)]
     if bad:
         res.problems.append(f"log says: {bad[0].strip()[:160]}")

@@ -33,10 +33,12 @@ was replaced.
 | `make cells` | builds every catalogue cell (`fascil/catalog.py`) through the KLayout PCell library into `build/gds/`, the driver self-test layouts into `build/cases/`, and the abutment array `build/gds/fascil_abut.gds` |
 | `make drc` | kit DRC (`run_drc.py --no_density`, no rule skipped) on every built cell and the array, in parallel (`JOBS=`), a line per cell and a table |
 | `make lvs` | kit LVS (`run_lvs.py --run_mode=deep`) of every built cell against its hand-written CDL in `cdl/` |
-| `make figures` | redraws `docs/img/template.png` |
+| `make figures` | redraws `docs/img/template.png` and one picture per PCell |
+| `make pcell-doc` | rewrites `docs/pcells.md` from the PCell registry |
 | `make clean` / `make distclean` | remove `build/` / also the venvs |
 
-Targets from `mk/*.mk` (sizing, operating point, …) are described in their docs.
+Targets from `mk/*.mk`: `make nmos-table` (sg13_lv_nmos gm/ID table) and `make op`
+(DC operating-point report), described in `docs/sizing.md`.
 
 ## Using the PCells in KLayout
 
@@ -56,7 +58,8 @@ the rule, and draws nothing.
 | `fascil/tech` | kit facts from the c4m-pdk-ihpsg13g2 tech object; the PDKMaster ↔ SPICE device-name map (`sg13g2_lv_nmos` ↔ `sg13_lv_nmos`); corners; kit paths |
 | `fascil/template` | the template's numbers (`docs/template.md`) and the drawing of its rails, NWell band, ptap ring and bias track |
 | `fascil/layout` | PDKMaster drawing helpers (contacts meeting M1.d, taps, GDS export) |
-| `fascil/pcells` | PCell generators and their KLayout library wrapper |
+| `fascil/primitives` | primitive PCells: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` (`docs/pcells.md`); `mosrow` draws wired rows of MOS fingers |
+| `fascil/pcells` | PCell registry, the KLayout library wrapper, the `frame` (empty template) PCell, figures |
 | `fascil/verify` | kit DRC and LVS drivers, abutment arrays, the `make drc`/`make lvs` runner |
 | `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`) |
 | `fascil/catalog.py` | the fixed cells `make cells` builds, with their LVS reference |
