@@ -10,7 +10,7 @@ from fascil.pcells.klayout_lib import register_library
 
 register_library()
 out = render("frame", {"sites": 8}, Path(globals().get("out", "build/template.png")),
-             lines=((T.NWELL_Y, f"NWell edge y={T.NWELL_Y}"),
+             lines=((T.NWELL_Y, f"row cells' NWell edge y={T.NWELL_Y}"),
                     (T.BIAS_Y, f"bias Metal3 y={T.BIAS_Y:.2f}"),
                     (T.RING_TOP, f"ring top y={T.RING_TOP}")), size=(700, 1100))
 print(f"wrote {out}")

@@ -71,14 +71,32 @@ def test_frame_outline_and_rails(frame):
     assert texts["VSS"][1] < T.RAIL_IN and texts["VDD"][1] > T.HEIGHT - T.RAIL_IN
 
 
-def test_frame_nwell_band(frame):
+def test_current_mode_frame_has_no_nwell(frame):
     ly, c = frame
-    nw = _region(ly, c, "NWell")
-    assert nw.count() == 1
-    b = nw.bbox()
-    assert b.bottom * ly.dbu == pytest.approx(T.NWELL_Y)
-    assert b.top * ly.dbu == pytest.approx(T.HEIGHT)
-    assert (b.left, b.right) == (0, c.bbox().right)
+    li = ly.find_layer(*t.gds_layers["NWell"])
+    assert li is None or c.shapes(li).is_empty()
+
+
+def test_frame_abuts_row_cell_nwell(frame, tmp_path):
+    """A row cell's NWell band (y = NWELL_Y .. HEIGHT) reaches its edge: a frame with
+    such a neighbour on both sides is DRC clean."""
+    from fascil.verify.drc import run_drc
+    ly, c = frame
+    lay = kdb.Layout()
+    lay.read(str(BUILD / "gds" / "fascil_frame8.gds"))
+    fc = lay.cell("fascil_frame8")
+    w = fc.dbbox().width()
+    nb = lay.create_cell("nwell_neighbour")
+    nb.shapes(lay.layer(*t.gds_layers["NWell"])).insert(
+        kdb.DBox(0, T.NWELL_Y, 2 * T.SITE_W, T.HEIGHT))
+    top = lay.create_cell("abut_nwell")
+    top.insert(kdb.DCellInstArray(nb.cell_index(), kdb.DTrans(kdb.DVector(-2 * T.SITE_W, 0))))
+    top.insert(kdb.DCellInstArray(fc.cell_index(), kdb.DTrans()))
+    top.insert(kdb.DCellInstArray(nb.cell_index(), kdb.DTrans(kdb.DVector(w, 0))))
+    gds = tmp_path / "abut_nwell.gds"
+    lay.write(str(gds))
+    res = run_drc(gds, run_dir=tmp_path / "drc", topcell="abut_nwell")
+    assert res.clean, res.summary()
 
 
 def test_frame_bias_track(frame):
@@ -104,9 +122,11 @@ def test_frame_ptap_ring_is_closed_and_inset(frame):
     # pSD stays inside the cell by half a pSD space, so any neighbour abuts
     assert psd.bbox().left * ly.dbu >= T.HALO["pSD"] - 1e-9
     assert (c.bbox().right - psd.bbox().right) * ly.dbu >= T.HALO["pSD"] - 1e-9
-    # ring Activ stays outside the NWell by the substrate-enclosure rule
-    nw = _region(ly, c, "NWell")
-    assert ring.separation_check(nw, int(t.ACTIV_OUTSIDE_NWELL / ly.dbu)).is_empty()
+    # a neighbour's NWell ending at the shared edge stays far enough from the ring
+    assert b.left * ly.dbu >= t.ACTIV_OUTSIDE_NWELL
+    # the ring's Metal1 keeps the wide-metal space from the VDD rail
+    m1_top_ring = b.top * ly.dbu - (T.RING_ACT_W - T.RING_M1_W) / 2
+    assert T.HEIGHT - T.RAIL_IN - m1_top_ring >= T.M1_WIDE_SPACE - 1e-9
 
 
 def _klayout(script, tmp_path):

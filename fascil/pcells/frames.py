@@ -1,4 +1,4 @@
-"""The empty template cell: rails, NWell band with ntap, ptap ring and bias track."""
+"""The empty current-mode template cell: rails, ptap ring and bias track."""
 from __future__ import annotations
 
 import math

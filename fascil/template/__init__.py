@@ -64,8 +64,15 @@ RING_M1_W = snap_up(t.Cont.width + 2 * t.enclosure(t.Cont, t.Metal1, top=True)[1
 #: ring Activ outer edge from the cell edge: pSD (which encloses the ring Activ by the
 #: implant rule) stays half a pSD space inside the cell, so the neighbour can be anything
 RING_INSET = snap_up(HALO["pSD"] + t.PSD_ACTIV_ENC)
-#: top of the ring's upper side: Activ outside NWell keeps the substrate-enclosure rule
-RING_TOP = snap(NWELL_Y - t.ACTIV_OUTSIDE_NWELL)
+#: Metal1 space beside a wide (>= 0.30 um) line such as the rails (M1.e)
+M1_WIDE_SPACE = t.Metal1.space_table[0][1]
+#: top of the ring's upper side: the ring's Metal1 keeps the wide-metal space from the
+#: VDD rail.  Current-mode cells draw no NWell: the whole height inside the ring is
+#: p-substrate for the switching pairs, tails, mirrors and loads.
+RING_TOP = snap(HEIGHT - RAIL_IN - M1_WIDE_SPACE + (RING_ACT_W - RING_M1_W) / 2)
+#: a row cell's NWell reaches its edge; the ring's p+ Activ, inset RING_INSET, keeps the
+#: substrate-enclosure distance from it, so current-mode and row cells abut
+assert RING_INSET >= t.ACTIV_OUTSIDE_NWELL
 
 # --- the ntap strip along VDD (every cell with NWell but no tap cell) ---------------------
 NTAP_ACT_W = RING_ACT_W

@@ -1,5 +1,6 @@
 """Draw the template's fixed parts into a :class:`fascil.layout.Canvas`:
-rails, NWell band with its ntap strip, the ptap ring, the bias track and the pins."""
+rails, the ptap ring, the bias track and the pins (current-mode cells); the NWell
+band with its ntap strip (cells with a CMOS half)."""
 from __future__ import annotations
 
 from pdkmaster.technology import geometry as geo
@@ -52,21 +53,15 @@ def draw_nwell_band(cv: Canvas, width: float, vdd: str = "VDD", ntap: bool = Tru
 
 
 def draw_ptap_ring(cv: Canvas, width: float, vss: str = "VSS"):
-    """ptap ring to ground around the p-substrate half (current-mode cells)."""
+    """ptap ring to ground around the inside of a current-mode cell."""
+    from ..primitives.guardring import draw_ring
+
     x0, x1 = RING_INSET, width - RING_INSET
     y0, y1 = RING_INSET, RING_TOP
     a = RING_ACT_W
-    _tap_bar(cv, vss, x0, y0, x1, y0 + a, kind="p")            # bottom
-    _tap_bar(cv, vss, x0, y1 - a, x1, y1, kind="p")            # top
-    _tap_bar(cv, vss, x0, y0 + a, x0 + a, y1 - a, kind="p")    # left
-    _tap_bar(cv, vss, x1 - a, y0 + a, x1, y1 - a, kind="p")    # right
-    # Metal1 of the sides runs over the corners so the ring's Metal1 is one closed loop
-    for xa in (x0, x1 - a):
-        xc = xa + a / 2
-        cv.rect(vss, t.Metal1, xc - RING_M1_W / 2, y0, xc + RING_M1_W / 2, y1)
+    draw_ring(cv, (x0 + a, y0 + a, x1 - a, y1 - a), kind="p", net=vss, label=False)
     # the bottom side joins the VSS rail
-    yc = y0 + a / 2
-    cv.rect(vss, t.Metal1, x0, RAIL_IN / 2, x1, yc)
+    cv.rect(vss, t.Metal1, x0, RAIL_IN / 2, x1, y0 + a / 2)
 
 
 def draw_bias_track(cv: Canvas, width: float, net: str = BIAS_NET):
@@ -81,7 +76,6 @@ def current_mode_frame(name: str, width: float, nets: list[str]) -> Canvas:
     cv = Canvas.new(name, nets, boundary=geo.Rect(left=0.0, bottom=0.0, right=width,
                                                   top=HEIGHT))
     draw_rails(cv, width)
-    draw_nwell_band(cv, width)
     draw_ptap_ring(cv, width)
     draw_bias_track(cv, width)
     return cv

@@ -45,7 +45,7 @@ pair strip.
 
 Fascil current-mode template frame (no devices)
 
-The empty template cell: rails, NWell band with ntap, ptap ring and bias track.
+The empty current-mode template cell: rails, ptap ring and bias track.
 
 | parameter | type | default | meaning |
 |---|---|---|---|

@@ -5,7 +5,7 @@ code); values that follow from a kit rule are computed there from the PDKMaster 
 object (`fascil/tech`), so this page quotes them but the code never retypes them.
 Coordinates in µm, origin at the cell's lower-left corner.
 
-![empty template cell, 8 sites](img/template.png)
+![empty current-mode template cell, 8 sites](img/template.png)
 
 *`make figures` redraws this picture with `klayout -zz` from the `frame` PCell
 (8 sites = 3.84 µm wide).*
@@ -36,14 +36,14 @@ own Metal1 keeps from it.
 
 | item | value | reason |
 |---|---|---|
-| NWell | from **y = 3.78** to the top edge, across the full cell width | the upper half of every cell is the PMOS half of a CMOS row; current-mode cells use the same band, so a current-mode cell and a row cell abut with one continuous NWell |
-| flipped rows | VDD to VDD | the NWell bands of the two rows merge across the shared VDD rail |
-| ntap strip (cells without tap cells, e.g. current-mode cells) | n+ Activ y = 6.95 … 7.25, 0.335 from the left/right edges, contacts to a Metal1 strip joined to the VDD rail | Activ stays 0.31 µm inside the NWell (`Activ.min_well_enclosure`), below the rail |
+| NWell edge | **y = 3.78** (half height) in every cell with a CMOS part: row cells and the CMOS half of mixed cells (converters); NWell from there to the top edge, across the full width | the upper half holds the PMOS, the lower half the NMOS; all such cells abut with one continuous NWell, and flipped rows (VDD to VDD) merge their bands across the shared rail |
+| ntap strip (cells with NWell and no tap cell) | n+ Activ y = 6.95 … 7.25, 0.335 from the left/right edges, contacts to a Metal1 strip joined to the VDD rail | Activ 0.31 µm inside the NWell (`Activ.min_well_enclosure`), below the rail (`draw_nwell_band`) |
+| current-mode cells | **no NWell** | their whole height inside the ptap ring is p-substrate for pairs, tails, mirrors and loads; a row cell's NWell ending at the shared edge stays 0.335 µm from the ring's p+ Activ, more than the 0.31 µm `Activ.min_substrate_enclosure` needs, so current-mode and row cells abut in any order (tested: a frame between two NWell-band neighbours is DRC clean) |
 
-In a row cell the lower half (0 … 3.78) holds the NMOS, the upper half the PMOS. In a
-current-mode cell the lower half holds the NMOS switching pairs, tails and mirrors
-inside the ptap ring; the NWell band holds the ntap and is where PMOS loads
-(`pmosload`) and the CMOS half of the CML-to-CMOS converters go.
+An earlier draft gave current-mode cells the NWell band too; it left only 2.1 µm of
+height for the NMOS rows inside the ring, less than one wired row of fingers needs
+(finger + gate buses above + source/drain buses below, about W + 3.4 µm with
+`fascil/primitives/mosrow.py`). Without it the inside is 5.7 µm tall.
 
 ## Bias track (Metal3)
 
@@ -77,22 +77,21 @@ spacing rule from the cell's left and right edges, so any two cells abut:
 
 | item | value | reason |
 |---|---|---|
-| ring | closed loop of p+ Activ (pSD) with a row of contacts and Metal1, tied to VSS | every current-mode cell is ringed by ptap to ground |
+| ring | closed loop of p+ Activ (pSD) with a row of contacts and Metal1, tied to VSS, drawn by `guardring.draw_ring` (contacts keep Cnt.b at the corners) | every current-mode cell is ringed by ptap to ground |
 | Activ width | **0.30** | one contact (0.16) plus the Activ enclosure of Cont (0.07) on each side |
 | Metal1 width | **0.26** | contact plus 0.05 end enclosure; kept below 0.30 µm so the 0.18 µm (not 0.22 µm) Metal1 space applies between the rings of two abutted cells |
 | outer edge inset | **0.335** from the left, right and bottom edges | the pSD around the ring (0.18 µm implant enclosure) then stays 0.155 µm (half the pSD space) inside the cell: any neighbour, ring or row cell, abuts without a pSD or Activ conflict |
-| top of the ring | **y = 3.47** | 0.31 µm below the NWell edge (`Activ.min_substrate_enclosure`) |
-| inside, free for devices | Activ from y = 0.845 to 2.96 (ring + Activ space 0.21) | |
+| top of the ring | Activ **y = 7.06** | the ring's Metal1 (top at 7.04) keeps the 0.22 µm wide-metal space (M1.e) from the VDD rail (7.26) |
+| inside, free for devices | Activ from y = 0.845 to 6.55 (ring + Activ space 0.21) | |
 | join to VSS | the bottom side's Metal1 is joined to the VSS rail | |
 | narrowest frame | 5 sites (2.40 µm) | two ring sides, their inset, and between them two pSD enclosures plus the pSD space (rule pSD.b); the `frame` PCell refuses fewer, naming the rule |
 
 **Two abutted current-mode cells do not merge their ring sides:** each keeps its own
-side, 0.67 µm apart Activ-to-Activ, and they share the VSS rail (which both rings join)
-and the NWell band. Sharing a single ring side across the edge would save about
+side, 0.67 µm apart Activ-to-Activ, and they share the VSS rail (which both rings join). Sharing a single ring side across the edge would save about
 0.6 µm per abutment, but would force every row cell to keep its n+ Activ clear of a
 ptap in the neighbour; the inset ring lets row cells and current-mode cells abut in
 any order. Latch-up rule LU.b (every n+ Activ within 20 µm of a pSD tie) is met by
-construction, since no device in a 7.56 µm cell is more than 3.8 µm from the ring.
+construction, since no device inside the ring of a 7.56 µm cell is more than 3 µm from it.
 
 ## Checks
 
@@ -100,5 +99,5 @@ construction, since no device in a 7.56 µm cell is more than 3.8 µm from the r
 array (`fascil_abut`: every ordered pair of cells side by side in a normal row and in a
 flipped, alternately mirrored row, plus rows of 4 of each) and runs the kit DRC
 (`run_drc.py --no_density`, no rule skipped) on every cell and on the array;
-`tests/test_template.py` checks the drawn rails, NWell band, bias track and ring against
-these numbers and the tech LEF's tracks.
+`tests/test_template.py` checks the drawn rails, bias track and ring against these
+numbers and the tech LEF's tracks, and the abutment of a frame with NWell-band neighbours.
