@@ -32,6 +32,10 @@ CELLS: list[Entry] = [
           no_lvs="template frame without devices: nothing to compare"),
     Entry("fascil_frame8", "frame", {"sites": 8},
           no_lvs="template frame without devices: nothing to compare"),
+    Entry("cml_buf_500u", "cml_buf", {"i_tail_ua": 500}, cdl="cml_buf_500u.cdl"),
+    Entry("cml_buf_1000u", "cml_buf", {"i_tail_ua": 1000}, cdl="cml_buf_1000u.cdl"),
+    Entry("cml_buf_2000u", "cml_buf", {"i_tail_ua": 2000}, cdl="cml_buf_2000u.cdl"),
+    Entry("cml_dlatch_1000u", "cml_dlatch", {"i_tail_ua": 1000}, cdl="cml_dlatch_1000u.cdl"),
 ]
 
 

@@ -53,4 +53,5 @@ def load_all() -> dict[str, PCellDef]:
     from . import frames  # noqa: F401
     for mod in ("diffpair", "mirror", "pmosload", "resload", "guardring"):
         importlib.import_module(f"fascil.primitives.{mod}")
+    importlib.import_module("fascil.cells.cml")
     return REGISTRY

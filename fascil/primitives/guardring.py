@@ -228,8 +228,12 @@ class Ring:
 
 
 def draw_ring(cv: Canvas, inner, kind: str = "p", net: str | None = None,
-              label: bool = True) -> Ring:
-    """Draw a ring whose Activ opening is ``inner`` = (x0, y0, x1, y1)."""
+              label: bool = True, top_gaps=()) -> Ring:
+    """Draw a ring whose Activ opening is ``inner`` = (x0, y0, x1, y1).
+
+    ``top_gaps``: x intervals (x0, x1) where other Metal1 crosses the top side (e.g.
+    a supply strap): there the top side keeps its Activ but has no contacts and no
+    Metal1, which stop the wide-metal Metal1 space (M1.e) short of the interval."""
     if kind not in KINDS:
         raise ValueError(f"kind={kind!r}: must be 'p' or 'n'")
     net = net or KINDS[kind]
@@ -249,9 +253,18 @@ def draw_ring(cv: Canvas, inner, kind: str = "p", net: str | None = None,
     else:
         vkw.update(bottom_implant=None, bottom_well=t.NWell, well_net=n)
     # contacts: top/bottom rows over the full width (corners included) ...
-    for yc in (snap(Y0 + a / 2), snap(Y1 - a / 2)):
+    m1_sp = max(sp for _w, sp in [(0, t.Metal1.min_space), *t.Metal1.space_table]
+                if sp < 0.5)          # M1.e: the crossing metal may be wide
+    keep_out = [(g0 - m1_sp, g1 + m1_sp) for g0, g1 in top_gaps]
+    c_half = _CW / 2 + t.enclosure(t.Cont, t.Metal1, top=True)[1]
+
+    def clear(x):
+        return all(x + c_half <= k0 or x - c_half >= k1 for k0, k1 in keep_out)
+
+    for yc, gaps in ((snap(Y0 + a / 2), False), (snap(Y1 - a / 2), True)):
         for x in _contact_centres(X0 + _ENC_ACT, X1 - _ENC_ACT):
-            cv.via(net, t.Cont, x, yc, **vkw)
+            if not gaps or clear(x):
+                cv.via(net, t.Cont, x, yc, **vkw)
     # ... left/right columns keep Cont.min_space from the corner contacts
     lo = iy0 - _ENC_ACT + _CS
     hi = iy1 + _ENC_ACT - _CS
@@ -261,7 +274,13 @@ def draw_ring(cv: Canvas, inner, kind: str = "p", net: str | None = None,
     # Metal1: a closed rectangular loop, sides running over the corners
     m0, m1 = _M1_INSET, RING_M1_W
     cv.rect(net, t.Metal1, X0 + m0, Y0 + m0, X1 - m0, Y0 + m0 + m1)
-    cv.rect(net, t.Metal1, X0 + m0, Y1 - m0 - m1, X1 - m0, Y1 - m0)
+    xa = X0 + m0
+    for k0, k1 in sorted(keep_out):
+        if k0 > xa:
+            cv.rect(net, t.Metal1, xa, Y1 - m0 - m1, snap(k0), Y1 - m0)
+        xa = max(xa, snap(k1))
+    if xa < X1 - m0:
+        cv.rect(net, t.Metal1, xa, Y1 - m0 - m1, X1 - m0, Y1 - m0)
     cv.rect(net, t.Metal1, X0 + m0, Y0 + m0, X0 + m0 + m1, Y1 - m0)
     cv.rect(net, t.Metal1, X1 - m0 - m1, Y0 + m0, X1 - m0, Y1 - m0)
     if label:

@@ -33,6 +33,16 @@ M1_BUS_W = M1_STRAP_W
 M1_BUS_PITCH = snap_up(max(M1_BUS_W + t.Metal1.min_space, POLY_PAD + t.GatPoly.min_space))
 
 
+def gate_offset() -> float:
+    """Distance from the diffusion edge to the first gate bus centre: poly contact
+    to Activ (Cnt.f), poly pad to Activ (Gat.d), and the bus's Metal1 space to the
+    source/drain contacts' Metal1 (which ends its wide enclosure past the contacts)."""
+    m1_reach = t.enclosure(t.Cont, t.Metal1, top=True)[1] - t.enclosure(t.Cont, t.Activ)[0]
+    return snap_up(max(t.CONT_ACTIV_SPACE + t.Cont.width / 2,
+                       t.GATE_POLY_ACTIV_SPACE + POLY_PAD / 2,
+                       m1_reach + t.Metal1.min_space + M1_BUS_W / 2))
+
+
 @dataclass
 class Finger:
     gate: str
@@ -58,6 +68,13 @@ class MosRow:
     w: float                    # finger width (um)
     strips: list[Strip]
     bulk: str = "VSS"
+    #: gate nets in level order (nearest the diffusion first); default: order met
+    gate_order: list[str] | None = None
+    #: source/drain bus nets in level order (nearest the diffusion first)
+    sd_order: list[str] | None = None
+    #: source/drain nets whose straps run straight to a y (e.g. a ring's Metal1 side)
+    #: instead of to a bus: {net: y}
+    straps_to: dict[str, float] = field(default_factory=dict)
     # results of draw()
     sd_x: list[float] = field(default_factory=list)
     gate_x: list[float] = field(default_factory=list)
@@ -75,14 +92,29 @@ class MosRow:
         return [f for s in self.strips for f in s.gates]
 
     def gate_levels(self) -> list[str]:
-        return list(dict.fromkeys(f.gate for f in self.gates))
+        met = list(dict.fromkeys(f.gate for f in self.gates))
+        if self.gate_order is None:
+            return met
+        if sorted(self.gate_order) != sorted(met):
+            raise ValueError(f"gate_order {self.gate_order} must list the gate nets {met}")
+        return list(self.gate_order)
 
     def sd_levels(self) -> list[str]:
-        """Source/drain nets in the order met; each gets its own Metal2 bus."""
-        return list(dict.fromkeys(self.sd))
+        """Source/drain nets in the order met; each gets its own Metal2 bus (except
+        those in ``straps_to``)."""
+        met = [n for n in dict.fromkeys(self.sd) if n not in self.straps_to]
+        if self.sd_order is None:
+            return met
+        if sorted(self.sd_order) != sorted(met):
+            raise ValueError(f"sd_order {self.sd_order} must list the bus nets {met}")
+        return list(self.sd_order)
 
-    def draw(self, cv: Canvas, x0: float = 0.0, y0: float = 0.0) -> "MosRow":
-        """Draw with the left edge of the first diffusion at x0, its bottom at y0."""
+    def draw(self, cv: Canvas, x0: float = 0.0, y0: float = 0.0,
+             gates_below: bool = False) -> "MosRow":
+        """Draw with the left edge of the first diffusion at x0, its bottom at y0.
+        Gate buses go above the diffusion and source/drain buses below it, or the
+        other way round with ``gates_below``.  Levels are stacked outward in the order
+        of :meth:`gate_levels` / :meth:`sd_levels`."""
         from pdkmaster.design.layout import MOSFETInstSpec
 
         prim = t.mosfet(self.device)
@@ -90,7 +122,7 @@ class MosRow:
         half_c = t.Cont.width / 2
         x_next = x0
         a_l = a_b = a_r = a_t = None
-        sd_m1_top = None
+        sd_m1_top = sd_m1_bot = None
         n = 0
         for strip in self.strips:
             specs = []
@@ -110,8 +142,9 @@ class MosRow:
             if a_l is None:
                 a_l, a_b, a_t = act.left + dx, act.bottom + dy, act.top + dy
             a_r = act.right + dx
-            top_m1 = lay.bounds(mask=t.Metal1.mask).top + dy
-            sd_m1_top = top_m1 if sd_m1_top is None else max(sd_m1_top, top_m1)
+            mb = lay.bounds(mask=t.Metal1.mask)
+            sd_m1_top = mb.top + dy if sd_m1_top is None else max(sd_m1_top, mb.top + dy)
+            sd_m1_bot = mb.bottom + dy if sd_m1_bot is None else min(sd_m1_bot, mb.bottom + dy)
             # x of contact columns and gates, with transistors_layout's spacing
             x = act.left + dx + t.enclosure(t.Cont, t.Activ)[0] + half_c
             self.sd_x.append(snap(x))
@@ -123,21 +156,25 @@ class MosRow:
             x_next = a_r + max(t.Activ.min_space, POLY_PAD + t.GatPoly.min_space)
         self.active = (a_l, a_b, a_r, a_t)
 
-        # gate contacts above the diffusion, one level per gate net
-        poly_top = a_t + t.POLY_ACTIVE_EXT
-        strap_top = a_t - t.enclosure(t.Cont, t.Activ)[0]      # see the straps below
-        sd_m1_top = max(sd_m1_top, strap_top)
-        y_lvl0 = snap_up(max(a_t + t.CONT_ACTIV_SPACE + t.Cont.width / 2,
-                             a_t + t.GATE_POLY_ACTIV_SPACE + POLY_PAD / 2,
-                             sd_m1_top + t.Metal1.min_space + M1_BUS_W / 2))
+        # s: +1 when the gates go up (above the diffusion), -1 when they go down
+        sgn = -1.0 if gates_below else 1.0
+        g_edge, s_edge = (a_b, a_t) if gates_below else (a_t, a_b)
+        enc = t.enclosure(t.Cont, t.Activ)[0]
+        strap_end = g_edge - sgn * enc            # straps stop at the contacts' end
+        # how far the source/drain Metal1 reaches towards the gate side
+        sd_m1_reach = sgn * ((sd_m1_bot if gates_below else sd_m1_top) - g_edge)
+        sd_m1_reach = max(sd_m1_reach, -enc)
+        off = max(gate_offset(), snap_up(sd_m1_reach + t.Metal1.min_space + M1_BUS_W / 2))
+        poly_end = g_edge + sgn * t.POLY_ACTIVE_EXT
         for k, net in enumerate(self.gate_levels()):
-            y = snap(y_lvl0 + k * M1_BUS_PITCH)
+            y = snap(g_edge + sgn * (off + k * M1_BUS_PITCH))
             self.gate_bus_y[net] = y
             xs = [gx for gx, f in zip(self.gate_x, self.gates) if f.gate == net]
             for gx, f in zip(self.gate_x, self.gates):
                 if f.gate != net:
                     continue
-                cv.rect(net, t.GatPoly, gx - f.l / 2, poly_top - 0.01, gx + f.l / 2, y)
+                y_a, y_b = sorted((poly_end - sgn * 0.01, y))
+                cv.rect(net, t.GatPoly, gx - f.l / 2, y_a, gx + f.l / 2, y_b)
                 cv.via(net, t.Cont, gx, y, bottom=t.GatPoly)
                 cv.rect(net, t.GatPoly, gx - POLY_PAD / 2, y - POLY_PAD / 2,
                         gx + POLY_PAD / 2, y + POLY_PAD / 2)
@@ -147,18 +184,19 @@ class MosRow:
                 grow = (t.Metal1.min_area / M1_BUS_W - (right - left)) / 2
                 left, right = left - grow, right + grow
             cv.rect(net, t.Metal1, left, y - M1_BUS_W / 2, right, y + M1_BUS_W / 2)
-        top = max(self.gate_bus_y.values()) + M1_BUS_W / 2
+        g_far = [y + sgn * M1_BUS_W / 2 for y in self.gate_bus_y.values()]
 
-        # source/drain straps down to one Metal2 bus per net below the diffusion
+        # source/drain straps to one Metal2 bus per net on the other side
         via_enc = t.enclosure(t.Via1, t.Metal1)[1]      # wide Metal1 enclosure of Via1
-        y_bus0 = snap(a_b - t.Metal2.min_space - M2_BUS_W / 2)
+        y_bus0 = s_edge - sgn * (t.Metal2.min_space + M2_BUS_W / 2)
         for k, net in enumerate(self.sd_levels()):
-            y = snap(y_bus0 - k * M2_BUS_PITCH)
+            y = snap(y_bus0 - sgn * k * M2_BUS_PITCH)
             self.sd_bus_y[net] = y
             xs = [sx for sx, n in zip(self.sd_x, self.sd) if n == net]
+            far = y - sgn * (t.Via1.width / 2 + via_enc)
             for sx in xs:
-                cv.rect(net, t.Metal1, sx - M1_STRAP_W / 2, y - t.Via1.width / 2 - via_enc,
-                        sx + M1_STRAP_W / 2, strap_top)
+                y_a, y_b = sorted((far, strap_end))
+                cv.rect(net, t.Metal1, sx - M1_STRAP_W / 2, y_a, sx + M1_STRAP_W / 2, y_b)
                 cv.via(net, t.Via1, sx, y, bottom_enclosure="tall", top_enclosure="wide")
             m2_end = t.enclosure(t.Via1, t.Metal2, top=True)[1]
             left = min(xs) - t.Via1.width / 2 - m2_end
@@ -167,8 +205,13 @@ class MosRow:
             if short > 0:
                 left, right = left - snap_up(short / 2), right + snap_up(short / 2)
             cv.rect(net, t.Metal2, left, y - M2_BUS_W / 2, right, y + M2_BUS_W / 2)
-        bottom = min(self.sd_bus_y.values()) - t.Via1.width / 2 - via_enc
-        self.extent = (a_l, bottom, a_r, top)
+        for net, y in self.straps_to.items():
+            for sx in [sx for sx, n in zip(self.sd_x, self.sd) if n == net]:
+                y_a, y_b = sorted((y, strap_end))
+                cv.rect(net, t.Metal1, sx - M1_STRAP_W / 2, y_a, sx + M1_STRAP_W / 2, y_b)
+        s_far = [y - sgn * (t.Via1.width / 2 + via_enc) for y in self.sd_bus_y.values()]
+        ys = g_far + s_far
+        self.extent = (a_l, min(ys), a_r, max(ys))
         return self
 
     # -- connections after draw() ----------------------------------------------------
@@ -179,13 +222,14 @@ class MosRow:
         return snap(a_l - off) if side == "left" else snap(a_r + off)
 
     def tie_gate_to_sd(self, cv: Canvas, net: str, side: str = "left") -> None:
-        """Join gate bus ``net`` (Metal1, above) to source/drain bus ``net`` (Metal2,
-        below) with a Metal1 jumper beside the row: a diode connection."""
+        """Join gate bus ``net`` (Metal1) to source/drain bus ``net`` (Metal2) with a
+        Metal1 jumper beside the row: a diode connection."""
         x = self.jumper_x(side)
         yg, ys = self.gate_bus_y[net], self.sd_bus_y[net]
         via_enc = t.enclosure(t.Via1, t.Metal1)[1]
-        cv.rect(net, t.Metal1, x - M1_STRAP_W / 2, ys - t.Via1.width / 2 - via_enc,
-                x + M1_STRAP_W / 2, yg + M1_BUS_W / 2)
+        reach = t.Via1.width / 2 + via_enc
+        y_a, y_b = min(ys - reach, yg - M1_BUS_W / 2), max(ys + reach, yg + M1_BUS_W / 2)
+        cv.rect(net, t.Metal1, x - M1_STRAP_W / 2, y_a, x + M1_STRAP_W / 2, y_b)
         gx = [gx for gx, f in zip(self.gate_x, self.gates) if f.gate == net]
         edge = min(gx) if side == "left" else max(gx)
         cv.rect(net, t.Metal1, min(x, edge), yg - M1_BUS_W / 2, max(x, edge), yg + M1_BUS_W / 2)

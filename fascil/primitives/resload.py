@@ -287,42 +287,64 @@ def _name(p: Plan) -> str:
     return f"fascil_resload_{p.kind}_w{f(p.w)}_l{f(p.total_l)}_s{p.segments}"
 
 
-def resload(kind: str = "rppd", w: float = 1.0, l: float | None = None,
-            ohms: float | None = None,
-            segments: int = 1, i_ma: float = 0.3, name: str | None = None) -> Canvas:
-    """Matched load pair VDD-R-OUTP / VDD-R-OUTN in a ptap ring to VSS."""
-    p = plan(kind, w, l, ohms, segments, i_ma)
-    cv = Canvas.new(name or _name(p), list(NETS))
-    prim = t.resistor(kind)
+def draw_loads(cv: Canvas, p: Plan, x0: float = 0.0, y0: float = 0.0,
+               flip: bool = False, nets: dict | None = None, vdd_link: bool = True,
+               pad_h: float | None = None) -> dict:
+    """Draw the load pair of plan ``p`` into ``cv`` with its local origin at (x0, y0)
+    (mirrored about x when ``flip``: the VDD heads then face up).  ``nets`` renames
+    VDD/OUTP/OUTN.  Without ``vdd_link`` the two VDD heads are not joined in Metal1
+    (the caller takes each head up on Metal2, which then carries the current; the
+    head pads may then be as low as ``pad_h``).  Returns the head centre of each pin
+    net {net: (x, y)}; without the link also {"VDD_A": .., "VDD_B": ..}."""
+    nets = {"VDD": "VDD", "OUTP": "OUTP", "OUTN": "OUTN", **(nets or {})}
+    fy = -1.0 if flip else 1.0
+
+    def X(x):
+        return snap(x0 + x)
+
+    def Y(y):
+        return snap(y0 + fy * y)
+
+    def rect(net, layer, xa, ya, xb, yb):
+        ya, yb = sorted((Y(ya), Y(yb)))
+        cv.rect(nets.get(net, net), layer, X(xa), ya, X(xb), yb)
+
+    prim = t.resistor(p.kind)
     w, ls = p.w, p.seg_l
     pitch = snap(w + strip_gap())
     xs = [snap(i * pitch) for i in range(2 * p.segments)]
     chains = _chains(p)
     out_net = {"A": "OUTP", "B": "OUTN"}
+    tag = cv.cell.name if nets["OUTP"] == "OUTP" else nets["OUTP"]
 
     # nets of every strip end: node k of resistor r sits between its strips k-1 and k
     ends = {}   # (pos, side) -> net
     for r, (pos, links, _end) in chains.items():
-        nodes = ["VDD"] + [f"n{r}{k}" for k in range(1, p.segments)] + [out_net[r]]
+        nodes = ["VDD"] + [f"n{tag}{r}{k}" for k in range(1, p.segments)] + [out_net[r]]
         for k, x in enumerate(pos):
             lo, hi = nodes[k], nodes[k + 1]
             bottom, top = (lo, hi) if k % 2 == 0 else (hi, lo)
             ends[(x, "bottom")], ends[(x, "top")] = bottom, top
-            inst = cv.ckt.instantiate(prim, name=f"R{r}{k}", width=w, length=ls)
-            cv.net(bottom).childports += inst.ports["port1"]
-            cv.net(top).childports += inst.ports["port2"]
-            cv.layouter.place(inst, x=xs[x], y=snap(ls / 2))
+            inst = cv.ckt.instantiate(prim, name=f"R{tag}{r}{k}", width=w, length=ls)
+            b, tp = (top, bottom) if flip else (bottom, top)
+            cv.net(nets.get(b, b)).childports += inst.ports["port1"]
+            cv.net(nets.get(tp, tp)).childports += inst.ports["port2"]
+            cv.layouter.place(inst, x=X(xs[x]), y=Y(ls / 2))
 
     # head pads: the full strip width, centred on the contact row
-    hp = p.pad_h
-    yc = {"bottom": snap(-cont_y(kind)), "top": snap(ls + cont_y(kind))}
+    hp = p.pad_h if pad_h is None else pad_h
+    if hp < t.Cont.width + 2 * t.enclosure(t.Cont, t.Metal1, top=True)[1] - 1e-9:
+        raise ValueError(f"pad_h={hp}: below a contact plus its Metal1 enclosure")
+    if vdd_link is False and p.segments != 1:
+        raise ValueError("vdd_link=False needs single-segment loads")
+    yc = {"bottom": snap(-cont_y(p.kind)), "top": snap(ls + cont_y(p.kind))}
     for (x, side), net in ends.items():
-        cv.rect(net, t.Metal1, xs[x] - w / 2, yc[side] - hp / 2, xs[x] + w / 2,
-                yc[side] + hp / 2)
+        rect(net, t.Metal1, xs[x] - w / 2, yc[side] - hp / 2, xs[x] + w / 2,
+             yc[side] + hp / 2)
 
     # links; VDD joins the two chain starts (positions 0 and 1, bottom) at level 0
     sp = _m1_space()[0]
-    links = {"top": [], "bottom": [(0, 1, "VDD")]}
+    links = {"top": [], "bottom": [(0, 1, "VDD")] if vdd_link else []}
     for r, (pos, lk, _e) in chains.items():
         for a, b, side in lk:
             links[side].append((a, b, ends[(a, side)]))
@@ -331,31 +353,46 @@ def resload(kind: str = "rppd", w: float = 1.0, l: float | None = None,
         sgn = -1 if side == "bottom" else 1
         for a, b, net in lst:
             k = lev[(a, b)]
-            x0, x1 = xs[a] - w / 2, xs[b] + w / 2
+            xa, xb = xs[a] - w / 2, xs[b] + w / 2
             c = yc[side] + sgn * k * (hp + sp)     # track centre
-            cv.rect(net, t.Metal1, x0, c - hp / 2, x1, c + hp / 2)
+            rect(net, t.Metal1, xa, c - hp / 2, xb, c + hp / 2)
             if k:
                 for xx in (xs[a], xs[b]):         # stubs from the pads out to the track
-                    y0, y1 = sorted((yc[side], c))
-                    cv.rect(net, t.Metal1, xx - w / 2, y0 - hp / 2, xx + w / 2, y1 + hp / 2)
-
-    # pins
-    cv.label("VDD", t.Metal1, (xs[0] + xs[1]) / 2, yc["bottom"])
-    for r, (_pos, _lk, (x, side)) in chains.items():
-        cv.label(out_net[r], t.Metal1, xs[x], yc[side])
+                    ya, yb = sorted((yc[side], c))
+                    rect(net, t.Metal1, xx - w / 2, ya - hp / 2, xx + w / 2, yb + hp / 2)
 
     # rsil: EXTBlock around all the poly (Rsil.e), one rectangle
-    if kind == "rsil":
+    if p.kind == "rsil":
         enc = _tech_enc_extblock()
-        he = head_ext(kind)
-        cv.shape(_EXTBlock, xs[0] - w / 2 - enc, -he - enc, xs[-1] + w / 2 + enc,
-                 ls + he + enc)
+        he = head_ext(p.kind)
+        ya, yb = sorted((Y(-he - enc), Y(ls + he + enc)))
+        cv.shape(_EXTBlock, X(xs[0] - w / 2 - enc), ya, X(xs[-1] + w / 2 + enc), yb)
 
     # PolyRes over each body: added at GDS export (no such layer in the PDKMaster tech)
-    cv.cell.gds_extra = {POLYRES_GDS: [(xs[i] - w / 2, 0.0, xs[i] + w / 2, ls)
-                                       for i in range(2 * p.segments)]}
-    cv.cell.resload_plan = p
+    extra = cv.cell.__dict__.setdefault("gds_extra", {})
+    for i in range(2 * p.segments):
+        ya, yb = sorted((Y(0.0), Y(ls)))
+        extra.setdefault(POLYRES_GDS, []).append((X(xs[i] - w / 2), ya, X(xs[i] + w / 2), yb))
 
+    pins = {nets["VDD"]: (X((xs[0] + xs[1]) / 2), Y(yc["bottom"]))}
+    if not vdd_link:
+        for r, (pos, _lk, _e) in chains.items():
+            pins[f"VDD_{r}"] = (X(xs[pos[0]]), Y(yc["bottom"]))
+    for r, (_pos, _lk, (x, side)) in chains.items():
+        pins[nets[out_net[r]]] = (X(xs[x]), Y(yc[side]))
+    return pins
+
+
+def resload(kind: str = "rppd", w: float = 1.0, l: float | None = None,
+            ohms: float | None = None,
+            segments: int = 1, i_ma: float = 0.3, name: str | None = None) -> Canvas:
+    """Matched load pair VDD-R-OUTP / VDD-R-OUTN in a ptap ring to VSS."""
+    p = plan(kind, w, l, ohms, segments, i_ma)
+    cv = Canvas.new(name or _name(p), list(NETS))
+    pins = draw_loads(cv, p)
+    for net, (x, y) in pins.items():
+        cv.label(net, t.Metal1, x, y)
+    cv.cell.resload_plan = p
     ring_around(cv, kind="p", net="VSS")
     return cv
 

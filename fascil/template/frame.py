@@ -52,14 +52,16 @@ def draw_nwell_band(cv: Canvas, width: float, vdd: str = "VDD", ntap: bool = Tru
         cv.rect(vdd, t.Metal1, NTAP_INSET, yc, width - NTAP_INSET, HEIGHT - RAIL_IN)
 
 
-def draw_ptap_ring(cv: Canvas, width: float, vss: str = "VSS"):
-    """ptap ring to ground around the inside of a current-mode cell."""
+def draw_ptap_ring(cv: Canvas, width: float, vss: str = "VSS", top_gaps=()):
+    """ptap ring to ground around the inside of a current-mode cell; ``top_gaps``:
+    x intervals where supply straps cross the ring's top side in Metal1."""
     from ..primitives.guardring import draw_ring
 
     x0, x1 = RING_INSET, width - RING_INSET
     y0, y1 = RING_INSET, RING_TOP
     a = RING_ACT_W
-    draw_ring(cv, (x0 + a, y0 + a, x1 - a, y1 - a), kind="p", net=vss, label=False)
+    draw_ring(cv, (x0 + a, y0 + a, x1 - a, y1 - a), kind="p", net=vss, label=False,
+              top_gaps=top_gaps)
     # the bottom side joins the VSS rail
     cv.rect(vss, t.Metal1, x0, RAIL_IN / 2, x1, y0 + a / 2)
 

@@ -1,0 +1,350 @@
+"""Release 1 current-mode cells in the 7.56 um template.
+
+Every cell is one wired row of sg13_lv_nmos fingers (``fascil.primitives.mosrow``,
+gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil load
+pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
+ptap ring, with
+
+* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
+* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* outputs: the drain buses (Metal2) run to the loads' output heads.
+
+Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
+the layout's one-row rule (all fingers of a row share one finger width: the tail gets
+the switching pair's finger width and a whole number of fingers, the load resistor
+is widened until its head contacts carry the tail current).
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from pdkmaster.technology import geometry as geo
+
+from .. import tech as t
+from ..layout import Canvas, snap, snap_up
+from ..primitives import resload as rl
+from ..primitives.diffpair import pair_strip
+from ..primitives.mosrow import (M1_BUS_PITCH, M1_BUS_W, M2_BUS_PITCH, M2_BUS_W, Finger, MosRow, Strip,
+                                 gate_offset)
+from ..sizing import size_cml
+from ..template import (M1_WIDE_SPACE, BIAS_NET, BIAS_Y, HEIGHT, RAIL_IN, RING_ACT_W, RING_INSET,
+                        RING_M1_W, RING_TOP, SITE_W)
+from ..template.frame import draw_bias_track, draw_ptap_ring, draw_rails
+
+#: the switching pair of every cell at 1.2 V: V_sw = I_tail R and DC gain
+V_SW = 0.30
+GAIN = 1.5
+#: gap between the ring's pSD and a content's n+ Activ / between row and loads
+CONTENT_MARGIN = snap_up(t.PSD_ACTIV_ENC + t.spacing("Activ", "pSD") + 0.1)
+LOAD_GAP = 1.0
+#: poly resistor to the ring: the load's implant, the pSD space, the ring's pSD
+RES_MARGIN = snap_up(2 * t.PSD_ACTIV_ENC + t.pSD.min_space)
+
+
+@dataclass(frozen=True)
+class Mos:
+    w: float      # total (um)
+    l: float
+    ng: int
+
+    @property
+    def wf(self) -> float:
+        return round(self.w / self.ng, 6)
+
+
+@dataclass(frozen=True)
+class Devices:
+    """Layout-ready sizes of one current-mode stage (all in um)."""
+    i_tail: float          # A
+    switch: Mos            # each device of the switching (and latching) pair
+    tail: Mos              # the tail / each clocked tail
+    res_kind: str
+    res_w: float
+    res_l: float
+
+
+def load_width(i_tail: float, kind: str) -> float:
+    """Narrowest load width (0.01 um steps) whose head contacts and Metal1 carry
+    I_tail: the current limits of ``resload.plan`` (Cont per cut, Metal1 per um)."""
+    w = t.resistor(kind).min_width
+    i_ma = i_tail * 1e3
+    while (rl.contacts_per_end(kind, w) * rl.cont_imax_ma() < i_ma - 1e-9
+           or w * rl.m1_jmax_ma_per_um() < i_ma - 1e-9):
+        w = round(w + 0.01, 2)
+    return w
+
+
+def devices(i_tail: float, res: str = "rppd", v_sw: float = V_SW, gain: float = GAIN,
+            max_wf: float | None = None) -> Devices:
+    """Sizes for one stage; ``max_wf`` caps the finger width (the row must fit the
+    template: see :func:`max_finger_w`), keeping the sized total W or more."""
+    sz = size_cml(i_tail, v_sw, gain, res, res_w=load_width(i_tail, res))
+    sw = Mos(sz.m_switch.w, sz.m_switch.l, sz.m_switch.ng)
+    if max_wf is not None and sw.wf > max_wf + 1e-9:
+        ng = math.ceil(sz.m_switch.w / max_wf - 1e-9)
+        wf = math.ceil(round(sz.m_switch.w / ng / 0.01, 6)) * 0.01
+        sw = Mos(round(ng * wf, 6), sw.l, ng)
+    wf = sw.wf
+    n_tail = max(1, round(sz.m_tail.w / wf))
+    tail = Mos(round(n_tail * wf, 6), sz.m_tail.l, n_tail)
+    if sz.load.segments != 1:
+        raise ValueError(f"load of {sz.load.segments} segments: only single-segment "
+                         f"loads are placed by the cells so far")
+    return Devices(i_tail, sw, tail, res, sz.load.w, sz.load.l)
+
+
+HEAD_PAD = snap_up(t.Cont.width + 2 * t.enclosure(t.Cont, t.Metal1, top=True)[1])
+
+
+def ring_top_m1() -> float:
+    """Centre of the ring's top Metal1 side."""
+    return snap(RING_TOP - (RING_ACT_W - RING_M1_W) / 2 - RING_M1_W / 2)
+
+
+def load_top_y(kind: str) -> float:
+    """Centre of the loads' VDD heads: as high as the ring allows (the loads'
+    implants keep the pSD space from the ring's pSD, the head Metal1 its space
+    from the ring's Metal1)."""
+    ring_m1_bottom = ring_top_m1() - RING_M1_W / 2
+    ring_psd_inner = RING_TOP - RING_ACT_W - t.PSD_ACTIV_ENC
+    encs = t.resistor(kind).min_implant_enclosure
+    impl = max(e.max() for e in encs) if encs else 0.0
+    beyond = rl.head_ext(kind) - rl.cont_y(kind)      # poly past the contact row
+    return snap(min(ring_m1_bottom - t.Metal1.min_space - HEAD_PAD / 2,
+                    ring_psd_inner - t.pSD.min_space - impl - beyond))
+
+
+def max_finger_w(n_gate_levels: int, kind: str) -> float:
+    """Widest finger (0.01 um steps) whose row fits under the loads' VDD heads:
+    gate buses below the diffusion from the ring up, the two drain buses above it
+    and their Metal1 drops to the output heads clear of the VDD heads."""
+    ring_m1_top = RING_INSET + (RING_ACT_W + RING_M1_W) / 2
+    a_b = (snap_up(ring_m1_top + M1_WIDE_SPACE + M1_BUS_W / 2 + gate_offset()
+                   + (n_gate_levels - 1) * M1_BUS_PITCH))
+    drop_top = (t.Metal2.min_space + M2_BUS_W / 2 + M2_BUS_PITCH
+                + t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal1)[1])
+    limit = load_top_y(kind) - HEAD_PAD / 2 - t.Metal1.min_space - drop_top
+    return math.floor((limit - a_b) / 0.01 + 1e-6) * 0.01
+
+
+class _Builder:
+    """Shared assembly: row, loads, frame and the fixed connections."""
+
+    def __init__(self, name: str, nets: list[str]):
+        self.cv = Canvas.new(name, ["VDD", "VSS", BIAS_NET, *nets])
+        self.vdd_gaps: list[tuple[float, float]] = []
+
+    # -- the ring's top Metal1 side, where VSS straps end -----------------------------
+    @staticmethod
+    def ring_top_m1() -> float:
+        return ring_top_m1()
+
+    def row(self, wf: float, strips: list[Strip], gate_order: list[str],
+            sd_order: list[str], x0: float | None = None,
+            left_jumper: bool = False) -> MosRow:
+        """Draw a row; ``x0`` defaults to just inside the ring, leaving room for a
+        Metal1 jumper on the left (``left_jumper``) clear of the ring's Metal1."""
+        if x0 is None:
+            x0 = RING_INSET + RING_ACT_W + CONTENT_MARGIN
+            if left_jumper:
+                probe = MosRow("sg13_lv_nmos", wf, strips)
+                probe.active = (0.0, 0.0, 0.0, 0.0)
+                ring_m1_right = RING_INSET + (RING_ACT_W + RING_M1_W) / 2
+                need = ring_m1_right + t.Metal1.min_space + M1_BUS_W / 2 - probe.jumper_x("left")
+                x0 = max(x0, snap_up(need))
+        row = MosRow("sg13_lv_nmos", wf, strips, bulk="VSS", gate_order=gate_order,
+                     sd_order=sd_order, straps_to={"VSS": self.ring_top_m1()})
+        # lowest gate bus keeps the wide-metal space (M1.e) from the ring's bottom
+        # side, which is joined to the VSS rail into one wide Metal1 shape
+        ring_m1_top = RING_INSET + (RING_ACT_W + RING_M1_W) / 2
+        lowest = ring_m1_top + M1_WIDE_SPACE + M1_BUS_W / 2
+        y0 = snap_up(lowest + gate_offset() + (len(row.gate_levels()) - 1) * M1_BUS_PITCH)
+        row.draw(self.cv, x0=x0, y0=y0, gates_below=True)
+        low = min(row.gate_bus_y.values())
+        if low < lowest - 1e-9:
+            raise AssertionError("gate buses overlap the ring")
+        return row
+
+    def loads(self, dev: Devices, x0: float, outs: dict) -> dict:
+        """Load pair right of x0 with its VDD heads up, each head on its own via
+        array (see :meth:`vdd_straps`): the head pads are one contact row high.  The
+        heads sit as high as the ring allows: the loads' pSD/EXTBlock keep the pSD
+        space from the ring's pSD, the head Metal1 its space from the ring's Metal1."""
+        p = rl.plan(dev.res_kind, dev.res_w, l=dev.res_l, segments=1,
+                    i_ma=dev.i_tail * 1e3)
+        top_y = load_top_y(dev.res_kind)
+        y0 = snap(top_y - rl.cont_y(dev.res_kind))
+        self.load_plan = p
+        return rl.draw_loads(self.cv, p, x0=x0 + dev.res_w / 2, y0=y0, flip=True,
+                             nets=outs, vdd_link=False, pad_h=HEAD_PAD)
+
+    def vdd_straps(self, heads: dict, w: float):
+        """Each VDD head straight up to the VDD rail on a Metal1 strap as wide as the
+        load (it carries the load current); the ring's top side leaves a gap in its
+        contacts and Metal1 there (drawn by :meth:`frame`)."""
+        for key in ("VDD_A", "VDD_B"):
+            x, y = heads[key]
+            self.cv.rect("VDD", t.Metal1, x - w / 2, y - HEAD_PAD / 2, x + w / 2,
+                         HEIGHT - RAIL_IN / 2)
+            self.vdd_gaps.append((snap(x - w / 2), snap(x + w / 2)))
+
+    def frame(self, width: float):
+        cv = self.cv
+        cv.layouter.layout.boundary = geo.Rect(left=0.0, bottom=0.0, right=width,
+                                               top=HEIGHT)
+        draw_rails(cv, width)
+        draw_ptap_ring(cv, width, top_gaps=self.vdd_gaps)
+        draw_bias_track(cv, width)
+
+    def via_stack(self, net: str, x: float, y_from: float, y_to: float, to_m3: bool):
+        """Via1 at (x, y_from) on a Metal1 bus, Metal2 to y_to, then Via2 onto Metal3
+        (``to_m3``) or Via1 down onto Metal1 (a rail)."""
+        cv = self.cv
+        cv.via(net, t.Via1, x, y_from, bottom_enclosure="wide", top_enclosure="tall")
+        ext = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal2, top=True)[1]
+        ya, yb = sorted((y_from, y_to))
+        cv.rect(net, t.Metal2, x - M2_BUS_W / 2, ya - ext, x + M2_BUS_W / 2, yb + ext)
+        if to_m3:
+            cv.via(net, t.Via2, x, y_to, bottom_enclosure="tall", top_enclosure="wide")
+        else:
+            cv.via(net, t.Via1, x, y_to, bottom_enclosure="wide", top_enclosure="tall")
+
+    def drain_to_head(self, row: MosRow, net: str, head: tuple[float, float]):
+        """Run drain bus ``net`` (Metal2) to a load head and drop onto it."""
+        cv = self.cv
+        x, yh = head
+        y = row.sd_bus_y[net]
+        row.extend_sd_bus(cv, net, x)
+        cv.via(net, t.Via1, x, y, bottom_enclosure="tall", top_enclosure="wide")
+        enc = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal1)[1]
+        ya, yb = sorted((y, yh))
+        cv.rect(net, t.Metal1, x - M2_BUS_W / 2 - 0.03, ya - enc, x + M2_BUS_W / 2 + 0.03,
+                yb + enc)
+
+
+def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
+    """CML buffer (thesis Fig. 3.22): INP/INN -> OUTP/OUTN, tail gate on VB."""
+    dev = devices(i_tail_ua * 1e-6, res, max_wf=max_finger_w(3, res))
+    name = name or f"cml_buf_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
+    b = _Builder(name, ["INP", "INN", "OUTP", "OUTN"])
+    sd, gates = pair_strip(dev.switch.ng, "common_centroid", dev.switch.l)
+    ren = {"D1": "OUTN", "D2": "OUTP", "S": "S", "G1": "INP", "G2": "INN"}
+    pair = Strip([ren[n] for n in sd], [Finger(ren[g], dev.switch.l) for g in gates], "MP")
+
+    def tail(n, prefix):
+        return Strip(["VSS" if k % 2 == 0 else "S" for k in range(n + 1)],
+                     [Finger("VB", dev.tail.l)] * n, prefix)
+
+    nl = (dev.tail.ng + 1) // 2
+    strips = [tail(nl, "MTL"), pair] + ([tail(dev.tail.ng - nl, "MTR")]
+                                         if dev.tail.ng - nl else [])
+    row = b.row(dev.switch.wf, strips, gate_order=["INP", "INN", "VB"],
+                sd_order=["OUTN", "OUTP", "S"])
+    # loads right of the row, VDD heads near the top
+    x_load = row.active[2] + LOAD_GAP
+    heads = b.loads(dev, x_load, {})
+    # VDD: load heads up over the ring to the rail
+    b.vdd_straps(heads, dev.res_w)
+    _close(b, max(x for x, _ in heads.values()) + dev.res_w / 2)
+    # VB: tail gate bus to the Metal3 bias track
+    xvb = row.gate_x[0]
+    b.via_stack(BIAS_NET, xvb, row.gate_bus_y["VB"], BIAS_Y, to_m3=True)
+    for net in ("OUTP", "OUTN"):
+        b.drain_to_head(row, net, heads[net])
+    # pins
+    cv = b.cv
+    for net in ("INP", "INN"):
+        xs = [gx for gx, f in zip(row.gate_x, row.gates) if f.gate == net]
+        cv.label(net, t.Metal1, xs[0], row.gate_bus_y[net])
+    for net in ("OUTP", "OUTN"):
+        xs = [sx for sx, n in zip(row.sd_x, row.sd) if n == net]
+        cv.label(net, t.Metal2, xs[0], row.sd_bus_y[net])
+    cv.cell.devices = dev
+    return cv
+
+
+def _pair(dev: Devices, ren: dict, prefix: str) -> Strip:
+    sd, gates = pair_strip(dev.switch.ng, "common_centroid", dev.switch.l)
+    return Strip([ren[n] for n in sd], [Finger(ren[g], dev.switch.l) for g in gates], prefix)
+
+
+def _tail(dev: Devices, n: int, s: str, gate: str, prefix: str) -> Strip:
+    return Strip(["VSS" if k % 2 == 0 else s for k in range(n + 1)],
+                 [Finger(gate, dev.tail.l)] * n, prefix)
+
+
+def _latch_stage(b: _Builder, dev: Devices, x0: float | None, n: dict, tag: str):
+    """Clocked-tail SCFL D-latch (docs/sizing.md): sampling pair D/DN on its tail
+    (gate CK), latching pair cross-coupled on Q/QN on its tail (gate CKN), loads.
+    ``n`` maps D, DN, CK, CKN, Q, QN, S1, S2 to the cell's nets.  Returns the row,
+    the load heads and the right edge of the stage."""
+    samp = _pair(dev, {"D1": n["QN"], "D2": n["Q"], "S": n["S1"], "G1": n["D"],
+                       "G2": n["DN"]}, f"MS{tag}")
+    latch = _pair(dev, {"D1": n["QN"], "D2": n["Q"], "S": n["S2"], "G1": n["Q"],
+                        "G2": n["QN"]}, f"ML{tag}")
+    strips = [_tail(dev, dev.tail.ng, n["S1"], n["CK"], f"MT1{tag}"), samp, latch,
+              _tail(dev, dev.tail.ng, n["S2"], n["CKN"], f"MT2{tag}")]
+    row = b.row(dev.switch.wf, strips,
+                gate_order=[n["D"], n["DN"], n["Q"], n["QN"], n["CK"], n["CKN"]],
+                sd_order=[n["QN"], n["Q"], n["S1"], n["S2"]], x0=x0, left_jumper=x0 is None)
+    # cross-coupling: latching gates to the drains, one jumper on each side
+    row.tie_gate_to_sd(b.cv, n["Q"], side="left")
+    row.tie_gate_to_sd(b.cv, n["QN"], side="right")
+    heads = b.loads(dev, row.jumper_x("right") + LOAD_GAP,
+                    {"OUTP": n["Q"], "OUTN": n["QN"], "VDD": "VDD"})
+    b.vdd_straps(heads, dev.res_w)
+    for net in (n["Q"], n["QN"]):
+        b.drain_to_head(row, net, heads[net])
+    right = max(x for x, _ in heads.values()) + dev.res_w / 2
+    return row, heads, right
+
+
+def _close(b: _Builder, right: float) -> float:
+    width = math.ceil((right + RES_MARGIN + RING_ACT_W + RING_INSET) / SITE_W - 1e-9) * SITE_W
+    width = round(width, 6)
+    b.frame(width)
+    return width
+
+
+def _gate_pin(cv: Canvas, row: MosRow, net: str):
+    xs = [gx for gx, f in zip(row.gate_x, row.gates) if f.gate == net]
+    cv.label(net, t.Metal1, xs[0], row.gate_bus_y[net])
+
+
+def _drain_pin(cv: Canvas, row: MosRow, net: str):
+    xs = [sx for sx, m in zip(row.sd_x, row.sd) if m == net]
+    cv.label(net, t.Metal2, xs[0], row.sd_bus_y[net])
+
+
+LATCH_NETS = {"D": "D", "DN": "DN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "QN",
+              "S1": "S1", "S2": "S2"}
+
+
+def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
+    """SCFL D-latch, clocked tails: transparent while CK is high (Q follows D)."""
+    dev = devices(i_tail_ua * 1e-6, res, max_wf=max_finger_w(6, res))
+    name = name or f"cml_dlatch_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
+    b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
+    row, heads, right = _latch_stage(b, dev, None, LATCH_NETS, "")
+    _close(b, right)
+    for net in ("D", "DN", "CK", "CKN"):
+        _gate_pin(b.cv, row, net)
+    for net in ("Q", "QN"):
+        _drain_pin(b.cv, row, net)
+    b.cv.cell.devices = dev
+    return b.cv
+
+
+# --- PCells ---------------------------------------------------------------------------
+from ..pcells import Param, PCellDef, register  # noqa: E402
+
+_CML_PARAMS = (
+    Param("i_tail_ua", "int", 1000, "Tail current (uA)"),
+    Param("res", "string", "rppd", "Load resistor", choices=("rppd", "rsil")),
+)
+register(PCellDef("cml_buf", "CML buffer (7.56 um template, ptap ring, VB on Metal3)",
+                  _CML_PARAMS, cml_buf))
+register(PCellDef("cml_dlatch", "SCFL D-latch, clocked tails (7.56 um template)",
+                  _CML_PARAMS, cml_dlatch))

@@ -1,0 +1,1 @@
+"""Abstract views of the row cells written from their layout (LEF)."""

@@ -1,0 +1,473 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+# Fascil CMOS row cells.  Written by fascil/views/lef.py from the cells' GDS
+# (pins: the pin net's Metal1/Metal2; OBS: the other Metal1/Metal2).
+# Use with the ihp-sg13g2 tech LEF (layers Metal1, Via1, Metal2).
+
+SITE FascilSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.48 BY 7.56 ;
+END FascilSite
+MACRO fascil_inv_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_inv_x1 0 0 ;
+  SIZE 1.92 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.005 1.55 1.355 1.81 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.33 0.655 1.545 0.945 ;
+        RECT 1.33 0.945 1.54 1.1 ;
+        RECT 1.33 6.035 1.545 6.325 ;
+        RECT 1.33 6.325 1.54 6.99 ;
+      LAYER Metal2 ;
+        RECT 1.34 0.655 1.54 6.325 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 1.92 7.56 ;
+        RECT 0.845 6.07 1.005 7.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 1.92 0.3 ;
+        RECT 0.845 0.3 1.005 1.03 ;
+    END
+  END VSS
+END fascil_inv_x1
+
+MACRO fascil_inv_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_inv_x4 0 0 ;
+  SIZE 2.4 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.565 2.39 1.38 2.65 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.855 1.535 1.1 1.825 ;
+        RECT 0.855 4.965 1.1 5.255 ;
+        RECT 0.89 0.53 1.1 1.535 ;
+        RECT 0.89 5.255 1.1 6.94 ;
+      LAYER Metal2 ;
+        RECT 0.86 1.535 1.06 5.255 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 2.4 7.56 ;
+        RECT 0.405 5 0.565 7.26 ;
+        RECT 1.425 5 1.585 7.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 2.4 0.3 ;
+        RECT 0.405 0.3 0.565 1.74 ;
+        RECT 1.425 0.3 1.585 1.74 ;
+    END
+  END VSS
+END fascil_inv_x4
+
+MACRO fascil_buf_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_buf_x1 0 0 ;
+  SIZE 2.4 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.975 1.55 1.325 1.81 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.81 0.655 2.025 0.945 ;
+        RECT 1.81 0.945 2.02 1.1 ;
+        RECT 1.81 6.035 2.025 6.325 ;
+        RECT 1.81 6.325 2.02 6.99 ;
+      LAYER Metal2 ;
+        RECT 1.82 0.655 2.02 6.325 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 2.4 7.56 ;
+        RECT 1.325 6.07 1.485 7.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 2.4 0.3 ;
+        RECT 1.325 0.3 1.485 1.03 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.75 2.39 0.79 2.65 ;
+      RECT 0.79 0.655 1 1.1 ;
+      RECT 0.79 2.375 1 2.665 ;
+      RECT 0.79 6.035 1 6.99 ;
+      RECT 1 2.39 1.79 2.65 ;
+    LAYER Metal2 ;
+      RECT 0.795 0.655 0.995 6.325 ;
+  END
+END fascil_buf_x1
+
+MACRO fascil_buf_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_buf_x4 0 0 ;
+  SIZE 2.88 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.945 2.39 1.295 2.65 ;
+    END
+  END A
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.78 0.53 1.99 1.535 ;
+        RECT 1.78 1.535 2.025 1.825 ;
+        RECT 1.78 4.965 2.025 5.255 ;
+        RECT 1.78 5.255 1.99 6.94 ;
+      LAYER Metal2 ;
+        RECT 1.82 1.535 2.02 5.255 ;
+    END
+  END X
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 2.88 7.56 ;
+        RECT 1.295 5 1.455 7.26 ;
+        RECT 2.315 5 2.475 7.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 2.88 0.3 ;
+        RECT 1.295 0.3 1.455 1.74 ;
+        RECT 2.315 0.3 2.475 1.74 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.72 3.23 0.76 3.49 ;
+      RECT 0.76 0.53 0.97 1.825 ;
+      RECT 0.76 3.215 0.97 3.505 ;
+      RECT 0.76 4.965 0.97 6.94 ;
+      RECT 0.97 3.23 1.76 3.49 ;
+    LAYER Metal2 ;
+      RECT 0.765 1.535 0.965 5.255 ;
+  END
+END fascil_buf_x4
+
+MACRO fascil_tiehi
+  CLASS CORE TIEHIGH ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_tiehi 0 0 ;
+  SIZE 1.92 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN H
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.33 6.035 1.545 6.325 ;
+        RECT 1.33 6.325 1.54 6.99 ;
+      LAYER Metal2 ;
+        RECT 1.34 5.605 1.54 6.325 ;
+    END
+  END H
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 1.92 7.56 ;
+        RECT 0.845 6.07 1.005 7.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 1.92 0.3 ;
+        RECT 0.845 0.3 1.005 1.03 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.05 1.55 1.33 1.81 ;
+      RECT 1.33 0.655 1.54 1.1 ;
+      RECT 1.33 1.535 1.54 1.825 ;
+      RECT 1.54 1.55 1.58 1.81 ;
+    LAYER Metal2 ;
+      RECT 1.335 0.655 1.535 1.825 ;
+  END
+END fascil_tiehi
+
+MACRO fascil_tielo
+  CLASS CORE TIELOW ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_tielo 0 0 ;
+  SIZE 1.92 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN L
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.33 0.655 1.545 0.945 ;
+        RECT 1.33 0.945 1.54 1.1 ;
+      LAYER Metal2 ;
+        RECT 1.34 0.655 1.54 1.375 ;
+    END
+  END L
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 1.92 7.56 ;
+        RECT 0.845 6.07 1.005 7.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 1.92 0.3 ;
+        RECT 0.845 0.3 1.005 1.03 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.05 5.33 1.33 5.59 ;
+      RECT 1.33 5.315 1.54 5.605 ;
+      RECT 1.33 6.035 1.54 6.99 ;
+      RECT 1.54 5.33 1.58 5.59 ;
+    LAYER Metal2 ;
+      RECT 1.335 5.315 1.535 6.325 ;
+  END
+END fascil_tielo
+
+MACRO fascil_tap
+  CLASS CORE WELLTAP ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_tap 0 0 ;
+  SIZE 1.44 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 1.44 7.56 ;
+        RECT 0.335 6.97 1.105 7.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 1.44 0.3 ;
+        RECT 0.335 0.3 1.105 0.615 ;
+    END
+  END VSS
+END fascil_tap
+
+MACRO fascil_fill1
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_fill1 0 0 ;
+  SIZE 0.48 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 0.48 7.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 0.48 0.3 ;
+    END
+  END VSS
+END fascil_fill1
+
+MACRO fascil_fill2
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_fill2 0 0 ;
+  SIZE 0.96 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 0.96 7.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 0.96 0.3 ;
+    END
+  END VSS
+END fascil_fill2
+
+MACRO fascil_fill4
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_fill4 0 0 ;
+  SIZE 1.92 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 1.92 7.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 1.92 0.3 ;
+    END
+  END VSS
+END fascil_fill4
+
+MACRO fascil_fill8
+  CLASS CORE SPACER ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_fill8 0 0 ;
+  SIZE 3.84 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 3.84 7.56 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 3.84 0.3 ;
+    END
+  END VSS
+END fascil_fill8
+
+END LIBRARY

@@ -1,0 +1,488 @@
+/* fascil_rowcells_ss: Fascil CMOS row cells, corner ss (mos_ss, VDD=1.08 V, 125 C).
+ * Written by fascil/sim/char_rowcells.py (make char-rowcells) from ngspice
+ * benches on the netlists below; do not edit by hand.
+ *   fascil_buf_x1: kpex 2.5D CC (klayout-pex)
+ *   fascil_buf_x4: kpex 2.5D CC (klayout-pex)
+ *   fascil_inv_x1: kpex 2.5D CC (klayout-pex)
+ *   fascil_inv_x4: kpex 2.5D CC (klayout-pex)
+ *   fascil_tiehi: kpex 2.5D CC (klayout-pex)
+ *   fascil_tielo: kpex 2.5D CC (klayout-pex)
+ */
+library (fascil_rowcells_ss) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  nom_process : 1;
+  nom_voltage : 1.08;
+  nom_temperature : 125;
+  operating_conditions (ss) { process : 1; voltage : 1.08; temperature : 125; }
+  default_operating_conditions : ss;
+  voltage_map (VDD, 1.08);
+  voltage_map (VSS, 0);
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_max_transition : 0.6;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.001;
+  default_input_pin_cap : 0.001;
+  default_output_pin_cap : 0;
+  default_cell_leakage_power : 0;
+  default_leakage_power_density : 0;
+  lu_table_template (delay_x1) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.04, 0.1, 0.25, 0.6");
+    index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+  }
+  power_lut_template (power_x1) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.04, 0.1, 0.25, 0.6");
+    index_2 ("0.0005, 0.002, 0.005, 0.012, 0.03");
+  }
+  lu_table_template (delay_x4) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.04, 0.1, 0.25, 0.6");
+    index_2 ("0.002, 0.008, 0.02, 0.048, 0.12");
+  }
+  power_lut_template (power_x4) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.04, 0.1, 0.25, 0.6");
+    index_2 ("0.002, 0.008, 0.02, 0.048, 0.12");
+  }
+  cell (fascil_inv_x1) {
+    area : 14.5152;
+    cell_leakage_power : 0.3019;
+    leakage_power () {
+      when : "!A";
+      value : 0.1330;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.4708;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00426;
+      rise_capacitance : 0.00426;
+      fall_capacitance : 0.00426;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.03;
+      max_transition : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_x1) {
+          values ( \
+            "0.02408, 0.03118, 0.04466, 0.07525, 0.15313", \
+            "0.03677, 0.04371, 0.05731, 0.08825, 0.16648", \
+            "0.05690, 0.06788, 0.08416, 0.11499, 0.19343", \
+            "0.08476, 0.10429, 0.13341, 0.17999, 0.26162", \
+            "0.11855, 0.15074, 0.20008, 0.28053, 0.41043"\
+          );
+        }
+        rise_transition (delay_x1) {
+          values ( \
+            "0.01773, 0.02699, 0.04552, 0.08875, 0.19993", \
+            "0.01926, 0.02727, 0.04552, 0.08875, 0.19993", \
+            "0.03393, 0.04001, 0.05234, 0.08970, 0.19993", \
+            "0.06249, 0.07325, 0.08932, 0.11703, 0.20590", \
+            "0.11010, 0.12930, 0.15748, 0.20185, 0.27650"\
+          );
+        }
+        cell_fall (delay_x1) {
+          values ( \
+            "0.02216, 0.02819, 0.03962, 0.06559, 0.13173", \
+            "0.03508, 0.04107, 0.05272, 0.07904, 0.14550", \
+            "0.05518, 0.06516, 0.08001, 0.10656, 0.17323", \
+            "0.08505, 0.10285, 0.12938, 0.17181, 0.24336", \
+            "0.12495, 0.15475, 0.20014, 0.27375, 0.39222"\
+          );
+        }
+        fall_transition (delay_x1) {
+          values ( \
+            "0.01394, 0.02133, 0.03609, 0.07055, 0.15917", \
+            "0.01563, 0.02179, 0.03609, 0.07055, 0.15917", \
+            "0.02922, 0.03445, 0.04354, 0.07205, 0.15917", \
+            "0.05636, 0.06551, 0.07893, 0.10094, 0.16712", \
+            "0.10324, 0.12003, 0.14414, 0.18135, 0.24173"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_x1) {
+          values ( \
+            "0.00183, 0.00191, 0.00198, 0.00203, 0.00206", \
+            "0.00161, 0.00170, 0.00180, 0.00191, 0.00200", \
+            "0.00155, 0.00159, 0.00166, 0.00178, 0.00191", \
+            "0.00164, 0.00163, 0.00164, 0.00169, 0.00180", \
+            "0.00208, 0.00201, 0.00193, 0.00185, 0.00182"\
+          );
+        }
+        fall_power (power_x1) {
+          values ( \
+            "0.00183, 0.00191, 0.00198, 0.00203, 0.00206", \
+            "0.00161, 0.00170, 0.00180, 0.00191, 0.00200", \
+            "0.00155, 0.00159, 0.00166, 0.00178, 0.00191", \
+            "0.00164, 0.00163, 0.00164, 0.00169, 0.00180", \
+            "0.00208, 0.00201, 0.00193, 0.00185, 0.00182"\
+          );
+        }
+      }
+    }
+  }
+  cell (fascil_inv_x4) {
+    area : 18.144;
+    cell_leakage_power : 1.2562;
+    leakage_power () {
+      when : "!A";
+      value : 0.6705;
+    }
+    leakage_power () {
+      when : "A";
+      value : 1.8420;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.01523;
+      rise_capacitance : 0.01523;
+      fall_capacitance : 0.01523;
+    }
+    pin (Y) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "!A";
+      max_capacitance : 0.12;
+      max_transition : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_x4) {
+          values ( \
+            "0.02041, 0.02802, 0.04205, 0.07352, 0.15341", \
+            "0.03323, 0.04039, 0.05440, 0.08623, 0.16653", \
+            "0.04971, 0.06263, 0.08078, 0.11260, 0.19307", \
+            "0.07229, 0.09477, 0.12672, 0.17614, 0.26044", \
+            "0.10021, 0.13600, 0.18883, 0.27297, 0.40701"\
+          );
+        }
+        rise_transition (delay_x4) {
+          values ( \
+            "0.01335, 0.02284, 0.04182, 0.08611, 0.20001", \
+            "0.01619, 0.02365, 0.04182, 0.08611, 0.20001", \
+            "0.03054, 0.03796, 0.04992, 0.08737, 0.20001", \
+            "0.05568, 0.06864, 0.08670, 0.11597, 0.20635", \
+            "0.09720, 0.11962, 0.15127, 0.19937, 0.27773"\
+          );
+        }
+        cell_fall (delay_x4) {
+          values ( \
+            "0.01787, 0.02375, 0.03454, 0.05878, 0.12043", \
+            "0.03023, 0.03649, 0.04743, 0.07203, 0.13399", \
+            "0.04586, 0.05731, 0.07333, 0.09916, 0.16130", \
+            "0.06768, 0.08783, 0.11633, 0.16018, 0.23039", \
+            "0.09440, 0.12733, 0.17531, 0.25085, 0.37006"\
+          );
+        }
+        fall_transition (delay_x4) {
+          values ( \
+            "0.00943, 0.01626, 0.02994, 0.06184, 0.14388", \
+            "0.01283, 0.01764, 0.02994, 0.06184, 0.14388", \
+            "0.02553, 0.03139, 0.03990, 0.06449, 0.14388", \
+            "0.04950, 0.06010, 0.07452, 0.09703, 0.15471", \
+            "0.09085, 0.11004, 0.13611, 0.17459, 0.23495"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_x4) {
+          values ( \
+            "0.00516, 0.00568, 0.00606, 0.00630, 0.00642", \
+            "0.00444, 0.00482, 0.00530, 0.00580, 0.00618", \
+            "0.00435, 0.00450, 0.00480, 0.00528, 0.00582", \
+            "0.00497, 0.00488, 0.00486, 0.00500, 0.00540", \
+            "0.00718, 0.00677, 0.00632, 0.00587, 0.00562"\
+          );
+        }
+        fall_power (power_x4) {
+          values ( \
+            "0.00516, 0.00568, 0.00606, 0.00630, 0.00642", \
+            "0.00444, 0.00482, 0.00530, 0.00580, 0.00618", \
+            "0.00435, 0.00450, 0.00480, 0.00528, 0.00582", \
+            "0.00497, 0.00488, 0.00486, 0.00500, 0.00540", \
+            "0.00718, 0.00677, 0.00632, 0.00587, 0.00562"\
+          );
+        }
+      }
+    }
+  }
+  cell (fascil_buf_x1) {
+    area : 18.144;
+    cell_leakage_power : 0.6060;
+    leakage_power () {
+      when : "!A";
+      value : 0.6083;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.6037;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00440;
+      rise_capacitance : 0.00440;
+      fall_capacitance : 0.00440;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.03;
+      max_transition : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_x1) {
+          values ( \
+            "0.06922, 0.07737, 0.09196, 0.12345, 0.20177", \
+            "0.08200, 0.09007, 0.10455, 0.13607, 0.21452", \
+            "0.10899, 0.11690, 0.13123, 0.16274, 0.24142", \
+            "0.16342, 0.17211, 0.18695, 0.21867, 0.29724", \
+            "0.24156, 0.25299, 0.27043, 0.30330, 0.38201"\
+          );
+        }
+        rise_transition (delay_x1) {
+          values ( \
+            "0.02268, 0.03131, 0.04913, 0.09180, 0.20276", \
+            "0.02270, 0.03133, 0.04915, 0.09181, 0.20276", \
+            "0.02294, 0.03151, 0.04924, 0.09183, 0.20276", \
+            "0.02893, 0.03626, 0.05238, 0.09312, 0.20294", \
+            "0.04358, 0.05003, 0.06315, 0.09920, 0.20573"\
+          );
+        }
+        cell_fall (delay_x1) {
+          values ( \
+            "0.07650, 0.08458, 0.09818, 0.12589, 0.19290", \
+            "0.08886, 0.09686, 0.11043, 0.13819, 0.20527", \
+            "0.11521, 0.12310, 0.13661, 0.16446, 0.23176", \
+            "0.16895, 0.17768, 0.19209, 0.22085, 0.28834", \
+            "0.24314, 0.25417, 0.27111, 0.30197, 0.37084"\
+          );
+        }
+        fall_transition (delay_x1) {
+          values ( \
+            "0.02246, 0.02949, 0.04351, 0.07678, 0.16439", \
+            "0.02249, 0.02953, 0.04354, 0.07678, 0.16439", \
+            "0.02272, 0.02976, 0.04370, 0.07684, 0.16439", \
+            "0.02861, 0.03498, 0.04792, 0.07920, 0.16489", \
+            "0.04244, 0.04826, 0.05946, 0.08762, 0.16996"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_x1) {
+          values ( \
+            "0.00630, 0.00642, 0.00656, 0.00668, 0.00674", \
+            "0.00607, 0.00618, 0.00631, 0.00643, 0.00650", \
+            "0.00586, 0.00595, 0.00606, 0.00619, 0.00630", \
+            "0.00581, 0.00586, 0.00595, 0.00608, 0.00621", \
+            "0.00614, 0.00616, 0.00622, 0.00631, 0.00645"\
+          );
+        }
+        fall_power (power_x1) {
+          values ( \
+            "0.00630, 0.00642, 0.00656, 0.00668, 0.00674", \
+            "0.00607, 0.00618, 0.00631, 0.00643, 0.00650", \
+            "0.00586, 0.00595, 0.00606, 0.00619, 0.00630", \
+            "0.00581, 0.00586, 0.00595, 0.00608, 0.00621", \
+            "0.00614, 0.00616, 0.00622, 0.00631, 0.00645"\
+          );
+        }
+      }
+    }
+  }
+  cell (fascil_buf_x4) {
+    area : 21.7728;
+    cell_leakage_power : 1.8949;
+    leakage_power () {
+      when : "!A";
+      value : 2.1984;
+    }
+    leakage_power () {
+      when : "A";
+      value : 1.5915;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00793;
+      rise_capacitance : 0.00793;
+      fall_capacitance : 0.00793;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "A";
+      max_capacitance : 0.12;
+      max_transition : 0.6;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_x4) {
+          values ( \
+            "0.07207, 0.08144, 0.09713, 0.12992, 0.21056", \
+            "0.08496, 0.09430, 0.10991, 0.14268, 0.22340", \
+            "0.11188, 0.12108, 0.13652, 0.16919, 0.25004", \
+            "0.16905, 0.17937, 0.19545, 0.22812, 0.30869", \
+            "0.25091, 0.26487, 0.28462, 0.31925, 0.39965"\
+          );
+        }
+        rise_transition (delay_x4) {
+          values ( \
+            "0.02202, 0.03049, 0.04813, 0.09122, 0.20457", \
+            "0.02202, 0.03050, 0.04815, 0.09122, 0.20457", \
+            "0.02218, 0.03066, 0.04825, 0.09125, 0.20457", \
+            "0.02939, 0.03644, 0.05190, 0.09257, 0.20467", \
+            "0.04662, 0.05347, 0.06624, 0.10106, 0.20800"\
+          );
+        }
+        cell_fall (delay_x4) {
+          values ( \
+            "0.08525, 0.09483, 0.10964, 0.13751, 0.20123", \
+            "0.09760, 0.10713, 0.12190, 0.14979, 0.21355", \
+            "0.12393, 0.13335, 0.14801, 0.17590, 0.23978", \
+            "0.18353, 0.19374, 0.20916, 0.23749, 0.30148", \
+            "0.27036, 0.28357, 0.30239, 0.33410, 0.39995"\
+          );
+        }
+        fall_transition (delay_x4) {
+          values ( \
+            "0.02396, 0.03074, 0.04365, 0.07375, 0.15355", \
+            "0.02397, 0.03075, 0.04368, 0.07376, 0.15356", \
+            "0.02405, 0.03089, 0.04381, 0.07383, 0.15357", \
+            "0.03009, 0.03608, 0.04759, 0.07573, 0.15395", \
+            "0.04733, 0.05310, 0.06332, 0.08795, 0.16078"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (power_x4) {
+          values ( \
+            "0.01707, 0.01750, 0.01807, 0.01862, 0.01895", \
+            "0.01670, 0.01711, 0.01763, 0.01818, 0.01856", \
+            "0.01634, 0.01666, 0.01709, 0.01761, 0.01808", \
+            "0.01628, 0.01644, 0.01674, 0.01719, 0.01772", \
+            "0.01723, 0.01720, 0.01731, 0.01759, 0.01807"\
+          );
+        }
+        fall_power (power_x4) {
+          values ( \
+            "0.01707, 0.01750, 0.01807, 0.01862, 0.01895", \
+            "0.01670, 0.01711, 0.01763, 0.01818, 0.01856", \
+            "0.01634, 0.01666, 0.01709, 0.01761, 0.01808", \
+            "0.01628, 0.01644, 0.01674, 0.01719, 0.01772", \
+            "0.01723, 0.01720, 0.01731, 0.01759, 0.01807"\
+          );
+        }
+      }
+    }
+  }
+  cell (fascil_tiehi) {
+    area : 14.5152;
+    cell_leakage_power : 0.0061;
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (H) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "1";
+    }
+  }
+  cell (fascil_tielo) {
+    area : 14.5152;
+    cell_leakage_power : 0.0041;
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    pin (L) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "0";
+    }
+  }
+  cell (fascil_tap) {
+    area : 10.8864;
+    is_physical_only : true;
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+  }
+  cell (fascil_fill1) {
+    area : 3.6288;
+    is_physical_only : true;
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+  }
+  cell (fascil_fill2) {
+    area : 7.2576;
+    is_physical_only : true;
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+  }
+  cell (fascil_fill4) {
+    area : 14.5152;
+    is_physical_only : true;
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+  }
+  cell (fascil_fill8) {
+    area : 29.0304;
+    is_physical_only : true;
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+  }
+}
