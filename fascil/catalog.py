@@ -21,6 +21,9 @@ class Entry:
     cdl: str | None = None          # file name in cdl/
     no_lvs: str | None = None       # why there is no LVS (DRC only)
     in_arrays: bool = True          # take part in the abutment array
+    #: a row cell without its own taps: checked placed between two tap cells
+    #: (DRC and LVS), and always next to a tap cell in the abutment array
+    tapless: bool = False
 
     @property
     def cdl_path(self) -> Path | None:
@@ -36,7 +39,21 @@ CELLS: list[Entry] = [
     Entry("cml_buf_1000u", "cml_buf", {"i_tail_ua": 1000}, cdl="cml_buf_1000u.cdl"),
     Entry("cml_buf_2000u", "cml_buf", {"i_tail_ua": 2000}, cdl="cml_buf_2000u.cdl"),
     Entry("cml_dlatch_1000u", "cml_dlatch", {"i_tail_ua": 1000}, cdl="cml_dlatch_1000u.cdl"),
+    # CMOS row cells (docs/rowcells.md)
+    Entry("fascil_tap", "tap", {}, no_lvs="tap cell: ties only, no devices"),
+    Entry("fascil_inv_x1", "inv", {"drive": 1}, cdl="fascil_inv_x1.cdl", tapless=True),
+    Entry("fascil_inv_x4", "inv", {"drive": 4}, cdl="fascil_inv_x4.cdl", tapless=True),
+    Entry("fascil_buf_x1", "buf", {"drive": 1}, cdl="fascil_buf_x1.cdl", tapless=True),
+    Entry("fascil_buf_x4", "buf", {"drive": 4}, cdl="fascil_buf_x4.cdl", tapless=True),
+    Entry("fascil_tiehi", "tiehi", {}, cdl="fascil_tiehi.cdl", tapless=True),
+    Entry("fascil_tielo", "tielo", {}, cdl="fascil_tielo.cdl", tapless=True),
+    Entry("fascil_fill1", "fill", {"sites": 1}, no_lvs="fill: no devices", tapless=True),
+    Entry("fascil_fill2", "fill", {"sites": 2}, no_lvs="fill: no devices", tapless=True),
+    Entry("fascil_fill4", "fill", {"sites": 4}, no_lvs="fill: no devices", tapless=True),
+    Entry("fascil_fill8", "fill", {"sites": 8}, no_lvs="fill: no devices", tapless=True),
 ]
+
+TAP_CELL = "fascil_tap"
 
 
 def by_name(name: str) -> Entry:

@@ -4,28 +4,33 @@ import pytest
 
 from conftest import BUILD
 from fascil.catalog import CELLS
-from fascil.verify.__main__ import ARRAY
+from fascil.verify.__main__ import ARRAY, targets
 from fascil.verify.drc import run_drc
 from fascil.verify.lvs import run_lvs
 
-NAMES = [e.name for e in CELLS] + [ARRAY]
+ARRAYS = sorted(p.stem for p in (BUILD / "gds").glob(f"{ARRAY}*.gds")) or [ARRAY]
+NAMES = [e.name for e in CELLS] + ARRAYS
 
 
-def _gds(name):
-    g = BUILD / "gds" / f"{name}.gds"
-    assert g.is_file(), f"{g} missing: run `make cells` (make test does)"
-    return g
+def _target(name):
+    found = {tg.name: tg for tg in targets(BUILD)}
+    assert name in found, f"{name} not built: run `make cells` (make test does)"
+    return found[name]
 
 
 @pytest.mark.parametrize("name", NAMES)
 def test_drc(name, tmp_path):
-    res = run_drc(_gds(name), run_dir=tmp_path, topcell=name)
+    """Each cell alone (tapless row cells between two tap cells), and the array."""
+    gds, top = _target(name).drc()
+    assert gds.is_file(), f"{gds} missing: run `make cells`"
+    res = run_drc(gds, run_dir=tmp_path, topcell=top)
     assert res.clean, f"{name}: {res.summary()}"
 
 
 @pytest.mark.parametrize("entry", [e for e in CELLS if e.cdl], ids=lambda e: e.name)
 def test_lvs(entry, tmp_path):
-    res = run_lvs(_gds(entry.name), entry.cdl_path, topcell=entry.name, run_dir=tmp_path)
+    tg = _target(entry.name)
+    res = run_lvs(tg.gds, entry.cdl_path, topcell=entry.name, run_dir=tmp_path)
     assert res.clean, f"{entry.name}: {res.summary()}"
 
 

@@ -129,6 +129,20 @@ def max_finger_w(n_gate_levels: int, kind: str) -> float:
     return math.floor((limit - a_b) / 0.01 + 1e-6) * 0.01
 
 
+#: finger-width cap per cell family (um): fixed, so the sizes (and the hand-written
+#: CDL that carries them) do not move with every template detail; checked to fit
+MAX_WF = {"buf": 2.4, "latch": 0.95}
+
+
+def _fit(family: str, n_gate_levels: int, kind: str) -> float:
+    cap = MAX_WF[family]
+    room = max_finger_w(n_gate_levels, kind)
+    if cap > room + 1e-9:
+        raise ValueError(f"{family}: finger cap {cap} um no longer fits the template "
+                         f"row ({room:.2f} um with {n_gate_levels} gate buses)")
+    return cap
+
+
 class _Builder:
     """Shared assembly: row, loads, frame and the fixed connections."""
 
@@ -226,7 +240,7 @@ class _Builder:
 
 def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """CML buffer (thesis Fig. 3.22): INP/INN -> OUTP/OUTN, tail gate on VB."""
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=max_finger_w(3, res))
+    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("buf", 3, res))
     name = name or f"cml_buf_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["INP", "INN", "OUTP", "OUTN"])
     sd, gates = pair_strip(dev.switch.ng, "common_centroid", dev.switch.l)
@@ -324,7 +338,7 @@ LATCH_NETS = {"D": "D", "DN": "DN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "Q
 
 def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """SCFL D-latch, clocked tails: transparent while CK is high (Q follows D)."""
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=max_finger_w(6, res))
+    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
     name = name or f"cml_dlatch_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
     row, heads, right = _latch_stage(b, dev, None, LATCH_NETS, "")

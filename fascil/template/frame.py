@@ -8,7 +8,7 @@ from pdkmaster.technology import geometry as geo
 from .. import tech as t
 from ..layout import Canvas, snap
 from . import (BIAS_NET, BIAS_W, BIAS_Y, HEIGHT, NTAP_ACT_W, NTAP_INSET, NTAP_TOP,
-               NWELL_Y, RAIL_IN, RING_ACT_W, RING_INSET, RING_M1_W, RING_TOP, check_width)
+               NWELL_TOP, NWELL_Y, RAIL_IN, RING_ACT_W, RING_INSET, RING_M1_W, RING_TOP, check_width)
 
 
 def _tap_bar(cv: Canvas, net: str, left, bottom, right, top, *, kind: str):
@@ -43,7 +43,7 @@ def draw_rails(cv: Canvas, width: float, vdd: str = "VDD", vss: str = "VSS"):
 
 def draw_nwell_band(cv: Canvas, width: float, vdd: str = "VDD", ntap: bool = True):
     """NWell over the upper half, full width; ntap strip tied to the VDD rail."""
-    cv.shape(t.NWell, 0.0, NWELL_Y, width, HEIGHT, net=vdd)
+    cv.shape(t.NWell, 0.0, NWELL_Y, width, NWELL_TOP, net=vdd)
     if ntap:
         bottom = NTAP_TOP - NTAP_ACT_W
         _tap_bar(cv, vdd, NTAP_INSET, bottom, width - NTAP_INSET, NTAP_TOP, kind="n")

@@ -19,8 +19,8 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..catalog import CELLS, ROOT
-from .arrays import build_array
+from ..catalog import CELLS, ROOT, TAP_CELL
+from .arrays import between_taps, build_array
 from .drc import run_drc
 from .lvs import run_lvs
 
@@ -33,29 +33,54 @@ class Target:
     gds: Path
     cdl: Path | None
     no_lvs: str | None = None
+    drc_gds: Path | None = None      # what DRC checks (tapless: tap | cell | tap)
+    drc_top: str | None = None
+
+    def drc(self) -> tuple[Path, str]:
+        return (self.drc_gds or self.gds), (self.drc_top or self.name)
 
 
 def targets(build: Path) -> list[Target]:
     out = []
     for e in CELLS:
         g = build / "gds" / f"{e.name}.gds"
-        if g.is_file():
+        if not g.is_file():
+            continue
+        if e.tapless:
+            # DRC: placed between two tap cells; LVS: the same, flattened under the
+            # cell's name (the taps add no device)
+            out.append(Target(e.name, build / "gds" / f"{e.name}_intap_flat.gds",
+                              e.cdl_path, e.no_lvs,
+                              drc_gds=build / "gds" / f"{e.name}_intap.gds",
+                              drc_top=f"{e.name}_intap"))
+        else:
             out.append(Target(e.name, g, e.cdl_path, e.no_lvs))
-    arr = build / "gds" / f"{ARRAY}.gds"
-    if arr.is_file():
-        out.append(Target(ARRAY, arr, None, "abutment array: DRC only"))
+    for arr in sorted((build / "gds").glob(f"{ARRAY}*.gds")):
+        out.append(Target(arr.stem, arr, None, "abutment array: DRC only"))
     case = build / "cases" / "nmos_tap.gds"
     if case.is_file():
         out.append(Target("nmos_tap", case, ROOT / "tests" / "cases" / "nmos_tap.cdl"))
     return out
 
 
-def make_array(build: Path) -> Path:
-    files = [build / "gds" / f"{e.name}.gds" for e in CELLS if e.in_arrays]
-    missing = [str(f) for f in files if not f.is_file()]
+def make_array(build: Path) -> list[Path]:
+    """The abutment array, and every tapless cell between tap cells."""
+    gds = build / "gds"
+    files = [gds / f"{e.name}.gds" for e in CELLS
+             if e.in_arrays and not e.tapless and e.name != TAP_CELL]
+    loose = [gds / f"{e.name}.gds" for e in CELLS if e.in_arrays and e.tapless]
+    missing = [str(f) for f in files + loose if not f.is_file()]
     if missing:
         raise SystemExit(f"build the cells first (make cells); missing: {missing}")
-    return build_array(files, build / "gds" / f"{ARRAY}.gds", ARRAY)
+    tap = gds / f"{TAP_CELL}.gds"
+    for e in CELLS:
+        if e.tapless:
+            between_taps(gds / f"{e.name}.gds", tap, gds / f"{e.name}_intap.gds")
+            between_taps(gds / f"{e.name}.gds", tap, gds / f"{e.name}_intap_flat.gds",
+                         flat_name=e.name)
+    for old in gds.glob(f"{ARRAY}*.gds"):
+        old.unlink()
+    return build_array(files, gds / f"{ARRAY}.gds", ARRAY, tapless=loose, tap=tap)
 
 
 def _table(rows: list[tuple[str, str, str]], head: tuple[str, str, str]) -> str:
@@ -75,7 +100,8 @@ def main(argv: list[str] | None = None) -> int:
     a = ap.parse_args(argv)
     build = a.build.resolve()
     if a.what == "array":
-        print(f"wrote {make_array(build)}")
+        for f in make_array(build):
+            print(f"wrote {f}")
         return 0
     todo = [tg for tg in targets(build) if not a.names or tg.name in a.names]
     if a.names and len(todo) != len(set(a.names)):
@@ -89,7 +115,8 @@ def main(argv: list[str] | None = None) -> int:
     def job(tg: Target):
         rd = build / a.what / tg.name
         if a.what == "drc":
-            return run_drc(tg.gds, run_dir=rd, topcell=tg.name)
+            g, top = tg.drc()
+            return run_drc(g, run_dir=rd, topcell=top)
         if tg.cdl is None:
             return None
         return run_lvs(tg.gds, tg.cdl, topcell=tg.name, run_dir=rd)

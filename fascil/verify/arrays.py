@@ -2,10 +2,17 @@
 rows that meet the way a placer puts them (VDD to VDD and VSS to VSS by flipping about
 x; cells mirrored about y where the template allows it, LEF SYMMETRY X Y).
 
-Row 0 (y = 0..H, R0): an Euler tour over ordered pairs, so each ordered pair (a, b),
-  a == b included, stands side by side once.
+Row 0 (y = 0..H, R0): an Euler tour over ordered pairs of the cells with their own
+  taps, so each ordered pair (a, b), a == b included, stands side by side once.
 Row +1 (y = H..2H, flipped MX): the same tour, every other cell also mirrored (MY).
 Row -1 (y = -H..0, flipped MX): 4 of each cell in a row, alternately mirrored.
+Rows of tapless row cells, in files of two rows each (the second flipped, VDD to VDD): (no taps of their
+  own, so latch-up rules need a tap cell by them) in segments that keep a tap cell
+  beside each: ``tap A B tap`` for every ordered pair of tapless cells, ``tap A X`` and
+  ``X A tap`` for every other cell X, and ``tap A A A A tap``.
+
+Tapless cells alone: ``between_taps`` builds ``tap | cell | tap`` (hierarchical, for
+DRC) and a flattened copy named as the cell (for LVS against the cell's CDL).
 """
 from __future__ import annotations
 
@@ -32,9 +39,7 @@ def euler_pairs(n: int) -> list[int]:
     return tour[::-1]
 
 
-def build_array(gds_files: list[Path], out: Path, top: str = "fascil_abut") -> Path:
-    ly = kdb.Layout()
-    ly.dbu = 0.001
+def _read_tops(ly, gds_files: list[Path]) -> list:
     cells = []
     for g in gds_files:
         before = {c.cell_index() for c in ly.each_cell()}
@@ -43,8 +48,27 @@ def build_array(gds_files: list[Path], out: Path, top: str = "fascil_abut") -> P
         if len(new_tops) != 1:
             raise ValueError(f"{g}: expected one top cell, found {[c.name for c in new_tops]}")
         cells.append(new_tops[0])
-    topc = ly.create_cell(top)
+    return cells
 
+
+def _write(ly, out: Path) -> Path:
+    out.parent.mkdir(parents=True, exist_ok=True)
+    opts = kdb.SaveLayoutOptions()
+    opts.select_all_cells()
+    ly.write(str(out), opts)
+    return out
+
+
+def _write_top(ly, top, out: Path) -> Path:
+    """Write ``top`` and what it instantiates (not the other tops of ``ly``)."""
+    out.parent.mkdir(parents=True, exist_ok=True)
+    opts = kdb.SaveLayoutOptions()
+    opts.select_cell(top.cell_index())
+    ly.write(str(out), opts)
+    return out
+
+
+def _placer(topc, cells):
     def place_row(seq: list[int], y0: float, flip_x: bool, mirror_alt: bool):
         x = 0.0
         for k, idx in enumerate(seq):
@@ -62,14 +86,81 @@ def build_array(gds_files: list[Path], out: Path, top: str = "fascil_abut") -> P
                 tr = kdb.DCplxTrans(1.0, 0.0, False, kdb.DVector(x, y0))
             topc.insert(kdb.DCellInstArray(c.cell_index(), tr))
             x += w
+    return place_row
 
-    tour = euler_pairs(len(cells))
+
+def build_array(gds_files: list[Path], out: Path, top: str = "fascil_abut",
+                tapless: list[Path] = (), tap: Path | None = None) -> list[Path]:
+    """The abutment array of ``gds_files`` (current-mode cells: rows -1, 0, +1 in
+    ``out``) and, with ``tapless`` row cells and the ``tap`` cell, the mixed rows
+    ``<top>_rows<k>.gds``.  Returns the files written."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cells = _read_tops(ly, list(gds_files))
+    n = len(cells)
+    loose = _read_tops(ly, list(tapless))
+    if loose and tap is None:
+        raise ValueError("tapless cells need a tap cell")
+    tap_cell = _read_tops(ly, [tap])[0] if loose else None
+    all_cells = cells + loose + ([tap_cell] if tap_cell else [])
+    topc = ly.create_cell(top)
+    place_row = _placer(topc, all_cells)
+    out = Path(out)
+
+    tour = euler_pairs(n)
     place_row(tour, 0.0, flip_x=False, mirror_alt=False)
     place_row(tour, HEIGHT, flip_x=True, mirror_alt=True)
-    fours = [i for i in range(len(cells)) for _ in range(4)]
+    fours = [i for i in range(n) for _ in range(4)]
     place_row(fours, -HEIGHT, flip_x=True, mirror_alt=True)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    opts = kdb.SaveLayoutOptions()
-    opts.select_all_cells()
-    ly.write(str(out), opts)
-    return out
+    outs = [_write_top(ly, topc, out)]
+    if loose:
+        # the tapless rows go to files of their own, two rows (VDD to VDD) each:
+        # smaller runs for the kit deck, which has crashed at exit on the whole array
+        ti = n + len(loose)
+        segs = []
+        idx = list(range(n, n + len(loose)))
+        for a in idx:
+            segs += [[ti, a, b, ti] for b in idx]
+            segs += [[ti, a, x] for x in range(n)]
+            segs += [[x, a, ti] for x in range(n)]
+            segs.append([ti, a, a, a, a, ti])
+        segs += [[ti, x, ti] for x in range(n)]        # the tap beside every other cell
+        # rows of about 40 placements, alternating orientation downwards
+        rows, cur = [], []
+        for sg in segs:
+            cur += sg
+            if len(cur) >= 40:
+                rows.append(cur)
+                cur = []
+        if cur:
+            rows.append(cur)
+        for k, seq in enumerate(rows):
+            part = f"{top}_rows{k}"
+            pc = ly.create_cell(part)
+            _placer(pc, all_cells)(seq, 0.0, flip_x=(k % 2 == 1), mirror_alt=True)
+            outs.append(_write_top(ly, pc, out.with_name(f"{part}.gds")))
+    return outs
+
+
+def between_taps(cell_gds: Path, tap_gds: Path, out: Path, flat_name: str | None = None) -> Path:
+    """``tap | cell | tap`` in one GDS (top ``<cell>_intap``); with ``flat_name`` the
+    top is flattened and renamed (LVS sees exactly the cell's devices: taps have none)."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    tap, cell = _read_tops(ly, [tap_gds, cell_gds])
+    topc = ly.create_cell(f"{cell.name}_intap")
+    _placer(topc, [tap, cell])([0, 1, 0], 0.0, flip_x=False, mirror_alt=False)
+    if flat_name:
+        topc.flatten(-1, True)
+        for li in ly.layer_indexes():
+            shapes = topc.shapes(li)
+            texts = [sh.dtext for sh in shapes.each() if sh.is_text()]
+            region = kdb.Region(shapes)
+            region.merge()
+            shapes.clear()
+            shapes.insert(region)
+            for tx in texts:
+                # one label per net: the taps' VDD/VSS texts repeat the cell's
+                shapes.insert(tx)
+        topc.name = flat_name
+    return _write(ly, out)

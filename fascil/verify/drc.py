@@ -66,8 +66,15 @@ def parse_lyrdb(path: Path) -> Counter:
     return found
 
 
+#: KLayout threads per run.  run_drc.py takes them from --density_thr (not a rule
+#: switch: it sets the deck's threads() for every table).  One thread: our runs go in
+#: parallel anyway, and KLayout 0.30.8 has crashed (signal 11 in DeepShapeStore's
+#: destructor at exit) on multi-threaded runs here.
+DRC_THREADS = 1
+
+
 def run_drc(gds: Path | str, *, run_dir: Path | str, topcell: str | None = None,
-            mp: int = 1, timeout: float = 1800.0) -> DrcResult:
+            mp: int = 1, timeout: float = 1800.0, threads: int = DRC_THREADS) -> DrcResult:
     """Run the kit DRC deck on ``gds`` and return violations by rule."""
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
@@ -80,6 +87,7 @@ def run_drc(gds: Path | str, *, run_dir: Path | str, topcell: str | None = None,
         cmd.append(f"--topcell={topcell}")
     if mp > 1:
         cmd.append(f"--mp={mp}")
+    cmd.append(f"--density_thr={threads}")
     res = DrcResult(gds=gds, topcell=topcell, run_dir=run_dir)
     rc, res.seconds, text = run_kit(cmd, run_dir, "run_drc.out", timeout)
     if rc is None:
