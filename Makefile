@@ -23,7 +23,7 @@ KLAYOUT := KLAYOUT_PYTHONPATH=$(KPY_SITE):$(ROOT) klayout
 JOBS ?= $(shell nproc)
 LVS_JOBS ?= $(JOBS)
 
-.PHONY: all setup cells array drc lvs test clean distclean figures pcell-doc
+.PHONY: all setup cells array drc lvs test clean distclean figures pcell-doc cells-report
 
 all: setup cells
 
@@ -66,6 +66,9 @@ lvs: cells
 figures: setup
 	$(KLAYOUT) -zz -r scripts/template_figure.py -rd out=docs/img/template.png
 	$(KLAYOUT) -zz -r scripts/pcell_figures.py -rd outdir=docs/img
+
+cells-report: cells
+	$(PY) scripts/cells_report.py $(BUILD) reports/cells.md
 
 pcell-doc: setup
 	$(PY) scripts/pcell_doc.py docs/pcells.md

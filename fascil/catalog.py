@@ -39,6 +39,8 @@ CELLS: list[Entry] = [
     Entry("cml_buf_1000u", "cml_buf", {"i_tail_ua": 1000}, cdl="cml_buf_1000u.cdl"),
     Entry("cml_buf_2000u", "cml_buf", {"i_tail_ua": 2000}, cdl="cml_buf_2000u.cdl"),
     Entry("cml_dlatch_1000u", "cml_dlatch", {"i_tail_ua": 1000}, cdl="cml_dlatch_1000u.cdl"),
+    Entry("cml_dff_1000u", "cml_dff", {"i_tail_ua": 1000}, cdl="cml_dff_1000u.cdl"),
+    Entry("cml_div2_1000u", "cml_div2", {"i_tail_ua": 1000}, cdl="cml_div2_1000u.cdl"),
     # CMOS row cells (docs/rowcells.md)
     Entry("fascil_tap", "tap", {}, no_lvs="tap cell: ties only, no devices"),
     Entry("fascil_inv_x1", "inv", {"drive": 1}, cdl="fascil_inv_x1.cdl", tapless=True),

@@ -8,8 +8,9 @@ import pytest
 from fascil.catalog import CELLS
 from fascil.cells import cml
 
-CML = [e for e in CELLS if e.pcell in ("cml_buf", "cml_dlatch")]
-FAMILY = {"cml_buf": ("buf", 3), "cml_dlatch": ("latch", 6)}
+CML = [e for e in CELLS if e.pcell.startswith("cml_")]
+FAMILY = {"cml_buf": ("buf", 3), "cml_dlatch": ("latch", 6), "cml_dff": ("latch", 6),
+          "cml_div2": ("latch", 6)}
 
 
 def _cdl_devices(path):
@@ -34,9 +35,14 @@ def test_cdl_sizes_follow_the_sizing(entry):
     sw = (dev.switch.w, dev.switch.l, dev.switch.ng)
     tail = (dev.tail.w, dev.tail.l, dev.tail.ng)
     load = (dev.res_kind, dev.res_w, dev.res_l)
-    want = {"buf": {"M1": sw, "M2": sw, "MT": tail, "RP": load, "RN": load},
-            "latch": {"M1": sw, "M2": sw, "M3": sw, "M4": sw, "M5": tail, "M6": tail,
-                      "RP": load, "RN": load}}[fam]
+    latch = {"M1": sw, "M2": sw, "M3": sw, "M4": sw, "M5": tail, "M6": tail,
+             "RP": load, "RN": load}
+    if fam == "buf":
+        want = {"M1": sw, "M2": sw, "MT": tail, "RP": load, "RN": load}
+    elif entry.pcell == "cml_dlatch":
+        want = latch
+    else:                                   # master-slave: the latch twice
+        want = {f"{k}{s}": v for s in ("M", "S") for k, v in latch.items()}
     assert got == want, \
         f"{entry.cdl}: {got} != sizing {want}"
 

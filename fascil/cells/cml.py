@@ -289,11 +289,23 @@ def _tail(dev: Devices, n: int, s: str, gate: str, prefix: str) -> Strip:
                  [Finger(gate, dev.tail.l)] * n, prefix)
 
 
-def _latch_stage(b: _Builder, dev: Devices, x0: float | None, n: dict, tag: str):
+#: half width of a vertical Metal1 jumper, with the Metal1 of a Via1 on it
+JUMPER_HALF = snap_up(max(M1_BUS_W, t.Via1.width + 2 * t.enclosure(t.Via1, t.Metal1)[1]) / 2)
+#: pitch of vertical Metal1 jumpers side by side
+JUMPER_PITCH = snap_up(2 * JUMPER_HALF + t.Metal1.min_space + 0.1)
+
+
+def _latch_stage(b: _Builder, dev: Devices, x0: float | None, n: dict, tag: str,
+                 clocks: tuple[str, str] = ("CK", "CKN")):
     """Clocked-tail SCFL D-latch (docs/sizing.md): sampling pair D/DN on its tail
     (gate CK), latching pair cross-coupled on Q/QN on its tail (gate CKN), loads.
-    ``n`` maps D, DN, CK, CKN, Q, QN, S1, S2 to the cell's nets.  Returns the row,
-    the load heads and the right edge of the stage."""
+    ``n`` maps D, DN, CK, CKN, Q, QN, S1, S2 to the cell's nets; ``clocks`` orders the
+    two clock gate buses (the lowest last), so that two latches driven by the same
+    clock nets can keep each net on the same level.  The cross-coupling
+    jumpers stand right of the row (Q inner, QN outer; the QN gate bus is the lower,
+    so neither stretch crosses the other jumper); the loads follow.  The left side
+    stays free for the D/DN connections.  Returns the row, the load heads and the
+    right edge of the stage."""
     samp = _pair(dev, {"D1": n["QN"], "D2": n["Q"], "S": n["S1"], "G1": n["D"],
                        "G2": n["DN"]}, f"MS{tag}")
     latch = _pair(dev, {"D1": n["QN"], "D2": n["Q"], "S": n["S2"], "G1": n["Q"],
@@ -301,12 +313,12 @@ def _latch_stage(b: _Builder, dev: Devices, x0: float | None, n: dict, tag: str)
     strips = [_tail(dev, dev.tail.ng, n["S1"], n["CK"], f"MT1{tag}"), samp, latch,
               _tail(dev, dev.tail.ng, n["S2"], n["CKN"], f"MT2{tag}")]
     row = b.row(dev.switch.wf, strips,
-                gate_order=[n["D"], n["DN"], n["Q"], n["QN"], n["CK"], n["CKN"]],
-                sd_order=[n["QN"], n["Q"], n["S1"], n["S2"]], x0=x0, left_jumper=x0 is None)
-    # cross-coupling: latching gates to the drains, one jumper on each side
-    row.tie_gate_to_sd(b.cv, n["Q"], side="left")
-    row.tie_gate_to_sd(b.cv, n["QN"], side="right")
-    heads = b.loads(dev, row.jumper_x("right") + LOAD_GAP,
+                gate_order=[n["D"], n["DN"], n["Q"], n["QN"], *(n[c] for c in clocks)],
+                sd_order=[n["QN"], n["Q"], n["S1"], n["S2"]], x0=x0)
+    xq = row.jumper_x("right")
+    row.tie_gate_to_sd(b.cv, n["Q"], x=xq)
+    row.tie_gate_to_sd(b.cv, n["QN"], x=snap(xq + JUMPER_PITCH))
+    heads = b.loads(dev, snap(xq + JUMPER_PITCH + LOAD_GAP),
                     {"OUTP": n["Q"], "OUTN": n["QN"], "VDD": "VDD"})
     b.vdd_straps(heads, dev.res_w)
     for net in (n["Q"], n["QN"]):
@@ -332,6 +344,20 @@ def _drain_pin(cv: Canvas, row: MosRow, net: str):
     cv.label(net, t.Metal2, xs[0], row.sd_bus_y[net])
 
 
+def _first_x(n_left_jumpers: int) -> float:
+    """x of the first row's diffusion: inside the ring, with room for
+    ``n_left_jumpers`` vertical Metal1 jumpers between ring and row."""
+    ring_m1_right = RING_INSET + (RING_ACT_W + RING_M1_W) / 2
+    x = RING_INSET + RING_ACT_W + CONTENT_MARGIN
+    if n_left_jumpers:
+        probe = MosRow("sg13_lv_nmos", 1.0, [])
+        probe.active = (0.0, 0.0, 0.0, 0.0)
+        first = ring_m1_right + t.Metal1.min_space + JUMPER_HALF
+        x = max(x, snap_up(first + (n_left_jumpers - 1) * JUMPER_PITCH
+                           - probe.jumper_x("left")))
+    return x
+
+
 LATCH_NETS = {"D": "D", "DN": "DN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "QN",
               "S1": "S1", "S2": "S2"}
 
@@ -341,7 +367,7 @@ def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None
     dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
     name = name or f"cml_dlatch_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
-    row, heads, right = _latch_stage(b, dev, None, LATCH_NETS, "")
+    row, heads, right = _latch_stage(b, dev, _first_x(0), LATCH_NETS, "")
     _close(b, right)
     for net in ("D", "DN", "CK", "CKN"):
         _gate_pin(b.cv, row, net)
@@ -362,3 +388,119 @@ register(PCellDef("cml_buf", "CML buffer (7.56 um template, ptap ring, VB on Met
                   _CML_PARAMS, cml_buf))
 register(PCellDef("cml_dlatch", "SCFL D-latch, clocked tails (7.56 um template)",
                   _CML_PARAMS, cml_dlatch))
+
+
+def _ms_stages(b: _Builder, dev: Devices, n_left: int):
+    """Master (transparent on CK low) and slave (on CK high) latches side by side, the
+    master's QM/QMN drain buses joined to the slave's QM/QMN gate buses by two jumpers
+    in the gap between them (QMN first: its gate bus is the lower)."""
+    master = {"D": "D", "DN": "DN", "CK": "CKN", "CKN": "CK", "Q": "QM", "QN": "QMN",
+              "S1": "S1M", "S2": "S2M"}
+    slave = {"D": "QM", "DN": "QMN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "QN",
+             "S1": "S1S", "S2": "S2S"}
+    mrow, _mh, mright = _latch_stage(b, dev, _first_x(n_left), master, "M")
+    x1 = snap(mright + RES_MARGIN + M1_BUS_W / 2)
+    x2 = snap(x1 + JUMPER_PITCH)
+    probe = MosRow("sg13_lv_nmos", 1.0, [])
+    probe.active = (0.0, 0.0, 0.0, 0.0)
+    x_slave = snap_up(x2 + JUMPER_PITCH - probe.jumper_x("left"))
+    srow, _sh, sright = _latch_stage(b, dev, x_slave, slave, "S", clocks=("CKN", "CK"))
+    _join_stages(b, mrow, srow, x1, x2)
+    return mrow, srow, sright
+
+
+def _join_stages(b: _Builder, mrow: MosRow, srow: MosRow, x1: float, x2: float):
+    """Master drains QM/QMN to the slave's gate buses (QM: inner jumper x2, its gate
+    bus is the higher; QMN: outer x1), and the clock buses straight across (both rows
+    keep CKN and CK on the same levels)."""
+    mrow.jumper(b.cv, "QM", x2, srow)
+    mrow.jumper(b.cv, "QMN", x1, srow)
+    for net in ("CK", "CKN"):
+        if abs(mrow.gate_bus_y[net] - srow.gate_bus_y[net]) > 1e-9:
+            raise AssertionError(f"{net}: master and slave gate buses on different levels")
+        gx = [g for g, f in zip(srow.gate_x, srow.gates) if f.gate == net]
+        mrow.extend_gate_bus(b.cv, net, min(gx))
+
+
+def cml_dff(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
+    """Master-slave D flip-flop of two clocked-tail latches: Q takes D at the rising
+    edge of CK (CK/CKN differential)."""
+    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
+    name = name or f"cml_dff_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
+    b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
+    mrow, srow, right = _ms_stages(b, dev, 0)
+    _close(b, right)
+    for net in ("D", "DN", "CKN", "CK"):
+        _gate_pin(b.cv, mrow, net)
+    for net in ("Q", "QN"):
+        _drain_pin(b.cv, srow, net)
+    b.cv.cell.devices = dev
+    return b.cv
+
+
+#: Metal3 tracks of the divider's feedback (tech LEF pitch 0.42, clear of the bias)
+FEEDBACK_TRACKS = (13, 14)
+
+
+def cml_div2(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
+    """Static divide-by-2 (thesis Fig. 3.10): the master-slave flip-flop with its
+    inverted output fed back (Q -> DN, QN -> D); Q/QN toggle at each rising CK edge."""
+    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
+    name = name or f"cml_div2_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
+    b = _Builder(name, ["CK", "CKN", "Q", "QN"])
+    # the master's D/DN are the slave's QN/Q: rename before drawing
+    mrow, srow, right = _ms_stages_fb(b, dev)
+    _close(b, right)
+    for net in ("CKN", "CK"):
+        _gate_pin(b.cv, mrow, net)
+    for net in ("Q", "QN"):
+        _drain_pin(b.cv, srow, net)
+    b.cv.cell.devices = dev
+    return b.cv
+
+
+def _ms_stages_fb(b: _Builder, dev: Devices):
+    """As :func:`_ms_stages` with the master's inputs on the slave's outputs
+    (D = QN, DN = Q), fed back on two Metal3 tracks: at the slave's right, Metal2
+    verticals from its drain buses up to the tracks; at the master's left, Metal2
+    verticals down to its gate buses."""
+    master = {"D": "QN", "DN": "Q", "CK": "CKN", "CKN": "CK", "Q": "QM", "QN": "QMN",
+              "S1": "S1M", "S2": "S2M"}
+    slave = {"D": "QM", "DN": "QMN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "QN",
+             "S1": "S1S", "S2": "S2S"}
+    mrow, _mh, mright = _latch_stage(b, dev, _first_x(2), master, "M")
+    x1 = snap(mright + RES_MARGIN + M1_BUS_W / 2)
+    x2 = snap(x1 + JUMPER_PITCH)
+    probe = MosRow("sg13_lv_nmos", 1.0, [])
+    probe.active = (0.0, 0.0, 0.0, 0.0)
+    x_slave = snap_up(x2 + JUMPER_PITCH - probe.jumper_x("left"))
+    srow, _sh, sright = _latch_stage(b, dev, x_slave, slave, "S", clocks=("CKN", "CK"))
+    _join_stages(b, mrow, srow, x1, x2)
+    # feedback: slave drain buses (right end) -> Metal3 -> master gate buses (left)
+    cv = b.cv
+    xr1 = snap(sright + RES_MARGIN + M1_BUS_W / 2)
+    xr2 = snap(xr1 + JUMPER_PITCH)
+    xl2 = mrow.jumper_x("left")                # master DN (= Q) gate bus: level 1
+    xl1 = snap(xl2 - JUMPER_PITCH)             # master D (= QN) gate bus: level 0
+    ext2 = t.Via2.width / 2 + t.enclosure(t.Via2, t.Metal3, top=True)[1]
+    for net, xr, xl, track in (("Q", xr1, xl2, FEEDBACK_TRACKS[0]),
+                               ("QN", xr2, xl1, FEEDBACK_TRACKS[1])):
+        y3 = snap(track * 0.42)
+        # slave side: drain bus (Metal2) stretched right, Metal2 up to the track
+        srow.extend_sd_bus(cv, net, xr)
+        ys = srow.sd_bus_y[net]
+        cv.rect(net, t.Metal2, xr - M2_BUS_W / 2, ys - M2_BUS_W / 2, xr + M2_BUS_W / 2,
+                y3 + ext2)
+        cv.via(net, t.Via2, xr, y3, bottom_enclosure="tall", top_enclosure="wide")
+        cv.rect(net, t.Metal3, xl - ext2, y3 - t.Metal3.min_width / 2, xr + ext2,
+                y3 + t.Metal3.min_width / 2)
+        # master side: Metal2 down from the track to the gate bus, Via1 onto it
+        b.via_stack(net, xl, mrow.gate_bus_y[net], y3, to_m3=True)
+        mrow.extend_gate_bus(cv, net, xl)
+    return mrow, srow, xr2
+
+
+register(PCellDef("cml_dff", "SCFL master-slave D flip-flop (7.56 um template)",
+                  _CML_PARAMS, cml_dff))
+register(PCellDef("cml_div2", "SCFL static divide-by-2 (7.56 um template)",
+                  _CML_PARAMS, cml_div2))

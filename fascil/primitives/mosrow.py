@@ -221,20 +221,30 @@ class MosRow:
         off = max(POLY_PAD / 2, M1_STRAP_W / 2) + t.Metal1.min_space + M1_STRAP_W / 2 + 0.1
         return snap(a_l - off) if side == "left" else snap(a_r + off)
 
-    def tie_gate_to_sd(self, cv: Canvas, net: str, side: str = "left") -> None:
+    def tie_gate_to_sd(self, cv: Canvas, net: str, side: str = "left",
+                       x: float | None = None) -> None:
         """Join gate bus ``net`` (Metal1) to source/drain bus ``net`` (Metal2) with a
-        Metal1 jumper beside the row: a diode connection."""
-        x = self.jumper_x(side)
-        yg, ys = self.gate_bus_y[net], self.sd_bus_y[net]
+        Metal1 jumper beside the row (at ``x``, default :meth:`jumper_x`): a diode
+        connection or a cross-coupling."""
+        self.jumper(cv, net, self.jumper_x(side) if x is None else x, self)
+
+    def jumper(self, cv: Canvas, net: str, x: float, gate_row: "MosRow") -> None:
+        """Join this row's source/drain bus ``net`` to ``gate_row``'s gate bus ``net``
+        with a vertical Metal1 jumper at ``x`` (both buses are stretched to it)."""
+        yg, ys = gate_row.gate_bus_y[net], self.sd_bus_y[net]
         via_enc = t.enclosure(t.Via1, t.Metal1)[1]
         reach = t.Via1.width / 2 + via_enc
         y_a, y_b = min(ys - reach, yg - M1_BUS_W / 2), max(ys + reach, yg + M1_BUS_W / 2)
         cv.rect(net, t.Metal1, x - M1_STRAP_W / 2, y_a, x + M1_STRAP_W / 2, y_b)
-        gx = [gx for gx, f in zip(self.gate_x, self.gates) if f.gate == net]
-        edge = min(gx) if side == "left" else max(gx)
-        cv.rect(net, t.Metal1, min(x, edge), yg - M1_BUS_W / 2, max(x, edge), yg + M1_BUS_W / 2)
+        gate_row.extend_gate_bus(cv, net, x)
         self.extend_sd_bus(cv, net, x)
         cv.via(net, t.Via1, x, ys, bottom_enclosure="tall", top_enclosure="wide")
+
+    def extend_gate_bus(self, cv: Canvas, net: str, x: float) -> None:
+        """Stretch the Metal1 gate bus of ``net`` to ``x``."""
+        yg = self.gate_bus_y[net]
+        gx = [g for g, f in zip(self.gate_x, self.gates) if f.gate == net]
+        cv.rect(net, t.Metal1, min(x, *gx), yg - M1_BUS_W / 2, max(x, *gx), yg + M1_BUS_W / 2)
 
     def extend_sd_bus(self, cv: Canvas, net: str, x: float) -> None:
         """Stretch the Metal2 bus of ``net`` so that it reaches a via at ``x``."""
