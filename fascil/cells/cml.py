@@ -24,11 +24,13 @@ from pdkmaster.technology import geometry as geo
 
 from .. import tech as t
 from ..layout import Canvas, snap, snap_up
+from ..pcells import Param, PCellDef, register
 from ..primitives import resload as rl
 from ..primitives.diffpair import pair_strip
 from ..primitives.mosrow import (M1_BUS_PITCH, M1_BUS_W, M2_BUS_PITCH, M2_BUS_W, Finger, MosRow, Strip,
                                  gate_offset)
 from ..sizing import size_cml
+from ..sizing.method import MosSize as Mos
 from ..template import (M1_WIDE_SPACE, BIAS_NET, BIAS_Y, HEIGHT, RAIL_IN, RING_ACT_W, RING_INSET,
                         RING_M1_W, RING_TOP, SITE_W)
 from ..template.frame import draw_bias_track, draw_ptap_ring, draw_rails
@@ -41,17 +43,6 @@ CONTENT_MARGIN = snap_up(t.PSD_ACTIV_ENC + t.spacing("Activ", "pSD") + 0.1)
 LOAD_GAP = 1.0
 #: poly resistor to the ring: the load's implant, the pSD space, the ring's pSD
 RES_MARGIN = snap_up(2 * t.PSD_ACTIV_ENC + t.pSD.min_space)
-
-
-@dataclass(frozen=True)
-class Mos:
-    w: float      # total (um)
-    l: float
-    ng: int
-
-    @property
-    def wf(self) -> float:
-        return round(self.w / self.ng, 6)
 
 
 @dataclass(frozen=True)
@@ -378,7 +369,6 @@ def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None
 
 
 # --- PCells ---------------------------------------------------------------------------
-from ..pcells import Param, PCellDef, register  # noqa: E402
 
 _CML_PARAMS = (
     Param("i_tail_ua", "int", 1000, "Tail current (uA)"),
@@ -390,11 +380,12 @@ register(PCellDef("cml_dlatch", "SCFL D-latch, clocked tails (7.56 um template)"
                   _CML_PARAMS, cml_dlatch))
 
 
-def _ms_stages(b: _Builder, dev: Devices, n_left: int):
+def _ms_stages(b: _Builder, dev: Devices, n_left: int, d: str = "D", dn: str = "DN"):
     """Master (transparent on CK low) and slave (on CK high) latches side by side, the
     master's QM/QMN drain buses joined to the slave's QM/QMN gate buses by two jumpers
-    in the gap between them (QMN first: its gate bus is the lower)."""
-    master = {"D": "D", "DN": "DN", "CK": "CKN", "CKN": "CK", "Q": "QM", "QN": "QMN",
+    in the gap between them.  The master's inputs are nets ``d``/``dn``; ``n_left``
+    jumpers' room is kept left of the master."""
+    master = {"D": d, "DN": dn, "CK": "CKN", "CKN": "CK", "Q": "QM", "QN": "QMN",
               "S1": "S1M", "S2": "S2M"}
     slave = {"D": "QM", "DN": "QMN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "QN",
              "S1": "S1S", "S2": "S2S"}
@@ -460,22 +451,11 @@ def cml_div2(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) 
 
 
 def _ms_stages_fb(b: _Builder, dev: Devices):
-    """As :func:`_ms_stages` with the master's inputs on the slave's outputs
-    (D = QN, DN = Q), fed back on two Metal3 tracks: at the slave's right, Metal2
-    verticals from its drain buses up to the tracks; at the master's left, Metal2
-    verticals down to its gate buses."""
-    master = {"D": "QN", "DN": "Q", "CK": "CKN", "CKN": "CK", "Q": "QM", "QN": "QMN",
-              "S1": "S1M", "S2": "S2M"}
-    slave = {"D": "QM", "DN": "QMN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "QN",
-             "S1": "S1S", "S2": "S2S"}
-    mrow, _mh, mright = _latch_stage(b, dev, _first_x(2), master, "M")
-    x1 = snap(mright + RES_MARGIN + M1_BUS_W / 2)
-    x2 = snap(x1 + JUMPER_PITCH)
-    probe = MosRow("sg13_lv_nmos", 1.0, [])
-    probe.active = (0.0, 0.0, 0.0, 0.0)
-    x_slave = snap_up(x2 + JUMPER_PITCH - probe.jumper_x("left"))
-    srow, _sh, sright = _latch_stage(b, dev, x_slave, slave, "S", clocks=("CKN", "CK"))
-    _join_stages(b, mrow, srow, x1, x2)
+    """:func:`_ms_stages` with the master's inputs on the slave's outputs (D = QN,
+    DN = Q), fed back on two Metal3 tracks: at the slave's right, Metal2 verticals
+    from its drain buses up to the tracks; at the master's left, Metal2 verticals
+    down to its gate buses."""
+    mrow, srow, sright = _ms_stages(b, dev, 2, d="QN", dn="Q")
     # feedback: slave drain buses (right end) -> Metal3 -> master gate buses (left)
     cv = b.cv
     xr1 = snap(sright + RES_MARGIN + M1_BUS_W / 2)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..layout import export_gds, insert_gds_extra
+from ..layout import export_gds, insert_gds_extra, merge_cell_shapes
 from ..template import HEIGHT
 from .rowcells import SPECS, TAP, rowcell
 
@@ -63,25 +63,12 @@ def between_taps(cell: str, path: Path | str, flat_name: str | None = None) -> P
     place_row(ly, top, [TAP, cell, TAP])
     if flat_name:
         top.flatten(-1, True)      # the children are pruned
-        _merge(top)
+        merge_cell_shapes(top)
         top.name = flat_name
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(path))
     return path
-
-
-def _merge(cell):
-    ly = cell.layout()
-    for li in ly.layer_indexes():
-        shapes = cell.shapes(li)
-        texts = [s.text for s in shapes.each() if s.is_text()]
-        region = kdb.Region(shapes)
-        region.merge()
-        shapes.clear()
-        shapes.insert(region)
-        for tx in texts:
-            shapes.insert(tx)
 
 
 def abutment_row(path: Path | str, name: str = "fascil_rowcells_abut") -> Path:

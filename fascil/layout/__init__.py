@@ -118,6 +118,25 @@ def insert_gds_extra(kdb_layout, kdb_cell, pdk_cell) -> int:
     return n
 
 
+def merge_cell_shapes(cell) -> None:
+    """Merge the polygons of one KLayout cell layer by layer, keeping its texts
+    (other cells of the layout are left alone)."""
+    import pya
+
+    ly = cell.layout()
+    for li in ly.layer_indexes():
+        shapes = cell.shapes(li)
+        if shapes.is_empty():
+            continue
+        texts = [s.text for s in shapes.each() if s.is_text()]
+        region = pya.Region(shapes)
+        region.merge()
+        shapes.clear()
+        shapes.insert(region)
+        for tx in texts:
+            shapes.insert(tx)
+
+
 def export_gds(cells, path: Path | str, top: str | None = None):
     """Write PDKMaster cells to one GDS (pin texts on the kit's text layers)."""
     from pdkmaster.io.klayout import export2db

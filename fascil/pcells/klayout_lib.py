@@ -17,23 +17,6 @@ _TYPES = {
 }
 
 
-def merge_cell(cell) -> None:
-    """Merge the polygons of ``cell`` layer by layer (texts kept); other cells of the
-    layout are left alone."""
-    ly = cell.layout()
-    for li in ly.layer_indexes():
-        shapes = cell.shapes(li)
-        if shapes.is_empty():
-            continue
-        texts = [s.text for s in shapes.each() if s.is_text()]
-        region = pya.Region(shapes)
-        region.merge()
-        shapes.clear()
-        shapes.insert(region)
-        for tx in texts:
-            shapes.insert(tx)
-
-
 def _make_class(pdef):
     class _PCell(pya.PCellDeclarationHelper):
         def __init__(self):
@@ -51,14 +34,14 @@ def _make_class(pdef):
         def produce_impl(self):
             from pdkmaster.io.klayout import export2db
             from .. import tech as t
-            from ..layout import insert_gds_extra
+            from ..layout import insert_gds_extra, merge_cell_shapes
 
             values = {p.name: getattr(self, p.name) for p in pdef.params}
             cv = pdef.generator(**values)   # raises ValueError on a bad parameter
             export2db(cv.cell.layout, pya_cell=self.cell, gds_layers=t.gds_layers,
                       textgds_layers=t.textgds_layers, add_pin_label=True)
             insert_gds_extra(self.layout, self.cell, cv.cell)
-            merge_cell(self.cell)
+            merge_cell_shapes(self.cell)
 
     _PCell.__name__ = f"PCell_{pdef.name}"
     return _PCell

@@ -20,6 +20,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..layout import merge_cell_shapes
 from ..template import HEIGHT
 
 
@@ -151,16 +152,7 @@ def between_taps(cell_gds: Path, tap_gds: Path, out: Path, flat_name: str | None
     topc = ly.create_cell(f"{cell.name}_intap")
     _placer(topc, [tap, cell])([0, 1, 0], 0.0, flip_x=False, mirror_alt=False)
     if flat_name:
-        topc.flatten(-1, True)
-        for li in ly.layer_indexes():
-            shapes = topc.shapes(li)
-            texts = [sh.dtext for sh in shapes.each() if sh.is_text()]
-            region = kdb.Region(shapes)
-            region.merge()
-            shapes.clear()
-            shapes.insert(region)
-            for tx in texts:
-                # one label per net: the taps' VDD/VSS texts repeat the cell's
-                shapes.insert(tx)
+        topc.flatten(-1, True)      # the taps' and the cell's shapes, one cell
+        merge_cell_shapes(topc)
         topc.name = flat_name
     return _write(ly, out)

@@ -26,6 +26,17 @@ Python 3.12 (pyenv). Nothing else is installed by hand: `make setup` creates
 All versions are pinned. Every package the mission names is served by PyPI here; none
 was replaced.
 
+## What is in the library
+
+| cells | where | checks |
+|---|---|---|
+| current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff`, `cml_div2` (1 mA), rppd loads (rsil by parameter) | `fascil/cells/cml.py`; sizes from `fascil/sizing`; `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v` |
+| row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss}.lib` read by OpenSTA |
+| primitives: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` | `fascil/primitives/`; `docs/pcells.md` | 60+ parameter sets, kit DRC and LVS each |
+
+The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring) is in
+`docs/template.md`, the sizing method in `docs/sizing.md`.
+
 ## Other targets
 
 | target | does |
@@ -35,6 +46,8 @@ was replaced.
 | `make lvs` | kit LVS (`run_lvs.py --run_mode=deep`) of every built cell against its hand-written CDL in `cdl/` |
 | `make figures` | redraws `docs/img/template.png` and one picture per PCell |
 | `make pcell-doc` | rewrites `docs/pcells.md` from the PCell registry |
+| `make cells-report` | rewrites `reports/cells.md` (size, devices, current, power of the current-mode cells) |
+| `make lef-rowcells` / `make char-rowcells` | regenerate the row cells' LEF / Liberty (kpex + ngspice, minutes) |
 | `make clean` / `make distclean` | remove `build/` / also the venvs |
 
 Targets from `mk/*.mk`: `make nmos-table` (sg13_lv_nmos gm/ID table) and `make op`
@@ -60,7 +73,10 @@ the rule, and draws nothing.
 | `fascil/layout` | PDKMaster drawing helpers (contacts meeting M1.d, taps, GDS export) |
 | `fascil/primitives` | primitive PCells: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` (`docs/pcells.md`); `mosrow` draws wired rows of MOS fingers |
 | `fascil/pcells` | PCell registry, the KLayout library wrapper, the `frame` (empty template) PCell, figures |
-| `fascil/verify` | kit DRC and LVS drivers, abutment arrays, the `make drc`/`make lvs` runner |
+| `fascil/verify` | kit DRC and LVS drivers, abutment arrays and tap-cell wrapping, the `make drc`/`make lvs` runner |
+| `fascil/cells` | current-mode cells assembled from `mosrow` rows and `resload` loads in the template |
+| `fascil/cmos`, `fascil/views` | CMOS row cells; the LEF writer |
+| `verilog/`, `lef/`, `lib/`, `reports/` | models, committed views, short generated reports |
 | `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`) |
 | `fascil/catalog.py` | the fixed cells `make cells` builds, with their LVS reference |
 | `cdl/` | hand-written cell schematics (LVS references, never generated from layout) |

@@ -8,6 +8,130 @@ also writes its own schematic (CDL) from its parameters, the LVS reference.
 The sweep in `tests/cases/sweep_primitives.json` and
 `tests/cases/sweep_resload_guardring.json` is built, DRC'd and LVS'd by `make test`.
 
+## buf
+
+CMOS row buffer (x1/x4) on the Fascil site
+
+![buf](img/pcell_buf.png)
+
+Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `drive` | int | 1 | Drive strength (1 or 4) |
+
+## cml_buf
+
+CML buffer (7.56 um template, ptap ring, VB on Metal3)
+
+![cml_buf](img/pcell_cml_buf.png)
+
+Release 1 current-mode cells in the 7.56 um template.
+
+Every cell is one wired row of sg13_lv_nmos fingers (``fascil.primitives.mosrow``,
+gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil load
+pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
+ptap ring, with
+
+* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
+* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* outputs: the drain buses (Metal2) run to the loads' output heads.
+
+Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
+the layout's one-row rule (all fingers of a row share one finger width: the tail gets
+the switching pair's finger width and a whole number of fingers, the load resistor
+is widened until its head contacts carry the tail current).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 1000 | Tail current (uA) |
+| `res` | string | rppd | Load resistor |
+
+## cml_dff
+
+SCFL master-slave D flip-flop (7.56 um template)
+
+![cml_dff](img/pcell_cml_dff.png)
+
+Release 1 current-mode cells in the 7.56 um template.
+
+Every cell is one wired row of sg13_lv_nmos fingers (``fascil.primitives.mosrow``,
+gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil load
+pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
+ptap ring, with
+
+* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
+* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* outputs: the drain buses (Metal2) run to the loads' output heads.
+
+Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
+the layout's one-row rule (all fingers of a row share one finger width: the tail gets
+the switching pair's finger width and a whole number of fingers, the load resistor
+is widened until its head contacts carry the tail current).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 1000 | Tail current (uA) |
+| `res` | string | rppd | Load resistor |
+
+## cml_div2
+
+SCFL static divide-by-2 (7.56 um template)
+
+![cml_div2](img/pcell_cml_div2.png)
+
+Release 1 current-mode cells in the 7.56 um template.
+
+Every cell is one wired row of sg13_lv_nmos fingers (``fascil.primitives.mosrow``,
+gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil load
+pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
+ptap ring, with
+
+* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
+* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* outputs: the drain buses (Metal2) run to the loads' output heads.
+
+Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
+the layout's one-row rule (all fingers of a row share one finger width: the tail gets
+the switching pair's finger width and a whole number of fingers, the load resistor
+is widened until its head contacts carry the tail current).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 1000 | Tail current (uA) |
+| `res` | string | rppd | Load resistor |
+
+## cml_dlatch
+
+SCFL D-latch, clocked tails (7.56 um template)
+
+![cml_dlatch](img/pcell_cml_dlatch.png)
+
+Release 1 current-mode cells in the 7.56 um template.
+
+Every cell is one wired row of sg13_lv_nmos fingers (``fascil.primitives.mosrow``,
+gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil load
+pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
+ptap ring, with
+
+* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
+* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* outputs: the drain buses (Metal2) run to the loads' output heads.
+
+Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
+the layout's one-row rule (all fingers of a row share one finger width: the tail gets
+the switching pair's finger width and a whole number of fingers, the load resistor
+is widened until its head contacts carry the tail current).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 1000 | Tail current (uA) |
+| `res` | string | rppd | Load resistor |
+
 ## diffpair
 
 NMOS differential pair with tail (sg13_lv_nmos)
@@ -40,6 +164,18 @@ pair strip.
 | `placement` | string | common_centroid | Pair placement |
 | `dummies` | bool | False | Dummy fingers at the pair's ends |
 | `ring` | bool | True | Draw the ptap guard ring |
+
+## fill
+
+Row fill cell (1, 2, 4, 8 sites)
+
+![fill](img/pcell_fill.png)
+
+Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `sites` | int | 1 | Width in sites |
 
 ## frame
 
@@ -88,6 +224,18 @@ of every primitive that is drawn inside one (e.g. ``resload``).
 | `inner_w` | double | 2.0 | Opening width (um, ring Activ inner edge) |
 | `inner_h` | double | 2.0 | Opening height (um) |
 | `kind` | string | p | p = ptap/VSS, n = ntap in NWell/VDD |
+
+## inv
+
+CMOS row inverter (x1/x4) on the Fascil site
+
+![inv](img/pcell_inv.png)
+
+Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `drive` | int | 1 | Drive strength (1 or 4) |
 
 ## mirror
 
@@ -185,3 +333,36 @@ from the kit's files at import (:func:`model_params`).
 | `ohms` | double | 0.0 | Target resistance per resistor, typical (ohm); 0 = use l |
 | `segments` | int | 1 | Series strips per resistor (order AB BA AB ...) |
 | `i_ma` | double | 0.3 | Design DC current per resistor (mA) |
+
+## tap
+
+Row tap cell: ptap to VSS, ntap to VDD
+
+![tap](img/pcell_tap.png)
+
+Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+
+## tiehi
+
+CMOS row tie-high cell
+
+![tiehi](img/pcell_tiehi.png)
+
+Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+
+## tielo
+
+CMOS row tie-low cell
+
+![tielo](img/pcell_tielo.png)
+
+Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
+
+| parameter | type | default | meaning |
+|---|---|---|---|

@@ -38,12 +38,26 @@ own Metal1 keeps from it.
 |---|---|---|
 | NWell edge | **y = 3.78** (half height) in every cell with a CMOS part: row cells and the CMOS half of mixed cells (converters); NWell from there to the top edge, across the full width | the upper half holds the PMOS, the lower half the NMOS; all such cells abut with one continuous NWell, and flipped rows (VDD to VDD) merge their bands across the shared rail |
 | ntap strip (cells with NWell and no tap cell) | n+ Activ y = 6.95 … 7.25, 0.335 from the left/right edges, contacts to a Metal1 strip joined to the VDD rail | Activ 0.31 µm inside the NWell (`Activ.min_well_enclosure`), below the rail (`draw_nwell_band`) |
-| current-mode cells | **no NWell** | their whole height inside the ptap ring is p-substrate for pairs, tails, mirrors and loads; a row cell's NWell ending at the shared edge stays 0.335 µm from the ring's p+ Activ, more than the 0.31 µm `Activ.min_substrate_enclosure` needs, so current-mode and row cells abut in any order (tested: a frame between two NWell-band neighbours is DRC clean) |
+| current-mode cells | **no NWell** | their whole height inside the ptap ring is p-substrate for pairs, tails, mirrors and loads; a row cell's NWell ending at the shared edge stays 0.335 µm from the ring's p+ Activ, more than the 0.31 µm `Activ.min_substrate_enclosure` needs, so a current-mode cell and a row cell abut side by side in one row (tested: every row cell next to every current-mode cell, both sides, with a tap cell beside it, is DRC clean) |
 
 An earlier draft gave current-mode cells the NWell band too; it left only 2.1 µm of
 height for the NMOS rows inside the ring, less than one wired row of fingers needs
-(finger + gate buses above + source/drain buses below, about W + 3.4 µm with
+(finger + gate buses below + source/drain buses above, about W + 3.4 µm with
 `fascil/primitives/mosrow.py`). Without it the inside is 5.7 µm tall.
+
+**What this costs: current-mode cells and row cells do not share stacked rows.** When
+two stacked rows (flipped, VDD to VDD) hold row cells whose NWell bands end at
+different x beside current-mode cells, the merged NWell forms a staircase; the kit deck
+generates nBuLay from NWell (shrunk 1.495 µm, grown 0.495 µm) and flags the notch of
+that staircase (NBL.b, seen in the abutment array at a 0.08 µm offset). A block
+therefore places current-mode cells in rows (or regions) of their own, or keeps a row
+of fill/tap-only row cells between them and CMOS rows; the abutment array checks
+current-mode cells stacked among themselves and mixed rows one row at a time. Two ways
+out were tried and measured: an NWell strip along the VDD edge of current-mode cells
+(0.31 µm: below NW.a alone; 0.62 µm: the same staircase one level up) and row-cell
+NWell reaching 0.31 µm past the VDD edge (the same NBL.b notch). A current-mode cell
+with the full NWell half needs a denser wiring scheme than `mosrow` (source/drain buses
+over the diffusion, gate buses on Metal3): left for a later release.
 
 ## Bias track (Metal3)
 
@@ -84,6 +98,7 @@ spacing rule from the cell's left and right edges, so any two cells abut:
 | top of the ring | Activ **y = 7.06** | the ring's Metal1 (top at 7.04) keeps the 0.22 µm wide-metal space (M1.e) from the VDD rail (7.26) |
 | inside, free for devices | Activ from y = 0.845 to 6.55 (ring + Activ space 0.21) | |
 | join to VSS | the bottom side's Metal1 is joined to the VSS rail | |
+| supply crossings | where a cell's load takes VDD up to the rail in Metal1, the top side keeps its Activ but leaves out contacts and Metal1 over the strap's width plus the wide-metal space (`draw_ring(top_gaps=...)`) | a Metal1 VDD strap as wide as the load carries its current; Via1 onto the 0.30 µm in-cell rail half cannot keep the Via1/Metal2 spaces to a flipped row's vias |
 | narrowest frame | 5 sites (2.40 µm) | two ring sides, their inset, and between them two pSD enclosures plus the pSD space (rule pSD.b); the `frame` PCell refuses fewer, naming the rule |
 
 **Two abutted current-mode cells do not merge their ring sides:** each keeps its own
