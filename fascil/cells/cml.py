@@ -141,26 +141,14 @@ class _Builder:
         self.cv = Canvas.new(name, ["VDD", "VSS", BIAS_NET, *nets])
         self.vdd_gaps: list[tuple[float, float]] = []
 
-    # -- the ring's top Metal1 side, where VSS straps end -----------------------------
-    @staticmethod
-    def ring_top_m1() -> float:
-        return ring_top_m1()
-
     def row(self, wf: float, strips: list[Strip], gate_order: list[str],
-            sd_order: list[str], x0: float | None = None,
-            left_jumper: bool = False) -> MosRow:
-        """Draw a row; ``x0`` defaults to just inside the ring, leaving room for a
-        Metal1 jumper on the left (``left_jumper``) clear of the ring's Metal1."""
+            sd_order: list[str], x0: float | None = None) -> MosRow:
+        """Draw a row; ``x0`` defaults to just inside the ring (see :func:`_first_x`
+        for room for jumpers on the left).  VSS straps end on the ring's top side."""
         if x0 is None:
-            x0 = RING_INSET + RING_ACT_W + CONTENT_MARGIN
-            if left_jumper:
-                probe = MosRow("sg13_lv_nmos", wf, strips)
-                probe.active = (0.0, 0.0, 0.0, 0.0)
-                ring_m1_right = RING_INSET + (RING_ACT_W + RING_M1_W) / 2
-                need = ring_m1_right + t.Metal1.min_space + M1_BUS_W / 2 - probe.jumper_x("left")
-                x0 = max(x0, snap_up(need))
+            x0 = _first_x(0)
         row = MosRow("sg13_lv_nmos", wf, strips, bulk="VSS", gate_order=gate_order,
-                     sd_order=sd_order, straps_to={"VSS": self.ring_top_m1()})
+                     sd_order=sd_order, straps_to={"VSS": ring_top_m1()})
         # lowest gate bus keeps the wide-metal space (M1.e) from the ring's bottom
         # side, which is joined to the VSS rail into one wide Metal1 shape
         ring_m1_top = RING_INSET + (RING_ACT_W + RING_M1_W) / 2
