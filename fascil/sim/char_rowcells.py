@@ -2,8 +2,8 @@
 
 For each logic cell: the netlist kpex (klayout-pex, 2.5D engine, mode CC) extracts
 from the cell's layout (flattened between two tap cells, the way it is LVS-checked);
-if kpex fails for a cell, its hand-written CDL is used instead and the Liberty header
-says so.  ngspice benches (fascil.sim.ngspice.run) at each corner measure, per input
+if kpex fails for a cell the characterisation stops with an error (no fallback to the
+schematic: a Liberty file always describes the extracted layout).  ngspice benches (fascil.sim.ngspice.run) at each corner measure, per input
 slew x output load:
 
 * cell_rise / cell_fall (50 % input to 50 % output) and rise/fall_transition
@@ -54,7 +54,7 @@ def drive(cell: str) -> int:
 class Netlist:
     cell: str
     path: Path
-    source: str     # "kpex 2.5D CC" or "CDL (kpex failed: ...)"
+    source: str     # "kpex 2.5D CC (klayout-pex)"
 
 
 def extract(cell: str) -> Netlist:
@@ -77,7 +77,9 @@ def extract(cell: str) -> Netlist:
                             timeout=900).returncode
     if rc == 0 and out.is_file() and f".SUBCKT {cell}" in out.read_text():
         return Netlist(cell, out, "kpex 2.5D CC (klayout-pex)")
-    return Netlist(cell, cdl, f"schematic CDL (kpex failed, rc={rc}, see {work}/kpex.log)")
+    raise RuntimeError(f"{cell}: kpex extraction failed (rc={rc}, "
+                       f"{'no .SUBCKT in' if out.is_file() else 'no'} {out}); "
+                       f"see {work}/kpex.log")
 
 
 def ports(net: Netlist) -> list[str]:
