@@ -1,0 +1,199 @@
+"""`make block`: the OpenROAD block from Verilog to a DRC- and LVS-checked GDS.
+
+    python -m fascil.block [--build build] [--out build/block]
+
+Steps (a progress line each): openroad with fascil/block/flow.tcl (floorplan, tracks,
+macros, taps, PDN, placement, fill, route; 0 route DRC violations or it fails), the
+routed DEF merged with our cell GDS (build/gds) into <out>/fascil_block.gds, the
+block CDL from tests/cases/block.v and cdl/, then the kit DRC (--no_density) and kit
+LVS (--run_mode=deep) side by side.  Writes <out>/summary.txt; exit status 1 on any
+failure.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..catalog import CELLS
+from ..verify.drc import run_drc
+from ..verify.lvs import run_lvs
+from ..template import HEIGHT
+from . import (CML_LEF, FLOW_TCL, LIBS, NETLIST, ROOT, ROW_LEF, TAP_DIST, TECH_LEF, TOP,
+               geometry)
+from .merge import flatten_instances, merge
+from .netlist import block_cdl, read_verilog
+
+PHYSICAL_ONLY = {"fascil_tap", "fascil_fill1", "fascil_fill2", "fascil_fill4", "fascil_fill8"}
+
+
+@dataclass
+class Result:
+    out: Path
+    problems: list[str] = field(default_factory=list)
+    figures: dict[str, str] = field(default_factory=dict)
+    seconds: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def ok(self) -> bool:
+        return not self.problems
+
+
+def _say(msg: str):
+    print(f"== block: {msg}", flush=True)
+
+
+def run_flow(out: Path, geom, threads: int = 2, timeout: float = 900) -> tuple[int | None, str]:
+    env = dict(os.environ, TECH_LEF=str(TECH_LEF), ROW_LEF=str(ROW_LEF),
+               CML_LEF=str(CML_LEF), LIB_TT=str(LIBS["tt"]), LIB_SS=str(LIBS["ss"]),
+               NETLIST=str(NETLIST), TOP=TOP, OUT=str(out), TAP_DIST=f"{TAP_DIST:g}", ROW_H=f"{HEIGHT:g}",
+               **geom.env())
+    log = out / "flow.log"
+    try:
+        with open(log, "w") as fh:
+            rc = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", str(threads),
+                                 "-exit", str(FLOW_TCL)], env=env, stdout=fh,
+                                stderr=subprocess.STDOUT, timeout=timeout, cwd=out).returncode
+    except subprocess.TimeoutExpired:
+        rc = None
+    return rc, log.read_text(errors="replace")
+
+
+def def_components(def_path: Path) -> list[tuple[str, str, float, float]]:
+    """(instance, cell, x, y) of every placed component (um)."""
+    text = def_path.read_text()
+    units = float(re.search(r"UNITS DISTANCE MICRONS (\d+)", text)[1])
+    comps = re.search(r"^COMPONENTS \d+ ;(.*?)^END COMPONENTS", text, re.M | re.S)[1]
+    out = []
+    for inst, cell, x, y in re.findall(
+            r"-\s+(\S+)\s+(\S+)\s+.*?\+\s+(?:PLACED|FIXED)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)",
+            comps):
+        out.append((inst, cell, int(x) / units, int(y) / units))
+    return out
+
+
+def sta_figures(text: str) -> dict[str, str]:
+    """Worst (max) path per corner from sta.rpt: start, end, arrival, slack."""
+    figs = {}
+    for corner, body in re.findall(r"=== corner (\w+)\n(.*?)(?==== corner|\Z)", text, re.S):
+        head, rest = body.split("Path Type: max", 1)
+        mx = rest.split("Path Type: min")[0]
+        start = re.findall(r"Startpoint: (\S+)", head)[-1]
+        end = re.findall(r"Endpoint: (\S+)", head)[-1]
+        arrival = float(re.search(r"(\S+)\s+data arrival time", mx)[1])
+        slack = float(re.search(r"(-?\S+)\s+slack", mx)[1])
+        cells = re.findall(r"\S+/\S+ \((\S+)\)", mx)
+        figs[corner] = (f"{start} -> {end}: arrival {arrival:.4f} ns, slack {slack:.4f} ns "
+                        f"(2 ns budget), through {' '.join(dict.fromkeys(cells))}")
+    return figs
+
+
+def build(out: Path, build_dir: Path) -> Result:
+    out.mkdir(parents=True, exist_ok=True)
+    res = Result(out)
+    t_all = time.monotonic()
+    mod = read_verilog(NETLIST)
+    macros = [(inst, cell) for cell, inst, _ in mod.instances if cell.startswith("cml_")]
+    geom = geometry(macros)
+    res.figures["die"] = f"{geom.die[0]:g} x {geom.die[1]:g} um"
+    res.figures["core"] = (f"{geom.core[2]:g} x {geom.core[3]:g} um at "
+                           f"({geom.core[0]:g}, {geom.core[1]:g})")
+    cells_needed = {c for c, _, _ in mod.instances} | PHYSICAL_ONLY
+    gds = {c: build_dir / "gds" / f"{c}.gds" for c in sorted(cells_needed)}
+    missing = [str(p) for p in gds.values() if not p.is_file()]
+    if missing:
+        res.problems.append(f"cell GDS missing (run `make cells`): {missing}")
+        return res
+
+    _say(f"openroad flow ({FLOW_TCL.name}) -> {out}")
+    t0 = time.monotonic()
+    rc, log = run_flow(out, geom)
+    res.seconds["flow"] = time.monotonic() - t0
+    m = re.search(r"block flow: route DRC violations (\d+)", log)
+    if rc != 0 or m is None:
+        err = [ln for ln in log.splitlines() if "ERROR" in ln or "Error" in ln][:3]
+        res.problems.append(f"openroad exit {rc}: {err or log[-300:]}")
+        return res
+    res.figures["route DRC violations"] = m[1]
+    if int(m[1]) != 0:
+        res.problems.append(f"detailed route left {m[1]} DRC violations ({out}/route_drc.rpt)")
+    comps = def_components(out / f"{TOP}.def")
+    counts: dict[str, int] = {}
+    for _, cell, _, _ in comps:
+        counts[cell] = counts.get(cell, 0) + 1
+    res.figures["instances"] = ", ".join(f"{c} {n}" for c, n in sorted(counts.items()))
+    # the current-mode row holds the macros and nothing else
+    cml_y = {y for _, _, _, y, _ in geom.macros}
+    intruders = [i for i, c, _, y in comps if not c.startswith("cml_") and
+                 any(abs(y - yy) < 1e-6 for yy in cml_y)]
+    if intruders:
+        res.problems.append(f"row cells in the current-mode row: {intruders}")
+    used = set(counts)
+    lacking = {c for c, _, _ in mod.instances} - used
+    if lacking:
+        res.problems.append(f"cells of the netlist not placed: {sorted(lacking)}")
+    if "fascil_tap" not in used:
+        res.problems.append("no tap cell inserted")
+    sta = (out / "sta.rpt").read_text() if (out / "sta.rpt").is_file() else ""
+    try:
+        for corner, line in sta_figures(sta).items():
+            res.figures[f"worst path {corner}"] = line
+    except (IndexError, TypeError) as exc:
+        res.problems.append(f"no timed path in {out}/sta.rpt ({exc})")
+    _say(f"flow {res.seconds['flow']:.1f} s, route DRC violations {m[1]}")
+
+    _say("merge DEF + cell GDS -> GDS (KLayout)")
+    t0 = time.monotonic()
+    gds_out = out / f"{TOP}.gds"
+    merge(out / f"{TOP}.def", [TECH_LEF, ROW_LEF, CML_LEF], gds, gds_out, TOP)
+    tapless = {e.name for e in CELLS if e.tapless} | {"fascil_tap"}
+    lvs_gds = out / f"{TOP}_lvs.gds"
+    flatten_instances(gds_out, tapless, lvs_gds)
+    cdl = out / f"{TOP}.cdl"
+    cdl.write_text(block_cdl(NETLIST, PHYSICAL_ONLY))
+    res.seconds["merge"] = time.monotonic() - t0
+
+    _say("kit DRC (--no_density) and kit LVS (--run_mode=deep), side by side")
+    t0 = time.monotonic()
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        fd = ex.submit(run_drc, gds_out, run_dir=out / "drc", topcell=TOP)
+        fl = ex.submit(run_lvs, lvs_gds, cdl, topcell=TOP, run_dir=out / "lvs")
+        drc, lvs = fd.result(), fl.result()
+    res.seconds["drc"], res.seconds["lvs"] = drc.seconds, lvs.seconds
+    res.figures["DRC"] = drc.summary()
+    res.figures["LVS"] = lvs.summary()
+    if not drc.clean:
+        res.problems.append(f"DRC: {drc.summary()}")
+    if not lvs.clean:
+        res.problems.append(f"LVS: {lvs.summary()}")
+    _say(f"DRC {drc.summary()} ({drc.seconds:.0f} s), LVS {lvs.summary()} ({lvs.seconds:.0f} s)")
+    res.seconds["checks"] = time.monotonic() - t0
+    res.seconds["total"] = time.monotonic() - t_all
+    lines = [f"{TOP}: {'PASS' if res.ok else 'FAIL'}",
+             *[f"{k}: {v}" for k, v in res.figures.items()],
+             *[f"time {k}: {v:.1f} s" for k, v in res.seconds.items()],
+             *[f"problem: {p}" for p in res.problems]]
+    (out / "summary.txt").write_text("\n".join(lines) + "\n")
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--build", type=Path, default=ROOT / "build")
+    ap.add_argument("--out", type=Path)
+    a = ap.parse_args(argv)
+    out = (a.out or a.build / "block").resolve()
+    res = build(out, a.build.resolve())
+    print((out / "summary.txt").read_text() if (out / "summary.txt").is_file()
+          else "\n".join(res.problems))
+    return 0 if res.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

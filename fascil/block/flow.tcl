@@ -1,0 +1,92 @@
+# Fascil block flow (issue 7 item 5, docs/block.md): our own OpenROAD script, no ORFS
+# platform.  Run by fascil/block/__main__.py as
+#   openroad -no_init -no_splash -exit fascil/block/flow.tcl
+# with the environment:
+#   TECH_LEF ROW_LEF CML_LEF LIB_TT LIB_SS NETLIST TOP OUT   (OUT = the run folder)
+#   GEOM  = "die_w die_h core_x0 core_y0 core_w core_h"  (um; from fascil.block)
+#   MACROS = "inst x y orient inst x y orient ..."        (current-mode cells, FIXED)
+#   TAP_DIST  (um between tap cells in a row), ROW_H (row height, um)
+# Sources tracks.tcl (our routing tracks) and pdn.tcl (our power grid).
+# Writes OUT/fascil_block.{odb,def,v}, OUT/route_drc.rpt, OUT/sta.rpt.
+set out $::env(OUT)
+proc step {msg} { puts "== block flow: $msg" ; flush stdout }
+
+step "read"
+read_lef $::env(TECH_LEF)
+read_lef $::env(ROW_LEF)
+read_lef $::env(CML_LEF)
+define_corners tt ss
+read_liberty -corner tt $::env(LIB_TT)
+read_liberty -corner ss $::env(LIB_SS)
+read_verilog $::env(NETLIST)
+link_design $::env(TOP)
+
+step "floorplan on FascilSite"
+lassign $::env(GEOM) die_w die_h cx cy cw ch
+initialize_floorplan -die_area [list 0 0 $die_w $die_h] \
+  -core_area [list $cx $cy [expr {$cx + $cw}] [expr {$cy + $ch}]] -site FascilSite
+set block [ord::get_db_block]
+set dbu [[$block getTech] getDbUnitsPerMicron]
+# The core must come out exactly as asked (no snapping): our tracks and rails assume it.
+set core [$block getCoreArea]
+if {abs([$core xMin] - round($cx * $dbu)) > 0 || abs([$core yMin] - round($cy * $dbu)) > 0} {
+  error "core origin snapped to ([$core xMin], [$core yMin]) dbu: fix GEOM"
+}
+
+source [file join [file dirname [info script]] tracks.tcl]
+
+step "current-mode macros in their own row"
+foreach {inst x y orient} $::env(MACROS) {
+  place_inst -name $inst -location [list $x $y] -orientation $orient -status FIRM
+}
+# the rows under the macros go: no row cell, tap or fill shares their row
+cut_rows -halo_width_x 0 -halo_width_y 0 -row_min_width 4.8
+foreach row [$block getRows] {
+  puts "row [$row getName] [$row getOrient] x [[$row getBBox] xMin]..[[$row getBBox] xMax] y [[$row getBBox] yMin]"
+}
+
+step "tap cells"
+tapcell -tapcell_master fascil_tap -distance $::env(TAP_DIST) -halo_width_x 0 -halo_width_y 0 -row_min_width 4.8
+foreach row [$block getRows] { puts "row after tapcell [$row getName] [[$row getBBox] yMin]" }
+
+source [file join [file dirname [info script]] pdn.tcl]
+
+step "pins, placement"
+place_pins -hor_layers Metal3 -ver_layers Metal2 -corner_avoidance 2 -min_distance 1.5
+global_placement -skip_initial_place -density 0.6
+detailed_placement
+check_placement -verbose
+filler_placement {fascil_fill8 fascil_fill4 fascil_fill2 fascil_fill1}
+check_placement -verbose
+
+step "route"
+set_routing_layers -signal Metal2-Metal4
+global_route -allow_congestion -verbose
+detailed_route -output_drc $out/route_drc.rpt -verbose 1 -droute_end_iter 64
+set n [detailed_route_num_drvs]
+puts "block flow: route DRC violations $n"
+
+write_db $out/fascil_block.odb
+write_def $out/fascil_block.def
+write_verilog -include_pwr_gnd $out/fascil_block.v
+
+step "timing of the routed block (global-route parasitics)"
+# an external clock budget: inputs and outputs timed against a 2 ns virtual clock
+create_clock -name vclk -period 2
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_input_transition 0.05 [all_inputs]
+set_load 0.005 [all_outputs]
+set_wire_rc -signal -layer Metal2
+estimate_parasitics -global_routing
+set fh [open $out/sta.rpt w]
+close $fh
+foreach corner {tt ss} {
+  set fh [open $out/sta.rpt a]
+  puts $fh "=== corner $corner"
+  close $fh
+  report_checks -corner $corner -path_delay max -fields {slew cap input_pins} -digits 4 >> $out/sta.rpt
+  report_checks -corner $corner -path_delay min -digits 4 >> $out/sta.rpt
+}
+report_worst_slack -max -digits 4 >> $out/sta.rpt
+step "done"
