@@ -1,19 +1,27 @@
 # CMOS row cells (issue 7).  Included by the top-level Makefile (PY, PEX_PY, KLAYOUT).
 #   make lef-rowcells    regenerate lef/fascil_rowcells.lef from the cells' layout
 #   make char-rowcells   kpex + ngspice characterisation -> lib/fascil_rowcells_{tt,ss}.lib
-#                        (minutes; not part of `make test`)
+#                        (minutes; not part of `make test`); `make lib` is the same
+#   make row-cells-report  reports/row_cells.md: our cells against the kit's (typ Liberty)
 #   make test-rowcells   the row-cell tests alone
 ROWCELL_LEF := lef/fascil_rowcells.lef
 ROWCELL_LIBS := lib/fascil_rowcells_tt.lib lib/fascil_rowcells_ss.lib
 
-.PHONY: lef-rowcells char-rowcells test-rowcells
+.PHONY: rowcells lef-rowcells char-rowcells lib row-cells-report test-rowcells
+
+# the row cells are catalogue cells: `make cells` builds them into build/gds
+rowcells: cells
 
 lef-rowcells: setup
-	$(PY) -m fascil.views.lef $(ROWCELL_LEF) $(BUILD)/rowcells/gds
+	$(PY) -m fascil.views.lef rowcells --out $(ROWCELL_LEF) --gds-dir $(BUILD)/rowcells/gds
 
 char-rowcells: setup
 	PEX_PY=$(PEX_PY) $(PY) -m fascil.sim.char_rowcells --corners tt ss --out lib --jobs $(JOBS)
 
+lib: char-rowcells
+
+row-cells-report: setup
+	$(PY) -m fascil.views.libcompare reports/row_cells.md
+
 test-rowcells: setup
 	$(PY) -m pytest -n $(JOBS) -q tests/test_rowcells.py tests/test_rowcells_views.py
-

@@ -1,4 +1,6 @@
-"""Issue 7 views: the LEF written from the layout, and the Liberty files in OpenSTA."""
+"""Issue 7 / 11 views: the LEF written from the layout (row cells, current-mode
+blocks), the Liberty files in OpenSTA, the comparison with the kit's cells, and the
+characterisation's refusal to fall back to a schematic."""
 import math
 import os
 import re
@@ -6,10 +8,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
+from conftest import BUILD
+from fascil import tech as t
 from fascil.cmos.rowcells import SPECS
-from fascil.views import lef
+from fascil.views import lef, libcompare
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -77,9 +82,127 @@ def test_sta_path(corner, tmp_path):
     (tmp_path / "sta.log").write_text(out)
     assert p.returncode == 0, out[-2000:]
     assert "Error" not in out and "Warning" not in out, out[-2000:]
+    # every row cell is in the Liberty and links (tie/tap/fill: no timing arc)
+    linked = dict(re.findall(r"^linked (\S+) \S+/(\S+)$", out, re.M))
+    assert set(linked.values()) == set(SPECS), linked
     maxpath = out.split("Path Type: max")[1].split("data arrival time")[0]
     for inst, cell in (("u1/X", "fascil_buf_x1"), ("u2/Y", "fascil_inv_x1"),
                        ("u3/Y", "fascil_inv_x4"), ("u4/X", "fascil_buf_x4")):
         assert re.search(rf"{re.escape(inst)} \({cell}\)", maxpath), inst
     arrival = float(re.search(r"(\S+)\s+data arrival time", out.split("Path Type: max")[1])[1])
     assert math.isfinite(arrival) and 0 < arrival < 5, arrival
+
+
+# --- current-mode cells as LEF blocks (issue 11) --------------------------------------
+CML = lef.cml_cells()
+
+
+def _macros(text):
+    return dict(re.findall(r"MACRO (\S+)\n(.*?)\nEND \1", text, re.S))
+
+
+def test_cml_lef_regenerates_byte_equal():
+    """From the catalogue GDS `make cells` wrote (make test builds them first)."""
+    missing = [e.name for e in CML if not (BUILD / "gds" / f"{e.name}.gds").is_file()]
+    assert not missing, f"run `make cells`: {missing}"
+    text = lef.cml_lef_text(BUILD / "gds")
+    assert text == (ROOT / "lef" / "fascil_cml.lef").read_text(), \
+        "lef/fascil_cml.lef is stale: run `make lef-cml`"
+
+
+def _rects(port, layer):
+    parts = re.split(r"LAYER (\S+) ;", port)
+    out = []
+    for name, body in zip(parts[1::2], parts[2::2]):
+        if name == layer:
+            out += [tuple(map(float, r)) for r in
+                    re.findall(r"RECT (\S+) (\S+) (\S+) (\S+) ;", body)]
+    return out
+
+
+def _covers(rects, box):
+    """The rectangles together cover ``box`` (um)."""
+    reg = kdb.Region([kdb.DBox(*r).to_itype(0.001) for r in rects])
+    return (kdb.Region(kdb.DBox(*box).to_itype(0.001)) - reg).is_empty()
+
+
+def test_cml_lef_content():
+    macros = _macros((ROOT / "lef" / "fascil_cml.lef").read_text())
+    assert set(macros) == {e.name for e in CML}
+    for e in CML:
+        body = macros[e.name]
+        assert "CLASS BLOCK ;" in body and "SYMMETRY X Y ;" in body
+        w, h = map(float, re.search(r"SIZE (\S+) BY (\S+) ;", body).groups())
+        assert h == 7.56 and abs(w / 0.48 - round(w / 0.48)) < 1e-9
+        pins = re.findall(r"  PIN (\S+)\n", body)
+        assert pins == [p for p in lef.cdl_ports(e.cdl_path, e.name)
+                        if p not in ("VDD", "VSS")] + ["VDD", "VSS"]
+        port = {p: re.search(rf"  PIN {p}\n(.*?)  END {p}\n", body, re.S)[1] for p in pins}
+        # the bias on the Metal3 track (y = 1.68, 0.20 wide), edge to edge
+        assert _covers(_rects(port["VB"], "Metal3"), (0.0, 1.58, w, 1.78)), e.name
+        # the supply rails (in-cell halves, 0.30) along the whole width
+        assert _covers(_rects(port["VSS"], "Metal1"), (0.0, 0.0, w, 0.3)), e.name
+        assert _covers(_rects(port["VDD"], "Metal1"), (0.0, 7.26, w, 7.56)), e.name
+        assert not _covers(_rects(port["VDD"], "Metal1"), (0.0, 0.0, w, 0.3))
+        for p in pins:
+            direction = re.search(r"DIRECTION (\S+) ;", port[p])[1]
+            want = ("INOUT" if p in ("VDD", "VSS") else
+                    "OUTPUT" if p in ("OUTP", "OUTN", "Q", "QN") else "INPUT")
+            assert direction == want, (e.name, p)
+            assert _rects(port[p], "Metal1") or _rects(port[p], "Metal2") \
+                or _rects(port[p], "Metal3"), (e.name, p)
+        assert "  OBS\n" in body
+
+
+def test_lef_pins_refuse_a_short(tmp_path):
+    """Two pin texts on one connected shape are a short, not two pins."""
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("shorted")
+    m1 = ly.layer(*t.gds_layers["Metal1"])
+    c.shapes(m1).insert(kdb.Box(0, 0, 2000, 200))
+    txt = ly.layer(*t.textgds_layers["Metal1.pin"])
+    c.shapes(txt).insert(kdb.Text("A", kdb.Trans(100, 100)))
+    c.shapes(txt).insert(kdb.Text("B", kdb.Trans(1900, 100)))
+    with pytest.raises(ValueError, match="short"):
+        lef._nets(ly, c)
+
+
+# --- our cells against the kit's (reports/row_cells.md) ------------------------------
+def test_row_cells_report_regenerates():
+    text = libcompare.report()
+    assert text == (ROOT / "reports" / "row_cells.md").read_text(), \
+        "reports/row_cells.md is stale: run `make row-cells-report`"
+
+
+def test_row_cells_report_figures():
+    ours = libcompare.Library.read(libcompare.OURS)
+    kit = libcompare.Library.read(libcompare.KIT_LIB)
+    for mine, theirs in libcompare.PAIRS:
+        if mine.split("_")[1] not in ("inv", "buf"):
+            continue
+        drive = 4 if mine.endswith("_x4") else 1
+        a, b = libcompare.figures(ours, mine, drive), libcompare.figures(kit, theirs, drive)
+        for f in (a, b):
+            assert f.area > 0 and 0 < f.cin_ff < 50 and 0 < f.leak_nw < 10
+            assert 5 < f.rise_ps < 500 and 5 < f.fall_ps < 500, f
+    # the interpolation returns table values on grid points
+    i1, i2 = [0.1, 0.2], [1.0, 2.0]
+    assert libcompare.lookup(i1, i2, [[1, 2], [3, 4]], 0.2, 1.0) == 3
+    assert libcompare.lookup(i1, i2, [[1, 2], [3, 4]], 0.15, 1.5) == pytest.approx(2.5)
+    with pytest.raises(ValueError, match="outside"):
+        libcompare.lookup(i1, i2, [[1, 2], [3, 4]], 0.3, 1.5)
+
+
+# --- characterisation: no silent fallback to the schematic ---------------------------
+def test_extraction_failure_is_an_error(tmp_path, monkeypatch):
+    from fascil.sim import char_rowcells as ch
+    fake = tmp_path / "venv" / "bin"
+    fake.mkdir(parents=True)
+    kpex = fake / "kpex"
+    kpex.write_text("#!/bin/sh\necho 'kpex: simulated failure' >&2\nexit 3\n")
+    kpex.chmod(0o755)
+    monkeypatch.setattr(ch, "PEX_PY", fake / "python")
+    monkeypatch.setattr(ch, "BUILD", tmp_path / "rowcells")
+    with pytest.raises(RuntimeError, match="kpex extraction failed"):
+        ch.extract("fascil_inv_x1")

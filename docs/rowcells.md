@@ -55,12 +55,19 @@ PCells (registered by `fascil/cmos/pcells.py`): `inv(drive=1|4)`, `buf(drive=1|4
   an inner Metal2 track), the cells are 7.56 µm tall (no kit cell is), PCells registered.
 * LEF regenerated from the layout equals `lef/fascil_rowcells.lef` byte for byte.
 * Liberty tables 5 × 5 with finite positive values; OpenSTA (`sta`) reads each `.lib`,
-  links `tests/cases/rowcells_sta.v` (every cell) and reports the path
-  buf_x1 → inv_x1 → inv_x4 → buf_x4 with a finite arrival.
+  links `tests/cases/rowcells_sta.v` (every cell: the test checks each instance linked
+  to its Liberty cell) and reports the path buf_x1 → inv_x1 → inv_x4 → buf_x4 with a
+  finite arrival (tie, tap and fill cells have no timing arc).  The routed block is
+  timed too (`docs/block.md`).
+* `make row-cells-report` → `reports/row_cells.md`: area, input capacitance, delay at
+  slew 0.1 ns / load 5 fF (x1) or 20 fF (x4) and leakage of our cells against the kit's
+  (sg13g2_inv_1/4, buf_1/4, tiehi/lo, fill_1…8) from the two typ Liberty files
+  (`fascil/views/libcompare.py`); tested to regenerate identically.
 
 ## Views
 
-* `make lef-rowcells` → `lef/fascil_rowcells.lef` (`fascil/views/lef.py`): SITE
+* `make lef-rowcells` → `lef/fascil_rowcells.lef` (`fascil/views/lef.py rowcells`;
+  `make lef` writes it and the current-mode blocks' `lef/fascil_cml.lef`): SITE
   FascilSite (CORE, 0.48 × 7.56, SYMMETRY Y) and one MACRO per cell from its GDS read with
   klayout.db: a pin is the Metal1/Metal2 connected (through Via1) to the pin text's shape;
   OBS is the rest of Metal1/Metal2; SIZE from prBoundary; CLASS CORE / CORE TIEHIGH /
@@ -68,8 +75,9 @@ PCells (registered by `fascil/cmos/pcells.py`): `inv(drive=1|4)`, `buf(drive=1|4
 * `make char-rowcells` → `lib/fascil_rowcells_tt.lib` (tt, 1.20 V, 27 °C) and
   `lib/fascil_rowcells_ss.lib` (ss, 1.08 V, 125 °C) (`fascil/sim/char_rowcells.py`,
   about 1–2 minutes on 12 cores): kpex 2.5D (mode CC) netlists of each cell between taps
-  (the Liberty header names the netlist used per cell, and would say "schematic CDL" if
-  kpex failed), ngspice benches over input slew (0.01 … 0.6 ns, 20–80 %) × load
+  (the Liberty header names the netlist used per cell; a failed extraction stops the
+  run with an error, never falls back to the schematic — tested with a failing kpex),
+  ngspice benches over input slew (0.01 … 0.6 ns, 20–80 %) × load
   (0.5 … 30 fF for x1, 2 … 120 fF for x4): cell_rise/fall, rise/fall_transition,
   internal power (cycle supply energy − C·V², half per edge), input capacitance
   (charge over a swing / VDD), leakage per input state; max_transition /

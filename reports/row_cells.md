@@ -1,0 +1,28 @@
+# Row cells: Fascil against the kit's standard cells (typ)
+
+Written by `make row-cells-report` (`fascil/views/libcompare.py`) from the two
+Liberty files; do not edit by hand.  Each cell: **ours / kit's**.
+
+* ours: `lib/fascil_rowcells_tt.lib` (fascil_rowcells_tt: 1.2 V, 27 °C; kpex-extracted netlists, our ngspice benches)
+* kit: `sg13g2_stdcell_typ_1p20V_25C.lib` (1.2 V, 25 °C), read only
+* delay: `cell_rise` / `cell_fall` (50 % to 50 %) at input slew 0.1 ns and the load given, bilinear interpolation in each library's own table
+* input capacitance: the input pin's `capacitance`; leakage: `cell_leakage_power`
+  (the mean over input states in both libraries)
+
+| ours | kit | area µm² (ratio) | C_in fF | load | rise ps | fall ps | leakage nW |
+|---|---|---|---|---|---|---|---|
+| fascil_inv_x1 | sg13g2_inv_1 | 14.515 / 5.443 (2.67) | 4.46 / 2.87 | 5 fF | 64.6 / 56.1 | 61.1 / 54.3 | 0.051 / 0.063 |
+| fascil_inv_x4 | sg13g2_inv_4 | 18.144 / 10.886 (1.67) | 15.99 / 11.22 | 20 fF | 61.5 / 51.3 | 56.0 / 50.1 | 0.203 / 0.252 |
+| fascil_buf_x1 | sg13g2_buf_1 | 18.144 / 7.258 (2.50) | 4.59 / 2.26 | 5 fF | 95.2 / 95.7 | 98.9 / 96.5 | 0.116 / 0.110 |
+| fascil_buf_x4 | sg13g2_buf_4 | 21.773 / 14.515 (1.50) | 8.31 / 3.70 | 20 fF | 100.1 / 129.6 | 108.0 / 114.3 | 0.363 / 0.337 |
+| fascil_tiehi | sg13g2_tiehi | 14.515 / 7.258 (2.00) | — / — | — | — / — | — / — | 0.018 / 0.058 |
+| fascil_tielo | sg13g2_tielo | 14.515 / 7.258 (2.00) | — / — | — | — / — | — / — | 0.021 / 0.058 |
+| fascil_fill1 | sg13g2_fill_1 | 3.629 / 1.814 (2.00) | — / — | — | — / — | — / — | — / 0.000 |
+| fascil_fill2 | sg13g2_fill_2 | 7.258 / 3.629 (2.00) | — / — | — | — / — | — / — | — / 0.000 |
+| fascil_fill4 | sg13g2_fill_4 | 14.515 / 7.258 (2.00) | — / — | — | — / — | — / — | — / 0.000 |
+| fascil_fill8 | sg13g2_fill_8 | 29.030 / 14.515 (2.00) | — / — | — | — / — | — / — | — / 0.000 |
+| fascil_tap | (none: no tap cell in the kit's library) | 10.886 / — (—) | — / — | — | — / — | — / — | — / — |
+
+Our cells are 7.56 µm tall (the current-mode template, twice the kit's 3.78 µm
+row), so a cell of the same function takes more area; the fill cells show the
+pure height ratio.  The tie cells have no timing arc in either library.
