@@ -56,3 +56,92 @@ def test_latch_is_wider_than_buffer_rows_allow():
             cml._fit("probe", 6, "rppd")
         finally:
             del cml.MAX_WF["probe"]
+
+
+# --- rsil: folded loads -------------------------------------------------------------------
+RSIL = [e for e in CML if e.params.get("res") == "rsil"]
+
+
+def test_rsil_cells_in_catalogue():
+    assert {e.pcell for e in RSIL} == set(FAMILY), "every current-mode cell has an rsil variant"
+
+
+@pytest.mark.parametrize("entry", RSIL, ids=lambda e: e.name)
+def test_rsil_cdl_is_the_sizing_load(entry):
+    """The rsil CDL writes each load as one resistor of the total length: the sizing's
+    segments x segment length, at its 0.25 V swing (cml.SWING)."""
+    from fascil.sizing import size_cml
+
+    dev = cml.devices(entry.params["i_tail_ua"] * 1e-6, "rsil")
+    v_sw, v_clk = cml.SWING["rsil"]
+    sz = size_cml(dev.i_tail, v_sw, cml.GAIN, "rsil", res_w=dev.res_w, v_clk=v_clk)
+    assert dev.res_segments == sz.load.segments >= 2
+    assert dev.res_l == pytest.approx(sz.load.l * sz.load.segments)
+    got = _cdl_devices(entry.cdl_path)
+    loads = {v for k, v in got.items() if k.startswith("R")}
+    assert loads == {("rsil", sz.load.w, round(sz.load.l * sz.load.segments, 6))}
+
+
+@pytest.mark.parametrize("entry", RSIL, ids=lambda e: e.name)
+def test_rsil_layout_is_folded(entry):
+    """The built cell (make cells) holds 2 x segments horizontal rsil bodies (PolyRes)
+    per stage, each segment length long and w high, all inside the fold's room."""
+    import klayout.db as kdb
+    from conftest import BUILD
+    from fascil.primitives.resload import POLYRES_GDS
+
+    gds = BUILD / "gds" / f"{entry.name}.gds"
+    assert gds.is_file(), f"{gds} missing: run `make cells` (make test does)"
+    dev = cml.devices(entry.params["i_tail_ua"] * 1e-6, "rsil")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(*POLYRES_GDS)
+    boxes = [p.bbox() for p in kdb.Region(ly.cell(entry.name).begin_shapes_rec(li)).each()]
+    stages = 2 if entry.pcell in ("cml_dff", "cml_div2") else 1
+    assert len(boxes) == stages * 2 * dev.res_segments
+    um = 1 / ly.dbu
+    seg_l = dev.res_l / dev.res_segments
+    lo, hi = cml.fold_room()
+    for b in boxes:
+        assert (b.width(), b.height()) == (round(seg_l * um), round(dev.res_w * um))
+        assert lo * um - 1 <= b.bottom and b.top <= hi * um + 1
+
+
+# --- PCell parameter check ------------------------------------------------------------------
+@pytest.mark.parametrize("fn", ["cml_buf", "cml_dlatch", "cml_dff", "cml_div2"])
+@pytest.mark.parametrize("params, match", [
+    ({"res": "rhigh"}, r"res='rhigh': must be one of rppd \| rsil"),
+    ({"i_tail_ua": 999.5}, r"must be an integer"),
+    ({"i_tail_ua": 199}, r"below 200 uA"),
+    ({"i_tail_ua": 2001}, r"above 2000 uA, the largest rppd tail"),
+    ({"i_tail_ua": 1031, "res": "rsil"}, r"above 1030 uA, the rsil load folded"),
+    ({"i_tail_ua": 150, "res": "rsil"}, r"below 200 uA"),
+])
+def test_pcell_refuses(fn, params, match):
+    with pytest.raises(ValueError, match=match):
+        getattr(cml, fn)(**params)
+
+
+def test_rsil_limit_is_the_fold():
+    """rsil_max_ua is where the fold stops fitting: the load at the limit folds inside
+    fold_room, one uA more needs a wider load that does not."""
+    from fascil.primitives import resload as rl
+
+    hi = cml.rsil_max_ua()
+    lo_y, hi_y = cml.fold_room()
+    assert rl.fold_height(cml.load_width(hi * 1e-6, "rsil")) <= hi_y - lo_y + 1e-9
+    assert rl.fold_height(cml.load_width((hi + 1) * 1e-6, "rsil")) > hi_y - lo_y
+    with pytest.raises(ValueError, match="folds to .* more than"):
+        cml.devices((hi + 1) * 1e-6, "rsil")
+
+
+def test_fold_refuses_what_it_cannot_draw():
+    from fascil.layout import Canvas
+    from fascil.primitives import resload as rl
+
+    cv = Canvas.new("x", ["VDD", "OUTP", "OUTN"])
+    with pytest.raises(ValueError, match="2 or more segments"):
+        rl.draw_folded(cv, rl.plan("rsil", 1.0, l=7.8, i_ma=1.0), 0.0, 6.0, {}, 7.4, 0.26)
+    with pytest.raises(ValueError, match="only rsil loads are folded"):
+        rl.draw_folded(cv, rl.plan("rppd", 1.0, l=2.0, segments=2, i_ma=1.0), 0.0, 6.0, {},
+                       7.4, 0.26)

@@ -7,8 +7,18 @@ ptap ring, with
 
 * VSS: the sources of the tail fingers strapped straight up to the ring's top side,
 * VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
-* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
 * outputs: the drain buses (Metal2) run to the loads' output heads.
+
+rppd loads (the default) are one short upright strip per resistor, their VDD heads at
+the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
+inside the ring: they are *folded* (``resload.draw_folded``): horizontal strips in
+four rows A, B, B, A, turned at the right end, VDD at the left end of the upper two
+rows on one Metal1 strap up to the rail (no series link lies between that strap and
+the rail), outputs at the left end of the lower two rows, reached by Metal1 drops from
+the drain buses left of the VDD strap.  The fold fills the inside height, so in the
+master-slave cells the clock gate buses cross under the master's loads on Metal2
+instead of Metal1.
 
 Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
 the layout's one-row rule (all fingers of a row share one finger width: the tail gets
@@ -38,6 +48,58 @@ from ..template.frame import draw_bias_track, draw_ptap_ring, draw_rails
 #: the switching pair of every cell at 1.2 V: V_sw = I_tail R and DC gain
 V_SW = 0.30
 GAIN = 1.5
+#: single-ended swing and clock swing (None: = V_sw) per load type.  rsil's
+#: +3100 ppm/K and its res_wcs sheet leave at most 0.287 V of swing at ss
+#: (docs/sizing.md); its cells swing 0.25 V with a 0.30 V clock, the rsil variant of
+#: reports/op_point.md (`make op`).
+SWING = {"rppd": (V_SW, None), "rsil": (0.25, 0.30)}
+RES_KINDS = tuple(SWING)
+#: tail currents (uA) the PCells accept, per load type.  Lower ends: the smallest tails
+#: `make cml-limits` builds and checks (kit DRC) for the four cells; below, the rppd
+#: load grows too long to stand between the ring's top and the master-slave clock
+#: buses (see :func:`rppd_pad_bottom`, checked in :func:`_join_stages`), and the sizing itself refuses tails below about
+#: 25 uA (finger width).  Upper ends: rsil -- the widest load the fold holds
+#: (:func:`rsil_max_ua`, template height); rppd -- the largest tail `make cml-limits`
+#: builds and checks (2 mA, also a catalogue buffer); larger ones are not checked.
+I_TAIL_UA = {"rppd": (200, 2000), "rsil": (200, None)}
+
+
+def rsil_max_ua() -> int:
+    """Largest tail (uA) whose rsil load folds into the ring: the load is as wide as
+    its current needs (:func:`load_width`), the fold four strips plus three gaps."""
+    lo, hi = fold_room()
+    w = math.floor(((hi - lo - 3 * rl.strip_gap()) / 4) / 0.01 + 1e-6) * 0.01
+    while rl.fold_height(w) > hi - lo + 1e-9:
+        w = round(w - 0.01, 2)
+    ua = math.floor(1e3 * min(w * rl.m1_jmax_ma_per_um(),
+                              rl.contacts_per_end("rsil", w) * rl.cont_imax_ma()) + 1e-6)
+    return int(ua)
+
+
+def tail_range(res: str) -> tuple[int, int]:
+    lo, hi = I_TAIL_UA[res]
+    return lo, (rsil_max_ua() if hi is None else hi)
+
+
+def check_params(i_tail_ua, res) -> None:
+    """The PCells' parameter check: ``res`` one of :data:`RES_KINDS`, ``i_tail_ua`` an
+    integer in :func:`tail_range` (ValueError names the limit)."""
+    if res not in SWING:
+        raise ValueError(f"res={res!r}: must be one of {' | '.join(RES_KINDS)}")
+    if isinstance(i_tail_ua, bool) or int(i_tail_ua) != i_tail_ua:
+        raise ValueError(f"i_tail_ua={i_tail_ua!r}: must be an integer (uA)")
+    lo, hi = tail_range(res)
+    if i_tail_ua < lo:
+        raise ValueError(f"i_tail_ua={i_tail_ua}: below {lo} uA, the smallest {res} tail the "
+                         f"template cells are checked at (I_TAIL_UA; the {res} load grows "
+                         f"with 1/I_tail)")
+    if i_tail_ua > hi:
+        why = ("the rsil load folded in four rows would be taller than the ring's inside "
+               "(fold_room, rsil_max_ua)" if res == "rsil" else
+               "the largest rppd tail the template cells are checked at (I_TAIL_UA)")
+        raise ValueError(f"i_tail_ua={i_tail_ua}: above {hi} uA, {why}")
+
+
 #: gap between the ring's pSD and a content's n+ Activ / between row and loads
 CONTENT_MARGIN = snap_up(t.PSD_ACTIV_ENC + t.spacing("Activ", "pSD") + 0.1)
 LOAD_GAP = 1.0
@@ -53,7 +115,8 @@ class Devices:
     tail: Mos              # the tail / each clocked tail
     res_kind: str
     res_w: float
-    res_l: float
+    res_l: float           # total body length of one load (all its segments)
+    res_segments: int = 1  # series strips of one load
 
 
 def load_width(i_tail: float, kind: str) -> float:
@@ -67,11 +130,18 @@ def load_width(i_tail: float, kind: str) -> float:
     return w
 
 
-def devices(i_tail: float, res: str = "rppd", v_sw: float = V_SW, gain: float = GAIN,
-            max_wf: float | None = None) -> Devices:
+def devices(i_tail: float, res: str = "rppd", v_sw: float | None = None,
+            gain: float = GAIN, max_wf: float | None = None) -> Devices:
     """Sizes for one stage; ``max_wf`` caps the finger width (the row must fit the
-    template: see :func:`max_finger_w`), keeping the sized total W or more."""
-    sz = size_cml(i_tail, v_sw, gain, res, res_w=load_width(i_tail, res))
+    template: see :func:`max_finger_w`), keeping the sized total W or more.  ``v_sw``
+    defaults to the load type's swing (:data:`SWING`).  The load is the sizing's:
+    rppd must come out as one segment (it stands upright), rsil as two or more (it is
+    folded) no wider than the fold allows (:func:`fold_room`)."""
+    if res not in SWING:
+        raise ValueError(f"res={res!r}: must be one of {', '.join(RES_KINDS)}")
+    sw_def, v_clk = SWING[res]
+    v_sw = sw_def if v_sw is None else v_sw
+    sz = size_cml(i_tail, v_sw, gain, res, res_w=load_width(i_tail, res), v_clk=v_clk)
     sw = Mos(sz.m_switch.w, sz.m_switch.l, sz.m_switch.ng)
     if max_wf is not None and sw.wf > max_wf + 1e-9:
         ng = math.ceil(sz.m_switch.w / max_wf - 1e-9)
@@ -80,12 +150,61 @@ def devices(i_tail: float, res: str = "rppd", v_sw: float = V_SW, gain: float = 
     wf = sw.wf
     n_tail = max(1, round(sz.m_tail.w / wf))
     tail = Mos(round(n_tail * wf, 6), sz.m_tail.l, n_tail)
-    if sz.load.segments != 1:
-        raise ValueError(f"load of {sz.load.segments} segments: only single-segment "
-                         f"loads are placed by the cells so far")
-    return Devices(i_tail, sw, tail, res, sz.load.w, sz.load.l)
+    seg, w = sz.load.segments, sz.load.w
+    if res == "rppd" and seg != 1:
+        raise ValueError(f"i_tail={i_tail * 1e6:g} uA: the rppd load needs {seg} segments; "
+                         f"the cells place rppd loads of one upright segment only")
+    if res == "rppd":
+        bottom = rppd_poly_bottom(sz.load.l)
+        if bottom < rppd_floor() - 1e-9:
+            raise ValueError(f"i_tail={i_tail * 1e6:g} uA: the upright rppd load "
+                             f"({sz.load.l} um) would reach down to y={bottom:.2f} um, below "
+                             f"{rppd_floor():.2f} um (its implants keep pSD.b from the ring)")
+    if res == "rsil":
+        if seg < 2:
+            raise ValueError(f"i_tail={i_tail * 1e6:g} uA: the rsil load is a single "
+                             f"segment ({sz.load.l} um); the fold needs 2 or more")
+        room = fold_room()
+        if rl.fold_height(w) > room[1] - room[0] + 1e-9:
+            raise ValueError(f"i_tail={i_tail * 1e6:g} uA: the rsil load width {w} um "
+                             f"folds to {rl.fold_height(w):.2f} um of poly, more than the "
+                             f"{room[1] - room[0]:.2f} um the ring leaves "
+                             f"(4 strips + 3 gaps; EXTB.c to the ring's pSD)")
+    return Devices(i_tail, sw, tail, res, w, round(sz.load.l * seg, 6), seg)
 
 
+def rppd_poly_bottom(l: float) -> float:
+    """Bottom of the poly of an upright rppd load of body length ``l`` hung from
+    :func:`load_top_y` (what :meth:`_Builder.loads` draws)."""
+    return snap(load_top_y("rppd") - rl.cont_y("rppd") - l - rl.head_ext("rppd"))
+
+
+def rppd_pad_bottom(l: float) -> float:
+    """Bottom of the Metal1 pad of an upright rppd load's lower (output) head."""
+    return snap(load_top_y("rppd") - 2 * rl.cont_y("rppd") - l - HEAD_PAD / 2)
+
+
+def rppd_floor() -> float:
+    """Lowest poly of an rppd load: its implants (pSD, EXTBlock) around the poly keep
+    the pSD space from the ring's pSD."""
+    encs = t.resistor("rppd").min_implant_enclosure
+    impl = max(e.max() for e in encs)
+    return snap_up(RING_INSET + RING_ACT_W + t.PSD_ACTIV_ENC + t.pSD.min_space + impl)
+
+
+def fold_room() -> tuple[float, float]:
+    """(bottom, top) of the poly of a folded rsil load inside the ring: its EXTBlock
+    (Rsil.e, 0.18 um around the poly) keeps the EXTBlock-pSD space (EXTB.c) from the
+    ring's pSD at the bottom and the top."""
+    ext = rl._tech_enc_extblock()
+    space = t.spacing("EXTBlock", "pSD")
+    psd_bottom = RING_INSET + RING_ACT_W + t.PSD_ACTIV_ENC
+    psd_top = RING_TOP - RING_ACT_W - t.PSD_ACTIV_ENC
+    return snap_up(psd_bottom + space + ext), snap(psd_top - space - ext)
+
+
+#: width of the Metal1 drop from a drain bus down to a load's output head
+DROP_W = round(M2_BUS_W + 0.06, 6)
 HEAD_PAD = snap_up(t.Cont.width + 2 * t.enclosure(t.Cont, t.Metal1, top=True)[1])
 
 
@@ -173,6 +292,22 @@ class _Builder:
         return rl.draw_loads(self.cv, p, x0=x0 + dev.res_w / 2, y0=y0, flip=True,
                              nets=outs, vdd_link=False, pad_h=HEAD_PAD)
 
+    def folded_loads(self, dev: Devices, x0: float, row: MosRow, outs: tuple[str, str]):
+        """Folded rsil load pair (``resload.draw_folded``) from x0, as high as the ring
+        allows (:func:`fold_room`), its VDD strap up to the rail through a gap in the
+        ring's top side, each output dropped onto from its drain bus (``outs``: the
+        nets of resistors A and B).  Returns the pins and the block's right edge."""
+        p = rl.plan("rsil", dev.res_w, l=dev.res_l, segments=dev.res_segments,
+                    i_ma=dev.i_tail * 1e3)
+        self.load_plan = p
+        pins = rl.draw_folded(self.cv, p, x0, fold_room()[1],
+                              {"OUTP": outs[0], "OUTN": outs[1]},
+                              vdd_top=HEIGHT - RAIL_IN / 2, drop_w=DROP_W)
+        self.vdd_gaps.append(pins["VDD"])
+        for net in outs:
+            self.drain_to_head(row, net, pins[net])
+        return pins, pins["bbox"][2]
+
     def vdd_straps(self, heads: dict, w: float):
         """Each VDD head straight up to the VDD rail on a Metal1 strap as wide as the
         load (it carries the load current); the ring's top side leaves a gap in its
@@ -213,12 +348,12 @@ class _Builder:
         cv.via(net, t.Via1, x, y, bottom_enclosure="tall", top_enclosure="wide")
         enc = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal1)[1]
         ya, yb = sorted((y, yh))
-        cv.rect(net, t.Metal1, x - M2_BUS_W / 2 - 0.03, ya - enc, x + M2_BUS_W / 2 + 0.03,
-                yb + enc)
+        cv.rect(net, t.Metal1, x - DROP_W / 2, ya - enc, x + DROP_W / 2, yb + enc)
 
 
 def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """CML buffer (thesis Fig. 3.22): INP/INN -> OUTP/OUTN, tail gate on VB."""
+    check_params(i_tail_ua, res)
     dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("buf", 3, res))
     name = name or f"cml_buf_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["INP", "INN", "OUTP", "OUTN"])
@@ -237,15 +372,20 @@ def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
                 sd_order=["OUTN", "OUTP", "S"])
     # loads right of the row, VDD heads near the top
     x_load = row.active[2] + LOAD_GAP
-    heads = b.loads(dev, x_load, {})
-    # VDD: load heads up over the ring to the rail
-    b.vdd_straps(heads, dev.res_w)
-    _close(b, max(x for x, _ in heads.values()) + dev.res_w / 2)
+    if dev.res_kind == "rsil":
+        _pins, right = b.folded_loads(dev, x_load, row, ("OUTP", "OUTN"))
+        _close(b, right)
+    else:
+        heads = b.loads(dev, x_load, {})
+        # VDD: load heads up over the ring to the rail
+        b.vdd_straps(heads, dev.res_w)
+        _close(b, max(x for x, _ in heads.values()) + dev.res_w / 2)
     # VB: tail gate bus to the Metal3 bias track
     xvb = row.gate_x[0]
     b.via_stack(BIAS_NET, xvb, row.gate_bus_y["VB"], BIAS_Y, to_m3=True)
-    for net in ("OUTP", "OUTN"):
-        b.drain_to_head(row, net, heads[net])
+    if dev.res_kind != "rsil":
+        for net in ("OUTP", "OUTN"):
+            b.drain_to_head(row, net, heads[net])
     # pins
     cv = b.cv
     for net in ("INP", "INN"):
@@ -297,8 +437,11 @@ def _latch_stage(b: _Builder, dev: Devices, x0: float | None, n: dict, tag: str,
     xq = row.jumper_x("right")
     row.tie_gate_to_sd(b.cv, n["Q"], x=xq)
     row.tie_gate_to_sd(b.cv, n["QN"], x=snap(xq + JUMPER_PITCH))
-    heads = b.loads(dev, snap(xq + JUMPER_PITCH + LOAD_GAP),
-                    {"OUTP": n["Q"], "OUTN": n["QN"], "VDD": "VDD"})
+    x_load = snap(xq + JUMPER_PITCH + LOAD_GAP)
+    if dev.res_kind == "rsil":
+        heads, right = b.folded_loads(dev, x_load, row, (n["Q"], n["QN"]))
+        return row, heads, right
+    heads = b.loads(dev, x_load, {"OUTP": n["Q"], "OUTN": n["QN"], "VDD": "VDD"})
     b.vdd_straps(heads, dev.res_w)
     for net in (n["Q"], n["QN"]):
         b.drain_to_head(row, net, heads[net])
@@ -343,6 +486,7 @@ LATCH_NETS = {"D": "D", "DN": "DN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "Q
 
 def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """SCFL D-latch, clocked tails: transparent while CK is high (Q follows D)."""
+    check_params(i_tail_ua, res)
     dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
     name = name or f"cml_dlatch_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
@@ -384,26 +528,46 @@ def _ms_stages(b: _Builder, dev: Devices, n_left: int, d: str = "D", dn: str = "
     probe.active = (0.0, 0.0, 0.0, 0.0)
     x_slave = snap_up(x2 + JUMPER_PITCH - probe.jumper_x("left"))
     srow, _sh, sright = _latch_stage(b, dev, x_slave, slave, "S", clocks=("CKN", "CK"))
-    _join_stages(b, mrow, srow, x1, x2)
+    _join_stages(b, mrow, srow, x1, x2, dev.res_kind)
     return mrow, srow, sright
 
 
-def _join_stages(b: _Builder, mrow: MosRow, srow: MosRow, x1: float, x2: float):
+def _join_stages(b: _Builder, mrow: MosRow, srow: MosRow, x1: float, x2: float,
+                 res: str = "rppd"):
     """Master drains QM/QMN to the slave's gate buses (QM: inner jumper x2, its gate
     bus is the higher; QMN: outer x1), and the clock buses straight across (both rows
-    keep CKN and CK on the same levels)."""
+    keep CKN and CK on the same levels): on Metal1 under the short rppd loads; under
+    a folded rsil load, which fills the height, on Metal2 from just left of the
+    master's loads to x1 (Via1 at both ends)."""
     mrow.jumper(b.cv, "QM", x2, srow)
     mrow.jumper(b.cv, "QMN", x1, srow)
+    x_cross = snap(mrow.jumper_x("right") + JUMPER_PITCH + LOAD_GAP / 2)
     for net in ("CK", "CKN"):
         if abs(mrow.gate_bus_y[net] - srow.gate_bus_y[net]) > 1e-9:
             raise AssertionError(f"{net}: master and slave gate buses on different levels")
         gx = [g for g, f in zip(srow.gate_x, srow.gates) if f.gate == net]
-        mrow.extend_gate_bus(b.cv, net, min(gx))
+        if res != "rsil":
+            # the clock buses pass under the master's upright rppd loads
+            top = mrow.gate_bus_y[net] + M1_BUS_W / 2 + M1_WIDE_SPACE
+            pad = rppd_pad_bottom(b.load_plan.total_l)
+            if pad < top - 1e-9:
+                raise ValueError(f"{net}: the rppd load ({b.load_plan.total_l} um) reaches "
+                                 f"down to y={pad:.2f} um, into the clock bus crossing under "
+                                 f"it (needs {top:.2f} um, M1.e)")
+            mrow.extend_gate_bus(b.cv, net, min(gx))
+            continue
+        y = mrow.gate_bus_y[net]
+        mrow.extend_gate_bus(b.cv, net, x_cross)
+        srow.extend_gate_bus(b.cv, net, x1)
+        for x in (x_cross, x1):
+            b.cv.via(net, t.Via1, x, y, bottom_enclosure="wide", top_enclosure="wide")
+        b.cv.rect(net, t.Metal2, x_cross, y - M2_BUS_W / 2, x1, y + M2_BUS_W / 2)
 
 
 def cml_dff(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """Master-slave D flip-flop of two clocked-tail latches: Q takes D at the rising
     edge of CK (CK/CKN differential)."""
+    check_params(i_tail_ua, res)
     dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
     name = name or f"cml_dff_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
@@ -424,6 +588,7 @@ FEEDBACK_TRACKS = (13, 14)
 def cml_div2(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """Static divide-by-2 (thesis Fig. 3.10): the master-slave flip-flop with its
     inverted output fed back (Q -> DN, QN -> D); Q/QN toggle at each rising CK edge."""
+    check_params(i_tail_ua, res)
     dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
     name = name or f"cml_div2_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["CK", "CKN", "Q", "QN"])

@@ -383,6 +383,148 @@ def draw_loads(cv: Canvas, p: Plan, x0: float = 0.0, y0: float = 0.0,
     return pins
 
 
+# --- folded pair: horizontal strips in four rows (cells of the 7.56 um template) --------------
+#: rows of a folded pair, top to bottom: resistor A, B, B, A (common centroid in y)
+FOLD_ROWS = ("A", "B", "B", "A")
+
+
+def fold_height(w: float) -> float:
+    """Poly height of a folded pair: four strips of width ``w`` and three strip gaps."""
+    return snap(4 * w + 3 * strip_gap())
+
+
+def fold_link_w(p: Plan) -> float:
+    """Width of the vertical Metal1 links, the VDD bar and the VDD strap of a folded
+    pair: they carry the design current across their width (``p.pad_h`` holds the
+    Metal1 current density and the pad rules)."""
+    return snap_up(max(p.pad_h, t.Metal1.min_width))
+
+
+def draw_folded(cv: Canvas, p: Plan, x0: float, y_top: float, nets: dict,
+                vdd_top: float, drop_w: float) -> dict:
+    """Draw the load pair of plan ``p`` *folded*: every strip horizontal (length along
+    x), the two resistors in four rows A, B, B, A from the top, ``ceil(segments/2)``
+    strips in the upper row of each resistor and the rest in its lower row.
+
+    * Along a row the strips of one resistor follow each other; their facing heads are
+      joined by a Metal1 bridge as tall as the strip (it carries the current).
+    * Right end: B turns from row 1 to row 2 on a vertical Metal1 link next to the
+      heads (level 0); A turns from row 0 to row 3 on a link further out (level 1),
+      reached by stubs in rows 0 and 3.  Nothing crosses.
+    * Left end: the VDD heads (rows 0 and 1, column 0) share one vertical Metal1 bar
+      that goes on up to ``vdd_top`` (the caller's VDD rail); the output heads (rows 2
+      and 3) get Metal1 stubs out to the left, A's (row 3) to the block's left edge,
+      B's (row 2) one Metal1 pitch less, so that the caller can come down to each on a
+      vertical Metal1 drop ``drop_w`` wide (A's passes row 2 left of B's stub, both
+      pass rows 0 and 1 left of the VDD bar).
+    * The VDD bar, the links and the strap are :func:`fold_link_w` wide, the bridges
+      and stubs as tall as the strip: ``plan`` already checked the current density of
+      Metal1 at width ``w``.
+
+    ``x0`` is the block's left edge (Metal1), ``y_top`` the top of the row 0 poly.
+    ``nets`` maps VDD, OUTP (resistor A) and OUTN (resistor B).  Returns {net: (x, y)}
+    of the two output drops (centre of the drop, centre of the stub), "VDD":
+    (x_left, x_right) of the strap, and "bbox": (left, bottom, right, top) of
+    everything drawn (EXTBlock included).
+    """
+    if p.kind != "rsil":
+        raise ValueError(f"kind={p.kind!r}: only rsil loads are folded (rppd loads are "
+                         f"short enough to stand upright, see draw_loads)")
+    if p.segments < 2:
+        raise ValueError(f"segments={p.segments}: a folded pair needs 2 or more segments "
+                         f"per resistor (one strip in each of its two rows)")
+    from pdkmaster.technology import geometry as geo
+
+    nets = {"VDD": "VDD", "OUTP": "OUTP", "OUTN": "OUTN", **nets}
+    prim = t.resistor(p.kind)
+    w, ls, n = p.w, p.seg_l, p.segments
+    he = head_ext(p.kind)
+    strip_l = snap(ls + 2 * he)
+    g = strip_gap()
+    wl = fold_link_w(p)
+    sp = _m1_space()[0]
+    pad_out = snap(he - cont_y(p.kind) + _CW / 2 + _M1_END)  # poly end -> pad far edge
+    ca = (n + 1) // 2                 # strips in the upper row of each resistor
+    cb = n - ca                       # in its lower row, right-aligned
+    yc = [snap(y_top - w / 2 - r * (w + g)) for r in range(4)]
+    # left zone: the two drops (A outer), then the VDD bar left of column 0's heads
+    x_a = snap_up(x0 + drop_w / 2)
+    x_b = snap_up(x_a + drop_w + sp)
+    cx0 = snap_up(x_b + drop_w / 2 + sp + wl - pad_out)
+    pitch = snap(strip_l + g)
+    col_x = [snap(cx0 + c * pitch) for c in range(ca)]          # poly left of column c
+
+    def rect(net, layer, xa, ya, xb, yb):
+        cv.rect(nets.get(net, net), layer, xa, ya, xb, yb)
+
+    def band(r):
+        return yc[r] - w / 2, yc[r] + w / 2
+
+    # strips in chain order per resistor: (row, column, direction +1: left->right)
+    lower = list(range(ca - 1, ca - 1 - cb, -1))
+    chains = {"A": [(0, c, +1) for c in range(ca)] + [(3, c, -1) for c in lower],
+              "B": [(1, c, +1) for c in range(ca)] + [(2, c, -1) for c in lower]}
+    tag = cv.cell.name if nets["OUTP"] == "OUTP" else nets["OUTP"]
+    out_net = {"A": "OUTP", "B": "OUTN"}
+    for r, chain in chains.items():
+        nodes = ["VDD"] + [f"n{tag}{r}{k}" for k in range(1, n)] + [out_net[r]]
+        for k, (row, c, d) in enumerate(chain):
+            first, last = nodes[k], nodes[k + 1]          # chain order
+            left, right = (first, last) if d > 0 else (last, first)
+            inst = cv.ckt.instantiate(prim, name=f"R{tag}{r}{k}", width=w, length=ls)
+            # R90: the primitive's port1 (its lower end at R0) comes to the right
+            cv.net(nets.get(right, right)).childports += inst.ports["port1"]
+            cv.net(nets.get(left, left)).childports += inst.ports["port2"]
+            cv.layouter.place(inst, x=snap(col_x[c] + strip_l / 2), y=yc[row],
+                              rotation=geo.Rotation.R90)
+        # bridges between consecutive strips of one row
+        for k in range(len(chain) - 1):
+            (r0, c0, _), (r1, c1, _) = chain[k], chain[k + 1]
+            if r0 != r1:
+                continue
+            lo_c, hi_c = sorted((c0, c1))
+            ya, yb = band(r0)
+            rect(nodes[k + 1], t.Metal1, col_x[lo_c] + strip_l - pad_out, ya,
+                 col_x[hi_c] + pad_out, yb)
+
+    # right end: B rows 1-2 (level 0), A rows 0-3 (level 1)
+    x_end = col_x[ca - 1] + strip_l
+    xl0 = snap(x_end - pad_out)
+    nb = f"n{tag}B{ca}"
+    na = f"n{tag}A{ca}"
+    rect(nb, t.Metal1, xl0, band(2)[0], xl0 + wl, band(1)[1])
+    xl1 = snap(xl0 + wl + sp)
+    for row in (0, 3):
+        rect(na, t.Metal1, xl0, band(row)[0], xl1 + wl, band(row)[1])
+    rect(na, t.Metal1, xl1, band(3)[0], xl1 + wl, band(0)[1])
+    right = xl1 + wl
+
+    # left end: VDD bar over the column-0 heads of rows 0 and 1, up to vdd_top
+    xv = (snap(cx0 + pad_out - wl), snap(cx0 + pad_out))
+    rect("VDD", t.Metal1, xv[0], band(1)[0], xv[1], vdd_top)
+    pins = {"VDD": xv}
+    # output stubs (row 3: A, row 2: B) from the leftmost head out to the drop
+    c = ca - cb                       # leftmost column of the lower rows
+    for r, row, xd in (("A", 3, x_a), ("B", 2, x_b)):
+        ya, yb = band(row)
+        rect(out_net[r], t.Metal1, xd - drop_w / 2, ya, col_x[c] + pad_out, yb)
+        pins[nets[out_net[r]]] = (xd, yc[row])
+
+    # EXTBlock (rsil: Rsil.e) around all the poly; PolyRes over every body at export
+    enc = _tech_enc_extblock()
+    ext = (snap(cx0 - enc), snap(yc[3] - w / 2 - enc), snap(x_end + enc),
+           snap(yc[0] + w / 2 + enc))
+    cv.shape(_EXTBlock, *ext)
+    extra = cv.cell.__dict__.setdefault("gds_extra", {})
+    for chain in chains.values():
+        for row, c, _d in chain:
+            ya, yb = band(row)
+            extra.setdefault(POLYRES_GDS, []).append(
+                (snap(col_x[c] + he), ya, snap(col_x[c] + he + ls), yb))
+    pins["bbox"] = (x0, ext[1], max(right, ext[2]), ext[3])
+    return pins
+
+
 def resload(kind: str = "rppd", w: float = 1.0, l: float | None = None,
             ohms: float | None = None,
             segments: int = 1, i_ma: float = 0.3, name: str | None = None) -> Canvas:
