@@ -53,6 +53,15 @@ CELLS: list[Entry] = [
     Entry("fascil_fill2", "fill", {"sites": 2}, no_lvs="fill: no devices", tapless=True),
     Entry("fascil_fill4", "fill", {"sites": 4}, no_lvs="fill: no devices", tapless=True),
     Entry("fascil_fill8", "fill", {"sites": 8}, no_lvs="fill: no devices", tapless=True),
+    # current-mode cells with folded rsil loads (0.25 V swing)
+    Entry("cml_buf_1000u_rsil", "cml_buf", {"i_tail_ua": 1000, "res": "rsil"},
+          cdl="cml_buf_1000u_rsil.cdl"),
+    Entry("cml_dlatch_1000u_rsil", "cml_dlatch", {"i_tail_ua": 1000, "res": "rsil"},
+          cdl="cml_dlatch_1000u_rsil.cdl"),
+    Entry("cml_dff_1000u_rsil", "cml_dff", {"i_tail_ua": 1000, "res": "rsil"},
+          cdl="cml_dff_1000u_rsil.cdl"),
+    Entry("cml_div2_1000u_rsil", "cml_div2", {"i_tail_ua": 1000, "res": "rsil"},
+          cdl="cml_div2_1000u_rsil.cdl"),
 ]
 
 TAP_CELL = "fascil_tap"
