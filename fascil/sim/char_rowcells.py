@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -35,7 +34,6 @@ from . import ngspice as ng
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "rowcells"
 LIB_DIR = ROOT / "lib"
-PEX_PY = Path(os.environ.get("PEX_PY", ROOT / ".venvs" / "py312" / "bin" / "python"))
 
 #: table indices: input transition (ns, 20-80 %) and output load (pF) per drive
 SLEWS = (0.01, 0.04, 0.1, 0.25, 0.6)
@@ -59,25 +57,18 @@ class Netlist:
 
 def extract(cell: str) -> Netlist:
     from ..cmos.assemble import between_taps
+    from ..verify.pex import PexError
+    from ..verify.pex import extract as kpex_extract
 
     work = BUILD / "pex" / cell
     work.mkdir(parents=True, exist_ok=True)
     gds = between_taps(cell, work / f"{cell}.gds", flat_name=cell)
-    out = work / f"{cell}.pex.spice"
-    if out.exists():
-        out.unlink()
     cdl = ROOT / "cdl" / f"{cell}.cdl"
-    kpex = PEX_PY.parent / "kpex"
-    cmd = [str(kpex), "extract", "--pdk", "ihp_sg13g2", "--gds", str(gds),
-           "--schematic", str(cdl), "--cell", cell, "--2.5D", "--mode", "CC",
-           "--threads", "1", "--out-dir", str(work / "run"), "-o", str(out)]
-    env = dict(os.environ, PDK_ROOT=str(t.PDK_ROOT), PDK="ihp-sg13g2")
-    with open(work / "kpex.log", "w") as log:
-        rc = subprocess.run(cmd, cwd=work, env=env, stdout=log, stderr=subprocess.STDOUT,
-                            timeout=900).returncode
-    if rc == 0 and out.is_file() and f".SUBCKT {cell}" in out.read_text():
-        return Netlist(cell, out, "kpex 2.5D CC (klayout-pex)")
-    return Netlist(cell, cdl, f"schematic CDL (kpex failed, rc={rc}, see {work}/kpex.log)")
+    try:
+        out = kpex_extract(cell, gds, work, "CC", schematic=cdl, pre_layout=None)
+    except PexError as exc:
+        return Netlist(cell, cdl, f"schematic CDL (kpex failed: {exc})")
+    return Netlist(cell, out, "kpex 2.5D CC (klayout-pex)")
 
 
 def ports(net: Netlist) -> list[str]:
