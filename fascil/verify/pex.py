@@ -25,6 +25,7 @@ Command line (``make pex``): extract every current-mode catalogue cell into buil
 from __future__ import annotations
 
 import argparse
+import fcntl
 import os
 import re
 import shutil
@@ -170,15 +171,19 @@ def catalogue_netlist(cell: str, mode: str = "CC", pre_layout: int | None = DEFA
     if not gds.is_file():
         raise PexError(f"{cell}: {gds} missing (run make cells)")
     work = build / "pex" / cell
+    work.mkdir(parents=True, exist_ok=True)
     raw = work / f"{cell}.{mode}.kpex.spice"
-    if fresh or not raw.is_file() or raw.stat().st_mtime < gds.stat().st_mtime:
-        extract(cell, gds, work, mode, pre_layout=None)
-    if pre_layout is None:
-        return raw
-    out = work / f"{cell}.{mode}.pl{pre_layout}.spice"
-    if not out.is_file() or out.stat().st_mtime < raw.stat().st_mtime:
-        set_pre_layout(raw, pre_layout, out)
-    return out
+    # one extraction at a time per cell and mode (parallel test workers share build/)
+    with open(work / f".lock_{mode}", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if fresh or not raw.is_file() or raw.stat().st_mtime < gds.stat().st_mtime:
+            extract(cell, gds, work, mode, pre_layout=None)
+        if pre_layout is None:
+            return raw
+        out = work / f"{cell}.{mode}.pl{pre_layout}.spice"
+        if not out.is_file() or out.stat().st_mtime < raw.stat().st_mtime:
+            set_pre_layout(raw, pre_layout, out)
+        return out
 
 
 def main(argv=None) -> int:

@@ -1,0 +1,583 @@
+"""Functional benches of the current-mode cells (issue 6): extracted or schematic
+netlist, tt or ss, outputs checked against the cell's Verilog model.
+
+For one cell (a catalogue ``cml_*`` entry) and one corner:
+
+1. A stimulus (``stimulus``): pseudo-random data bits, a clock, and the sample times
+   (the end of each bit / just before each clock edge).
+2. The expected output at every sample time comes from the cell's Verilog model
+   (``verilog/<pcell>.v``) run in Icarus on the same stimulus (``expected``): never
+   written by hand.
+3. An ngspice transient (``tran_deck``): the cell's netlist, its differential inputs
+   driven by schematic CML buffers (the 1 mA design of ``fascil.sizing``; their inputs
+   are ideal ramps at the data levels), clock inputs level-shifted from such a buffer
+   to the clocked-tail levels (high = V_bias of the mirror, low = V_bias - V_clk:
+   docs/sizing.md), each output loaded by a schematic CML buffer, the bias from the
+   sizing's mirror reference, the cell's VDD on its own source (supply current).
+4. The check (``check_cell``): at every sample where the model's output is defined,
+   sign(V(Q) - V(QN)) equals the model's Q and |V(Q) - V(QN)| (the single-ended swing)
+   is at least the required swing (``swing_min``).  A buffer also gets a DC transfer
+   check (``dc_check``): gain at balance above 1, offset within 10 % of V_sw, saturated
+   output at least the required swing.
+
+Required swing: the design swing is V_sw = 0.30 V (fascil.cells.cml.V_SW).  The sizing
+report (reports/op_point.md, ``make op``) gives the DC swing of every variant and state
+at each corner; the worst of the cell's resistor family at a corner is what the design
+accepts there (rppd: 0.296 V at tt, 0.269 V at ss, i.e. -10 % at ss).  The requirement
+is that figure less SETTLE_ALLOW (5 %): the sizing's DC benches give each variant its
+own bias reference and read a settled operating point, while this bench biases every
+cell from the 1 mA design's mirror and samples a transient (the cells' tail currents
+differ from the sizing's by a few percent).  reports/extracted.md shows the margins.
+
+    python -m fascil.sim.functional [--corners tt ss] [--view extracted schematic] [CELL ...]
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice as ng
+from .decks import bias_net, buffer_net, netlist as dev_netlist
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build"
+VERILOG = ROOT / "verilog"
+OP_REPORT = ROOT / "reports" / "op_point.md"
+
+#: samples are taken before full settling: allowance below the sizing's DC swing
+SETTLE_ALLOW = 0.05
+#: a buffer's input-referred DC offset must stay within this fraction of V_sw
+OFFSET_FRAC = 0.10
+#: clock period (ps) of the benches and the number of clock cycles / data bits
+PERIOD_PS = 1000
+N_CYCLES = 8
+#: ramp time (0-100 %) of the ideal sources that drive the input buffers
+RAMP_PS = 20
+#: transient step (ps): also ngspice's largest internal step (TMAX defaults to it)
+TSTEP_PS = 5
+DRIVER_I_TAIL = 1e-3
+
+KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2")
+
+
+# --- the cell ----------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    kind: str              # cml_buf | cml_dlatch | cml_dff | cml_div2
+    i_tail: float          # A
+    res: str
+
+    @property
+    def data_in(self) -> tuple[str, str] | None:
+        return {"cml_buf": ("INP", "INN"), "cml_dlatch": ("D", "DN"),
+                "cml_dff": ("D", "DN")}.get(self.kind)
+
+    @property
+    def clock_in(self) -> tuple[str, str] | None:
+        return None if self.kind == "cml_buf" else ("CK", "CKN")
+
+    @property
+    def out(self) -> tuple[str, str]:
+        return ("OUTP", "OUTN") if self.kind == "cml_buf" else ("Q", "QN")
+
+
+def cell_of(name: str) -> Cell:
+    from ..catalog import by_name
+    e = by_name(name)
+    if e.pcell not in KINDS:
+        raise ValueError(f"{name}: not a current-mode cell (pcell {e.pcell}); "
+                         f"functional benches exist for {KINDS}")
+    return Cell(name, e.pcell, e.params["i_tail_ua"] * 1e-6, e.params.get("res", "rppd"))
+
+
+def current_mode_cells() -> list[str]:
+    from ..catalog import CELLS
+    return [e.name for e in CELLS if e.pcell in KINDS]
+
+
+@lru_cache(maxsize=None)
+def sizes(i_tail: float, res: str):
+    """The sizing the cells are drawn from (fascil.cells.cml.devices)."""
+    from ..cells.cml import GAIN, V_SW, load_width
+    from ..sizing import size_cml
+    return size_cml(i_tail, V_SW, GAIN, res, res_w=load_width(i_tail, res))
+
+
+# --- required swing --------------------------------------------------------------------------
+def op_swings(report: Path = OP_REPORT) -> list[tuple[str, str, float]]:
+    """(variant, corner, swing) rows of the sizing report's summary table."""
+    rows = []
+    for ln in report.read_text().splitlines():
+        f = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if len(f) >= 8 and f[3] in ng.CORNERS and re.match(r"[\d.]+ mA \w+$", f[0]):
+            rows.append((f[0], f[3], float(f[7])))
+    if not rows:
+        raise ValueError(f"no summary rows in {report} (make op writes it)")
+    return rows
+
+
+def swing_min(cell: Cell, corner: str) -> tuple[float, str]:
+    """Required single-ended swing at `corner` and where it comes from: the worst DC
+    swing the sizing's own benches give for the cell's resistor family at that corner
+    (every variant and state of reports/op_point.md), less SETTLE_ALLOW."""
+    rows = op_swings()
+    mine = [s for v, c, s in rows if v.endswith(f" {cell.res}") and c == corner]
+    if not mine:
+        raise ValueError(f"{OP_REPORT} has no {cell.res} rows at {corner} (make op)")
+    worst = min(mine)
+    return (worst * (1 - SETTLE_ALLOW),
+            f"worst {cell.res} DC swing at {corner} in reports/op_point.md, "
+            f"{worst:.3f} V, less {SETTLE_ALLOW:.0%}")
+
+
+# --- stimulus ----------------------------------------------------------------------------------
+@dataclass
+class Stimulus:
+    period: float                                   # ps
+    t_end: float                                    # ps
+    #: pin (the positive one of a differential pair) -> [(time ps, bit)], time-ordered
+    events: dict[str, list[tuple[float, int]]] = field(default_factory=dict)
+    samples: list[float] = field(default_factory=list)
+    #: rising clock edges (ps), for CK->Q
+    ck_rise: list[float] = field(default_factory=list)
+    init_q: int | None = None                       # state forced at t=0 (div2)
+
+
+def prbs(n: int, seed: int = 0x5A) -> list[int]:
+    """n bits of PRBS7 (x^7 + x^6 + 1)."""
+    s, out = seed & 0x7F or 1, []
+    for _ in range(n):
+        b = ((s >> 6) ^ (s >> 5)) & 1
+        s = ((s << 1) | b) & 0x7F
+        out.append(b)
+    return out
+
+
+def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulus:
+    T = float(period)
+    t0 = T                                  # first edge after one period of settling
+    st = Stimulus(T, t0 + (n + 0.5) * T)
+    if kind == "cml_buf":
+        bits = prbs(n)
+        st.events["INP"] = [(0.0, 1 - bits[0])] + [(t0 + k * T, b) for k, b in enumerate(bits)]
+        st.samples = [t0 + (k + 0.9) * T for k in range(n)]
+        return st
+    st.events["CK"] = [(0.0, 0)]
+    for k in range(n):
+        st.events["CK"] += [(t0 + k * T, 1), (t0 + (k + 0.5) * T, 0)]
+        st.ck_rise.append(t0 + k * T)
+    # samples just before every clock edge (and at the end)
+    st.samples = [t0 + (k + 0.5) * T - 0.05 * T for k in range(n)] + \
+                 [t0 + (k + 1) * T - 0.05 * T for k in range(n)]
+    st.samples.sort()
+    if kind in ("cml_dlatch", "cml_dff"):
+        # D changes twice a cycle, early in the CK-high and early in the CK-low phase,
+        # so both the transparent and the holding phase see data moving
+        bits = prbs(2 * n + 1, seed=0x33)
+        d = [(0.0, bits[0])]
+        for k in range(n):
+            d += [(t0 + (k + 0.125) * T, bits[2 * k + 1]),
+                  (t0 + (k + 0.625) * T, bits[2 * k + 2])]
+        st.events["D"] = d
+    if kind == "cml_div2":
+        st.init_q = 0
+    return st
+
+
+# --- expected outputs from the Verilog model --------------------------------------------------
+class ModelError(RuntimeError):
+    pass
+
+
+def _model_bench(cell: Cell, st: Stimulus) -> str:
+    k = cell.kind
+    L = ["`timescale 1ps/1ps", "module tb;"]
+    regs = list(st.events)
+    L += [f"  reg {r} = 0;" for r in regs]
+    L.append("  wire Q, QN;")
+    pins = {"cml_buf": ".INP(INP), .INN(~INP), .OUTP(Q), .OUTN(QN)",
+            "cml_dlatch": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
+            "cml_dff": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
+            "cml_div2": ".CK(CK), .CKN(~CK), .Q(Q), .QN(QN)"}[k]
+    L.append(f"  {k} dut ({pins});")
+    # time-ordered actions: (time, order, statement)
+    acts = []
+    for pin, evs in st.events.items():
+        for t, b in evs:
+            acts.append((t, 1, f"{pin} = {b};"))
+    for i, t in enumerate(st.samples):
+        acts.append((t, 0, f'$display("S %0d %b %b", {i}, Q, QN);'))
+    acts.sort()
+    L.append("  initial begin")
+    if st.init_q is not None:
+        L += [f"    force dut.ff.slave.Q = {st.init_q};", "    #0;",
+              "    release dut.ff.slave.Q;"]
+    now = 0.0
+    for t, _, s in acts:
+        if t > now:
+            L.append(f"    #{round(t - now)};")
+            now = round(t)
+        L.append(f"    {s}")
+    L += ['    $display("END");', "    $finish;", "  end", "endmodule"]
+    return "\n".join(L) + "\n"
+
+
+def expected(cell: Cell, st: Stimulus, work: Path) -> list[int | None]:
+    """Q at every sample from the Verilog model (None where the model gives x)."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise ModelError("iverilog/vvp not on PATH")
+    work.mkdir(parents=True, exist_ok=True)
+    tb = work / "model_tb.v"
+    tb.write_text(_model_bench(cell, st))
+    srcs = [VERILOG / f"{m}.v" for m in ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2")]
+    vvp = work / "model_tb.vvp"
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), *map(str, srcs)],
+                       capture_output=True, text=True)
+    if r.returncode != 0:
+        raise ModelError(f"iverilog failed on {tb}:\n{r.stderr}")
+    r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    got: dict[int, int | None] = {}
+    for ln in r.stdout.splitlines():
+        f = ln.split()
+        if len(f) == 4 and f[0] == "S":
+            q, qn = f[2], f[3]
+            got[int(f[1])] = int(q) if q in "01" and qn in "01" and q != qn else None
+    if "END" not in r.stdout or len(got) != len(st.samples):
+        raise ModelError(f"model bench {tb} gave {len(got)} of {len(st.samples)} samples:\n"
+                         + r.stdout[-2000:] + r.stderr[-2000:])
+    return [got[i] for i in range(len(st.samples))]
+
+
+# --- netlists ----------------------------------------------------------------------------------
+def schematic_netlist(cell: str, build: Path = BUILD) -> Path:
+    """The hand CDL (cdl/<cell>.cdl) as an ngspice subcircuit: the kit's MOS and
+    resistor models are subcircuits, so M/R instances become X instances."""
+    from ..catalog import by_name
+    e = by_name(cell)
+    if e.cdl_path is None:
+        raise ValueError(f"{cell} has no CDL")
+    out = []
+    for ln in e.cdl_path.read_text().splitlines():
+        s = ln.strip()
+        if s[:1].upper() in ("M", "R") and not s.startswith("*"):
+            ln = "X" + s
+        out.append(ln)
+    p = build / "pex" / cell / f"{cell}.schematic.spice"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    p.write_text("\n".join(out) + "\n")
+    return p
+
+
+def swap_nets(netlist: Path, cell: str, a: str, b: str, out: Path) -> Path:
+    """A damaged copy of `netlist`: inside ``.SUBCKT cell`` every device terminal on net
+    `a` goes to net `b` and the other way round, the ports staying where they are (what
+    a layout with the two pins' wires crossed extracts to)."""
+    lines = netlist.read_text().split("\n")
+    inside, seen = False, set()
+    for i, ln in enumerate(lines):
+        f = ln.split()
+        if f and f[0].upper() == ".SUBCKT":
+            inside = len(f) > 1 and f[1] == cell
+            if inside and (a not in f or b not in f):
+                raise ValueError(f"{cell} in {netlist} has no ports {a} and {b}")
+            continue
+        if f and f[0].upper() == ".ENDS":
+            inside = False
+        if not inside or not f or ln.lstrip().startswith("*"):
+            continue
+        new = [b if x == a else a if x == b else x for x in ln.split(" ")]
+        seen.update(x for x in ln.split(" ") if x in (a, b))
+        lines[i] = " ".join(new)
+    if seen != {a, b}:
+        raise ValueError(f"nets {a}/{b} not both used inside {cell} in {netlist}")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return out
+
+
+def _ports(netlist: Path, name: str) -> list[str]:
+    from ..verify.pex import subckt_ports
+    return subckt_ports(netlist, name)
+
+
+# --- the transient bench -----------------------------------------------------------------------
+def _pwl(evs: list[tuple[float, int]], hi: float, lo: float, inv: bool = False) -> str:
+    pts, v = [], None
+    for t, b in evs:
+        b = 1 - b if inv else b
+        val = hi if b else lo
+        if v is None:
+            pts.append((0.0, val))
+        elif val != v:
+            pts += [(t, v), (t + RAMP_PS, val)]
+        v = val
+    return "PWL(" + " ".join(f"{t:g}p {x:.6g}" for t, x in pts) + ")"
+
+
+def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str:
+    sz = sizes(DRIVER_I_TAIL, "rppd")
+    dsz = sizes(cell.i_tail, cell.res)
+    vdd = corner.vdd
+    hi, lo = vdd, vdd - sz.v_sw          # ideal driver-input levels (data levels)
+    v_clk = dsz.v_clk_high - dsz.v_clk_low
+    L = [ng.header(f"{cell.name} functional bench, {netlist.name}", corner).rstrip(),
+         f".include {netlist}",
+         f"VDD vdd 0 {vdd:g}",
+         f"VDUT vddc 0 {vdd:g}"]
+    devs = bias_net(sz)
+    L += [d for d in devs if isinstance(d, str)]
+    L.append(dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip())
+    conn = {"VDD": "vddc", "VSS": "0", "VB": "nbias"}
+    drivers = []
+    if cell.data_in:
+        p, n = cell.data_in
+        ev = st.events[p]
+        L += [f"VDI_P dip 0 {_pwl(ev, hi, lo)}", f"VDI_N din 0 {_pwl(ev, hi, lo, inv=True)}"]
+        drivers.append(buffer_net(sz, "DD", "dip", "din", "dutp_in", "dutn_in"))
+        conn[p], conn[n] = "dutp_in", "dutn_in"
+    if cell.clock_in:
+        ev = st.events["CK"]
+        L += [f"VCK_P ckp 0 {_pwl(ev, hi, lo)}", f"VCK_N ckn 0 {_pwl(ev, hi, lo, inv=True)}"]
+        drivers.append(buffer_net(sz, "DC", "ckp", "ckn", "ckbp", "ckbn"))
+        # level shift: data levels (VDD, VDD - V_sw) -> clock levels (V_bias, V_bias - V_clk)
+        k = v_clk / sz.v_sw
+        L += [f"BCKP dut_ck 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbp))",
+              f"BCKN dut_ckn 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbn))"]
+        conn["CK"], conn["CKN"] = "dut_ck", "dut_ckn"
+    op, on = cell.out
+    conn[op], conn[on] = "outp", "outn"
+    drivers.append(buffer_net(sz, "RX", "outp", "outn", "rxp", "rxn"))
+    for d in drivers:
+        L.append(dev_netlist(d).rstrip())
+    ports = _ports(netlist, cell.name)
+    missing = [p for p in ports if p not in conn]
+    if missing:
+        raise ValueError(f"{netlist}: ports {missing} of {cell.name} have no bench connection")
+    L.append(f"XDUT {' '.join(conn[p] for p in ports)} {cell.name}")
+    if st.init_q is not None:
+        q = st.init_q
+        L.append(f".ic v(outp)={vdd - (0 if q else dsz.v_sw):.4g} "
+                 f"v(outn)={vdd - (dsz.v_sw if q else 0):.4g}")
+    vecs = ["v(outp)", "v(outn)", "i(vdut)"]
+    if cell.data_in:
+        vecs += ["v(dutp_in)", "v(dutn_in)"]
+    if cell.clock_in:
+        vecs += ["v(dut_ck)", "v(dut_ckn)"]
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          "option numdgt=8", f"tran {TSTEP_PS:g}p {st.t_end:g}p",
+          "wrdata tran.dat " + " ".join(vecs), ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def _crossings(t, y, rising=None):
+    s = np.sign(y)
+    idx = np.where(s[:-1] * s[1:] < 0)[0]
+    out = []
+    for i in idx:
+        up = y[i + 1] > y[i]
+        if rising is None or up == rising:
+            out.append(t[i] - y[i] * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+    return np.array(out)
+
+
+@dataclass
+class Result:
+    cell: str
+    corner: str
+    netlist: str
+    passed: bool
+    details: str
+    swing_min: float = math.nan          # smallest |Q - QN| at the samples (V)
+    swing_req: float = math.nan
+    delay_ps: float = math.nan           # CK->Q (clocked) or IN->OUT (buffer), mean
+    i_supply_ma: float = math.nan        # mean cell supply current
+    samples: int = 0
+    mismatches: list = field(default_factory=list)   # (t ps, want, V(Q)-V(QN)) wrong sign
+    low_swing: list = field(default_factory=list)    # right sign, below the swing
+    logic_ok: bool = False       # every sample has the model's sign (buffer: DC gain/offset)
+    swing_ok: bool = False       # every sample reaches the required swing
+    dc: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+    def __bool__(self) -> bool:
+        return self.passed
+
+
+def run_tran(cell: Cell, netlist: Path, corner: str, st: Stimulus, tag: str):
+    c = ng.CORNERS[corner]
+    deck = tran_deck(cell, netlist, c, st)
+    return ng.run(deck, f"functional/{cell.name}_{tag}_{corner}", datafile="tran.dat",
+                  timeout=1800)
+
+
+def dc_check(cell: Cell, netlist: Path, corner: str, req: float, tag: str) -> dict:
+    """Buffer DC transfer: differential input swept +-V_sw around the data CM."""
+    c = ng.CORNERS[corner]
+    sz = sizes(DRIVER_I_TAIL, "rppd")
+    vsw = sizes(cell.i_tail, cell.res).v_sw
+    cm = c.vdd - vsw / 2
+    L = [ng.header(f"{cell.name} DC transfer, {netlist.name}", c).rstrip(),
+         f".include {netlist}", f"VDD vdd 0 {c.vdd:g}", f"VDUT vddc 0 {c.vdd:g}"]
+    devs = bias_net(sz)
+    L += [d for d in devs if isinstance(d, str)]
+    L.append(dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip())
+    L += ["VID vid 0 0", f"BIP dutp_in 0 V={cm:.6g}+v(vid)/2",
+          f"BIN dutn_in 0 V={cm:.6g}-v(vid)/2"]
+    conn = {"VDD": "vddc", "VSS": "0", "VB": "nbias", "INP": "dutp_in", "INN": "dutn_in",
+            "OUTP": "outp", "OUTN": "outn"}
+    ports = _ports(netlist, cell.name)
+    L.append(f"XDUT {' '.join(conn[p] for p in ports)} {cell.name}")
+    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+          "option numdgt=8", f"dc VID {-vsw:.4g} {vsw:.4g} 0.002",
+          "wrdata dc.dat v(outp) v(outn)", ".endc", ".end"]
+    d = ng.run("\n".join(L) + "\n", f"functional/{cell.name}_{tag}_{corner}_dc",
+               datafile="dc.dat")
+    vin = d["v-sweep"] if "v-sweep" in d else d[list(d)[0]]
+    vout = d["v(outp)"] - d["v(outn)"]
+    i0 = int(np.argmin(np.abs(vin)))
+    gain = float(np.gradient(vout, vin)[i0])
+    zc = _crossings(vin, vout)
+    offset = float(zc[0]) if len(zc) == 1 else math.nan
+    res = {"gain": gain, "offset_mv": offset * 1e3, "sat_pos": float(vout[-1]),
+           "sat_neg": float(vout[0])}
+    fails = []
+    if not gain > 1.0:
+        fails.append(f"gain at balance {gain:.2f} <= 1")
+    if not abs(offset) <= OFFSET_FRAC * vsw:
+        fails.append(f"offset {offset * 1e3:.1f} mV (zero crossings {len(zc)}) beyond "
+                     f"{OFFSET_FRAC * vsw * 1e3:.0f} mV")
+    if not (vout[-1] >= req and -vout[0] >= req):
+        fails.append(f"saturated output {vout[-1]:.3f}/{vout[0]:.3f} V, need +-{req:.3f} V")
+    res["fails"] = fails
+    return res
+
+
+def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
+               period: float = PERIOD_PS, n: int = N_CYCLES) -> Result:
+    """Run the functional bench of catalogue cell `cell` on `netlist` (any SPICE file with
+    ``.SUBCKT cell`` and the layout's pin names) at `corner` ("tt" or "ss").
+    Result.passed is True only if every sample matches the Verilog model with at least
+    the required swing (and, for a buffer, the DC transfer check passes)."""
+    t0 = time.monotonic()
+    if corner not in ng.CORNERS:
+        raise ValueError(f"corner must be one of {list(ng.CORNERS)}, not {corner!r}")
+    c = cell_of(cell)
+    netlist = Path(netlist).resolve()
+    if not netlist.is_file():
+        raise FileNotFoundError(netlist)
+    tag = tag or re.sub(r"\W", "_", netlist.stem)
+    st = stimulus(c.kind, period, n)
+    req, req_src = swing_min(c, corner)
+    res = Result(cell, corner, str(netlist), False, "", swing_req=req)
+    exp = expected(c, st, BUILD / "sim" / "functional" / f"{cell}_{tag}_{corner}")
+    try:
+        d = run_tran(c, netlist, corner, st, tag)
+    except ng.NgspiceError as exc:
+        res.details = f"ngspice failed: {exc}"
+        res.seconds = time.monotonic() - t0
+        return res
+    t = d["time"] * 1e12
+    vd = d["v(outp)"] - d["v(outn)"]
+    checked, mism, low, swings = 0, [], [], []
+    for i, (ts, q) in enumerate(zip(st.samples, exp)):
+        if q is None:
+            continue
+        v = float(np.interp(ts, t, vd))
+        checked += 1
+        swings.append(abs(v))
+        if (v > 0) != bool(q):
+            mism.append((round(ts), q, round(v, 4)))
+        elif abs(v) < req:
+            low.append((round(ts), q, round(v, 4)))
+    res.samples, res.mismatches, res.low_swing = checked, mism, low
+    res.logic_ok = checked >= len(st.samples) // 2 and not mism
+    res.swing_min = min(swings) if swings else math.nan
+    res.i_supply_ma = float(-np.mean(d["i(vdut)"]) * 1e3)
+    # delay: input edge (differential zero crossing at the cell's pins) to the next
+    # output crossing within half a period
+    if c.clock_in:
+        tin = _crossings(t, d["v(dut_ck)"] - d["v(dut_ckn)"], rising=True)
+    else:
+        tin = _crossings(t, d["v(dutp_in)"] - d["v(dutn_in)"])
+    tout = _crossings(t, vd)
+    dl = []
+    for ti in tin:
+        nxt = tout[(tout > ti) & (tout < ti + period / 2)]
+        if len(nxt):
+            dl.append(nxt[0] - ti)
+    res.delay_ps = float(np.mean(dl)) if dl else math.nan
+    fails = []
+    if checked < len(st.samples) // 2:
+        fails.append(f"only {checked} of {len(st.samples)} samples defined by the model")
+    if mism:
+        fails.append(f"{len(mism)} of {checked} samples differ from the model (first: "
+                     f"t={mism[0][0]} ps want Q={mism[0][1]} got V(Q)-V(QN)={mism[0][2]} V)")
+    if low:
+        fails.append(f"{len(low)} of {checked} samples below the required swing "
+                     f"{req:.3f} V (smallest {min(abs(x[2]) for x in low):.3f} V)")
+    res.swing_ok = checked > 0 and not low
+    if c.kind == "cml_buf":
+        res.dc = dc_check(c, netlist, corner, req, tag)
+        fails += [f"DC: {f}" for f in res.dc["fails"]]
+        res.logic_ok = res.logic_ok and not any("saturated" not in f for f in res.dc["fails"])
+        res.swing_ok = res.swing_ok and not any("saturated" in f for f in res.dc["fails"])
+    res.passed = not fails and res.logic_ok and res.swing_ok
+    res.details = ("; ".join(fails) if fails else
+                   f"{checked} samples match the model, swing >= {res.swing_min:.3f} V") + \
+        f" (required swing {req:.3f} V: {req_src})"
+    res.seconds = time.monotonic() - t0
+    return res
+
+
+# --- command line ------------------------------------------------------------------------------
+def netlist_for(cell: str, view: str, build: Path = BUILD) -> Path:
+    if view == "schematic":
+        return schematic_netlist(cell, build)
+    from ..verify.pex import catalogue_netlist
+    if view == "extracted":
+        return catalogue_netlist(cell, "CC", build=build)
+    m = re.match(r"extracted-(CC|RC)-pl([01])$", view)
+    if m:
+        return catalogue_netlist(cell, m.group(1), int(m.group(2)), build=build)
+    raise ValueError(f"unknown view {view!r}: schematic, extracted or extracted-<CC|RC>-pl<0|1>")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="functional benches of the current-mode cells")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    ap.add_argument("--view", nargs="+", default=["extracted"])
+    ap.add_argument("--jobs", type=int, default=2)
+    a = ap.parse_args(argv)
+    from concurrent.futures import ThreadPoolExecutor
+    cells = a.cells or current_mode_cells()
+    jobs = [(c, v, k) for c in cells for v in a.view for k in a.corners]
+    print(f"functional: {len(jobs)} bench(es), {a.jobs} at a time", flush=True)
+
+    def one(j):
+        c, v, k = j
+        r = check_cell(c, netlist_for(c, v), k, tag=v)
+        print(f"{'PASS' if r.passed else 'FAIL'} {c:18s} {v:10s} {k}: {r.details} "
+              f"[delay {r.delay_ps:.1f} ps, I {r.i_supply_ma:.3f} mA, {r.seconds:.0f} s]",
+              flush=True)
+        return r
+
+    with ThreadPoolExecutor(max_workers=a.jobs) as ex:
+        rs = list(ex.map(one, jobs))
+    return 0 if all(rs) else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
