@@ -326,6 +326,13 @@ def _pwl(evs: list[tuple[float, int]], hi: float, lo: float, inv: bool = False) 
     return "PWL(" + " ".join(f"{t:g}p {x:.6g}" for t, x in pts) + ")"
 
 
+def bias_lines(sz) -> list[str]:
+    """The sizing's mirror reference (gate node ``nbias``) as deck lines."""
+    devs = bias_net(sz)
+    return [d for d in devs if isinstance(d, str)] + \
+        [dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip()]
+
+
 def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str:
     sz = sizes(DRIVER_I_TAIL, "rppd")
     dsz = sizes(cell.i_tail, cell.res)
@@ -336,9 +343,7 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
          f".include {netlist}",
          f"VDD vdd 0 {vdd:g}",
          f"VDUT vddc 0 {vdd:g}"]
-    devs = bias_net(sz)
-    L += [d for d in devs if isinstance(d, str)]
-    L.append(dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip())
+    L += bias_lines(sz)
     conn = {"VDD": "vddc", "VSS": "0", "VB": "nbias"}
     drivers = []
     if cell.data_in:
@@ -430,9 +435,7 @@ def dc_check(cell: Cell, netlist: Path, corner: str, req: float, tag: str) -> di
     cm = c.vdd - vsw / 2
     L = [ng.header(f"{cell.name} DC transfer, {netlist.name}", c).rstrip(),
          f".include {netlist}", f"VDD vdd 0 {c.vdd:g}", f"VDUT vddc 0 {c.vdd:g}"]
-    devs = bias_net(sz)
-    L += [d for d in devs if isinstance(d, str)]
-    L.append(dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip())
+    L += bias_lines(sz)
     L += ["VID vid 0 0", f"BIP dutp_in 0 V={cm:.6g}+v(vid)/2",
           f"BIN dutn_in 0 V={cm:.6g}-v(vid)/2"]
     conn = {"VDD": "vddc", "VSS": "0", "VB": "nbias", "INP": "dutp_in", "INN": "dutn_in",

@@ -21,7 +21,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice as ng
-from .functional import (BUILD, DRIVER_I_TAIL, N_CYCLES, PERIOD_PS, TSTEP_PS, Result,
+from .functional import (BUILD, bias_lines, DRIVER_I_TAIL, N_CYCLES, PERIOD_PS, TSTEP_PS, Result,
                          cell_of, check_cell, current_mode_cells, netlist_for, sizes)
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -51,12 +51,8 @@ def tail_currents(corner: str) -> list[tuple[str, str, float, float]]:
     from ..catalog import by_name
     c = ng.CORNERS[corner]
     sz = sizes(DRIVER_I_TAIL, "rppd")
-    from .decks import bias_net, netlist as dev_netlist
-    devs = bias_net(sz)
     L = [ng.header(f"tail devices at V_bias, {corner}", c).rstrip(),
-         f"VDD vdd 0 {c.vdd:g}"]
-    L += [d for d in devs if isinstance(d, str)]
-    L.append(dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip())
+         f"VDD vdd 0 {c.vdd:g}"] + bias_lines(sz)
     rows, k = [], 0
     for name in current_mode_cells():
         seen = set()
@@ -69,12 +65,16 @@ def tail_currents(corner: str) -> list[tuple[str, str, float, float]]:
             L += [f"VT{k} t{k} 0 0.5", f"XT{k} t{k} nbias 0 0 sg13_lv_nmos {m.group(4)}"]
             rows.append((name, f"{m.group(1)}: {m.group(4).replace(' m=1', '')}", k,
                          cell_of(name).i_tail * 1e3))
-    L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
+    L += [".nodeset v(nbias)=0.6", ".control", "set num_threads=1", "set wr_singlescale",
+          "set wr_vecnames", "op",
           "wrdata op.dat v(nbias) " + " ".join(f"i(vt{k})" for _, _, k, _ in rows),
           ".endc", ".end"]
     d = ng.run("\n".join(L) + "\n", f"pex_report/tails_{corner}", datafile="op.dat")
-    return [(n, dev, float(-d[f"i(vt{k})"][0] * 1e3), it) for n, dev, k, it in rows], \
-        float(d["v(nbias)"][0])
+    vb = float(d["v(nbias)"][0])
+    if not 0.2 < vb < c.vdd:
+        raise ng.NgspiceError(f"tail-current deck at {corner}: V_bias {vb:g} V, no sane "
+                              f"operating point (build/sim/pex_report/tails_{corner})")
+    return [(n, dev, float(-d[f"i(vt{k})"][0] * 1e3), it) for n, dev, k, it in rows], vb
 
 
 def kpex_times(build: Path) -> dict[tuple[str, str], float | None]:
@@ -192,8 +192,7 @@ def main(argv=None) -> int:
           "|---|---|---|---|---|---|---|---|---|---|"]
     for c in cells:
         if (c, "RC") in pex_fail:
-            L.append(f"| {c} | tt, ss | kpex RC failed: "
-                     f"{_first_reason(BUILD / 'pex' / c / 'kpex_RC.log')} |||||||| ")
+            L.append(f"| {c} | tt, ss | - | - | - | - | - | - | - | kpex RC failed (below) |")
             continue
         for k in ("tt", "ss"):
             cc, rc = res[(c, "CC pl0", k)], res[(c, "RC pl0", k)]
@@ -201,6 +200,10 @@ def main(argv=None) -> int:
                      f"{_pct(rc.delay_ps, cc.delay_ps)} | {_f(cc.swing_min, '{:.3f}')} | "
                      f"{_f(rc.swing_min, '{:.3f}')} | {_f(cc.i_supply_ma, '{:.3f}')} | "
                      f"{_f(rc.i_supply_ma, '{:.3f}')} | {_ok(rc)} |")
+    for c in cells:
+        if (c, "RC") in pex_fail:
+            L += ["", f"kpex RC on {c} failed its consistency check: "
+                  f"{_first_reason(BUILD / 'pex' / c / 'kpex_RC.log')}"]
     L += ["", "## Tail devices at the bench's bias",
           "",
           "Each distinct tail device of the hand CDL (gate on VB, CK or CKN) at VGS = V_bias"

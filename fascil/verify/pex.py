@@ -35,6 +35,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ..sim.ngspice import PDK_ROOT
+
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 PEX_DIR = BUILD / "pex"
@@ -52,13 +54,6 @@ class PexError(RuntimeError):
     def __init__(self, msg: str, log: Path | None = None):
         super().__init__(msg + (f" (log: {log})" if log else ""))
         self.log = log
-
-
-def _pdk_root() -> Path:
-    for cand in (os.environ.get("FASCIL_PDK_ROOT"), os.environ.get("PDK_ROOT")):
-        if cand and (Path(cand) / "ihp-sg13g2").is_dir():
-            return Path(cand)
-    return Path("/opt/pdk")
 
 
 def subckt_ports(netlist: Path, cell: str) -> list[str]:
@@ -130,7 +125,7 @@ def extract(cell: str, gds: Path, workdir: Path, mode: str = "CC", *,
            "--out-dir", str(run), "-o", str(raw)]
     if schematic is not None:
         cmd += ["--schematic", str(schematic)]
-    env = dict(os.environ, PDK_ROOT=str(_pdk_root()), PDK="ihp-sg13g2")
+    env = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
     t0 = time.monotonic()
     try:
         with open(log, "w") as fh:

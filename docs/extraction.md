@@ -1,0 +1,156 @@
+# Parasitic extraction and functional benches of the current-mode cells
+
+Issue 6, items 1, 2, 4 and the functional part of 5. Every figure quoted here is in
+`reports/extracted.md`, which `make pex-report` regenerates; nothing below is typed in
+from elsewhere.
+
+## Extraction (`fascil/verify/pex.py`)
+
+One driver calls klayout-pex (`.venvs/py312/bin/kpex`, 2.5D analytical engine, one
+thread):
+
+```python
+from fascil.verify.pex import extract, PexError
+net = extract("cml_dff_1000u", Path("build/gds/cml_dff_1000u.gds"), Path("build/pex/x"),
+              mode="CC")          # or "RC"; pre_layout=0 (default), 1, or None
+```
+
+It returns the SPICE netlist whose `.SUBCKT` is the top cell with the layout's pin names
+(kpex's LVS step takes connectivity and names from the layout's labels; no schematic is
+needed, and the driver passes none unless asked). Any failure - kpex's exit status, no
+netlist, no `.SUBCKT <cell>`, time-out - raises `PexError` naming kpex's log. There is
+no fall-back to a schematic. (`fascil/sim/char_rowcells.py` calls the same driver and
+keeps its own CDL fall-back for the Liberty run, as before.)
+
+Note on kpex's log: kpex always prints "ERROR : Netlists don't match" from its LVS step,
+because it compares one device per finger with the schematic's `ng=` devices; it does not
+use that comparison and neither does the driver. The cells' real LVS is `make lvs`.
+
+`make pex` extracts every current-mode catalogue cell (the `cml_*` entries of
+`fascil/catalog.py`, so later variants come in by themselves) in CC and RC mode into
+`build/pex/<cell>/`, and records kpex's time per cell (`kpex_<mode>.seconds`).
+`catalogue_netlist(cell, mode)` re-uses an extraction while it is newer than the GDS
+(with a lock, so parallel test workers extract once).
+
+kpex time per cell (one thread, two at a time on a shared machine, LVS step included):
+12 s (cml_buf_500u, 26 fingers) to 128 s (cml_div2_1000u, 496 fingers) in CC, 17 s to
+309 s in RC; see the last table of the report.
+
+## pre_layout=0 for extracted devices
+
+The kit's `sg13_lv_nmos` subcircuit has `pre_layout=1` by default: the gate overlap
+`lov` is 9 nm longer and `dlq` 20 nm shorter than with `pre_layout=0`
+(`sg13g2_moslv_parm.lib`), which adds gate-drain/gate-source capacitance standing in for
+the layout that a schematic does not have. The extracted netlist already carries the
+layout's capacitances (poly and Metal to the contacts and wires around them), so keeping
+`pre_layout=1` on it counts that layout capacitance twice. **Decision: extracted MOS
+instances get `pre_layout=0`** (`extract(..., pre_layout=0)`, the default; the driver
+appends the parameter to every MOS instance line). Schematic benches keep the kit
+default 1, as the sizing does.
+
+Measured (report, "pre_layout" table; same CC netlist, both settings): `pre_layout=1` on
+the extracted netlist adds 8-12 % delay to the buffers and 11-14 % to the latch, flip-flop
+and divider at tt and ss; the swing does not change (within 7 mV). So the choice matters
+for speed figures (the divider's maximum toggle rate), not for logic or swing.
+
+The kit's poly resistors have a similar switch, `postsim` (it removes the estimated
+body capacitance and, in RC, the contact resistance). It stays 0: kpex treats the
+resistor body as a device and extracts no capacitance for it, so there is nothing
+counted twice in CC mode.
+
+## CC or RC
+
+RC mode adds the wire resistance. kpex attaches each port at one point (the pin label),
+so the cell's VSS and VDD reach the bench through the rail from the label, not along the
+whole rail as in a row; the RC figures are therefore pessimistic for the supplies. With
+that caveat, RC changes (report, "RC against CC"):
+
+* buffers: delay +5 to +23 %, and the supply current falls 4 % (0.5 mA), 10 % (1 mA) and
+  23 % (2 mA): the tail's source sees the VSS path as degeneration (effective VSS
+  resistance from the label to the tail sources, computed from the RC netlist: about
+  8, 10 and 15 ohm). The 2 mA buffer's swing falls below the requirement at tt.
+* dlatch: current -26 %, swing 0.124 V at tt.
+* dff and div2: **kpex RC fails its consistency check**: the Metal1 of one clocked tail's
+  source straps (48 fingers, VSS) is not connected by metal to the rest of VSS. It joins
+  the ring's top side between two VDD gaps, and that piece of the ring reaches the VSS
+  rail only through the ptap diffusion under it. LVS accepts it (the ptap diffusion
+  connects), CC cannot see it; RC refuses it. The tail current of that latch then flows
+  through diffusion. This is a layout finding for the cells' owner.
+
+CC is therefore the mode of the functional benches and the tests; RC is measured in the
+report.
+
+## Functional benches (`fascil/sim/functional.py`)
+
+For one cell, one netlist (extracted or schematic) and one corner (tt: mos_tt + res_typ,
+1.2 V, 27 C; ss: mos_ss + res_wcs, 1.08 V, 125 C):
+
+* **Stimulus**: PRBS7 data; for clocked cells a clock of period 1000 ps for 8 cycles, D
+  changing twice a cycle (1/8 period after each clock edge, so the transparent and the
+  holding phase both see data move); the divider starts from Q = 0 (forced in the model,
+  `.ic` in ngspice: a divider starts in either state). Samples: just before every clock
+  edge (clocked), at 90 % of each bit (buffer).
+* **Expected outputs**: the cell's Verilog model (`verilog/cml_*.v`) in Icarus on the same
+  stimulus (`expected()` writes and runs the bench); samples where the model gives `x`
+  (the flip-flop before its first edge) are not checked.
+* **Drive and load**: each differential input comes from a schematic CML buffer of the
+  1 mA design (ideal 20 ps ramps at the data levels VDD / VDD - V_sw into it), the clock
+  from such a buffer level-shifted (behavioural source) to the clocked-tail levels: high
+  = V_bias, the gate node of the sizing's mirror reference (ideal I_ref), low = V_bias -
+  V_clk (docs/sizing.md). Each output drives a schematic 1 mA buffer. VB = V_bias. The
+  cell's VDD has its own source (supply current).
+* **Check** (`check_cell(cell, netlist, corner) -> Result`): at every sample,
+  sign(V(Q) - V(QN)) must equal the model's Q (`logic_ok`) and |V(Q) - V(QN)| must reach
+  the required swing (`swing_ok`); `passed` needs both. The buffer also gets a DC
+  transfer check: differential input swept +-V_sw at the data common mode, gain at
+  balance > 1 (a chain of buffers must restore levels), offset within 10 % of V_sw,
+  saturated output at least the required swing.
+
+**Swing and tolerance.** Design swing 0.30 V single-ended (0.60 V differential). The
+required swing at a corner is the worst DC swing that the sizing's own benches report
+for the cell's resistor family at that corner (reports/op_point.md, `make op`: rppd
+0.296 V at tt, 0.269 V at ss, i.e. the design itself accepts -10 % at ss), less 5 %:
+the sizing's DC benches give each variant its own reference and read settled operating
+points, while this bench biases every cell from the 1 mA mirror and samples a
+transient (tail currents differ by up to 3 % between the two). Required: 0.281 V at tt,
+0.256 V at ss. The figures are read from reports/op_point.md when the bench runs.
+
+**Damage.** `swap_nets(netlist, cell, a, b, out)` crosses two nets inside the cell (the
+ports stay). The tests check that the bench rejects, on logic, the extracted buffer with
+INP/INN crossed, the latch with D/CK crossed and the divider with CK/CKN crossed. (Q/QN
+crossed in the divider is not a fault the bench can see: a divider's output polarity
+is arbitrary.)
+
+## Results (report, first table)
+
+* Buffers (0.5, 1, 2 mA): extracted and schematic match the model with the required
+  swing at tt and ss; DC gain 1.44-1.47 (tt), 1.32-1.34 (ss), no offset. Extraction adds
+  12-27 % to the IN->OUT delay (18-32 ps schematic).
+* cml_dlatch, cml_dff, cml_div2: **logic matches the model at every sample, at tt and ss,
+  schematic and extracted; the swing does not reach the requirement** (0.20-0.22 V at tt,
+  0.14-0.18 V at ss, extracted and schematic alike). Cause, measured in the report's
+  "tail devices" table: the clocked tails use 0.94 um fingers (48 per tail, to fit the
+  six-bus row), and at the mirror's V_bias, whose reference has 2.28 um fingers, such a
+  device carries 0.83 of I_tail (the buffers' tails, with 2.2-2.4 um fingers, carry
+  0.97-1.00). The supply current confirms it (0.81 mA per latch at tt, 0.72 mA at ss).
+  The fix belongs to the cells or the bias (a reference with the tails' finger width, or
+  wider tails), not to this bench; the tests keep the swing check and list these cells in
+  `KNOWN_LOW_SWING` (a listed cell must still match the model; the test fails as soon as
+  its swing is reached, so the list cannot go stale).
+* Extraction slows the flip-flop and the divider much more than the thesis's 20-30 %:
+  CK->Q +39 to +65 %, as the master's outputs cross the whole 272 um row to the slave.
+
+## Targets and tests
+
+| target | does | time |
+|---|---|---|
+| `make pex` | kpex CC and RC of every current-mode cell into build/pex/ (exits 1 while dff/div2 RC fail) | ~8 min with 2 jobs |
+| `make functional` | the extracted benches at tt and ss | ~3 min |
+| `make pex-report` | fresh CC+RC extraction, 44 benches, reports/extracted.md | ~17 min with 2 jobs |
+| `make test-pex` | tests/test_cml_extracted.py | ~6.5 min with 2 workers |
+
+`tests/test_cml_extracted.py` (in `make test`): every current-mode cell extracted (CC,
+pre_layout=0) and checked at tt and ss, the three crossed-net netlists rejected, the
+expected sequence checked against the model's rules, bad parameters refused. On this
+machine (8 cores shared with other sessions) it took 395 s with `-n 2`, kpex included
+(extraction is about half of it).
