@@ -32,9 +32,10 @@ use that comparison and neither does the driver. The cells' real LVS is `make lv
 `catalogue_netlist(cell, mode)` re-uses an extraction while it is newer than the GDS
 (with a lock, so parallel test workers extract once).
 
-kpex time per cell (one thread, two at a time on a shared machine, LVS step included):
-12 s (cml_buf_500u, 26 fingers) to 128 s (cml_div2_1000u, 496 fingers) in CC, 17 s to
-309 s in RC; see the last table of the report.
+kpex time per cell (one thread, two at a time on a shared machine, LVS step included) is
+the last table of the report: from about 15 s (cml_buf_500u, 26 fingers) to 80-130 s
+(cml_dff/cml_div2_1000u, 496 fingers) in CC, and 1.5 to 3 times that in RC; it varies by
+some tens of percent from run to run with the machine's load.
 
 ## pre_layout=0 for extracted devices
 
@@ -146,7 +147,7 @@ is arbitrary.)
 |---|---|---|
 | `make pex` | kpex CC and RC of every current-mode cell into build/pex/ (exits 1 while dff/div2 RC fail) | ~8 min with 2 jobs |
 | `make functional` | the extracted benches at tt and ss | ~3 min |
-| `make pex-report` | fresh CC+RC extraction, 44 benches, reports/extracted.md | ~17 min with 2 jobs |
+| `make pex-report` | fresh CC+RC extraction, 44 benches, reports/extracted.md | ~15 min with 2 jobs |
 | `make test-pex` | tests/test_cml_extracted.py | ~6.5 min with 2 workers |
 
 `tests/test_cml_extracted.py` (in `make test`): every current-mode cell extracted (CC,
