@@ -202,7 +202,8 @@ def test_extraction_failure_is_an_error(tmp_path, monkeypatch):
     kpex = fake / "kpex"
     kpex.write_text("#!/bin/sh\necho 'kpex: simulated failure' >&2\nexit 3\n")
     kpex.chmod(0o755)
-    monkeypatch.setattr(ch, "PEX_PY", fake / "python")
+    from fascil.verify import pex
+    monkeypatch.setattr(pex, "KPEX", kpex)
     monkeypatch.setattr(ch, "BUILD", tmp_path / "rowcells")
     with pytest.raises(RuntimeError, match="kpex extraction failed"):
         ch.extract("fascil_inv_x1")
