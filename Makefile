@@ -75,7 +75,9 @@ pcell-doc: setup
 
 # ---------------------------------------------------------------- tests
 test: cells
-	$(PY) -m pytest -n $(JOBS) -q tests
+	rm -rf $(BUILD)/ci/results
+	rc=0; $(PY) -m pytest -n $(JOBS) -q tests || rc=$$?; \
+	  $(PY) scripts/ci_summary.py --build $(BUILD) || rc=1; exit $$rc
 
 clean:
 	rm -rf $(BUILD)

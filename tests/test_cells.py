@@ -4,6 +4,7 @@ import pytest
 
 from conftest import BUILD
 from fascil.catalog import CELLS
+from fascil.verify import record
 from fascil.verify.__main__ import ARRAY, targets
 from fascil.verify.drc import run_drc
 from fascil.verify.lvs import run_lvs
@@ -24,6 +25,7 @@ def test_drc(name, tmp_path):
     gds, top = _target(name).drc()
     assert gds.is_file(), f"{gds} missing: run `make cells`"
     res = run_drc(gds, run_dir=tmp_path, topcell=top)
+    record.cell(name, "drc", res.clean, res.summary())
     assert res.clean, f"{name}: {res.summary()}"
 
 
@@ -31,6 +33,7 @@ def test_drc(name, tmp_path):
 def test_lvs(entry, tmp_path):
     tg = _target(entry.name)
     res = run_lvs(tg.gds, entry.cdl_path, topcell=entry.name, run_dir=tmp_path)
+    record.cell(entry.name, "lvs", res.clean, res.summary())
     assert res.clean, f"{entry.name}: {res.summary()}"
 
 

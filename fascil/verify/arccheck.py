@@ -1,0 +1,129 @@
+"""Liberty arc re-simulation (issue 8.6): for each row cell with a timing arc, the
+arc is simulated again at one table point and must lie within 10 % of the committed
+Liberty value.
+
+The netlist is extracted afresh (kpex 2.5D CC through :func:`fascil.verify.pex.extract`,
+MOS instances left as kpex writes them, as ``make char-rowcells`` does) from the
+layout this run built and LVS-checks (the cell flattened between two tap cells,
+<build>/gds/<cell>_intap_flat.gds); the bench is ``fascil.sim.char_rowcells.measure``,
+the one that wrote the tables.  Compared: cell_rise and cell_fall of the input-to-
+output arc at input slew SLEWS[POINT[0]] and load LOADS[drive][POINT[1]], corner tt.
+
+    python -m fascil.verify.arccheck [--build build] [--lib LIB] [CELL ...]
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TOLERANCE = 0.10
+CORNER = "tt"
+#: (slew index, load index) of the table point re-simulated: the middle of the table
+POINT = (2, 2)
+KEYS = ("cell_rise", "cell_fall")
+
+
+def lib_value(lib_text: str, cell: str, key: str, point: tuple[int, int] = POINT) -> float:
+    """Table ``key`` of ``cell``'s timing arc, at ``point`` (row = slew, column = load)."""
+    m = re.search(rf"^  cell \({re.escape(cell)}\) \{{\n(.*?)^  \}}", lib_text, re.S | re.M)
+    if not m:
+        raise KeyError(f"no cell {cell} in the Liberty file")
+    tab = re.search(rf"\b{key} \(\w+\) \{{\s*values \((.*?)\);", m.group(1), re.S)
+    if not tab:
+        raise KeyError(f"{cell}: no {key} table")
+    rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]*)"', tab.group(1))]
+    return rows[point[0]][point[1]]
+
+
+def timed_cells(lib_text: str) -> list[str]:
+    """Cells of the Liberty text with a timing() group, in file order."""
+    out = []
+    for m in re.finditer(r"^  cell \((\S+)\) \{\n(.*?)^  \}", lib_text, re.S | re.M):
+        if "timing ()" in m.group(2):
+            out.append(m.group(1))
+    return out
+
+
+@dataclass
+class ArcResult:
+    cell: str
+    lib: Path
+    slew: float
+    load: float
+    simulated: dict[str, float] = field(default_factory=dict)
+    table: dict[str, float] = field(default_factory=dict)
+    errors: list[str] = field(default_factory=list)
+
+    def deviation(self, key: str) -> float:
+        return self.simulated[key] / self.table[key] - 1.0
+
+    @property
+    def clean(self) -> bool:
+        return (not self.errors and set(self.simulated) == set(KEYS)
+                and all(abs(self.deviation(k)) <= TOLERANCE for k in KEYS))
+
+    def summary(self) -> str:
+        if self.errors:
+            return "; ".join(self.errors)
+        return ", ".join(f"{k} {self.simulated[k] * 1e3:.1f} ps vs lib "
+                         f"{self.table[k] * 1e3:.1f} ps ({self.deviation(k):+.1%})"
+                         for k in KEYS) + f" at {self.slew:g} ns, {self.load:g} pF"
+
+
+def simulate(cell: str, build: Path, workdir: Path) -> tuple[dict[str, float], float, float]:
+    """Extract ``cell`` from this build's layout and run the characterisation bench
+    at the table point; returns ({key: ns}, slew, load)."""
+    from ..sim import char_rowcells as ch
+    from ..sim import ngspice as ng
+    from .pex import extract
+
+    gds = build / "gds" / f"{cell}_intap_flat.gds"
+    if not gds.is_file():
+        raise FileNotFoundError(f"{gds} missing: run `make cells`")
+    netlist = extract(cell, gds, workdir, "CC", pre_layout=None)
+    net = ch.Netlist(cell, netlist, "kpex 2.5D CC (klayout-pex)")
+    slew = ch.SLEWS[POINT[0]]
+    load = ch.LOADS[ch.drive(cell)][POINT[1]]
+    got = ch.measure(net, ng.CORNERS[CORNER], slew, load)
+    return {k: float(got[k]) for k in KEYS}, slew, load
+
+
+def compare(cell: str, lib: Path, simulated: dict[str, float], slew: float,
+            load: float) -> ArcResult:
+    res = ArcResult(cell, lib, slew, load, dict(simulated))
+    try:
+        text = Path(lib).read_text()
+        for k in KEYS:
+            res.table[k] = lib_value(text, cell, k)
+    except (OSError, KeyError, ValueError, IndexError) as exc:
+        res.errors.append(f"{lib}: {exc}")
+    return res
+
+
+def lib_path(root: Path, corner: str = CORNER) -> Path:
+    return root / "lib" / f"fascil_rowcells_{corner}.lib"
+
+
+def main(argv: list[str] | None = None) -> int:
+    from ..catalog import ROOT
+    ap = argparse.ArgumentParser(prog="python -m fascil.verify.arccheck")
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--build", type=Path, default=ROOT / "build")
+    ap.add_argument("--lib", type=Path, default=lib_path(ROOT))
+    a = ap.parse_args(argv)
+    cells = a.cells or timed_cells(a.lib.read_text())
+    bad = 0
+    for k, c in enumerate(cells, 1):
+        sim, slew, load = simulate(c, a.build.resolve(), a.build.resolve() / "ci" / "arc" / c)
+        r = compare(c, a.lib, sim, slew, load)
+        bad += not r.clean
+        print(f"[{k}/{len(cells)}] {c}: {'pass' if r.clean else 'FAIL'} ({r.summary()})",
+              flush=True)
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

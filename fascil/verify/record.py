@@ -1,0 +1,61 @@
+"""Results of the CI gate's checks, one small JSON file each, for the summary table
+(scripts/ci_summary.py).  The tests write them as they run:
+
+    <build>/ci/results/cell__<cell>__<check>.json      {"status": "pass"|"fail", ...}
+    <build>/ci/results/damage__<damage>__<check>.json  {"status": "caught"|"not caught", ...}
+
+`make test` empties <build>/ci/results first, so an entry is from this run or missing.
+"""
+from __future__ import annotations
+
+import json
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CELL_STATUS = ("pass", "fail")
+DAMAGE_STATUS = ("caught", "not caught")
+
+
+def build_dir() -> Path:
+    return Path(os.environ.get("FASCIL_BUILD", ROOT / "build"))
+
+
+def results_dir(build: Path | None = None) -> Path:
+    return (build or build_dir()) / "ci" / "results"
+
+
+def _write(kind: str, subject: str, check: str, data: dict) -> Path:
+    d = results_dir()
+    d.mkdir(parents=True, exist_ok=True)
+    p = d / f"{kind}__{subject}__{check}.json"
+    tmp = p.with_suffix(f".{os.getpid()}.tmp")
+    tmp.write_text(json.dumps(data, indent=1, default=str) + "\n")
+    tmp.replace(p)
+    return p
+
+
+def cell(subject: str, check: str, passed: bool, detail: str = "") -> Path:
+    return _write("cell", subject, check,
+                  {"status": "pass" if passed else "fail", "detail": detail})
+
+
+def damage(name: str, check: str, damaged_fails: bool, original_passes: bool,
+           detail: str = "") -> Path:
+    """A damage is caught by ``check`` when the check fails on the damaged copy and
+    passes on the original."""
+    caught = damaged_fails and original_passes
+    return _write("damage", name, check,
+                  {"status": "caught" if caught else "not caught",
+                   "damaged_fails": damaged_fails, "original_passes": original_passes,
+                   "detail": detail})
+
+
+def read_all(build: Path | None = None) -> dict[tuple[str, str, str], dict]:
+    out = {}
+    d = results_dir(build)
+    if d.is_dir():
+        for p in d.glob("*.json"):
+            kind, subject, check = p.stem.split("__")
+            out[(kind, subject, check)] = json.loads(p.read_text())
+    return out

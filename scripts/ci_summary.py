@@ -1,0 +1,146 @@
+"""The CI gate's summary table, printed at the end of `make test`: cell x check ->
+pass/fail, and planted damage x check -> caught, from the JSON results the tests wrote
+in <build>/ci/results (fascil.verify.record).
+
+What is expected comes from the catalogue, the committed views and the damage list,
+not from the results found: an expected entry with no result is shown as MISSING and
+fails, like a failed check or a damage not caught.  Exit status 1 on any of these.
+
+    python scripts/ci_summary.py [--build build] [--out build/ci/summary.md]
+"""
+from __future__ import annotations
+
+import argparse
+import importlib.util
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from fascil.catalog import CELLS  # noqa: E402
+from fascil.verify import arccheck, lefcheck, record  # noqa: E402
+from fascil.verify.__main__ import ARRAY  # noqa: E402
+from fascil.verify.damage import DAMAGES  # noqa: E402
+
+CHECKS = ("drc", "lvs", "xor", "lef", "arc", "sim")
+NA = "-"
+
+
+def sim_available() -> bool:
+    return importlib.util.find_spec("fascil.sim.functional") is not None
+
+
+def expected_cells(build: Path) -> dict[str, dict[str, str | None]]:
+    """{cell: {check: None (a result is expected) or the reason there is none}}."""
+    macros = {m for f in lefcheck.lef_files(ROOT) for m in lefcheck.parse(f.read_text())}
+    timed = set(arccheck.timed_cells(arccheck.lib_path(ROOT).read_text()))
+    sim_cells = sim_cells_expected()
+    out = {}
+    for e in CELLS:
+        out[e.name] = {
+            "drc": None,
+            "lvs": None if e.cdl else (e.no_lvs or "no CDL"),
+            "xor": None,
+            "lef": None if e.name in macros else "no LEF macro",
+            "arc": None if e.name in timed else "no timing arc",
+            "sim": sim_cells.get(e.name, "no functional bench"),
+        }
+    for g in sorted((build / "gds").glob(f"{ARRAY}*.gds")):
+        out[g.stem] = {c: (None if c == "drc" else "array") for c in CHECKS}
+    return out
+
+
+def sim_cells_expected() -> dict[str, str | None]:
+    """Cells with a functional bench (None: a result is expected).  Until
+    fascil.sim.functional exists, none."""
+    if not sim_available():
+        return {}
+    from fascil.sim import functional
+    cells = getattr(functional, "CELLS", None)
+    if cells is None:
+        return {}
+    return {c: None for c in cells}
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--build", type=Path, default=record.build_dir())
+    ap.add_argument("--out", type=Path)
+    a = ap.parse_args(argv)
+    res = record.read_all(a.build)
+    bad = []
+    lines = ["## Cells x checks", ""]
+    # arrays: one line for all files
+    exp = expected_cells(a.build)
+    arrays = [n for n in exp if n.startswith(ARRAY)]
+    rows = []
+    for name, checks in exp.items():
+        if name in arrays:
+            continue
+        row = [name]
+        for c in CHECKS:
+            if checks[c] is not None:
+                row.append(NA)
+                continue
+            r = res.get(("cell", name, c))
+            st = r["status"] if r else "MISSING"
+            if st != "pass":
+                bad.append(f"{name} {c}: {st}" + (f" ({r['detail'][:120]})" if r else ""))
+                st = st.upper()
+            row.append(st)
+        rows.append(row)
+    if arrays:
+        sts = [res.get(("cell", n, "drc")) for n in arrays]
+        nfail = sum(1 for s in sts if s is None or s["status"] != "pass")
+        nmiss = sum(1 for s in sts if s is None)
+        st = ("pass" if nfail == 0 else f"MISSING ({nmiss})" if nmiss == nfail
+              else f"FAIL ({nfail})")
+        if nfail:
+            bad += [f"{n} drc: {s['status'] if s else 'MISSING'}" for n, s in zip(arrays, sts)
+                    if s is None or s["status"] != "pass"]
+        rows.append([f"{ARRAY}* ({len(arrays)} files)", st] + [NA] * (len(CHECKS) - 1))
+    lines += _table(["cell", *CHECKS], rows)
+    lines += ["", f"`{NA}`: not applicable (no CDL / no LEF macro / no timing arc / "
+                  "no functional bench / array: DRC only)", "",
+              "## Planted damage x checks", ""]
+    drows = []
+    for d in DAMAGES:
+        for c in d.catches:
+            r = res.get(("damage", d.name, c))
+            if r:
+                st = r["status"]
+            elif c == "sim" and not sim_available():
+                st = "NOT RUN (pending: fascil.sim.functional not merged)"
+            else:
+                st = "MISSING"
+            if st != "caught":
+                if not st.startswith("NOT RUN"):
+                    bad.append(f"damage {d.name} {c}: {st}")
+                st = st.upper() if st in ("not caught", "MISSING") else st
+            drows.append([d.name, d.cell, c, st, d.what])
+    lines += _table(["damage", "cell", "check", "result", "what"], drows)
+    pending = [r for r in drows if r[3].startswith("NOT RUN")]
+    if pending:
+        lines += ["", f"{len(pending)} damage check(s) NOT RUN (pending, never counted as "
+                      "caught): " + ", ".join(f"{r[0]}/{r[2]}" for r in pending)]
+    lines += ["", f"**{'FAILED' if bad else 'PASSED'}**" +
+              (f": {len(bad)} problem(s)" if bad else "")]
+    lines += [f"- {b}" for b in bad]
+    text = "\n".join(lines) + "\n"
+    print("\n" + text)
+    out = a.out or a.build / "ci" / "summary.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return 1 if bad else 0
+
+
+def _table(head: list[str], rows: list[list[str]]) -> list[str]:
+    w = [max(len(str(r[i])) for r in [head, *rows]) for i in range(len(head))]
+    fmt = "| " + " | ".join(f"{{:{n}}}" for n in w) + " |"
+    return [fmt.format(*head), "|" + "|".join("-" * (n + 2) for n in w) + "|",
+            *[fmt.format(*r) for r in rows]]
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,114 @@
+"""CI gate, views and kit-likeness (issue 8.6, 8.7): the committed LEF against the
+layout this run built, one Liberty arc per row cell re-simulated, and no cell equal
+to a kit cell.  Each has its planted damage, which must be caught (the check fails on
+the damaged copy and passes on the original); results go to build/ci/results for the
+summary table (scripts/ci_summary.py)."""
+import shutil
+
+import pytest
+
+from conftest import BUILD, ROOT
+from fascil.verify import arccheck, damage, lefcheck, record, xor
+from fascil.verify.__main__ import targets
+
+CI = BUILD / "ci"
+LEFS = lefcheck.lef_files(ROOT)
+MACROS = [(f, m) for f in LEFS for m in lefcheck.parse(f.read_text())]
+LIB = arccheck.lib_path(ROOT)
+ARC_CELLS = arccheck.timed_cells(LIB.read_text())
+
+
+def _gds(name):
+    g = BUILD / "gds" / f"{name}.gds"
+    assert g.is_file(), f"{g} missing: run `make cells` (make test does)"
+    return g
+
+
+# --- kit-likeness XOR ---------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def kit():
+    return xor.read_kit()
+
+
+@pytest.mark.parametrize("name", sorted(xor.our_layouts(BUILD)) or ["(none built)"])
+def test_not_a_kit_cell(name, kit):
+    res = xor.check(_gds(name), kit, name)
+    record.cell(name, "xor", res.clean, res.summary())
+    assert res.clean, f"{name}: {res.summary()}"
+
+
+def test_xor_sees_every_catalogue_cell():
+    from fascil.catalog import CELLS
+    assert set(xor.our_layouts(BUILD)) == {e.name for e in CELLS}
+
+
+@pytest.mark.parametrize("dname", ["kit_copy", "kit_beside"])
+def test_xor_catches_planted_kit_cell(dname, kit, tmp_path):
+    """A kit cell copied into build/ under our name (kit_copy) or placed next to one
+    of our cells off the site grid (kit_beside): the XOR must flag it, and pass the
+    cell it was planted in / named after."""
+    d = damage.by_name(dname)
+    out = CI / "damage" / f"{dname}.gds"
+    src = xor.KIT_GDS if d.source == "kit" else _gds(d.cell)
+    d.edit(src, out)
+    bad = xor.check(out, kit, d.cell)
+    good = xor.check(_gds(d.cell), kit, d.cell)
+    record.damage(dname, "xor", not bad.clean, good.clean, bad.summary())
+    assert not bad.clean and any(damage.KIT_CELL in e for e in bad.equal), bad.summary()
+    assert good.clean, good.summary()
+
+
+# --- LEF / layout ---------------------------------------------------------------------------
+def test_there_is_a_lef():
+    assert MACROS, "no MACRO in lef/*.lef"
+
+
+@pytest.mark.parametrize("lef,macro", MACROS, ids=[m for _, m in MACROS])
+def test_lef_on_layout(lef, macro):
+    mac = lefcheck.parse(lef.read_text())[macro]
+    res = lefcheck.check_macro(mac, BUILD / "gds" / f"{macro}.gds", lef)
+    record.cell(macro, "lef", res.clean, res.summary())
+    assert res.clean, f"{macro}: {res.summary()}"
+    assert res.rects > 0
+
+
+def test_lef_pin_moved_is_caught():
+    d = damage.by_name("lef_pin_moved")
+    lef = next(f for f, m in MACROS if m == d.cell)
+    out = CI / "damage" / "lef_pin_moved.lef"
+    info = d.edit(lef, out)
+    mac_bad = lefcheck.parse(out.read_text())[d.cell]
+    mac_good = lefcheck.parse(lef.read_text())[d.cell]
+    g = BUILD / "gds" / f"{d.cell}.gds"
+    bad, good = (lefcheck.check_macro(m, g, lef) for m in (mac_bad, mac_good))
+    record.damage(d.name, "lef", not bad.clean, good.clean, bad.summary())
+    assert not bad.clean and f"{info['pin']}:" in bad.summary(), bad.summary()
+    assert good.clean, good.summary()
+
+
+# --- Liberty arc ------------------------------------------------------------------------------
+def test_arc_cells():
+    """Every row cell with an input has its arc in the tt Liberty file."""
+    from fascil.cmos.rowcells import SPECS
+    assert set(ARC_CELLS) == {c for c, s in SPECS.items() if s.inputs}
+
+
+@pytest.mark.parametrize("cell", ARC_CELLS)
+def test_arc_resimulated(cell):
+    """The arc re-simulated on this run's extraction lies within 10 % of lib/; for the
+    cell the planted damage names, a Liberty copy with that delay halved must fail."""
+    work = CI / "arc" / cell
+    if work.exists():
+        shutil.rmtree(work)
+    sim, slew, load = arccheck.simulate(cell, BUILD, work)
+    res = arccheck.compare(cell, LIB, sim, slew, load)
+    record.cell(cell, "arc", res.clean, res.summary())
+    d = damage.by_name("lib_delay_halved")
+    if cell == d.cell:
+        out = CI / "damage" / "lib_delay_halved.lib"
+        d.edit(LIB, out)
+        bad = arccheck.compare(cell, out, sim, slew, load)
+        record.damage(d.name, "arc", not bad.clean, res.clean, bad.summary())
+        assert not bad.clean, bad.summary()
+        assert bad.table["cell_rise"] == pytest.approx(res.table["cell_rise"] / 2, rel=1e-3)
+    assert res.clean, f"{cell}: {res.summary()}"
