@@ -26,16 +26,24 @@ POINT = (2, 2)
 KEYS = ("cell_rise", "cell_fall")
 
 
-def lib_value(lib_text: str, cell: str, key: str, point: tuple[int, int] = POINT) -> float:
-    """Table ``key`` of ``cell``'s timing arc, at ``point`` (row = slew, column = load)."""
+def table_rows(lib_text: str, cell: str, key: str) -> list[tuple[int, int]]:
+    """(start, end) in ``lib_text`` of each quoted row of table ``key`` of ``cell``'s
+    timing arc (the text between the quotes)."""
     m = re.search(rf"^  cell \({re.escape(cell)}\) \{{\n(.*?)^  \}}", lib_text, re.S | re.M)
     if not m:
         raise KeyError(f"no cell {cell} in the Liberty file")
     tab = re.search(rf"\b{key} \(\w+\) \{{\s*values \((.*?)\);", m.group(1), re.S)
     if not tab:
         raise KeyError(f"{cell}: no {key} table")
-    rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]*)"', tab.group(1))]
-    return rows[point[0]][point[1]]
+    base = m.start(1) + tab.start(1)
+    return [(base + r.start(1), base + r.end(1))
+            for r in re.finditer(r'"([^"]*)"', tab.group(1))]
+
+
+def lib_value(lib_text: str, cell: str, key: str, point: tuple[int, int] = POINT) -> float:
+    """Table ``key`` of ``cell``'s timing arc, at ``point`` (row = slew, column = load)."""
+    a, b = table_rows(lib_text, cell, key)[point[0]]
+    return float(lib_text[a:b].split(",")[point[1]])
 
 
 def timed_cells(lib_text: str) -> list[str]:

@@ -364,21 +364,12 @@ def move_lef_pin(src: Path, out: Path, macro: str, pin: str, dx: float) -> dict:
 def scale_lib_value(src: Path, out: Path, cell: str, key: str, point: tuple[int, int],
                     factor: float) -> dict:
     """Copy of Liberty ``src`` with one entry of ``cell``'s ``key`` table scaled."""
-    import re
+    from .arccheck import table_rows
     text = Path(src).read_text()
-    m = re.search(rf"^  cell \({re.escape(cell)}\) \{{\n.*?^  \}}", text, re.S | re.M)
-    if not m:
-        raise KeyError(f"{src}: no cell {cell}")
-    tab = re.search(rf"\b{key} \(\w+\) \{{\s*values \((.*?)\);", m.group(0), re.S)
-    if not tab:
-        raise KeyError(f"{src}: {cell} has no {key} table")
-    rows = list(re.finditer(r'"([^"]*)"', tab.group(1)))
-    row = rows[point[0]]
-    vals = [v.strip() for v in row.group(1).split(",")]
+    a, b = table_rows(text, cell, key)[point[0]]
+    vals = [v.strip() for v in text[a:b].split(",")]
     old = float(vals[point[1]])
     vals[point[1]] = f"{old * factor:.5f}"
-    a = m.start() + tab.start(1) + row.start(1)
-    b = m.start() + tab.start(1) + row.end(1)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text[:a] + ", ".join(vals) + text[b:])
     return {"cell": cell, "key": key, "point": point, "was": old, "now": old * factor}
