@@ -23,7 +23,7 @@ from fascil.verify import arccheck, lefcheck, record  # noqa: E402
 from fascil.verify.__main__ import ARRAY  # noqa: E402
 from fascil.verify.damage import DAMAGES  # noqa: E402
 
-CHECKS = ("drc", "lvs", "xor", "lef", "arc", "sim")
+CHECKS = ("drc", "lvs", "xor", "lef", "arc", "sim_tt", "sim_ss")
 NA = "-"
 
 
@@ -44,7 +44,8 @@ def expected_cells(build: Path) -> dict[str, dict[str, str | None]]:
             "xor": None,
             "lef": None if e.name in macros else "no LEF macro",
             "arc": None if e.name in timed else "no timing arc",
-            "sim": sim_cells.get(e.name, "no functional bench"),
+            "sim_tt": sim_cells.get(e.name, "no functional bench"),
+            "sim_ss": sim_cells.get(e.name, "no functional bench"),
         }
     for g in sorted((build / "gds").glob(f"{ARRAY}*.gds")):
         out[g.stem] = {c: (None if c == "drc" else "array") for c in CHECKS}
@@ -52,15 +53,12 @@ def expected_cells(build: Path) -> dict[str, dict[str, str | None]]:
 
 
 def sim_cells_expected() -> dict[str, str | None]:
-    """Cells with a functional bench (None: a result is expected).  Until
-    fascil.sim.functional exists, none."""
+    """Cells with a functional bench (None: a result is expected): the current-mode
+    cells of fascil.sim.functional, once it exists."""
     if not sim_available():
         return {}
     from fascil.sim import functional
-    cells = getattr(functional, "CELLS", None)
-    if cells is None:
-        return {}
-    return {c: None for c in cells}
+    return {c: None for c in functional.current_mode_cells()}
 
 
 def main(argv=None) -> int:
@@ -69,7 +67,7 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path)
     a = ap.parse_args(argv)
     res = record.read_all(a.build)
-    bad = []
+    bad, known = [], []
     lines = ["## Cells x checks", ""]
     # arrays: one line for all files
     exp = expected_cells(a.build)
@@ -85,7 +83,9 @@ def main(argv=None) -> int:
                 continue
             r = res.get(("cell", name, c))
             st = r["status"] if r else "MISSING"
-            if st != "pass":
+            if st == "xfail":
+                known.append(f"{name} {c}: {r['detail'][:160]}")
+            elif st != "pass":
                 bad.append(f"{name} {c}: {st}" + (f" ({r['detail'][:120]})" if r else ""))
                 st = st.upper()
             row.append(st)
@@ -102,7 +102,10 @@ def main(argv=None) -> int:
         rows.append([f"{ARRAY}* ({len(arrays)} files)", st] + [NA] * (len(CHECKS) - 1))
     lines += _table(["cell", *CHECKS], rows)
     lines += ["", f"`{NA}`: not applicable (no CDL / no LEF macro / no timing arc / "
-                  "no functional bench / array: DRC only)", "",
+                  "no functional bench / array: DRC only); `xfail`: a failure the tests "
+                  "mark as known (below), not a pass"]
+    lines += [f"- xfail {k}" for k in known]
+    lines += ["",
               "## Planted damage x checks", ""]
     drows = []
     for d in DAMAGES:

@@ -11,6 +11,7 @@ import pytest
 
 from conftest import BUILD
 from fascil.sim import functional as fn
+from fascil.verify import record
 from fascil.verify.pex import PexError, catalogue_netlist, extract
 
 CELLS = fn.current_mode_cells()
@@ -52,6 +53,8 @@ def test_extracted_cell_matches_model(cell, corner):
     _gds(cell)
     net = catalogue_netlist(cell, "CC", build=BUILD)
     r = fn.check_cell(cell, net, corner, tag="extracted")
+    record.cell(cell, f"sim_{corner}", r.passed, r.details,
+                known=cell in KNOWN_LOW_SWING and r.logic_ok and not r.swing_ok)
     assert r.samples >= 8, r.details
     assert r.logic_ok, f"{cell} {corner}: {r.details}"
     if cell in KNOWN_LOW_SWING:

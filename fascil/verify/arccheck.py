@@ -82,15 +82,21 @@ class ArcResult:
 
 
 def simulate(cell: str, build: Path, workdir: Path) -> tuple[dict[str, float], float, float]:
-    """Extract ``cell`` from this build's layout and run the characterisation bench
-    at the table point; returns ({key: ns}, slew, load)."""
+    """The arc of ``cell`` on this build's layout (see :func:`simulate_gds`)."""
+    gds = build / "gds" / f"{cell}_intap_flat.gds"
+    if not gds.is_file():
+        raise FileNotFoundError(f"{gds} missing: run `make cells`")
+    return simulate_gds(cell, gds, workdir)
+
+
+def simulate_gds(cell: str, gds: Path, workdir: Path) -> tuple[dict[str, float], float, float]:
+    """Extract top cell ``cell`` of ``gds`` and run the characterisation bench at the
+    table point; returns ({key: ns}, slew, load).  Raises RuntimeError when the bench
+    sees no output edge."""
     from ..sim import char_rowcells as ch
     from ..sim import ngspice as ng
     from .pex import extract
 
-    gds = build / "gds" / f"{cell}_intap_flat.gds"
-    if not gds.is_file():
-        raise FileNotFoundError(f"{gds} missing: run `make cells`")
     netlist = extract(cell, gds, workdir, "CC", pre_layout=None)
     net = ch.Netlist(cell, netlist, "kpex 2.5D CC (klayout-pex)")
     slew = ch.SLEWS[POINT[0]]

@@ -13,7 +13,8 @@ import os
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-CELL_STATUS = ("pass", "fail")
+#: xfail: a failure the test suite itself marks as known (pytest xfail), with its reason
+CELL_STATUS = ("pass", "fail", "xfail")
 DAMAGE_STATUS = ("caught", "not caught")
 
 
@@ -35,9 +36,11 @@ def _write(kind: str, subject: str, check: str, data: dict) -> Path:
     return p
 
 
-def cell(subject: str, check: str, passed: bool, detail: str = "") -> Path:
-    return _write("cell", subject, check,
-                  {"status": "pass" if passed else "fail", "detail": detail})
+def cell(subject: str, check: str, passed: bool, detail: str = "",
+         known: bool = False) -> Path:
+    """``known``: the failure is one the tests mark as expected (xfail, with reason)."""
+    status = "pass" if passed else ("xfail" if known else "fail")
+    return _write("cell", subject, check, {"status": status, "detail": detail})
 
 
 def damage(name: str, check: str, damaged_fails: bool, original_passes: bool,

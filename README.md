@@ -48,6 +48,7 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make pcell-doc` | rewrites `docs/pcells.md` from the PCell registry |
 | `make cells-report` | rewrites `reports/cells.md` (size, devices, current, power of the current-mode cells) |
 | `make lef-rowcells` / `make char-rowcells` | regenerate the row cells' LEF / Liberty (kpex + ngspice, minutes) |
+| `make xor` / `make lef-check` / `make arc-check` | the CI gate's checks alone (`mk/gate.mk`): no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1), LEF pins on their layout shapes, one Liberty arc per row cell re-simulated within 10 %; `make test` also plants damage on copies in `build/ci/damage/` (`fascil/verify/damage.py`) and ends with the summary table (`make ci-summary` prints it again) |
 | `make clean` / `make distclean` | remove `build/` / also the venvs |
 
 Targets from `mk/*.mk`: `make nmos-table` (sg13_lv_nmos gm/ID table) and `make op`
