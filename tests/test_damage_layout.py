@@ -41,8 +41,10 @@ def _run(check, gds, cell, run_dir):
 def test_damage_caught(d, check):
     gds, info = _copy(d)
     bad_ok, bad_sum, bad = _run(check, gds, d.cell, CI / "run" / d.name / check / "damaged")
-    good_ok, good_sum, _ = _run(check, _source(d), d.cell,
-                                CI / "run" / d.name / check / "original")
+    src = _source(d)
+    good = record.cached(f"{check}_{d.cell}", src, lambda: dict(zip(
+        ("ok", "summary"), _run(check, src, d.cell, CI / "run" / d.cell / check)[:2])))
+    good_ok, good_sum = good["ok"], good["summary"]
     record.damage(d.name, check, not bad_ok, good_ok, f"{bad_sum} | edit: {info}")
     assert not bad.problems, f"{d.name}: the {check} run on the copy broke: {bad_sum}"
     assert not bad_ok, f"{d.name} ({d.what}) NOT caught by {check}: {bad_sum}"

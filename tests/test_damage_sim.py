@@ -10,8 +10,6 @@ must fail on it and pass on the original's extraction.
 * row cells: the characterisation bench of the Liberty arc (fascil.verify.arccheck):
   "caught" means the arc cannot be measured or is more than 10 % off the table.
 """
-import fcntl
-import json
 import shutil
 
 import pytest
@@ -36,18 +34,14 @@ def _source(d):
 
 
 def _original_cml(cell):
-    """The original's bench result at CORNER, run once per cell for all damages
-    (file lock: parallel workers share build/)."""
-    out = CI / "sim_original" / f"{cell}_{CORNER}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with open(out.with_suffix(".lock"), "w") as lk:
-        fcntl.flock(lk, fcntl.LOCK_EX)
-        if not out.is_file():
-            net = catalogue_netlist(cell, "CC", build=BUILD)
-            r = fn.check_cell(cell, net, CORNER, tag="gate_original")
-            out.write_text(json.dumps({"logic_ok": r.logic_ok, "swing_ok": r.swing_ok,
-                                       "swing_min": r.swing_min, "details": r.details}))
-        return json.loads(out.read_text())
+    """The original's bench result at CORNER, run once per cell and layout for all
+    damages (parallel workers share it)."""
+    def run():
+        net = catalogue_netlist(cell, "CC", build=BUILD)
+        r = fn.check_cell(cell, net, CORNER, tag="gate_original")
+        return {"logic_ok": r.logic_ok, "swing_ok": r.swing_ok, "swing_min": r.swing_min,
+                "details": r.details}
+    return record.cached(f"sim_{cell}_{CORNER}", BUILD / "gds" / f"{cell}.gds", run)
 
 
 def _row_arc(cell, gds, work, lib):

@@ -62,3 +62,20 @@ def read_all(build: Path | None = None) -> dict[tuple[str, str, str], dict]:
             kind, subject, check = p.stem.split("__")
             out[(kind, subject, check)] = json.loads(p.read_text())
     return out
+
+
+def cached(key: str, source: Path, compute) -> dict:
+    """``compute()`` (a JSON-able dict) once per ``key`` and state of file ``source``
+    (its size and modification time are part of the key), shared by parallel test
+    workers through a file lock; kept in <build>/ci/results/cache/, which `make test`
+    empties with the results."""
+    import fcntl
+    st = Path(source).stat()
+    d = results_dir() / "cache"
+    d.mkdir(parents=True, exist_ok=True)
+    out = d / f"{key}.{st.st_size}.{st.st_mtime_ns}.json"
+    with open(d / f"{key}.lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if not out.is_file():
+            out.write_text(json.dumps(compute(), default=str))
+        return json.loads(out.read_text())
