@@ -53,6 +53,9 @@ CELLS: list[Entry] = [
     Entry("fascil_fill2", "fill", {"sites": 2}, no_lvs="fill: no devices", tapless=True),
     Entry("fascil_fill4", "fill", {"sites": 4}, no_lvs="fill: no devices", tapless=True),
     Entry("fascil_fill8", "fill", {"sites": 8}, no_lvs="fill: no devices", tapless=True),
+    # divider tail-current variants (issue 6: toggle rate and sensitivity per variant)
+    Entry("cml_div2_500u", "cml_div2", {"i_tail_ua": 500}, cdl="cml_div2_500u.cdl"),
+    Entry("cml_div2_2000u", "cml_div2", {"i_tail_ua": 2000}, cdl="cml_div2_2000u.cdl"),
 ]
 
 TAP_CELL = "fascil_tap"
