@@ -62,6 +62,9 @@ CELLS: list[Entry] = [
           cdl="cml_dff_1000u_rsil.cdl"),
     Entry("cml_div2_1000u_rsil", "cml_div2", {"i_tail_ua": 1000, "res": "rsil"},
           cdl="cml_div2_1000u_rsil.cdl"),
+    # divider tail-current variants (issue 6: toggle rate and sensitivity per variant)
+    Entry("cml_div2_500u", "cml_div2", {"i_tail_ua": 500}, cdl="cml_div2_500u.cdl"),
+    Entry("cml_div2_2000u", "cml_div2", {"i_tail_ua": 2000}, cdl="cml_div2_2000u.cdl"),
 ]
 
 TAP_CELL = "fascil_tap"
