@@ -53,6 +53,9 @@ CELLS: list[Entry] = [
     Entry("fascil_fill2", "fill", {"sites": 2}, no_lvs="fill: no devices", tapless=True),
     Entry("fascil_fill4", "fill", {"sites": 4}, no_lvs="fill: no devices", tapless=True),
     Entry("fascil_fill8", "fill", {"sites": 8}, no_lvs="fill: no devices", tapless=True),
+    # CMOS row D-latch (issue 10 item 2, docs/rowcells.md)
+    Entry("fascil_dlatch_x1", "dlatch", {"drive": 1}, cdl="fascil_dlatch_x1.cdl",
+          tapless=True),
 ]
 
 TAP_CELL = "fascil_tap"

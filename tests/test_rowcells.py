@@ -125,6 +125,113 @@ def test_bad_cell_names_the_choice():
 def test_pcells_registered():
     from fascil.cmos import pcells  # noqa: F401
     from fascil.pcells import REGISTRY
-    for name in ("inv", "buf", "tiehi", "tielo", "tap", "fill"):
+    for name in ("inv", "buf", "tiehi", "tielo", "tap", "fill", "dlatch"):
         assert name in REGISTRY
     assert REGISTRY["inv"].schematic(drive=4) == (ROOT / "cdl/fascil_inv_x4.cdl").read_text()
+
+
+# --- the latch (issue 10 item 2) ------------------------------------------------------
+LATCH = "fascil_dlatch_x1"
+
+
+def _cdl_devices(cell):
+    """{name: (d, g, s, model, w)} of a hand-written CDL."""
+    out = {}
+    for ln in (ROOT / "cdl" / f"{cell}.cdl").read_text().splitlines():
+        f = ln.split()
+        if f and f[0].upper().startswith("M"):
+            w = float(next(x for x in f if x.startswith("w="))[2:-1])
+            out[f[0]] = (f[1], f[2], f[3], f[5], w)
+    return out
+
+
+def test_latch_sizes_match_the_cdl_and_trip_at_mid_supply():
+    """Every device of the CDL has the generator's width; an inverter of those widths
+    switches within 5 mV of VDD/2 at tt (ngspice DC sweep, about a second)."""
+    from fascil.sim import ngspice as ng
+    from fascil.sim.char_rowcells import inverter_trip
+    devs = _cdl_devices(LATCH)
+    assert len(devs) == 14
+    for name, (_, _, _, model, w) in devs.items():
+        want = rc.DLATCH_WN if model == "sg13_lv_nmos" else rc.DLATCH_WP
+        assert w == pytest.approx(want), name
+    spec = rc.SPECS[LATCH]
+    assert (spec.wn, spec.wp) == (rc.DLATCH_WN, rc.DLATCH_WP)
+    tt = ng.CORNERS["tt"]
+    trip = inverter_trip(tt, rc.DLATCH_WN, rc.DLATCH_WP)
+    assert abs(trip - tt.vdd / 2) < 0.005, trip
+    # the thesis' P/N = 2 would switch measurably higher in this process
+    assert inverter_trip(tt, rc.DLATCH_WN, 2 * rc.DLATCH_WN) - tt.vdd / 2 > 0.01
+
+
+def test_latch_cdl_latches(tmp_path):
+    """The hand-written CDL (the LVS reference) in ngspice at tt: Q follows D while CLK
+    is high, holds while CLK is low (D toggling), and takes D again when CLK rises."""
+    from fascil.sim import ngspice as ng
+    tt = ng.CORNERS["tt"]
+    sub = (ROOT / "cdl" / f"{LATCH}.cdl").read_text()
+    sub = "\n".join(("X" + ln) if ln[:1].upper() == "M" else ln for ln in sub.splitlines())
+    v = tt.vdd
+    # (time ns, D, CLK): edges 20 ps, samples at the end of each 1 ns step
+    steps = [(0, 0, 1), (1, 1, 1), (2, 0, 1), (3, 1, 1), (4, 1, 0), (5, 0, 0), (6, 1, 0),
+             (7, 0, 0), (8, 0, 1), (9, 1, 1), (10, 1, 0), (11, 0, 0)]
+    want_q = [0, 1, 0, 1, 1, 1, 1, 1, 0, 1, 1, 1]
+
+    def pwl(k):
+        pts = [f"0 {steps[0][k] * v}"]
+        for (t0, *a), (_, *b) in zip(steps, steps[1:]):
+            pts.append(f"{t0 + 1}n {a[k - 1] * v} {t0 + 1.02}n {b[k - 1] * v}")
+        return "PWL(" + " ".join(pts) + ")"
+
+    deck = ng.header("latch CDL function", tt, resistors=False) + sub + "\n" + (
+        f"VDD vdd 0 {v}\nVSS vss 0 0\nVD d 0 {pwl(1)}\nVC clk 0 {pwl(2)}\n"
+        f"X1 d clk q vdd vss {LATCH}\nCL q 0 5f\n"
+        ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+        "tran 2p 12n\nwrdata out.dat v(q)\n.endc\n.end\n")
+    d = ng.run(deck, f"test_latch_cdl_{tmp_path.name}", datafile="out.dat")
+    tm = d["time"] * 1e9
+    for (t0, dv, ck), q in zip(steps, want_q):
+        got = d["v(q)"][tm <= t0 + 0.95][-1]
+        assert abs(got - q * v) < 0.1 * v, (t0, dv, ck, got)
+
+
+def test_latch_layout_is_the_circuit():
+    """Split transmission gates, one diffusion break, Q on a Metal2 track, CLKN on two
+    levels: what the generator draws follows the spec's structure."""
+    spec = rc.SPECS[LATCH]
+    assert spec.pins == ("D", "CLK", "Q") and spec.output == "Q"
+    assert spec.gates.count(rc.BREAK) == 1
+    split = [g for g in spec.gates if isinstance(g, tuple)]
+    assert sorted(split) == [("CLK", "CLKN"), ("CLKN", "CLK")]
+    # NMOS (gate net of each column pair) and PMOS devices agree with the CDL
+    devs = _cdl_devices(LATCH)
+    for side, model in ((0, "sg13_lv_nmos"), (1, "sg13_lv_pmos")):
+        got = set()
+        for i, g in enumerate(spec.gates):
+            if g is rc.BREAK:
+                continue
+            gn = g[side] if isinstance(g, tuple) else g
+            a, b = spec.columns[i][side], spec.columns[i + 1][side]
+            got.add((gn, frozenset((a, b))))
+        want = {(gg, frozenset((dd, ss))) for dd, gg, ss, m, _ in devs.values() if m == model}
+        assert got == want, model
+
+
+def test_split_gate_and_level_errors():
+    from dataclasses import replace
+    spec = rc.SPECS[LATCH]
+    bad = replace(spec, stack=(("CLK",), ("CLKN",), ("X",), ("XB", "D")))
+    with pytest.raises(ValueError, match="split gate"):
+        rc.build(bad)
+    bad = replace(spec, stack=(("CLKN",), ("CLK",), ("CLKN",), ("X", "XB", "D")))
+    with pytest.raises(ValueError, match="overlap on level"):
+        rc.build(bad)
+    bad = replace(spec, pin_access={"D": 6})
+    with pytest.raises(ValueError, match="not a supply column"):
+        rc.build(bad)
+    bad = replace(spec, gates=spec.gates[:-1])
+    with pytest.raises(ValueError, match="gates for"):
+        rc.build(bad)
+    with pytest.raises(ValueError, match="drive=4"):
+        from fascil.cmos import pcells as pc
+        pc.dlatch(drive=4)

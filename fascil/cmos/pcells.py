@@ -41,15 +41,20 @@ def fill(sites: int = 1, name: str | None = None):
     return rowcell(f"fascil_fill{sites}", name)
 
 
+def dlatch(drive: int = 1, name: str | None = None):
+    _check("drive", drive, (1,))
+    return rowcell(f"fascil_dlatch_x{drive}", name)
+
+
 def _cdl(cell: str):
     def schematic(name: str | None = None, **_):
         return (CDL_DIR / f"{cell}.cdl").read_text()
     return schematic
 
 
-def _cdl_drive(prefix: str):
+def _cdl_drive(prefix: str, drives: tuple[int, ...] = (1, 4)):
     def schematic(drive: int = 1, name: str | None = None):
-        _check("drive", drive, (1, 4))
+        _check("drive", drive, drives)
         return (CDL_DIR / f"{prefix}_x{drive}.cdl").read_text()
     return schematic
 
@@ -62,6 +67,9 @@ register(PCellDef("inv", "CMOS row inverter (x1/x4) on the Fascil site", DRIVE, 
 register(PCellDef("buf", "CMOS row buffer (x1/x4) on the Fascil site", DRIVE, buf,
                   schematic=_cdl_drive("fascil_buf"),
                   tags=("rowcell",)))
+register(PCellDef("dlatch", "CMOS row D-latch, transparent while CLK is high (Q follows D)",
+                  (Param("drive", "int", 1, "Drive strength (1)", choices=(1,)),), dlatch,
+                  schematic=_cdl_drive("fascil_dlatch", (1,)), tags=("rowcell",)))
 register(PCellDef("tiehi", "CMOS row tie-high cell", (), tiehi,
                   schematic=_cdl("fascil_tiehi"), tags=("rowcell",)))
 register(PCellDef("tielo", "CMOS row tie-low cell", (), tielo,

@@ -1,7 +1,8 @@
 """CMOS row cells on the Fascil template (7.56 um x 0.48 um site), tapless.
 
-Cells: inverter and buffer (x1, x4), tie-high, tie-low, a tap cell (ptap by VSS,
-ntap strip in the NWell band) and fill cells of 1, 2, 4, 8 sites.  Every cell is one
+Cells: inverter and buffer (x1, x4), tie-high, tie-low, a D-latch (transmission
+gates as split gates, :func:`_dlatch`), a tap cell (ptap by VSS, ntap strip in the
+NWell band) and fill cells of 1, 2, 4, 8 sites.  Every cell is one
 diffusion strip per device type: NMOS in the lower half, PMOS in the NWell half,
 gates as vertical poly fingers crossing from one to the other.  The layout is drawn
 here shape by shape (no generator library, no kit cell):
@@ -90,8 +91,19 @@ class RowSpec:
     wn: float = 0.74                    # NMOS finger width
     wp: float = 1.12                    # PMOS finger width
     columns: list[tuple[str, str]] = field(default_factory=list)
-    gates: list[str] = field(default_factory=list)
+    #: one entry per pair of neighbouring columns: a gate net (one poly finger from
+    #: NMOS to PMOS), a split gate (NMOS net, PMOS net) — two fingers, the NMOS one
+    #: ending at its net's lowest level, the PMOS one starting at its net's highest —
+    #: or BREAK (no gate: the diffusion strips end there)
+    gates: list = field(default_factory=list)
     level: dict[str, str] = field(default_factory=dict)   # gate net -> "low" | "high"
+    #: explicit gate levels, bottom to top, two Metal1 tracks apart: each level holds
+    #: the nets listed (side by side, they must not overlap); a driven net may appear
+    #: on two levels (both reach its Metal2 line).  Empty: ``level`` decides.
+    stack: tuple[tuple[str, ...], ...] = ()
+    #: input pin -> index of a supply column (no Metal2 there) that the pin's Metal1
+    #: is stretched over, so a router's Via1 can land on it clear of the cell's Metal2
+    pin_access: dict[str, int] = field(default_factory=dict)
     kind: str = "logic"                 # logic | tiehigh | tielow | tap | fill
     sites: int = 0                      # fixed width (tap, fill); 0 = as narrow as fits
     devices: list[str] = field(default_factory=list)      # CDL lines (doc only)
@@ -99,6 +111,18 @@ class RowSpec:
     @property
     def inputs(self) -> tuple[str, ...]:
         return tuple(p for p in self.pins if p != self.output)
+
+
+BREAK = None          # a gap in the diffusion strips instead of a gate
+
+
+def _gate_nets(g) -> tuple[str, str] | None:
+    """(NMOS net, PMOS net) of a gates entry, None for BREAK."""
+    if g is BREAK:
+        return None
+    if isinstance(g, tuple):
+        return g
+    return g, g
 
 
 def _contacts(lo: float, hi: float) -> list[float]:
@@ -141,21 +165,30 @@ def _place(spec: RowSpec) -> tuple[int, float, float | None]:
     raise ValueError(f"{spec.name}: no width fits")
 
 
-def _levels(spec: RowSpec, n_strap_top: float, p_strap_bot: float) -> dict[str, float]:
-    """y of each gate net's level: Metal1 tracks (k * 0.42) in the gap, 'low' ones from
-    the NMOS side up, 'high' ones from the PMOS side down, two tracks apart."""
+def _levels(spec: RowSpec, n_strap_top: float, p_strap_bot: float) -> dict[str, list[float]]:
+    """y of each gate net's level(s): Metal1 tracks (k * 0.42) in the gap, two tracks
+    apart.  With ``spec.stack``: its levels from the NMOS side up.  Otherwise 'low'
+    nets from the NMOS side up, 'high' ones from the PMOS side down."""
     lo = max(n_strap_top + LEVEL_CLEAR, spec_n_top(spec) + LEVEL_ACT)
     hi = min(p_strap_bot - LEVEL_CLEAR, spec_p_bot(spec) - LEVEL_ACT)
     k_lo, k_hi = math.ceil(lo / H_PITCH - 1e-9), math.floor(hi / H_PITCH + 1e-9)
-    out: dict[str, float] = {}
-    nets = list(dict.fromkeys(spec.gates))
-    low = [g for g in nets if spec.level.get(g, "low") == "low"]
-    high = [g for g in nets if spec.level.get(g, "low") == "high"]
-    for i, g in enumerate(low):
-        out[g] = round((k_lo + 2 * i) * H_PITCH, 6)
-    for i, g in enumerate(high):
-        out[g] = round((k_hi - 2 * i) * H_PITCH, 6)
-    ys = sorted(out.values())
+    out: dict[str, list[float]] = {}
+    if spec.stack:
+        for i, nets in enumerate(spec.stack):
+            for g in nets:
+                out.setdefault(g, []).append(round((k_lo + 2 * i) * H_PITCH, 6))
+        gates = {n for g in spec.gates if g is not BREAK for n in _gate_nets(g)}
+        if set(out) != gates:
+            raise ValueError(f"{spec.name}: stack nets {sorted(out)} != gate nets {sorted(gates)}")
+    else:
+        nets = list(dict.fromkeys(spec.gates))
+        low = [g for g in nets if spec.level.get(g, "low") == "low"]
+        high = [g for g in nets if spec.level.get(g, "low") == "high"]
+        for i, g in enumerate(low):
+            out[g] = [round((k_lo + 2 * i) * H_PITCH, 6)]
+        for i, g in enumerate(high):
+            out[g] = [round((k_hi - 2 * i) * H_PITCH, 6)]
+    ys = sorted({y for v in out.values() for y in v})
     if ys and (ys[0] < lo - 1e-9 or ys[-1] > hi + 1e-9
                or any(b - a < LEVEL_STEP - 1e-9 for a, b in zip(ys, ys[1:]))):
         raise ValueError(f"{spec.name}: gate levels do not fit in the gap")
@@ -177,15 +210,16 @@ def _draw_logic(cv: Canvas, spec: RowSpec, width: float, x0: float, track: float
         raise ValueError(f"{spec.name}: wn={spec.wn}/wp={spec.wp} do not fit their half")
     xs = [snap(x0 + i * PITCH) for i in range(len(spec.columns))]
     gx = [snap((a + b) / 2) for a, b in zip(xs, xs[1:])]
+    if len(spec.gates) != len(xs) - 1:
+        raise ValueError(f"{spec.name}: {len(spec.gates)} gates for {len(xs)} columns")
     a_l, a_r = snap(xs[0] - ACT_EXT), snap(xs[-1] + ACT_EXT)
-    # diffusion, implant, gates
-    cv.shape(t.Activ, a_l, n_b, a_r, n_t)
-    cv.shape(t.Activ, a_l, p_b, a_r, p_t)
+    # diffusion (one strip per run of columns between BREAKs), implant
+    cuts = [i for i, g in enumerate(spec.gates) if g is BREAK]
+    for i0, i1 in zip([0] + [c + 1 for c in cuts], cuts + [len(xs) - 1]):
+        for b, tp in ((n_b, n_t), (p_b, p_t)):
+            cv.shape(t.Activ, xs[i0] - ACT_EXT, b, xs[i1] + ACT_EXT, tp)
     cv.shape(t.pSD, a_l - t.PSD_ACTIV_ENC, p_b - PSD_GATE_ENC, a_r + t.PSD_ACTIV_ENC,
              p_t + PSD_GATE_ENC)
-    for g, x in zip(spec.gates, gx):
-        cv.rect(g, t.GatPoly, x - L / 2, n_b - t.POLY_ACTIVE_EXT, x + L / 2,
-                p_t + t.POLY_ACTIVE_EXT)
 
     vias: dict[str, list[tuple[float, float]]] = {}
     n_strap_top, p_strap_bot = n_b, p_t
@@ -229,25 +263,75 @@ def _draw_logic(cv: Canvas, spec: RowSpec, width: float, x0: float, track: float
             vias.setdefault(net, []).append((vx, vy))
 
     levels = _levels(spec, n_strap_top, p_strap_bot)
-    for g, y in levels.items():
-        fx = [x for n, x in zip(spec.gates, gx) if n == g]
-        # poly pad, contact, poly bar over the fingers of this net
-        cv.rect(g, t.GatPoly, fx[0] - POLY_PAD / 2, y - POLY_PAD / 2, fx[-1] + POLY_PAD / 2,
-                y + POLY_PAD / 2)
-        cv.shape(t.Cont, fx[0] - CW / 2, y - CW / 2, fx[0] + CW / 2, y + CW / 2)
+    # gates: a finger from NMOS to PMOS, or a split pair (the NMOS finger up to its
+    # net's lowest level, the PMOS finger down from its net's highest level)
+    attach: dict[tuple[str, float], list[int]] = {}    # (net, level y) -> finger indices
+    bot, top = n_b - t.POLY_ACTIVE_EXT, p_t + t.POLY_ACTIVE_EXT
+    for i, (g, x) in enumerate(zip(spec.gates, gx)):
+        nets = _gate_nets(g)
+        if nets is None:
+            continue
+        gn, gp = nets
+        if gn == gp:
+            cv.rect(gn, t.GatPoly, x - L / 2, bot, x + L / 2, top)
+            attach.setdefault((gn, levels[gn][0]), []).append(i)
+            continue
+        yn, yp = levels[gn][0], levels[gp][-1]
+        if yp - yn < LEVEL_STEP - 1e-9:
+            raise ValueError(f"{spec.name}: split gate {g}: the PMOS net's level must be "
+                             f"above the NMOS net's ({yn} / {yp})")
+        cv.rect(gn, t.GatPoly, x - L / 2, bot, x + L / 2, yn + POLY_PAD / 2)
+        cv.rect(gp, t.GatPoly, x - L / 2, yp - POLY_PAD / 2, x + L / 2, top)
+        attach.setdefault((gn, yn), []).append(i)
+        attach.setdefault((gp, yp), []).append(i)
+    m1_level: dict[float, list[tuple[float, float, str]]] = {}
+    for (g, y), fi in attach.items():
+        # runs of neighbouring fingers: a poly bar over each, a contact at its first
+        runs: list[list[int]] = []
+        for i in fi:
+            if runs and i == runs[-1][-1] + 1:
+                runs[-1].append(i)
+            else:
+                runs.append([i])
+        cxs = []
+        for run in runs:
+            fx0, fx1 = gx[run[0]], gx[run[-1]]
+            cv.rect(g, t.GatPoly, fx0 - POLY_PAD / 2, y - POLY_PAD / 2, fx1 + POLY_PAD / 2,
+                    y + POLY_PAD / 2)
+            cv.shape(t.Cont, fx0 - CW / 2, y - CW / 2, fx0 + CW / 2, y + CW / 2)
+            cxs.append(fx0)
+        f_last = gx[fi[-1]]
         if g in spec.inputs:
+            if len(levels[g]) > 1:
+                raise ValueError(f"{spec.name}: input {g} on two levels (no Metal2 line)")
             half = snap_up(max(t.Metal1.min_area / M1_PAD_H, CW + 2 * C_M1_END) / 2)
-            left, right = fx[0] - half, max(fx[0] + half, fx[-1] + CW / 2 + C_M1_END)
+            left, right = cxs[0] - half, max(cxs[0] + half, f_last + CW / 2 + C_M1_END)
+            if g in spec.pin_access:
+                ci = spec.pin_access[g]
+                if not set(spec.columns[ci]) <= set(SUPPLY):
+                    raise ValueError(f"{spec.name}: pin {g} reaches over column {ci}, "
+                                     f"which is not a supply column")
+                reach = V1 / 2 + V1_M1[1]
+                left, right = min(left, xs[ci] - reach), max(right, xs[ci] + reach)
             cv.rect(g, t.Metal1, left, y - M1_PAD_H / 2, right, y + M1_PAD_H / 2)
             cv.rect(g, t.Metal1, left, y - M1_PAD_H / 2, right, y + M1_PAD_H / 2, pin=True)
         else:
-            # a driven net: Metal1 from the gate contact to the Via1 above its column
+            # a driven net: Metal1 from the gate contact(s) to the Via1 above its column
+            if g not in vias:
+                raise ValueError(f"{spec.name}: gate net {g} is neither an input nor "
+                                 f"driven by a column")
             cx = vias[g][0][0]
             end = V1 / 2 + V1_M1[1]
-            left = min(fx[0] - CW / 2 - C_M1_END, cx - end)
-            right = max(fx[0] + CW / 2 + C_M1_END, cx + end)
+            left = min(cxs[0] - CW / 2 - C_M1_END, cx - end)
+            right = max(cxs[-1] + CW / 2 + C_M1_END, cx + end)
             cv.rect(g, t.Metal1, left, y - M1_PAD_H / 2, right, y + M1_PAD_H / 2)
             vias[g].append((cx, y))
+        m1_level.setdefault(y, []).append((left, right, g))
+    for y, segs in m1_level.items():     # nets sharing a level keep the Metal1 space
+        segs.sort()
+        for (_, r0, a), (l1, _, b) in zip(segs, segs[1:]):
+            if l1 - r0 < t.Metal1.min_space - 1e-9:
+                raise ValueError(f"{spec.name}: nets {a} and {b} overlap on level y={y}")
     # Metal2 per signal net, Via1 at each point
     for net, pts in vias.items():
         x = pts[0][0]
@@ -318,6 +402,32 @@ def _buf(drive: int) -> RowSpec:
                    ["A", "n1", "n1"])
 
 
+#: latch device widths (um): every device of the latch.  WP/WN puts the trip point of
+#: its inverters at mid-supply at tt (docs/rowcells.md; `make latch-trip` simulates it)
+DLATCH_WN, DLATCH_WP = 0.74, 1.00
+
+
+def _dlatch() -> RowSpec:
+    """Transparent-high D-latch (thesis Figure 3.25: two inverters, two transmission
+    gates) with the clock inverted inside, D through an input inverter, Q buffered:
+
+        CLK -> CLKN;  D -> Dn;  TG1 (on while CLK high): Dn - X;
+        X -> XB (I1);  XB -> fb (I2);  TG2 (on while CLK low): fb - X;  X -> Q (I3)
+
+    One strip, left to right (NMOS/PMOS net of each column, gate between):
+    Q |X| VSS |X| XB  (break)  VSS |XB| fb |CLKN/CLK| X |CLK/CLKN| Dn |D| VSS |CLK| CLKN
+    The transmission gates have split gates; CLKN reaches them on two levels.  D's
+    Metal1 pin reaches over the VSS column beside it, where no Metal2 runs, so that a
+    router's Via1 lands on it clear of the Dn and CLKN lines."""
+    return RowSpec(
+        "fascil_dlatch_x1", ("D", "CLK", "Q"), "Q", DLATCH_WN, DLATCH_WP,
+        [("Q", "Q"), ("VSS", "VDD"), ("XB", "XB"), ("VSS", "VDD"), ("fb", "fb"),
+         ("X", "X"), ("Dn", "Dn"), ("VSS", "VDD"), ("CLKN", "CLKN")],
+        ["X", "X", BREAK, "XB", ("CLKN", "CLK"), ("CLK", "CLKN"), "D", "CLK"],
+        stack=(("CLKN",), ("CLK",), ("CLKN",), ("X",), ("XB", "D")),
+        pin_access={"D": 7})
+
+
 SPECS: dict[str, RowSpec] = {
     "fascil_inv_x1": _inv(1),
     "fascil_inv_x4": _inv(4),
@@ -334,6 +444,7 @@ SPECS: dict[str, RowSpec] = {
     "fascil_tap": RowSpec("fascil_tap", (), None, kind="tap", sites=3),
     **{f"fascil_fill{n}": RowSpec(f"fascil_fill{n}", (), None, kind="fill", sites=n)
        for n in (1, 2, 4, 8)},
+    "fascil_dlatch_x1": _dlatch(),
 }
 TAP = "fascil_tap"
 LOGIC = [n for n, s in SPECS.items() if s.kind not in ("tap", "fill")]

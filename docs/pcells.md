@@ -165,6 +165,18 @@ pair strip.
 | `dummies` | bool | False | Dummy fingers at the pair's ends |
 | `ring` | bool | True | Draw the ptap guard ring |
 
+## dlatch
+
+CMOS row D-latch, transparent while CLK is high (Q follows D)
+
+![dlatch](img/pcell_dlatch.png)
+
+Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `drive` | int | 1 | Drive strength (1) |
+
 ## fill
 
 Row fill cell (1, 2, 4, 8 sites)
