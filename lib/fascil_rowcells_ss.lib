@@ -3,6 +3,7 @@
  * benches on the netlists below; do not edit by hand.
  *   fascil_buf_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_buf_x4: kpex 2.5D CC (klayout-pex)
+ *   fascil_dlatch_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x4: kpex 2.5D CC (klayout-pex)
  *   fascil_tiehi: kpex 2.5D CC (klayout-pex)
@@ -62,6 +63,16 @@ library (fascil_rowcells_ss) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.1, 0.25, 0.6");
     index_2 ("0.002, 0.008, 0.02, 0.048, 0.12");
+  }
+  lu_table_template (constraint) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.1, 0.6");
+    index_2 ("0.01, 0.1, 0.6");
+  }
+  power_lut_template (passive) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.04, 0.1, 0.25, 0.6");
   }
   cell (fascil_inv_x1) {
     area : 14.5152;
@@ -484,5 +495,250 @@ library (fascil_rowcells_ss) {
     is_physical_only : true;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+  }
+  cell (fascil_dlatch_x1) {
+    area : 39.9168;
+    cell_leakage_power : 1.7098;
+    leakage_power () {
+      when : "!D&CLK";
+      value : 1.5440;
+    }
+    leakage_power () {
+      when : "D&CLK";
+      value : 1.9650;
+    }
+    leakage_power () {
+      when : "D&!CLK&Q";
+      value : 1.6812;
+    }
+    leakage_power () {
+      when : "!D&!CLK&Q";
+      value : 1.7229;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!Q";
+      value : 1.2552;
+    }
+    leakage_power () {
+      when : "D&!CLK&!Q";
+      value : 2.0907;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00407;
+      rise_capacitance : 0.00407;
+      fall_capacitance : 0.00407;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint) {
+          values ( \
+            "0.13867, 0.17871, 0.35938", \
+            "0.16309, 0.20215, 0.37793", \
+            "0.29004, 0.32715, 0.48535"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "0.16309, 0.20215, 0.38281", \
+            "0.13477, 0.17383, 0.35254", \
+            "0.12793, 0.16504, 0.31543"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint) {
+          values ( \
+            "-0.08887, -0.12891, -0.28809", \
+            "-0.11816, -0.15723, -0.31055", \
+            "-0.19336, -0.22852, -0.37207"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "-0.10645, -0.14453, -0.31836", \
+            "-0.09473, -0.13281, -0.29688", \
+            "-0.08691, -0.12305, -0.26270"\
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive) {
+          values ( \
+            "0.00249, 0.00229, 0.00221, 0.00227, 0.00265"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.00249, 0.00229, 0.00221, 0.00227, 0.00265"\
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00732;
+      rise_capacitance : 0.00892;
+      fall_capacitance : 0.00572;
+      max_transition : 0.6;
+      internal_power () {
+        rise_power (passive) {
+          values ( \
+            "0.00372, 0.00348, 0.00335, 0.00337, 0.00369"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.00372, 0.00348, 0.00335, 0.00337, 0.00369"\
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.03;
+      max_transition : 0.6;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_x1) {
+          values ( \
+            "0.14348, 0.15689, 0.17910, 0.22072, 0.31010", \
+            "0.15662, 0.17002, 0.19223, 0.23385, 0.32324", \
+            "0.18322, 0.19661, 0.21876, 0.26032, 0.34971", \
+            "0.24690, 0.26023, 0.28229, 0.32375, 0.41312", \
+            "0.36031, 0.37591, 0.40067, 0.44455, 0.53518"\
+          );
+        }
+        rise_transition (delay_x1) {
+          values ( \
+            "0.03987, 0.05092, 0.07124, 0.11315, 0.22920", \
+            "0.03987, 0.05093, 0.07125, 0.11316, 0.22921", \
+            "0.03988, 0.05095, 0.07129, 0.11321, 0.22922", \
+            "0.04044, 0.05144, 0.07168, 0.11347, 0.22929", \
+            "0.05054, 0.06153, 0.08075, 0.11984, 0.23174"\
+          );
+        }
+        cell_fall (delay_x1) {
+          values ( \
+            "0.18034, 0.19583, 0.22072, 0.26357, 0.34121", \
+            "0.19312, 0.20861, 0.23350, 0.27635, 0.35401", \
+            "0.21902, 0.23448, 0.25932, 0.30216, 0.37985", \
+            "0.28117, 0.29654, 0.32127, 0.36405, 0.44182", \
+            "0.39529, 0.41229, 0.43908, 0.48392, 0.56332"\
+          );
+        }
+        fall_transition (delay_x1) {
+          values ( \
+            "0.04859, 0.05959, 0.07754, 0.10760, 0.18329", \
+            "0.04859, 0.05959, 0.07755, 0.10761, 0.18329", \
+            "0.04860, 0.05962, 0.07760, 0.10768, 0.18331", \
+            "0.04885, 0.05991, 0.07791, 0.10797, 0.18344", \
+            "0.05740, 0.06851, 0.08585, 0.11412, 0.18666"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_x1) {
+          values ( \
+            "0.12438, 0.13791, 0.16030, 0.20202, 0.29134", \
+            "0.13588, 0.14940, 0.17177, 0.21347, 0.30283", \
+            "0.16032, 0.17378, 0.19601, 0.23761, 0.32701", \
+            "0.22101, 0.23463, 0.25694, 0.29853, 0.38798", \
+            "0.31883, 0.33683, 0.36424, 0.40995, 0.50174"\
+          );
+        }
+        rise_transition (delay_x1) {
+          values ( \
+            "0.03962, 0.05065, 0.07095, 0.11294, 0.22915", \
+            "0.03960, 0.05063, 0.07096, 0.11294, 0.22915", \
+            "0.03955, 0.05064, 0.07103, 0.11304, 0.22917", \
+            "0.04248, 0.05285, 0.07238, 0.11371, 0.22935", \
+            "0.06050, 0.07136, 0.08895, 0.12492, 0.23407"\
+          );
+        }
+        cell_fall (delay_x1) {
+          values ( \
+            "0.17803, 0.19348, 0.21828, 0.26104, 0.33869", \
+            "0.19166, 0.20711, 0.23191, 0.27466, 0.35231", \
+            "0.21900, 0.23446, 0.25927, 0.30202, 0.37964", \
+            "0.28000, 0.29546, 0.32025, 0.36299, 0.44062", \
+            "0.37289, 0.38811, 0.41251, 0.45461, 0.53119"\
+          );
+        }
+        fall_transition (delay_x1) {
+          values ( \
+            "0.04856, 0.05960, 0.07761, 0.10773, 0.18334", \
+            "0.04856, 0.05959, 0.07760, 0.10773, 0.18335", \
+            "0.04856, 0.05958, 0.07758, 0.10772, 0.18335", \
+            "0.04847, 0.05951, 0.07755, 0.10775, 0.18338", \
+            "0.04791, 0.05877, 0.07652, 0.10619, 0.18174"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (power_x1) {
+          values ( \
+            "0.01674, 0.01678, 0.01686, 0.01699, 0.01712", \
+            "0.01662, 0.01667, 0.01675, 0.01687, 0.01701", \
+            "0.01654, 0.01659, 0.01666, 0.01678, 0.01691", \
+            "0.01649, 0.01652, 0.01658, 0.01667, 0.01680", \
+            "0.01671, 0.01671, 0.01674, 0.01679, 0.01690"\
+          );
+        }
+        fall_power (power_x1) {
+          values ( \
+            "0.01674, 0.01678, 0.01686, 0.01699, 0.01712", \
+            "0.01662, 0.01667, 0.01675, 0.01687, 0.01701", \
+            "0.01654, 0.01659, 0.01666, 0.01678, 0.01691", \
+            "0.01649, 0.01652, 0.01658, 0.01667, 0.01680", \
+            "0.01671, 0.01671, 0.01674, 0.01679, 0.01690"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_x1) {
+          values ( \
+            "0.01188, 0.01195, 0.01205, 0.01220, 0.01232", \
+            "0.01154, 0.01161, 0.01171, 0.01186, 0.01198", \
+            "0.01125, 0.01131, 0.01140, 0.01153, 0.01166", \
+            "0.01109, 0.01113, 0.01119, 0.01129, 0.01142", \
+            "0.01164, 0.01165, 0.01168, 0.01174, 0.01185"\
+          );
+        }
+        fall_power (power_x1) {
+          values ( \
+            "0.01667, 0.01670, 0.01677, 0.01687, 0.01700", \
+            "0.01663, 0.01667, 0.01673, 0.01684, 0.01697", \
+            "0.01673, 0.01677, 0.01684, 0.01694, 0.01707", \
+            "0.01704, 0.01708, 0.01715, 0.01725, 0.01737", \
+            "0.01779, 0.01783, 0.01789, 0.01798, 0.01810"\
+          );
+        }
+      }
+    }
   }
 }

@@ -3,6 +3,7 @@
  * benches on the netlists below; do not edit by hand.
  *   fascil_buf_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_buf_x4: kpex 2.5D CC (klayout-pex)
+ *   fascil_dlatch_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x4: kpex 2.5D CC (klayout-pex)
  *   fascil_tiehi: kpex 2.5D CC (klayout-pex)
@@ -62,6 +63,16 @@ library (fascil_rowcells_tt) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.04, 0.1, 0.25, 0.6");
     index_2 ("0.002, 0.008, 0.02, 0.048, 0.12");
+  }
+  lu_table_template (constraint) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.1, 0.6");
+    index_2 ("0.01, 0.1, 0.6");
+  }
+  power_lut_template (passive) {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.04, 0.1, 0.25, 0.6");
   }
   cell (fascil_inv_x1) {
     area : 14.5152;
@@ -484,5 +495,250 @@ library (fascil_rowcells_tt) {
     is_physical_only : true;
     pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
     pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+  }
+  cell (fascil_dlatch_x1) {
+    area : 39.9168;
+    cell_leakage_power : 0.3179;
+    leakage_power () {
+      when : "!D&CLK";
+      value : 0.3165;
+    }
+    leakage_power () {
+      when : "D&CLK";
+      value : 0.2705;
+    }
+    leakage_power () {
+      when : "D&!CLK&Q";
+      value : 0.2830;
+    }
+    leakage_power () {
+      when : "!D&!CLK&Q";
+      value : 0.3435;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!Q";
+      value : 0.3024;
+    }
+    leakage_power () {
+      when : "D&!CLK&!Q";
+      value : 0.3917;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    latch (IQ, IQN) {
+      enable : "CLK";
+      data_in : "D";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00425;
+      rise_capacitance : 0.00425;
+      fall_capacitance : 0.00425;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_falling;
+        rise_constraint (constraint) {
+          values ( \
+            "0.08691, 0.12500, 0.26367", \
+            "0.11328, 0.15137, 0.28027", \
+            "0.20312, 0.23730, 0.35645"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "0.10547, 0.14160, 0.28223", \
+            "0.08691, 0.12305, 0.25781", \
+            "0.08691, 0.11816, 0.22852"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (constraint) {
+          values ( \
+            "-0.05469, -0.09277, -0.20508", \
+            "-0.08203, -0.11719, -0.22656", \
+            "-0.13184, -0.16504, -0.27539"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "-0.06738, -0.10352, -0.23438", \
+            "-0.06055, -0.09668, -0.21484", \
+            "-0.05859, -0.08984, -0.18945"\
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive) {
+          values ( \
+            "0.00298, 0.00275, 0.00275, 0.00309, 0.00423"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.00298, 0.00275, 0.00275, 0.00309, 0.00423"\
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00760;
+      rise_capacitance : 0.00929;
+      fall_capacitance : 0.00591;
+      max_transition : 0.6;
+      internal_power () {
+        rise_power (passive) {
+          values ( \
+            "0.00454, 0.00423, 0.00417, 0.00445, 0.00547"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.00454, 0.00423, 0.00417, 0.00445, 0.00547"\
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.03;
+      max_transition : 0.6;
+      timing () {
+        related_pin : "D";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_x1) {
+          values ( \
+            "0.08900, 0.09754, 0.11173, 0.13838, 0.19588", \
+            "0.10176, 0.11030, 0.12446, 0.15110, 0.20861", \
+            "0.12702, 0.13552, 0.14962, 0.17619, 0.23369", \
+            "0.17995, 0.18902, 0.20373, 0.23069, 0.28828", \
+            "0.26034, 0.27165, 0.28937, 0.31953, 0.37923"\
+          );
+        }
+        rise_transition (delay_x1) {
+          values ( \
+            "0.02519, 0.03234, 0.04552, 0.07295, 0.14846", \
+            "0.02519, 0.03234, 0.04553, 0.07297, 0.14847", \
+            "0.02523, 0.03240, 0.04561, 0.07305, 0.14849", \
+            "0.02832, 0.03533, 0.04801, 0.07444, 0.14887", \
+            "0.03784, 0.04557, 0.05819, 0.08268, 0.15303"\
+          );
+        }
+        cell_fall (delay_x1) {
+          values ( \
+            "0.11466, 0.12450, 0.14027, 0.16731, 0.21571", \
+            "0.12688, 0.13671, 0.15247, 0.17951, 0.22793", \
+            "0.15109, 0.16089, 0.17659, 0.20360, 0.25206", \
+            "0.20396, 0.21405, 0.23001, 0.25718, 0.30582", \
+            "0.28441, 0.29632, 0.31496, 0.34540, 0.39744"\
+          );
+        }
+        fall_transition (delay_x1) {
+          values ( \
+            "0.03061, 0.03759, 0.04890, 0.06772, 0.11365", \
+            "0.03061, 0.03759, 0.04891, 0.06774, 0.11366", \
+            "0.03064, 0.03764, 0.04899, 0.06784, 0.11370", \
+            "0.03289, 0.03970, 0.05062, 0.06883, 0.11414", \
+            "0.04184, 0.04941, 0.06067, 0.07813, 0.12109"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_x1) {
+          values ( \
+            "0.07727, 0.08589, 0.10019, 0.12692, 0.18439", \
+            "0.08881, 0.09742, 0.11167, 0.13836, 0.19586", \
+            "0.11283, 0.12135, 0.13548, 0.16208, 0.21961", \
+            "0.16111, 0.17105, 0.18666, 0.21442, 0.27232", \
+            "0.22693, 0.24032, 0.26080, 0.29314, 0.35365"\
+          );
+        }
+        rise_transition (delay_x1) {
+          values ( \
+            "0.02503, 0.03216, 0.04533, 0.07281, 0.14843", \
+            "0.02500, 0.03215, 0.04535, 0.07284, 0.14843", \
+            "0.02511, 0.03230, 0.04551, 0.07297, 0.14847", \
+            "0.03214, 0.03893, 0.05096, 0.07628, 0.14949", \
+            "0.04616, 0.05469, 0.06680, 0.08835, 0.15526"\
+          );
+        }
+        cell_fall (delay_x1) {
+          values ( \
+            "0.11254, 0.12236, 0.13807, 0.16505, 0.21345", \
+            "0.12576, 0.13558, 0.15129, 0.17827, 0.22667", \
+            "0.15097, 0.16080, 0.17652, 0.20349, 0.25188", \
+            "0.19826, 0.20782, 0.22321, 0.25003, 0.29835", \
+            "0.26020, 0.26993, 0.28550, 0.31223, 0.36022"\
+          );
+        }
+        fall_transition (delay_x1) {
+          values ( \
+            "0.03059, 0.03759, 0.04894, 0.06780, 0.11369", \
+            "0.03059, 0.03758, 0.04893, 0.06779, 0.11370", \
+            "0.03057, 0.03756, 0.04891, 0.06779, 0.11370", \
+            "0.02968, 0.03665, 0.04817, 0.06742, 0.11356", \
+            "0.03050, 0.03746, 0.04870, 0.06734, 0.11269"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "D";
+        rise_power (power_x1) {
+          values ( \
+            "0.02099, 0.02104, 0.02113, 0.02129, 0.02146", \
+            "0.02084, 0.02088, 0.02098, 0.02113, 0.02130", \
+            "0.02075, 0.02079, 0.02087, 0.02100, 0.02117", \
+            "0.02090, 0.02091, 0.02094, 0.02103, 0.02118", \
+            "0.02187, 0.02183, 0.02180, 0.02181, 0.02189"\
+          );
+        }
+        fall_power (power_x1) {
+          values ( \
+            "0.02099, 0.02104, 0.02113, 0.02129, 0.02146", \
+            "0.02084, 0.02088, 0.02098, 0.02113, 0.02130", \
+            "0.02075, 0.02079, 0.02087, 0.02100, 0.02117", \
+            "0.02090, 0.02091, 0.02094, 0.02103, 0.02118", \
+            "0.02187, 0.02183, 0.02180, 0.02181, 0.02189"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_x1) {
+          values ( \
+            "0.01456, 0.01464, 0.01477, 0.01496, 0.01513", \
+            "0.01405, 0.01413, 0.01425, 0.01443, 0.01460", \
+            "0.01374, 0.01379, 0.01389, 0.01403, 0.01421", \
+            "0.01405, 0.01407, 0.01411, 0.01420, 0.01435", \
+            "0.01604, 0.01600, 0.01597, 0.01599, 0.01607"\
+          );
+        }
+        fall_power (power_x1) {
+          values ( \
+            "0.02093, 0.02096, 0.02103, 0.02116, 0.02133", \
+            "0.02094, 0.02097, 0.02104, 0.02117, 0.02134", \
+            "0.02119, 0.02122, 0.02129, 0.02142, 0.02158", \
+            "0.02191, 0.02194, 0.02201, 0.02214, 0.02229", \
+            "0.02371, 0.02373, 0.02379, 0.02390, 0.02405"\
+          );
+        }
+      }
+    }
   }
 }

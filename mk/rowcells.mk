@@ -3,11 +3,12 @@
 #   make char-rowcells   kpex + ngspice characterisation -> lib/fascil_rowcells_{tt,ss}.lib
 #                        (minutes; not part of `make test`); `make lib` is the same
 #   make row-cells-report  reports/row_cells.md: our cells against the kit's (typ Liberty)
+#   make latch-trip      inverter trip point of the latch's P/N sizing (tt, ss; seconds)
 #   make test-rowcells   the row-cell tests alone
 ROWCELL_LEF := lef/fascil_rowcells.lef
 ROWCELL_LIBS := lib/fascil_rowcells_tt.lib lib/fascil_rowcells_ss.lib
 
-.PHONY: rowcells lef-rowcells char-rowcells lib row-cells-report test-rowcells
+.PHONY: rowcells lef-rowcells char-rowcells lib row-cells-report test-rowcells latch-trip
 
 # the row cells are catalogue cells: `make cells` builds them into build/gds
 rowcells: cells
@@ -19,6 +20,9 @@ char-rowcells: setup
 	PEX_PY=$(PEX_PY) $(PY) -m fascil.sim.char_rowcells --corners tt ss --out lib --jobs $(JOBS)
 
 lib: char-rowcells
+
+latch-trip: setup
+	$(PY) -m fascil.sim.char_rowcells --trip
 
 row-cells-report: setup
 	$(PY) -m fascil.views.libcompare reports/row_cells.md
