@@ -60,7 +60,8 @@ def test_liberty_tables(corner):
     assert _lib_cells(path) == set(SPECS)
     tables = re.findall(r"(cell_rise|cell_fall|rise_transition|fall_transition) "
                         r"\(delay_x\d\) \{\s*values \((.*?)\);", text, re.S)
-    assert len(tables) == 4 * 4       # 4 cells with an input, 4 tables each
+    # 4 combinational cells with an input, 4 tables each; the latch: D->Q and CLK->Q
+    assert len(tables) == 4 * 4 + 2 * 4
     for kind, body in tables:
         rows = re.findall(r'"([^"]*)"', body)
         vals = [[float(v) for v in r.split(",")] for r in rows]
@@ -85,12 +86,100 @@ def test_sta_path(corner, tmp_path):
     # every row cell is in the Liberty and links (tie/tap/fill: no timing arc)
     linked = dict(re.findall(r"^linked (\S+) \S+/(\S+)$", out, re.M))
     assert set(linked.values()) == set(SPECS), linked
-    maxpath = out.split("Path Type: max")[1].split("data arrival time")[0]
+    sec = dict(re.findall(r"^=== (.*?)\n(.*?)(?=^=== )", out, re.M | re.S))
+    maxpath = sec["din -> dout"].split("Path Type: max")[1].split("data arrival time")[0]
     for inst, cell in (("u1/X", "fascil_buf_x1"), ("u2/Y", "fascil_inv_x1"),
                        ("u3/Y", "fascil_inv_x4"), ("u4/X", "fascil_buf_x4")):
         assert re.search(rf"{re.escape(inst)} \({cell}\)", maxpath), inst
-    arrival = float(re.search(r"(\S+)\s+data arrival time", out.split("Path Type: max")[1])[1])
+    arrival = float(re.search(r"(\S+)\s+data arrival time",
+                              sec["din -> dout"].split("Path Type: max")[1])[1])
     assert math.isfinite(arrival) and 0 < arrival < 5, arrival
+    # the latch: D checked against the falling clk with the library's setup time,
+    # hold against the same edge, and a path through its Q
+    lsetup = sec["latch setup (u7/D against the falling clk)"]
+    assert "Endpoint: u7 (positive level-sensitive latch clocked by clk)" in lsetup, lsetup
+    assert "u7/D (fascil_dlatch_x1)" in lsetup and "slack (MET)" in lsetup, lsetup
+    # the latch borrows up to (clk high phase - library setup time)
+    width = float(re.search(r"clk pulse width\s+(\S+)", lsetup)[1])
+    setup = float(re.search(r"library setup time\s+(\S+)", lsetup)[1])
+    borrow = float(re.search(r"max time borrow\s+(\S+)", lsetup)[1])
+    assert width == pytest.approx(2.5) and 0.01 < abs(setup) < 1, lsetup
+    assert borrow == pytest.approx(width - abs(setup), abs=1e-3)
+    lhold = sec["latch hold (u7/D)"]
+    assert "library hold time" in lhold and "slack (MET)" in lhold, lhold
+    thru = sec["through the latch (u7/Q -> lq)"]
+    assert re.search(r"u7/Q \(fascil_dlatch_x1\)", thru) and "u8/Y (fascil_inv_x1)" in thru, thru
+    arrival = float(re.search(r"(\S+)\s+data arrival time", thru)[1])
+    assert math.isfinite(arrival) and 0 < arrival < 5, arrival
+
+
+LATCH = "fascil_dlatch_x1"
+
+
+def _cell_block(text, cell):
+    start = text.index(f"  cell ({cell}) {{")
+    depth, i = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        if depth == 0:
+            return text[start:i + 1]
+        i += 1
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_liberty_latch(corner):
+    """The latch is a latch group (enable CLK, data D) with D->Q (combinational,
+    transparent) and CLK->Q (rising_edge) 5 x 5 tables, setup/hold against the falling
+    CLK (3 x 3, rise and fall), a clock pin, pin caps, leakage per state."""
+    from fascil.sim.char_rowcells import CSLEWS
+    text = (ROOT / "lib" / f"fascil_rowcells_{corner}.lib").read_text()
+    body = _cell_block(text, LATCH)
+    assert re.search(r'latch \(IQ, IQN\) \{\s*enable : "CLK";\s*data_in : "D";', body)
+    assert 'function : "IQ";' in body
+    clk = re.search(r"pin \(CLK\) \{(.*?)\n    \}", body, re.S)[1]
+    assert "clock : true;" in clk
+    caps = [float(v) for v in re.findall(r"\bcapacitance : (\S+);", body)]
+    assert len(caps) == 2 and all(0.0005 < c < 0.02 for c in caps), caps
+    types = re.findall(r"timing_type : (\S+);", body)
+    assert sorted(types) == ["combinational", "hold_falling", "rising_edge", "setup_falling"]
+    cons = {}
+    for kind in ("setup_falling", "hold_falling"):
+        blk = body.split(f"timing_type : {kind};")[1].split("\n      }\n")[0]
+        for key in ("rise_constraint", "fall_constraint"):
+            rows = re.findall(r'"([^"]*)"', blk.split(key)[1].split(");")[0])
+            vals = [[float(v) for v in r.split(",")] for r in rows]
+            assert len(vals) == len(CSLEWS) and all(len(r) == len(CSLEWS) for r in vals)
+            assert all(math.isfinite(v) and -1 < v < 1 for r in vals for v in r)
+            cons[(kind, key)] = vals
+    # a window to capture: setup + hold > 0 at every table point
+    for key in ("rise_constraint", "fall_constraint"):
+        su, ho = cons[("setup_falling", key)], cons[("hold_falling", key)]
+        assert all(su[i][j] + ho[i][j] > 0 for i in range(3) for j in range(3)), key
+    whens = re.findall(r'when : "([^"]*)";\s*value : (\S+);', body)
+    assert len(whens) == 6 and all(0 < float(v) < 10 for _, v in whens), whens
+    assert re.search(r'internal_power \(\) \{\s*related_pin : "CLK";', body)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not on PATH")
+def test_latch_model_bench(tmp_path):
+    out = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(out),
+                    str(CASES / "fascil_dlatch_tb.v"), str(ROOT / "verilog" / f"{LATCH}.v")],
+                   check=True, capture_output=True, text=True)
+    r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
+    m = re.search(r"DONE (\d+) checks (\d+) fails", r.stdout)
+    assert m, r.stdout + r.stderr
+    assert int(m.group(1)) >= 12 and int(m.group(2)) == 0, r.stdout
+
+
+def test_every_row_cell_has_a_model_and_the_block_uses_every_logic_cell():
+    from fascil.block import NETLIST
+    from fascil.block.netlist import read_verilog
+    from fascil.cmos.rowcells import LOGIC
+    for name in SPECS:
+        assert (ROOT / "verilog" / f"{name}.v").is_file(), name
+    used = {c for c, _, _ in read_verilog(NETLIST).instances}
+    assert set(LOGIC) <= used, set(LOGIC) - used
 
 
 # --- current-mode cells as LEF blocks (issue 11) --------------------------------------

@@ -28,7 +28,7 @@ PAIRS = [("fascil_inv_x1", "sg13g2_inv_1"), ("fascil_inv_x4", "sg13g2_inv_4"),
          ("fascil_tiehi", "sg13g2_tiehi"), ("fascil_tielo", "sg13g2_tielo"),
          ("fascil_fill1", "sg13g2_fill_1"), ("fascil_fill2", "sg13g2_fill_2"),
          ("fascil_fill4", "sg13g2_fill_4"), ("fascil_fill8", "sg13g2_fill_8"),
-         ("fascil_tap", None)]
+         ("fascil_tap", None), ("fascil_dlatch_x1", "sg13g2_dlhq_1")]
 #: the table point: input slew 0.1 ns; load 5 fF (x1 cells) / 20 fF (x4 cells), the
 #: middle point of our tables (fascil/sim/char_rowcells.py SLEWS, LOADS)
 SLEW_NS = 0.1
@@ -209,6 +209,8 @@ def figures(lib: Library, name: str, drive: int) -> Figures:
         f.cin_ff = float(ins[0].attrs["capacitance"]) * lib.cap_f * 1e15
     for p in pins:
         for tm in p.sub("timing"):
+            if tm.attrs.get("timing_type", "combinational") != "combinational":
+                continue       # a latch's D -> Q here; CLK -> Q in latch_figures
             for key in ("cell_rise", "cell_fall"):
                 tab = tm.sub(key)
                 if not tab:
@@ -219,6 +221,50 @@ def figures(lib: Library, name: str, drive: int) -> Figures:
                 setattr(f, "rise_ps" if key == "cell_rise" else "fall_ps",
                         v * lib.time_s * 1e12)
     return f
+
+
+@dataclass
+class LatchFigures:
+    cell: str
+    enable: str
+    cin_en_ff: float
+    clkq_rise_ps: float
+    clkq_fall_ps: float
+    #: setup / hold (ps) against the closing enable edge: (D rising, D falling)
+    setup_ps: tuple[float, float]
+    hold_ps: tuple[float, float]
+
+
+def latch_figures(lib: Library, name: str, drive: int) -> LatchFigures:
+    """Enable -> Q delay at (SLEW_NS, LOAD_PF), enable pin capacitance, setup and hold
+    at enable slew = D slew = SLEW_NS, from a cell with a latch group."""
+    c = lib.cell(name)
+    latch = c.sub("latch")
+    if not latch:
+        raise ValueError(f"{name}: no latch group")
+    en = latch[0].attrs["enable"]
+    data = latch[0].attrs["data_in"]
+    pins = {p.args[0]: p for p in c.sub("pin")}
+    x = SLEW_NS * 1e-9 / lib.time_s
+    delay, cons = {}, {}
+    for p in pins.values():
+        for tm in p.sub("timing"):
+            kind = tm.attrs.get("timing_type")
+            if tm.attrs.get("related_pin") != en:
+                continue
+            if kind == "rising_edge":
+                for key in ("cell_rise", "cell_fall"):
+                    i1, i2, vals = lib.table(tm.sub(key)[0])
+                    delay[key] = lookup(i1, i2, vals, x, LOAD_PF[drive] * 1e-12 / lib.cap_f)
+            elif kind in ("setup_falling", "hold_falling") and p.args[0] == data:
+                for key in ("rise_constraint", "fall_constraint"):
+                    i1, i2, vals = lib.table(tm.sub(key)[0])
+                    cons[(kind, key)] = lookup(i1, i2, vals, x, x)
+    ps = lib.time_s * 1e12
+    pair = lambda k: (cons[(k, "rise_constraint")] * ps, cons[(k, "fall_constraint")] * ps)
+    return LatchFigures(name, en, float(pins[en].attrs["capacitance"]) * lib.cap_f * 1e15,
+                        delay["cell_rise"] * ps, delay["cell_fall"] * ps,
+                        pair("setup_falling"), pair("hold_falling"))
 
 
 def _n(v: float | None, fmt: str) -> str:
@@ -243,6 +289,18 @@ def report(ours_path: Path = OURS, kit_path: Path = KIT_LIB) -> str:
             f"{_n(a.rise_ps, '.1f')} / {_n(b.rise_ps if b else None, '.1f')} | "
             f"{_n(a.fall_ps, '.1f')} / {_n(b.fall_ps if b else None, '.1f')} | "
             f"{_n(a.leak_nw, '.3f')} / {_n(b.leak_nw if b else None, '.3f')} |")
+    latch_rows = []
+    for mine, theirs in PAIRS:
+        if not theirs or not ours.cell(mine).sub("latch"):
+            continue
+        a, b = latch_figures(ours, mine, 1), latch_figures(kit, theirs, 1)
+        latch_rows.append(
+            f"| {mine} ({a.enable}) | {theirs} ({b.enable}) | "
+            f"{a.cin_en_ff:.2f} / {b.cin_en_ff:.2f} | "
+            f"{a.clkq_rise_ps:.1f} / {b.clkq_rise_ps:.1f} | "
+            f"{a.clkq_fall_ps:.1f} / {b.clkq_fall_ps:.1f} | "
+            f"{a.setup_ps[0]:.1f}, {a.setup_ps[1]:.1f} / {b.setup_ps[0]:.1f}, {b.setup_ps[1]:.1f} | "
+            f"{a.hold_ps[0]:.1f}, {a.hold_ps[1]:.1f} / {b.hold_ps[0]:.1f}, {b.hold_ps[1]:.1f} |")
     lines = [
         "# Row cells: Fascil against the kit's standard cells (typ)",
         "",
@@ -267,6 +325,23 @@ def report(ours_path: Path = OURS, kit_path: Path = KIT_LIB) -> str:
         "row), so a cell of the same function takes more area; the fill cells show the",
         "pure height ratio.  The tie cells have no timing arc in either library.",
     ]
+    if latch_rows:
+        lines += [
+            "",
+            "## Latches (transparent while the enable is high)",
+            "",
+            "The table above gives the latch's D -> Q delay (transparent).  Here: the",
+            f"enable pin's capacitance, enable -> Q (rising enable) at slew {SLEW_NS:g} ns and",
+            f"{LOAD_PF[1] * 1e3:g} fF, and setup / hold of D against the falling enable at enable",
+            f"slew = D slew = {SLEW_NS:g} ns (each: D rising, D falling).  Ours from our",
+            "criterion (`fascil/sim/char_rowcells.py`: captured value within 10 % of its rail,",
+            "held value never 10 % off), the kit's from its own characterisation.",
+            "",
+            "| ours (enable) | kit (enable) | C_en fF | en->Q rise ps | en->Q fall ps "
+            "| setup ps (D rise, fall) | hold ps (D rise, fall) |",
+            "|---|---|---|---|---|---|---|",
+            *latch_rows,
+        ]
     return "\n".join(lines) + "\n"
 
 

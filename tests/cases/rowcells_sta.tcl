@@ -7,11 +7,21 @@ link_design rowcells_sta
 foreach inst [get_cells *] {
   puts "linked [get_full_name $inst] [get_property [get_lib_cells -of_objects $inst] full_name]"
 }
-create_clock -name vclk -period 5
-set_input_delay 0 -clock vclk [get_ports din]
-set_output_delay 0 -clock vclk [get_ports dout]
-set_input_transition 0.05 [get_ports din]
-set_load 0.01 [get_ports dout]
-report_checks -path_delay max -fields {slew cap input_pins} -digits 4
-report_checks -path_delay min -digits 4
+# one clock: the latch u7 is transparent in its high phase (0 .. 2.5 ns) and closes
+# at its falling edge; din/dout are timed against it too
+create_clock -name clk -period 5 [get_ports clk]
+set_input_delay 0 -clock clk [get_ports din]
+set_output_delay 0 -clock clk [get_ports {dout lq}]
+set_input_transition 0.05 [get_ports {din clk}]
+set_load 0.01 [get_ports {dout lq}]
+puts "=== din -> dout"
+report_checks -from [get_ports din] -to [get_ports dout] -path_delay max -fields {slew cap input_pins} -digits 4
+report_checks -from [get_ports din] -to [get_ports dout] -path_delay min -digits 4
+puts "=== latch setup (u7/D against the falling clk)"
+report_checks -to [get_pins u7/D] -path_delay max -fields {slew cap input_pins} -digits 4
+puts "=== latch hold (u7/D)"
+report_checks -to [get_pins u7/D] -path_delay min -digits 4
+puts "=== through the latch (u7/Q -> lq)"
+report_checks -through [get_pins u7/Q] -to [get_ports lq] -path_delay max -fields {slew cap input_pins} -digits 4
+puts "=== end"
 exit

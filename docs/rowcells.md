@@ -16,9 +16,10 @@ no generator library); every number comes from `fascil.tech` / `fascil.template`
 | `fascil_tielo` | 4 | diode PMOS holds the NMOS gate high; NMOS ties L to VSS | L |
 | `fascil_tap` | 3 | ptap (pSD) joined to VSS along the bottom, ntap strip joined to VDD in the NWell band | VDD, VSS |
 | `fascil_fill{1,2,4,8}` | 1, 2, 4, 8 | rails and NWell only | VDD, VSS |
+| `fascil_dlatch_x1` | 11 | D-latch, transparent while CLK is high: 14 devices, N 0.74/0.13, P 1.00/0.13 (see below) | D, CLK (Metal1), Q (Metal2 track) |
 
 PCells (registered by `fascil/cmos/pcells.py`): `inv(drive=1|4)`, `buf(drive=1|4)`,
-`tiehi`, `tielo`, `tap`, `fill(sites=1|2|4|8)`.  Verilog models in `verilog/`.
+`tiehi`, `tielo`, `tap`, `fill(sites=1|2|4|8)`, `dlatch(drive=1)`.  Verilog models in `verilog/`.
 
 ## Layout scheme
 
@@ -40,6 +41,93 @@ PCells (registered by `fascil/cmos/pcells.py`): `inv(drive=1|4)`, `buf(drive=1|4
   over its fingers, and Metal1 — the input pin, or a line to the Via1 of its driving
   column (buffer internal node, tie-cell diode).
 
+## The D-latch `fascil_dlatch_x1` (issue 10)
+
+Circuit (`cdl/fascil_dlatch_x1.cdl`, thesis Figure 3.25: two inverters and two
+transmission gates), transparent while CLK is high, holding while CLK is low:
+
+    CLK -> CLKN (clock inverter, inside the cell)     D -> Dn (input inverter)
+    TG1: Dn - X, on while CLK is high (NMOS gate CLK, PMOS gate CLKN)
+    X -> XB (I1), XB -> fb (I2), TG2: fb - X, on while CLK is low (NMOS CLKN, PMOS CLK)
+    X -> Q (I3, output inverter): Q = D while transparent
+
+Decisions: **Q only, buffered** (I3 drives the load, so the storage loop X/XB never
+sees it; no QN — a second output would either load the loop or cost two more devices,
+and nothing in the project asks for it; the kit's `sg13g2_dlhq_1` is Q-only too).
+**D through an input inverter**: D is then a gate input like every other row-cell
+input (Liberty input capacitance, no kick-back from the storage node into the D net),
+and Q = not X = D needs no further inversion.  14 devices, all N 0.74/0.13 and
+P 1.00/0.13.
+
+**P/N sizing for a mid-supply trip.**  In SG13G2 the lv PMOS is nearly as strong as
+the NMOS: the thesis' P/N = 2 puts the trip above VDD/2.  `make latch-trip`
+(`fascil.sim.char_rowcells --trip`, ngspice DC sweep of one inverter, 1 mV steps):
+
+| wn / wp (um) | P/N | trip tt (V, % of 1.2 V) | trip ss (V, % of 1.08 V) |
+|---|---|---|---|
+| 0.74 / 0.74 | 1.00 | 0.5841 (48.7 %) | 0.5264 (48.7 %) |
+| 0.74 / 0.9 | 1.22 | 0.5943 (49.5 %) | 0.5353 (49.6 %) |
+| 0.74 / 0.95 | 1.28 | 0.5971 (49.8 %) | 0.5377 (49.8 %) |
+| 0.74 / 1 | 1.35 | 0.5997 (50.0 %) | 0.5400 (50.0 %) |
+| 0.74 / 1.05 | 1.42 | 0.6022 (50.2 %) | 0.5422 (50.2 %) |
+| 0.74 / 1.12 | 1.51 | 0.6055 (50.5 %) | 0.5450 (50.5 %) |
+| 0.74 / 1.48 | 2.00 | 0.6195 (51.6 %) | 0.5571 (51.6 %) |
+
+P/N = 1.00/0.74 = 1.35 switches at 0.5997 V at tt (VDD/2 = 0.600 V) and at 50.0 % of
+VDD at ss too; the test suite re-simulates the tt point (within 5 mV of VDD/2) and
+checks the CDL's widths against the generator's.
+
+**Layout** (11 sites, 5.28 × 7.56 µm; generator `RowSpec` extended, the other cells
+unchanged — their LEF is byte-identical): one strip with one diffusion break
+(`BREAK`: the Activ ends, the columns keep the contacted pitch, Activ space 0.21):
+
+    Q |X| VSS |X| XB  (break)  VSS |XB| fb |CLKN/CLK| X |CLK/CLKN| Dn |D| VSS |CLK| CLKN
+
+A transmission gate is a *split gate* `(NMOS net, PMOS net)`: two poly fingers at one
+x, the NMOS one ending at its net's level, the PMOS one starting at its net's level
+above it.  The gate levels are given explicitly (`stack`, bottom to top, two Metal1
+tracks apart): CLKN, CLK, CLKN, X, XB + D.  CLK's level joins the PMOS finger of TG2
+and the NMOS finger of TG1 with one poly bar (and the clock inverter's finger by
+Metal1); CLKN sits on two levels, below and above CLK, both reaching its Metal2 line;
+XB and D share the top level side by side (the generator refuses overlapping nets on
+a level, split gates whose PMOS level is not above the NMOS one, and more).  Q is the
+Metal2 on the track x = 0.48; D's Metal1 pin reaches over the VSS column beside it
+(`pin_access`), where no Metal2 runs, so that a router's Via1 lands clear of the Dn
+and CLKN lines; CLK's Metal1 line crosses that column anyway.
+
+**Liberty** (`make char-rowcells`, same kpex netlist and benches as the other cells):
+`latch (IQ, IQN) { enable : "CLK"; data_in : "D"; }`, `function : "IQ"`;
+D -> Q (combinational, positive unate, measured transparent: CLK held high) and
+CLK -> Q (rising_edge, non unate: D set while opaque, CLK rises), both 5 × 5 slew ×
+load; setup_falling / hold_falling on D against CLK, rise and fall constraints over
+CLK slew × D slew (0.01, 0.1, 0.6 ns), each by bisection to 1 ps.  **Criterion**
+(10 % of VDD): setup = the latest D edge (50 %) before CLK's falling 50 % point whose
+new value Q reaches within 10 % of the rail and still holds 1 ns before the end of the
+3 ns window; hold = the earliest D edge after the falling CLK (negative: before it)
+that never moves the held Q by 10 % of VDD or more.  Pin caps from the sources'
+charge; internal power of Q per edge for D and CLK, of CLK edges that leave Q alone
+and of D edges while opaque (`when : "!CLK"`), a full cycle split evenly; leakage in
+six states (`when` over D, CLK, Q) from one transient that closes the latch into each
+held state.  Constraint trials run with a 2 ps step (pass/fail on the settled Q; the
+D and CLK edges are PWL breakpoints), the delay benches with 0.5 ps.
+
+From the committed Liberty files (`make char-rowcells`; figures at slew 0.1 ns and
+5 fF, constraints at CLK slew = D slew = 0.1 ns; read with `fascil.views.libcompare`,
+the tt row is also in `reports/row_cells.md` next to the kit's `sg13g2_dlhq_1`):
+
+| corner | D->Q rise / fall | CLK->Q rise / fall | setup D rise / fall | hold D rise / fall | C_D / C_CLK | leakage |
+|---|---|---|---|---|---|---|
+| tt (1.20 V, 27 °C) | 149.6 / 176.6 ps | 135.5 / 176.5 ps | 151.4 / 123.1 ps | −117.2 / −96.7 ps | 4.25 / 7.60 fF | 0.318 nW |
+| ss (1.08 V, 125 °C) | 218.8 / 259.3 ps | 196.0 / 259.3 ps | 202.2 / 173.8 ps | −157.2 / −132.8 ps | 4.07 / 7.32 fF | 1.710 nW |
+
+CLK drives three gates (clock inverter, TG1's NMOS, TG2's PMOS), hence its 7.6 fF
+against the kit's 2.3 fF (the kit buffers its GATE input); the kit's cell also has a
+min_pulse_width on GATE, ours has none yet.
+
+OpenSTA (`tests/cases/rowcells_sta.*`) times din -> u7/D against the falling clk with
+the library setup time and a path through u7/Q to lq; the routed block
+(`tests/cases/block.v`, `make block`) holds one latch (D = n1, CLK = input `en`).
+
 ## Checks (`tests/test_rowcells.py`, `tests/test_rowcells_views.py`)
 
 * kit DRC (`run_drc.py --no_density`, no rule skipped): the tap cell and fill2/4/8 alone;
@@ -59,9 +147,18 @@ PCells (registered by `fascil/cmos/pcells.py`): `inv(drive=1|4)`, `buf(drive=1|4
   to its Liberty cell) and reports the path buf_x1 → inv_x1 → inv_x4 → buf_x4 with a
   finite arrival (tie, tap and fill cells have no timing arc).  The routed block is
   timed too (`docs/block.md`).
+* the latch: its CDL's device widths are the generator's and an inverter of them trips
+  within 5 mV of VDD/2 at tt; the CDL simulated in ngspice latches (transparent, holds
+  against D toggling, takes D again); the generator's strip has the CDL's devices; bad
+  split gates / shared levels / pin reach are refused; the Liberty latch group, its
+  arcs and 3 × 3 constraints (setup + hold > 0 everywhere); OpenSTA times din → u7/D
+  (time borrowing against the falling clk, library setup and hold) and u7/Q → lq;
+  the Verilog model passes `tests/cases/fascil_dlatch_tb.v` (Icarus); the block
+  netlist uses every logic row cell.
 * `make row-cells-report` → `reports/row_cells.md`: area, input capacitance, delay at
   slew 0.1 ns / load 5 fF (x1) or 20 fF (x4) and leakage of our cells against the kit's
-  (sg13g2_inv_1/4, buf_1/4, tiehi/lo, fill_1…8) from the two typ Liberty files
+  (sg13g2_inv_1/4, buf_1/4, tiehi/lo, fill_1…8, dlhq_1 with its own latch table) from
+  the two typ Liberty files
   (`fascil/views/libcompare.py`); tested to regenerate identically.
 
 ## Views
@@ -74,7 +171,8 @@ PCells (registered by `fascil/cmos/pcells.py`): `inv(drive=1|4)`, `buf(drive=1|4
   CORE TIELOW / CORE WELLTAP / CORE SPACER.
 * `make char-rowcells` → `lib/fascil_rowcells_tt.lib` (tt, 1.20 V, 27 °C) and
   `lib/fascil_rowcells_ss.lib` (ss, 1.08 V, 125 °C) (`fascil/sim/char_rowcells.py`,
-  about 1–2 minutes on 12 cores): kpex 2.5D (mode CC) netlists of each cell between taps
+  about 1–2 minutes on 12 cores for the combinational cells; with the latch 16.5 minutes
+  with `JOBS=3`, most of it the setup/hold bisections): kpex 2.5D (mode CC) netlists of each cell between taps
   (the Liberty header names the netlist used per cell; a failed extraction stops the
   run with an error, never falls back to the schematic — tested with a failing kpex),
   ngspice benches over input slew (0.01 … 0.6 ns, 20–80 %) × load

@@ -22,7 +22,21 @@ Liberty files; do not edit by hand.  Each cell: **ours / kit's**.
 | fascil_fill4 | sg13g2_fill_4 | 14.515 / 7.258 (2.00) | — / — | — | — / — | — / — | — / 0.000 |
 | fascil_fill8 | sg13g2_fill_8 | 29.030 / 14.515 (2.00) | — / — | — | — / — | — / — | — / 0.000 |
 | fascil_tap | (none: no tap cell in the kit's library) | 10.886 / — (—) | — / — | — | — / — | — / — | — / — |
+| fascil_dlatch_x1 | sg13g2_dlhq_1 | 39.917 / 30.845 (1.29) | 4.25 / 2.28 | 5 fF | 149.6 / 223.0 | 176.6 / 200.5 | 0.318 / 0.369 |
 
 Our cells are 7.56 µm tall (the current-mode template, twice the kit's 3.78 µm
 row), so a cell of the same function takes more area; the fill cells show the
 pure height ratio.  The tie cells have no timing arc in either library.
+
+## Latches (transparent while the enable is high)
+
+The table above gives the latch's D -> Q delay (transparent).  Here: the
+enable pin's capacitance, enable -> Q (rising enable) at slew 0.1 ns and
+5 fF, and setup / hold of D against the falling enable at enable
+slew = D slew = 0.1 ns (each: D rising, D falling).  Ours from our
+criterion (`fascil/sim/char_rowcells.py`: captured value within 10 % of its rail,
+held value never 10 % off), the kit's from its own characterisation.
+
+| ours (enable) | kit (enable) | C_en fF | en->Q rise ps | en->Q fall ps | setup ps (D rise, fall) | hold ps (D rise, fall) |
+|---|---|---|---|---|---|---|
+| fascil_dlatch_x1 (CLK) | sg13g2_dlhq_1 (GATE) | 7.60 / 2.28 | 135.5 / 197.1 | 176.5 / 206.0 | 151.4, 123.1 / 118.3, 44.7 | -117.2, -96.7 / -108.6, -35.6 |
