@@ -65,6 +65,9 @@ CELLS: list[Entry] = [
     # divider tail-current variants (issue 6: toggle rate and sensitivity per variant)
     Entry("cml_div2_500u", "cml_div2", {"i_tail_ua": 500}, cdl="cml_div2_500u.cdl"),
     Entry("cml_div2_2000u", "cml_div2", {"i_tail_ua": 2000}, cdl="cml_div2_2000u.cdl"),
+    # CMOS row D-latch (issue 10 item 2, docs/rowcells.md)
+    Entry("fascil_dlatch_x1", "dlatch", {"drive": 1}, cdl="fascil_dlatch_x1.cdl",
+          tapless=True),
 ]
 
 TAP_CELL = "fascil_tap"
