@@ -30,7 +30,7 @@ def test_cdl_sizes_follow_the_sizing(entry):
     fam, levels = FAMILY[entry.pcell]
     res = entry.params.get("res", "rppd")
     dev = cml.devices(entry.params["i_tail_ua"] * 1e-6, res,
-                      max_wf=cml._fit(fam, levels, res))
+                      max_wf=cml._fit(fam, levels, res), clocked=fam == "latch")
     got = _cdl_devices(entry.cdl_path)
     sw = (dev.switch.w, dev.switch.l, dev.switch.ng)
     tail = (dev.tail.w, dev.tail.l, dev.tail.ng)
@@ -145,3 +145,50 @@ def test_fold_refuses_what_it_cannot_draw():
     with pytest.raises(ValueError, match="only rsil loads are folded"):
         rl.draw_folded(cv, rl.plan("rppd", 1.0, l=2.0, segments=2, i_ma=1.0), 0.0, 6.0, {},
                        7.4, 0.26)
+
+
+# --- ptap ring: contact rows drawn as arrays (linear time), same contacts -------------------
+def test_ring_contacts_are_arrays_at_the_row_positions(tmp_path, monkeypatch):
+    """draw_ring adds each contact row as one array (PDKMaster merges every added shape
+    into the net's shapes: one call per contact was quadratic), and the arrays put a
+    contact exactly where the one-by-one rows did (_contact_centres, gaps skipped)."""
+    import klayout.db as kdb
+    from fascil import tech as t
+    from fascil.layout import Canvas, export_gds
+    from fascil.primitives import guardring as gr
+
+    calls = []
+    orig = Canvas.via
+
+    def counting(self, net, via, x, y, **kw):
+        if via is t.Cont:
+            calls.append((x, y, kw.get("columns", 1), kw.get("rows", 1)))
+        return orig(self, net, via, x, y, **kw)
+
+    monkeypatch.setattr(Canvas, "via", counting)
+    cv = Canvas.new("ringprobe", ["VSS"])
+    gaps = [(40.0, 41.0), (41.4, 42.4), (150.0, 152.0)]
+    ring = gr.draw_ring(cv, (0.0, 0.0, 300.0, 6.0), "p", "VSS", top_gaps=gaps)
+    assert len(calls) <= 2 + 4 + 2, calls          # bottom, top in runs, left, right
+    assert sum(c * r for _x, _y, c, r in calls) > 1500
+    gds = tmp_path / "ring.gds"
+    export_gds(cv.cell, gds)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    li = ly.find_layer(*t.gds_layers[t.Cont.name])
+    got = sorted((round(b.center().x), round(b.center().y)) for b in
+                 (p.bbox() for p in kdb.Region(ly.cell("ringprobe").begin_shapes_rec(li)).each()))
+    # expected: the one-by-one positions of the rows and columns
+    X0, Y0, X1, Y1 = ring.outer
+    enc, cw = gr._ENC_ACT, gr._CW
+    half = cw / 2 + t.enclosure(t.Cont, t.Metal1, top=True)[1]
+    sp = max(s for _w, s in [(0, t.Metal1.min_space), *t.Metal1.space_table] if s < 0.5)
+    keep = [(g0 - sp, g1 + sp) for g0, g1 in gaps]
+    yb, yt = Y0 + gr.RING_ACT_W / 2, Y1 - gr.RING_ACT_W / 2
+    want = [(x, yb) for x in gr._contact_centres(X0 + enc, X1 - enc)]
+    want += [(x, yt) for x in gr._contact_centres(X0 + enc, X1 - enc)
+             if all(x + half <= k0 or x - half >= k1 for k0, k1 in keep)]
+    for xc in (X0 + gr.RING_ACT_W / 2, X1 - gr.RING_ACT_W / 2):
+        want += [(xc, y) for y in gr._contact_centres(0.0 - enc + t.Cont.min_space,
+                                                       6.0 + enc - t.Cont.min_space)]
+    assert got == sorted((round(x * 1000), round(y * 1000)) for x, y in want)

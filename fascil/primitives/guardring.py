@@ -218,6 +218,20 @@ def _contact_centres(lo: float, hi: float) -> list[float]:
     return [snap(lo + off + _CW / 2 + i * pitch) for i in range(n)]
 
 
+def _runs(centres: list[float]) -> list[list[float]]:
+    """Split contact centres into runs at the contact pitch: each run is drawn as one
+    contact array (one shape per layer; PDKMaster merges every added shape into the
+    net's shapes, so adding the contacts one by one costs quadratic time)."""
+    pitch = _CW + _CS
+    runs: list[list[float]] = []
+    for c in centres:
+        if runs and abs(c - runs[-1][-1] - pitch) < G / 2:
+            runs[-1].append(c)
+        else:
+            runs.append([c])
+    return runs
+
+
 @dataclass(frozen=True)
 class Ring:
     kind: str
@@ -262,15 +276,17 @@ def draw_ring(cv: Canvas, inner, kind: str = "p", net: str | None = None,
         return all(x + c_half <= k0 or x - c_half >= k1 for k0, k1 in keep_out)
 
     for yc, gaps in ((snap(Y0 + a / 2), False), (snap(Y1 - a / 2), True)):
-        for x in _contact_centres(X0 + _ENC_ACT, X1 - _ENC_ACT):
-            if not gaps or clear(x):
-                cv.via(net, t.Cont, x, yc, **vkw)
+        xs = [x for x in _contact_centres(X0 + _ENC_ACT, X1 - _ENC_ACT)
+              if not gaps or clear(x)]
+        for run in _runs(xs):
+            cv.via(net, t.Cont, snap((run[0] + run[-1]) / 2), yc, columns=len(run), **vkw)
     # ... left/right columns keep Cont.min_space from the corner contacts
     lo = iy0 - _ENC_ACT + _CS
     hi = iy1 + _ENC_ACT - _CS
+    ys = _contact_centres(lo, hi)
     for xc in (snap(X0 + a / 2), snap(X1 - a / 2)):
-        for y in _contact_centres(lo, hi):
-            cv.via(net, t.Cont, xc, y, **vkw)
+        for run in _runs(ys):
+            cv.via(net, t.Cont, xc, snap((run[0] + run[-1]) / 2), rows=len(run), **vkw)
     # Metal1: a closed rectangular loop, sides running over the corners
     m0, m1 = _M1_INSET, RING_M1_W
     cv.rect(net, t.Metal1, X0 + m0, Y0 + m0, X1 - m0, Y0 + m0 + m1)
