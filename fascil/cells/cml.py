@@ -22,7 +22,9 @@ instead of Metal1.
 
 Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
 the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width and a whole number of fingers, the load resistor
+the switching pair's finger width; the latches' clocked tails the finger count sized by
+simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
+width in whole fingers; the load resistor
 is widened until its head contacts carry the tail current).
 """
 from __future__ import annotations
@@ -40,6 +42,7 @@ from ..primitives.diffpair import pair_strip
 from ..primitives.mosrow import (M1_BUS_PITCH, M1_BUS_W, M2_BUS_PITCH, M2_BUS_W, Finger, MosRow, Strip,
                                  gate_offset)
 from ..sizing import size_cml
+from ..sizing.tailfit import tail_fingers
 from ..sizing.method import MosSize as Mos
 from ..template import (M1_WIDE_SPACE, BIAS_NET, BIAS_Y, HEIGHT, RAIL_IN, RING_ACT_W, RING_INSET,
                         RING_M1_W, RING_TOP, SITE_W)
@@ -130,25 +133,46 @@ def load_width(i_tail: float, kind: str) -> float:
     return w
 
 
-def devices(i_tail: float, res: str = "rppd", v_sw: float | None = None,
-            gain: float = GAIN, max_wf: float | None = None) -> Devices:
-    """Sizes for one stage; ``max_wf`` caps the finger width (the row must fit the
-    template: see :func:`max_finger_w`), keeping the sized total W or more.  ``v_sw``
-    defaults to the load type's swing (:data:`SWING`).  The load is the sizing's:
-    rppd must come out as one segment (it stands upright), rsil as two or more (it is
-    folded) no wider than the fold allows (:func:`fold_room`)."""
+def latch_sizing(i_tail: float, res: str = "rppd", v_sw: float | None = None,
+                 gain: float = GAIN, max_wf: float | None = None):
+    """(sizing, drawn switching pair) of a stage: the pair re-fingered to at most
+    ``max_wf`` (default: the latch row's cap, :data:`MAX_WF`)."""
     if res not in SWING:
         raise ValueError(f"res={res!r}: must be one of {', '.join(RES_KINDS)}")
     sw_def, v_clk = SWING[res]
     v_sw = sw_def if v_sw is None else v_sw
+    max_wf = _fit("latch", 6, res) if max_wf is None else max_wf
     sz = size_cml(i_tail, v_sw, gain, res, res_w=load_width(i_tail, res), v_clk=v_clk)
     sw = Mos(sz.m_switch.w, sz.m_switch.l, sz.m_switch.ng)
-    if max_wf is not None and sw.wf > max_wf + 1e-9:
+    if sw.wf > max_wf + 1e-9:
         ng = math.ceil(sz.m_switch.w / max_wf - 1e-9)
         wf = math.ceil(round(sz.m_switch.w / ng / 0.01, 6)) * 0.01
         sw = Mos(round(ng * wf, 6), sw.l, ng)
+    return sz, sw
+
+
+def devices(i_tail: float, res: str = "rppd", v_sw: float | None = None,
+            gain: float = GAIN, max_wf: float | None = None, clocked: bool = False) -> Devices:
+    """Sizes for one stage; ``max_wf`` caps the finger width (the row must fit the
+    template: see :func:`max_finger_w`), keeping the sized total W or more.  ``v_sw``
+    defaults to the load type's swing (:data:`SWING`).  The load is the sizing's:
+    rppd must come out as one segment (it stands upright), rsil as two or more (it is
+    folded) no wider than the fold allows (:func:`fold_room`).
+
+    The tail gets the row's finger width.  A constant tail (buffer, ``clocked`` False)
+    gets the sizing's width in whole fingers; the latches' clocked tails (``clocked``)
+    get the finger count sized by simulation at that finger width
+    (:func:`fascil.sizing.tailfit.tail_fingers`, docs/sizing.md): narrow fingers carry
+    less current per um at the mirror's V_bias."""
+    if res not in SWING:
+        raise ValueError(f"res={res!r}: must be one of {', '.join(RES_KINDS)}")
+    sz, sw = latch_sizing(i_tail, res, v_sw, gain,
+                          max_wf=math.inf if max_wf is None else max_wf)
     wf = sw.wf
-    n_tail = max(1, round(sz.m_tail.w / wf))
+    if clocked:
+        n_tail = tail_fingers(i_tail, res, sz.m_tail.w, wf)
+    else:
+        n_tail = max(1, round(sz.m_tail.w / wf))
     tail = Mos(round(n_tail * wf, 6), sz.m_tail.l, n_tail)
     seg, w = sz.load.segments, sz.load.w
     if res == "rppd" and seg != 1:
@@ -487,7 +511,7 @@ LATCH_NETS = {"D": "D", "DN": "DN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "Q
 def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """SCFL D-latch, clocked tails: transparent while CK is high (Q follows D)."""
     check_params(i_tail_ua, res)
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
+    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res), clocked=True)
     name = name or f"cml_dlatch_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
     row, heads, right = _latch_stage(b, dev, _first_x(0), LATCH_NETS, "")
@@ -568,7 +592,7 @@ def cml_dff(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
     """Master-slave D flip-flop of two clocked-tail latches: Q takes D at the rising
     edge of CK (CK/CKN differential)."""
     check_params(i_tail_ua, res)
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
+    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res), clocked=True)
     name = name or f"cml_dff_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
     mrow, srow, right = _ms_stages(b, dev, 0)
@@ -589,7 +613,7 @@ def cml_div2(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) 
     """Static divide-by-2 (thesis Fig. 3.10): the master-slave flip-flop with its
     inverted output fed back (Q -> DN, QN -> D); Q/QN toggle at each rising CK edge."""
     check_params(i_tail_ua, res)
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res))
+    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res), clocked=True)
     name = name or f"cml_div2_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["CK", "CKN", "Q", "QN"])
     # the master's D/DN are the slave's QN/Q: rename before drawing

@@ -110,9 +110,10 @@ def current_mode_cells() -> list[str]:
 @lru_cache(maxsize=None)
 def sizes(i_tail: float, res: str):
     """The sizing the cells are drawn from (fascil.cells.cml.devices)."""
-    from ..cells.cml import GAIN, V_SW, load_width
+    from ..cells.cml import GAIN, SWING, load_width
     from ..sizing import size_cml
-    return size_cml(i_tail, V_SW, GAIN, res, res_w=load_width(i_tail, res))
+    v_sw, v_clk = SWING[res]         # rsil cells swing 0.25 V with a 0.30 V clock
+    return size_cml(i_tail, v_sw, GAIN, res, res_w=load_width(i_tail, res), v_clk=v_clk)
 
 
 # --- required swing --------------------------------------------------------------------------

@@ -417,6 +417,49 @@ def report(runs: list[tuple[CmlSizes, dict]], elapsed: float) -> str:
     return "\n".join(L) + "\n"
 
 
+#: drawn latches in the report's clocked-tail section: (I_tail [uA], load) of the
+#: catalogue's latch-family cells (fascil/catalog.py)
+DRAWN_LATCHES = ((500, "rppd"), (1000, "rppd"), (2000, "rppd"), (1000, "rsil"))
+
+
+def clocked_tail_section() -> list[str]:
+    """The drawn latches (pairs and clocked tails at the row's finger width) against the
+    sized latch, DC at tt and ss: the old count (the sizing's tail width in whole
+    fingers) and the simulated count of fascil.sizing.tailfit."""
+    from ..cells import cml
+    from . import tailfit
+    L = ["## Clocked tails as drawn (narrow fingers)", "",
+         "The latch cells draw every finger of their row at one width (about 0.94 um, "
+         "fascil.cells.cml.MAX_WF), the mirror reference has ~2.3 um fingers. Same DC bench "
+         "as the latch above (clock high = V(nbias)), track and hold, with the drawn pairs "
+         "and tails: `width rule` = the sizing's tail width in whole fingers (what the "
+         "cells drew before), `fit` = the count of fascil.sizing.tailfit "
+         "(data/latch_tail_fit.csv, `make nmos-table`): the smallest count whose latch "
+         "swings at least as much as the sized latch (table devices) in both states at tt "
+         "and ss. I = tail current of the conducting clocked tail.", "",
+         "| drawn latch | tails | fingers x wf [um] | corner | I track [uA] | I hold [uA] | swing track [V] | swing hold [V] |",
+         "|---|---|---|---|---|---|---|---|"]
+    for ua, res in DRAWN_LATCHES:
+        sz, sw = cml.latch_sizing(ua * 1e-6, res)
+        n_fit = cml.devices(ua * 1e-6, res, max_wf=cml._fit("latch", 6, res),
+                            clocked=True).tail.ng
+        n_old = max(1, round(sz.m_tail.w / sw.wf))
+        variants = [("sized", sz), ("old", tailfit.drawn(sz, sw, n_old)),
+                    ("fit", tailfit.drawn(sz, sw, n_fit))]
+        ops = tailfit.latch_ops(variants, where=f"report/{res}_{ua}")
+        for tag, s in variants:
+            what = {"sized": "sized (table devices)", "old": "width rule",
+                    "fit": "fit"}[tag]
+            dims = f"{s.m_clk.ng} x {s.m_clk.wf:g}"
+            for cn in tailfit.FIT_CORNERS:
+                tr, ho = ops[(tag, cn)]
+                it = [max(d.ids for d in o.devs if "clocked tail" in d.role) for o in (tr, ho)]
+                L.append(f"| {res} {ua / 1000:g} mA | {what} | {dims} | {cn} | "
+                         f"{it[0] * 1e6:.1f} | {it[1] * 1e6:.1f} | {tr.swing:.3f} | "
+                         f"{ho.swing:.3f} |")
+    return L + [""]
+
+
 def main(argv: list[str] | None = None) -> int:
     t0 = time.time()
     runs = []
@@ -424,9 +467,12 @@ def main(argv: list[str] | None = None) -> int:
         sz = size_cml(**var)
         tag = f"{sz.i_tail * 1e3:g}mA_{sz.res_type}"
         runs.append((sz, simulate(sz, tag=tag, study3=(k == 1))))
+    tails = clocked_tail_section()
     elapsed = time.time() - t0
     REPORT.parent.mkdir(parents=True, exist_ok=True)
-    REPORT.write_text(report(runs, elapsed))
+    text = report(runs, elapsed)
+    head, sep, rest = text.partition("\n## Variant ")
+    REPORT.write_text(head + "\n".join(tails) + sep + rest)
     bad = [v for _, out in runs for v in violations(out["ops"])]
     print(f"wrote {REPORT.relative_to(REPO)} in {elapsed:.1f} s; "
           f"{len(bad)} saturation violation(s)")

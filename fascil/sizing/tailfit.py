@@ -1,0 +1,189 @@
+"""Clocked-tail finger count of the drawn latches, sized by simulation.
+
+The sizing method gives the clocked tails a total width ``m_tail.w`` read from the
+gm/ID table, which is taken on 2 um fingers.  The latch cells draw every finger of
+their row at one width, about 0.94 um (``fascil.cells.cml.MAX_WF``), and at the
+mirror's V_bias (the clock-high level; its reference has ~2.3 um fingers) such a
+narrow finger carries only about 0.83 of the current per um of a wide one (the kit's
+PSP card has a strong narrow-width term).  A tail of ``m_tail.w / wf`` fingers then
+carries about 0.83 I_tail and the latch swings 0.20-0.22 V instead of 0.30 V
+(reports/extracted.md before this fix).
+
+The finger count is therefore sized by simulation of the latch as drawn: the DC
+bench of ``make op`` (``oppoint._latch_job``: data from a driver buffer, clock high =
+V(nbias) of the sizing's mirror reference, clock low = V(nbias) - V_clk, track and
+then hold reached by continuation) with the drawn switching/latching pairs and n
+tail fingers of the drawn width.  The count is the smallest n for which the drawn
+latch swings at least as much as the sized latch (the table's devices) in both
+states, track and hold, at tt and at ss.  Hold is usually the binding state at ss:
+there the off sampling tail still leaks ~1 % of I_tail into the held output and the
+cross-coupled pair, not fully switched at 125 C, amplifies the loss.
+
+``make nmos-table`` (``python -m fascil.sizing.nmos_table``) runs the fit over a grid
+of tail currents for both load types and writes ``data/latch_tail_fit.csv``: per grid
+point, the continuous count n* (linear between the last failing and the first
+passing n) as the factor k = n* wf / m_tail.w.  ``tail_fingers`` interpolates k in
+I_tail and rounds n = k m_tail.w / wf up, so at a grid point it gives the simulated
+count itself.  tests/test_sizing.py re-simulates the catalogue's 1 mA latch: the
+table's count passes, one finger less does not.
+"""
+from __future__ import annotations
+
+import csv
+import dataclasses
+import math
+import sys
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from ..sim.ngspice import CORNERS, REPO, run_many
+from .errors import SizingError
+from .method import CmlSizes, MosSize
+
+CSV_PATH = REPO / "data" / "latch_tail_fit.csv"
+FIT_CORNERS = ("tt", "ss")
+#: tail currents [uA] the fit is simulated at, per load type (the PCells' ranges,
+#: fascil.cells.cml.tail_range; the catalogue's currents are grid points)
+GRID_UA = {"rppd": (200, 300, 500, 700, 1000, 1400, 2000),
+           "rsil": (200, 300, 500, 700, 1000, 1030)}
+
+
+def drawn(sz: CmlSizes, switch: MosSize, n: int) -> CmlSizes:
+    """The sizing with the drawn pairs and an n-finger tail of the switch's width."""
+    tail = MosSize(round(n * switch.wf, 6), sz.m_tail.l, n)
+    return dataclasses.replace(sz, m_switch=switch, m_latch=switch, m_clk=tail)
+
+
+def latch_ops(variants: list[tuple[str, CmlSizes]], corners=FIT_CORNERS,
+              where: str = "tailfit") -> dict:
+    """(tag, corner) -> [track CellOp, hold CellOp] of the latch DC bench of make op
+    (decks under build/sim/op/<where>/<tag>/)."""
+    from .oppoint import _latch_job, _parse
+    jobs, metas = [], []
+    for tag, s in variants:
+        for cn in corners:
+            j, m = _latch_job(s, CORNERS[cn], f"{where}/{tag}")
+            jobs.append(j)
+            metas.append((tag, cn, s, m))
+    out = {}
+    for res, (tag, cn, s, m) in zip(run_many(jobs), metas):
+        out[(tag, cn)] = [_parse(s, res, m, row, st) for row, st in zip(m["rows"], m["state"])]
+    return out
+
+
+def margin(ops: dict, tag: str, ref: str = "ref", corners=FIT_CORNERS) -> float:
+    """Smallest swing difference drawn - sized over both states and the corners [V]."""
+    return min(a.swing - b.swing for cn in corners
+               for a, b in zip(ops[(tag, cn)], ops[(ref, cn)]))
+
+
+def fit(sz: CmlSizes, switch: MosSize, log=None, where: str = "tailfit") -> dict:
+    """Smallest tail finger count of the switch's finger width whose drawn latch swings
+    at least as much as the sized latch at tt and ss, both states, by simulation."""
+    wf = switch.wf
+    n0 = max(1, round(sz.m_tail.w / wf / 0.83))          # the narrow-finger estimate
+    cache = {}
+
+    def marg(ns):
+        todo = [n for n in ns if n not in cache and n >= 1]
+        if todo:
+            ops = latch_ops([("ref", sz)] + [(f"n{n}", drawn(sz, switch, n)) for n in todo],
+                            where=where)
+            for n in todo:
+                cache[n] = (margin(ops, f"n{n}"), ops)
+        return [cache[n][0] for n in ns]
+
+    lo, hi = n0 - 2, n0 + 2
+    while True:
+        m_lo, m_hi = marg([lo, hi])
+        if m_lo >= 0 and lo > 1:
+            lo, hi = max(1, lo - 4), lo
+        elif m_hi < 0:
+            lo, hi = hi, hi + 4
+        else:
+            break
+    while hi - lo > 1:                     # m(lo) < 0 <= m(hi)
+        mid = (lo + hi) // 2
+        if marg([mid])[0] >= 0:
+            hi = mid
+        else:
+            lo = mid
+    m_lo, m_hi = marg([lo, hi])
+    n_star = lo + (0 - m_lo) / (m_hi - m_lo)
+    ops = cache[hi][1]
+    row = dict(n=hi, n_star=n_star, wf=wf, w_sized=sz.m_tail.w, k=n_star * wf / sz.m_tail.w,
+               margin_mv=m_hi * 1e3, margin_below_mv=m_lo * 1e3)
+    if log:
+        log(f"  n={hi} (n*={n_star:.2f}, {hi - 1} fingers: {m_lo * 1e3:+.1f} mV, {hi}: "
+            f"{m_hi * 1e3:+.1f} mV against the sized latch)")
+    return row
+
+
+def generate(path: Path = CSV_PATH, log=print) -> list[dict]:
+    from ..cells import cml
+    rows = []
+    for res, grid in GRID_UA.items():
+        for ua in grid:
+            log(f"tail fit: {res} {ua} uA")
+            sz, switch = cml.latch_sizing(ua * 1e-6, res)
+            r = fit(sz, switch, log, where=f"tailfit/{res}_{ua}")
+            r.update(res=res, i_tail_ua=ua)
+            rows.append(r)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as fh:
+        fh.write("# Clocked-tail finger count of the drawn latches, sized by simulation; "
+                 "generated by `make nmos-table` (fascil.sizing.tailfit). Per tail current: "
+                 "the smallest count n of fingers of the drawn width wf [um] whose latch "
+                 "(the make-op DC bench) swings at least as much as the sized latch in "
+                 "track and hold at tt and ss; n_star = continuous count (linear between "
+                 "n-1 and n); k = n_star * wf / w_sized (the sizing's tail width); margins "
+                 "[mV] = worst swing difference at n and at n-1\n")
+        cols = ("res", "i_tail_ua", "wf", "w_sized", "n", "n_star", "k", "margin_mv",
+                "margin_below_mv")
+        wr = csv.writer(fh)
+        wr.writerow(cols)
+        for r in rows:
+            wr.writerow([r["res"], r["i_tail_ua"], f"{r['wf']:g}", f"{r['w_sized']:g}", r["n"],
+                         f"{r['n_star']:.4f}", f"{r['k']:.5f}", f"{r['margin_mv']:.2f}",
+                         f"{r['margin_below_mv']:.2f}"])
+    load.cache_clear()
+    return rows
+
+
+@lru_cache(maxsize=2)
+def load(path: Path = CSV_PATH) -> dict:
+    """res -> (I_tail [uA] array, k array)."""
+    if not path.exists():
+        raise FileNotFoundError(f"{path} missing: run `make nmos-table`")
+    with open(path) as fh:
+        lines = [ln for ln in fh if not ln.startswith("#")]
+    out: dict[str, list] = {}
+    for r in csv.DictReader(lines):
+        out.setdefault(r["res"], []).append((float(r["i_tail_ua"]), float(r["k"])))
+    return {k: tuple(np.array(c) for c in zip(*sorted(v))) for k, v in out.items()}
+
+
+def tail_fingers(i_tail: float, res: str, w_sized: float, wf: float) -> int:
+    """Clocked-tail finger count at finger width ``wf`` for the sizing's tail width
+    ``w_sized`` (k interpolated in I_tail from the fit table, rounded up)."""
+    tab = load()
+    if res not in tab:
+        raise SizingError(f"no clocked-tail fit for {res} loads in {CSV_PATH.name}")
+    ua, k = tab[res]
+    x = i_tail * 1e6
+    if not ua[0] - 1e-6 <= x <= ua[-1] + 1e-6:
+        raise SizingError(f"I_tail={x:g} uA is outside the clocked-tail fit "
+                          f"{ua[0]:g}..{ua[-1]:g} uA for {res} ({CSV_PATH.name})")
+    return max(1, math.ceil(float(np.interp(x, ua, k)) * w_sized / wf - 1e-6))
+
+
+def main(argv=None) -> int:
+    rows = generate()
+    print(f"wrote {CSV_PATH.relative_to(REPO)} ({len(rows)} points)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
