@@ -8,6 +8,6 @@ M2 OUTP INN S VSS sg13_lv_nmos w=35.4u l=0.13u ng=15 m=1
 * tail current source, gate on the bias track
 MT S VB VSS VSS sg13_lv_nmos w=44.84u l=0.13u ng=19 m=1
 * loads, VDD to each output (substrate terminal on VSS)
-RP VDD OUTP VSS rppd w=1u l=0.9u b=0 m=1
-RN VDD OUTN VSS rppd w=1u l=0.9u b=0 m=1
+RP VDD OUTP VSS rppd w=1.32u l=1.27u b=0 m=1
+RN VDD OUTN VSS rppd w=1.32u l=1.27u b=0 m=1
 .ENDS cml_buf_1000u

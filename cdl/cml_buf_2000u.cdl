@@ -5,6 +5,6 @@
 M1 OUTN INP S VSS sg13_lv_nmos w=70.8u l=0.13u ng=30 m=1
 M2 OUTP INN S VSS sg13_lv_nmos w=70.8u l=0.13u ng=30 m=1
 MT S VB VSS VSS sg13_lv_nmos w=89.68u l=0.13u ng=38 m=1
-RP VDD OUTP VSS rppd w=2u l=0.89u b=0 m=1
-RN VDD OUTN VSS rppd w=2u l=0.89u b=0 m=1
+RP VDD OUTP VSS rppd w=2.34u l=1.09u b=0 m=1
+RN VDD OUTN VSS rppd w=2.34u l=1.09u b=0 m=1
 .ENDS cml_buf_2000u

@@ -4,15 +4,16 @@
 * Hand-written from the circuit; sizes from fascil.cells.cml.devices(0.5e-3, max_wf=0.95)
 * (same circuit as cml_div2_1000u). Not derived from layout. VB: bias track passes through, unused.
 * Clocked tails: finger count sized by simulation at the drawn finger width (the latch
-* swings as the sized latch does, track and hold, tt and ss: fascil.sizing.tailfit).
+* clocked as from a CML driver, swings at least as the sized latch in track and hold
+* at tt and ss: fascil.sizing.tailfit).
 .SUBCKT cml_div2_500u VDD VSS VB CK CKN Q QN
 * master latch: sampling pair on the fed-back QN/Q, clocked by CKN; latching pair clocked by CK
 M1M QMN QN S1M VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M2M QM Q S1M VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M3M QMN QM S2M VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M4M QM QMN S2M VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
-M5M S1M CKN VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
-M6M S2M CK VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
+M5M S1M CKN VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
+M6M S2M CK VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
 RPM VDD QM VSS rppd w=0.64u l=1.23u b=0 m=1
 RNM VDD QMN VSS rppd w=0.64u l=1.23u b=0 m=1
 * slave latch: sampling pair on QM/QMN, clocked by CK; latching pair clocked by CKN
@@ -20,8 +21,8 @@ M1S QN QM S1S VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M2S Q QMN S1S VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M3S QN Q S2S VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M4S Q QN S2S VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
-M5S S1S CK VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
-M6S S2S CKN VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
+M5S S1S CK VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
+M6S S2S CKN VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
 RPS VDD Q VSS rppd w=0.64u l=1.23u b=0 m=1
 RNS VDD QN VSS rppd w=0.64u l=1.23u b=0 m=1
 .ENDS cml_div2_500u

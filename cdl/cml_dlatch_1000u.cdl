@@ -5,7 +5,8 @@
 * (switching pair re-fingered to fit the template row). Not derived from layout.
 * VB: the template's bias track passes through the cell; the latch does not use it.
 * Clocked tails: finger count sized by simulation at the drawn finger width (the latch
-* swings as the sized latch does, track and hold, tt and ss: fascil.sizing.tailfit).
+* clocked as from a CML driver, swings at least as the sized latch in track and hold
+* at tt and ss: fascil.sizing.tailfit).
 .SUBCKT cml_dlatch_1000u VDD VSS VB D DN CK CKN Q QN
 * sampling pair: D high pulls QN low, Q follows D
 M1 QN D S1 VSS sg13_lv_nmos w=35.72u l=0.13u ng=38 m=1
@@ -14,8 +15,8 @@ M2 Q DN S1 VSS sg13_lv_nmos w=35.72u l=0.13u ng=38 m=1
 M3 QN Q S2 VSS sg13_lv_nmos w=35.72u l=0.13u ng=38 m=1
 M4 Q QN S2 VSS sg13_lv_nmos w=35.72u l=0.13u ng=38 m=1
 * clocked tails: CK steers the current to the sampling pair, CKN to the latching pair
-M5 S1 CK VSS VSS sg13_lv_nmos w=58.28u l=0.13u ng=62 m=1
-M6 S2 CKN VSS VSS sg13_lv_nmos w=58.28u l=0.13u ng=62 m=1
-RP VDD Q VSS rppd w=1u l=0.9u b=0 m=1
-RN VDD QN VSS rppd w=1u l=0.9u b=0 m=1
+M5 S1 CK VSS VSS sg13_lv_nmos w=62.04u l=0.13u ng=66 m=1
+M6 S2 CKN VSS VSS sg13_lv_nmos w=62.04u l=0.13u ng=66 m=1
+RP VDD Q VSS rppd w=1.32u l=1.27u b=0 m=1
+RN VDD QN VSS rppd w=1.32u l=1.27u b=0 m=1
 .ENDS cml_dlatch_1000u

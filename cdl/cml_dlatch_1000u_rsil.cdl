@@ -7,7 +7,8 @@
 * length (the kit LVS merges series strips). Not derived from layout.
 * VB: the template's bias track passes through the cell; the latch does not use it.
 * Clocked tails: finger count sized by simulation at the drawn finger width (the latch
-* swings as the sized latch does, track and hold, tt and ss: fascil.sizing.tailfit).
+* clocked as from a CML driver, swings at least as the sized latch in track and hold
+* at tt and ss: fascil.sizing.tailfit).
 .SUBCKT cml_dlatch_1000u_rsil VDD VSS VB D DN CK CKN Q QN
 * sampling pair: D high pulls QN low, Q follows D
 M1 QN D S1 VSS sg13_lv_nmos w=69.35u l=0.13u ng=73 m=1
@@ -16,8 +17,8 @@ M2 Q DN S1 VSS sg13_lv_nmos w=69.35u l=0.13u ng=73 m=1
 M3 QN Q S2 VSS sg13_lv_nmos w=69.35u l=0.13u ng=73 m=1
 M4 Q QN S2 VSS sg13_lv_nmos w=69.35u l=0.13u ng=73 m=1
 * clocked tails: CK steers the current to the sampling pair, CKN to the latching pair
-M5 S1 CK VSS VSS sg13_lv_nmos w=57u l=0.13u ng=60 m=1
-M6 S2 CKN VSS VSS sg13_lv_nmos w=57u l=0.13u ng=60 m=1
+M5 S1 CK VSS VSS sg13_lv_nmos w=62.7u l=0.13u ng=66 m=1
+M6 S2 CKN VSS VSS sg13_lv_nmos w=62.7u l=0.13u ng=66 m=1
 RP VDD Q VSS rsil w=1u l=31.2u b=0 m=1
 RN VDD QN VSS rsil w=1u l=31.2u b=0 m=1
 .ENDS cml_dlatch_1000u_rsil

@@ -141,9 +141,9 @@ def test_fold_refuses_what_it_cannot_draw():
 
     cv = Canvas.new("x", ["VDD", "OUTP", "OUTN"])
     with pytest.raises(ValueError, match="2 or more segments"):
-        rl.draw_folded(cv, rl.plan("rsil", 1.0, l=7.8, i_ma=1.0), 0.0, 6.0, {}, 7.4, 0.26)
+        rl.draw_folded(cv, rl.plan("rsil", 1.0, l=7.8, i_ma=0.8), 0.0, 6.0, {}, 7.4, 0.26)
     with pytest.raises(ValueError, match="only rsil loads are folded"):
-        rl.draw_folded(cv, rl.plan("rppd", 1.0, l=2.0, segments=2, i_ma=1.0), 0.0, 6.0, {},
+        rl.draw_folded(cv, rl.plan("rppd", 1.0, l=2.0, segments=2, i_ma=0.8), 0.0, 6.0, {},
                        7.4, 0.26)
 
 
@@ -192,3 +192,151 @@ def test_ring_contacts_are_arrays_at_the_row_positions(tmp_path, monkeypatch):
         want += [(xc, y) for y in gr._contact_centres(0.0 - enc + t.Cont.min_space,
                                                        6.0 + enc - t.Cont.min_space)]
     assert got == sorted((round(x * 1000), round(y * 1000)) for x, y in want)
+
+
+# --- electromigration: every branch-current element sized from the kit's figures ----------
+def test_em_figures_agree_with_the_kit_lef():
+    """fascil.tech's current table (process specification, typed in) against the kit
+    tech LEF's DCCURRENTDENSITY AVERAGE where the LEF gives one: wide metal (mA/um) and
+    cuts (mA per cut).  The narrow-line caps (0.36 / 0.6 mA) and Cont (0.3 mA) are in
+    the specification only."""
+    from fascil import tech as t
+    from fascil.primitives.resload import lef_dc_density
+
+    for layer in t.EM_LEF_CHECK:
+        lef = lef_dc_density(layer)
+        ours = t.EM_CUT[layer] if layer in t.EM_CUT else t.EM_METAL[layer][2]
+        assert ours == lef, (layer, ours, lef)
+    assert t.metal_imax_ma("Metal1", 0.26) == 0.36
+    assert t.metal_imax_ma("Metal2", 0.2) == 0.6
+    assert t.metal_imax_ma("Metal2", 0.5) == pytest.approx(1.0)
+    assert t.metal_width_for("Metal2", 1.0) == 0.5
+    assert t.cuts_for("Via1", 1.0) == 3 and t.cuts_for("Cont", 1.0) == 4
+    with pytest.raises(ValueError, match="below the narrowest width"):
+        t.metal_imax_ma("Metal1", 0.1)
+
+
+def _em_failures(ledger, cell):
+    """Entries of an EM ledger that the layout ``cell`` (klayout.db) or the kit's current
+    figures do not meet: capacity below the current, or the drawn shape (measured in the
+    layout at the entry's probe) narrower / with fewer cuts than the ledger says."""
+    import klayout.db as kdb
+    from fascil import tech as t
+
+    ly = cell.layout()
+    um = 1 / ly.dbu
+    regions = {}
+
+    def region(name):
+        if name not in regions:
+            li = ly.find_layer(*t.gds_layers[name])
+            regions[name] = (kdb.Region(cell.begin_shapes_rec(li)).merged()
+                             if li is not None else kdb.Region())
+        return regions[name]
+
+    bad = []
+    for e in ledger:
+        if e["kind"] == "width":
+            cap = sum(t.metal_imax_ma(lay, e["w"]) for lay in e["layers"])
+            if cap < e["i_ma"] - 1e-9:
+                bad.append((e["what"], f"{cap:.3g} mA < {e['i_ma']:.3g} mA"))
+            x, y = (round(v * um) for v in e["at"])
+            big = 20 * um
+            line = (kdb.Box(x - big, y, x + big, y + 1) if e["axis"] == "x"
+                    else kdb.Box(x, y - big, x + 1, y + big))
+            for lay in e["layers"]:
+                pieces = [p.bbox() for p in (region(lay) & kdb.Region(line)).each()
+                          if p.bbox().enlarged(1, 1).contains(kdb.Point(x, y))]
+                got = max(((b.width() if e["axis"] == "x" else b.height()) / um
+                           for b in pieces), default=0.0)
+                if got < e["w"] - 1e-6:
+                    bad.append((e["what"], f"{lay} {got:.3f} um drawn at {e['at']}, "
+                                           f"ledger {e['w']} um"))
+        else:
+            lay = e["layers"][0]
+            cap = e["n"] * t.cut_imax_ma(lay)
+            if cap < e["i_ma"] - 1e-9:
+                bad.append((e["what"], f"{e['n']} x {lay}: {cap:.3g} mA < {e['i_ma']:.3g} mA"))
+            box = kdb.Box(*(round(v * um) for v in e["box"]))
+            got = sum(1 for p in region(lay).each() if box.contains(p.bbox().center()))
+            if got < e["n"]:
+                bad.append((e["what"], f"{got} {lay} cuts drawn in {e['box']}, ledger {e['n']}"))
+    return bad
+
+
+@pytest.mark.parametrize("entry", CML, ids=lambda e: e.name)
+def test_branch_current_paths_meet_the_em_limits(entry):
+    """Every element of the cell's branch-current paths (the generator's ledger: load
+    head contacts, VDD straps, output stubs and drops, the Via1 (and Via2) cuts where a
+    drop meets its drain bus, the drain and source buses, the VSS down straps and
+    their vias, the source/drain column contacts) carries its current within the kit's
+    figures (fascil.tech), and the built layout (make cells) has it drawn that wide /
+    with that many cuts at the ledger's probe.  A corrupted ledger must fail."""
+    import klayout.db as kdb
+    from conftest import BUILD
+
+    gds = BUILD / "gds" / f"{entry.name}.gds"
+    assert gds.is_file(), f"{gds} missing: run `make cells` (make test does)"
+    cv = getattr(cml, entry.pcell)(**entry.params, name=entry.name)
+    ledger = cv.cell.em
+    outs = ("OUTP", "OUTN") if entry.pcell == "cml_buf" else ("Q", "QN")
+    whats = {e["what"] for e in ledger}
+    for net in outs:
+        assert {f"{net} drop", f"{net} drop to bus", f"{net} bus"} <= whats, whats
+    assert "VSS down strap" in whats and any(w.startswith("VDD strap") for w in whats)
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    assert _em_failures(ledger, ly.cell(entry.name)) == []
+    # negative controls: a bus drawn narrower than its ledger says, a via row with a
+    # cut fewer than its current needs, a current above what the drawn drop carries
+    bus = next(e for e in ledger if e["what"] == f"{outs[0]} bus")
+    assert _em_failures([dict(bus, w=bus["w"] + 0.1)], ly.cell(entry.name))
+    drop = next(e for e in ledger if e["what"] == f"{outs[0]} drop")
+    assert _em_failures([dict(drop, i_ma=drop["i_ma"] * 2)], ly.cell(entry.name))
+    cuts = next(e for e in ledger if e["what"] == f"{outs[0]} drop to bus")
+    assert _em_failures([dict(cuts, n=cuts["n"] - 1)], ly.cell(entry.name))
+
+
+@pytest.mark.parametrize("entry", CML, ids=lambda e: e.name)
+def test_vss_ring_is_one_piece_of_metal(entry):
+    """Every piece of the ptap ring's Metal1 reaches the VSS rail through metal alone
+    (Metal1/Via1/Metal2/Via2/Metal3, no diffusion): a piece of the ring's top side
+    between two supply crossings joined only through the ptap diffusion passes LVS but
+    not kpex's RC extraction (docs/extraction.md)."""
+    import klayout.db as kdb
+    from conftest import BUILD
+    from fascil import tech as t
+    from fascil.template import RING_TOP
+
+    gds = BUILD / "gds" / f"{entry.name}.gds"
+    assert gds.is_file(), f"{gds} missing: run `make cells` (make test does)"
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(entry.name)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+    names = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    regs = {n: l2n.make_layer(ly.layer(*t.gds_layers[n]), n) for n in names}
+    for a, b in zip(names, names[1:]):
+        l2n.connect(regs[a])
+        l2n.connect(regs[a], regs[b])
+    l2n.connect(regs["Metal3"])
+    l2n.extract_netlist()
+    um = 1 / ly.dbu
+    width = top.bbox().width()
+    m1 = kdb.Region(top.begin_shapes_rec(ly.layer(*t.gds_layers["Metal1"])))
+    ring_top = m1 & kdb.Region(kdb.Box(0, round((RING_TOP - 0.2) * um), width,
+                                       round(RING_TOP * um)))
+    rail = kdb.Point(width // 2, round(0.1 * um))
+    rail_net = l2n.probe_net(regs["Metal1"], rail)
+    assert rail_net is not None
+    pieces = list(ring_top.merged().each())
+    assert pieces
+    # pieces of the ring's top Metal1 (VDD straps cross it between them)
+    vdd_pin = l2n.probe_net(regs["Metal1"], kdb.Point(width // 2, round(7.5 * um)))
+    for p in pieces:
+        c = p.bbox().center()
+        net = l2n.probe_net(regs["Metal1"], c)
+        if vdd_pin is not None and net is not None and net.cluster_id == vdd_pin.cluster_id:
+            continue                                 # a VDD strap crossing the ring
+        assert net is not None and net.cluster_id == rail_net.cluster_id, \
+            f"ring piece at {c.x / um:.2f} um not joined to the VSS rail in metal"

@@ -168,10 +168,11 @@ def test_op_check_flags_a_triode_device(default_sizes):
 
 # ---------------------------------------------------------------- clocked tails as drawn
 def test_clocked_tail_count_is_the_simulated_minimum():
-    """The catalogue's 1 mA rppd latch: the tail count from data/latch_tail_fit.csv
-    (fascil.sizing.tailfit, what the cells and their CDL use) swings at least as much
-    as the sized latch in track and hold at tt and ss; one finger less does not.  The
-    old rule (the sizing's width in whole fingers) falls short by tens of mV."""
+    """The catalogue's 1 mA rppd latch: with the tail count from data/latch_tail_fit.csv
+    (fascil.sizing.tailfit, what the cells and their CDL use), clocked as from a CML
+    driver, it swings at least as much as the sized latch in track and hold at tt and
+    ss; one finger less does not.  The old rule (the sizing's width in whole fingers)
+    falls short by tens of mV."""
     from fascil.cells import cml
     from fascil.sizing import tailfit
 
@@ -179,11 +180,12 @@ def test_clocked_tail_count_is_the_simulated_minimum():
     n = cml.devices(1e-3, "rppd", max_wf=cml._fit("latch", 6, "rppd"), clocked=True).tail.ng
     old = round(sz.m_tail.w / sw.wf)
     variants = [("ref", sz)] + [(f"n{k}", tailfit.drawn(sz, sw, k)) for k in (n, n - 1, old)]
-    ops = tailfit.latch_ops(variants, where="pytest")
+    ops = tailfit.latch_ops(variants, where="pytest",
+                            delivered=tuple(v for v, _s in variants if v != "ref"))
     assert tailfit.margin(ops, f"n{n}") >= 0
     assert tailfit.margin(ops, f"n{n - 1}") < 0
     assert tailfit.margin(ops, f"n{old}") < -0.03
-    # the conducting clocked tail at V_bias carries I_tail within +-10 % at tt and ss
+    # the conducting clocked tail carries I_tail within +-10 % at tt and ss
     for cn in tailfit.FIT_CORNERS:
         for o in ops[(f"n{n}", cn)]:
             i = max(d.ids for d in o.devs if "clocked tail" in d.role)

@@ -5,10 +5,19 @@ gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil 
 pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
 ptap ring, with
 
-* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
-* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VSS: the sources of the tail fingers taken down on Metal2 straps, across the gate
+  buses, to the ring's bottom side (joined to the VSS rail); the pieces of the ring's
+  top side between the VDD crossings are joined by Metal2 bridges,
+* VB (buffer) : the tail gate bus, stretched left of the row, dropped onto the
+  template's Metal3 bias track,
 * VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
-* outputs: the drain buses (Metal2) run to the loads' output heads.
+* outputs: the drain buses (Metal2, doubled on Metal3 where Metal2 alone cannot carry
+  the tail current in the room there) run to Metal1 drops beside the loads, which
+  reach the loads' output heads on stubs.
+
+Every element a branch current flows through is sized from that current with the
+kit's figures (fascil.tech ``EM_*``); the generator keeps a ledger of them
+(``cell.em``), which tests/test_cml_cells.py checks against the built layout.
 
 rppd loads (the default) are one short upright strip per resistor, their VDD heads at
 the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
@@ -39,8 +48,8 @@ from ..layout import Canvas, snap, snap_up
 from ..pcells import Param, PCellDef, register
 from ..primitives import resload as rl
 from ..primitives.diffpair import pair_strip
-from ..primitives.mosrow import (M1_BUS_PITCH, M1_BUS_W, M2_BUS_PITCH, M2_BUS_W, Finger, MosRow, Strip,
-                                 gate_offset)
+from ..primitives.mosrow import (M1_BUS_PITCH, M1_BUS_W, M1_STRAP_W, M2_BUS_W, Finger, MosRow,
+                                 Strip, bus_space, gate_offset)
 from ..sizing import size_cml
 from ..sizing.tailfit import tail_fingers
 from ..sizing.method import MosSize as Mos
@@ -74,8 +83,8 @@ def rsil_max_ua() -> int:
     w = math.floor(((hi - lo - 3 * rl.strip_gap()) / 4) / 0.01 + 1e-6) * 0.01
     while rl.fold_height(w) > hi - lo + 1e-9:
         w = round(w - 0.01, 2)
-    ua = math.floor(1e3 * min(w * rl.m1_jmax_ma_per_um(),
-                              rl.contacts_per_end("rsil", w) * rl.cont_imax_ma()) + 1e-6)
+    ua = math.floor(1e3 * min(rl.m1_imax_ma(w), HEAD_ROWS["rsil"]
+                              * rl.contacts_per_end("rsil", w) * rl.cont_imax_ma()) + 1e-6)
     return int(ua)
 
 
@@ -122,15 +131,28 @@ class Devices:
     res_segments: int = 1  # series strips of one load
 
 
+#: most contact rows per load head: the upright rppd loads one (the primitive's row;
+#: they grow wider instead), the folded rsil loads two (their width is bound by the
+#: fold's height)
+HEAD_ROWS = {"rppd": 1, "rsil": rl.MAX_HEAD_ROWS}
+
+
 def load_width(i_tail: float, kind: str) -> float:
-    """Narrowest load width (0.01 um steps) whose head contacts and Metal1 carry
-    I_tail: the current limits of ``resload.plan`` (Cont per cut, Metal1 per um)."""
+    """Narrowest load width (0.01 um steps) whose head contacts (up to
+    :data:`HEAD_ROWS` rows) and Metal1 carry I_tail: the current limits of
+    ``resload.plan`` (Cont per cut, Metal1 by width; fascil.tech.EM_SOURCE)."""
     w = t.resistor(kind).min_width
     i_ma = i_tail * 1e3
-    while (rl.contacts_per_end(kind, w) * rl.cont_imax_ma() < i_ma - 1e-9
-           or w * rl.m1_jmax_ma_per_um() < i_ma - 1e-9):
+    while (HEAD_ROWS[kind] * rl.contacts_per_end(kind, w) * rl.cont_imax_ma() < i_ma - 1e-9
+           or rl.m1_imax_ma(w) < i_ma - 1e-9):
         w = round(w + 0.01, 2)
     return w
+
+
+def head_rows(i_tail: float, kind: str, w: float) -> int:
+    """Contact rows per head: one if a row across the width carries I_tail, else two."""
+    one = rl.contacts_per_end(kind, w) * rl.cont_imax_ma() >= i_tail * 1e3 - 1e-9
+    return 1 if one else 2
 
 
 def latch_sizing(i_tail: float, res: str = "rppd", v_sw: float | None = None,
@@ -227,8 +249,20 @@ def fold_room() -> tuple[float, float]:
     return snap_up(psd_bottom + space + ext), snap(psd_top - space - ext)
 
 
-#: width of the Metal1 drop from a drain bus down to a load's output head
-DROP_W = round(M2_BUS_W + 0.06, 6)
+def drop_cuts(i_tail: float) -> int:
+    """Via1 cuts where an output drop meets its drain bus: they carry I_tail."""
+    return t.cuts_for("Via1", i_tail * 1e3)
+
+
+def drop_width(i_tail: float) -> float:
+    """Width of the Metal1 drop from a drain bus to a load's output head: it carries
+    I_tail (fascil.tech.metal_width_for), and holds a row of :func:`drop_cuts` Via1 cuts
+    along the bus (Via1 space, Metal1's wide enclosure at the ends)."""
+    n = drop_cuts(i_tail)
+    row = n * t.Via1.width + (n - 1) * t.Via1.min_space + 2 * t.enclosure(t.Via1, t.Metal1)[1]
+    return max(snap_up(row), snap_up(t.metal_width_for("Metal1", i_tail * 1e3, M2_BUS_W + 0.06)))
+
+
 HEAD_PAD = snap_up(t.Cont.width + 2 * t.enclosure(t.Cont, t.Metal1, top=True)[1])
 
 
@@ -250,17 +284,67 @@ def load_top_y(kind: str) -> float:
                     ring_psd_inner - t.pSD.min_space - impl - beyond))
 
 
-def max_finger_w(n_gate_levels: int, kind: str) -> float:
-    """Widest finger (0.01 um steps) whose row fits under the loads' VDD heads:
-    gate buses below the diffusion from the ring up, the two drain buses above it
-    and their Metal1 drops to the output heads clear of the VDD heads."""
+#: highest Metal2/Metal3 a bus may reach: the wide-metal space (M2.e, 0.24 um) to a
+#: flipped neighbour row that keeps only half the narrow space (0.105 um) from the edge
+BUS_TOP = snap(HEIGHT - (t.Metal2.space_table[0][1] - t.Metal2.min_space / 2))
+#: highest Via1 row of a bus: a strap's Metal1 around it keeps the Metal1 space from
+#: the ring's top side
+VIA_TOP = snap(RING_TOP - (RING_ACT_W - RING_M1_W) / 2 - RING_M1_W - t.Metal1.min_space
+               - t.Via1.width / 2 - t.enclosure(t.Via1, t.Metal1)[1])
+#: bus levels above the diffusion: drain buses (2) and the source bus(es) (one level:
+#: the latch's two source nets lie side by side on it)
+BUS_LEVELS = 3
+
+
+def diffusion_bottom(n_gate_levels: int) -> float:
+    """Bottom of a row's diffusion with ``n_gate_levels`` gate buses below it."""
     ring_m1_top = RING_INSET + (RING_ACT_W + RING_M1_W) / 2
-    a_b = (snap_up(ring_m1_top + M1_WIDE_SPACE + M1_BUS_W / 2 + gate_offset()
-                   + (n_gate_levels - 1) * M1_BUS_PITCH))
-    drop_top = (t.Metal2.min_space + M2_BUS_W / 2 + M2_BUS_PITCH
-                + t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal1)[1])
-    limit = load_top_y(kind) - HEAD_PAD / 2 - t.Metal1.min_space - drop_top
-    return math.floor((limit - a_b) / 0.01 + 1e-6) * 0.01
+    return snap_up(ring_m1_top + M1_WIDE_SPACE + M1_BUS_W / 2 + gate_offset()
+                   + (n_gate_levels - 1) * M1_BUS_PITCH)
+
+
+def bus_stack(w: float, levels: int = BUS_LEVELS) -> float:
+    """Height from the diffusion edge to the far edge of ``levels`` buses of width w."""
+    return t.Metal2.min_space + levels * w + (levels - 1) * bus_space(w, w)
+
+
+def buses_fit(top: float, w: float) -> bool:
+    """Buses of width w above a diffusion ending at ``top``: under :data:`BUS_TOP`, and
+    the outermost one reaches down to a via row at :data:`VIA_TOP` or below."""
+    via_low = (top + bus_stack(w) - w + t.Via1.width / 2
+               + t.enclosure(t.Via1, t.Metal2, top=True)[0])
+    return top + bus_stack(w) <= BUS_TOP + 1e-9 and via_low <= VIA_TOP + 1e-9
+
+
+def bus_plan(i_tail: float, n_gate_levels: int, wf: float) -> tuple[float, bool]:
+    """(width, doubled on Metal3) of the drain and source buses of a stage: they carry
+    I_tail (fascil.tech, Metal2 limits).  Metal2 alone while its buses fit under
+    :data:`BUS_TOP` above a row of fingers ``wf``; else Metal2 and Metal3 in parallel,
+    each carrying half."""
+    top = diffusion_bottom(n_gate_levels) + wf
+    w = t.metal_width_for("Metal2", i_tail * 1e3)
+    if buses_fit(top, w):
+        return w, False
+    w = t.metal_width_for("Metal2", i_tail * 1e3 / 2)
+    if not buses_fit(top, w):
+        raise ValueError(f"i_tail={i_tail * 1e6:g} uA: buses of {w} um on Metal2+Metal3 "
+                         f"do not fit above fingers of {wf} um")
+    return w, True
+
+
+def max_finger_w(n_gate_levels: int, kind: str, i_tail: float | None = None) -> float:
+    """Widest finger (0.01 um steps) whose row fits in the template: gate buses below
+    the diffusion from the ring up, the three buses above it (sized for ``i_tail``,
+    default the largest tail of ``kind``; Metal2+Metal3 where Metal2 alone does not
+    fit) under :data:`BUS_TOP`.  The output drops run beside the loads, so the buses
+    may pass above the loads' VDD heads."""
+    i_tail = tail_range(kind)[1] * 1e-6 if i_tail is None else i_tail
+    w = t.metal_width_for("Metal2", i_tail * 1e3 / 2)
+    wf = math.floor((BUS_TOP - bus_stack(w) - diffusion_bottom(n_gate_levels)) / 0.01
+                    + 1e-6) * 0.01
+    while wf > 0 and not buses_fit(diffusion_bottom(n_gate_levels) + wf, w):
+        wf = round(wf - 0.01, 2)
+    return wf
 
 
 #: finger-width cap per cell family (um): fixed, so the sizes (and the hand-written
@@ -268,13 +352,18 @@ def max_finger_w(n_gate_levels: int, kind: str) -> float:
 MAX_WF = {"buf": 2.4, "latch": 0.95}
 
 
-def _fit(family: str, n_gate_levels: int, kind: str) -> float:
+def _fit(family: str, n_gate_levels: int, kind: str, i_tail: float | None = None) -> float:
     cap = MAX_WF[family]
-    room = max_finger_w(n_gate_levels, kind)
+    room = max_finger_w(n_gate_levels, kind, i_tail)
     if cap > room + 1e-9:
         raise ValueError(f"{family}: finger cap {cap} um no longer fits the template "
                          f"row ({room:.2f} um with {n_gate_levels} gate buses)")
     return cap
+
+
+def ring_bottom_m1() -> float:
+    """Centre of the ring's bottom Metal1 side (joined to the VSS rail)."""
+    return snap(RING_INSET + RING_ACT_W / 2)
 
 
 class _Builder:
@@ -283,38 +372,116 @@ class _Builder:
     def __init__(self, name: str, nets: list[str]):
         self.cv = Canvas.new(name, ["VDD", "VSS", BIAS_NET, *nets])
         self.vdd_gaps: list[tuple[float, float]] = []
+        self.load_m1_bottom: float | None = None
+        #: electromigration ledger: every element of a branch-current path, the current
+        #: it carries and where to measure it in the layout (tests/test_cml_cells.py)
+        self.em: list[dict] = []
+
+    def em_width(self, what: str, layers, i_ma: float, x: float, y: float, axis: str,
+                 w: float):
+        """A line of ``layers`` (one, or parallel layers sharing the current) drawn
+        ``w`` wide, measured across ``axis`` ("x": its width along x) at (x, y)."""
+        layers = (layers,) if isinstance(layers, str) else tuple(layers)
+        self.em.append(dict(kind="width", what=what, layers=layers, i_ma=i_ma,
+                            at=(snap(x), snap(y)), axis=axis, w=round(w, 6)))
+
+    def em_cuts(self, what: str, layer: str, i_ma: float, box, n: int):
+        """``n`` cuts of ``layer`` inside ``box`` (x0, y0, x1, y1) carry ``i_ma``."""
+        self.em.append(dict(kind="cuts", what=what, layers=(layer,), i_ma=i_ma,
+                            box=tuple(snap(v) for v in box), n=n))
 
     def row(self, wf: float, strips: list[Strip], gate_order: list[str],
-            sd_order: list[str], x0: float | None = None) -> MosRow:
+            sd_order: list, x0: float | None = None, i_tail: float = 1e-3) -> MosRow:
         """Draw a row; ``x0`` defaults to just inside the ring (see :func:`_first_x`
-        for room for jumpers on the left).  VSS straps end on the ring's top side."""
+        for room for jumpers on the left).  The VSS source columns go down on Metal2 to
+        the ring's bottom side (joined to the VSS rail); the drain and source buses are
+        sized for ``i_tail`` (:func:`bus_plan`)."""
         if x0 is None:
             x0 = _first_x(0)
+        w, m3 = bus_plan(i_tail, len(gate_order), wf)
+        nets = [n for g in sd_order for n in (g if isinstance(g, (tuple, list)) else (g,))]
         row = MosRow("sg13_lv_nmos", wf, strips, bulk="VSS", gate_order=gate_order,
-                     sd_order=sd_order, straps_to={"VSS": ring_top_m1()})
+                     sd_order=sd_order, straps_down={"VSS": ring_bottom_m1()},
+                     bus_w={n: w for n in nets}, bus_m3=set(nets) if m3 else set(),
+                     via_limit=VIA_TOP)
         # lowest gate bus keeps the wide-metal space (M1.e) from the ring's bottom
         # side, which is joined to the VSS rail into one wide Metal1 shape
         ring_m1_top = RING_INSET + (RING_ACT_W + RING_M1_W) / 2
         lowest = ring_m1_top + M1_WIDE_SPACE + M1_BUS_W / 2
-        y0 = snap_up(lowest + gate_offset() + (len(row.gate_levels()) - 1) * M1_BUS_PITCH)
+        y0 = diffusion_bottom(len(row.gate_levels()))
         row.draw(self.cv, x0=x0, y0=y0, gates_below=True)
         low = min(row.gate_bus_y.values())
         if low < lowest - 1e-9:
             raise AssertionError("gate buses overlap the ring")
+        if row.bus_edge > BUS_TOP + 1e-9:
+            raise AssertionError(f"buses reach {row.bus_edge} um, above {BUS_TOP} um")
+        self._em_row(row, i_tail, w, m3)
         return row
 
+    def _em_row(self, row: MosRow, i_tail: float, w: float, m3: bool):
+        """Ledger of a row: every bus (I_tail), a VSS down strap and its vias (I_tail
+        over the fewest VSS columns of one strip), the contacts of a drain column."""
+        i_ma = i_tail * 1e3
+        layers = ("Metal2", "Metal3") if m3 else ("Metal2",)
+        for net, y in row.sd_bus_y.items():
+            xs = [x for x, n in zip(row.sd_x, row.sd) if n == net]
+            self.em_width(f"{net} bus", layers, i_ma, (min(xs) + max(xs)) / 2, y, "y", w)
+        cols = [sum(1 for n in st.sd if n == "VSS") for st in row.strips]
+        cols = [c for c in cols if c]
+        if cols:
+            i_col = i_ma / min(cols)
+            x = next(x for x, n in zip(row.sd_x, row.sd) if n == "VSS")
+            y_mid = snap((row.active[1] + row.active[3]) / 2)
+            y_low = ring_bottom_m1()
+            self.em_width("VSS down strap", "Metal2", i_col, x, (y_mid + y_low) / 2, "x",
+                          M2_BUS_W)
+            for yv in (y_mid, y_low):
+                self.em_cuts("VSS down strap via", "Via1", i_col,
+                             (x - 0.15, yv - 0.15, x + 0.15, yv + 0.15), 1)
+        for net in row.sd_bus_y:
+            xcol = [x for x, n in zip(row.sd_x, row.sd) if n == net]
+            i_col = i_ma / len(xcol)
+            self.em_cuts(f"{net} column contacts", "Cont", i_col,
+                         (xcol[0] - 0.1, row.active[1], xcol[0] + 0.1, row.active[3]),
+                         t.cuts_for("Cont", i_col))
+
     def loads(self, dev: Devices, x0: float, outs: dict) -> dict:
-        """Load pair right of x0 with its VDD heads up, each head on its own via
-        array (see :meth:`vdd_straps`): the head pads are one contact row high.  The
-        heads sit as high as the ring allows: the loads' pSD/EXTBlock keep the pSD
-        space from the ring's pSD, the head Metal1 its space from the ring's Metal1."""
-        p = rl.plan(dev.res_kind, dev.res_w, l=dev.res_l, segments=1,
-                    i_ma=dev.i_tail * 1e3)
+        """Upright rppd load pair right of x0, VDD heads up (each on its own strap to
+        the rail, :meth:`vdd_straps`), in the order drop A, load A, load B, drop B: each
+        output head gets a Metal1 stub out to its drop (beside the load, so that the
+        drain bus may pass above the VDD heads), stub and drop sized for I_tail.
+        Returns {net: (x of the drop, y of the stub)} for both outputs, "VDD_A",
+        "VDD_B" (the VDD heads) and "right" (the block's right edge)."""
+        i_ma = dev.i_tail * 1e3
+        p = rl.plan(dev.res_kind, dev.res_w, l=dev.res_l, segments=1, i_ma=i_ma)
         top_y = load_top_y(dev.res_kind)
         y0 = snap(top_y - rl.cont_y(dev.res_kind))
         self.load_plan = p
-        return rl.draw_loads(self.cv, p, x0=x0 + dev.res_w / 2, y0=y0, flip=True,
-                             nets=outs, vdd_link=False, pad_h=HEAD_PAD)
+        wd, w = drop_width(dev.i_tail), dev.res_w
+        sp = M1_WIDE_SPACE
+        x_da = snap_up(x0 + wd / 2)
+        heads = rl.draw_loads(self.cv, p, x0=snap_up(x_da + wd / 2 + sp + w / 2), y0=y0,
+                              flip=True, nets=outs, vdd_link=False, pad_h=HEAD_PAD)
+        net_a = outs.get("OUTP", "OUTP")
+        net_b = outs.get("OUTN", "OUTN")
+        (xa, ya), (xb, yb) = heads[net_a], heads[net_b]
+        hs = max(HEAD_PAD, t.metal_width_for("Metal1", i_ma))
+        x_db = snap_up(xb + w / 2 + sp + wd / 2)
+        self.cv.rect(net_a, t.Metal1, x_da - wd / 2, ya - hs / 2, xa + w / 2, ya + hs / 2)
+        self.cv.rect(net_b, t.Metal1, xb - w / 2, yb - hs / 2, x_db + wd / 2, yb + hs / 2)
+        enc = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal1)[1]   # drop below the stub
+        self.load_m1_bottom = snap(min(ya, yb) - max(hs / 2, enc))
+        for net, (xh, yh), xs in ((net_a, (xa, ya), (x_da + wd / 2, xa - w / 2)),
+                                  (net_b, (xb, yb), (xb + w / 2, x_db - wd / 2))):
+            self.em_width(f"{net} output stub", "Metal1", i_ma, sum(xs) / 2, yh, "y", hs)
+            self.em_cuts(f"{net} load head contacts", "Cont", i_ma,
+                         (xh - w / 2, yh - 0.15, xh + w / 2, yh + 0.15), p.contacts)
+        for key in ("VDD_A", "VDD_B"):
+            xh, yh = heads[key]
+            self.em_cuts("VDD load head contacts", "Cont", i_ma,
+                         (xh - w / 2, yh - 0.15, xh + w / 2, yh + 0.15), p.contacts)
+        return {net_a: (x_da, ya), net_b: (x_db, yb), "VDD_A": heads["VDD_A"],
+                "VDD_B": heads["VDD_B"], "right": snap(x_db + wd / 2)}
 
     def folded_loads(self, dev: Devices, x0: float, row: MosRow, outs: tuple[str, str]):
         """Folded rsil load pair (``resload.draw_folded``) from x0, as high as the ring
@@ -322,14 +489,23 @@ class _Builder:
         ring's top side, each output dropped onto from its drain bus (``outs``: the
         nets of resistors A and B).  Returns the pins and the block's right edge."""
         p = rl.plan("rsil", dev.res_w, l=dev.res_l, segments=dev.res_segments,
-                    i_ma=dev.i_tail * 1e3)
+                    i_ma=dev.i_tail * 1e3, rows=head_rows(dev.i_tail, "rsil", dev.res_w))
         self.load_plan = p
         pins = rl.draw_folded(self.cv, p, x0, fold_room()[1],
                               {"OUTP": outs[0], "OUTN": outs[1]},
-                              vdd_top=HEIGHT - RAIL_IN / 2, drop_w=DROP_W)
+                              vdd_top=HEIGHT - RAIL_IN / 2, drop_w=drop_width(dev.i_tail))
         self.vdd_gaps.append(pins["VDD"])
         for net in outs:
-            self.drain_to_head(row, net, pins[net])
+            self.drain_to_head(row, net, pins[net], dev.i_tail, stub_h=dev.res_w)
+        i_ma = dev.i_tail * 1e3
+        xv0, xv1 = pins["VDD"]
+        self.em_width("VDD strap (fold)", "Metal1", i_ma, (xv0 + xv1) / 2,
+                      (pins["bbox"][3] + HEIGHT - RAIL_IN) / 2, "x", xv1 - xv0)
+        for net in outs:
+            xd, yd = pins[net]
+            self.em_width(f"{net} output stub (fold)", "Metal1", i_ma, xd, yd, "y", p.w)
+        for key, box in pins["heads"].items():
+            self.em_cuts(f"{key} load head contacts (fold)", "Cont", i_ma, box, p.contacts)
         return pins, pins["bbox"][2]
 
     def vdd_straps(self, heads: dict, w: float):
@@ -341,6 +517,8 @@ class _Builder:
             self.cv.rect("VDD", t.Metal1, x - w / 2, y - HEAD_PAD / 2, x + w / 2,
                          HEIGHT - RAIL_IN / 2)
             self.vdd_gaps.append((snap(x - w / 2), snap(x + w / 2)))
+            self.em_width("VDD strap", "Metal1", self.load_plan.i_ma, x,
+                          (y + HEIGHT - RAIL_IN) / 2, "x", w)
 
     def frame(self, width: float):
         cv = self.cv
@@ -348,7 +526,31 @@ class _Builder:
                                                top=HEIGHT)
         draw_rails(cv, width)
         draw_ptap_ring(cv, width, top_gaps=self.vdd_gaps)
+        self.ring_bridges()
         draw_bias_track(cv, width)
+
+    def ring_bridges(self):
+        """Join the pieces of the ring's top Metal1 side across each supply crossing
+        with a Metal2 bridge (Via1 at both ends): without it a piece between two
+        crossings reaches VSS only through the ring's ptap diffusion."""
+        sp = max(v for (_w, v) in [(0, t.Metal1.min_space), *t.Metal1.space_table] if v < 0.5)
+        keep = sorted((g0 - sp, g1 + sp) for g0, g1 in self.vdd_gaps)
+        merged: list[list[float]] = []
+        for k0, k1 in keep:
+            if merged and k0 <= merged[-1][1] + 1e-9:
+                merged[-1][1] = max(merged[-1][1], k1)
+            else:
+                merged.append([k0, k1])
+        y = ring_top_m1()
+        reach = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal1)[1]
+        ext = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal2, top=True)[1]
+        for k0, k1 in merged:
+            xa, xb = snap(k0 - reach), snap(k1 + reach)
+            for x in (xa, xb):
+                self.cv.via("VSS", t.Via1, x, y, bottom_enclosure="wide",
+                            top_enclosure="wide")
+            self.cv.rect("VSS", t.Metal2, xa - ext, y - M2_BUS_W / 2, xb + ext,
+                         y + M2_BUS_W / 2)
 
     def via_stack(self, net: str, x: float, y_from: float, y_to: float, to_m3: bool):
         """Via1 at (x, y_from) on a Metal1 bus, Metal2 to y_to, then Via2 onto Metal3
@@ -357,22 +559,51 @@ class _Builder:
         cv.via(net, t.Via1, x, y_from, bottom_enclosure="wide", top_enclosure="tall")
         ext = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal2, top=True)[1]
         ya, yb = sorted((y_from, y_to))
-        cv.rect(net, t.Metal2, x - M2_BUS_W / 2, ya - ext, x + M2_BUS_W / 2, yb + ext)
+        ya, yb = ya - ext, yb + ext
+        short = t.Metal2.min_area / M2_BUS_W - (yb - ya)         # M2.d on a short piece
+        if short > 0:
+            ya, yb = ya - snap_up(short / 2), yb + snap_up(short / 2)
+        cv.rect(net, t.Metal2, x - M2_BUS_W / 2, ya, x + M2_BUS_W / 2, yb)
         if to_m3:
             cv.via(net, t.Via2, x, y_to, bottom_enclosure="tall", top_enclosure="wide")
         else:
             cv.via(net, t.Via1, x, y_to, bottom_enclosure="wide", top_enclosure="tall")
 
-    def drain_to_head(self, row: MosRow, net: str, head: tuple[float, float]):
-        """Run drain bus ``net`` (Metal2) to a load head and drop onto it."""
+    def drain_to_head(self, row: MosRow, net: str, head: tuple[float, float],
+                      i_tail: float, stub_h: float | None = None):
+        """Run drain bus ``net`` to a load's output drop at ``head`` = (x of the drop,
+        y of the output stub): a row of :func:`drop_cuts` Via1 cuts (and Via2 where the
+        bus is doubled on Metal3) on the bus, a Metal1 drop :func:`drop_width` wide down
+        or up to the stub."""
         cv = self.cv
         x, yh = head
-        y = row.sd_bus_y[net]
-        row.extend_sd_bus(cv, net, x)
-        cv.via(net, t.Via1, x, y, bottom_enclosure="tall", top_enclosure="wide")
+        y = row.sd_via_y[net]
+        n = drop_cuts(i_tail)
+        pitch = t.Via1.width + t.Via1.min_space
+        xs = [snap(x + (k - (n - 1) / 2) * pitch) for k in range(n)]
+        row.extend_sd_bus(cv, net, x, half=(n - 1) * pitch / 2)
+        for xv in xs:
+            cv.via(net, t.Via1, xv, y, bottom_enclosure="tall", top_enclosure="wide")
+            if net in row.bus_m3:
+                cv.via(net, t.Via2, xv, y, bottom_enclosure="wide", top_enclosure="wide")
+        wd = drop_width(i_tail)
         enc = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal1)[1]
         ya, yb = sorted((y, yh))
-        cv.rect(net, t.Metal1, x - DROP_W / 2, ya - enc, x + DROP_W / 2, yb + enc)
+        cv.rect(net, t.Metal1, x - wd / 2, ya - enc, x + wd / 2, yb + enc)
+        i_ma = i_tail * 1e3
+        # probe the drop where it is alone: between the output stub and the bus
+        stub_h = max(HEAD_PAD, t.metal_width_for("Metal1", i_ma)) if stub_h is None else stub_h
+        sgn = 1 if y > yh else -1
+        a = yh + sgn * stub_h / 2
+        b = row.sd_bus_y[net] - sgn * row.bus_width(net) / 2
+        # (a tall stub may reach the bus: then stub and drop are one plate, probed at
+        # the via row)
+        y_probe = (a + b) / 2 if sgn * (b - a) > 0 else y
+        self.em_width(f"{net} drop", "Metal1", i_ma, x, y_probe, "x", wd)
+        box = (xs[0] - 0.15, y - 0.15, xs[-1] + 0.15, y + 0.15)
+        self.em_cuts(f"{net} drop to bus", "Via1", i_ma, box, n)
+        if net in row.bus_m3:
+            self.em_cuts(f"{net} bus Metal2 to Metal3 at the drop", "Via2", i_ma / 2, box, n)
 
 
 def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
@@ -392,8 +623,9 @@ def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
     nl = (dev.tail.ng + 1) // 2
     strips = [tail(nl, "MTL"), pair] + ([tail(dev.tail.ng - nl, "MTR")]
                                          if dev.tail.ng - nl else [])
+    # room for the VB drop left of the row: the tail's VSS columns go down on Metal2
     row = b.row(dev.switch.wf, strips, gate_order=["INP", "INN", "VB"],
-                sd_order=["OUTN", "OUTP", "S"])
+                sd_order=["OUTN", "OUTP", "S"], x0=_first_x(1), i_tail=dev.i_tail)
     # loads right of the row, VDD heads near the top
     x_load = row.active[2] + LOAD_GAP
     if dev.res_kind == "rsil":
@@ -403,13 +635,14 @@ def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
         heads = b.loads(dev, x_load, {})
         # VDD: load heads up over the ring to the rail
         b.vdd_straps(heads, dev.res_w)
-        _close(b, max(x for x, _ in heads.values()) + dev.res_w / 2)
-    # VB: tail gate bus to the Metal3 bias track
-    xvb = row.gate_x[0]
+        _close(b, heads["right"])
+    # VB: tail gate bus, stretched left of the row, to the Metal3 bias track
+    xvb = row.jumper_x("left")
+    row.extend_gate_bus(b.cv, "VB", xvb)
     b.via_stack(BIAS_NET, xvb, row.gate_bus_y["VB"], BIAS_Y, to_m3=True)
     if dev.res_kind != "rsil":
         for net in ("OUTP", "OUTN"):
-            b.drain_to_head(row, net, heads[net])
+            b.drain_to_head(row, net, heads[net], dev.i_tail)
     # pins
     cv = b.cv
     for net in ("INP", "INN"):
@@ -419,6 +652,7 @@ def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
         xs = [sx for sx, n in zip(row.sd_x, row.sd) if n == net]
         cv.label(net, t.Metal2, xs[0], row.sd_bus_y[net])
     cv.cell.devices = dev
+    cv.cell.em = b.em
     return cv
 
 
@@ -457,7 +691,7 @@ def _latch_stage(b: _Builder, dev: Devices, x0: float | None, n: dict, tag: str,
               _tail(dev, dev.tail.ng, n["S2"], n["CKN"], f"MT2{tag}")]
     row = b.row(dev.switch.wf, strips,
                 gate_order=[n["D"], n["DN"], n["Q"], n["QN"], *(n[c] for c in clocks)],
-                sd_order=[n["QN"], n["Q"], n["S1"], n["S2"]], x0=x0)
+                sd_order=[n["QN"], n["Q"], (n["S1"], n["S2"])], x0=x0, i_tail=dev.i_tail)
     xq = row.jumper_x("right")
     row.tie_gate_to_sd(b.cv, n["Q"], x=xq)
     row.tie_gate_to_sd(b.cv, n["QN"], x=snap(xq + JUMPER_PITCH))
@@ -468,9 +702,8 @@ def _latch_stage(b: _Builder, dev: Devices, x0: float | None, n: dict, tag: str,
     heads = b.loads(dev, x_load, {"OUTP": n["Q"], "OUTN": n["QN"], "VDD": "VDD"})
     b.vdd_straps(heads, dev.res_w)
     for net in (n["Q"], n["QN"]):
-        b.drain_to_head(row, net, heads[net])
-    right = max(x for x, _ in heads.values()) + dev.res_w / 2
-    return row, heads, right
+        b.drain_to_head(row, net, heads[net], dev.i_tail)
+    return row, heads, heads["right"]
 
 
 def _close(b: _Builder, right: float) -> float:
@@ -521,6 +754,7 @@ def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None
     for net in ("Q", "QN"):
         _drain_pin(b.cv, row, net)
     b.cv.cell.devices = dev
+    b.cv.cell.em = b.em
     return b.cv
 
 
@@ -573,7 +807,7 @@ def _join_stages(b: _Builder, mrow: MosRow, srow: MosRow, x1: float, x2: float,
         if res != "rsil":
             # the clock buses pass under the master's upright rppd loads
             top = mrow.gate_bus_y[net] + M1_BUS_W / 2 + M1_WIDE_SPACE
-            pad = rppd_pad_bottom(b.load_plan.total_l)
+            pad = min(rppd_pad_bottom(b.load_plan.total_l), b.load_m1_bottom)
             if pad < top - 1e-9:
                 raise ValueError(f"{net}: the rppd load ({b.load_plan.total_l} um) reaches "
                                  f"down to y={pad:.2f} um, into the clock bus crossing under "
@@ -602,11 +836,16 @@ def cml_dff(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
     for net in ("Q", "QN"):
         _drain_pin(b.cv, srow, net)
     b.cv.cell.devices = dev
+    b.cv.cell.em = b.em
     return b.cv
 
 
-#: Metal3 tracks of the divider's feedback (tech LEF pitch 0.42, clear of the bias)
-FEEDBACK_TRACKS = (13, 14)
+#: Metal3 tracks of the divider's feedback (tech LEF pitch 0.42): each output on the
+#: track over its own drain bus (not side by side: the two lines' coupling is a
+#: differential load on the outputs); where the buses are doubled on Metal3 (2 mA), on
+#: two tracks over the data gate buses below the diffusion, clear of the clock buses
+#: (the lowest two)
+FEEDBACK_TRACKS_LOW = (6, 7)
 
 
 def cml_div2(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
@@ -624,14 +863,16 @@ def cml_div2(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) 
     for net in ("Q", "QN"):
         _drain_pin(b.cv, srow, net)
     b.cv.cell.devices = dev
+    b.cv.cell.em = b.em
     return b.cv
 
 
 def _ms_stages_fb(b: _Builder, dev: Devices):
     """:func:`_ms_stages` with the master's inputs on the slave's outputs (D = QN,
-    DN = Q), fed back on two Metal3 tracks: at the slave's right, Metal2 verticals
-    from its drain buses up to the tracks; at the master's left, Metal2 verticals
-    down to its gate buses."""
+    DN = Q), fed back on two Metal3 tracks below the bias track: at the slave's right,
+    Metal2 verticals from its drain buses down to the tracks (QN, the lower bus, at the
+    inner one so that neither crosses the other bus); at the master's left, Metal2
+    verticals up to its gate buses."""
     mrow, srow, sright = _ms_stages(b, dev, 2, d="QN", dn="Q")
     # feedback: slave drain buses (right end) -> Metal3 -> master gate buses (left)
     cv = b.cv
@@ -640,14 +881,21 @@ def _ms_stages_fb(b: _Builder, dev: Devices):
     xl2 = mrow.jumper_x("left")                # master DN (= Q) gate bus: level 1
     xl1 = snap(xl2 - JUMPER_PITCH)             # master D (= QN) gate bus: level 0
     ext2 = t.Via2.width / 2 + t.enclosure(t.Via2, t.Metal3, top=True)[1]
-    for net, xr, xl, track in (("Q", xr1, xl2, FEEDBACK_TRACKS[0]),
-                               ("QN", xr2, xl1, FEEDBACK_TRACKS[1])):
+    low = bool(srow.bus_m3)
+    tracks = FEEDBACK_TRACKS_LOW if low else tuple(
+        round(srow.sd_bus_y[n] / 0.42) for n in ("Q", "QN"))
+    # going down (low tracks) Q's vertical passes QN's level: it stands outside
+    outer = "Q" if low else "QN"
+    for net, track in (("Q", tracks[0]), ("QN", tracks[1])):
+        xr = xr2 if net == outer else xr1
+        xl = xl2 if net == "Q" else xl1
         y3 = snap(track * 0.42)
-        # slave side: drain bus (Metal2) stretched right, Metal2 up to the track
+        # slave side: drain bus stretched right, Metal2 to the track
         srow.extend_sd_bus(cv, net, xr)
         ys = srow.sd_bus_y[net]
-        cv.rect(net, t.Metal2, xr - M2_BUS_W / 2, ys - M2_BUS_W / 2, xr + M2_BUS_W / 2,
-                y3 + ext2)
+        bw = srow.bus_width(net)
+        cv.rect(net, t.Metal2, xr - M2_BUS_W / 2, min(y3 - ext2, ys - bw / 2),
+                xr + M2_BUS_W / 2, max(y3 + ext2, ys + bw / 2))
         cv.via(net, t.Via2, xr, y3, bottom_enclosure="tall", top_enclosure="wide")
         cv.rect(net, t.Metal3, xl - ext2, y3 - t.Metal3.min_width / 2, xr + ext2,
                 y3 + t.Metal3.min_width / 2)

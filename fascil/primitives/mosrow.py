@@ -33,6 +33,16 @@ M1_BUS_W = M1_STRAP_W
 M1_BUS_PITCH = snap_up(max(M1_BUS_W + t.Metal1.min_space, POLY_PAD + t.GatPoly.min_space))
 
 
+def bus_space(w1: float, w2: float) -> float:
+    """Metal2/Metal3 space between two parallel buses of widths w1, w2 (the wide-metal
+    space M2.e/M3.e once one of them is wide; long parallel runs assumed)."""
+    sp = t.Metal2.min_space
+    for (w_min, _l_min), v in getattr(t.Metal2, "space_table", None) or ():
+        if max(w1, w2) >= w_min - 1e-9 and v < 0.5:
+            sp = max(sp, v)
+    return sp
+
+
 def gate_offset() -> float:
     """Distance from the diffusion edge to the first gate bus centre: poly contact
     to Activ (Cnt.f), poly pad to Activ (Gat.d), and the bus's Metal1 space to the
@@ -75,12 +85,26 @@ class MosRow:
     #: source/drain nets whose straps run straight to a y (e.g. a ring's Metal1 side)
     #: instead of to a bus: {net: y}
     straps_to: dict[str, float] = field(default_factory=dict)
+    #: source/drain nets taken the other way, to the gate side, on Metal2: a Via1 on
+    #: every such contact column, a Metal2 strap across the gate buses to ``y``, a Via1
+    #: there onto the Metal1 below (e.g. a ring side joined to a rail): {net: y}
+    straps_down: dict[str, float] = field(default_factory=dict)
+    #: width of the Metal2 bus of a source/drain net (default M2_BUS_W): sized by the
+    #: caller from the current the bus carries
+    bus_w: dict[str, float] = field(default_factory=dict)
+    #: bus nets doubled on Metal3 (same track and width, Via2 on every strap's Via1)
+    bus_m3: set = field(default_factory=set)
+    #: farthest a strap's Via1 may sit from the diffusion (its Metal1 must keep clear
+    #: of what lies beyond, e.g. a ring side): a wide bus farther out takes its vias
+    #: near its inner edge instead of on its centre line
+    via_limit: float | None = None
     # results of draw()
     sd_x: list[float] = field(default_factory=list)
     gate_x: list[float] = field(default_factory=list)
     active: tuple[float, float, float, float] | None = None
     gate_bus_y: dict[str, float] = field(default_factory=dict)
     sd_bus_y: dict[str, float] = field(default_factory=dict)
+    sd_via_y: dict[str, float] = field(default_factory=dict)   # the straps' Via1 row
     extent: tuple[float, float, float, float] | None = None
 
     @property
@@ -99,15 +123,26 @@ class MosRow:
             raise ValueError(f"gate_order {self.gate_order} must list the gate nets {met}")
         return list(self.gate_order)
 
-    def sd_levels(self) -> list[str]:
-        """Source/drain nets in the order met; each gets its own Metal2 bus (except
-        those in ``straps_to``)."""
-        met = [n for n in dict.fromkeys(self.sd) if n not in self.straps_to]
+    def sd_groups(self) -> list[tuple[str, ...]]:
+        """Bus levels, nearest the diffusion first: one net each, or a tuple of nets in
+        ``sd_order`` that share a level (their buses must not overlap along x)."""
+        met = [n for n in dict.fromkeys(self.sd)
+               if n not in self.straps_to and n not in self.straps_down]
         if self.sd_order is None:
-            return met
-        if sorted(self.sd_order) != sorted(met):
+            return [(n,) for n in met]
+        groups = [tuple(g) if isinstance(g, (tuple, list)) else (g,) for g in self.sd_order]
+        flat = [n for g in groups for n in g]
+        if sorted(flat) != sorted(met):
             raise ValueError(f"sd_order {self.sd_order} must list the bus nets {met}")
-        return list(self.sd_order)
+        return groups
+
+    def sd_levels(self) -> list[str]:
+        """Source/drain nets in level order; each gets a Metal2 bus (except those in
+        ``straps_to`` / ``straps_down``)."""
+        return [n for g in self.sd_groups() for n in g]
+
+    def bus_width(self, net: str) -> float:
+        return self.bus_w.get(net, M2_BUS_W)
 
     def draw(self, cv: Canvas, x0: float = 0.0, y0: float = 0.0,
              gates_below: bool = False) -> "MosRow":
@@ -188,28 +223,64 @@ class MosRow:
 
         # source/drain straps to one Metal2 bus per net on the other side
         via_enc = t.enclosure(t.Via1, t.Metal1)[1]      # wide Metal1 enclosure of Via1
-        y_bus0 = s_edge - sgn * (t.Metal2.min_space + M2_BUS_W / 2)
-        for k, net in enumerate(self.sd_levels()):
-            y = snap(y_bus0 - sgn * k * M2_BUS_PITCH)
-            self.sd_bus_y[net] = y
-            xs = [sx for sx, n in zip(self.sd_x, self.sd) if n == net]
-            far = y - sgn * (t.Via1.width / 2 + via_enc)
-            for sx in xs:
-                y_a, y_b = sorted((far, strap_end))
-                cv.rect(net, t.Metal1, sx - M1_STRAP_W / 2, y_a, sx + M1_STRAP_W / 2, y_b)
-                cv.via(net, t.Via1, sx, y, bottom_enclosure="tall", top_enclosure="wide")
-            m2_end = t.enclosure(t.Via1, t.Metal2, top=True)[1]
-            left = min(xs) - t.Via1.width / 2 - m2_end
-            right = max(xs) + t.Via1.width / 2 + m2_end
-            short = t.Metal2.min_area / M2_BUS_W - (right - left)   # M2.d on a lone via
-            if short > 0:
-                left, right = left - snap_up(short / 2), right + snap_up(short / 2)
-            cv.rect(net, t.Metal2, left, y - M2_BUS_W / 2, right, y + M2_BUS_W / 2)
+        edge, w_prev = s_edge, None
+        for group in self.sd_groups():
+            w = max(self.bus_width(n) for n in group)
+            space = t.Metal2.min_space if w_prev is None else bus_space(w_prev, w)
+            y = snap(edge - sgn * (space + w / 2))
+            edge, w_prev = y - sgn * w / 2, w
+            spans = []
+            yv = y
+            if self.via_limit is not None and sgn * (yv - self.via_limit) < 0:
+                yv = self.via_limit
+                inner = y + sgn * (w / 2 - t.Via1.width / 2
+                                   - t.enclosure(t.Via1, t.Metal2, top=True)[0])
+                if sgn * (yv - inner) > 1e-9:
+                    raise ValueError(f"bus {group}: no room for its vias below "
+                                     f"{self.via_limit} um")
+            for net in group:
+                self.sd_bus_y[net] = y
+                self.sd_via_y[net] = yv
+                bw = self.bus_width(net)
+                xs = [sx for sx, n in zip(self.sd_x, self.sd) if n == net]
+                far = yv - sgn * (t.Via1.width / 2 + via_enc)
+                for sx in xs:
+                    y_a, y_b = sorted((far, strap_end))
+                    cv.rect(net, t.Metal1, sx - M1_STRAP_W / 2, y_a, sx + M1_STRAP_W / 2, y_b)
+                    cv.via(net, t.Via1, sx, yv, bottom_enclosure="tall", top_enclosure="wide")
+                    if net in self.bus_m3:
+                        cv.via(net, t.Via2, sx, yv, bottom_enclosure="wide",
+                               top_enclosure="wide")
+                m2_end = t.enclosure(t.Via1, t.Metal2, top=True)[1]
+                left = min(xs) - t.Via1.width / 2 - m2_end
+                right = max(xs) + t.Via1.width / 2 + m2_end
+                short = t.Metal2.min_area / bw - (right - left)   # M2.d on a lone via
+                if short > 0:
+                    left, right = left - snap_up(short / 2), right + snap_up(short / 2)
+                for layer in (t.Metal2, t.Metal3) if net in self.bus_m3 else (t.Metal2,):
+                    cv.rect(net, layer, left, y - bw / 2, right, y + bw / 2)
+                spans.append((left, right, net))
+            spans.sort()
+            for (_l0, r0, n0), (l1, _r1, n1) in zip(spans, spans[1:]):
+                if l1 - r0 < bus_space(w, w) - 1e-9:
+                    raise ValueError(f"buses {n0} and {n1} share a level but come "
+                                     f"{l1 - r0:.3f} um apart")
+        self.bus_edge = edge                 # far edge of the outermost bus
+        for net, y in self.straps_down.items():
+            y_mid = snap((a_b + a_t) / 2)
+            ext = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal2, top=True)[1]
+            for sx in [sx for sx, n in zip(self.sd_x, self.sd) if n == net]:
+                cv.via(net, t.Via1, sx, y_mid, bottom_enclosure="tall", top_enclosure="tall")
+                y_a, y_b = sorted((y_mid, y))
+                cv.rect(net, t.Metal2, sx - M2_BUS_W / 2, y_a - ext, sx + M2_BUS_W / 2,
+                        y_b + ext)
+                cv.via(net, t.Via1, sx, y, bottom_enclosure="wide", top_enclosure="tall")
         for net, y in self.straps_to.items():
             for sx in [sx for sx, n in zip(self.sd_x, self.sd) if n == net]:
                 y_a, y_b = sorted((y, strap_end))
                 cv.rect(net, t.Metal1, sx - M1_STRAP_W / 2, y_a, sx + M1_STRAP_W / 2, y_b)
-        s_far = [y - sgn * (t.Via1.width / 2 + via_enc) for y in self.sd_bus_y.values()]
+        s_far = [y - sgn * (t.Via1.width / 2 + via_enc) for y in self.sd_via_y.values()]
+        s_far += [self.bus_edge] if self.sd_bus_y else []
         ys = g_far + s_far
         self.extent = (a_l, min(ys), a_r, max(ys))
         return self
@@ -231,7 +302,7 @@ class MosRow:
     def jumper(self, cv: Canvas, net: str, x: float, gate_row: "MosRow") -> None:
         """Join this row's source/drain bus ``net`` to ``gate_row``'s gate bus ``net``
         with a vertical Metal1 jumper at ``x`` (both buses are stretched to it)."""
-        yg, ys = gate_row.gate_bus_y[net], self.sd_bus_y[net]
+        yg, ys = gate_row.gate_bus_y[net], self.sd_via_y.get(net, self.sd_bus_y[net])
         via_enc = t.enclosure(t.Via1, t.Metal1)[1]
         reach = t.Via1.width / 2 + via_enc
         y_a, y_b = min(ys - reach, yg - M1_BUS_W / 2), max(ys + reach, yg + M1_BUS_W / 2)
@@ -246,10 +317,14 @@ class MosRow:
         gx = [g for g, f in zip(self.gate_x, self.gates) if f.gate == net]
         cv.rect(net, t.Metal1, min(x, *gx), yg - M1_BUS_W / 2, max(x, *gx), yg + M1_BUS_W / 2)
 
-    def extend_sd_bus(self, cv: Canvas, net: str, x: float) -> None:
-        """Stretch the Metal2 bus of ``net`` so that it reaches a via at ``x``."""
+    def extend_sd_bus(self, cv: Canvas, net: str, x: float, half: float | None = None) -> None:
+        """Stretch the bus of ``net`` (Metal2, and Metal3 if doubled) so that it reaches a
+        via at ``x`` (or a via array ``half`` um to either side of ``x``)."""
         y = self.sd_bus_y[net]
+        bw = self.bus_width(net)
         xs = [sx for sx, n in zip(self.sd_x, self.sd) if n == net]
         end = t.Via1.width / 2 + t.enclosure(t.Via1, t.Metal2, top=True)[1]
-        cv.rect(net, t.Metal2, min(x, *xs) - end, y - M2_BUS_W / 2, max(x, *xs) + end,
-                y + M2_BUS_W / 2)
+        h = 0.0 if half is None else half
+        for layer in (t.Metal2, t.Metal3) if net in self.bus_m3 else (t.Metal2,):
+            cv.rect(net, layer, min(x - h, *xs) - end, y - bw / 2, max(x + h, *xs) + end,
+                    y + bw / 2)

@@ -30,9 +30,9 @@ Current per contact
 -------------------
 ``i_ma`` is the DC current of one resistor (the whole tail current of the CML stage,
 which one load carries at a time).  The current per contact is ``i_ma / contacts per
-end``.  The kit's tech LEF gives no DC limit for Cont; the limit used here is the LEF's
-Via1 ``DCCURRENTDENSITY AVERAGE`` (mA per cut), an ASSUMPTION stated in
-:data:`CONT_IMAX_SOURCE`.  A parameter set above it raises ``ValueError``.
+end``; the limit is the kit's 0.3 mA per contact and the Metal1 limits of the process
+specification (:data:`fascil.tech.EM_SOURCE`, :data:`CONT_IMAX_SOURCE`).  A parameter
+set above them raises ``ValueError``.
 
 Resistance from ``ohms``
 ------------------------
@@ -122,10 +122,9 @@ def resistance(kind: str, w: float, l: float, segments: int = 1) -> float:
     return segments * (m.rsh * ls / (w + m.dw) + 2 * m.rzspec / w)
 
 
-# --- current limits (kit tech LEF) -----------------------------------------------------------
+# --- current limits (kit process specification, fascil.tech) ---------------------------------
 TECH_LEF = t.KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
-CONT_IMAX_SOURCE = ("ASSUMPTION: the kit gives no DC limit for Cont; the tech LEF's Via1 "
-                    "DCCURRENTDENSITY AVERAGE (mA per cut) is used for Cont")
+CONT_IMAX_SOURCE = f"IMAXCNT, {t.EM_SOURCE}"
 
 
 @functools.lru_cache(maxsize=None)
@@ -138,11 +137,13 @@ def lef_dc_density(layer: str) -> float:
 
 
 def cont_imax_ma() -> float:
-    return lef_dc_density("Via1")
+    """DC limit per contact (Cont) [mA]."""
+    return t.cut_imax_ma("Cont")
 
 
-def m1_jmax_ma_per_um() -> float:
-    return lef_dc_density("Metal1")
+def m1_imax_ma(w: float) -> float:
+    """DC limit of a Metal1 line of width ``w`` [mA] (0.36 mA flat up to 0.36 um)."""
+    return t.metal_imax_ma("Metal1", w)
 
 
 # --- geometry from the tech ---------------------------------------------------------------
@@ -163,10 +164,16 @@ def strip_gap() -> float:
     return snap_up(max(t.GatPoly.min_space, _m1_space()[0]))
 
 
-def head_ext(kind: str) -> float:
-    """Poly head beyond the body: contact space to the body, contact, enclosure."""
+#: contact rows a head may have: folded (rsil) loads take a second row when one row of
+#: contacts across the strip cannot carry the current (Cont 0.3 mA per cut)
+MAX_HEAD_ROWS = 2
+
+
+def head_ext(kind: str, rows: int = 1) -> float:
+    """Poly head beyond the body: contact space to the body, ``rows`` contact rows at
+    the contact pitch, enclosure."""
     r = t.resistor(kind)
-    return snap(r.min_contact_space + _CW + _ENC_POLY)
+    return snap(r.min_contact_space + _CW + _ENC_POLY + (rows - 1) * (_CW + _CS))
 
 
 def cont_y(kind: str) -> float:
@@ -187,12 +194,14 @@ class Plan:
     ma_per_contact: float
     pad_h: float         # head pad / link track height
     order: str           # strip order, e.g. "ABBAAB"
+    rows: int = 1        # contact rows per head (2: folded loads only)
 
 
 def plan(kind: str = "rppd", w: float = 1.0, l: float | None = None,
          ohms: float | None = None,
-         segments: int = 1, i_ma: float = 0.3) -> Plan:
-    """Check the parameters and work out the drawn sizes (ValueError names the rule)."""
+         segments: int = 1, i_ma: float = 0.3, rows: int = 1) -> Plan:
+    """Check the parameters and work out the drawn sizes (ValueError names the rule).
+    ``rows``: contact rows per head (2 only for :func:`draw_folded`)."""
     if kind not in KINDS:
         raise ValueError(f"kind={kind!r}: must be 'rppd' or 'rsil'")
     prim = t.resistor(kind)
@@ -233,22 +242,24 @@ def plan(kind: str = "rppd", w: float = 1.0, l: float | None = None,
     if seg_l < prim.min_length - 1e-9:
         raise ValueError(f"{what}: strip length below the {kind} minimum length "
                          f"{prim.min_length} um ({_RULE_L[kind]})")
-    n = contacts_per_end(kind, w)
+    if rows not in range(1, MAX_HEAD_ROWS + 1):
+        raise ValueError(f"rows={rows}: contact rows per head must be 1..{MAX_HEAD_ROWS}")
+    n = rows * contacts_per_end(kind, w)
     if not i_ma > 0:
         raise ValueError(f"i_ma={i_ma}: the design current must be positive")
     per = i_ma / n
     if per > cont_imax_ma() + 1e-12:
         raise ValueError(f"i_ma={i_ma}: {per:.3g} mA per contact ({n} per head at w={w}) "
                          f"exceeds {cont_imax_ma()} mA ({CONT_IMAX_SOURCE})")
-    jm1 = m1_jmax_ma_per_um()
-    if i_ma / w > jm1 + 1e-12:
-        raise ValueError(f"i_ma={i_ma}: Metal1 stubs of width w={w} would carry more than "
-                         f"{jm1} mA/um (tech LEF Metal1 DCCURRENTDENSITY)")
-    pad_h = snap_up(max(_CW + 2 * _M1_END, t.Metal1.min_area / w, i_ma / jm1))
+    if i_ma > m1_imax_ma(w) + 1e-12:
+        raise ValueError(f"i_ma={i_ma}: Metal1 stubs of width w={w} may carry at most "
+                         f"{m1_imax_ma(w):.3g} mA ({t.EM_SOURCE})")
+    pad_h = snap_up(max(_CW + 2 * _M1_END, t.Metal1.min_area / w,
+                        t.metal_width_for("Metal1", i_ma)))
     order = "".join("AB" if k % 2 == 0 else "BA" for k in range(segments))
     total = snap(seg_l * segments)
     return Plan(kind, w, seg_l, segments, total, resistance(kind, w, total, segments),
-                n, i_ma, per, pad_h, order)
+                n, i_ma, per, pad_h, order, rows)
 
 
 # --- links between strips --------------------------------------------------------------------
@@ -296,6 +307,9 @@ def draw_loads(cv: Canvas, p: Plan, x0: float = 0.0, y0: float = 0.0,
     (the caller takes each head up on Metal2, which then carries the current; the
     head pads may then be as low as ``pad_h``).  Returns the head centre of each pin
     net {net: (x, y)}; without the link also {"VDD_A": .., "VDD_B": ..}."""
+    if p.rows != 1:
+        raise ValueError(f"rows={p.rows}: upright loads have one contact row per head "
+                         f"(two rows: draw_folded)")
     nets = {"VDD": "VDD", "OUTP": "OUTP", "OUTN": "OUTN", **(nets or {})}
     fy = -1.0 if flip else 1.0
 
@@ -438,7 +452,7 @@ def draw_folded(cv: Canvas, p: Plan, x0: float, y_top: float, nets: dict,
     nets = {"VDD": "VDD", "OUTP": "OUTP", "OUTN": "OUTN", **nets}
     prim = t.resistor(p.kind)
     w, ls, n = p.w, p.seg_l, p.segments
-    he = head_ext(p.kind)
+    he = head_ext(p.kind, p.rows)
     strip_l = snap(ls + 2 * he)
     g = strip_gap()
     wl = fold_link_w(p)
@@ -477,6 +491,9 @@ def draw_folded(cv: Canvas, p: Plan, x0: float, y_top: float, nets: dict,
             cv.net(nets.get(left, left)).childports += inst.ports["port2"]
             cv.layouter.place(inst, x=snap(col_x[c] + strip_l / 2), y=yc[row],
                               rotation=geo.Rotation.R90)
+            if p.rows > 1:
+                _outer_rows(cv, p, col_x[c], strip_l, yc[row],
+                            nets.get(left, left), nets.get(right, right))
         # bridges between consecutive strips of one row
         for k in range(len(chain) - 1):
             (r0, c0, _), (r1, c1, _) = chain[k], chain[k + 1]
@@ -522,7 +539,38 @@ def draw_folded(cv: Canvas, p: Plan, x0: float, y_top: float, nets: dict,
             extra.setdefault(POLYRES_GDS, []).append(
                 (snap(col_x[c] + he), ya, snap(col_x[c] + he + ls), yb))
     pins["bbox"] = (x0, ext[1], max(right, ext[2]), ext[3])
+    # the poly heads at the left end (outputs: rows 3 and 2; VDD: rows 0 and 1), for
+    # counting their contacts
+    heads = {}
+    for key, row, col in (("OUTP", 3, ca - cb), ("OUTN", 2, ca - cb), ("VDD_A", 0, 0),
+                          ("VDD_B", 1, 0)):
+        ya, yb = band(row)
+        heads[nets.get(key, key)] = (col_x[col], ya, snap(col_x[col] + he), yb)
+    pins["heads"] = heads
     return pins
+
+
+def _outer_rows(cv: Canvas, p: Plan, x_left: float, strip_l: float, y: float,
+                net_left: str, net_right: str) -> None:
+    """The extra contact rows of a horizontal strip from ``x_left`` (poly start) to
+    ``x_left + strip_l`` centred on ``y``: the primitive draws the row next to the body;
+    the poly goes on by one contact pitch per extra row, with a contact column there and
+    Metal1 over all the head's contacts."""
+    he1 = head_ext(p.kind)
+    he = head_ext(p.kind, p.rows)
+    pitch = _CW + _CS
+    n = contacts_per_end(p.kind, p.w)
+    body0, body1 = x_left + he, x_left + strip_l - he
+    for net, sgn, end, edge in ((net_left, -1, body0, x_left),
+                                (net_right, +1, body1, x_left + strip_l)):
+        xa, xb = sorted((end + sgn * he1, edge))
+        cv.rect(net, t.GatPoly, xa, y - p.w / 2, xb, y + p.w / 2)
+        xs = [snap(end + sgn * (cont_y(p.kind) + k * pitch)) for k in range(p.rows)]
+        for x in xs[1:]:
+            cv.via(net, t.Cont, x, y, bottom=t.GatPoly, rows=n)
+        m1a, m1b = sorted((xs[0], xs[-1]))
+        cv.rect(net, t.Metal1, m1a - _CW / 2 - _M1_END, y - p.w / 2, m1b + _CW / 2 + _M1_END,
+                y + p.w / 2)
 
 
 def resload(kind: str = "rppd", w: float = 1.0, l: float | None = None,

@@ -434,9 +434,11 @@ def clocked_tail_section() -> list[str]:
          "as the latch above (clock high = V(nbias)), track and hold, with the drawn pairs "
          "and tails: `width rule` = the sizing's tail width in whole fingers (what the "
          "cells drew before), `fit` = the count of fascil.sizing.tailfit "
-         "(data/latch_tail_fit.csv, `make nmos-table`): the smallest count whose latch "
-         "swings at least as much as the sized latch (table devices) in both states at tt "
-         "and ss. I = tail current of the conducting clocked tail.", "",
+         "(data/latch_tail_fit.csv, `make nmos-table`): the smallest count whose latch, "
+         "clocked as a CML driver does (clock high below V(nbias) by a CML buffer's "
+         "high-level drop, `fit, clock from a CML driver`), swings at least as much as the "
+         "sized latch (table devices, clock high = V(nbias)) in both states at tt and ss. "
+         "I = tail current of the conducting clocked tail.", "",
          "| drawn latch | tails | fingers x wf [um] | corner | I track [uA] | I hold [uA] | swing track [V] | swing hold [V] |",
          "|---|---|---|---|---|---|---|---|"]
     for ua, res in DRAWN_LATCHES:
@@ -445,11 +447,12 @@ def clocked_tail_section() -> list[str]:
                             clocked=True).tail.ng
         n_old = max(1, round(sz.m_tail.w / sw.wf))
         variants = [("sized", sz), ("old", tailfit.drawn(sz, sw, n_old)),
-                    ("fit", tailfit.drawn(sz, sw, n_fit))]
-        ops = tailfit.latch_ops(variants, where=f"report/{res}_{ua}")
+                    ("fit", tailfit.drawn(sz, sw, n_fit)),
+                    ("fitd", tailfit.drawn(sz, sw, n_fit))]
+        ops = tailfit.latch_ops(variants, where=f"report/{res}_{ua}", delivered=("fitd",))
         for tag, s in variants:
             what = {"sized": "sized (table devices)", "old": "width rule",
-                    "fit": "fit"}[tag]
+                    "fit": "fit", "fitd": "fit, clock from a CML driver"}[tag]
             dims = f"{s.m_clk.ng} x {s.m_clk.wf:g}"
             for cn in tailfit.FIT_CORNERS:
                 tr, ho = ops[(tag, cn)]

@@ -56,15 +56,35 @@ def drawn(sz: CmlSizes, switch: MosSize, n: int) -> CmlSizes:
     return dataclasses.replace(sz, m_switch=switch, m_latch=switch, m_clk=tail)
 
 
+def delivered_clock(deck: str, sz: CmlSizes, corner) -> str:
+    """The latch deck of make op with the clock a CML driver delivers: its high level is
+    below V_bias by a CML buffer's own high-level drop (VDD minus the output-high level
+    of a buffer held in one state, the sizing's buffer ``K`` added to the deck), as a
+    clock level-shifted from a CML buffer is (fascil.sim.functional's clock drive)."""
+    from ..sim import decks
+    drop = "(V(vdd)-V(kh))"
+    out = deck.replace("Bclk clk 0 V=V(nbias)-", f"Bclk clk 0 V=V(nbias)-{drop}-")
+    out = out.replace("Bclkb clkb 0 V=V(nbias)-", f"Bclkb clkb 0 V=V(nbias)-{drop}-")
+    if out.count(drop) != 2:
+        raise AssertionError("latch deck: clock sources not found")
+    hi, lo = corner.vdd, corner.vdd - sz.v_sw
+    extra = [f"VKP kp 0 dc {hi:.6g}", f"VKN kn 0 dc {lo:.6g}",
+             decks.netlist(decks.buffer_net(sz, "K", "kp", "kn", "kh", "kl")).rstrip()]
+    head, sep, tail = out.partition("\n.control")
+    return head + "\n" + "\n".join(extra) + sep + tail
+
+
 def latch_ops(variants: list[tuple[str, CmlSizes]], corners=FIT_CORNERS,
-              where: str = "tailfit") -> dict:
+              where: str = "tailfit", delivered: tuple[str, ...] = ()) -> dict:
     """(tag, corner) -> [track CellOp, hold CellOp] of the latch DC bench of make op
-    (decks under build/sim/op/<where>/<tag>/)."""
+    (decks under build/sim/op/<where>/<tag>/); the variants tagged in ``delivered`` get
+    the clock a CML driver delivers (:func:`delivered_clock`)."""
     from .oppoint import _latch_job, _parse
     jobs, metas = [], []
     for tag, s in variants:
         for cn in corners:
-            j, m = _latch_job(s, CORNERS[cn], f"{where}/{tag}")
+            (deck, name), m = _latch_job(s, CORNERS[cn], f"{where}/{tag}")
+            j = (delivered_clock(deck, s, CORNERS[cn]) if tag in delivered else deck, name)
             jobs.append(j)
             metas.append((tag, cn, s, m))
     out = {}
@@ -89,8 +109,10 @@ def fit(sz: CmlSizes, switch: MosSize, log=None, where: str = "tailfit") -> dict
     def marg(ns):
         todo = [n for n in ns if n not in cache and n >= 1]
         if todo:
-            ops = latch_ops([("ref", sz)] + [(f"n{n}", drawn(sz, switch, n)) for n in todo],
-                            where=where)
+            tags = [f"n{n}" for n in todo]
+            ops = latch_ops([("ref", sz)] + [(tg, drawn(sz, switch, n))
+                                             for tg, n in zip(tags, todo)],
+                            where=where, delivered=tuple(tags))
             for n in todo:
                 cache[n] = (margin(ops, f"n{n}"), ops)
         return [cache[n][0] for n in ns]

@@ -126,6 +126,65 @@ HAND_RULES = {
 }
 MOS_MIN_W = max(Activ.min_width, HAND_RULES["MOS_MIN_W"][0])
 
+# --- current limits (electromigration) ---------------------------------------------
+#: Where the figures below come from.  The process specification is a PDF in the kit;
+#: its table is typed in here (the tech LEF repeats only part of it, see EM_LEF_CHECK).
+EM_SOURCE = ("IHP SG13G2 open-source Process Specification, Rev. 1.2 "
+             "($PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf), section "
+             "2.15 'Maximum Current Densities' (DC, 11 years at 105 C; parameter "
+             "definition A.v)")
+#: metal layer -> (narrow width range (lo, hi) um, limit in that range [mA],
+#: limit above hi [mA/um]): IMAXMx / JMAXMx of the specification's table
+EM_METAL = {
+    "Metal1": ((0.16, 0.36), 0.36, 1.0),
+    "Metal2": ((0.20, 0.30), 0.6, 2.0),
+    "Metal3": ((0.20, 0.30), 0.6, 2.0),
+    "Metal4": ((0.20, 0.30), 0.6, 2.0),
+    "Metal5": ((0.20, 0.30), 0.6, 2.0),
+    "TopMetal1": (None, None, 15.0),
+    "TopMetal2": (None, None, 16.0),
+}
+#: cut layer -> limit per cut [mA] (IMAXCNT, IMAXVIA1..4, IMAXTVIA1/2)
+EM_CUT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4,
+          "TopVia1": 1.4, "TopVia2": 10.0}
+#: the tech LEF's DCCURRENTDENSITY AVERAGE that must agree with the table (mA/um for a
+#: wide metal, mA per cut): checked by tests/test_cml_cells.py
+EM_LEF_CHECK = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "Via1", "Via2", "Via3",
+                "Via4", "TopVia1", "TopMetal1")
+
+
+def metal_imax_ma(layer: str, w: float) -> float:
+    """Largest DC current [mA] a line of ``layer`` and width ``w`` [um] may carry."""
+    rng, flat, j = EM_METAL[layer]
+    if rng is not None:
+        if w < rng[0] - 1e-9:
+            raise ValueError(f"{layer} w={w} um: below the narrowest width "
+                             f"{rng[0]} um the current table covers ({EM_SOURCE})")
+        if w <= rng[1] + 1e-9:
+            return flat
+    return w * j
+
+
+def metal_width_for(layer: str, i_ma: float, w_min: float = 0.0) -> float:
+    """Narrowest width [um, on the 0.01 um grid] of ``layer`` carrying ``i_ma``."""
+    rng, flat, j = EM_METAL[layer]
+    if rng is not None and i_ma <= flat + 1e-12:
+        return max(w_min, rng[0])
+    w = max(w_min, (rng[1] + 0.01) if rng else 0.0, i_ma / j)
+    return round(-(-round(w * 1e6) // 10000) * 0.01, 2)
+
+
+def cut_imax_ma(layer: str) -> float:
+    """Largest DC current [mA] per cut of ``layer`` (Cont, Via1 ...)."""
+    return EM_CUT[layer]
+
+
+def cuts_for(layer: str, i_ma: float) -> int:
+    """Number of cuts of ``layer`` that carry ``i_ma`` together."""
+    import math
+    return max(1, math.ceil(i_ma / EM_CUT[layer] - 1e-9))
+
+
 # --- kit paths, models, corners -----------------------------------------------------
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KIT = PDK_ROOT / "ihp-sg13g2"

@@ -296,6 +296,113 @@ V_sw = 0.25 V, swings 0.247 V (tt), 0.342 V (ss) and 0.175 V (ff), against
 0.281–0.309 V for rppd. rsil also needs 2 × 7.95 µm of poly. rppd
 (+170 ppm/K) is the default.
 
+## Clocked tails as drawn: finger count by simulation (`fascil/sizing/tailfit.py`)
+
+The method sizes the tail from the gm/ID table, which is taken on 2 µm fingers. The
+latch cells draw their whole row with one finger width, about 0.94 µm (the row must fit
+six gate buses: `fascil.cells.cml.MAX_WF`), while the clock-high level is V_bias, the
+gate of the mirror reference whose fingers are about 2.3 µm wide. The kit's PSP card
+has a strong narrow-width term: at V_bias a 0.94 µm finger carries about 0.83 of the
+current per µm of a 2.3 µm one. The cells used to draw the sizing's tail width in whole
+fingers (1 mA: 48 × 0.94 µm), and the latch then swung 0.20–0.22 V at tt and
+0.14–0.18 V at ss (reports/extracted.md before this change).
+
+**Decision: the clocked-tail finger count is sized by simulation at the drawn finger
+width.** The alternative, a mirror reference with the tails' finger width, would give the
+latches a V_bias of their own: the clock generator, the benches and every buffer share one
+V_bias today, and the buffers' tails (2.2–2.4 µm fingers) already carry 0.97–1.00 of
+I_tail at it. Keeping one V_bias and fitting the count leaves the bias system alone.
+
+The fit (`make nmos-table` also writes `data/latch_tail_fit.csv`) runs the latch DC bench
+of `make op` (data from a driver buffer, clock high = V(nbias), low = V(nbias) − V_clk,
+track then hold by continuation) on the latch as drawn: the drawn switching and latching
+pairs and n tail fingers of the drawn width. The count is the smallest n for which the
+drawn latch swings at least as much as the sized latch (the table's devices) **in both
+states, track and hold, at tt and at ss**. The fit is run over a grid of tail currents
+(rppd 200–2000 µA, rsil 200–1030 µA); `tail_fingers` interpolates
+k = n* wf / W_sized in I_tail and rounds up, so at a grid point (every catalogue current
+is one) it returns the simulated count itself. k comes out between 1.23 and 1.28 over
+the grid.
+
+Why the hold state decides: in hold the sampling pair's tail is off but still leaks about
+1 % of I_tail (clock low = V_bias − 0.3 V) into the held output, and at 125 °C the
+cross-coupled pair, not fully switched at a 0.27 V swing, amplifies the loss. With the
+old count the 1 mA latch held 0.195 V at ss against 0.239 V in track. The figures
+(`make op`, reports/op_point.md, "Clocked tails as drawn"):
+
+| 1 mA rppd latch | tails | I track tt / ss [µA] | swing track tt / ss [V] | swing hold tt / ss [V] |
+|---|---|---|---|---|
+| sized (table devices) | 19 × 2.39 µm | 1015 / 937 | 0.301 / 0.292 | 0.297 / 0.281 |
+| old width rule | 48 × 0.94 µm | 837 / 762 | 0.249 / 0.239 | 0.230 / 0.195 |
+| fit | 62 × 0.94 µm | 1063 / 963 | 0.312 / 0.296 | 0.312 / 0.289 |
+
+61 fingers miss the sized latch's ss hold swing by 0.2 mV, 62 pass by 3.7 mV
+(data/latch_tail_fit.csv). One count cannot give exactly I_tail at both corners: set by
+the ss hold state, the conducting tail carries 1.06 I_tail at tt (1063 µA) and 0.96 I_tail
+at ss (963 µA; the sized latch itself 0.94), i.e. the narrow-finger latch draws 5 % more
+than the sized one at tt, which its swing (0.312 V) shows. Catalogue counts: rppd
+0.5 mA 31 × 0.94, 1 mA 62 × 0.94, 2 mA 122 × 0.95; rsil 1 mA 60 × 0.95 µm.
+
+`tests/test_sizing.py` re-simulates the catalogue's 1 mA latch: the table's count passes,
+one finger less fails, the old count falls short by more than 30 mV, and the conducting
+tail carries I_tail within ±10 % at tt and ss.
+
+## Current limits (electromigration) of the cells' branch-current paths
+
+A current-mode cell carries its tail current continuously, so every element of a branch
+path is sized from that DC current with the kit's figures. They are in
+`fascil/tech` (`EM_METAL`, `EM_CUT`, `metal_imax_ma`, `metal_width_for`, `cuts_for`),
+typed in from the kit's process specification
+(`$PDK_ROOT/ihp-sg13g2/libs.doc/doc/SG13G2_os_process_spec.pdf`, Rev. 1.2, section 2.15
+"Maximum Current Densities", DC, 11 years at 105 °C):
+
+| layer | limit |
+|---|---|
+| Metal1 | 0.36 mA for w = 0.16–0.36 µm, 1 mA/µm above |
+| Metal2–Metal5 | 0.6 mA for w = 0.2–0.3 µm, 2 mA/µm above |
+| Cont | 0.3 mA per contact |
+| Via1–Via4 | 0.4 mA per cut |
+| TopVia1 / TopVia2 | 1.4 / 10 mA per cut |
+| TopMetal1 / TopMetal2 | 15 / 16 mA/µm |
+
+The kit's tech LEF (`DCCURRENTDENSITY AVERAGE`) repeats the wide-metal and via figures
+(checked by a test) but not the narrow-line caps nor the contact figure; the load heads
+used to assume the Via1 figure (0.4 mA) for a contact.
+
+What the cells draw now (`fascil/cells/cml.py`), per branch carrying I_tail:
+
+* **Load heads**: 0.3 mA per contact. Upright rppd loads get wider (1 mA: 1.0 → 1.32 µm,
+  four contacts; 2 mA: 2.0 → 2.34 µm; the length follows for the same R); folded rsil
+  loads, whose width the fold's height bounds, get a second contact row per head
+  (`resload.plan(rows=2)`, 6 contacts at w = 1 µm), so the rsil range stays 200–1030 µA.
+* **Output stub and drop**: the output head's Metal1 runs out to a drop beside the load
+  (no longer over it), so the drain buses may pass above the VDD heads; stub height and
+  drop width from the Metal1 figure (1 mA: 1.0 µm; 2 mA: 2.0 µm).
+* **Drop to drain bus**: a row of ⌈I_tail / 0.4 mA⌉ Via1 cuts (1 mA: 3, 2 mA: 5), plus
+  Via2 where the bus is doubled on Metal3.
+* **Drain and source buses**: Metal2 of the width the current needs (0.5 µm at 1 mA,
+  0.2 µm up to 0.6 mA). Where three such buses do not fit under the cell's top (2 mA), each
+  is doubled on Metal3 at half the width (0.5 µm Metal2 + 0.5 µm Metal3, Via2 on every
+  strap's Via1). The latch's two source buses share one level (they lie side by side
+  along the row); the top bus's vias sit low enough to keep the ring's Metal1 space.
+* **VSS**: the tails' source columns go down on Metal2 straps (Via1 at both ends) to the
+  ring's bottom side, which is joined to the VSS rail; each carries I_tail over the
+  tail's source columns (tens of µA). They no longer go up to the ring's top side, whose
+  0.26 µm Metal1 (0.36 mA) carried the whole tail current to the ring's sides.
+* **VDD straps**: as wide as the load (≥ I_tail at 1 mA/µm); folded rsil: the fold's
+  link width.
+
+Each cell's generator keeps a ledger of these elements (current, layer, drawn width or
+number of cuts, and where to probe it); `tests/test_cml_cells.py` checks every entry
+against the figures and measures the built layout (make cells) at the probe.
+
+Not sized by the cells: the supply rails. Each cell draws only its in-cell rail half
+(Metal1, 0.30 µm: 0.36 mA; the shared 0.60 µm rail: 0.6 mA), and a row of current-mode
+cells draws several mA along it. The rails carry a cell's current only as far as the
+power grid's next tap; the grid (`fascil/block/pdn.tcl`, which today taps the Metal1
+rails only at the ends of the rows) has to tap them within that budget. This is left
+open for the block flow.
+
 ## Tests (`tests/test_sizing.py`, about 5 s)
 
 * **Kit resistor model:** the rppd/rsil formula matches the kit subcircuit
@@ -315,6 +422,8 @@ V_sw = 0.25 V, swings 0.247 V (tt), 0.342 V (ss) and 0.175 V (ff), against
 * **Op-point check:** all 12 default operating points (two cells, both
   states, three corners) are saturated where required, and the latch holds
   Q in the hold state.
+* **Clocked tails as drawn:** the table's tail count for the 1 mA latch passes the
+  fit criterion, one finger less fails (above).
 * **Negative control:** loads 2.5× too long push the switch into triode at
   ss, and the check must flag it.
 
