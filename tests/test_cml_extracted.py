@@ -20,13 +20,10 @@ CORNERS = ("tt", "ss")
 #: cells whose swing is known to fall short, with the measured reason.  A cell listed
 #: here must still match its model at every sample; its swing test fails (as it
 #: should) until the cause is fixed, and then this test fails until the entry is
-#: removed.  Figures: reports/extracted.md (make pex-report).
-KNOWN_LOW_SWING = {
-    name: ("clocked tails of 0.94 um fingers carry about 0.81 of I_tail at the mirror's "
-           "V_bias (the reference has 2.28 um fingers): the hold/track swing is about "
-           "0.20-0.24 V against 0.30 V, in the schematic (hand CDL) as well")
-    for name in ("cml_dlatch_1000u", "cml_dff_1000u", "cml_div2_1000u")
-}
+#: removed.  Figures: reports/extracted.md (make pex-report).  Empty: the latch-family
+#: cells' clocked tails are sized by simulation at their finger width
+#: (fascil.sizing.tailfit, docs/sizing.md) and reach the swing at tt and ss.
+KNOWN_LOW_SWING: dict[str, str] = {}
 
 needs_tools = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("ngspice") is None,
                                  reason="iverilog and ngspice are needed")

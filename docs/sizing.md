@@ -314,38 +314,48 @@ V_bias today, and the buffers' tails (2.2–2.4 µm fingers) already carry 0.97�
 I_tail at it. Keeping one V_bias and fitting the count leaves the bias system alone.
 
 The fit (`make nmos-table` also writes `data/latch_tail_fit.csv`) runs the latch DC bench
-of `make op` (data from a driver buffer, clock high = V(nbias), low = V(nbias) − V_clk,
-track then hold by continuation) on the latch as drawn: the drawn switching and latching
-pairs and n tail fingers of the drawn width. The count is the smallest n for which the
-drawn latch swings at least as much as the sized latch (the table's devices) **in both
-states, track and hold, at tt and at ss**. The fit is run over a grid of tail currents
-(rppd 200–2000 µA, rsil 200–1030 µA); `tail_fingers` interpolates
-k = n* wf / W_sized in I_tail and rounds up, so at a grid point (every catalogue current
-is one) it returns the simulated count itself. k comes out between 1.23 and 1.28 over
-the grid.
+of `make op` (data from a driver buffer, track then hold by continuation) on the latch as
+drawn: the drawn switching and latching pairs and n tail fingers of the drawn width,
+**clocked as a CML driver clocks it**: the clock is a CML buffer's output level-shifted
+to the clocked-tail levels, so its high level sits below V_bias by that buffer's own
+high-level drop (VDD minus a CML output's high level; the deck adds such a buffer and
+subtracts its drop; it costs the 1 mA tail 3 % of its current at tt and 5.5 % at ss, table
+below). The count is the smallest n for
+which the drawn latch swings at least as much as the sized latch (the table's devices,
+clock high = V_bias) **in both states, track and hold, at tt and at ss**. The fit is run
+over a grid of tail currents (rppd 200–2000 µA, rsil 200–1030 µA); `tail_fingers`
+interpolates k = n* wf / W_sized in I_tail and rounds up, so at a grid point (every
+catalogue current is one) it returns the simulated count itself. k comes out between
+1.33 and 1.39 over the grid.
 
-Why the hold state decides: in hold the sampling pair's tail is off but still leaks about
-1 % of I_tail (clock low = V_bias − 0.3 V) into the held output, and at 125 °C the
-cross-coupled pair, not fully switched at a 0.27 V swing, amplifies the loss. With the
-old count the 1 mA latch held 0.195 V at ss against 0.239 V in track. The figures
-(`make op`, reports/op_point.md, "Clocked tails as drawn"):
+Why these conditions. Hold: the sampling pair's tail is off but still leaks about 1 % of
+I_tail into the held output, and at 125 °C the cross-coupled pair, not fully switched,
+amplifies the loss: with the old count the 1 mA latch held 0.201 V at ss against 0.242 V
+in track. The driver's clock: a count fitted at clock high = V_bias exactly (62 fingers
+at 1 mA) left the extracted divider short of the required swing at ss in the functional
+bench (docs/extraction.md), which, like a real clock buffer, delivers a clock high a few
+mV below V_bias, while its extracted outputs settle more slowly than the schematic's. The figures (`make op`, reports/op_point.md,
+"Clocked tails as drawn"):
 
-| 1 mA rppd latch | tails | I track tt / ss [µA] | swing track tt / ss [V] | swing hold tt / ss [V] |
-|---|---|---|---|---|
-| sized (table devices) | 19 × 2.39 µm | 1015 / 937 | 0.301 / 0.292 | 0.297 / 0.281 |
-| old width rule | 48 × 0.94 µm | 837 / 762 | 0.249 / 0.239 | 0.230 / 0.195 |
-| fit | 62 × 0.94 µm | 1063 / 963 | 0.312 / 0.296 | 0.312 / 0.289 |
+| 1 mA rppd latch | tails | clock | I track tt / ss [µA] | swing track tt / ss [V] | swing hold tt / ss [V] |
+|---|---|---|---|---|---|
+| sized (table devices) | 19 × 2.39 µm | V_bias | 1015 / 937 | 0.301 / 0.296 | 0.297 / 0.285 |
+| old width rule | 48 × 0.94 µm | V_bias | 837 / 761 | 0.249 / 0.242 | 0.230 / 0.201 |
+| fit | 66 × 0.94 µm | V_bias | 1127 / 1019 | 0.329 / 0.315 | 0.333 / 0.315 |
+| fit | 66 × 0.94 µm | CML driver | 1089 / 963 | 0.319 / 0.300 | 0.321 / 0.294 |
 
-61 fingers miss the sized latch's ss hold swing by 0.2 mV, 62 pass by 3.7 mV
-(data/latch_tail_fit.csv). One count cannot give exactly I_tail at both corners: set by
-the ss hold state, the conducting tail carries 1.06 I_tail at tt (1063 µA) and 0.96 I_tail
-at ss (963 µA; the sized latch itself 0.94), i.e. the narrow-finger latch draws 5 % more
-than the sized one at tt, which its swing (0.312 V) shows. Catalogue counts: rppd
-0.5 mA 31 × 0.94, 1 mA 62 × 0.94, 2 mA 122 × 0.95; rsil 1 mA 60 × 0.95 µm.
+65 fingers miss by 0.0 mV, 66 pass by 3.6 mV (data/latch_tail_fit.csv; the binding
+point is the ss track state). One count cannot give exactly I_tail at both corners: the
+narrow-finger latch loses more current from tt to ss than the sized one (its switching
+pair puts the tail's drain lower), and the driver's clock costs more at ss. With the
+fitted count the conducting tail carries 1.09 I_tail at tt and 0.96 I_tail at ss when
+clocked by a CML driver (the sized latch: 1.015 / 0.937 at V_bias), 1.13 / 1.02 at
+V_bias exactly: the latches draw about 9 % more than I_tail at tt. Catalogue counts:
+rppd 0.5 mA 33 × 0.94, 1 mA 66 × 0.94, 2 mA 130 × 0.95; rsil 1 mA 66 × 0.95 µm.
 
 `tests/test_sizing.py` re-simulates the catalogue's 1 mA latch: the table's count passes,
 one finger less fails, the old count falls short by more than 30 mV, and the conducting
-tail carries I_tail within ±10 % at tt and ss.
+tail (driver's clock) carries I_tail within ±10 % at tt and ss.
 
 ## Current limits (electromigration) of the cells' branch-current paths
 
