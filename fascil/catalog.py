@@ -68,6 +68,8 @@ CELLS: list[Entry] = [
     # CMOS row D-latch (issue 10 item 2, docs/rowcells.md)
     Entry("fascil_dlatch_x1", "dlatch", {"drive": 1}, cdl="fascil_dlatch_x1.cdl",
           tapless=True),
+    # 1:2 DEMUX, MS + MSS flip-flops (issue 10 item 1, fascil/cells/demux.py)
+    Entry("cml_demux12_500u", "cml_demux12", {"i_tail_ua": 500}, cdl="cml_demux12_500u.cdl"),
 ]
 
 TAP_CELL = "fascil_tap"

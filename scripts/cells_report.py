@@ -18,9 +18,9 @@ from fascil.primitives import resload as rl
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build"
 OUT = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "reports" / "cells.md"
-STAGES = {"cml_buf": 1, "cml_dlatch": 1, "cml_dff": 2, "cml_div2": 2}
+STAGES = {"cml_buf": 1, "cml_dlatch": 1, "cml_dff": 2, "cml_div2": 2, "cml_demux12": 5}
 FAMILY = {"cml_buf": ("buf", 3), "cml_dlatch": ("latch", 6), "cml_dff": ("latch", 6),
-          "cml_div2": ("latch", 6)}
+          "cml_div2": ("latch", 6), "cml_demux12": ("latch", 6)}
 
 rows = []
 for e in CELLS:

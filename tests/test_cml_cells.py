@@ -10,7 +10,10 @@ from fascil.cells import cml
 
 CML = [e for e in CELLS if e.pcell.startswith("cml_")]
 FAMILY = {"cml_buf": ("buf", 3), "cml_dlatch": ("latch", 6), "cml_dff": ("latch", 6),
-          "cml_div2": ("latch", 6)}
+          "cml_div2": ("latch", 6), "cml_demux12": ("latch", 6)}
+#: stages of the multi-latch cells (instance-name suffixes in their CDL)
+STAGE_TAGS = {"cml_dff": ("M", "S"), "cml_div2": ("M", "S"),
+              "cml_demux12": ("A1", "A2", "B1", "B2", "B3")}
 
 
 def _cdl_devices(path):
@@ -41,8 +44,8 @@ def test_cdl_sizes_follow_the_sizing(entry):
         want = {"M1": sw, "M2": sw, "MT": tail, "RP": load, "RN": load}
     elif entry.pcell == "cml_dlatch":
         want = latch
-    else:                                   # master-slave: the latch twice
-        want = {f"{k}{s}": v for s in ("M", "S") for k, v in latch.items()}
+    else:                                   # the latch once per stage
+        want = {f"{k}{s}": v for s in STAGE_TAGS[entry.pcell] for k, v in latch.items()}
     assert got == want, \
         f"{entry.cdl}: {got} != sizing {want}"
 
@@ -63,7 +66,9 @@ RSIL = [e for e in CML if e.params.get("res") == "rsil"]
 
 
 def test_rsil_cells_in_catalogue():
-    assert {e.pcell for e in RSIL} == set(FAMILY), "every current-mode cell has an rsil variant"
+    # the DEMUX (issue 10) is drawn with rppd loads only (fascil/cells/demux.py)
+    assert {e.pcell for e in RSIL} == set(FAMILY) - {"cml_demux12"}, \
+        "every release-1 current-mode cell has an rsil variant"
 
 
 @pytest.mark.parametrize("entry", RSIL, ids=lambda e: e.name)

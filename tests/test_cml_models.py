@@ -1,6 +1,7 @@
 """The current-mode cells' Verilog models (verilog/cml_*.v) behave as the cells are
 specified: buffer follows, latch transparent on CK high, flip-flop on the rising
-edge, divider toggles each rising edge.  Run with Icarus Verilog."""
+edge, divider toggles each rising edge, 1:2 DEMUX puts the bit of the rising edge on Q0
+and the bit of the falling edge on Q1, both at the falling edge.  Run with Icarus Verilog."""
 import re
 import shutil
 import subprocess
@@ -9,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = [ROOT / "verilog" / f"cml_{m}.v" for m in ("buf", "dlatch", "dff", "div2")]
+MODELS = [ROOT / "verilog" / f"cml_{m}.v" for m in ("buf", "dlatch", "dff", "div2", "demux12")]
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not on PATH")

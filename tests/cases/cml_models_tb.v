@@ -9,6 +9,11 @@ module tb;
   cml_dlatch ul (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q(lq), .QN(lqn));
   cml_dff    uf (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q(fq), .QN(fqn));
   cml_div2   uv (.CK(ck), .CKN(~ck), .Q(vq), .QN(vqn));
+  wire x0, x0n, x1, x1n;
+  cml_demux12 ux (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q0(x0), .Q0N(x0n), .Q1(x1), .Q1N(x1n));
+  reg [15:0] pat = 16'b1011_0010_0111_0100;
+  reg p0, p1;
+  integer k;
   task check(input cond, input [8*40-1:0] what);
     begin checks = checks + 1; if (!cond) begin fails = fails + 1; $display("FAIL %0s at %0t", what, $time); end end
   endtask
@@ -32,6 +37,16 @@ module tb;
       ck = 1; #1 check(vq === ~prev_vq, "div2 toggles at each rising edge");
       ck = 0; #1 check(vq === ~prev_vq, "div2 holds at the falling edge");
       check(vqn === ~vq, "div2 QN is the complement");
+    end
+    // demux: rising edges take the even bits, falling edges the odd ones; both
+    // outputs change at the falling edge only
+    for (k = 0; k < 8; k = k + 1) begin
+      p0 = x0; p1 = x1;
+      d = pat[2*k]; #1 ck = 1; #1 check(x0 === p0 && x1 === p1, "demux holds at the rising edge");
+      d = pat[2*k+1]; #1 check(x0 === p0 && x1 === p1, "demux holds while CK is high");
+      ck = 0; #1 check(x0 === pat[2*k] && x1 === pat[2*k+1], "demux Q0/Q1 = even/odd bit");
+      check(x0n === ~x0 && x1n === ~x1, "demux QN are the complements");
+      d = ~d; #1 check(x0 === pat[2*k] && x1 === pat[2*k+1], "demux holds while CK is low");
     end
     $display("DONE %0d checks %0d fails", checks, fails);
     $finish;
