@@ -14,7 +14,8 @@ For one cell (a catalogue ``cml_*`` entry) and one corner:
    to the clocked-tail levels (high = V_bias of the mirror, low = V_bias - V_clk:
    docs/sizing.md), each output loaded by a schematic CML buffer, the bias from the
    sizing's mirror reference, the cell's VDD on its own source (supply current).
-4. The check (``check_cell``): at every sample where the model's output is defined,
+4. The check (``check_cell``): for every output (``Cell.outs``: one pair, two for the
+   1:2 DEMUX, Q0 and Q1) at every sample where the model's output is defined,
    sign(V(Q) - V(QN)) equals the model's Q and |V(Q) - V(QN)| (the single-ended swing)
    is at least the required swing (``swing_min``).  A buffer also gets a DC transfer
    check (``dc_check``): gain at balance above 1, offset within 10 % of V_sw, saturated
@@ -68,29 +69,43 @@ RAMP_PS = 20
 TSTEP_PS = 5
 DRIVER_I_TAIL = 1e-3
 
-KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2")
+KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2", "cml_demux12")
 
 
 # --- the cell ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str              # cml_buf | cml_dlatch | cml_dff | cml_div2
+    kind: str              # one of KINDS
     i_tail: float          # A
     res: str
 
     @property
     def data_in(self) -> tuple[str, str] | None:
         return {"cml_buf": ("INP", "INN"), "cml_dlatch": ("D", "DN"),
-                "cml_dff": ("D", "DN")}.get(self.kind)
+                "cml_dff": ("D", "DN"), "cml_demux12": ("D", "DN")}.get(self.kind)
 
     @property
     def clock_in(self) -> tuple[str, str] | None:
         return None if self.kind == "cml_buf" else ("CK", "CKN")
 
     @property
+    def outs(self) -> list[tuple[str, str]]:
+        """Differential outputs, each checked against the model's output of the same
+        place (the DEMUX has two: Q0 the bit of the rising edge, Q1 of the falling)."""
+        if self.kind == "cml_demux12":
+            return [("Q0", "Q0N"), ("Q1", "Q1N")]
+        return [("OUTP", "OUTN") if self.kind == "cml_buf" else ("Q", "QN")]
+
+    @property
     def out(self) -> tuple[str, str]:
-        return ("OUTP", "OUTN") if self.kind == "cml_buf" else ("Q", "QN")
+        return self.outs[0]
+
+    @property
+    def out_edge_rising(self) -> bool:
+        """The clock edge the outputs change after (CK->Q delay): rising, but falling
+        for the DEMUX (both outputs change at the falling edge)."""
+        return self.kind != "cml_demux12"
 
 
 def cell_of(name: str) -> Cell:
@@ -183,7 +198,7 @@ def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulu
     st.samples = [t0 + (k + 0.5) * T - 0.05 * T for k in range(n)] + \
                  [t0 + (k + 1) * T - 0.05 * T for k in range(n)]
     st.samples.sort()
-    if kind in ("cml_dlatch", "cml_dff"):
+    if kind in ("cml_dlatch", "cml_dff", "cml_demux12"):
         # D changes twice a cycle, early in the CK-high and early in the CK-low phase,
         # so both the transparent and the holding phase see data moving
         bits = prbs(2 * n + 1, seed=0x33)
@@ -207,11 +222,14 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
     L = ["`timescale 1ps/1ps", "module tb;"]
     regs = list(st.events)
     L += [f"  reg {r} = 0;" for r in regs]
-    L.append("  wire Q, QN;")
-    pins = {"cml_buf": ".INP(INP), .INN(~INP), .OUTP(Q), .OUTN(QN)",
+    outs = [p for pair in cell.outs for p in pair]
+    L.append(f"  wire {', '.join(outs)};")
+    pins = {"cml_buf": ".INP(INP), .INN(~INP), .OUTP(OUTP), .OUTN(OUTN)",
             "cml_dlatch": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
             "cml_dff": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
-            "cml_div2": ".CK(CK), .CKN(~CK), .Q(Q), .QN(QN)"}[k]
+            "cml_div2": ".CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
+            "cml_demux12": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q0(Q0), .Q0N(Q0N), "
+                           ".Q1(Q1), .Q1N(Q1N)"}[k]
     L.append(f"  {k} dut ({pins});")
     # time-ordered actions: (time, order, statement)
     acts = []
@@ -219,7 +237,8 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
         for t, b in evs:
             acts.append((t, 1, f"{pin} = {b};"))
     for i, t in enumerate(st.samples):
-        acts.append((t, 0, f'$display("S %0d %b %b", {i}, Q, QN);'))
+        fmt = " ".join(["%b"] * len(outs))
+        acts.append((t, 0, f'$display("S %0d {fmt}", {i}, {", ".join(outs)});'))
     acts.sort()
     L.append("  initial begin")
     if st.init_q is not None:
@@ -236,29 +255,38 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
 
 
 def expected(cell: Cell, st: Stimulus, work: Path) -> list[int | None]:
-    """Q at every sample from the Verilog model (None where the model gives x)."""
+    """Q (the first output) at every sample from the Verilog model (None where the
+    model gives x)."""
+    return expected_outputs(cell, st, work)[0]
+
+
+def expected_outputs(cell: Cell, st: Stimulus, work: Path) -> list[list[int | None]]:
+    """Per output of :attr:`Cell.outs`, its value at every sample from the Verilog
+    model (None where the model gives x)."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise ModelError("iverilog/vvp not on PATH")
     work.mkdir(parents=True, exist_ok=True)
     tb = work / "model_tb.v"
     tb.write_text(_model_bench(cell, st))
-    srcs = [VERILOG / f"{m}.v" for m in ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2")]
+    srcs = [VERILOG / f"{m}.v" for m in KINDS]
     vvp = work / "model_tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), *map(str, srcs)],
                        capture_output=True, text=True)
     if r.returncode != 0:
         raise ModelError(f"iverilog failed on {tb}:\n{r.stderr}")
     r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
-    got: dict[int, int | None] = {}
+    n_out = len(cell.outs)
+    got: dict[int, list[int | None]] = {}
     for ln in r.stdout.splitlines():
         f = ln.split()
-        if len(f) == 4 and f[0] == "S":
-            q, qn = f[2], f[3]
-            got[int(f[1])] = int(q) if q in "01" and qn in "01" and q != qn else None
+        if len(f) == 2 + 2 * n_out and f[0] == "S":
+            pairs = zip(f[2::2], f[3::2])
+            got[int(f[1])] = [int(q) if q in "01" and qn in "01" and q != qn else None
+                              for q, qn in pairs]
     if "END" not in r.stdout or len(got) != len(st.samples):
         raise ModelError(f"model bench {tb} gave {len(got)} of {len(st.samples)} samples:\n"
                          + r.stdout[-2000:] + r.stderr[-2000:])
-    return [got[i] for i in range(len(st.samples))]
+    return [[got[i][k] for i in range(len(st.samples))] for k in range(n_out)]
 
 
 # --- netlists ----------------------------------------------------------------------------------
@@ -314,7 +342,8 @@ def _ports(netlist: Path, name: str) -> list[str]:
 
 
 # --- the transient bench -----------------------------------------------------------------------
-def _pwl(evs: list[tuple[float, int]], hi: float, lo: float, inv: bool = False) -> str:
+def _pwl(evs: list[tuple[float, int]], hi: float, lo: float, inv: bool = False,
+         ramp: float = RAMP_PS) -> str:
     pts, v = [], None
     for t, b in evs:
         b = 1 - b if inv else b
@@ -322,7 +351,7 @@ def _pwl(evs: list[tuple[float, int]], hi: float, lo: float, inv: bool = False) 
         if v is None:
             pts.append((0.0, val))
         elif val != v:
-            pts += [(t, v), (t + RAMP_PS, val)]
+            pts += [(t, v), (t + ramp, val)]
         v = val
     return "PWL(" + " ".join(f"{t:g}p {x:.6g}" for t, x in pts) + ")"
 
@@ -362,9 +391,11 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         L += [f"BCKP dut_ck 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbp))",
               f"BCKN dut_ckn 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbn))"]
         conn["CK"], conn["CKN"] = "dut_ck", "dut_ckn"
-    op, on = cell.out
-    conn[op], conn[on] = "outp", "outn"
-    drivers.append(buffer_net(sz, "RX", "outp", "outn", "rxp", "rxn"))
+    for k, (op, on) in enumerate(cell.outs):
+        sfx = out_suffix(k)
+        conn[op], conn[on] = f"outp{sfx}", f"outn{sfx}"
+        drivers.append(buffer_net(sz, f"RX{sfx}", f"outp{sfx}", f"outn{sfx}", f"rxp{sfx}",
+                                  f"rxn{sfx}"))
     for d in drivers:
         L.append(dev_netlist(d).rstrip())
     ports = _ports(netlist, cell.name)
@@ -376,7 +407,8 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         q = st.init_q
         L.append(f".ic v(outp)={vdd - (0 if q else dsz.v_sw):.4g} "
                  f"v(outn)={vdd - (dsz.v_sw if q else 0):.4g}")
-    vecs = ["v(outp)", "v(outn)", "i(vdut)"]
+    vecs = [f"v({p}{out_suffix(k)})" for k in range(len(cell.outs)) for p in ("outp", "outn")]
+    vecs.append("i(vdut)")
     if cell.data_in:
         vecs += ["v(dutp_in)", "v(dutn_in)"]
     if cell.clock_in:
@@ -385,6 +417,11 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
           "option numdgt=8", f"tran {TSTEP_PS:g}p {st.t_end:g}p",
           "wrdata tran.dat " + " ".join(vecs), ".endc", ".end"]
     return "\n".join(L) + "\n"
+
+
+def out_suffix(k: int) -> str:
+    """Bench node suffix of output k (outp, outn; outp1, outn1; ...)."""
+    return "" if k == 0 else str(k)
 
 
 def _crossings(t, y, rising=None):
@@ -410,7 +447,7 @@ class Result:
     delay_ps: float = math.nan           # CK->Q (clocked) or IN->OUT (buffer), mean
     i_supply_ma: float = math.nan        # mean cell supply current
     samples: int = 0
-    mismatches: list = field(default_factory=list)   # (t ps, want, V(Q)-V(QN)) wrong sign
+    mismatches: list = field(default_factory=list)   # ("[output ]t=ps", want, V(Q)-V(QN)) wrong sign
     low_swing: list = field(default_factory=list)    # right sign, below the swing
     logic_ok: bool = False       # every sample has the model's sign (buffer: DC gain/offset)
     swing_ok: bool = False       # every sample reaches the required swing
@@ -485,7 +522,7 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
     st = stimulus(c.kind, period, n)
     req, req_src = swing_min(c, corner)
     res = Result(cell, corner, str(netlist), False, "", swing_req=req)
-    exp = expected(c, st, BUILD / "sim" / "functional" / f"{cell}_{tag}_{corner}")
+    exps = expected_outputs(c, st, BUILD / "sim" / "functional" / f"{cell}_{tag}_{corner}")
     try:
         d = run_tran(c, netlist, corner, st, tag)
     except ng.NgspiceError as exc:
@@ -493,29 +530,35 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
         res.seconds = time.monotonic() - t0
         return res
     t = d["time"] * 1e12
-    vd = d["v(outp)"] - d["v(outn)"]
+    multi = len(c.outs) > 1
     checked, mism, low, swings = 0, [], [], []
-    for i, (ts, q) in enumerate(zip(st.samples, exp)):
-        if q is None:
-            continue
-        v = float(np.interp(ts, t, vd))
-        checked += 1
-        swings.append(abs(v))
-        if (v > 0) != bool(q):
-            mism.append((round(ts), q, round(v, 4)))
-        elif abs(v) < req:
-            low.append((round(ts), q, round(v, 4)))
+    for k, exp in enumerate(exps):
+        sfx = out_suffix(k)
+        vd = d[f"v(outp{sfx})"] - d[f"v(outn{sfx})"]
+        name = c.outs[k][0]
+        for ts, q in zip(st.samples, exp):
+            if q is None:
+                continue
+            v = float(np.interp(ts, t, vd))
+            checked += 1
+            swings.append(abs(v))
+            where = f"{name} t={round(ts)}" if multi else f"t={round(ts)}"
+            if (v > 0) != bool(q):
+                mism.append((where, q, round(v, 4)))
+            elif abs(v) < req:
+                low.append((where, q, round(v, 4)))
+    n_samples = len(st.samples) * len(exps)
     res.samples, res.mismatches, res.low_swing = checked, mism, low
-    res.logic_ok = checked >= len(st.samples) // 2 and not mism
+    res.logic_ok = checked >= n_samples // 2 and not mism
     res.swing_min = min(swings) if swings else math.nan
     res.i_supply_ma = float(-np.mean(d["i(vdut)"]) * 1e3)
     # delay: input edge (differential zero crossing at the cell's pins) to the next
-    # output crossing within half a period
+    # crossing of the first output within half a period
     if c.clock_in:
-        tin = _crossings(t, d["v(dut_ck)"] - d["v(dut_ckn)"], rising=True)
+        tin = _crossings(t, d["v(dut_ck)"] - d["v(dut_ckn)"], rising=c.out_edge_rising)
     else:
         tin = _crossings(t, d["v(dutp_in)"] - d["v(dutn_in)"])
-    tout = _crossings(t, vd)
+    tout = _crossings(t, d["v(outp)"] - d["v(outn)"])
     dl = []
     for ti in tin:
         nxt = tout[(tout > ti) & (tout < ti + period / 2)]
@@ -523,11 +566,11 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
             dl.append(nxt[0] - ti)
     res.delay_ps = float(np.mean(dl)) if dl else math.nan
     fails = []
-    if checked < len(st.samples) // 2:
-        fails.append(f"only {checked} of {len(st.samples)} samples defined by the model")
+    if checked < n_samples // 2:
+        fails.append(f"only {checked} of {n_samples} samples defined by the model")
     if mism:
         fails.append(f"{len(mism)} of {checked} samples differ from the model (first: "
-                     f"t={mism[0][0]} ps want Q={mism[0][1]} got V(Q)-V(QN)={mism[0][2]} V)")
+                     f"{mism[0][0]} ps want Q={mism[0][1]} got V(Q)-V(QN)={mism[0][2]} V)")
     if low:
         fails.append(f"{len(low)} of {checked} samples below the required swing "
                      f"{req:.3f} V (smallest {min(abs(x[2]) for x in low):.3f} V)")
