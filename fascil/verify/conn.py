@@ -1,7 +1,8 @@
 """Nets of a flat layout on its conducting layers, for the gate's geometric checks
 (damage planting, LEF/layout consistency): KLayout's LayoutToNetlist with Activ minus
-GatPoly (source/drain), GatPoly minus SalBlock (gates and resistor heads: the
-resistor bodies are cut), Cont, Metal1..Metal3 and Via1/Via2, nets named by the pin
+GatPoly (source/drain), GatPoly minus SalBlock and minus the kit's PolyRes marker
+(gates and resistor heads: the resistor bodies are cut, rppd under its SalBlock, the
+silicided rsil under its PolyRes marker), Cont, Metal1..Metal3 and Via1/Via2, nets named by the pin
 texts (datatype 25).  No devices are extracted: this is no LVS.
 """
 from __future__ import annotations
@@ -29,7 +30,9 @@ class Conn:
         for n in ("Activ", "GatPoly", "SalBlock", "Cont", *METALS, *VIAS.values()):
             mk[n] = l2n.make_layer(_li(ly, n), n)
         diff = mk["Activ"] - mk["GatPoly"]
-        poly = mk["GatPoly"] - mk["SalBlock"]
+        from ..primitives.resload import POLYRES_GDS
+        polyres = l2n.make_layer(ly.layer(*POLYRES_GDS), "PolyRes")
+        poly = mk["GatPoly"] - mk["SalBlock"] - polyres
         l2n.register(diff, "diff")
         l2n.register(poly, "poly")
         self.layers = {"diff": diff, "poly": poly, "Cont": mk["Cont"],
