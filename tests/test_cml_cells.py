@@ -282,9 +282,11 @@ def test_branch_current_paths_meet_the_em_limits(entry):
 
     gds = BUILD / "gds" / f"{entry.name}.gds"
     assert gds.is_file(), f"{gds} missing: run `make cells` (make test does)"
-    cv = getattr(cml, entry.pcell)(**entry.params, name=entry.name)
+    from fascil.pcells import load_all
+    cv = load_all()[entry.pcell].generator(**entry.params, name=entry.name)
     ledger = cv.cell.em
-    outs = ("OUTP", "OUTN") if entry.pcell == "cml_buf" else ("Q", "QN")
+    outs = {"cml_buf": ("OUTP", "OUTN"),
+            "cml_demux12": ("Q0", "Q0N", "Q1", "Q1N")}.get(entry.pcell, ("Q", "QN"))
     whats = {e["what"] for e in ledger}
     for net in outs:
         assert {f"{net} drop", f"{net} drop to bus", f"{net} bus"} <= whats, whats

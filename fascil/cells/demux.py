@@ -19,8 +19,8 @@ row, A1 A2 B1 B2 B3 from the left, each with its loads to its right.  Consecutiv
 stages of a branch are joined as in the flip-flop (two Metal1 jumpers in the gap,
 clock buses straight across under the upright rppd loads); every stage keeps CKN and CK
 on the same two gate-bus levels, so the clock buses run through all five.  D/DN reach
-B1 on the two Metal3 tracks of the divider's feedback (``cml.FEEDBACK_TRACKS``), from
-via stacks left of A1 to via stacks left of B1.  rppd loads only (the rsil fold fills
+B1 on two Metal3 tracks (:data:`DATA_TRACKS`, a free track between them: less D-DN
+coupling) over A1 and A2, from via stacks left of A1 to via stacks left of B1.  rppd loads only (the rsil fold fills
 the height the clock buses pass under; no rsil DEMUX is needed).
 """
 from __future__ import annotations
@@ -30,15 +30,16 @@ from ..layout import Canvas, snap, snap_up
 from ..pcells import Param, PCellDef, register
 from ..primitives.mosrow import M1_BUS_W, MosRow
 from ..template import M1_WIDE_SPACE
-from .cml import (FEEDBACK_TRACKS, JUMPER_PITCH, RES_MARGIN, _Builder, _close, _drain_pin,
-                  _first_x, _fit, _gate_pin, _latch_stage, check_params, devices,
-                  rppd_pad_bottom)
+from .cml import (BUS_TOP, JUMPER_PITCH, RES_MARGIN, _Builder, _close, _drain_pin, _first_x,
+                  _fit, _gate_pin, _latch_stage, check_params, devices, rppd_pad_bottom)
 
 #: (stage, transparent while CK is high, input net, output net); the inverted nets
 #: carry an N suffix.  Drawing order left to right.
 STAGES = (("A1", True, "D", "A1"), ("A2", False, "A1", "Q1"),
           ("B1", False, "D", "B1"), ("B2", True, "B1", "B2"), ("B3", False, "B2", "Q0"))
 PINS = ("D", "DN", "CK", "CKN", "Q0", "Q0N", "Q1", "Q1N")
+#: Metal3 tracks (tech LEF pitch 0.42 um) of DN and D from A1 to B1
+DATA_TRACKS = (13, 15)
 
 
 def stage_nets(tag: str, ck_high: bool, d: str, q: str) -> tuple[dict, tuple[str, str]]:
@@ -61,7 +62,7 @@ def _probe_jumper_off() -> float:
 
 def _check_clock_room(b: _Builder, row: MosRow) -> None:
     """The clock buses pass under the row's upright rppd loads (M1.e to their pads)."""
-    pad = rppd_pad_bottom(b.load_plan.total_l)
+    pad = min(rppd_pad_bottom(b.load_plan.total_l), b.load_m1_bottom)
     for net in ("CK", "CKN"):
         top = row.gate_bus_y[net] + M1_BUS_W / 2 + M1_WIDE_SPACE
         if pad < top - 1e-9:
@@ -122,6 +123,7 @@ def cml_demux12(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None
     for net, tag in (("Q1", "A2"), ("Q1N", "A2"), ("Q0", "B3"), ("Q0N", "B3")):
         _drain_pin(cv, rows[tag], net)
     cv.cell.devices = dev
+    cv.cell.em = b.em
     return cv
 
 
@@ -135,8 +137,10 @@ def _route_data(b: _Builder, a1: MosRow, b1: MosRow) -> None:
     for row in (a1, b1):
         inner = row.jumper_x("left")
         ends.append({"DN": inner, "D": snap(inner - JUMPER_PITCH)})
-    for net, track in (("DN", FEEDBACK_TRACKS[0]), ("D", FEEDBACK_TRACKS[1])):
+    for net, track in (("DN", DATA_TRACKS[0]), ("D", DATA_TRACKS[1])):
         y3 = snap(track * 0.42)
+        if y3 + t.Metal3.min_width / 2 > BUS_TOP + 1e-9:
+            raise AssertionError(f"{net}: Metal3 track {track} above {BUS_TOP} um")
         for row, xs in zip((a1, b1), ends):
             b.via_stack(net, xs[net], row.gate_bus_y[net], y3, to_m3=True)
             row.extend_gate_bus(cv, net, xs[net])
