@@ -30,7 +30,7 @@ was replaced.
 
 | cells | where | checks |
 |---|---|---|
-| current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff`, `cml_div2` (1 mA), rppd loads (rsil by parameter) | `fascil/cells/cml.py`; sizes from `fascil/sizing`; `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v` |
+| current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff`, `cml_div2` (1 mA), rppd loads (rsil by parameter); `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; sizes from `fascil/sizing`; `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v` |
 | row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss}.lib` read by OpenSTA |
 | primitives: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` | `fascil/primitives/`; `docs/pcells.md` | 60+ parameter sets, kit DRC and LVS each |
 
@@ -49,6 +49,7 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make cells-report` | rewrites `reports/cells.md` (size, devices, current, power of the current-mode cells) |
 | `make lef-rowcells` / `make char-rowcells` | regenerate the row cells' LEF / Liberty (kpex + ngspice, minutes) |
 | `make xor` / `make lef-check` / `make arc-check` | the CI gate's checks alone (`mk/gate.mk`): no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1), LEF pins on their layout shapes, one Liberty arc per row cell re-simulated within 10 %; `make test` also plants damage on copies in `build/ci/damage/` (`fascil/verify/damage.py`) and ends with the summary table (`make ci-summary` prints it again) |
+| `make eye` / `make eye-report` | 2^7-1 PRBS eye sweep through the extracted `cml_demux12_500u` at tt and ss up to failure (`mk/eye.mk`, `fascil/sim/eye.py`; slow, not in `make test`) -> `reports/demux_eye.md` + one PNG per corner / the report again from `build/eye/` |
 | `make clean` / `make distclean` | remove `build/` / also the venvs |
 
 Targets from `mk/*.mk`: `make nmos-table` (sg13_lv_nmos gm/ID table) and `make op`
