@@ -396,6 +396,7 @@ def plot(corner: str, rs: list[dict], path: Path) -> list[float]:
     mid = min(passing, key=lambda x: abs(x - lo / 2))
     sel = [x for x in (mid, lo)]
     fig, axs = plt.subplots(2, 2, figsize=(10, 6.4), sharey=True)
+    col = {0: "C0", 1: "C1"}
     b = bits()
     for row, rate in enumerate(sel):
         r = next(x for x in rs if x["rate_gbps"] == rate)
@@ -414,8 +415,8 @@ def plot(corner: str, rs: list[dict], path: Path) -> list[float]:
             ph = np.linspace(-0.5 * ui, 1.5 * ui, 400)
             for m in out_windows(len(b)):
                 t0 = tm.t_fall_ps(m) + o["delay_ps"]
-                ax.plot(ph / ui, np.interp(t0 + ph, t, vd) * 1e3, color="C0", lw=0.4,
-                        alpha=0.35)
+                ax.plot(ph / ui, np.interp(t0 + ph, t, vd) * 1e3, color=col[k], lw=0.4,
+                        alpha=0.35, antialiased=False)
             ax.axhline(0, color="k", lw=0.5)
             ax.axvline(o["phase_ui"], color="C3", lw=0.6, ls="--")
             ax.set_title(f"{corner}, {rate:g} Gb/s in, Q{k} ({rate / 2:g} Gb/s): "
@@ -429,20 +430,20 @@ def plot(corner: str, rs: list[dict], path: Path) -> list[float]:
                  f"0x{SEED:02X}), {PRBS_LEN} bits per output", fontsize=9)
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(path, dpi=110)
+    fig.savefig(path, dpi=80)
     plt.close(fig)
     return sel
 
 
-def report(corners, wall: float | None = None) -> str:
+def report(corners, wall: tuple[float, float] | None = None) -> str:
     data = load(corners)
     L = ["# cml_demux12: 2^7-1 PRBS eye through the extracted DEMUX", "",
          "Written by `make eye` (fascil/sim/eye.py); do not edit by hand. Every figure is "
          "from an ngspice transient of the kpex 2.5D CC netlist (MOS pre_layout=0) of "
          f"`{CELL}`; the bench and the measurement are in the module docstring.", ""]
     if wall is not None:
-        L += [f"Run time of `make eye` (JOBS=2, netlist already extracted): "
-              f"{wall / 60:.0f} min wall.", ""]
+        L += [f"Run time of `make eye` (EYE_JOBS=2, after `make cells`): {wall[0] / 60:.0f} min "
+              f"wall, of which {wall[1] / 60:.1f} min kpex extraction of the DEMUX.", ""]
     L += ["## Bench", "",
           f"* Data: PRBS7, x^7 + x^6 + 1, seed 0x{SEED:02X}, {N_LEAD} lead-in bits + "
           f"2 x {PRBS_LEN} bits, through a schematic 1 mA CML buffer (ramp min(20 ps, "
@@ -510,11 +511,13 @@ def main(argv=None) -> int:
         for p in OUT.glob("*.json"):
             if p.name.split("_")[0] in a.corners:
                 p.unlink()
+        t_x = time.monotonic()
         netlist()                   # extract once before the corners run in parallel
+        t_x = time.monotonic() - t_x
         print(f"eye: {CELL}, corners {a.corners}, {a.jobs} at a time", flush=True)
         with ThreadPoolExecutor(max_workers=a.jobs) as ex:
             list(ex.map(sweep, a.corners))
-    wall = None if a.report_only else time.monotonic() - t0
+    wall = None if a.report_only else (time.monotonic() - t0, t_x)
     if a.report_only and REPORT.is_file():
         m = [ln for ln in REPORT.read_text().splitlines() if ln.startswith("Run time")]
         text = report(a.corners)
