@@ -122,6 +122,14 @@ INP/INN crossed, the latch with D/CK crossed and the divider with CK/CKN crossed
 crossed in the divider is not a fault the bench can see: a divider's output polarity
 is arbitrary.)
 
+**Several outputs.** A cell may have more than one output pair (`Cell.outs`): the 1:2
+DEMUX `cml_demux12_500u` (issue 10) is checked at both, Q0 (the bit of the rising clock
+edge) and Q1 (the bit of the falling edge), each against its own output of the Verilog
+model at every sample and each loaded by a buffer; its CK->Q delay is taken from the
+falling edge, after which both outputs change. tests/test_cml_demux.py checks that the
+bench rejects the DEMUX (hand CDL) with Q0 and Q1 crossed. Its data-rate limit is
+`make eye` (reports/demux_eye.md).
+
 ## Results (report, first table)
 
 * Buffers (0.5, 1, 2 mA): extracted and schematic match the model with the required
