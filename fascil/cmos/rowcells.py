@@ -94,7 +94,9 @@ class RowSpec:
     #: one entry per pair of neighbouring columns: a gate net (one poly finger from
     #: NMOS to PMOS), a split gate (NMOS net, PMOS net) — two fingers, the NMOS one
     #: ending at its net's lowest level, the PMOS one starting at its net's highest —
-    #: or BREAK (no gate: the diffusion strips end there)
+    #: or BREAK (no gate: the diffusion strips end there); (net, None) / (None, net) is a
+    #: one-sided gate: one finger, on the NMOS / PMOS side only (the converters' PMOS
+    #: current mirror, fascil/cells/conv.py), the other side's diffusion cut there
     gates: list = field(default_factory=list)
     level: dict[str, str] = field(default_factory=dict)   # gate net -> "low" | "high"
     #: explicit gate levels, bottom to top, two Metal1 tracks apart: each level holds
@@ -117,7 +119,9 @@ BREAK = None          # a gap in the diffusion strips instead of a gate
 
 
 def _gate_nets(g) -> tuple[str, str] | None:
-    """(NMOS net, PMOS net) of a gates entry, None for BREAK."""
+    """(NMOS net, PMOS net) of a gates entry, None for BREAK.  A one-sided gate
+    (net, None) / (None, net) has a finger on one side only: the other side's
+    diffusion is cut there (its columns' nets are None where no finger remains)."""
     if g is BREAK:
         return None
     if isinstance(g, tuple):
@@ -177,7 +181,8 @@ def _levels(spec: RowSpec, n_strap_top: float, p_strap_bot: float) -> dict[str, 
         for i, nets in enumerate(spec.stack):
             for g in nets:
                 out.setdefault(g, []).append(round((k_lo + 2 * i) * H_PITCH, 6))
-        gates = {n for g in spec.gates if g is not BREAK for n in _gate_nets(g)}
+        gates = {n for g in spec.gates if g is not BREAK for n in _gate_nets(g)
+                 if n is not None}
         if set(out) != gates:
             raise ValueError(f"{spec.name}: stack nets {sorted(out)} != gate nets {sorted(gates)}")
     else:
@@ -213,10 +218,21 @@ def _draw_logic(cv: Canvas, spec: RowSpec, width: float, x0: float, track: float
     if len(spec.gates) != len(xs) - 1:
         raise ValueError(f"{spec.name}: {len(spec.gates)} gates for {len(xs)} columns")
     a_l, a_r = snap(xs[0] - ACT_EXT), snap(xs[-1] + ACT_EXT)
-    # diffusion (one strip per run of columns between BREAKs), implant
-    cuts = [i for i, g in enumerate(spec.gates) if g is BREAK]
-    for i0, i1 in zip([0] + [c + 1 for c in cuts], cuts + [len(xs) - 1]):
-        for b, tp in ((n_b, n_t), (p_b, p_t)):
+    # diffusion (one strip per run of columns between BREAKs, per side also between
+    # one-sided gates that have no finger on that side), implant
+    for side, (b, tp) in enumerate(((n_b, n_t), (p_b, p_t))):
+        cuts = [i for i, g in enumerate(spec.gates)
+                if g is BREAK or _gate_nets(g)[side] is None]
+        for i0, i1 in zip([0] + [c + 1 for c in cuts], cuts + [len(xs) - 1]):
+            nets = [c[side] for c in spec.columns[i0:i1 + 1]]
+            if i0 == i1:                  # a column with no finger on this side
+                if nets[0] is not None:
+                    raise ValueError(f"{spec.name}: column {i0} has net {nets[0]} on the "
+                                     f"{'NP'[side]}MOS side but no finger there")
+                continue
+            if None in nets:
+                raise ValueError(f"{spec.name}: columns {i0}..{i1} hold fingers on the "
+                                 f"{'NP'[side]}MOS side: every one needs a net")
             cv.shape(t.Activ, xs[i0] - ACT_EXT, b, xs[i1] + ACT_EXT, tp)
     cv.shape(t.pSD, a_l - t.PSD_ACTIV_ENC, p_b - PSD_GATE_ENC, a_r + t.PSD_ACTIV_ENC,
              p_t + PSD_GATE_ENC)
@@ -225,6 +241,8 @@ def _draw_logic(cv: Canvas, spec: RowSpec, width: float, x0: float, track: float
     n_strap_top, p_strap_bot = n_b, p_t
     for x, (nn, pn) in zip(xs, spec.columns):
         for net, side in ((nn, "n"), (pn, "p")):
+            if net is None:               # no diffusion on this side (one-sided gates)
+                continue
             lo, hi = (n_b + C_ACT, n_t - C_ACT) if side == "n" else (p_b + C_ACT, p_t - C_ACT)
             if net in SUPPLY:
                 cys = _contacts(lo, hi)
@@ -272,6 +290,15 @@ def _draw_logic(cv: Canvas, spec: RowSpec, width: float, x0: float, track: float
         if nets is None:
             continue
         gn, gp = nets
+        if gn is None or gp is None:      # one-sided: a finger on one side only
+            g1 = gp if gn is None else gn
+            y = levels[g1][-1] if gn is None else levels[g1][0]
+            if gn is None:
+                cv.rect(g1, t.GatPoly, x - L / 2, y - POLY_PAD / 2, x + L / 2, top)
+            else:
+                cv.rect(g1, t.GatPoly, x - L / 2, bot, x + L / 2, y + POLY_PAD / 2)
+            attach.setdefault((g1, y), []).append(i)
+            continue
         if gn == gp:
             cv.rect(gn, t.GatPoly, x - L / 2, bot, x + L / 2, top)
             attach.setdefault((gn, levels[gn][0]), []).append(i)
