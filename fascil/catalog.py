@@ -24,6 +24,10 @@ class Entry:
     #: a row cell without its own taps: checked placed between two tap cells
     #: (DRC and LVS), and always next to a tap cell in the abutment array
     tapless: bool = False
+    #: a mixed cell (current-mode part in a ptap ring + CMOS part with NWell, own
+    #: taps: the converters): in the abutment array's single rows only, never stacked
+    #: (docs/template.md, "Mixed cells")
+    mixed: bool = False
 
     @property
     def cdl_path(self) -> Path | None:
@@ -68,6 +72,11 @@ CELLS: list[Entry] = [
     # CMOS row D-latch (issue 10 item 2, docs/rowcells.md)
     Entry("fascil_dlatch_x1", "dlatch", {"drive": 1}, cdl="fascil_dlatch_x1.cdl",
           tapless=True),
+    # CML/CMOS converters (issue 9, fascil/cells/conv.py): mixed cells
+    Entry("cmos2cml_500u", "cmos2cml", {"i_tail_ua": 500}, cdl="cmos2cml_500u.cdl",
+          mixed=True),
+    Entry("cml2cmos_da", "cml2cmos_da", {}, cdl="cml2cmos_da.cdl", mixed=True),
+    Entry("cml2cmos_sb", "cml2cmos_sb", {}, cdl="cml2cmos_sb.cdl", mixed=True),
 ]
 
 TAP_CELL = "fascil_tap"

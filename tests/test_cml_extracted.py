@@ -41,7 +41,7 @@ def _gds(cell):
 
 def test_every_current_mode_cell_is_covered():
     from fascil.catalog import CELLS as ALL
-    cml = [e.name for e in ALL if e.pcell.startswith("cml_")]
+    cml = [e.name for e in ALL if e.pcell.startswith("cml_") or e.mixed]
     assert cml and sorted(cml) == sorted(CELLS)
     assert set(KNOWN_LOW_SWING) <= set(CELLS)
 
@@ -69,7 +69,9 @@ def test_extracted_cell_matches_model(cell, corner):
 @needs_tools
 @pytest.mark.parametrize("cell,a,b", [("cml_buf_1000u", "INP", "INN"),
                                       ("cml_dlatch_1000u", "D", "CK"),
-                                      ("cml_div2_1000u", "CK", "CKN")])
+                                      ("cml_div2_1000u", "CK", "CKN"),
+                                      ("cml2cmos_sb", "INP", "INN"),
+                                      ("cmos2cml_500u", "OUTP", "OUTN")])
 def test_bench_rejects_crossed_nets(cell, a, b):
     """The extracted netlist with two nets crossed inside the cell must fail the check
     on logic (not only on swing)."""

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = [ROOT / "verilog" / f"cml_{m}.v" for m in ("buf", "dlatch", "dff", "div2")]
+MODELS = [ROOT / "verilog" / f"{m}.v" for m in ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2",
+                                                  "cmos2cml", "cml2cmos_da", "cml2cmos_sb")]
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not on PATH")
@@ -21,12 +22,12 @@ def test_models_pass_their_bench(tmp_path):
     r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
     m = re.search(r"DONE (\d+) checks (\d+) fails", r.stdout)
     assert m, r.stdout + r.stderr
-    assert int(m.group(1)) >= 20
+    assert int(m.group(1)) >= 25
     assert int(m.group(2)) == 0, r.stdout
 
 
 def test_every_cml_cell_has_a_model():
     from fascil.catalog import CELLS
     for e in CELLS:
-        if e.pcell.startswith("cml_"):
+        if e.pcell.startswith("cml_") or e.mixed:
             assert (ROOT / "verilog" / f"{e.pcell}.v").is_file(), e.pcell

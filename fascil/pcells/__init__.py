@@ -54,5 +54,6 @@ def load_all() -> dict[str, PCellDef]:
     for mod in ("diffpair", "mirror", "pmosload", "resload", "guardring"):
         importlib.import_module(f"fascil.primitives.{mod}")
     importlib.import_module("fascil.cells.cml")
+    importlib.import_module("fascil.cells.conv")
     importlib.import_module("fascil.cmos.pcells")
     return REGISTRY

@@ -69,42 +69,69 @@ TSTEP_PS = 5
 DRIVER_I_TAIL = 1e-3
 
 KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2")
+#: the CML/CMOS converters (fascil/cells/conv.py): a CMOS input (cmos2cml) or a CMOS
+#: output (cml2cmos_*) on the same bench
+CONVERTERS = ("cmos2cml", "cml2cmos_da", "cml2cmos_sb")
+#: a CMOS output must come within this fraction of VDD of its rail at every sample
+CMOS_RAIL_FRAC = 0.10
+#: a CMOS input is driven by this many schematic inverters (fascil_inv_x1 sizes) from
+#: an ideal ramp; the load of a CMOS output is one such inverter
+CMOS_INV = {"wn": 0.74, "wp": 1.12}
 
 
 # --- the cell ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str              # cml_buf | cml_dlatch | cml_dff | cml_div2
-    i_tail: float          # A
+    kind: str              # one of KINDS or CONVERTERS
+    i_tail: float | None   # A (None: no tail-current parameter)
     res: str
 
     @property
     def data_in(self) -> tuple[str, str] | None:
         return {"cml_buf": ("INP", "INN"), "cml_dlatch": ("D", "DN"),
-                "cml_dff": ("D", "DN")}.get(self.kind)
+                "cml_dff": ("D", "DN"), "cml2cmos_da": ("INP", "INN"),
+                "cml2cmos_sb": ("INP", "INN")}.get(self.kind)
+
+    @property
+    def cmos_in(self) -> str | None:
+        """A CMOS (rail-to-rail, single-ended) data input."""
+        return "A" if self.kind == "cmos2cml" else None
+
+    @property
+    def cmos_out(self) -> bool:
+        """The output is one CMOS pin (``out[0]``), checked against VDD/2."""
+        return self.kind in ("cml2cmos_da", "cml2cmos_sb")
 
     @property
     def clock_in(self) -> tuple[str, str] | None:
-        return None if self.kind == "cml_buf" else ("CK", "CKN")
+        return ("CK", "CKN") if self.kind in ("cml_dlatch", "cml_dff", "cml_div2") else None
 
     @property
-    def out(self) -> tuple[str, str]:
-        return ("OUTP", "OUTN") if self.kind == "cml_buf" else ("Q", "QN")
+    def out(self) -> tuple[str, ...]:
+        if self.cmos_out:
+            return ("OUT",)
+        return ("OUTP", "OUTN") if self.kind in ("cml_buf", "cmos2cml") else ("Q", "QN")
+
+    @property
+    def data_pin(self) -> str | None:
+        """The stimulus pin of the data (the positive one of a pair)."""
+        return self.cmos_in or (self.data_in[0] if self.data_in else None)
 
 
 def cell_of(name: str) -> Cell:
     from ..catalog import by_name
     e = by_name(name)
-    if e.pcell not in KINDS:
+    if e.pcell not in KINDS + CONVERTERS:
         raise ValueError(f"{name}: not a current-mode cell (pcell {e.pcell}); "
-                         f"functional benches exist for {KINDS}")
-    return Cell(name, e.pcell, e.params["i_tail_ua"] * 1e-6, e.params.get("res", "rppd"))
+                         f"functional benches exist for {KINDS + CONVERTERS}")
+    i = e.params.get("i_tail_ua")
+    return Cell(name, e.pcell, None if i is None else i * 1e-6, e.params.get("res", "rppd"))
 
 
 def current_mode_cells() -> list[str]:
     from ..catalog import CELLS
-    return [e.name for e in CELLS if e.pcell in KINDS]
+    return [e.name for e in CELLS if e.pcell in KINDS + CONVERTERS]
 
 
 @lru_cache(maxsize=None)
@@ -132,7 +159,12 @@ def op_swings(report: Path = OP_REPORT) -> list[tuple[str, str, float]]:
 def swing_min(cell: Cell, corner: str) -> tuple[float, str]:
     """Required single-ended swing at `corner` and where it comes from: the worst DC
     swing the sizing's own benches give for the cell's resistor family at that corner
-    (every variant and state of reports/op_point.md), less SETTLE_ALLOW."""
+    (every variant and state of reports/op_point.md), less SETTLE_ALLOW.  A CMOS output
+    is checked as V(OUT) - VDD/2: it must come within CMOS_RAIL_FRAC of VDD of its rail."""
+    if cell.cmos_out:
+        vdd = ng.CORNERS[corner].vdd
+        return (vdd * (0.5 - CMOS_RAIL_FRAC),
+                f"CMOS output within {CMOS_RAIL_FRAC:.0%} of VDD ({vdd:g} V) of its rail")
     rows = op_swings()
     mine = [s for v, c, s in rows if v.endswith(f" {cell.res}") and c == corner]
     if not mine:
@@ -170,9 +202,10 @@ def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulu
     T = float(period)
     t0 = T                                  # first edge after one period of settling
     st = Stimulus(T, t0 + (n + 0.5) * T)
-    if kind == "cml_buf":
+    if kind in ("cml_buf",) + CONVERTERS:
         bits = prbs(n)
-        st.events["INP"] = [(0.0, 1 - bits[0])] + [(t0 + k * T, b) for k, b in enumerate(bits)]
+        pin = "A" if kind == "cmos2cml" else "INP"
+        st.events[pin] = [(0.0, 1 - bits[0])] + [(t0 + k * T, b) for k, b in enumerate(bits)]
         st.samples = [t0 + (k + 0.9) * T for k in range(n)]
         return st
     st.events["CK"] = [(0.0, 0)]
@@ -211,8 +244,13 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
     pins = {"cml_buf": ".INP(INP), .INN(~INP), .OUTP(Q), .OUTN(QN)",
             "cml_dlatch": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
             "cml_dff": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
-            "cml_div2": ".CK(CK), .CKN(~CK), .Q(Q), .QN(QN)"}[k]
+            "cml_div2": ".CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
+            "cmos2cml": ".A(A), .OUTP(Q), .OUTN(QN)",
+            "cml2cmos_da": ".INP(INP), .INN(~INP), .OUT(Q)",
+            "cml2cmos_sb": ".INP(INP), .INN(~INP), .OUT(Q)"}[k]
     L.append(f"  {k} dut ({pins});")
+    if cell.cmos_out:                       # one output: its complement for the check
+        L.append("  assign QN = ~Q;")
     # time-ordered actions: (time, order, statement)
     acts = []
     for pin, evs in st.events.items():
@@ -242,7 +280,7 @@ def expected(cell: Cell, st: Stimulus, work: Path) -> list[int | None]:
     work.mkdir(parents=True, exist_ok=True)
     tb = work / "model_tb.v"
     tb.write_text(_model_bench(cell, st))
-    srcs = [VERILOG / f"{m}.v" for m in ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2")]
+    srcs = [VERILOG / f"{m}.v" for m in KINDS + CONVERTERS]
     vvp = work / "model_tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), *map(str, srcs)],
                        capture_output=True, text=True)
@@ -334,12 +372,17 @@ def bias_lines(sz) -> list[str]:
         [dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip()]
 
 
+def cmos_inv(name: str, inp: str, out: str, vdd: str = "vdd") -> list[str]:
+    """A schematic CMOS inverter of CMOS_INV sizes (kit lv devices)."""
+    return [f"X{name}N {out} {inp} 0 0 sg13_lv_nmos w={CMOS_INV['wn']}u l=0.13u ng=1",
+            f"X{name}P {out} {inp} {vdd} {vdd} sg13_lv_pmos w={CMOS_INV['wp']}u l=0.13u ng=1"]
+
+
 def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str:
     sz = sizes(DRIVER_I_TAIL, "rppd")
-    dsz = sizes(cell.i_tail, cell.res)
+    dsz = sizes(cell.i_tail, cell.res) if cell.i_tail is not None else None
     vdd = corner.vdd
     hi, lo = vdd, vdd - sz.v_sw          # ideal driver-input levels (data levels)
-    v_clk = dsz.v_clk_high - dsz.v_clk_low
     L = [ng.header(f"{cell.name} functional bench, {netlist.name}", corner).rstrip(),
          f".include {netlist}",
          f"VDD vdd 0 {vdd:g}",
@@ -353,7 +396,13 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         L += [f"VDI_P dip 0 {_pwl(ev, hi, lo)}", f"VDI_N din 0 {_pwl(ev, hi, lo, inv=True)}"]
         drivers.append(buffer_net(sz, "DD", "dip", "din", "dutp_in", "dutn_in"))
         conn[p], conn[n] = "dutp_in", "dutn_in"
+    if cell.cmos_in:
+        # CMOS input: an ideal 0/VDD ramp through two schematic inverters
+        L.append(f"VDA a_src 0 {_pwl(st.events[cell.cmos_in], vdd, 0.0)}")
+        L += cmos_inv("DA1", "a_src", "a_mid") + cmos_inv("DA2", "a_mid", "dut_a")
+        conn[cell.cmos_in] = "dut_a"
     if cell.clock_in:
+        v_clk = dsz.v_clk_high - dsz.v_clk_low
         ev = st.events["CK"]
         L += [f"VCK_P ckp 0 {_pwl(ev, hi, lo)}", f"VCK_N ckn 0 {_pwl(ev, hi, lo, inv=True)}"]
         drivers.append(buffer_net(sz, "DC", "ckp", "ckn", "ckbp", "ckbn"))
@@ -362,9 +411,14 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         L += [f"BCKP dut_ck 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbp))",
               f"BCKN dut_ckn 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbn))"]
         conn["CK"], conn["CKN"] = "dut_ck", "dut_ckn"
-    op, on = cell.out
-    conn[op], conn[on] = "outp", "outn"
-    drivers.append(buffer_net(sz, "RX", "outp", "outn", "rxp", "rxn"))
+    if cell.cmos_out:
+        # CMOS output: loaded by one schematic inverter
+        conn[cell.out[0]] = "outp"
+        L += cmos_inv("RX", "outp", "rx")
+    else:
+        op, on = cell.out
+        conn[op], conn[on] = "outp", "outn"
+        drivers.append(buffer_net(sz, "RX", "outp", "outn", "rxp", "rxn"))
     for d in drivers:
         L.append(dev_netlist(d).rstrip())
     ports = _ports(netlist, cell.name)
@@ -376,9 +430,11 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         q = st.init_q
         L.append(f".ic v(outp)={vdd - (0 if q else dsz.v_sw):.4g} "
                  f"v(outn)={vdd - (dsz.v_sw if q else 0):.4g}")
-    vecs = ["v(outp)", "v(outn)", "i(vdut)"]
+    vecs = ["v(outp)", "i(vdut)"] if cell.cmos_out else ["v(outp)", "v(outn)", "i(vdut)"]
     if cell.data_in:
         vecs += ["v(dutp_in)", "v(dutn_in)"]
+    if cell.cmos_in:
+        vecs += ["v(dut_a)"]
     if cell.clock_in:
         vecs += ["v(dut_ck)", "v(dut_ckn)"]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -493,7 +549,9 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
         res.seconds = time.monotonic() - t0
         return res
     t = d["time"] * 1e12
-    vd = d["v(outp)"] - d["v(outn)"]
+    vdd = ng.CORNERS[corner].vdd
+    # the output as a signed difference: differential, or a CMOS pin against VDD/2
+    vd = d["v(outp)"] - (vdd / 2 if c.cmos_out else d["v(outn)"])
     checked, mism, low, swings = 0, [], [], []
     for i, (ts, q) in enumerate(zip(st.samples, exp)):
         if q is None:
@@ -513,6 +571,8 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
     # output crossing within half a period
     if c.clock_in:
         tin = _crossings(t, d["v(dut_ck)"] - d["v(dut_ckn)"], rising=True)
+    elif c.cmos_in:
+        tin = _crossings(t, d["v(dut_a)"] - vdd / 2)
     else:
         tin = _crossings(t, d["v(dutp_in)"] - d["v(dutn_in)"])
     tout = _crossings(t, vd)

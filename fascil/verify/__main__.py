@@ -67,9 +67,10 @@ def make_array(build: Path) -> list[Path]:
     """The abutment array, and every tapless cell between tap cells."""
     gds = build / "gds"
     files = [gds / f"{e.name}.gds" for e in CELLS
-             if e.in_arrays and not e.tapless and e.name != TAP_CELL]
+             if e.in_arrays and not e.tapless and not e.mixed and e.name != TAP_CELL]
     loose = [gds / f"{e.name}.gds" for e in CELLS if e.in_arrays and e.tapless]
-    missing = [str(f) for f in files + loose if not f.is_file()]
+    mixed = [gds / f"{e.name}.gds" for e in CELLS if e.in_arrays and e.mixed]
+    missing = [str(f) for f in files + loose + mixed if not f.is_file()]
     if missing:
         raise SystemExit(f"build the cells first (make cells); missing: {missing}")
     tap = gds / f"{TAP_CELL}.gds"
@@ -80,7 +81,8 @@ def make_array(build: Path) -> list[Path]:
                          flat_name=e.name)
     for old in gds.glob(f"{ARRAY}*.gds"):
         old.unlink()
-    return build_array(files, gds / f"{ARRAY}.gds", ARRAY, tapless=loose, tap=tap)
+    return build_array(files, gds / f"{ARRAY}.gds", ARRAY, tapless=loose, tap=tap,
+                       mixed=mixed)
 
 
 def _table(rows: list[tuple[str, str, str]], head: tuple[str, str, str]) -> str:

@@ -91,19 +91,24 @@ def _placer(topc, cells):
 
 
 def build_array(gds_files: list[Path], out: Path, top: str = "fascil_abut",
-                tapless: list[Path] = (), tap: Path | None = None) -> list[Path]:
+                tapless: list[Path] = (), tap: Path | None = None,
+                mixed: list[Path] = ()) -> list[Path]:
     """The abutment array of ``gds_files`` (current-mode cells: rows -1, 0, +1 in
     ``out``) and, with ``tapless`` row cells and the ``tap`` cell, the mixed rows
-    ``<top>_rows<k>.gds``.  Returns the files written."""
+    ``<top>_rows<k>.gds``.  ``mixed`` cells (a current-mode and a CMOS part, own
+    taps: the converters) go in those single rows only: on both sides of every
+    current-mode cell and of every tapless row cell (tap cells beyond), beside every
+    mixed cell (both orders) and the tap cell.  Returns the files written."""
     ly = kdb.Layout()
     ly.dbu = 0.001
     cells = _read_tops(ly, list(gds_files))
     n = len(cells)
     loose = _read_tops(ly, list(tapless))
-    if loose and tap is None:
-        raise ValueError("tapless cells need a tap cell")
-    tap_cell = _read_tops(ly, [tap])[0] if loose else None
-    all_cells = cells + loose + ([tap_cell] if tap_cell else [])
+    mix = _read_tops(ly, list(mixed))
+    if (loose or mix) and tap is None:
+        raise ValueError("tapless and mixed cells need a tap cell")
+    tap_cell = _read_tops(ly, [tap])[0] if (loose or mix) else None
+    all_cells = cells + loose + ([tap_cell] if tap_cell else []) + mix
     topc = ly.create_cell(top)
     place_row = _placer(topc, all_cells)
     out = Path(out)
@@ -114,7 +119,7 @@ def build_array(gds_files: list[Path], out: Path, top: str = "fascil_abut",
     fours = [i for i in range(n) for _ in range(4)]
     place_row(fours, -HEIGHT, flip_x=True, mirror_alt=True)
     outs = [_write_top(ly, topc, out)]
-    if loose:
+    if loose or mix:
         # the tapless rows go to files of their own, two rows (VDD to VDD) each:
         # smaller runs for the kit deck, which has crashed at exit on the whole array
         ti = n + len(loose)
@@ -125,7 +130,19 @@ def build_array(gds_files: list[Path], out: Path, top: str = "fascil_abut",
             segs += [[ti, a, x] for x in range(n)]
             segs += [[x, a, ti] for x in range(n)]
             segs.append([ti, a, a, a, a, ti])
-        segs += [[ti, x, ti] for x in range(n)]        # the tap beside every other cell
+        if loose:
+            segs += [[ti, x, ti] for x in range(n)]    # the tap beside every other cell
+        # mixed cells: every current-mode cell and every tapless row cell gets one on
+        # each side (taking turns over the mixed cells: their edges are a current-mode
+        # cell's ring side and a row cell's NWell side, which those neighbours meet
+        # whichever mixed cell it is); every ordered pair of mixed cells; the tap cell
+        mids = list(range(ti + 1, ti + 1 + len(mix)))
+        if mids:
+            k = len(mids)
+            segs += [[mids[i % k], x, mids[(i + 1) % k]] for i, x in enumerate(range(n))]
+            segs += [[ti, a, mids[i % k], a, ti] for i, a in enumerate(idx)]
+            segs += [[m, o] for m in mids for o in mids]
+            segs += [[ti, m, ti, m] for m in mids]
         # rows of about 40 placements, alternating orientation downwards
         rows, cur = [], []
         for sg in segs:

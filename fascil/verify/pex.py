@@ -153,9 +153,9 @@ def kpex_seconds(workdir: Path, mode: str = "CC") -> float | None:
 
 # --- catalogue -------------------------------------------------------------------------
 def current_mode_cells() -> list[str]:
-    """Every current-mode (cml_*) cell of the catalogue."""
+    """Every current-mode (cml_*) cell of the catalogue, and the mixed converters."""
     from ..catalog import CELLS
-    return [e.name for e in CELLS if e.pcell.startswith("cml_")]
+    return [e.name for e in CELLS if e.pcell.startswith("cml_") or e.mixed]
 
 
 def catalogue_netlist(cell: str, mode: str = "CC", pre_layout: int | None = DEFAULT_PRE_LAYOUT,

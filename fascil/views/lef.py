@@ -32,7 +32,7 @@ VIAS = ("Via1", "Via2")
 CLASS = {"logic": "CORE", "tiehigh": "CORE TIEHIGH", "tielow": "CORE TIELOW",
          "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 #: outputs of the current-mode cells (every other signal pin is an input)
-CML_OUTPUTS = ("OUTP", "OUTN", "Q", "QN")
+CML_OUTPUTS = ("OUTP", "OUTN", "Q", "QN", "OUT")
 
 
 def _f(v: float) -> str:
@@ -210,9 +210,9 @@ def lef_text(gds_dir: Path) -> str:
 
 
 def cml_cells():
-    """Catalogue entries of the current-mode cells."""
+    """Catalogue entries of the current-mode cells (and the mixed converters)."""
     from ..catalog import CELLS
-    return [e for e in CELLS if e.pcell.startswith("cml_")]
+    return [e for e in CELLS if e.pcell.startswith("cml_") or e.mixed]
 
 
 def cml_lef_text(gds_dir: Path) -> str:

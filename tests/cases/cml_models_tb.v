@@ -3,12 +3,16 @@
 `timescale 1ps/1ps
 module tb;
   reg d = 0, ck = 0;
-  wire bp, bn, lq, lqn, fq, fqn, vq, vqn;
+  wire bp, bn, lq, lqn, fq, fqn, vq, vqn, cp, cn, oa, ob, ox;
   integer checks = 0, fails = 0;
   cml_buf    ub (.INP(d), .INN(~d), .OUTP(bp), .OUTN(bn));
   cml_dlatch ul (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q(lq), .QN(lqn));
   cml_dff    uf (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q(fq), .QN(fqn));
   cml_div2   uv (.CK(ck), .CKN(~ck), .Q(vq), .QN(vqn));
+  cmos2cml    uc (.A(d), .OUTP(cp), .OUTN(cn));
+  cml2cmos_da ua (.INP(d), .INN(~d), .OUT(oa));
+  cml2cmos_sb us (.INP(d), .INN(~d), .OUT(ob));
+  cml2cmos_da ux (.INP(d), .INN(d), .OUT(ox));     // not complementary: undefined
   task check(input cond, input [8*40-1:0] what);
     begin checks = checks + 1; if (!cond) begin fails = fails + 1; $display("FAIL %0s at %0t", what, $time); end end
   endtask
@@ -18,7 +22,11 @@ module tb;
     force uv.ff.master.Q = 0; force uv.ff.slave.Q = 0; #1;
     release uv.ff.master.Q; release uv.ff.slave.Q;
     ck = 1; #1 ck = 0; #1 check(fq === 0, "dff takes D=0 at a first edge");
-    #10 d = 1; #1 check(bp === 1 && bn === 0, "buf follows");
+    #10 check(cp === 0 && cn === 1 && oa === 0 && ob === 0, "converters follow D=0");
+    check(ox === 1'bx, "cml2cmos: equal inputs give x");
+    d = 1; #1 check(bp === 1 && bn === 0, "buf follows");
+    check(cp === 1 && cn === 0, "cmos2cml follows A");
+    check(oa === 1 && ob === 1, "cml2cmos_da/sb follow INP");
     ck = 1; #1 check(lq === 1, "latch transparent on CK high");
     d = 0; #1 check(lq === 0, "latch follows D while CK high");
     ck = 0; #1 d = 1; #1 check(lq === 0, "latch holds on CK low");
