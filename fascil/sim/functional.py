@@ -29,6 +29,13 @@ own bias reference and read a settled operating point, while this bench biases e
 cell from the 1 mA design's mirror and samples a transient (the cells' tail currents
 differ from the sizing's by a few percent).  reports/extracted.md shows the margins.
 
+The CML/CMOS converters (``CONVERTERS``) run on the same bench: a CMOS input (cmos2cml's
+A) is driven by two schematic inverters from an ideal 0/VDD ramp; a CMOS output
+(cml2cmos_*'s OUT) is loaded by one schematic inverter and checked as V(OUT) - VDD/2,
+which must come within CMOS_RAIL_FRAC of VDD of the rail at every sample.  The
+converter table (``fascil.sim.converters``, ``make char-conv``) reuses this bench with
+a square wave.
+
     python -m fascil.sim.functional [--corners tt ss] [--view extracted schematic] [CELL ...]
 """
 from __future__ import annotations

@@ -20,6 +20,72 @@ Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcell
 |---|---|---|---|
 | `drive` | int | 1 | Drive strength (1 or 4) |
 
+## cml2cmos_da
+
+CML-to-CMOS converter: differential amplifier + inverters (mixed cell, tail on VB)
+
+![cml2cmos_da](img/pcell_cml2cmos_da.png)
+
+CML/CMOS converters (issue 9): mixed cells, a current-mode part and a CMOS part in
+one 7.56 um template cell (docs/template.md, "Mixed cells").
+
+* ``cmos2cml``   CMOS A -> CML OUTP/OUTN.  CMOS part: two inverters (A -> AN -> AB);
+  current-mode part: the CML buffer's pair, tail and rppd loads
+  (:func:`fascil.cells.cml.devices`), its gates driven rail to rail by AB / AN.
+* ``cml2cmos_da`` CML INP/INN -> CMOS OUT.  Current-mode part: an NMOS pair on a tail
+  biased from VB; CMOS part: the pair's PMOS current-mirror load (differential to
+  single ended: a differential amplifier) and two inverters.
+* ``cml2cmos_sb`` the same amplifier *self-biased*: the tail's gate is on the mirror's
+  diode node N1 instead of VB (the self-biasing idea of Bazes, JSSC 1991), so the cell
+  needs no bias; its VB track only passes through.
+
+Floor plan, left to right: each part is drawn as if it were a cell of its own, the
+CMOS part a row cell (``fascil.cmos.rowcells`` strip, NWell from y = 3.78 up over its
+whole width) plus an ntap bar of its own, the current-mode part a current-mode cell
+(the template's ptap ring around its rows, no NWell inside).  The two meet at a site
+edge the way a row cell and a current-mode cell abut (docs/template.md), so the mixed
+cell abuts either kind on either side.  Nets between the parts cross the ring in
+Metal2 or Metal3.
+
+Sizes (um, L = 0.13): see :data:`AMP` and :data:`C2C_INV`; docs/converters.md gives
+the simulations behind them.
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+
+## cml2cmos_sb
+
+Self-biased CML-to-CMOS converter (mixed cell, tail on the mirror's diode node)
+
+![cml2cmos_sb](img/pcell_cml2cmos_sb.png)
+
+CML/CMOS converters (issue 9): mixed cells, a current-mode part and a CMOS part in
+one 7.56 um template cell (docs/template.md, "Mixed cells").
+
+* ``cmos2cml``   CMOS A -> CML OUTP/OUTN.  CMOS part: two inverters (A -> AN -> AB);
+  current-mode part: the CML buffer's pair, tail and rppd loads
+  (:func:`fascil.cells.cml.devices`), its gates driven rail to rail by AB / AN.
+* ``cml2cmos_da`` CML INP/INN -> CMOS OUT.  Current-mode part: an NMOS pair on a tail
+  biased from VB; CMOS part: the pair's PMOS current-mirror load (differential to
+  single ended: a differential amplifier) and two inverters.
+* ``cml2cmos_sb`` the same amplifier *self-biased*: the tail's gate is on the mirror's
+  diode node N1 instead of VB (the self-biasing idea of Bazes, JSSC 1991), so the cell
+  needs no bias; its VB track only passes through.
+
+Floor plan, left to right: each part is drawn as if it were a cell of its own, the
+CMOS part a row cell (``fascil.cmos.rowcells`` strip, NWell from y = 3.78 up over its
+whole width) plus an ntap bar of its own, the current-mode part a current-mode cell
+(the template's ptap ring around its rows, no NWell inside).  The two meet at a site
+edge the way a row cell and a current-mode cell abut (docs/template.md), so the mixed
+cell abuts either kind on either side.  Nets between the parts cross the ring in
+Metal2 or Metal3.
+
+Sizes (um, L = 0.13): see :data:`AMP` and :data:`C2C_INV`; docs/converters.md gives
+the simulations behind them.
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+
 ## cml_buf
 
 CML buffer (7.56 um template, ptap ring, VB on Metal3)
@@ -35,12 +101,24 @@ ptap ring, with
 
 * VSS: the sources of the tail fingers strapped straight up to the ring's top side,
 * VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
-* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
 * outputs: the drain buses (Metal2) run to the loads' output heads.
+
+rppd loads (the default) are one short upright strip per resistor, their VDD heads at
+the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
+inside the ring: they are *folded* (``resload.draw_folded``): horizontal strips in
+four rows A, B, B, A, turned at the right end, VDD at the left end of the upper two
+rows on one Metal1 strap up to the rail (no series link lies between that strap and
+the rail), outputs at the left end of the lower two rows, reached by Metal1 drops from
+the drain buses left of the VDD strap.  The fold fills the inside height, so in the
+master-slave cells the clock gate buses cross under the master's loads on Metal2
+instead of Metal1.
 
 Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
 the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width and a whole number of fingers, the load resistor
+the switching pair's finger width; the latches' clocked tails the finger count sized by
+simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
+width in whole fingers; the load resistor
 is widened until its head contacts carry the tail current).
 
 | parameter | type | default | meaning |
@@ -63,12 +141,24 @@ ptap ring, with
 
 * VSS: the sources of the tail fingers strapped straight up to the ring's top side,
 * VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
-* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
 * outputs: the drain buses (Metal2) run to the loads' output heads.
+
+rppd loads (the default) are one short upright strip per resistor, their VDD heads at
+the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
+inside the ring: they are *folded* (``resload.draw_folded``): horizontal strips in
+four rows A, B, B, A, turned at the right end, VDD at the left end of the upper two
+rows on one Metal1 strap up to the rail (no series link lies between that strap and
+the rail), outputs at the left end of the lower two rows, reached by Metal1 drops from
+the drain buses left of the VDD strap.  The fold fills the inside height, so in the
+master-slave cells the clock gate buses cross under the master's loads on Metal2
+instead of Metal1.
 
 Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
 the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width and a whole number of fingers, the load resistor
+the switching pair's finger width; the latches' clocked tails the finger count sized by
+simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
+width in whole fingers; the load resistor
 is widened until its head contacts carry the tail current).
 
 | parameter | type | default | meaning |
@@ -91,12 +181,24 @@ ptap ring, with
 
 * VSS: the sources of the tail fingers strapped straight up to the ring's top side,
 * VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
-* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
 * outputs: the drain buses (Metal2) run to the loads' output heads.
+
+rppd loads (the default) are one short upright strip per resistor, their VDD heads at
+the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
+inside the ring: they are *folded* (``resload.draw_folded``): horizontal strips in
+four rows A, B, B, A, turned at the right end, VDD at the left end of the upper two
+rows on one Metal1 strap up to the rail (no series link lies between that strap and
+the rail), outputs at the left end of the lower two rows, reached by Metal1 drops from
+the drain buses left of the VDD strap.  The fold fills the inside height, so in the
+master-slave cells the clock gate buses cross under the master's loads on Metal2
+instead of Metal1.
 
 Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
 the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width and a whole number of fingers, the load resistor
+the switching pair's finger width; the latches' clocked tails the finger count sized by
+simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
+width in whole fingers; the load resistor
 is widened until its head contacts carry the tail current).
 
 | parameter | type | default | meaning |
@@ -119,17 +221,64 @@ ptap ring, with
 
 * VSS: the sources of the tail fingers strapped straight up to the ring's top side,
 * VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
-* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal2,
+* VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
 * outputs: the drain buses (Metal2) run to the loads' output heads.
+
+rppd loads (the default) are one short upright strip per resistor, their VDD heads at
+the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
+inside the ring: they are *folded* (``resload.draw_folded``): horizontal strips in
+four rows A, B, B, A, turned at the right end, VDD at the left end of the upper two
+rows on one Metal1 strap up to the rail (no series link lies between that strap and
+the rail), outputs at the left end of the lower two rows, reached by Metal1 drops from
+the drain buses left of the VDD strap.  The fold fills the inside height, so in the
+master-slave cells the clock gate buses cross under the master's loads on Metal2
+instead of Metal1.
 
 Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
 the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width and a whole number of fingers, the load resistor
+the switching pair's finger width; the latches' clocked tails the finger count sized by
+simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
+width in whole fingers; the load resistor
 is widened until its head contacts carry the tail current).
 
 | parameter | type | default | meaning |
 |---|---|---|---|
 | `i_tail_ua` | int | 1000 | Tail current (uA) |
+| `res` | string | rppd | Load resistor |
+
+## cmos2cml
+
+CMOS-to-CML converter (mixed cell: inverters + CML buffer)
+
+![cmos2cml](img/pcell_cmos2cml.png)
+
+CML/CMOS converters (issue 9): mixed cells, a current-mode part and a CMOS part in
+one 7.56 um template cell (docs/template.md, "Mixed cells").
+
+* ``cmos2cml``   CMOS A -> CML OUTP/OUTN.  CMOS part: two inverters (A -> AN -> AB);
+  current-mode part: the CML buffer's pair, tail and rppd loads
+  (:func:`fascil.cells.cml.devices`), its gates driven rail to rail by AB / AN.
+* ``cml2cmos_da`` CML INP/INN -> CMOS OUT.  Current-mode part: an NMOS pair on a tail
+  biased from VB; CMOS part: the pair's PMOS current-mirror load (differential to
+  single ended: a differential amplifier) and two inverters.
+* ``cml2cmos_sb`` the same amplifier *self-biased*: the tail's gate is on the mirror's
+  diode node N1 instead of VB (the self-biasing idea of Bazes, JSSC 1991), so the cell
+  needs no bias; its VB track only passes through.
+
+Floor plan, left to right: each part is drawn as if it were a cell of its own, the
+CMOS part a row cell (``fascil.cmos.rowcells`` strip, NWell from y = 3.78 up over its
+whole width) plus an ntap bar of its own, the current-mode part a current-mode cell
+(the template's ptap ring around its rows, no NWell inside).  The two meet at a site
+edge the way a row cell and a current-mode cell abut (docs/template.md), so the mixed
+cell abuts either kind on either side.  Nets between the parts cross the ring in
+Metal2 or Metal3.
+
+Sizes (um, L = 0.13): see :data:`AMP` and :data:`C2C_INV`; docs/converters.md gives
+the simulations behind them.
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 500 | Tail current (uA) |
 | `res` | string | rppd | Load resistor |
 
 ## diffpair

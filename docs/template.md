@@ -108,6 +108,41 @@ ptap in the neighbour; the inset ring lets row cells and current-mode cells abut
 any order. Latch-up rule LU.b (every n+ Activ within 20 µm of a pSD tie) is met by
 construction, since no device inside the ring of a 7.56 µm cell is more than 3 µm from it.
 
+## Mixed cells: a current-mode part and a CMOS part (the converters)
+
+The CML/CMOS converters (`cmos2cml`, `cml2cmos_da`, `cml2cmos_sb`,
+`fascil/cells/conv.py`, `docs/converters.md`) hold current-steering devices and CMOS
+gates in one cell. Each part is drawn as if it were a cell of its own, and the two meet
+the way a current-mode cell and a row cell abut:
+
+| item | value | reason |
+|---|---|---|
+| parts | a **current-mode part** and a **CMOS part** side by side, each a whole number of sites wide, meeting at a site edge | the meeting edge is then the abutment of a current-mode cell and a row cell, which the template already keeps DRC clean (ring p+ Activ 0.335 µm from the edge, NWell ending at it) |
+| current-mode part | the template's ptap ring to VSS (inset 0.335, top at 7.06, bottom joined to the VSS rail) around the pair, the tail and the loads; **no NWell inside the ring** | as in every current-mode cell: the ring ties the substrate under the current-steering devices and keeps the CMOS switching away from them (the thesis rings its full-custom parts with substrate contacts, 3.5.4) |
+| CMOS part | NWell from **y = 3.78** to the top edge over the part's whole width, reaching the cell's side edge; NMOS below, PMOS above, drawn by the row-cell strip generator (`fascil/cmos/rowcells.py`) | the rule of every cell with a CMOS part; a row cell abutted on that side continues the NWell |
+| ntap | a vertical n+ bar (0.30 µm Activ, contacts, Metal1 into the VDD rail) 0.335 µm from the CMOS part's outer edge, y = 4.09 … 7.25, in a 2-site section of its own | the strip's PMOS reach up to y = 7.10 (as in the row cells), so the horizontal ntap strip (6.95 … 7.25) has no room; with the bar and the ring a mixed cell carries its own taps and needs no tap cell |
+| one-sided fingers | the strip may hold PMOS fingers with no NMOS below them (`RowSpec` gates `(None, net)`): the converters' PMOS current-mirror load | the mirror has no NMOS partner; the NMOS diffusion is cut there |
+| order | `cmos2cml`: CMOS part left (input A), ring right; `cml2cmos_*`: ring left, CMOS part right (output OUT) | signals run left to right |
+| links between the parts | over the ring's side in Metal2 (a drain bus run on to the strip's Metal2 line) or Metal3 (horizontal, Via2 at both ends; tracks 7 and 8, y = 2.94 / 3.36, or a drain bus's own y) | the ring is Activ and Metal1 only; Metal3 crosses the strip's vertical Metal2 lines |
+| bias | the VB Metal3 track over the full width, also where the circuit does not use it (`cml2cmos_sb`) | abutted cells chain the bias without routing |
+| CMOS output | the output's Metal2 line on a track x = k × 0.48 is the pin | as in the row cells |
+| LEF | CLASS BLOCK with the current-mode cells (`lef/fascil_cml.lef`) | a mixed cell is no row cell: it is not on the row cells' tap pattern and carries a ring |
+
+**Placement.** A mixed cell abuts current-mode cells, row cells and other mixed cells
+side by side in one row, in any order and orientation. Like row cells it is **not
+stacked** (flipped rows, VDD to VDD) with current-mode cells: its NWell ends inside the
+cell, and the merged NWell of two stacked rows would make the staircase the kit's
+nBuLay generation flags (NBL, above). The abutment array therefore places mixed cells
+in its single rows (`fascil_abut_rows<k>`, alternating orientation): on both sides of
+every current-mode cell and of every tapless row cell (tap cells beyond), beside every
+mixed cell in both orders, and beside the tap cell (`fascil/verify/arrays.py`,
+`Entry.mixed` in `fascil/catalog.py`).
+
+**What it costs.** The lower half under the PMOS mirror stays empty (about 1.3 µm of
+width), and the ntap section takes 2 sites; a CMOS part as a plain row cell beside a
+current-mode cell would need a tap cell instead (3 sites) and two cells for one
+function.
+
 ## Checks
 
 `make test` builds the `frame` PCell at 5 and 8 sites, places them in the abutment
