@@ -1,4 +1,4 @@
-"""`make cml-limits`: the four current-mode cells at both ends of each load type's
+"""`make cml-limits`: the four current-mode cells (and cmos2cml, rppd) at both ends of each load type's
 tail-current range (fascil.cells.cml.tail_range), built from the generators and run
 through the kit DRC (--no_density, no rule skipped), plus the first value outside each
 end, which the PCell check must refuse.  Slow (minutes): not part of `make test`.
@@ -11,7 +11,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from fascil.cells import cml
+from fascil.cells import cml, conv
 from fascil.layout import export_gds
 from fascil.verify.drc import run_drc
 
@@ -34,12 +34,14 @@ for res in cml.RES_KINDS:
         except ValueError as e:
             refused.append(f"{res} {ua} uA: refused ({e})")
     cases += [(fn, ua, res) for ua in (lo, hi) for fn in CELLS]
+    if res == "rppd":       # the CMOS-to-CML converter takes the buffer's rppd range
+        cases += [("cmos2cml", ua, res) for ua in (lo, hi)]
 
 built = []
 for i, (fn, ua, res) in enumerate(cases, 1):
     t0 = time.monotonic()
     name = f"{fn}_{ua}u_{res}_lim"
-    cv = getattr(cml, fn)(ua, res, name=name)
+    cv = (conv.cmos2cml if fn == "cmos2cml" else getattr(cml, fn))(ua, res, name=name)
     gds = export_gds(cv.cell, out / f"{name}.gds") and out / f"{name}.gds"
     built.append((name, gds, cv.cell.devices))
     print(f"[{i}/{len(cases)}] built {name} ({time.monotonic() - t0:.0f} s)", flush=True)

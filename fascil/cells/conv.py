@@ -45,7 +45,10 @@ from .cml import (CONTENT_MARGIN, JUMPER_PITCH, LOAD_GAP, RES_MARGIN, _Builder, 
 #: inverter widths.  ``tail_fingers`` of ``wf``: DA on VB (~90 uA at tt), SB on N1.
 AMP = {"wf": 2.0, "pair_fingers": 1,
        "tail_fingers": {"cml2cmos_da": 2, "cml2cmos_sb": 4},
-       "wn": 0.74, "wp": 2.0}
+       "wn": 0.74, "wp": 2.0,
+       #: current the pair's buses are sized for (A): above the amplifiers' supply
+       #: current at tt and ss (reports/converters.md: at most 0.1 mA)
+       "i_em": 0.25e-3}
 #: the inverters of cmos2cml (um): NMOS / PMOS width (P/N 1.35: trip near VDD/2)
 C2C_INV = {"wn": 1.48, "wp": 2.0}
 #: sites of the ntap section at the CMOS part's outer end (bar at NTAP_INSET)
@@ -149,16 +152,20 @@ def cmos2cml(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None) -
     if dev.tail.ng - nl:
         strips.append(cml._tail(dev, dev.tail.ng - nl, "S", "VB", "MTR"))
     row = b.row(dev.switch.wf, strips, gate_order=["AB", "AN", "VB"],
-                sd_order=["OUTN", "OUTP", "S"], x0=snap(x_ring + _first_x(2)))
+                sd_order=["OUTN", "OUTP", "S"], x0=snap(x_ring + _first_x(3)),
+                i_tail=dev.i_tail)
     heads = b.loads(dev, row.active[2] + LOAD_GAP, {})
     b.vdd_straps(heads, dev.res_w)
     for net in ("OUTP", "OUTN"):
-        b.drain_to_head(row, net, heads[net])
-    right = max(x for x, _ in heads.values()) + dev.res_w / 2
-    width = _sites(right + RES_MARGIN + RING_ACT_W + RING_INSET)
-    # VB, and AB / AN from the strip's Metal2 lines to the pair's gate buses
-    b.via_stack(BIAS_NET, row.gate_x[0], row.gate_bus_y["VB"], BIAS_Y, to_m3=True)
-    xl2 = row.jumper_x("left")              # AN: gate level 1
+        b.drain_to_head(row, net, heads[net], dev.i_tail)
+    width = _sites(heads["right"] + RES_MARGIN + RING_ACT_W + RING_INSET)
+    # VB (as in cml_buf: the tail's VSS columns go down on Metal2, so its gate bus
+    # reaches the bias track left of the row), then AB / AN from the strip's Metal2
+    # lines over Metal3 to Metal2 jumpers beside the pair's gate buses
+    xvb = row.jumper_x("left")
+    row.extend_gate_bus(cv, "VB", xvb)
+    b.via_stack(BIAS_NET, xvb, row.gate_bus_y["VB"], BIAS_Y, to_m3=True)
+    xl2 = snap(xvb - JUMPER_PITCH)          # AN: gate level 1
     xl1 = snap(xl2 - JUMPER_PITCH)          # AB: gate level 0
     for net, xl, track in (("AB", xl1, LINK_TRACKS[0]), ("AN", xl2, LINK_TRACKS[1])):
         y = snap(track * 0.42)
@@ -167,9 +174,11 @@ def cmos2cml(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None) -
         _m2_vertical(cv, net, xs[net], y, y)
         _m3_link(cv, net, xs[net], xl, y, vias=(True, False))
     mixed_frame(cv, width, (x_ring, width), (0.0, x_ring), ntap_x, b.vdd_gaps)
+    b.ring_bridges()
     for net in ("OUTP", "OUTN"):
         _drain_pin(cv, row, net)
     cv.cell.devices = dev
+    cv.cell.em = b.em
     return cv
 
 
@@ -204,11 +213,14 @@ def _cml2cmos(kind: str, name: str | None) -> Canvas:
     strips = [cml._tail(dev, nl, "S", tail_gate, "MTL"), pair]
     if dev.tail.ng - nl:
         strips.append(cml._tail(dev, dev.tail.ng - nl, "S", tail_gate, "MTR"))
-    n_left = 0 if kind == "cml2cmos_da" else 1
+    # one jumper left of the row: VB down to the bias track (the tail's VSS columns
+    # go down on Metal2), or the self-bias tie of the tail gate to N1
     row = b.row(wf, strips, gate_order=["INP", "INN", tail_gate],
-                sd_order=["N1", "O1", "S"], x0=_first_x(n_left))
+                sd_order=["N1", "O1", "S"], x0=_first_x(1), i_tail=AMP["i_em"])
     if kind == "cml2cmos_da":
-        b.via_stack(BIAS_NET, row.gate_x[0], row.gate_bus_y["VB"], BIAS_Y, to_m3=True)
+        xvb = row.jumper_x("left")
+        row.extend_gate_bus(cv, "VB", xvb)
+        b.via_stack(BIAS_NET, xvb, row.gate_bus_y["VB"], BIAS_Y, to_m3=True)
     else:
         row.tie_gate_to_sd(cv, "N1", side="left")
     x_cmos = _sites(row.active[2] + CONTENT_MARGIN + RING_ACT_W + RING_INSET)

@@ -79,3 +79,16 @@ current at tt and ss, extracted, square-wave input from 0.1 GHz up to 1.25 GHz: 
 thesis' 1:8 DEMUX runs its three 1:2 stages at 10, 5 and 2.5 Gbit/s with half-rate
 clocks, and the SCFL-to-CMOS interface sits before the third stage, so the converter
 carries 2.5 Gbit/s data (1.25 GHz for a 1010 pattern) and the 1.25 GHz clock.
+
+At the third stage's 1.25 GHz (from `reports/converters.md`, extracted):
+
+| cell | corner | t_rise / t_fall (ps) | DCD (%) | I_VDD (mA) |
+|---|---|---|---|---|
+| cmos2cml_500u | tt / ss | 144.2 / 150.3, 220.4 / 218.1 | +1.20, +0.39 | 0.546, 0.467 |
+| cml2cmos_da | tt / ss | 136.0 / 164.9, 200.8 / 197.2 | +3.62, −0.45 | 0.097, 0.087 |
+| cml2cmos_sb | tt / ss | 157.8 / 154.2, 295.2 / 270.4 | −0.46, −3.11 | 0.095, 0.056 |
+
+The DCD is (t_fall − t_rise) / T: it grows with frequency from a near-constant edge
+skew (0.1 GHz: within ±0.3 %). The self-biased converter's current (and speed) falls
+at ss, where its tail follows the slower PMOS; the VB-biased one holds its current from
+the mirror reference.
