@@ -55,5 +55,6 @@ def load_all() -> dict[str, PCellDef]:
         importlib.import_module(f"fascil.primitives.{mod}")
     importlib.import_module("fascil.cells.cml")
     importlib.import_module("fascil.cells.demux")
+    importlib.import_module("fascil.cells.conv")
     importlib.import_module("fascil.cmos.pcells")
     return REGISTRY

@@ -30,6 +30,13 @@ own bias reference and read a settled operating point, while this bench biases e
 cell from the 1 mA design's mirror and samples a transient (the cells' tail currents
 differ from the sizing's by a few percent).  reports/extracted.md shows the margins.
 
+The CML/CMOS converters (``CONVERTERS``) run on the same bench: a CMOS input (cmos2cml's
+A) is driven by two schematic inverters from an ideal 0/VDD ramp; a CMOS output
+(cml2cmos_*'s OUT) is loaded by one schematic inverter and checked as V(OUT) - VDD/2,
+which must come within CMOS_RAIL_FRAC of VDD of the rail at every sample.  The
+converter table (``fascil.sim.converters``, ``make char-conv``) reuses this bench with
+a square wave.
+
     python -m fascil.sim.functional [--corners tt ss] [--view extracted schematic] [CELL ...]
 """
 from __future__ import annotations
@@ -70,35 +77,57 @@ TSTEP_PS = 5
 DRIVER_I_TAIL = 1e-3
 
 KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2", "cml_demux12")
+#: the CML/CMOS converters (fascil/cells/conv.py): a CMOS input (cmos2cml) or a CMOS
+#: output (cml2cmos_*) on the same bench
+CONVERTERS = ("cmos2cml", "cml2cmos_da", "cml2cmos_sb")
+#: a CMOS output must come within this fraction of VDD of its rail at every sample
+CMOS_RAIL_FRAC = 0.10
+#: a CMOS input is driven by this many schematic inverters (fascil_inv_x1 sizes) from
+#: an ideal ramp; the load of a CMOS output is one such inverter
+CMOS_INV = {"wn": 0.74, "wp": 1.12}
 
 
 # --- the cell ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str              # one of KINDS
-    i_tail: float          # A
+    kind: str              # one of KINDS or CONVERTERS
+    i_tail: float | None   # A (None: no tail-current parameter)
     res: str
 
     @property
     def data_in(self) -> tuple[str, str] | None:
         return {"cml_buf": ("INP", "INN"), "cml_dlatch": ("D", "DN"),
-                "cml_dff": ("D", "DN"), "cml_demux12": ("D", "DN")}.get(self.kind)
+                "cml_dff": ("D", "DN"), "cml_demux12": ("D", "DN"),
+                "cml2cmos_da": ("INP", "INN"), "cml2cmos_sb": ("INP", "INN")}.get(self.kind)
+
+    @property
+    def cmos_in(self) -> str | None:
+        """A CMOS (rail-to-rail, single-ended) data input."""
+        return "A" if self.kind == "cmos2cml" else None
+
+    @property
+    def cmos_out(self) -> bool:
+        """The output is one CMOS pin (``outs[0] == ("OUT",)``), checked against VDD/2."""
+        return self.kind in ("cml2cmos_da", "cml2cmos_sb")
 
     @property
     def clock_in(self) -> tuple[str, str] | None:
-        return None if self.kind == "cml_buf" else ("CK", "CKN")
+        return ("CK", "CKN") if self.kind in ("cml_dlatch", "cml_dff", "cml_div2") else None
 
     @property
-    def outs(self) -> list[tuple[str, str]]:
-        """Differential outputs, each checked against the model's output of the same
-        place (the DEMUX has two: Q0 the bit of the rising edge, Q1 of the falling)."""
+    def outs(self) -> list[tuple[str, ...]]:
+        """Outputs, each checked against the model's output of the same place: a
+        differential pair, or one CMOS pin (converters to CMOS); the DEMUX has two pairs,
+        Q0 the bit of the rising edge, Q1 of the falling."""
+        if self.cmos_out:
+            return [("OUT",)]
         if self.kind == "cml_demux12":
             return [("Q0", "Q0N"), ("Q1", "Q1N")]
-        return [("OUTP", "OUTN") if self.kind == "cml_buf" else ("Q", "QN")]
+        return [("OUTP", "OUTN") if self.kind in ("cml_buf", "cmos2cml") else ("Q", "QN")]
 
     @property
-    def out(self) -> tuple[str, str]:
+    def out(self) -> tuple[str, ...]:
         return self.outs[0]
 
     @property
@@ -107,19 +136,25 @@ class Cell:
         for the DEMUX (both outputs change at the falling edge)."""
         return self.kind != "cml_demux12"
 
+    @property
+    def data_pin(self) -> str | None:
+        """The stimulus pin of the data (the positive one of a pair)."""
+        return self.cmos_in or (self.data_in[0] if self.data_in else None)
+
 
 def cell_of(name: str) -> Cell:
     from ..catalog import by_name
     e = by_name(name)
-    if e.pcell not in KINDS:
+    if e.pcell not in KINDS + CONVERTERS:
         raise ValueError(f"{name}: not a current-mode cell (pcell {e.pcell}); "
-                         f"functional benches exist for {KINDS}")
-    return Cell(name, e.pcell, e.params["i_tail_ua"] * 1e-6, e.params.get("res", "rppd"))
+                         f"functional benches exist for {KINDS + CONVERTERS}")
+    i = e.params.get("i_tail_ua")
+    return Cell(name, e.pcell, None if i is None else i * 1e-6, e.params.get("res", "rppd"))
 
 
 def current_mode_cells() -> list[str]:
     from ..catalog import CELLS
-    return [e.name for e in CELLS if e.pcell in KINDS]
+    return [e.name for e in CELLS if e.pcell in KINDS + CONVERTERS]
 
 
 @lru_cache(maxsize=None)
@@ -147,7 +182,12 @@ def op_swings(report: Path = OP_REPORT) -> list[tuple[str, str, float]]:
 def swing_min(cell: Cell, corner: str) -> tuple[float, str]:
     """Required single-ended swing at `corner` and where it comes from: the worst DC
     swing the sizing's own benches give for the cell's resistor family at that corner
-    (every variant and state of reports/op_point.md), less SETTLE_ALLOW."""
+    (every variant and state of reports/op_point.md), less SETTLE_ALLOW.  A CMOS output
+    is checked as V(OUT) - VDD/2: it must come within CMOS_RAIL_FRAC of VDD of its rail."""
+    if cell.cmos_out:
+        vdd = ng.CORNERS[corner].vdd
+        return (vdd * (0.5 - CMOS_RAIL_FRAC),
+                f"CMOS output within {CMOS_RAIL_FRAC:.0%} of VDD ({vdd:g} V) of its rail")
     rows = op_swings()
     mine = [s for v, c, s in rows if v.endswith(f" {cell.res}") and c == corner]
     if not mine:
@@ -185,9 +225,10 @@ def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulu
     T = float(period)
     t0 = T                                  # first edge after one period of settling
     st = Stimulus(T, t0 + (n + 0.5) * T)
-    if kind == "cml_buf":
+    if kind in ("cml_buf",) + CONVERTERS:
         bits = prbs(n)
-        st.events["INP"] = [(0.0, 1 - bits[0])] + [(t0 + k * T, b) for k, b in enumerate(bits)]
+        pin = "A" if kind == "cmos2cml" else "INP"
+        st.events[pin] = [(0.0, 1 - bits[0])] + [(t0 + k * T, b) for k, b in enumerate(bits)]
         st.samples = [t0 + (k + 0.9) * T for k in range(n)]
         return st
     st.events["CK"] = [(0.0, 0)]
@@ -222,15 +263,21 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
     L = ["`timescale 1ps/1ps", "module tb;"]
     regs = list(st.events)
     L += [f"  reg {r} = 0;" for r in regs]
-    outs = [p for pair in cell.outs for p in pair]
+    # a single (CMOS) output gets its complement as a second wire, for the check
+    pairs = [pr if len(pr) == 2 else (pr[0], f"{pr[0]}_n") for pr in cell.outs]
+    outs = [p for pair in pairs for p in pair]
     L.append(f"  wire {', '.join(outs)};")
     pins = {"cml_buf": ".INP(INP), .INN(~INP), .OUTP(OUTP), .OUTN(OUTN)",
             "cml_dlatch": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
             "cml_dff": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
             "cml_div2": ".CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
             "cml_demux12": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q0(Q0), .Q0N(Q0N), "
-                           ".Q1(Q1), .Q1N(Q1N)"}[k]
+                           ".Q1(Q1), .Q1N(Q1N)",
+            "cmos2cml": ".A(A), .OUTP(OUTP), .OUTN(OUTN)",
+            "cml2cmos_da": ".INP(INP), .INN(~INP), .OUT(OUT)",
+            "cml2cmos_sb": ".INP(INP), .INN(~INP), .OUT(OUT)"}[k]
     L.append(f"  {k} dut ({pins});")
+    L += [f"  assign {n} = ~{p};" for p, n in pairs if n == f"{p}_n"]
     # time-ordered actions: (time, order, statement)
     acts = []
     for pin, evs in st.events.items():
@@ -268,7 +315,7 @@ def expected_outputs(cell: Cell, st: Stimulus, work: Path) -> list[list[int | No
     work.mkdir(parents=True, exist_ok=True)
     tb = work / "model_tb.v"
     tb.write_text(_model_bench(cell, st))
-    srcs = [VERILOG / f"{m}.v" for m in KINDS]
+    srcs = [VERILOG / f"{m}.v" for m in KINDS + CONVERTERS]
     vvp = work / "model_tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), *map(str, srcs)],
                        capture_output=True, text=True)
@@ -363,12 +410,17 @@ def bias_lines(sz) -> list[str]:
         [dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip()]
 
 
+def cmos_inv(name: str, inp: str, out: str, vdd: str = "vdd") -> list[str]:
+    """A schematic CMOS inverter of CMOS_INV sizes (kit lv devices)."""
+    return [f"X{name}N {out} {inp} 0 0 sg13_lv_nmos w={CMOS_INV['wn']}u l=0.13u ng=1",
+            f"X{name}P {out} {inp} {vdd} {vdd} sg13_lv_pmos w={CMOS_INV['wp']}u l=0.13u ng=1"]
+
+
 def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str:
     sz = sizes(DRIVER_I_TAIL, "rppd")
-    dsz = sizes(cell.i_tail, cell.res)
+    dsz = sizes(cell.i_tail, cell.res) if cell.i_tail is not None else None
     vdd = corner.vdd
     hi, lo = vdd, vdd - sz.v_sw          # ideal driver-input levels (data levels)
-    v_clk = dsz.v_clk_high - dsz.v_clk_low
     L = [ng.header(f"{cell.name} functional bench, {netlist.name}", corner).rstrip(),
          f".include {netlist}",
          f"VDD vdd 0 {vdd:g}",
@@ -382,7 +434,13 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         L += [f"VDI_P dip 0 {_pwl(ev, hi, lo)}", f"VDI_N din 0 {_pwl(ev, hi, lo, inv=True)}"]
         drivers.append(buffer_net(sz, "DD", "dip", "din", "dutp_in", "dutn_in"))
         conn[p], conn[n] = "dutp_in", "dutn_in"
+    if cell.cmos_in:
+        # CMOS input: an ideal 0/VDD ramp through two schematic inverters
+        L.append(f"VDA a_src 0 {_pwl(st.events[cell.cmos_in], vdd, 0.0)}")
+        L += cmos_inv("DA1", "a_src", "a_mid") + cmos_inv("DA2", "a_mid", "dut_a")
+        conn[cell.cmos_in] = "dut_a"
     if cell.clock_in:
+        v_clk = dsz.v_clk_high - dsz.v_clk_low
         ev = st.events["CK"]
         L += [f"VCK_P ckp 0 {_pwl(ev, hi, lo)}", f"VCK_N ckn 0 {_pwl(ev, hi, lo, inv=True)}"]
         drivers.append(buffer_net(sz, "DC", "ckp", "ckn", "ckbp", "ckbn"))
@@ -391,8 +449,14 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         L += [f"BCKP dut_ck 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbp))",
               f"BCKN dut_ckn 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbn))"]
         conn["CK"], conn["CKN"] = "dut_ck", "dut_ckn"
-    for k, (op, on) in enumerate(cell.outs):
+    for k, pins in enumerate(cell.outs):
         sfx = out_suffix(k)
+        if cell.cmos_out:
+            # CMOS output: loaded by one schematic inverter
+            conn[pins[0]] = f"outp{sfx}"
+            L += cmos_inv(f"RX{sfx}", f"outp{sfx}", f"rx{sfx}")
+            continue
+        op, on = pins
         conn[op], conn[on] = f"outp{sfx}", f"outn{sfx}"
         drivers.append(buffer_net(sz, f"RX{sfx}", f"outp{sfx}", f"outn{sfx}", f"rxp{sfx}",
                                   f"rxn{sfx}"))
@@ -407,10 +471,13 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         q = st.init_q
         L.append(f".ic v(outp)={vdd - (0 if q else dsz.v_sw):.4g} "
                  f"v(outn)={vdd - (dsz.v_sw if q else 0):.4g}")
-    vecs = [f"v({p}{out_suffix(k)})" for k in range(len(cell.outs)) for p in ("outp", "outn")]
+    vecs = [f"v({p}{out_suffix(k)})" for k in range(len(cell.outs))
+            for p in (("outp",) if cell.cmos_out else ("outp", "outn"))]
     vecs.append("i(vdut)")
     if cell.data_in:
         vecs += ["v(dutp_in)", "v(dutn_in)"]
+    if cell.cmos_in:
+        vecs += ["v(dut_a)"]
     if cell.clock_in:
         vecs += ["v(dut_ck)", "v(dut_ckn)"]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
@@ -531,10 +598,15 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
         return res
     t = d["time"] * 1e12
     multi = len(c.outs) > 1
+    vdd = ng.CORNERS[corner].vdd
+
+    def out_diff(k: int):
+        """Output k as a signed difference: differential, or a CMOS pin against VDD/2."""
+        sfx = out_suffix(k)
+        return d[f"v(outp{sfx})"] - (vdd / 2 if c.cmos_out else d[f"v(outn{sfx})"])
     checked, mism, low, swings = 0, [], [], []
     for k, exp in enumerate(exps):
-        sfx = out_suffix(k)
-        vd = d[f"v(outp{sfx})"] - d[f"v(outn{sfx})"]
+        vd = out_diff(k)
         name = c.outs[k][0]
         for ts, q in zip(st.samples, exp):
             if q is None:
@@ -556,9 +628,11 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
     # crossing of the first output within half a period
     if c.clock_in:
         tin = _crossings(t, d["v(dut_ck)"] - d["v(dut_ckn)"], rising=c.out_edge_rising)
+    elif c.cmos_in:
+        tin = _crossings(t, d["v(dut_a)"] - vdd / 2)
     else:
         tin = _crossings(t, d["v(dutp_in)"] - d["v(dutn_in)"])
-    tout = _crossings(t, d["v(outp)"] - d["v(outn)"])
+    tout = _crossings(t, out_diff(0))
     dl = []
     for ti in tin:
         nxt = tout[(tout > ti) & (tout < ti + period / 2)]
