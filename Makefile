@@ -75,9 +75,10 @@ pcell-doc: setup
 
 # ---------------------------------------------------------------- tests
 test: cells
-	rm -rf $(BUILD)/ci/results
-	rc=0; $(PY) -m pytest -n $(JOBS) -q tests || rc=$$?; \
-	  $(PY) scripts/ci_summary.py --build $(BUILD) || rc=1; exit $$rc
+	rm -rf $(BUILD)/ci/results $(BUILD)/ci/kit_runs.jsonl
+	rc=0; $(PY) -m pytest -n $(JOBS) -q --durations=25 tests || rc=$$?; \
+	  $(PY) scripts/ci_summary.py --build $(BUILD) || rc=1; \
+	  $(PY) -m fascil.verify kitstats --build $(BUILD); exit $$rc
 
 clean:
 	rm -rf $(BUILD)

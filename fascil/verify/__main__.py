@@ -4,6 +4,7 @@ cell and a summary table.  Exit status 1 when any cell fails.
     python -m fascil.verify drc [--jobs N] [--build build] [NAME ...]
     python -m fascil.verify lvs [--jobs N] [--build build] [NAME ...]
     python -m fascil.verify array [--build build]     # (re)build the abutment array
+    python -m fascil.verify kitstats [--build build]  # kit runs of the last make test
 
 Targets: every catalogue cell whose GDS is in <build>/gds, the abutment array
 (<build>/gds/fascil_abut.gds, DRC only) and the driver self-test case
@@ -91,14 +92,39 @@ def _table(rows: list[tuple[str, str, str]], head: tuple[str, str, str]) -> str:
     return "\n".join(lines)
 
 
+def kitstats(log: Path) -> str:
+    """Number, wall and CPU seconds of the kit runs logged in ``log`` (_kit.run_kit)."""
+    import json
+    rows: dict[str, list[float]] = {}
+    if log.is_file():
+        for ln in log.read_text().splitlines():
+            if ln.strip():
+                d = json.loads(ln)
+                r = rows.setdefault(d["kind"], [0, 0.0, 0.0])
+                r[0] += 1
+                r[1] += d["wall"]
+                r[2] += d["cpu"]
+    if not rows:
+        return f"kit runs: none logged in {log}"
+    lines = [f"kit runs ({log}):"]
+    for kind, (n, wall, cpu) in sorted(rows.items()):
+        lines.append(f"  {kind}: {n:.0f} runs, CPU {cpu:.0f} s, wall {wall:.0f} s summed")
+    return "\n".join(lines)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m fascil.verify")
-    ap.add_argument("what", choices=("drc", "lvs", "array"))
+    ap.add_argument("what", choices=("drc", "lvs", "array", "kitstats"))
     ap.add_argument("names", nargs="*")
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))
     ap.add_argument("--build", type=Path, default=ROOT / "build")
     a = ap.parse_args(argv)
     build = a.build.resolve()
+    if a.what == "kitstats":
+        from ._kit import kit_log
+        os.environ.setdefault("FASCIL_BUILD", str(build))
+        print(kitstats(kit_log()))
+        return 0
     if a.what == "array":
         for f in make_array(build):
             print(f"wrote {f}")
