@@ -1,7 +1,7 @@
 """Run the kit DRC or LVS over every built cell, in parallel, with a progress line per
 cell and a summary table.  Exit status 1 when any cell fails.
 
-    python -m fascil.verify drc [--jobs N] [--build build] [NAME ...]
+    python -m fascil.verify drc [--jobs N] [--build build] [--batch] [NAME ...]
     python -m fascil.verify lvs [--jobs N] [--build build] [NAME ...]
     python -m fascil.verify array [--build build]     # (re)build the abutment array
     python -m fascil.verify kitstats [--build build]  # kit runs of the last make test
@@ -22,7 +22,7 @@ from pathlib import Path
 
 from ..catalog import CELLS, ROOT, TAP_CELL
 from .arrays import between_taps, build_array
-from .drc import run_drc
+from .drc import Member, run_drc, run_drc_batch
 from .lvs import run_lvs
 
 ARRAY = "fascil_abut"
@@ -118,7 +118,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("names", nargs="*")
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))
     ap.add_argument("--build", type=Path, default=ROOT / "build")
-    a = ap.parse_args(argv)
+    ap.add_argument("--batch", action="store_true",
+                    help="drc: every cell in one kit run, each judged on its own box "
+                         "(fascil.verify.drc.run_drc_batch; one deck set-up instead of one "
+                         "per cell)")
+    a = ap.parse_intermixed_args(argv)
+    if a.batch and a.what != "drc":
+        ap.error("--batch goes with drc only")
     build = a.build.resolve()
     if a.what == "kitstats":
         from ._kit import kit_log
@@ -137,9 +143,16 @@ def main(argv: list[str] | None = None) -> int:
         raise SystemExit(f"nothing to check in {build}: run `make cells` first")
     rows, failed = {}, 0
     t0 = time.monotonic()
+    batched = {}
+    if a.batch:
+        print(f"DRC: {len(todo)} cell(s) in one batch run (minutes)", flush=True)
+        batched = run_drc_batch([Member(tg.name, *tg.drc()) for tg in todo],
+                                run_dir=build / "drc" / "_batch")
 
     def job(tg: Target):
         rd = build / a.what / tg.name
+        if batched:
+            return batched[tg.name]
         if a.what == "drc":
             g, top = tg.drc()
             return run_drc(g, run_dir=rd, topcell=top)
