@@ -75,8 +75,8 @@ pcell-doc: setup
 
 # ---------------------------------------------------------------- tests
 test: cells
-	rm -rf $(BUILD)/ci/results $(BUILD)/ci/kit_runs.jsonl
-	rc=0; $(PY) -m pytest -n $(JOBS) -q --durations=25 tests || rc=$$?; \
+	rm -rf $(BUILD)/ci/results $(BUILD)/ci/batches $(BUILD)/ci/kit_runs.jsonl
+	rc=0; $(PY) -m pytest -n $(JOBS) --dist loadgroup --no-loadscope-reorder -q --durations=40 tests || rc=$$?; \
 	  $(PY) scripts/ci_summary.py --build $(BUILD) || rc=1; \
 	  $(PY) -m fascil.verify kitstats --build $(BUILD); exit $$rc
 

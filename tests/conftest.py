@@ -1,5 +1,6 @@
 import os
 import sys
+import uuid
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -8,3 +9,104 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"
 BUILD = Path(os.environ.get("FASCIL_BUILD", ROOT / "build"))
+
+import pytest  # noqa: E402
+
+# One id per pytest session, the same in every xdist worker (xdist sets it for them):
+# batch DRC runs are shared within a session and never taken from an earlier one.
+RUN_ID = os.environ.get("PYTEST_XDIST_TESTRUNUID") or uuid.uuid4().hex
+BATCHES = BUILD / "ci" / "batches" / RUN_ID
+
+
+def drc_batch(key: str, makers: dict) -> dict:
+    """One kit DRC run over many layouts, once per session (file lock: parallel
+    workers wait for the first), results by member.
+
+    ``makers``: {member name: f(dir) -> fascil.verify.drc.Member} (each writes its
+    layout into ``dir``, or returns a member for a GDS that exists).  Returns {member:
+    {"clean", "summary", "violations", "problems", "markers", "gds", "topcell"}}; a
+    member whose layout could not be made gets {"clean": False, "error": ...}.
+    Layouts are under ``BATCHES/<key>/<member>/``, the run in ``BATCHES/<key>/run``."""
+    import fcntl
+    import json
+    import traceback
+
+    from fascil.verify.drc import run_drc_batch
+
+    d = BATCHES / key
+    d.mkdir(parents=True, exist_ok=True)
+    out = d / "results.json"
+    with open(d / "lock", "w") as lk:
+        fcntl.flock(lk, fcntl.LOCK_EX)
+        if not out.is_file():
+            members, res = [], {}
+            for name, make in makers.items():
+                try:
+                    members.append(make(d / name))
+                except Exception as exc:
+                    res[name] = {"clean": False, "summary": f"layout not made: {exc!r}",
+                                 "error": traceback.format_exc()}
+            names = [m.name for m in members]
+            if names != [n for n in makers if n not in res]:
+                raise ValueError(f"member names {names} differ from the makers' keys")
+            if members:
+                print(f"\n[drc batch {key}: {len(members)} layouts, one kit run]",
+                      flush=True)
+                for name, r in run_drc_batch(members, run_dir=d / "run").items():
+                    res[name] = {"clean": r.clean, "summary": r.summary(),
+                                 "violations": dict(r.violations),
+                                 "problems": r.problems, "markers": r.markers,
+                                 "gds": str(next(m.gds for m in members if m.name == name)),
+                                 "topcell": next(m.topcell for m in members
+                                                 if m.name == name)}
+            tmp = out.with_suffix(".tmp")
+            tmp.write_text(json.dumps(res, indent=1))
+            tmp.replace(out)
+        return json.loads(out.read_text())
+
+
+def in_batch(key: str):
+    """Mark: the test reads batch ``key`` (pytest -n with --dist loadgroup keeps the
+    tests of one batch on one worker, so none waits for another's kit run)."""
+    return pytest.mark.xdist_group(f"drc_{key}")
+
+
+# ------------------------------------------------------------------ test order (pytest -n)
+#: Rough seconds of the long tests on one quiet core (from `make test`'s --durations),
+#: for ordering only: longest first, so that with `-n 2 --dist loadgroup
+#: --no-loadscope-reorder` both workers stay busy to the end.  A batch group counts as
+#: one unit (its tests run on one worker).  Unlisted tests count DEFAULT_WEIGHT.
+WEIGHTS = [
+    (r"^drc_cells$", 330),
+    (r"^drc_res_ring$", 60),
+    (r"^drc_primitives$", 50),
+    (r"^drc_rowcells$", 35),
+    (r"test_cml_extracted\.py::test_extracted_cell_matches_model\[cml_div2_2000u-tt", 300),
+    (r"test_cml_extracted\.py::test_extracted_cell_matches_model\[cml_(div2|dff)_1000u.*-tt", 180),
+    (r"test_cml_extracted\.py::test_extracted_cell_matches_model\[.*-tt", 80),
+    (r"test_cml_extracted\.py::test_extracted_cell_matches_model", 30),
+    (r"test_template\.py::test_every_pcell_draws_in_klayout", 105),
+    (r"test_damage_sim\.py::", 70),
+    (r"test_block\.py::test_block_flow", 70),
+    (r"test_gate_views\.py::test_arc_resimulated", 30),
+]
+DEFAULT_WEIGHT = 5
+
+
+def _weight(key: str) -> float:
+    import re
+    for pat, w in WEIGHTS:
+        if re.search(pat, key):
+            return w
+    return DEFAULT_WEIGHT
+
+
+def pytest_collection_modifyitems(config, items):
+    """Longest first; the tests of one batch group stay together, in their order."""
+    units: dict = {}
+    for it in items:
+        m = it.get_closest_marker("xdist_group")
+        key = (m.args[0] if m and m.args else m.kwargs.get("name")) if m else it.nodeid
+        units.setdefault(key, []).append(it)
+    order = sorted(units.items(), key=lambda kv: -_weight(kv[0]))
+    items[:] = [it for _, group in order for it in group]

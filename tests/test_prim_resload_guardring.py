@@ -13,6 +13,7 @@ import subprocess
 
 import klayout.db as kdb
 import pytest
+from conftest import drc_batch, in_batch
 
 import primitives_sweep_res_ring as sweep
 from fascil import tech as t
@@ -20,7 +21,7 @@ from fascil.layout import Canvas, export_gds
 from fascil.pcells import REGISTRY
 from fascil.primitives import guardring as gr
 from fascil.primitives import resload as rl
-from fascil.verify.drc import run_drc
+from fascil.verify.drc import Member
 from fascil.verify.lvs import run_lvs
 
 SWEEP = sweep.load()
@@ -52,9 +53,70 @@ def _one_closed_loop(region) -> bool:
     return len(polys) == 1 and polys[0].holes() == 1
 
 
-def _drc_clean(gds, top, run_dir):
-    res = run_drc(gds, run_dir=run_dir, topcell=top)
-    assert res.clean, f"{top}: DRC {res.summary()} (run dir {run_dir})"
+# --- one kit DRC run for every layout of this file ----------------------------------------
+def _case_member(gen, case):
+    def make(d):
+        b = sweep.build_case(gen, case, d)
+        return Member(f"{gen}-{case['id']}", b["gds"], b["top"])
+    return make
+
+
+def _below(kind):
+    """A ring just below its smallest opening: the kit DRC must flag the rule the PCell
+    names (these members are expected to fail)."""
+    w, h = (gr.min_inner("p") - 0.05, 1.2) if kind == "p" else (gr.min_inner("n") - 0.05, 1.3)
+
+    def make(d):
+        cv = Canvas.new(f"below_{kind}", [gr.KINDS[kind]])
+        gr.draw_ring(cv, (0.0, 0.0, w, h), kind)
+        d.mkdir(parents=True, exist_ok=True)
+        gds = d / f"below_{kind}.gds"
+        export_gds(cv.cell, gds)
+        return Member(f"below_{kind}", gds, f"below_{kind}")
+    return make, w, h
+
+
+def _ring_nmos_gds(d):
+    """A ptap ring around the driver-test nmos; returns the GDS and the ring."""
+    import verify_cases as vc
+
+    cv = vc.nmos_tap()
+    ring = gr.ring_around(cv, kind="p", net="VSS")
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / "nmos_tap.gds"
+    export_gds(cv.cell, gds)
+    return gds, ring
+
+
+def _ring_nmos(d):
+    return Member("ring_nmos", _ring_nmos_gds(d)[0], "nmos_tap")
+
+
+def _ring_res(d):
+    """An ntap ring (NWell annulus) around resistor strips, from the same helper."""
+    cv = Canvas.new("res_nring", ["A", "B", "VDD"])
+    r = cv.ckt.instantiate(t.Rppd, name="R1", width=1.0, length=2.0)
+    cv.net("A").childports += r.ports["port1"]
+    cv.net("B").childports += r.ports["port2"]
+    cv.layouter.place(r, x=0.0, y=0.0)
+    gr.ring_around(cv, kind="n", net="VDD")
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / "res_nring.gds"
+    export_gds(cv.cell, gds)
+    return Member("ring_res", gds, "res_nring")
+
+
+def batch() -> dict:
+    makers = {f"resload-{c['id']}": _case_member("resload", c) for c in RES}
+    makers.update({f"guardring-{c['id']}": _case_member("guardring", c) for c in RINGS})
+    makers.update({"below_p": _below("p")[0], "below_n": _below("n")[0],
+                   "ring_nmos": _ring_nmos, "ring_res": _ring_res})
+    return drc_batch("res_ring", makers)
+
+
+def _drc_clean(key):
+    res = batch()[key]
+    assert res["clean"], f"{key}: DRC {res['summary']}"
     return res
 
 
@@ -67,12 +129,17 @@ def test_sweep_size():
     assert {c["kind"] for c in RINGS} == {"p", "n"}
 
 
+@in_batch("res_ring")
 @pytest.mark.parametrize("case", RES, ids=_ids(RES))
-def test_resload_drc_lvs(case, tmp_path):
+def test_resload_drc(case):
+    _drc_clean(f"resload-{case['id']}")
+
+
+@pytest.mark.parametrize("case", RES, ids=_ids(RES))
+def test_resload_lvs(case, tmp_path):
     b = sweep.build_case("resload", case, tmp_path)
     p = rl.plan(**sweep.params(case))
     top = b["top"]
-    _drc_clean(b["gds"], top, tmp_path / "drc")
     lvs = run_lvs(b["gds"], b["cdl"], topcell=top, run_dir=tmp_path / "lvs")
     assert lvs.clean, f"{top}: LVS {lvs.summary()}"
 
@@ -128,10 +195,11 @@ def test_resload_lvs_catches_wrong_schematic(change, tmp_path):
     assert not lvs.clean and not lvs.problems, lvs.summary()
 
 
+@in_batch("res_ring")
 @pytest.mark.parametrize("case", RINGS, ids=_ids(RINGS))
 def test_guardring_drc(case, tmp_path):
+    _drc_clean(f"guardring-{case['id']}")
     b = sweep.build_case("guardring", case, tmp_path)
-    _drc_clean(b["gds"], b["top"], tmp_path / "drc")
     ly, cell = _read(b["gds"], b["top"])
     um = 1 / ly.dbu
     act, m1 = _region(ly, cell, "Activ"), _region(ly, cell, "Metal1")
@@ -151,18 +219,19 @@ def test_guardring_drc(case, tmp_path):
     assert texts == {gr.KINDS[case["kind"]]}
 
 
-def test_guardring_limit_is_the_kit_rule(tmp_path):
-    """Just below the smallest opening the kit DRC fails with the rule the PCell names."""
-    for kind, w, h, rule in (("p", gr.min_inner("p") - 0.05, 1.2, "pSD.b"),
-                             ("n", gr.min_inner("n") - 0.05, 1.3, "NW.b")):
-        with pytest.raises(ValueError, match=rule.replace(".", r"\.")):
-            gr.guardring(w, h, kind)
-        cv = Canvas.new(f"below_{kind}", [gr.KINDS[kind]])
-        gr.draw_ring(cv, (0.0, 0.0, w, h), kind)
-        gds = tmp_path / f"below_{kind}.gds"
-        export_gds(cv.cell, gds)
-        res = run_drc(gds, run_dir=tmp_path / f"drc_{kind}", topcell=f"below_{kind}")
-        assert not res.problems and rule in res.violations, res.summary()
+@in_batch("res_ring")
+@pytest.mark.parametrize("kind,rule", [("p", "pSD.b"), ("n", "NW.b")])
+def test_guardring_limit_is_the_kit_rule(kind, rule):
+    """Just below the smallest opening the kit DRC fails with the rule the PCell names
+    (in the batch run: the hit is counted for this ring only)."""
+    _, w, h = _below(kind)
+    with pytest.raises(ValueError, match=rule.replace(".", r"\.")):
+        gr.guardring(w, h, kind)
+    res = batch()
+    r = res[f"below_{kind}"]
+    assert not r["problems"] and rule in r["violations"], r["summary"]
+    others = [k for k, v in res.items() if not k.startswith("below_") and not v["clean"]]
+    assert not others, f"hits counted for {others}"
 
 
 # --- refused parameters --------------------------------------------------------------------
@@ -177,31 +246,26 @@ def test_bad_parameters(bad):
 
 
 # --- ring_around ------------------------------------------------------------------------------
-def test_ring_around_nmos_drc_lvs(tmp_path):
-    """A ptap ring around the driver-test nmos: DRC clean, LVS still matches its CDL."""
+@in_batch("res_ring")
+def test_ring_around_nmos_drc():
+    """A ptap ring around the driver-test nmos: DRC clean."""
+    _drc_clean("ring_nmos")
+
+
+def test_ring_around_nmos_lvs(tmp_path):
+    """The same ring around the nmos: LVS still matches its CDL."""
     import verify_cases as vc
 
-    cv = vc.nmos_tap()
-    ring = gr.ring_around(cv, kind="p", net="VSS")
-    gds = tmp_path / "nmos_tap.gds"
-    export_gds(cv.cell, gds)
-    _drc_clean(gds, "nmos_tap", tmp_path / "drc")
+    gds, ring = _ring_nmos_gds(tmp_path)
     lvs = run_lvs(gds, vc.HERE / "nmos_tap.cdl", topcell="nmos_tap", run_dir=tmp_path / "lvs")
     assert lvs.clean, lvs.summary()
     assert ring.inner[2] - ring.inner[0] > 0
 
 
-def test_ring_around_n_ring_resistor_drc(tmp_path):
+@in_batch("res_ring")
+def test_ring_around_n_ring_resistor_drc():
     """An ntap ring (NWell annulus) around resistor strips, from the same helper."""
-    cv = Canvas.new("res_nring", ["A", "B", "VDD"])
-    r = cv.ckt.instantiate(t.Rppd, name="R1", width=1.0, length=2.0)
-    cv.net("A").childports += r.ports["port1"]
-    cv.net("B").childports += r.ports["port2"]
-    cv.layouter.place(r, x=0.0, y=0.0)
-    gr.ring_around(cv, kind="n", net="VDD")
-    gds = tmp_path / "res_nring.gds"
-    export_gds(cv.cell, gds)
-    _drc_clean(gds, "res_nring", tmp_path / "drc")
+    _drc_clean("ring_res")
 
 
 def test_ring_around_space_below_rule():

@@ -1,14 +1,16 @@
 """Issue 4 sweep: every parameter set of tests/cases/sweep_primitives.json built alone
-inside its guard ring, kit DRC clean (--no_density, no rule skipped) and kit LVS
-matched against the PCell's schematic, which is written from the parameters."""
+inside its guard ring, kit DRC clean (--no_density, no rule skipped; all instances in
+one batch run, each judged on its own box) and kit LVS matched against the PCell's
+schematic, which is written from the parameters."""
 import json
 from pathlib import Path
 
 import pytest
 
+from conftest import drc_batch, in_batch
 from fascil.layout import export_gds
 from fascil.pcells import load_all
-from fascil.verify.drc import run_drc
+from fascil.verify.drc import Member
 from fascil.verify.lvs import run_lvs
 
 SWEEP = json.loads((Path(__file__).parent / "cases" / "sweep_primitives.json").read_text())
@@ -17,20 +19,39 @@ CASES = [(p, i, params) for p, sets in SWEEP.items() if not p.startswith("_")
          for i, params in enumerate(sets)]
 
 
-@pytest.mark.parametrize("pcell,idx,params", CASES,
-                         ids=[f"{p}-{i}" for p, i, _ in CASES])
-def test_sweep_drc_lvs(pcell, idx, params, tmp_path):
-    pdef = REG[pcell]
+IDS = [f"{p}-{i}" for p, i, _ in CASES]
+
+
+def _build(pcell, idx, params, outdir: Path) -> Member:
     name = f"{pcell}_{idx}"
-    cv = pdef.generator(**params, name=name)
-    gds = tmp_path / f"{name}.gds"
+    cv = REG[pcell].generator(**params, name=name)
+    outdir.mkdir(parents=True, exist_ok=True)
+    gds = outdir / f"{name}.gds"
     export_gds(cv.cell, gds)
-    drc = run_drc(gds, run_dir=tmp_path / "drc", topcell=name)
-    assert drc.clean, f"{name} {params}: DRC {drc.summary()}"
-    cdl = tmp_path / f"{name}.cdl"
-    cdl.write_text(pdef.schematic(**params, name=name))
-    lvs = run_lvs(gds, cdl, topcell=name, run_dir=tmp_path / "lvs")
-    assert lvs.clean, f"{name} {params}: LVS {lvs.summary()}"
+    return Member(name, gds, name)
+
+
+def sweep_batch() -> dict:
+    """Every sweep instance in one kit DRC run (fascil.verify.drc.run_drc_batch)."""
+    return drc_batch("primitives", {
+        f"{p}_{i}": (lambda d, p=p, i=i, params=params: _build(p, i, params, d))
+        for p, i, params in CASES})
+
+
+@in_batch("primitives")
+@pytest.mark.parametrize("pcell,idx,params", CASES, ids=IDS)
+def test_sweep_drc(pcell, idx, params):
+    r = sweep_batch()[f"{pcell}_{idx}"]
+    assert r["clean"], f"{pcell}_{idx} {params}: DRC {r['summary']}"
+
+
+@pytest.mark.parametrize("pcell,idx,params", CASES, ids=IDS)
+def test_sweep_lvs(pcell, idx, params, tmp_path):
+    m = _build(pcell, idx, params, tmp_path)
+    cdl = tmp_path / f"{m.name}.cdl"
+    cdl.write_text(REG[pcell].schematic(**params, name=m.name))
+    lvs = run_lvs(m.gds, cdl, topcell=m.name, run_dir=tmp_path / "lvs")
+    assert lvs.clean, f"{m.name} {params}: LVS {lvs.summary()}"
 
 
 def test_sweep_size():

@@ -15,11 +15,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from conftest import drc_batch, in_batch
+
 from fascil import tech as t
 from fascil.cmos import rowcells as rc
 from fascil.cmos.assemble import abutment_row, between_taps, single
 from fascil.template import HEIGHT, NWELL_Y, RAIL_IN, SITE_W
-from fascil.verify.drc import run_drc
+from fascil.verify.drc import Member
 from fascil.verify.lvs import run_lvs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -28,28 +30,51 @@ TAPLESS = [n for n in ALL if n != rc.TAP]
 ALONE = [rc.TAP, "fascil_fill2", "fascil_fill4", "fascil_fill8"]
 
 
+ROW = "fascil_rowcells_abut"
+
+
+def _makers() -> dict:
+    """The row-cell DRC layouts: the alone cells, every tapless cell between two tap
+    cells, and the abutment row, each a member of one batch run."""
+    def alone(cell):
+        return lambda d: Member(cell, single(cell, d / f"{cell}.gds"), cell)
+
+    def intap(cell):
+        return lambda d: Member(f"{cell}_intap", between_taps(cell, d / f"{cell}_intap.gds"),
+                                f"{cell}_intap")
+
+    makers = {c: alone(c) for c in ALONE}
+    makers.update({f"{c}_intap": intap(c) for c in TAPLESS})
+    makers[ROW] = lambda d: Member(ROW, abutment_row(d / "abut.gds"), ROW)
+    return makers
+
+
+def rowcells_batch() -> dict:
+    return drc_batch("rowcells", _makers())
+
+
+@in_batch("rowcells")
 @pytest.mark.parametrize("cell", ALONE)
-def test_drc_alone(cell, tmp_path):
-    gds = single(cell, tmp_path / f"{cell}.gds")
-    r = run_drc(gds, run_dir=tmp_path / "drc", topcell=cell)
-    assert r.clean, f"{cell}: DRC {r.summary()}"
+def test_drc_alone(cell):
+    r = rowcells_batch()[cell]
+    assert r["clean"], f"{cell}: DRC {r['summary']}"
 
 
+@in_batch("rowcells")
 @pytest.mark.parametrize("cell", TAPLESS)
-def test_drc_between_taps(cell, tmp_path):
-    gds = between_taps(cell, tmp_path / f"{cell}_intap.gds")
-    r = run_drc(gds, run_dir=tmp_path / "drc", topcell=f"{cell}_intap")
-    assert r.clean, f"tap|{cell}|tap: DRC {r.summary()}"
+def test_drc_between_taps(cell):
+    r = rowcells_batch()[f"{cell}_intap"]
+    assert r["clean"], f"tap|{cell}|tap: DRC {r['summary']}"
 
 
-def test_drc_abutment_row(tmp_path):
-    gds = abutment_row(tmp_path / "abut.gds")
+@in_batch("rowcells")
+def test_drc_abutment_row():
+    r = rowcells_batch()[ROW]
     ly = kdb.Layout()
-    ly.read(str(gds))
-    names = {i.cell.name for i in ly.top_cell().each_inst()}
+    ly.read(r["gds"])
+    names = {i.cell.name for i in ly.cell(ROW).each_inst()}
     assert names == set(ALL)
-    r = run_drc(gds, run_dir=tmp_path / "drc", topcell="fascil_rowcells_abut")
-    assert r.clean, f"abutment row: DRC {r.summary()}"
+    assert r["clean"], f"abutment row: DRC {r['summary']}"
 
 
 @pytest.mark.parametrize("cell", rc.LOGIC)
