@@ -100,6 +100,33 @@ def test_drc_batch_hit_outside_every_box_fails_all():
         assert f"M1.b ({OUTSIDE})" in res[name].violations, res[name].summary()
 
 
+def test_drc_batch_hit_in_a_shared_cell_counts_for_every_user(tmp_path):
+    """A marker the deck reports inside a cell placed in two members (and twice in one)
+    is mapped up through the report's cell references: it counts for both members and
+    for no third one."""
+    import klayout.rdb as rdbm
+
+    from fascil.verify.drc import attribute
+    db = rdbm.ReportDatabase("t")
+    top, a, b, leaf = (db.create_cell(n) for n in ("drc_batch", "a", "b", "leaf"))
+    a.add_reference(rdbm.RdbReference(kdb.DCplxTrans(0, 0), top.rdb_id()))
+    b.add_reference(rdbm.RdbReference(kdb.DCplxTrans(200, 0), top.rdb_id()))
+    for parent, x in ((a, 1), (b, 1), (b, 30)):
+        leaf.add_reference(rdbm.RdbReference(kdb.DCplxTrans(x, 0), parent.rdb_id()))
+    cat = db.create_category("M1.b")
+    item = db.create_item(leaf.rdb_id(), cat.rdb_id())
+    item.add_value(kdb.DBox(0, 0, 0.1, 1))
+    db.save(str(tmp_path / "t.lyrdb"))
+    boxes = {"a": kdb.DBox(0, 0, 50, 10), "b": kdb.DBox(200, 0, 250, 10),
+             "c": kdb.DBox(400, 0, 450, 10)}
+    hits, where = attribute(tmp_path / "t.lyrdb", boxes)
+    assert hits["a"]["M1.b"] == 1 and hits["b"]["M1.b"] == 1
+    assert not hits["c"] and not hits[OUTSIDE]
+    del boxes["b"]
+    hits, _ = attribute(tmp_path / "t.lyrdb", boxes)
+    assert hits["a"]["M1.b"] == 1 and hits[OUTSIDE]["M1.b"] == 1   # b's placements
+
+
 def test_drc_batch_copies_exactly(tmp_path):
     """The batch holds each member's shapes and texts unchanged (cells of equal content
     shared, cells of one name and other content kept apart), members BATCH_GAP apart."""

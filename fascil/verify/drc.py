@@ -305,8 +305,9 @@ def _item_boxes(rdb, item) -> list:
 
 def attribute(lyrdb: Path, boxes: dict) -> tuple[dict, list]:
     """Rule hits of a batch report by member: ({member: Counter(rule)}, [(member,
-    rule, marker box or None)]).  A marker counts for every member whose box it
-    overlaps; one that overlaps none, or has no geometry, counts as OUTSIDE."""
+    rule, marker box or None)]).  A marker counts, through every placement of the cell
+    it was reported in, for each member whose box a placement overlaps; a placement in
+    no box, or a marker without geometry, counts as OUTSIDE."""
     import klayout.rdb as rdbm
 
     rdb = rdbm.ReportDatabase("")
@@ -320,11 +321,11 @@ def attribute(lyrdb: Path, boxes: dict) -> tuple[dict, list]:
         placed = _item_boxes(rdb, item)
         owners = {}
         for b in placed:
-            for n, mb in boxes.items():
-                if mb.overlaps(b) or mb.contains(b.center()):
-                    owners.setdefault(n, b)
-        if not owners:
-            owners = {OUTSIDE: placed[0] if placed else None}
+            mine = [n for n, mb in boxes.items() if mb.overlaps(b) or mb.contains(b.center())]
+            for n in mine or [OUTSIDE]:
+                owners.setdefault(n, b)
+        if not placed:
+            owners = {OUTSIDE: None}
         for n, b in sorted(owners.items()):
             hits[n][rule] += 1
             where.append((n, rule, b))
