@@ -110,8 +110,10 @@ class DividerError(RuntimeError):
 
 # --- variants and netlists ---------------------------------------------------------------
 def variants() -> list[int]:
-    """Tail currents (uA) of the catalogue's cml_div2 cells."""
-    return sorted(e.params["i_tail_ua"] for e in CELLS if e.pcell == "cml_div2")
+    """Tail currents (uA) of the catalogue's rppd cml_div2 cells (cml_div2_<I>u; the rsil
+    divider, cml_div2_1000u_rsil, is not a tail-current variant)."""
+    return sorted(e.params["i_tail_ua"] for e in CELLS
+                  if e.pcell == "cml_div2" and e.params.get("res", "rppd") == "rppd")
 
 
 def cell_name(i_ua: int) -> str:
@@ -434,8 +436,12 @@ def run_all(vs: list[int], corners: list[str], views: list[str], jobs: int,
     alt_b = [Bench(i, v, c, nets[(i, v)], CM_SHIFT_ALT)
              for i in vs for v in views for c in corners] if alt else []
     runners = {b.tag: Runner(b) for b in main_b + alt_b}
+    from .datasheet import layout_sha1
+    # the layout the results belong to (the datasheet reuses them while it is unchanged)
+    shas = {i: layout_sha1(BUILD / "gds" / f"{cell_name(i)}.gds") for i in vs}
     res: dict[str, dict] = {b.tag: {"i_ua": b.i_ua, "view": b.view, "corner": b.corner,
-                                    "cm_shift": b.cm_shift, "netlist": str(b.net)}
+                                    "cm_shift": b.cm_shift, "netlist": str(b.net),
+                                    "gds_sha1": shas[b.i_ua]}
                             for b in main_b + alt_b}
 
     def first(job):
