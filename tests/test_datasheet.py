@@ -1,0 +1,118 @@
+"""The datasheet (fascil.sim.datasheet, `make datasheet`): the committed CSV parses, has a
+row per catalogue current-mode cell and corner, its figures are within sane ranges and its
+areas are the built cells' (so a layout change without a new datasheet fails here); the
+writer refuses missing or stale inputs.  Cheap: no simulation."""
+import csv
+import json
+import re
+
+import pytest
+
+from fascil.sim import datasheet as DS
+from fascil.sim import ngspice as ng
+
+CSV = DS.REPORT_CSV
+
+
+@pytest.fixture(scope="module")
+def rows():
+    assert CSV.is_file(), f"{CSV} missing: make datasheet"
+    with open(CSV, newline="") as fh:
+        rd = csv.DictReader(fh)
+        assert rd.fieldnames == DS.CSV_FIELDS
+        return list(rd)
+
+
+def test_a_row_per_cell_and_corner(rows):
+    want = [(e.name, c) for e in DS.datasheet_cells() for c in DS.CORNERS]
+    got = [(r["cell"], r["corner"]) for r in rows]
+    assert got == want, f"datasheet rows differ from the catalogue: " \
+                        f"missing {sorted(set(want) - set(got))}, extra {sorted(set(got) - set(want))}"
+
+
+def _f(r, k):
+    assert r[k] != "", f"{r['cell']} {r['corner']}: no {k}"
+    return float(r[k])
+
+
+def test_figures_in_sane_ranges(rows):
+    cells = {e.name: e for e in DS.datasheet_cells()}
+    for r in rows:
+        e = cells[r["cell"]]
+        where = f"{r['cell']} {r['corner']}"
+        assert float(r["vdd_v"]) == ng.CORNERS[r["corner"]].vdd, where
+        assert 0 < _f(r, "area_um2") < 1e5, where
+        if not DS.benched(e):
+            assert "no functional bench" in r["note"], where
+            continue
+        assert r["functional_1ghz"] == "pass", f"{where}: {r['note']}"
+        swing = _f(r, "swing_v")
+        assert swing >= _f(r, "swing_req_v"), where
+        assert 0.1 < swing < 0.8, where
+        i = _f(r, "i_supply_ma")
+        assert 0.05 < i < 20, where
+        assert _f(r, "power_mw") == pytest.approx(i * float(r["vdd_v"]), rel=0.01, abs=2e-3)
+        if e.params.get("i_tail_ua") and e.pcell.startswith("cml_"):
+            # one to five stages of I_tail each (DEMUX: five), within the bias error
+            it = e.params["i_tail_ua"] / 1e3
+            assert 0.5 * it < i < 6 * it, where
+        assert 1 < _f(r, "delay_ps") < 500, where
+        rate = _f(r, "max_rate_ghz")
+        assert 0.5 < rate < 100, where
+        assert r["rate_method"], where
+        if r["max_rate_loose_ghz"]:
+            # the looser criterion passes wherever the strict one does
+            assert float(r["max_rate_loose_ghz"]) >= rate * 0.999, where
+
+
+def test_areas_are_the_built_cells(rows):
+    for r in rows:
+        w, h = DS.area(r["cell"])
+        assert float(r["width_um"]) == pytest.approx(w, abs=0.005), r["cell"]
+        assert float(r["height_um"]) == pytest.approx(h, abs=0.005), r["cell"]
+
+
+def test_report_has_the_kit_comparison():
+    md = DS.REPORT_MD.read_text()
+    for c in DS.CORNERS:
+        m = re.search(rf"\| {DS.KIT_CELL}, Q_N→D \| {c} \| kit schematic \| ([\d.]+) \|", md)
+        assert m and 0.5 < float(m.group(1)) < 100, f"no kit divider row at {c}"
+    assert "not extracted" in md
+
+
+def test_writer_refuses_missing_inputs(tmp_path):
+    with pytest.raises(DS.DatasheetError, match=r"missing.*make datasheet"):
+        DS.load_results(out=tmp_path)
+
+
+def test_writer_refuses_stale_inputs(tmp_path):
+    e = DS.datasheet_cells()[0]
+    (tmp_path / f"{e.name}_tt.json").write_text(json.dumps(
+        {"method": DS.METHOD, "gds_sha1": "0" * 40, "cell": e.name, "corner": "tt"}))
+    with pytest.raises(DS.DatasheetError, match=rf"{e.name}_tt.json \(stale\)"):
+        DS.load_results(out=tmp_path)
+
+
+def test_layout_hash_ignores_the_dates(tmp_path):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    top = ly.create_cell("T")
+    top.shapes(ly.layer(1, 0)).insert(kdb.Box(0, 0, 100, 100))
+    a, b = tmp_path / "a.gds", tmp_path / "b.gds"
+    ly.write(str(a))
+    raw = bytearray(a.read_bytes())
+    assert raw[8:10] == b"\x01\x02"                 # BGNLIB after the 6-byte HEADER
+    raw[10:12] = (1999).to_bytes(2, "big")        # its first date's year
+    b.write_bytes(bytes(raw))
+    assert DS.sha1(a) != DS.sha1(b)
+    assert DS.layout_sha1(a) == DS.layout_sha1(b)
+    top.shapes(ly.layer(1, 0)).insert(kdb.Box(0, 0, 10, 20))
+    ly.write(str(b))
+    assert DS.layout_sha1(a) != DS.layout_sha1(b)
+
+
+def test_bad_arguments():
+    with pytest.raises(SystemExit):
+        DS.main(["--jobs", "0"])
+    with pytest.raises(SystemExit):
+        DS.main(["--cells", "no_such_cell", "--no-report"])
