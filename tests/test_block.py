@@ -9,7 +9,7 @@ import time
 import pytest
 
 from conftest import BUILD
-from fascil.block import CML_LEF, NETLIST, ROW_LEF, TECH_LEF, TOP, geometry
+from fascil.block import CML_LEF, NETLIST, ROW_LEF, TECH_LEF, TOP, geometry, lef_sizes
 from fascil.block.__main__ import PHYSICAL_ONLY, build, def_components
 from fascil.block.merge import merge
 from fascil.block.netlist import block_cdl, read_verilog
@@ -98,8 +98,11 @@ def test_block_netlist_errors(tmp_path):
 
 def test_block_geometry():
     g = geometry([("c1", "cml_buf_500u"), ("c2", "cml_buf_1000u")])
-    assert g.core[2] == pytest.approx(20.16 + 32.64)
-    assert [m[2] for m in g.macros] == pytest.approx([4.8, 4.8 + 20.16])
+    # widths as the committed LEF gives them (they follow the layout), on the site grid
+    w1, w2 = (lef_sizes(CML_LEF)[c][0] for c in ("cml_buf_500u", "cml_buf_1000u"))
+    assert all(abs(w / 0.48 - round(w / 0.48)) < 1e-9 for w in (w1, w2))
+    assert g.core[2] == pytest.approx(w1 + w2)
+    assert [m[2] for m in g.macros] == pytest.approx([4.8, 4.8 + w1])
     assert all(m[4] == "MX" for m in g.macros)
     with pytest.raises(ValueError, match="no MACRO"):
         geometry([("c1", "cml_nothing")])

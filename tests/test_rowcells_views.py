@@ -236,7 +236,8 @@ def test_cml_lef_content():
         for p in pins:
             direction = re.search(r"DIRECTION (\S+) ;", port[p])[1]
             want = ("INOUT" if p in ("VDD", "VSS") else
-                    "OUTPUT" if p in ("OUTP", "OUTN", "Q", "QN") else "INPUT")
+                    "OUTPUT" if p in ("OUTP", "OUTN", "Q", "QN", "OUT", "Q0", "Q0N", "Q1", "Q1N")
+                    else "INPUT")
             assert direction == want, (e.name, p)
             assert _rects(port[p], "Metal1") or _rects(port[p], "Metal2") \
                 or _rects(port[p], "Metal3"), (e.name, p)

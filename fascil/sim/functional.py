@@ -113,7 +113,8 @@ class Cell:
 
     @property
     def clock_in(self) -> tuple[str, str] | None:
-        return ("CK", "CKN") if self.kind in ("cml_dlatch", "cml_dff", "cml_div2") else None
+        return ("CK", "CKN") if self.kind in ("cml_dlatch", "cml_dff", "cml_div2",
+                                              "cml_demux12") else None
 
     @property
     def outs(self) -> list[tuple[str, ...]]:

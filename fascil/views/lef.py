@@ -32,7 +32,7 @@ VIAS = ("Via1", "Via2")
 CLASS = {"logic": "CORE", "tiehigh": "CORE TIEHIGH", "tielow": "CORE TIELOW",
          "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
 #: outputs of the current-mode cells (every other signal pin is an input)
-CML_OUTPUTS = ("OUTP", "OUTN", "Q", "QN", "OUT")
+CML_OUTPUTS = ("OUTP", "OUTN", "Q", "QN", "OUT", "Q0", "Q0N", "Q1", "Q1N")
 
 
 def _f(v: float) -> str:
