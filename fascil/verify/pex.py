@@ -86,7 +86,11 @@ def set_pre_layout(netlist: Path, value: int, out: Path) -> Path:
             n += 1
         res.extend(block)
         i += 1
-    out.write_text("\n".join(res))
+    # written aside and renamed: a bench reading `out` meanwhile (another make target
+    # sharing build/pex) sees the old or the new file, never a part
+    tmp = out.with_name(out.name + f".tmp{os.getpid()}")
+    tmp.write_text("\n".join(res))
+    os.replace(tmp, out)
     return out
 
 
