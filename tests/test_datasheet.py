@@ -45,9 +45,11 @@ def test_figures_in_sane_ranges(rows):
         if not DS.benched(e):
             assert "no functional bench" in r["note"], where
             continue
-        assert r["functional_1ghz"] == "pass", f"{where}: {r['note']}"
+        # pass/fail at 1 GHz is tests/test_cml_extracted.py's to assert; here: stated
+        assert r["functional_1ghz"] in ("pass", "FAIL"), where
         swing = _f(r, "swing_v")
-        assert swing >= _f(r, "swing_req_v"), where
+        assert (swing >= _f(r, "swing_req_v")) == (r["functional_1ghz"] == "pass") or \
+            r["note"], where
         assert 0.1 < swing < 0.8, where
         i = _f(r, "i_supply_ma")
         assert 0.05 < i < 20, where
@@ -57,9 +59,13 @@ def test_figures_in_sane_ranges(rows):
             it = e.params["i_tail_ua"] / 1e3
             assert 0.5 * it < i < 6 * it, where
         assert 1 < _f(r, "delay_ps") < 500, where
+        assert r["rate_method"], where
+        if r["rate_bound"] == "<":
+            # fails at the search's start (1 GHz): no rate, and the note says why
+            assert r["max_rate_ghz"] == "" and r["functional_1ghz"] == "FAIL", where
+            continue
         rate = _f(r, "max_rate_ghz")
         assert 0.5 < rate < 100, where
-        assert r["rate_method"], where
         if r["max_rate_loose_ghz"]:
             # the looser criterion passes wherever the strict one does
             assert float(r["max_rate_loose_ghz"]) >= rate * 0.999, where

@@ -225,18 +225,19 @@ def rate_search(cell: str, corner: str, net: Path, ok, start: float, fail: float
     ``cache`` maps period -> Result (shared by the searches of one cell and corner)."""
 
     def bench(p):
+        p = round(p, 2)
         if p not in cache:
             cache[p] = _bench(cell, corner, net, p)
         return cache[p]
     hi_pass, lo_fail = start, fail
     while lo_fail is None and hi_pass > MIN_PERIOD_PS:
-        p = max(hi_pass / 2, MIN_PERIOD_PS)
+        p = round(max(hi_pass / 2, MIN_PERIOD_PS), 2)
         if ok(bench(p)):
             hi_pass = p
         else:
             lo_fail = p
     while lo_fail is not None and (hi_pass - lo_fail) / lo_fail > PERIOD_REL:
-        mid = math.sqrt(hi_pass * lo_fail)
+        mid = round(math.sqrt(hi_pass * lo_fail), 2)
         if ok(bench(mid)):
             hi_pass = mid
         else:
@@ -599,8 +600,11 @@ def write(results: dict, kit: dict, md: Path = REPORT_MD, csv_path: Path = REPOR
           "| max rate | max rate, 0.5 swing | rate of | area (um²) | 1 GHz bench |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:
-        rate = f"{r['rate_bound']} {r['max_rate_ghz']}".strip()
-        loose = f"{r['rate_loose_bound']} {r['max_rate_loose_ghz']}".strip()
+        below = f"< {1e3 / START_PERIOD_PS:.2f}"
+        rate = below if r["rate_bound"] == "<" else \
+            f"{r['rate_bound']} {r['max_rate_ghz']}".strip()
+        loose = below if r["rate_loose_bound"] == "<" else \
+            f"{r['rate_loose_bound']} {r['max_rate_loose_ghz']}".strip()
         L.append(f"| {r['cell']} | {r['corner']} | {r['i_tail_ua']} | {r['swing_v']} | "
                  f"{r['swing_req_v']} | {r['i_supply_ma']} | {r['power_mw']} | "
                  f"{r['delay_ps']} ({r['delay_of']}) | {rate} | {loose} | {r['rate_of']} | "
