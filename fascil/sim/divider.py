@@ -571,12 +571,18 @@ def summary(data: dict, alt: dict) -> list[str]:
     osc = [r["self_osc"] for r in data.values() if r.get("self_osc")]
     if osc and not any(o["f_osc"] for o in osc):
         frac = [r["self_osc"]["idd"] / (2 * r["i_ua"] * 1e-6) for r in data.values()]
+        at_nom = [s_["f"] for r in data.values() for s_ in r.get("sens", [])
+                  if s_["a_min"] and s_["a_min"] <= A_NOM]
+        tail = ("; a sine clock passes that level at every crossing, which is why it needs "
+                "more than the designed amplitude." if not at_nom else
+                f"; a sine clock passes that level at every crossing, yet the designed "
+                f"amplitude A = {A_NOM * 1e3:.0f} mV divides at the grid frequencies up to "
+                f"{max(at_nom) / 1e9:g} GHz in some bench (sensitivity tables).")
         L.append("* No self-oscillation at the designed clock common mode in any bench. With "
                  "both clock inputs at V(nbias) − V_clk/2 the divider draws "
                  f"{min(frac):.2f} to {max(frac):.2f} x 2 I_tail (each of the four clocked "
                  "tails a small part of I_tail), too little for the latches to regenerate "
-                 "(our reading); a sine clock passes that level at every crossing, which is "
-                 "why it needs more than the designed amplitude.")
+                 "(our reading)" + tail)
     ao = [r["self_osc"]["f_osc"] for r in alt.values() if r.get("self_osc", {}).get("f_osc")]
     if ao:
         L.append(f"* With the clock common mode at V(nbias) the dividers self-oscillate "
@@ -600,7 +606,8 @@ def write(vs, corners, views, report: Path, png: Path, wall: float | None, jobs:
         run.write_text(json.dumps({"wall": wall, "jobs": jobs, "n_sims": n_sims}))
     if run.is_file():
         rj = json.loads(run.read_text())
-        L += [f"Run time of `make char-div` (JOBS={rj['jobs']}, netlists already extracted): "
+        L += [f"Run time of `make char-div` (JOBS={rj['jobs']}, extraction of missing netlists "
+              "included): "
               f"{rj['wall'] / 60:.0f} min wall, {rj['n_sims']} transient simulations.", ""]
     L += summary(data, alt)
     L += ["## Bench", "",

@@ -2,17 +2,17 @@
 
 Written by `make char-div` (fascil/sim/divider.py); do not edit by hand. Every number is a ngspice transient; the method is in the module docstring.
 
-Run time of `make char-div` (JOBS=2, netlists already extracted): 88 min wall, 881 transient simulations.
+Run time of `make char-div` (JOBS=2, extraction of missing netlists included): 116 min wall, 1019 transient simulations.
 
 ## Summary
 
-* fmax (extracted, A = 600 mV): 3.98 to 5.13 GHz over the variants and corners.
-* fmax (schematic, A = 600 mV): 7.31 to 9.07 GHz over the variants and corners.
-* Schematic to extracted: fmax 43% to 46% lower (the thesis saw 20-30 % from simulation to measurement).
-* No grid point divides at the designed clock amplitude A = 300 mV at the designed common mode: the smallest passing amplitude is 347 mV (at 0.5 GHz).
-* At A = 600 mV the clock overdrives the clocked tails: the divider draws 1.13 to 1.40 x its designed 2 I_tail at fmax.
-* No self-oscillation at the designed clock common mode in any bench. With both clock inputs at V(nbias) − V_clk/2 the divider draws 0.25 to 0.30 x 2 I_tail (each of the four clocked tails a small part of I_tail), too little for the latches to regenerate (our reading); a sine clock passes that level at every crossing, which is why it needs more than the designed amplitude.
-* With the clock common mode at V(nbias) the dividers self-oscillate (1.76 to 3.40 GHz at the output) and divide at A = 300 mV, at a higher supply current (table below).
+* fmax (extracted, A = 600 mV): 4.35 to 6.20 GHz over the variants and corners.
+* fmax (schematic, A = 600 mV): 9.07 to 11.11 GHz over the variants and corners.
+* Schematic to extracted: fmax 44% to 53% lower (the thesis saw 20-30 % from simulation to measurement).
+* Smallest passing amplitude: 272 mV at 0.5 GHz.
+* At A = 600 mV the clock overdrives the clocked tails: the divider draws 1.40 to 1.81 x its designed 2 I_tail at fmax.
+* No self-oscillation at the designed clock common mode in any bench. With both clock inputs at V(nbias) − V_clk/2 the divider draws 0.33 to 0.40 x 2 I_tail (each of the four clocked tails a small part of I_tail), too little for the latches to regenerate (our reading); a sine clock passes that level at every crossing, yet the designed amplitude A = 300 mV divides at the grid frequencies up to 3 GHz in some bench (sensitivity tables).
+* With the clock common mode at V(nbias) the dividers self-oscillate (1.62 to 3.56 GHz at the output) and divide at A = 300 mV, at a higher supply current (table below).
 
 ## Bench
 
@@ -31,29 +31,29 @@ fmax at A = 600 mV, designed clock common mode V(nbias) − V_clk/2.
 
 | variant | corner | view | fmax (GHz) | first fail (GHz) | swing at fmax (mV) | I at fmax (mA) | self-osc. out (GHz) | self-osc. swing (mV) | I at DC clock (mA) |
 |---|---|---|---|---|---|---|---|---|---|
-| 500 uA | ss | extracted | 3.98 | 4.03 | 279 | 1.16 | none | 0 | 0.30 |
-| 500 uA | ss | schematic | 7.40 | 7.50 | 267 | 1.17 | none | 0 | 0.30 |
-| 500 uA | tt | extracted | 5.06 | 5.13 | 289 | 1.38 | none | 0 | 0.26 |
-| 500 uA | tt | schematic | 9.07 | 9.18 | 281 | 1.40 | none | 0 | 0.26 |
-| 1000 uA | ss | extracted | 3.98 | 4.03 | 277 | 2.27 | none | 0 | 0.56 |
-| 1000 uA | ss | schematic | 7.31 | 7.40 | 270 | 2.29 | none | 0 | 0.56 |
-| 1000 uA | tt | extracted | 5.06 | 5.13 | 289 | 2.70 | none | 0 | 0.49 |
-| 1000 uA | tt | schematic | 9.07 | 9.18 | 278 | 2.73 | none | 0 | 0.49 |
-| 2000 uA | ss | extracted | 4.03 | 4.08 | 279 | 4.55 | none | 0 | 1.13 |
-| 2000 uA | ss | schematic | 7.40 | 7.50 | 268 | 4.60 | none | 0 | 1.13 |
-| 2000 uA | tt | extracted | 5.13 | 5.19 | 291 | 5.42 | none | 0 | 1.00 |
-| 2000 uA | tt | schematic | 9.07 | 9.18 | 284 | 5.48 | none | 0 | 1.00 |
+| 500 uA | ss | extracted | 4.57 | 4.63 | 277 | 1.43 | none | 0 | 0.40 |
+| 500 uA | ss | schematic | 9.07 | 9.18 | 256 | 1.47 | none | 0 | 0.40 |
+| 500 uA | tt | extracted | 5.60 | 5.67 | 329 | 1.77 | none | 0 | 0.35 |
+| 500 uA | tt | schematic | 10.97 | 11.11 | 287 | 1.81 | none | 0 | 0.35 |
+| 1000 uA | ss | extracted | 4.94 | 5.00 | 269 | 2.83 | none | 0 | 0.75 |
+| 1000 uA | ss | schematic | 9.07 | 9.18 | 258 | 2.88 | none | 0 | 0.75 |
+| 1000 uA | tt | extracted | 6.20 | 6.28 | 300 | 3.49 | none | 0 | 0.66 |
+| 1000 uA | tt | schematic | 11.11 | 11.25 | 278 | 3.54 | none | 0 | 0.66 |
+| 2000 uA | ss | extracted | 4.35 | 4.40 | 268 | 5.61 | none | 0 | 1.50 |
+| 2000 uA | ss | schematic | 9.18 | 9.30 | 253 | 5.76 | none | 0 | 1.50 |
+| 2000 uA | tt | extracted | 5.46 | 5.53 | 297 | 6.89 | none | 0 | 1.33 |
+| 2000 uA | tt | schematic | 11.11 | 11.25 | 283 | 7.07 | none | 0 | 1.33 |
 
 ### Degradation, schematic → extracted (fmax)
 
 | variant | corner | schematic (GHz) | extracted (GHz) | change |
 |---|---|---|---|---|
-| 500 uA | tt | 9.07 | 5.06 | -44% |
-| 500 uA | ss | 7.40 | 3.98 | -46% |
-| 1000 uA | tt | 9.07 | 5.06 | -44% |
-| 1000 uA | ss | 7.31 | 3.98 | -46% |
-| 2000 uA | tt | 9.07 | 5.13 | -43% |
-| 2000 uA | ss | 7.40 | 4.03 | -46% |
+| 500 uA | tt | 10.97 | 5.60 | -49% |
+| 500 uA | ss | 9.07 | 4.57 | -50% |
+| 1000 uA | tt | 11.11 | 6.20 | -44% |
+| 1000 uA | ss | 9.07 | 4.94 | -46% |
+| 2000 uA | tt | 11.11 | 5.46 | -51% |
+| 2000 uA | ss | 9.18 | 4.35 | -53% |
 
 ### Clock common mode at V(nbias) (supplementary)
 
@@ -61,18 +61,18 @@ The same bench with the clock common mode raised by V_clk/2 to V(nbias) (each ta
 
 | variant | corner | view | fmax (GHz) | first fail (GHz) | swing (mV) | I (mA) | self-osc. out (GHz) | I at DC clock (mA) |
 |---|---|---|---|---|---|---|---|---|
-| 500 uA | ss | extracted | 5.13 | 5.19 | 225 | 1.66 | 1.76 | 1.43 |
-| 500 uA | ss | schematic | 9.42 | 9.54 | 214 | 1.65 | 3.22 | 1.43 |
-| 500 uA | tt | extracted | 6.12 | 6.20 | 280 | 2.02 | 1.87 | 1.59 |
-| 500 uA | tt | schematic | 11.11 | 11.25 | 265 | 2.00 | 3.34 | 1.59 |
-| 1000 uA | ss | extracted | 5.33 | 5.39 | 203 | 3.24 | 1.80 | 2.77 |
-| 1000 uA | ss | schematic | 9.54 | 9.66 | 208 | 3.23 | 3.27 | 2.77 |
-| 1000 uA | tt | extracted | 6.36 | 6.44 | 260 | 3.94 | 1.90 | 3.08 |
-| 1000 uA | tt | schematic | 11.11 | 11.25 | 265 | 3.92 | 3.37 | 3.09 |
-| 2000 uA | ss | extracted | 5.39 | 5.46 | 206 | 6.51 | 1.84 | 5.56 |
-| 2000 uA | ss | schematic | 9.66 | 9.78 | 204 | 6.49 | 3.31 | 5.56 |
-| 2000 uA | tt | extracted | 6.44 | 6.52 | 261 | 7.91 | 1.93 | 6.20 |
-| 2000 uA | tt | schematic | 11.11 | 11.25 | 274 | 7.89 | 3.40 | 6.20 |
+| 500 uA | ss | extracted | 5.13 | 5.19 | 265 | 1.97 | 1.69 | 1.83 |
+| 500 uA | ss | schematic | 10.04 | 10.16 | 246 | 1.94 | 3.33 | 1.83 |
+| 500 uA | tt | extracted | 6.52 | 6.61 | 313 | 2.45 | 1.81 | 2.07 |
+| 500 uA | tt | schematic | 11.83 | 11.98 | 323 | 2.45 | 3.51 | 2.07 |
+| 1000 uA | ss | extracted | 5.60 | 5.67 | 257 | 3.84 | 1.82 | 3.54 |
+| 1000 uA | ss | schematic | 10.16 | 10.29 | 248 | 3.82 | 3.35 | 3.54 |
+| 1000 uA | tt | extracted | 6.86 | 6.95 | 339 | 4.84 | 1.95 | 4.02 |
+| 1000 uA | tt | schematic | 11.98 | 12.14 | 318 | 4.81 | 3.53 | 4.02 |
+| 2000 uA | ss | extracted | 5.00 | 5.06 | 246 | 7.69 | 1.62 | 7.09 |
+| 2000 uA | ss | schematic | 10.16 | 10.29 | 251 | 7.67 | 3.39 | 7.09 |
+| 2000 uA | tt | extracted | 6.05 | 6.12 | 307 | 9.69 | 1.72 | 8.04 |
+| 2000 uA | tt | schematic | 11.98 | 12.14 | 324 | 9.64 | 3.56 | 8.04 |
 
 ## Input sensitivity
 
@@ -84,33 +84,37 @@ Minimum clock amplitude A (mV, differential peak) that divides, with the output 
 
 | f (GHz) | 500 uA ext. | 500 uA sch. | 1000 uA ext. | 1000 uA sch. | 2000 uA ext. | 2000 uA sch. |
 |---|---|---|---|---|---|---|
-| 0.5 | 347 (220, 0.66) | 347 (203, 0.65) | 356 (227, 1.30) | 356 (216, 1.30) | 356 (226, 2.62) | 356 (215, 2.62) |
-| 1 | 356 (231, 0.68) | 356 (232, 0.68) | 375 (256, 1.39) | 375 (267, 1.39) | 375 (256, 2.79) | 375 (267, 2.79) |
-| 2 | 394 (261, 0.76) | 375 (257, 0.72) | 394 (249, 1.47) | 375 (241, 1.38) | 394 (251, 2.96) | 375 (241, 2.78) |
-| 3 | 450 (277, 0.91) | 394 (273, 0.76) | 450 (270, 1.77) | 394 (259, 1.47) | 450 (275, 3.55) | 394 (260, 2.96) |
-| 4 | 525 (297, 1.14) | 412 (274, 0.81) | 525 (293, 2.21) | 412 (262, 1.57) | 506 (271, 4.21) | 412 (264, 3.15) |
-| 5 | 600 (296, 1.38) | 431 (262, 0.86) | 600 (296, 2.70) | 450 (284, 1.77) | 600 (307, 5.42) | 431 (255, 3.36) |
-| 6 | – | 469 (273, 0.97) | – | 469 (264, 1.89) | – | 469 (268, 3.79) |
-| 7 | – | 506 (275, 1.09) | – | 506 (268, 2.12) | – | 506 (273, 4.25) |
-| 8 | – | 562 (299, 1.27) | – | 562 (294, 2.48) | – | 562 (300, 4.98) |
-| 9 | – | 600 (286, 1.40) | – | 600 (283, 2.73) | – | 600 (289, 5.48) |
-| 10 | – | – | – | – | – | – |
-| 11 | – | – | – | – | – | – |
+| 0.5 | 272 (195, 0.67) | 291 (257, 0.72) | 281 (197, 1.34) | 291 (213, 1.38) | 281 (201, 2.67) | 291 (211, 2.76) |
+| 1 | 281 (217, 0.70) | 281 (212, 0.70) | 291 (218, 1.38) | 291 (220, 1.38) | 291 (217, 2.76) | 291 (220, 2.76) |
+| 2 | 309 (236, 0.77) | 291 (227, 0.72) | 319 (247, 1.53) | 300 (231, 1.42) | 319 (229, 3.04) | 300 (231, 2.85) |
+| 3 | 375 (272, 0.96) | 300 (232, 0.74) | 356 (245, 1.74) | 309 (236, 1.47) | 394 (272, 3.92) | 309 (237, 2.95) |
+| 4 | 450 (295, 1.21) | 319 (241, 0.79) | 431 (283, 2.22) | 328 (245, 1.58) | 469 (285, 4.94) | 328 (246, 3.16) |
+| 5 | 525 (299, 1.49) | 338 (234, 0.85) | 487 (267, 2.63) | 347 (239, 1.69) | 544 (276, 6.06) | 347 (241, 3.38) |
+| 6 | – | 375 (251, 0.96) | 581 (296, 3.35) | 375 (241, 1.86) | – | 375 (243, 3.73) |
+| 7 | – | 412 (260, 1.09) | – | 412 (251, 2.11) | – | 412 (254, 4.22) |
+| 8 | – | 450 (262, 1.23) | – | 450 (254, 2.38) | – | 450 (258, 4.76) |
+| 9 | – | 487 (257, 1.37) | – | 506 (284, 2.81) | – | 506 (289, 5.62) |
+| 10 | – | 544 (277, 1.59) | – | 544 (273, 3.10) | – | 544 (279, 6.21) |
+| 11 | – | 600 (285, 1.81) | – | 600 (285, 3.54) | – | 600 (289, 7.07) |
+| 12 | – | – | – | – | – | – |
+| 13 | – | – | – | – | – | – |
 
 ### ss
 
 | f (GHz) | 500 uA ext. | 500 uA sch. | 1000 uA ext. | 1000 uA sch. | 2000 uA ext. | 2000 uA sch. |
 |---|---|---|---|---|---|---|
-| 0.5 | 375 (213, 0.67) | 394 (270, 0.71) | 394 (233, 1.37) | 394 (201, 1.36) | 394 (231, 2.74) | 394 (196, 2.74) |
-| 1 | 394 (254, 0.71) | 394 (254, 0.71) | 412 (267, 1.44) | 412 (271, 1.44) | 412 (266, 2.89) | 412 (269, 2.89) |
-| 2 | 431 (269, 0.79) | 394 (237, 0.71) | 431 (250, 1.52) | 412 (250, 1.43) | 431 (252, 3.05) | 412 (249, 2.88) |
-| 3 | 506 (283, 0.95) | 412 (253, 0.75) | 506 (273, 1.84) | 431 (265, 1.51) | 506 (279, 3.71) | 431 (265, 3.04) |
-| 4 | 600 (276, 1.16) | 431 (248, 0.79) | 600 (274, 2.27) | 450 (261, 1.60) | 600 (283, 4.55) | 450 (262, 3.21) |
-| 5 | – | 469 (256, 0.87) | – | 487 (270, 1.77) | – | 487 (273, 3.55) |
-| 6 | – | 525 (275, 1.00) | – | 525 (264, 1.94) | – | 525 (268, 3.90) |
-| 7 | – | 581 (277, 1.13) | – | 581 (270, 2.21) | – | 581 (276, 4.43) |
-| 8 | – | – | – | – | – | – |
-| 9 | – | – | – | – | – | – |
+| 0.5 | 300 (222, 0.72) | 319 (255, 0.75) | 309 (217, 1.41) | 319 (183, 1.44) | 309 (217, 2.83) | 328 (262, 2.98) |
+| 1 | 300 (219, 0.72) | 309 (234, 0.74) | 309 (217, 1.41) | 309 (196, 1.41) | 319 (235, 2.91) | 319 (231, 2.90) |
+| 2 | 338 (248, 0.80) | 309 (226, 0.74) | 338 (241, 1.54) | 319 (228, 1.45) | 347 (234, 3.16) | 319 (224, 2.90) |
+| 3 | 412 (268, 0.98) | 319 (233, 0.76) | 394 (249, 1.81) | 328 (234, 1.50) | 431 (258, 3.98) | 328 (232, 2.99) |
+| 4 | 506 (266, 1.22) | 338 (236, 0.80) | 487 (272, 2.29) | 347 (238, 1.58) | 544 (266, 5.11) | 347 (237, 3.17) |
+| 5 | – | 375 (253, 0.89) | – | 375 (240, 1.72) | – | 375 (240, 3.45) |
+| 6 | – | 412 (254, 0.99) | – | 412 (242, 1.92) | – | 412 (244, 3.83) |
+| 7 | – | 469 (269, 1.14) | – | 469 (261, 2.22) | – | 469 (265, 4.44) |
+| 8 | – | 525 (268, 1.29) | – | 525 (264, 2.52) | – | 525 (268, 5.04) |
+| 9 | – | 600 (263, 1.47) | – | 600 (265, 2.88) | – | 600 (271, 5.76) |
 | 10 | – | – | – | – | – | – |
 | 11 | – | – | – | – | – | – |
+| 12 | – | – | – | – | – | – |
+| 13 | – | – | – | – | – | – |
 
