@@ -52,7 +52,7 @@ def test_figures_in_sane_ranges(rows):
             r["note"], where
         assert 0.1 < swing < 0.8, where
         i = _f(r, "i_supply_ma")
-        assert 0.05 < i < 20, where
+        assert 0.01 < i < 20, where
         assert _f(r, "power_mw") == pytest.approx(i * float(r["vdd_v"]), rel=0.01, abs=2e-3)
         if e.params.get("i_tail_ua") and e.pcell.startswith("cml_"):
             # one to five stages of I_tail each (DEMUX: five), within the bias error

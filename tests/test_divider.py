@@ -58,9 +58,9 @@ def test_bad_parameters():
         D.Runner(b).fmax(f_start=0)
 
 
-#: extracted cml_div2_500u, tt, A = 600 mV: reports/divider.md gives fmax = 5.06 GHz
-#: (first failure 5.13 GHz); the CI check requires at least this floor (~80 % of it)
-FMAX_FLOOR_500U_TT = 4.0e9
+#: extracted cml_div2_500u, tt, A = 600 mV: reports/divider.md gives fmax = 5.60 GHz
+#: (first failure 5.67 GHz); the CI check requires at least this floor (~80 % of it)
+FMAX_FLOOR_500U_TT = 4.5e9
 
 
 def test_fmax_extracted_500u_tt():

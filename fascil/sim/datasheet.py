@@ -567,6 +567,29 @@ def kit_section(results: dict, kit: dict) -> list[str]:
             if s:
                 L.append(f"| {e.name} | {c} | schematic | {_num(s['fmax'] / 1e9, '.2f')} | | "
                          f"{_num(s['idd'] * r['vdd'] * 1e3, '.3f')} | |")
+    # findings, computed from the rows above (no number typed in)
+    L.append("")
+    for c in CORNERS:
+        k = kit[c]
+        p_kit = k["idd_common"] * k["vdd"] * 1e3
+        a_kit = k["width_um"] * k["height_um"]
+        for e in divs:
+            r = results[(e.name, c)]
+            fm = r["rate"]["ghz"]
+            if not fm:
+                continue
+            s = sch.get((e.name, c))
+            L.append(f"* {c}, {e.name}: fmax {fm / (k['fmax'] / 1e9):.1f} x the kit "
+                     "divider's (ours extracted, the kit's schematic"
+                     + (f"; {s['fmax'] / k['fmax']:.1f} x, schematic against schematic)"
+                        if s and s.get("fmax") else ")")
+                     + f", at {r['nominal']['i_ma'] * r['vdd'] / p_kit:.0f} x its power at "
+                     f"1 GHz and {r['width_um'] * r['height_um'] / a_kit:.0f} x its area.")
+    L += ["", "Our dividers draw their tail currents at any clock frequency (static "
+          "current-mode logic), the kit divider's current grows with the clock; beyond the "
+          "kit divider's fmax only the current-mode dividers divide. They also take different "
+          "clocks: a rail-to-rail CMOS clock for the kit cell, a CML clock around V(nbias) − "
+          "V_clk/2 for ours (a converter, reports/converters.md, joins the two)."]
     return L + [""]
 
 
@@ -581,7 +604,11 @@ def write(results: dict, kit: dict, md: Path = REPORT_MD, csv_path: Path = REPOR
          "transient of the extracted cell (kpex 2.5D CC, MOS pre_layout=0) or the built "
          "GDS; the method is in the module docstring.", ""]
     if wall is not None:
-        L += [f"Run time of the last `make datasheet`: {wall / 60:.1f} min wall.", ""]
+        spent = sum(r.get("seconds", 0) for r in results.values())
+        L += [f"Run time of the last `make datasheet`: {wall / 60:.1f} min wall (reusing the "
+              f"results of the same layouts in build/datasheet/ and build/divider/); the "
+              f"measurements themselves took {spent / 60:.0f} min (sum over cells and "
+              "corners, one job each; the divider fmax searches are `make char-div`'s).", ""]
     L += ["* Swing: the smallest single-ended |V(Q) − V(QN)| at the functional bench's "
           "samples (1000 ps clock period / bit time; for a CMOS output, |V(OUT) − VDD/2|); "
           "required: the bench's requirement at that corner (fascil.sim.functional).",
