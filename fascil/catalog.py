@@ -68,6 +68,15 @@ CELLS: list[Entry] = [
     # CMOS row D-latch (issue 10 item 2, docs/rowcells.md)
     Entry("fascil_dlatch_x1", "dlatch", {"drive": 1}, cdl="fascil_dlatch_x1.cdl",
           tapless=True),
+    # clock control (issue 9, fascil/cells/clkctl.py): divider with its 0/90 degree
+    # outputs, phase shifter, EXOR bit rotator, 2:1 selector
+    Entry("cml_div2_iq_1000u", "cml_div2_iq", {"i_tail_ua": 1000}, cdl="cml_div2_iq_1000u.cdl"),
+    Entry("cml_phase_500u", "cml_phase", {"i_tail_ua": 500}, cdl="cml_phase_500u.cdl"),
+    Entry("cml_xor_500u", "cml_xor", {"i_tail_ua": 500}, cdl="cml_xor_500u.cdl"),
+    Entry("cml_sel_500u", "cml_sel", {"i_tail_ua": 500}, cdl="cml_sel_500u.cdl"),
+    # replica bias of the 0.5 mA buffer family (issue 9, fascil/cells/replica_bias.py)
+    Entry("cml_replica_bias_500u", "cml_replica_bias", {"i_tail_ua": 500},
+          cdl="cml_replica_bias_500u.cdl"),
 ]
 
 TAP_CELL = "fascil_tap"

@@ -8,9 +8,10 @@ import pytest
 from fascil.catalog import CELLS
 from fascil.cells import cml
 
-CML = [e for e in CELLS if e.pcell.startswith("cml_")]
 FAMILY = {"cml_buf": ("buf", 3), "cml_dlatch": ("latch", 6), "cml_dff": ("latch", 6),
           "cml_div2": ("latch", 6)}
+#: the Release 1 cells (the clock-control cells: tests/test_clkctl.py)
+CML = [e for e in CELLS if e.pcell in FAMILY]
 
 
 def _cdl_devices(path):

@@ -28,6 +28,13 @@ KNOWN_LOW_SWING = {
     for name in ("cml_dlatch_1000u", "cml_dff_1000u", "cml_div2_1000u")
 }
 
+#: the same, for one corner only: (cell, corner) -> reason
+KNOWN_LOW_SWING_AT = {
+    ("cml_div2_iq_1000u", "ss"): (
+        "cml_div2_1000u's latches (the same devices and layout, master outputs as pins): "
+        "extracted at ss both swing about 0.247 V against 0.256 V"),
+}
+
 needs_tools = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("ngspice") is None,
                                  reason="iverilog and ngspice are needed")
 
@@ -44,6 +51,7 @@ def test_every_current_mode_cell_is_covered():
     cml = [e.name for e in ALL if e.pcell.startswith("cml_")]
     assert cml and sorted(cml) == sorted(CELLS)
     assert set(KNOWN_LOW_SWING) <= set(CELLS)
+    assert {c for c, _k in KNOWN_LOW_SWING_AT} <= set(CELLS)
 
 
 @needs_tools
@@ -53,15 +61,16 @@ def test_extracted_cell_matches_model(cell, corner):
     _gds(cell)
     net = catalogue_netlist(cell, "CC", build=BUILD)
     r = fn.check_cell(cell, net, corner, tag="extracted")
+    why = KNOWN_LOW_SWING.get(cell) or KNOWN_LOW_SWING_AT.get((cell, corner))
     record.cell(cell, f"sim_{corner}", r.passed, r.details,
-                known=cell in KNOWN_LOW_SWING and r.logic_ok and not r.swing_ok)
+                known=bool(why) and r.logic_ok and not r.swing_ok)
     assert r.samples >= 8, r.details
     assert r.logic_ok, f"{cell} {corner}: {r.details}"
-    if cell in KNOWN_LOW_SWING:
+    if why:
         assert not r.swing_ok, (f"{cell} {corner} now reaches the swing "
                                 f"({r.swing_min:.3f} V): remove it from KNOWN_LOW_SWING")
         pytest.xfail(f"{cell} {corner}: swing {r.swing_min:.3f} V < {r.swing_req:.3f} V: "
-                     f"{KNOWN_LOW_SWING[cell]}")
+                     f"{why}")
     assert r.swing_ok, f"{cell} {corner}: {r.details}"
     assert r.passed, r.details
 
@@ -69,7 +78,8 @@ def test_extracted_cell_matches_model(cell, corner):
 @needs_tools
 @pytest.mark.parametrize("cell,a,b", [("cml_buf_1000u", "INP", "INN"),
                                       ("cml_dlatch_1000u", "D", "CK"),
-                                      ("cml_div2_1000u", "CK", "CKN")])
+                                      ("cml_div2_1000u", "CK", "CKN"),
+                                      ("cml_phase_500u", "P90", "P90N")])
 def test_bench_rejects_crossed_nets(cell, a, b):
     """The extracted netlist with two nets crossed inside the cell must fail the check
     on logic (not only on swing)."""

@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-MODELS = [ROOT / "verilog" / f"cml_{m}.v" for m in ("buf", "dlatch", "dff", "div2")]
+MODELS = [ROOT / "verilog" / f"cml_{m}.v"
+          for m in ("buf", "dlatch", "dff", "div2", "div2_iq", "sel", "phase", "xor")]
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not on PATH")
@@ -21,7 +22,7 @@ def test_models_pass_their_bench(tmp_path):
     r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
     m = re.search(r"DONE (\d+) checks (\d+) fails", r.stdout)
     assert m, r.stdout + r.stderr
-    assert int(m.group(1)) >= 20
+    assert int(m.group(1)) >= 60
     assert int(m.group(2)) == 0, r.stdout
 
 

@@ -54,5 +54,7 @@ def load_all() -> dict[str, PCellDef]:
     for mod in ("diffpair", "mirror", "pmosload", "resload", "guardring"):
         importlib.import_module(f"fascil.primitives.{mod}")
     importlib.import_module("fascil.cells.cml")
+    importlib.import_module("fascil.cells.clkctl")
+    importlib.import_module("fascil.cells.replica_bias")
     importlib.import_module("fascil.cmos.pcells")
     return REGISTRY

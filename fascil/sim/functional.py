@@ -68,29 +68,64 @@ RAMP_PS = 20
 TSTEP_PS = 5
 DRIVER_I_TAIL = 1e-3
 
-KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2")
+KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2", "cml_sel", "cml_phase", "cml_xor",
+         "cml_div2_iq", "cml_replica_bias")
+
+#: per kind: differential data inputs (driven by data buffers), the clock input (level
+#: shifted to the clocked-tail levels), DC control inputs (complementary CMOS levels,
+#: ideal sources) and the output pairs (the first is the one delay is measured on)
+PINS = {
+    "cml_buf": {"data": [("INP", "INN")], "out": [("OUTP", "OUTN")]},
+    "cml_dlatch": {"data": [("D", "DN")], "clock": ("CK", "CKN"), "out": [("Q", "QN")]},
+    "cml_dff": {"data": [("D", "DN")], "clock": ("CK", "CKN"), "out": [("Q", "QN")]},
+    "cml_div2": {"clock": ("CK", "CKN"), "out": [("Q", "QN")]},
+    "cml_div2_iq": {"clock": ("CK", "CKN"), "out": [("Q", "QN"), ("QM", "QMN")]},
+    "cml_sel": {"data": [("A", "AN"), ("B", "BN")], "ctl": [("S", "SN")],
+                "out": [("OUTP", "OUTN")]},
+    "cml_phase": {"data": [("D0", "D0N"), ("D90", "D90N")], "ctl": [("P90", "P90N")],
+                  "out": [("OUTP", "OUTN")]},
+    "cml_xor": {"data": [("D", "DN")], "ctl": [("INV", "INVN")], "out": [("OUTP", "OUTN")]},
+    # a bias cell: the bench's buffer of the cell's family runs on the cell's VB (its
+    # data input and output are the bench's), the cell's VREF is V_sw below VDD
+    "cml_replica_bias": {"data": [("INP", "INN")], "out": [("OUTP", "OUTN")],
+                         "biases": "cml_buf"},
+}
+#: Verilog path of the slave latch's Q in each divider model (the bench forces the
+#: start state there, as the transient's .ic does)
+DIV_STATE = {"cml_div2": "dut.ff.slave.Q", "cml_div2_iq": "dut.slave.Q"}
 
 
 # --- the cell ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str              # cml_buf | cml_dlatch | cml_dff | cml_div2
+    kind: str              # one of KINDS
     i_tail: float          # A
     res: str
 
     @property
+    def data_ins(self) -> list[tuple[str, str]]:
+        return PINS[self.kind].get("data", [])
+
+    @property
     def data_in(self) -> tuple[str, str] | None:
-        return {"cml_buf": ("INP", "INN"), "cml_dlatch": ("D", "DN"),
-                "cml_dff": ("D", "DN")}.get(self.kind)
+        return self.data_ins[0] if self.data_ins else None
 
     @property
     def clock_in(self) -> tuple[str, str] | None:
-        return None if self.kind == "cml_buf" else ("CK", "CKN")
+        return PINS[self.kind].get("clock")
+
+    @property
+    def controls(self) -> list[tuple[str, str]]:
+        return PINS[self.kind].get("ctl", [])
+
+    @property
+    def outs(self) -> list[tuple[str, str]]:
+        return PINS[self.kind]["out"]
 
     @property
     def out(self) -> tuple[str, str]:
-        return ("OUTP", "OUTN") if self.kind == "cml_buf" else ("Q", "QN")
+        return self.outs[0]
 
 
 def cell_of(name: str) -> Cell:
@@ -154,6 +189,8 @@ class Stimulus:
     #: rising clock edges (ps), for CK->Q
     ck_rise: list[float] = field(default_factory=list)
     init_q: int | None = None                       # state forced at t=0 (div2)
+    #: input edges counted for the delay only inside this window (ps); None: all
+    delay_window: tuple[float, float] | None = None
 
 
 def prbs(n: int, seed: int = 0x5A) -> list[int]:
@@ -166,11 +203,39 @@ def prbs(n: int, seed: int = 0x5A) -> list[int]:
     return out
 
 
+#: bits after a DC control input switches that the bench does not sample: the tail
+#: gate settles to V_bias through the cell's pass devices (fascil.cells.clkctl)
+CTL_SETTLE_BITS = 3
+
+
+def _controlled(kind: str, T: float, t0: float, n: int) -> Stimulus:
+    """Two-pair cells (selector, phase shifter, bit rotator): every data input a PRBS
+    (one bit per period), the control low for the first n/2 sampled bits and high for
+    the last n/2 (a DC input, switched once; CTL_SETTLE_BITS bits after the switch are
+    not sampled).  Samples late in every bit."""
+    half = n // 2
+    nb = 2 * half + CTL_SETTLE_BITS
+    st = Stimulus(T, t0 + (nb + 0.5) * T)
+    pins = PINS[kind]
+    for k, (p, _n) in enumerate(pins["data"]):
+        bits = prbs(nb, seed=0x5A + 0x21 * k)
+        st.events[p] = [(0.0, 1 - bits[0])] + [(t0 + j * T, b) for j, b in enumerate(bits)]
+    t_sw = t0 + half * T
+    for c, _cn in pins["ctl"]:
+        st.events[c] = [(0.0, 0), (t_sw, 1)]
+    st.samples = [t0 + (j + 0.9) * T for j in range(nb)
+                  if not half <= j < half + CTL_SETTLE_BITS]
+    st.delay_window = (t0 - T / 2, t_sw)
+    return st
+
+
 def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulus:
     T = float(period)
     t0 = T                                  # first edge after one period of settling
+    if PINS[kind].get("ctl"):
+        return _controlled(kind, T, t0, n)
     st = Stimulus(T, t0 + (n + 0.5) * T)
-    if kind == "cml_buf":
+    if kind == "cml_buf" or PINS[kind].get("biases"):
         bits = prbs(n)
         st.events["INP"] = [(0.0, 1 - bits[0])] + [(t0 + k * T, b) for k, b in enumerate(bits)]
         st.samples = [t0 + (k + 0.9) * T for k in range(n)]
@@ -192,7 +257,7 @@ def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulu
             d += [(t0 + (k + 0.125) * T, bits[2 * k + 1]),
                   (t0 + (k + 0.625) * T, bits[2 * k + 2])]
         st.events["D"] = d
-    if kind == "cml_div2":
+    if kind in DIV_STATE:
         st.init_q = 0
     return st
 
@@ -207,24 +272,36 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
     L = ["`timescale 1ps/1ps", "module tb;"]
     regs = list(st.events)
     L += [f"  reg {r} = 0;" for r in regs]
-    L.append("  wire Q, QN;")
-    pins = {"cml_buf": ".INP(INP), .INN(~INP), .OUTP(Q), .OUTN(QN)",
-            "cml_dlatch": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
-            "cml_dff": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
-            "cml_div2": ".CK(CK), .CKN(~CK), .Q(Q), .QN(QN)"}[k]
-    L.append(f"  {k} dut ({pins});")
+    outs = [n for pair in cell.outs for n in pair]
+    L.append(f"  wire {', '.join(outs)};")
+    # complementary inputs: the negative pin gets the inverse of the positive one
+    conn = [f".{p}({p}), .{n}(~{p})" for p, n in
+            cell.data_ins + ([cell.clock_in] if cell.clock_in else []) + cell.controls]
+    conn += [f".{p}({p}), .{n}({n})" for p, n in cell.outs]
+    biased = PINS[k].get("biases")
+    if biased:
+        # the bias cell's model, and the biased buffer's gated by its VB
+        (p, n), = cell.data_ins
+        (op, on), = cell.outs
+        L += ["  wire vb, q0, qn0;", "  cml_replica_bias dut (.VREF(1'b1), .VB(vb));",
+              f"  {biased} load (.INP({p}), .INN(~{p}), .OUTP(q0), .OUTN(qn0));",
+              f"  assign {op} = vb === 1'b1 ? q0 : 1'bx;",
+              f"  assign {on} = vb === 1'b1 ? qn0 : 1'bx;"]
+    else:
+        L.append(f"  {k} dut ({', '.join(conn)});")
     # time-ordered actions: (time, order, statement)
     acts = []
     for pin, evs in st.events.items():
         for t, b in evs:
             acts.append((t, 1, f"{pin} = {b};"))
+    fmt = " ".join(["%b %b"] * len(cell.outs))
     for i, t in enumerate(st.samples):
-        acts.append((t, 0, f'$display("S %0d %b %b", {i}, Q, QN);'))
+        acts.append((t, 0, f'$display("S %0d {fmt}", {i}, {", ".join(outs)});'))
     acts.sort()
     L.append("  initial begin")
     if st.init_q is not None:
-        L += [f"    force dut.ff.slave.Q = {st.init_q};", "    #0;",
-              "    release dut.ff.slave.Q;"]
+        L += [f"    force {DIV_STATE[k]} = {st.init_q};", "    #0;",
+              f"    release {DIV_STATE[k]};"]
     now = 0.0
     for t, _, s in acts:
         if t > now:
@@ -235,30 +312,41 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
     return "\n".join(L) + "\n"
 
 
-def expected(cell: Cell, st: Stimulus, work: Path) -> list[int | None]:
-    """Q at every sample from the Verilog model (None where the model gives x)."""
+def expected_all(cell: Cell, st: Stimulus, work: Path) -> list[list[int | None]]:
+    """Per output pair of the cell (Cell.outs), its Q at every sample from the Verilog
+    model (None where the model gives x)."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise ModelError("iverilog/vvp not on PATH")
     work.mkdir(parents=True, exist_ok=True)
     tb = work / "model_tb.v"
     tb.write_text(_model_bench(cell, st))
-    srcs = [VERILOG / f"{m}.v" for m in ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2")]
+    srcs = [VERILOG / f"{m}.v" for m in KINDS]
     vvp = work / "model_tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), *map(str, srcs)],
                        capture_output=True, text=True)
     if r.returncode != 0:
         raise ModelError(f"iverilog failed on {tb}:\n{r.stderr}")
     r = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
-    got: dict[int, int | None] = {}
+    n_out = len(cell.outs)
+    got: dict[int, list[int | None]] = {}
     for ln in r.stdout.splitlines():
         f = ln.split()
-        if len(f) == 4 and f[0] == "S":
-            q, qn = f[2], f[3]
-            got[int(f[1])] = int(q) if q in "01" and qn in "01" and q != qn else None
+        if len(f) == 2 + 2 * n_out and f[0] == "S":
+            vals = []
+            for j in range(n_out):
+                q, qn = f[2 + 2 * j], f[3 + 2 * j]
+                vals.append(int(q) if q in "01" and qn in "01" and q != qn else None)
+            got[int(f[1])] = vals
     if "END" not in r.stdout or len(got) != len(st.samples):
         raise ModelError(f"model bench {tb} gave {len(got)} of {len(st.samples)} samples:\n"
                          + r.stdout[-2000:] + r.stderr[-2000:])
-    return [got[i] for i in range(len(st.samples))]
+    return [[got[i][j] for i in range(len(st.samples))] for j in range(n_out)]
+
+
+def expected(cell: Cell, st: Stimulus, work: Path) -> list[int | None]:
+    """Q of the cell's first output pair at every sample from the Verilog model (None
+    where the model gives x)."""
+    return expected_all(cell, st, work)[0]
 
 
 # --- netlists ----------------------------------------------------------------------------------
@@ -334,6 +422,26 @@ def bias_lines(sz) -> list[str]:
         [dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip()]
 
 
+def _sfx(j: int) -> str:
+    """Node-name suffix of the j-th data input / output pair of a bench ('' for the
+    first, so one-pair benches keep their node names)."""
+    return "" if j == 0 else str(j)
+
+
+def clock_source(events: list[tuple[float, int]], corner: ng.Corner, v_clk: float):
+    """(deck lines, driver devices) of a clock on nodes dut_ck/dut_ckn: ideal ramps at
+    the data levels into a schematic 1 mA CML buffer, its outputs level-shifted to the
+    clocked-tail levels (high = V(nbias), low = V(nbias) - v_clk; docs/sizing.md)."""
+    sz = sizes(DRIVER_I_TAIL, "rppd")
+    hi, lo = corner.vdd, corner.vdd - sz.v_sw
+    k = v_clk / sz.v_sw
+    lines = [f"VCK_P ckp 0 {_pwl(events, hi, lo)}",
+             f"VCK_N ckn 0 {_pwl(events, hi, lo, inv=True)}",
+             f"BCKP dut_ck 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbp))",
+             f"BCKN dut_ckn 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbn))"]
+    return lines, buffer_net(sz, "DC", "ckp", "ckn", "ckbp", "ckbn")
+
+
 def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str:
     sz = sizes(DRIVER_I_TAIL, "rppd")
     dsz = sizes(cell.i_tail, cell.res)
@@ -347,28 +455,53 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
     L += bias_lines(sz)
     conn = {"VDD": "vddc", "VSS": "0", "VB": "nbias"}
     drivers = []
-    if cell.data_in:
-        p, n = cell.data_in
+    biased = PINS[cell.kind].get("biases")
+    if biased:
+        # the cell drives its own VB node; VREF = VDD - V_sw (ideal)
+        conn["VB"], conn["VREF"] = "vbr", "vref"
+        L.append(f"VREF vref 0 {vdd - dsz.v_sw:g}")
+    for j, (p, n) in enumerate(cell.data_ins):
+        ev, sfx = st.events[p], _sfx(j)
+        L += [f"VDI_P{sfx} dip{sfx} 0 {_pwl(ev, hi, lo)}",
+              f"VDI_N{sfx} din{sfx} 0 {_pwl(ev, hi, lo, inv=True)}"]
+        drivers.append(buffer_net(sz, "DD" if j == 0 else f"DD{j}", f"dip{sfx}", f"din{sfx}",
+                                  f"dutp_in{sfx}", f"dutn_in{sfx}"))
+        conn[p], conn[n] = f"dutp_in{sfx}", f"dutn_in{sfx}"
+    for p, n in cell.controls:
+        # DC control: complementary CMOS levels (0 / VDD), ideal sources
         ev = st.events[p]
-        L += [f"VDI_P dip 0 {_pwl(ev, hi, lo)}", f"VDI_N din 0 {_pwl(ev, hi, lo, inv=True)}"]
-        drivers.append(buffer_net(sz, "DD", "dip", "din", "dutp_in", "dutn_in"))
-        conn[p], conn[n] = "dutp_in", "dutn_in"
+        L += [f"VCT_{p} ct_{p.lower()} 0 {_pwl(ev, vdd, 0.0)}",
+              f"VCT_{n} ct_{n.lower()} 0 {_pwl(ev, vdd, 0.0, inv=True)}"]
+        conn[p], conn[n] = f"ct_{p.lower()}", f"ct_{n.lower()}"
     if cell.clock_in:
-        ev = st.events["CK"]
-        L += [f"VCK_P ckp 0 {_pwl(ev, hi, lo)}", f"VCK_N ckn 0 {_pwl(ev, hi, lo, inv=True)}"]
-        drivers.append(buffer_net(sz, "DC", "ckp", "ckn", "ckbp", "ckbn"))
-        # level shift: data levels (VDD, VDD - V_sw) -> clock levels (V_bias, V_bias - V_clk)
-        k = v_clk / sz.v_sw
-        L += [f"BCKP dut_ck 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbp))",
-              f"BCKN dut_ckn 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbn))"]
+        lines, drv = clock_source(st.events["CK"], corner, v_clk)
+        L += lines
+        drivers.append(drv)
         conn["CK"], conn["CKN"] = "dut_ck", "dut_ckn"
-    op, on = cell.out
-    conn[op], conn[on] = "outp", "outn"
-    drivers.append(buffer_net(sz, "RX", "outp", "outn", "rxp", "rxn"))
+    if biased:
+        # the biased buffer between driver and receiver: the catalogue's buffer of the
+        # cell's tail current, its hand CDL (cml_buf_<I>u) with VB on the cell's VB
+        (p, n), = cell.data_ins
+        (op, on), = cell.outs
+        bname = f"{biased}_{round(cell.i_tail * 1e6)}u"
+        bnet = schematic_netlist(bname)
+        bconn = {"VDD": "vddc", "VSS": "0", "VB": "vbr", "INP": conn[p], "INN": conn[n],
+                 "OUTP": "outp", "OUTN": "outn"}
+        L += [f".include {bnet}",
+              f"XBZ {' '.join(bconn[q] for q in _ports(bnet, bname))} {bname}"]
+        conn[p] = conn[n] = conn[op] = conn[on] = None
+    for j, (op, on) in enumerate(cell.outs):
+        sfx = _sfx(j)
+        if biased:
+            drivers.append(buffer_net(sz, "RX", "outp", "outn", "rxp", "rxn"))
+            continue
+        conn[op], conn[on] = f"outp{sfx}", f"outn{sfx}"
+        drivers.append(buffer_net(sz, "RX" if j == 0 else f"RX{j}", f"outp{sfx}",
+                                  f"outn{sfx}", f"rxp{sfx}", f"rxn{sfx}"))
     for d in drivers:
         L.append(dev_netlist(d).rstrip())
     ports = _ports(netlist, cell.name)
-    missing = [p for p in ports if p not in conn]
+    missing = [p for p in ports if conn.get(p) is None]
     if missing:
         raise ValueError(f"{netlist}: ports {missing} of {cell.name} have no bench connection")
     L.append(f"XDUT {' '.join(conn[p] for p in ports)} {cell.name}")
@@ -377,6 +510,7 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         L.append(f".ic v(outp)={vdd - (0 if q else dsz.v_sw):.4g} "
                  f"v(outn)={vdd - (dsz.v_sw if q else 0):.4g}")
     vecs = ["v(outp)", "v(outn)", "i(vdut)"]
+    vecs += [f"v(out{x}{_sfx(j)})" for j in range(1, len(cell.outs)) for x in "pn"]
     if cell.data_in:
         vecs += ["v(dutp_in)", "v(dutn_in)"]
     if cell.clock_in:
@@ -485,7 +619,7 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
     st = stimulus(c.kind, period, n)
     req, req_src = swing_min(c, corner)
     res = Result(cell, corner, str(netlist), False, "", swing_req=req)
-    exp = expected(c, st, BUILD / "sim" / "functional" / f"{cell}_{tag}_{corner}")
+    exps = expected_all(c, st, BUILD / "sim" / "functional" / f"{cell}_{tag}_{corner}")
     try:
         d = run_tran(c, netlist, corner, st, tag)
     except ng.NgspiceError as exc:
@@ -495,18 +629,23 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
     t = d["time"] * 1e12
     vd = d["v(outp)"] - d["v(outn)"]
     checked, mism, low, swings = 0, [], [], []
-    for i, (ts, q) in enumerate(zip(st.samples, exp)):
-        if q is None:
-            continue
-        v = float(np.interp(ts, t, vd))
-        checked += 1
-        swings.append(abs(v))
-        if (v > 0) != bool(q):
-            mism.append((round(ts), q, round(v, 4)))
-        elif abs(v) < req:
-            low.append((round(ts), q, round(v, 4)))
+    # every output pair against its model output (the first pair is V(Q) - V(QN))
+    for j, exp in enumerate(exps):
+        sfx = _sfx(j)
+        vdj = d[f"v(outp{sfx})"] - d[f"v(outn{sfx})"]
+        for ts, q in zip(st.samples, exp):
+            if q is None:
+                continue
+            v = float(np.interp(ts, t, vdj))
+            checked += 1
+            swings.append(abs(v))
+            if (v > 0) != bool(q):
+                mism.append((round(ts), q, round(v, 4)))
+            elif abs(v) < req:
+                low.append((round(ts), q, round(v, 4)))
+    n_samples = len(st.samples) * len(exps)
     res.samples, res.mismatches, res.low_swing = checked, mism, low
-    res.logic_ok = checked >= len(st.samples) // 2 and not mism
+    res.logic_ok = checked >= n_samples // 2 and not mism
     res.swing_min = min(swings) if swings else math.nan
     res.i_supply_ma = float(-np.mean(d["i(vdut)"]) * 1e3)
     # delay: input edge (differential zero crossing at the cell's pins) to the next
@@ -515,6 +654,8 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
         tin = _crossings(t, d["v(dut_ck)"] - d["v(dut_ckn)"], rising=True)
     else:
         tin = _crossings(t, d["v(dutp_in)"] - d["v(dutn_in)"])
+    if st.delay_window:
+        tin = tin[(tin > st.delay_window[0]) & (tin < st.delay_window[1])]
     tout = _crossings(t, vd)
     dl = []
     for ti in tin:
@@ -523,8 +664,8 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
             dl.append(nxt[0] - ti)
     res.delay_ps = float(np.mean(dl)) if dl else math.nan
     fails = []
-    if checked < len(st.samples) // 2:
-        fails.append(f"only {checked} of {len(st.samples)} samples defined by the model")
+    if checked < n_samples // 2:
+        fails.append(f"only {checked} of {n_samples} samples defined by the model")
     if mism:
         fails.append(f"{len(mism)} of {checked} samples differ from the model (first: "
                      f"t={mism[0][0]} ps want Q={mism[0][1]} got V(Q)-V(QN)={mism[0][2]} V)")

@@ -9,14 +9,25 @@ module tb;
   cml_dlatch ul (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q(lq), .QN(lqn));
   cml_dff    uf (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q(fq), .QN(fqn));
   cml_div2   uv (.CK(ck), .CKN(~ck), .Q(vq), .QN(vqn));
+  // clock control (issue 9): I/Q divider, selector, phase shifter, bit rotator
+  reg a = 0, b = 0, s = 0;
+  wire iq, iqn, im, imn, so, son, po, pon, xo, xon;
+  cml_div2_iq ui (.CK(ck), .CKN(~ck), .Q(iq), .QN(iqn), .QM(im), .QMN(imn));
+  cml_sel    us (.A(a), .AN(~a), .B(b), .BN(~b), .S(s), .SN(~s), .OUTP(so), .OUTN(son));
+  cml_phase  up (.D0(a), .D0N(~a), .D90(b), .D90N(~b), .P90(s), .P90N(~s), .OUTP(po), .OUTN(pon));
+  cml_xor    ux (.D(a), .DN(~a), .INV(s), .INVN(~s), .OUTP(xo), .OUTN(xon));
+  reg prev_iq, prev_im;
+  integer ia, ib, is;
   task check(input cond, input [8*40-1:0] what);
     begin checks = checks + 1; if (!cond) begin fails = fails + 1; $display("FAIL %0s at %0t", what, $time); end end
   endtask
   reg prev_vq;
   initial begin
     // initialise the divider's state (a real divider starts in either state)
-    force uv.ff.master.Q = 0; force uv.ff.slave.Q = 0; #1;
+    force uv.ff.master.Q = 0; force uv.ff.slave.Q = 0;
+    force ui.master.Q = 0; force ui.slave.Q = 0; #1;
     release uv.ff.master.Q; release uv.ff.slave.Q;
+    release ui.master.Q; release ui.slave.Q;
     ck = 1; #1 ck = 0; #1 check(fq === 0, "dff takes D=0 at a first edge");
     #10 d = 1; #1 check(bp === 1 && bn === 0, "buf follows");
     ck = 1; #1 check(lq === 1, "latch transparent on CK high");
@@ -33,6 +44,26 @@ module tb;
       ck = 0; #1 check(vq === ~prev_vq, "div2 holds at the falling edge");
       check(vqn === ~vq, "div2 QN is the complement");
     end
+    // I/Q divider: Q toggles at rising edges, QM at falling edges, QM = ~Q after a
+    // falling edge and QM = Q after a rising edge (Q lags QM by half an input period)
+    repeat (4) begin
+      prev_iq = iq; prev_im = im;
+      ck = 1; #1 check(iq === ~prev_iq && im === prev_im, "div2_iq: Q toggles at rising, QM holds");
+      check(im === iq, "div2_iq: Q took QM");
+      prev_iq = iq; prev_im = im;
+      ck = 0; #1 check(im === ~prev_im && iq === prev_iq, "div2_iq: QM toggles at falling, Q holds");
+      check(im === ~iq && imn === ~im && iqn === ~iq, "div2_iq: QM = QN, complements");
+    end
+    // selector, phase shifter and bit rotator over every input combination
+    for (is = 0; is < 2; is = is + 1)
+      for (ia = 0; ia < 2; ia = ia + 1)
+        for (ib = 0; ib < 2; ib = ib + 1) begin
+          s = is; a = ia; b = ib; #1;
+          check(so === (s ? a : b) && son === ~so, "sel: OUT = S ? A : B");
+          check(po === (s ? b : a) && pon === ~po, "phase: OUT = P90 ? D90 : D0");
+          check(xo === (a ^ s) && xon === ~xo, "xor: OUT = D ^ INV");
+        end
+    s = 1; #1 force us.SN = 1; #1 check(so === 1'bx, "sel: S = SN gives x"); release us.SN;
     $display("DONE %0d checks %0d fails", checks, fails);
     $finish;
   end

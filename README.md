@@ -31,6 +31,7 @@ was replaced.
 | cells | where | checks |
 |---|---|---|
 | current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff`, `cml_div2` (1 mA), rppd loads (rsil by parameter) | `fascil/cells/cml.py`; sizes from `fascil/sizing`; `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v` |
+| clock control (issue 9): `cml_div2_iq` (divider with its 0/90 degree outputs), `cml_phase` (phase shifter), `cml_xor` (EXOR bit rotator), `cml_sel` (2:1 selector), `cml_replica_bias` (drives VB so the buffers' swing holds across corners) | `fascil/cells/clkctl.py`, `fascil/cells/replica_bias.py`; `reports/clock_control.md`, `reports/replica_bias.md` | as the current-mode cells above, plus `tests/test_clkctl.py` |
 | row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss}.lib` read by OpenSTA |
 | primitives: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` | `fascil/primitives/`; `docs/pcells.md` | 60+ parameter sets, kit DRC and LVS each |
 
@@ -50,6 +51,11 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make lef-rowcells` / `make char-rowcells` | regenerate the row cells' LEF / Liberty (kpex + ngspice, minutes) |
 | `make xor` / `make lef-check` / `make arc-check` | the CI gate's checks alone (`mk/gate.mk`): no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1), LEF pins on their layout shapes, one Liberty arc per row cell re-simulated within 10 %; `make test` also plants damage on copies in `build/ci/damage/` (`fascil/verify/damage.py`) and ends with the summary table (`make ci-summary` prints it again) |
 | `make clean` / `make distclean` | remove `build/` / also the venvs |
+
+`make clock-control` (the extracted chain divider -> phase shifter -> EXOR at tt and ss:
+the four phases and their phase error, `reports/clock_control.md`) and `make replica-bias`
+(buffer swing at tt/ss/ff with a fixed VB, the ideal-current mirror and the replica bias;
+loop start-up and step response, `reports/replica_bias.md`) are in `mk/clkctl.mk`.
 
 Targets from `mk/*.mk`: `make nmos-table` (sg13_lv_nmos gm/ID table) and `make op`
 (DC operating-point report), described in `docs/sizing.md`.
