@@ -13,8 +13,8 @@ M2 OUTP D0N SA VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M3 OUTN D90 SB VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M4 OUTP D90N SB VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 * switched tails
-M5 SA GA VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
-M6 SB GB VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
+M5 SA GA VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
+M6 SB GB VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
 * tail switches (pass devices two 2 um fingers, pull-downs one):
 * pair A on while P90N is high (P90 low), pair B while P90 is high
 MWA GA P90N VB VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1

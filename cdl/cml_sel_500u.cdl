@@ -13,8 +13,8 @@ M2 OUTP AN SA VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M3 OUTN B SB VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M4 OUTP BN SB VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 * switched tails
-M5 SA GA VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
-M6 SB GB VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
+M5 SA GA VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
+M6 SB GB VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
 * tail switches (pass devices two 2 um fingers, pull-downs one):
 * GA = VB while S is high, VSS while SN is high; GB the other way round
 MWA GA S VB VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1

@@ -12,8 +12,8 @@ M2 OUTP DN SA VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M3 OUTP D SB VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 M4 OUTN DN SB VSS sg13_lv_nmos w=17.86u l=0.13u ng=19 m=1
 * switched tails
-M5 SA GA VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
-M6 SB GB VSS VSS sg13_lv_nmos w=29.14u l=0.13u ng=31 m=1
+M5 SA GA VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
+M6 SB GB VSS VSS sg13_lv_nmos w=31.02u l=0.13u ng=33 m=1
 * tail switches (pass devices two 2 um fingers, pull-downs one):
 * pair A on while INVN is high (INV low), pair B while INV is high
 MWA GA INVN VB VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1

@@ -20,13 +20,10 @@ CORNERS = ("tt", "ss")
 #: cells whose swing is known to fall short, with the measured reason.  A cell listed
 #: here must still match its model at every sample; its swing test fails (as it
 #: should) until the cause is fixed, and then this test fails until the entry is
-#: removed.  Figures: reports/extracted.md (make pex-report).
-KNOWN_LOW_SWING = {
-    name: ("clocked tails of 0.94 um fingers carry about 0.81 of I_tail at the mirror's "
-           "V_bias (the reference has 2.28 um fingers): the hold/track swing is about "
-           "0.20-0.24 V against 0.30 V, in the schematic (hand CDL) as well")
-    for name in ("cml_dlatch_1000u", "cml_dff_1000u", "cml_div2_1000u")
-}
+#: removed.  Figures: reports/extracted.md (make pex-report).  Empty: the latch-family
+#: cells' clocked tails are sized by simulation at their finger width
+#: (fascil.sizing.tailfit, docs/sizing.md) and reach the swing at tt and ss.
+KNOWN_LOW_SWING: dict[str, str] = {}
 
 #: the same, for one corner only: (cell, corner) -> reason
 KNOWN_LOW_SWING_AT = {
@@ -48,7 +45,7 @@ def _gds(cell):
 
 def test_every_current_mode_cell_is_covered():
     from fascil.catalog import CELLS as ALL
-    cml = [e.name for e in ALL if e.pcell.startswith("cml_")]
+    cml = [e.name for e in ALL if e.pcell.startswith("cml_") or e.mixed]
     assert cml and sorted(cml) == sorted(CELLS)
     assert set(KNOWN_LOW_SWING) <= set(CELLS)
     assert {c for c, _k in KNOWN_LOW_SWING_AT} <= set(CELLS)
@@ -79,6 +76,8 @@ def test_extracted_cell_matches_model(cell, corner):
 @pytest.mark.parametrize("cell,a,b", [("cml_buf_1000u", "INP", "INN"),
                                       ("cml_dlatch_1000u", "D", "CK"),
                                       ("cml_div2_1000u", "CK", "CKN"),
+                                      ("cml2cmos_sb", "INP", "INN"),
+                                      ("cmos2cml_500u", "OUTP", "OUTN"),
                                       ("cml_phase_500u", "P90", "P90N")])
 def test_bench_rejects_crossed_nets(cell, a, b):
     """The extracted netlist with two nets crossed inside the cell must fail the check

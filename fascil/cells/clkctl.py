@@ -122,8 +122,9 @@ def two_pair_cell(kind: str, i_tail_ua: int = 500, name: str | None = None) -> C
     strips = [_tail(dev, dev.tail.ng, "SA", "GA", "MTA"), pair_a, pair_b,
               _tail(dev, dev.tail.ng, "SB", "GB", "MTB")]
     gates = list(dict.fromkeys([a, an, bb, bn])) + ["GA", "GB"]
+    # the two source nets side by side on one bus level, as the latch's S1/S2
     row = b.row(dev.switch.wf, strips, gate_order=gates,
-                sd_order=["OUTN", "OUTP", "SA", "SB"], x0=x_main)
+                sd_order=["OUTN", "OUTP", ("SA", "SB")], x0=x_main, i_tail=dev.i_tail)
     srow.jumper(b.cv, "GA", x_ga, row)
     srow.jumper(b.cv, "GB", x_gb, row)
     # loads right of the row, VDD heads up to the rail, drains dropped onto the heads
@@ -131,8 +132,8 @@ def two_pair_cell(kind: str, i_tail_ua: int = 500, name: str | None = None) -> C
     heads = b.loads(dev, x_load, {})
     b.vdd_straps(heads, dev.res_w)
     for net in ("OUTP", "OUTN"):
-        b.drain_to_head(row, net, heads[net])
-    _close(b, max(x for x, _ in heads.values()) + dev.res_w / 2)
+        b.drain_to_head(row, net, heads[net], dev.i_tail)
+    _close(b, heads["right"])
     for net in dict.fromkeys([a, an, bb, bn]):
         _gate_pin(b.cv, row, net)
     for net in (on_a, on_b):
@@ -140,6 +141,7 @@ def two_pair_cell(kind: str, i_tail_ua: int = 500, name: str | None = None) -> C
     for net in ("OUTP", "OUTN"):
         _drain_pin(b.cv, row, net)
     b.cv.cell.devices = dev
+    b.cv.cell.em = b.em
     return b.cv
 
 
@@ -174,6 +176,7 @@ def cml_div2_iq(i_tail_ua: int = 1000, name: str | None = None) -> Canvas:
     for net in ("QM", "QMN"):
         _drain_pin(b.cv, mrow, net)
     b.cv.cell.devices = dev
+    b.cv.cell.em = b.em
     return b.cv
 
 

@@ -48,7 +48,7 @@ from .. import tech as t
 from ..layout import Canvas, snap, snap_up
 from ..pcells import Param, PCellDef, register
 from ..primitives import resload as rl
-from ..primitives.mosrow import M1_BUS_W, M1_STRAP_W, M2_BUS_W, Finger, MosRow, Strip
+from ..primitives.mosrow import M1_BUS_W, M1_STRAP_W, M2_BUS_PITCH, M2_BUS_W, Finger, MosRow, Strip
 from ..template import BIAS_NET, BIAS_Y, H_PITCH, HEIGHT, RAIL_IN
 from ..template.frame import _tap_bar
 from . import cml
@@ -170,8 +170,8 @@ def cml_replica_bias(i_tail_ua: int = 500, name: str | None = None) -> Canvas:
     y_bus = n1.sd_bus_y["XO"]
     cv.rect("XO", t.Metal2, hxo - ext1, hyo - M2_BUS_W / 2, x_xo + M2_BUS_W / 2,
             hyo + M2_BUS_W / 2)
-    cv.rect("XO", t.Metal2, x_xo - M2_BUS_W / 2, y_bus - M2_BUS_W / 2, x_xo + M2_BUS_W / 2,
-            hyo + M2_BUS_W / 2)
+    cv.rect("XO", t.Metal2, x_xo - M2_BUS_W / 2, min(y_bus, hyo) - M2_BUS_W / 2,
+            x_xo + M2_BUS_W / 2, max(y_bus, hyo) + M2_BUS_W / 2)
     xs = [sx for sx, n in zip(n1.sd_x, n1.sd) if n == "XO"]
     cv.rect("XO", t.Metal2, x_xo, y_bus - M2_BUS_W / 2, min(xs), y_bus + M2_BUS_W / 2)
 
@@ -231,7 +231,7 @@ def cml_replica_bias(i_tail_ua: int = 500, name: str | None = None) -> Canvas:
     # the ntap strip above the row's buses collects the sources' straps (one strap up
     # to the rail: many straps would cut the ring's top side into pieces)
     y0p = _row_y0(2)
-    top_bus = (y0p + P_WF + t.Metal2.min_space + M2_BUS_W / 2 + 2 * cml.M2_BUS_PITCH
+    top_bus = (y0p + P_WF + t.Metal2.min_space + M2_BUS_W / 2 + 2 * M2_BUS_PITCH
                + M2_BUS_W / 2)
     tap_b = snap_up(top_bus + t.Metal1.min_space + 0.1)
     tap_t = snap(tap_b + cml.RING_ACT_W)

@@ -14,7 +14,8 @@ For one cell (a catalogue ``cml_*`` entry) and one corner:
    to the clocked-tail levels (high = V_bias of the mirror, low = V_bias - V_clk:
    docs/sizing.md), each output loaded by a schematic CML buffer, the bias from the
    sizing's mirror reference, the cell's VDD on its own source (supply current).
-4. The check (``check_cell``): at every sample where the model's output is defined,
+4. The check (``check_cell``): for every output (``Cell.outs``: one pair, two for the
+   1:2 DEMUX, Q0 and Q1) at every sample where the model's output is defined,
    sign(V(Q) - V(QN)) equals the model's Q and |V(Q) - V(QN)| (the single-ended swing)
    is at least the required swing (``swing_min``).  A buffer also gets a DC transfer
    check (``dc_check``): gain at balance above 1, offset within 10 % of V_sw, saturated
@@ -28,6 +29,13 @@ is that figure less SETTLE_ALLOW (5 %): the sizing's DC benches give each varian
 own bias reference and read a settled operating point, while this bench biases every
 cell from the 1 mA design's mirror and samples a transient (the cells' tail currents
 differ from the sizing's by a few percent).  reports/extracted.md shows the margins.
+
+The CML/CMOS converters (``CONVERTERS``) run on the same bench: a CMOS input (cmos2cml's
+A) is driven by two schematic inverters from an ideal 0/VDD ramp; a CMOS output
+(cml2cmos_*'s OUT) is loaded by one schematic inverter and checked as V(OUT) - VDD/2,
+which must come within CMOS_RAIL_FRAC of VDD of the rail at every sample.  The
+converter table (``fascil.sim.converters``, ``make char-conv``) reuses this bench with
+a square wave.
 
     python -m fascil.sim.functional [--corners tt ss] [--view extracted schematic] [CELL ...]
 """
@@ -68,17 +76,13 @@ RAMP_PS = 20
 TSTEP_PS = 5
 DRIVER_I_TAIL = 1e-3
 
-KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2", "cml_sel", "cml_phase", "cml_xor",
-         "cml_div2_iq", "cml_replica_bias")
-
-#: per kind: differential data inputs (driven by data buffers), the clock input (level
-#: shifted to the clocked-tail levels), DC control inputs (complementary CMOS levels,
-#: ideal sources) and the output pairs (the first is the one delay is measured on)
-PINS = {
-    "cml_buf": {"data": [("INP", "INN")], "out": [("OUTP", "OUTN")]},
-    "cml_dlatch": {"data": [("D", "DN")], "clock": ("CK", "CKN"), "out": [("Q", "QN")]},
-    "cml_dff": {"data": [("D", "DN")], "clock": ("CK", "CKN"), "out": [("Q", "QN")]},
-    "cml_div2": {"clock": ("CK", "CKN"), "out": [("Q", "QN")]},
+KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2", "cml_demux12")
+#: the clock-control cells (issue 9, fascil/cells/clkctl.py, fascil/cells/replica_bias.py)
+CLKCTL = ("cml_sel", "cml_phase", "cml_xor", "cml_div2_iq", "cml_replica_bias")
+#: per clock-control kind: differential data inputs (driven by data buffers), the clock
+#: input, DC control inputs (complementary CMOS levels, ideal sources) and the output
+#: pairs (the first is the one delay is measured on)
+CLKCTL_PINS = {
     "cml_div2_iq": {"clock": ("CK", "CKN"), "out": [("Q", "QN"), ("QM", "QMN")]},
     "cml_sel": {"data": [("A", "AN"), ("B", "BN")], "ctl": [("S", "SN")],
                 "out": [("OUTP", "OUTN")]},
@@ -93,53 +97,108 @@ PINS = {
 #: Verilog path of the slave latch's Q in each divider model (the bench forces the
 #: start state there, as the transient's .ic does)
 DIV_STATE = {"cml_div2": "dut.ff.slave.Q", "cml_div2_iq": "dut.slave.Q"}
+#: the CML/CMOS converters (fascil/cells/conv.py): a CMOS input (cmos2cml) or a CMOS
+#: output (cml2cmos_*) on the same bench
+CONVERTERS = ("cmos2cml", "cml2cmos_da", "cml2cmos_sb")
+#: a CMOS output must come within this fraction of VDD of its rail at every sample
+CMOS_RAIL_FRAC = 0.10
+#: a CMOS input is driven by this many schematic inverters (fascil_inv_x1 sizes) from
+#: an ideal ramp; the load of a CMOS output is one such inverter
+CMOS_INV = {"wn": 0.74, "wp": 1.12}
 
 
 # --- the cell ----------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str              # one of KINDS
-    i_tail: float          # A
+    kind: str              # one of KINDS, CLKCTL or CONVERTERS
+    i_tail: float | None   # A (None: no tail-current parameter)
     res: str
 
     @property
     def data_ins(self) -> list[tuple[str, str]]:
-        return PINS[self.kind].get("data", [])
-
-    @property
-    def data_in(self) -> tuple[str, str] | None:
-        return self.data_ins[0] if self.data_ins else None
-
-    @property
-    def clock_in(self) -> tuple[str, str] | None:
-        return PINS[self.kind].get("clock")
+        """Every differential data input (the clock-control cells may have two)."""
+        if self.kind in CLKCTL_PINS:
+            return CLKCTL_PINS[self.kind].get("data", [])
+        return [self.data_in] if self.data_in else []
 
     @property
     def controls(self) -> list[tuple[str, str]]:
-        return PINS[self.kind].get("ctl", [])
+        """DC control inputs (complementary CMOS levels)."""
+        return CLKCTL_PINS.get(self.kind, {}).get("ctl", [])
 
     @property
-    def outs(self) -> list[tuple[str, str]]:
-        return PINS[self.kind]["out"]
+    def biases(self) -> str | None:
+        """A bias cell: the kind of the cell its VB drives on the bench."""
+        return CLKCTL_PINS.get(self.kind, {}).get("biases")
 
     @property
-    def out(self) -> tuple[str, str]:
+    def data_in(self) -> tuple[str, str] | None:
+        if self.kind in CLKCTL_PINS:
+            d = CLKCTL_PINS[self.kind].get("data")
+            return d[0] if d else None
+        return {"cml_buf": ("INP", "INN"), "cml_dlatch": ("D", "DN"),
+                "cml_dff": ("D", "DN"), "cml_demux12": ("D", "DN"),
+                "cml2cmos_da": ("INP", "INN"), "cml2cmos_sb": ("INP", "INN")}.get(self.kind)
+
+    @property
+    def cmos_in(self) -> str | None:
+        """A CMOS (rail-to-rail, single-ended) data input."""
+        return "A" if self.kind == "cmos2cml" else None
+
+    @property
+    def cmos_out(self) -> bool:
+        """The output is one CMOS pin (``outs[0] == ("OUT",)``), checked against VDD/2."""
+        return self.kind in ("cml2cmos_da", "cml2cmos_sb")
+
+    @property
+    def clock_in(self) -> tuple[str, str] | None:
+        if self.kind in CLKCTL_PINS:
+            return CLKCTL_PINS[self.kind].get("clock")
+        return ("CK", "CKN") if self.kind in ("cml_dlatch", "cml_dff", "cml_div2") else None
+
+    @property
+    def outs(self) -> list[tuple[str, ...]]:
+        """Outputs, each checked against the model's output of the same place: a
+        differential pair, or one CMOS pin (converters to CMOS); the DEMUX has two pairs,
+        Q0 the bit of the rising edge, Q1 of the falling."""
+        if self.cmos_out:
+            return [("OUT",)]
+        if self.kind == "cml_demux12":
+            return [("Q0", "Q0N"), ("Q1", "Q1N")]
+        if self.kind in CLKCTL_PINS:
+            return CLKCTL_PINS[self.kind]["out"]
+        return [("OUTP", "OUTN") if self.kind in ("cml_buf", "cmos2cml") else ("Q", "QN")]
+
+    @property
+    def out(self) -> tuple[str, ...]:
         return self.outs[0]
+
+    @property
+    def out_edge_rising(self) -> bool:
+        """The clock edge the outputs change after (CK->Q delay): rising, but falling
+        for the DEMUX (both outputs change at the falling edge)."""
+        return self.kind != "cml_demux12"
+
+    @property
+    def data_pin(self) -> str | None:
+        """The stimulus pin of the data (the positive one of a pair)."""
+        return self.cmos_in or (self.data_in[0] if self.data_in else None)
 
 
 def cell_of(name: str) -> Cell:
     from ..catalog import by_name
     e = by_name(name)
-    if e.pcell not in KINDS:
+    if e.pcell not in KINDS + CLKCTL + CONVERTERS:
         raise ValueError(f"{name}: not a current-mode cell (pcell {e.pcell}); "
-                         f"functional benches exist for {KINDS}")
-    return Cell(name, e.pcell, e.params["i_tail_ua"] * 1e-6, e.params.get("res", "rppd"))
+                         f"functional benches exist for {KINDS + CLKCTL + CONVERTERS}")
+    i = e.params.get("i_tail_ua")
+    return Cell(name, e.pcell, None if i is None else i * 1e-6, e.params.get("res", "rppd"))
 
 
 def current_mode_cells() -> list[str]:
     from ..catalog import CELLS
-    return [e.name for e in CELLS if e.pcell in KINDS]
+    return [e.name for e in CELLS if e.pcell in KINDS + CLKCTL + CONVERTERS]
 
 
 @lru_cache(maxsize=None)
@@ -167,7 +226,12 @@ def op_swings(report: Path = OP_REPORT) -> list[tuple[str, str, float]]:
 def swing_min(cell: Cell, corner: str) -> tuple[float, str]:
     """Required single-ended swing at `corner` and where it comes from: the worst DC
     swing the sizing's own benches give for the cell's resistor family at that corner
-    (every variant and state of reports/op_point.md), less SETTLE_ALLOW."""
+    (every variant and state of reports/op_point.md), less SETTLE_ALLOW.  A CMOS output
+    is checked as V(OUT) - VDD/2: it must come within CMOS_RAIL_FRAC of VDD of its rail."""
+    if cell.cmos_out:
+        vdd = ng.CORNERS[corner].vdd
+        return (vdd * (0.5 - CMOS_RAIL_FRAC),
+                f"CMOS output within {CMOS_RAIL_FRAC:.0%} of VDD ({vdd:g} V) of its rail")
     rows = op_swings()
     mine = [s for v, c, s in rows if v.endswith(f" {cell.res}") and c == corner]
     if not mine:
@@ -209,14 +273,14 @@ CTL_SETTLE_BITS = 3
 
 
 def _controlled(kind: str, T: float, t0: float, n: int) -> Stimulus:
-    """Two-pair cells (selector, phase shifter, bit rotator): every data input a PRBS
-    (one bit per period), the control low for the first n/2 sampled bits and high for
-    the last n/2 (a DC input, switched once; CTL_SETTLE_BITS bits after the switch are
-    not sampled).  Samples late in every bit."""
+    """Cells with DC controls (selector, phase shifter, bit rotator): every data input a
+    PRBS (one bit per period), the control low for the first n/2 sampled bits and high
+    for the last n/2 (a DC input, switched once; CTL_SETTLE_BITS bits after the switch
+    are not sampled).  Samples late in every bit."""
     half = n // 2
     nb = 2 * half + CTL_SETTLE_BITS
     st = Stimulus(T, t0 + (nb + 0.5) * T)
-    pins = PINS[kind]
+    pins = CLKCTL_PINS[kind]
     for k, (p, _n) in enumerate(pins["data"]):
         bits = prbs(nb, seed=0x5A + 0x21 * k)
         st.events[p] = [(0.0, 1 - bits[0])] + [(t0 + j * T, b) for j, b in enumerate(bits)]
@@ -232,12 +296,13 @@ def _controlled(kind: str, T: float, t0: float, n: int) -> Stimulus:
 def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulus:
     T = float(period)
     t0 = T                                  # first edge after one period of settling
-    if PINS[kind].get("ctl"):
+    if CLKCTL_PINS.get(kind, {}).get("ctl"):
         return _controlled(kind, T, t0, n)
     st = Stimulus(T, t0 + (n + 0.5) * T)
-    if kind == "cml_buf" or PINS[kind].get("biases"):
+    if kind in ("cml_buf", "cml_replica_bias") + CONVERTERS:
         bits = prbs(n)
-        st.events["INP"] = [(0.0, 1 - bits[0])] + [(t0 + k * T, b) for k, b in enumerate(bits)]
+        pin = "A" if kind == "cmos2cml" else "INP"
+        st.events[pin] = [(0.0, 1 - bits[0])] + [(t0 + k * T, b) for k, b in enumerate(bits)]
         st.samples = [t0 + (k + 0.9) * T for k in range(n)]
         return st
     st.events["CK"] = [(0.0, 0)]
@@ -248,7 +313,7 @@ def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulu
     st.samples = [t0 + (k + 0.5) * T - 0.05 * T for k in range(n)] + \
                  [t0 + (k + 1) * T - 0.05 * T for k in range(n)]
     st.samples.sort()
-    if kind in ("cml_dlatch", "cml_dff"):
+    if kind in ("cml_dlatch", "cml_dff", "cml_demux12"):
         # D changes twice a cycle, early in the CK-high and early in the CK-low phase,
         # so both the transparent and the holding phase see data moving
         bits = prbs(2 * n + 1, seed=0x33)
@@ -272,30 +337,43 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
     L = ["`timescale 1ps/1ps", "module tb;"]
     regs = list(st.events)
     L += [f"  reg {r} = 0;" for r in regs]
-    outs = [n for pair in cell.outs for n in pair]
+    # a single (CMOS) output gets its complement as a second wire, for the check
+    pairs = [pr if len(pr) == 2 else (pr[0], f"{pr[0]}_n") for pr in cell.outs]
+    outs = [p for pair in pairs for p in pair]
     L.append(f"  wire {', '.join(outs)};")
-    # complementary inputs: the negative pin gets the inverse of the positive one
-    conn = [f".{p}({p}), .{n}(~{p})" for p, n in
-            cell.data_ins + ([cell.clock_in] if cell.clock_in else []) + cell.controls]
-    conn += [f".{p}({p}), .{n}({n})" for p, n in cell.outs]
-    biased = PINS[k].get("biases")
-    if biased:
+    pins = {"cml_buf": ".INP(INP), .INN(~INP), .OUTP(OUTP), .OUTN(OUTN)",
+            "cml_dlatch": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
+            "cml_dff": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
+            "cml_div2": ".CK(CK), .CKN(~CK), .Q(Q), .QN(QN)",
+            "cml_demux12": ".D(D), .DN(~D), .CK(CK), .CKN(~CK), .Q0(Q0), .Q0N(Q0N), "
+                           ".Q1(Q1), .Q1N(Q1N)",
+            "cmos2cml": ".A(A), .OUTP(OUTP), .OUTN(OUTN)",
+            "cml2cmos_da": ".INP(INP), .INN(~INP), .OUT(OUT)",
+            "cml2cmos_sb": ".INP(INP), .INN(~INP), .OUT(OUT)"}.get(k)
+    if cell.biases:
         # the bias cell's model, and the biased buffer's gated by its VB
         (p, n), = cell.data_ins
         (op, on), = cell.outs
         L += ["  wire vb, q0, qn0;", "  cml_replica_bias dut (.VREF(1'b1), .VB(vb));",
-              f"  {biased} load (.INP({p}), .INN(~{p}), .OUTP(q0), .OUTN(qn0));",
+              f"  {cell.biases} load (.INP({p}), .INN(~{p}), .OUTP(q0), .OUTN(qn0));",
               f"  assign {op} = vb === 1'b1 ? q0 : 1'bx;",
               f"  assign {on} = vb === 1'b1 ? qn0 : 1'bx;"]
     else:
-        L.append(f"  {k} dut ({', '.join(conn)});")
+        if pins is None:
+            # clock-control cells: complementary inputs, the negative pin the inverse
+            conn = [f".{p}({p}), .{n}(~{p})" for p, n in
+                    cell.data_ins + ([cell.clock_in] if cell.clock_in else []) + cell.controls]
+            conn += [f".{p}({p}), .{n}({n})" for p, n in cell.outs]
+            pins = ", ".join(conn)
+        L.append(f"  {k} dut ({pins});")
+    L += [f"  assign {n} = ~{p};" for p, n in pairs if n == f"{p}_n"]
     # time-ordered actions: (time, order, statement)
     acts = []
     for pin, evs in st.events.items():
         for t, b in evs:
             acts.append((t, 1, f"{pin} = {b};"))
-    fmt = " ".join(["%b %b"] * len(cell.outs))
     for i, t in enumerate(st.samples):
+        fmt = " ".join(["%b"] * len(outs))
         acts.append((t, 0, f'$display("S %0d {fmt}", {i}, {", ".join(outs)});'))
     acts.sort()
     L.append("  initial begin")
@@ -312,15 +390,21 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
     return "\n".join(L) + "\n"
 
 
-def expected_all(cell: Cell, st: Stimulus, work: Path) -> list[list[int | None]]:
-    """Per output pair of the cell (Cell.outs), its Q at every sample from the Verilog
+def expected(cell: Cell, st: Stimulus, work: Path) -> list[int | None]:
+    """Q (the first output) at every sample from the Verilog model (None where the
+    model gives x)."""
+    return expected_outputs(cell, st, work)[0]
+
+
+def expected_outputs(cell: Cell, st: Stimulus, work: Path) -> list[list[int | None]]:
+    """Per output of :attr:`Cell.outs`, its value at every sample from the Verilog
     model (None where the model gives x)."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise ModelError("iverilog/vvp not on PATH")
     work.mkdir(parents=True, exist_ok=True)
     tb = work / "model_tb.v"
     tb.write_text(_model_bench(cell, st))
-    srcs = [VERILOG / f"{m}.v" for m in KINDS]
+    srcs = [VERILOG / f"{m}.v" for m in KINDS + CLKCTL + CONVERTERS]
     vvp = work / "model_tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), *map(str, srcs)],
                        capture_output=True, text=True)
@@ -332,21 +416,13 @@ def expected_all(cell: Cell, st: Stimulus, work: Path) -> list[list[int | None]]
     for ln in r.stdout.splitlines():
         f = ln.split()
         if len(f) == 2 + 2 * n_out and f[0] == "S":
-            vals = []
-            for j in range(n_out):
-                q, qn = f[2 + 2 * j], f[3 + 2 * j]
-                vals.append(int(q) if q in "01" and qn in "01" and q != qn else None)
-            got[int(f[1])] = vals
+            pairs = zip(f[2::2], f[3::2])
+            got[int(f[1])] = [int(q) if q in "01" and qn in "01" and q != qn else None
+                              for q, qn in pairs]
     if "END" not in r.stdout or len(got) != len(st.samples):
         raise ModelError(f"model bench {tb} gave {len(got)} of {len(st.samples)} samples:\n"
                          + r.stdout[-2000:] + r.stderr[-2000:])
-    return [[got[i][j] for i in range(len(st.samples))] for j in range(n_out)]
-
-
-def expected(cell: Cell, st: Stimulus, work: Path) -> list[int | None]:
-    """Q of the cell's first output pair at every sample from the Verilog model (None
-    where the model gives x)."""
-    return expected_all(cell, st, work)[0]
+    return [[got[i][k] for i in range(len(st.samples))] for k in range(n_out)]
 
 
 # --- netlists ----------------------------------------------------------------------------------
@@ -402,7 +478,8 @@ def _ports(netlist: Path, name: str) -> list[str]:
 
 
 # --- the transient bench -----------------------------------------------------------------------
-def _pwl(evs: list[tuple[float, int]], hi: float, lo: float, inv: bool = False) -> str:
+def _pwl(evs: list[tuple[float, int]], hi: float, lo: float, inv: bool = False,
+         ramp: float = RAMP_PS) -> str:
     pts, v = [], None
     for t, b in evs:
         b = 1 - b if inv else b
@@ -410,7 +487,7 @@ def _pwl(evs: list[tuple[float, int]], hi: float, lo: float, inv: bool = False) 
         if v is None:
             pts.append((0.0, val))
         elif val != v:
-            pts += [(t, v), (t + RAMP_PS, val)]
+            pts += [(t, v), (t + ramp, val)]
         v = val
     return "PWL(" + " ".join(f"{t:g}p {x:.6g}" for t, x in pts) + ")"
 
@@ -422,10 +499,10 @@ def bias_lines(sz) -> list[str]:
         [dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip()]
 
 
-def _sfx(j: int) -> str:
-    """Node-name suffix of the j-th data input / output pair of a bench ('' for the
-    first, so one-pair benches keep their node names)."""
-    return "" if j == 0 else str(j)
+def cmos_inv(name: str, inp: str, out: str, vdd: str = "vdd") -> list[str]:
+    """A schematic CMOS inverter of CMOS_INV sizes (kit lv devices)."""
+    return [f"X{name}N {out} {inp} 0 0 sg13_lv_nmos w={CMOS_INV['wn']}u l=0.13u ng=1",
+            f"X{name}P {out} {inp} {vdd} {vdd} sg13_lv_pmos w={CMOS_INV['wp']}u l=0.13u ng=1"]
 
 
 def clock_source(events: list[tuple[float, int]], corner: ng.Corner, v_clk: float):
@@ -444,10 +521,9 @@ def clock_source(events: list[tuple[float, int]], corner: ng.Corner, v_clk: floa
 
 def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str:
     sz = sizes(DRIVER_I_TAIL, "rppd")
-    dsz = sizes(cell.i_tail, cell.res)
+    dsz = sizes(cell.i_tail, cell.res) if cell.i_tail is not None else None
     vdd = corner.vdd
     hi, lo = vdd, vdd - sz.v_sw          # ideal driver-input levels (data levels)
-    v_clk = dsz.v_clk_high - dsz.v_clk_low
     L = [ng.header(f"{cell.name} functional bench, {netlist.name}", corner).rstrip(),
          f".include {netlist}",
          f"VDD vdd 0 {vdd:g}",
@@ -455,16 +531,15 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
     L += bias_lines(sz)
     conn = {"VDD": "vddc", "VSS": "0", "VB": "nbias"}
     drivers = []
-    biased = PINS[cell.kind].get("biases")
-    if biased:
+    if cell.biases:
         # the cell drives its own VB node; VREF = VDD - V_sw (ideal)
         conn["VB"], conn["VREF"] = "vbr", "vref"
         L.append(f"VREF vref 0 {vdd - dsz.v_sw:g}")
     for j, (p, n) in enumerate(cell.data_ins):
-        ev, sfx = st.events[p], _sfx(j)
+        ev, sfx = st.events[p], out_suffix(j)
         L += [f"VDI_P{sfx} dip{sfx} 0 {_pwl(ev, hi, lo)}",
               f"VDI_N{sfx} din{sfx} 0 {_pwl(ev, hi, lo, inv=True)}"]
-        drivers.append(buffer_net(sz, "DD" if j == 0 else f"DD{j}", f"dip{sfx}", f"din{sfx}",
+        drivers.append(buffer_net(sz, f"DD{sfx}", f"dip{sfx}", f"din{sfx}",
                                   f"dutp_in{sfx}", f"dutn_in{sfx}"))
         conn[p], conn[n] = f"dutp_in{sfx}", f"dutn_in{sfx}"
     for p, n in cell.controls:
@@ -473,31 +548,43 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         L += [f"VCT_{p} ct_{p.lower()} 0 {_pwl(ev, vdd, 0.0)}",
               f"VCT_{n} ct_{n.lower()} 0 {_pwl(ev, vdd, 0.0, inv=True)}"]
         conn[p], conn[n] = f"ct_{p.lower()}", f"ct_{n.lower()}"
+    if cell.cmos_in:
+        # CMOS input: an ideal 0/VDD ramp through two schematic inverters
+        L.append(f"VDA a_src 0 {_pwl(st.events[cell.cmos_in], vdd, 0.0)}")
+        L += cmos_inv("DA1", "a_src", "a_mid") + cmos_inv("DA2", "a_mid", "dut_a")
+        conn[cell.cmos_in] = "dut_a"
     if cell.clock_in:
-        lines, drv = clock_source(st.events["CK"], corner, v_clk)
+        lines, drv = clock_source(st.events["CK"], corner, dsz.v_clk_high - dsz.v_clk_low)
         L += lines
         drivers.append(drv)
         conn["CK"], conn["CKN"] = "dut_ck", "dut_ckn"
-    if biased:
+    if cell.biases:
         # the biased buffer between driver and receiver: the catalogue's buffer of the
         # cell's tail current, its hand CDL (cml_buf_<I>u) with VB on the cell's VB
         (p, n), = cell.data_ins
         (op, on), = cell.outs
-        bname = f"{biased}_{round(cell.i_tail * 1e6)}u"
+        bname = f"{cell.biases}_{round(cell.i_tail * 1e6)}u"
         bnet = schematic_netlist(bname)
         bconn = {"VDD": "vddc", "VSS": "0", "VB": "vbr", "INP": conn[p], "INN": conn[n],
                  "OUTP": "outp", "OUTN": "outn"}
         L += [f".include {bnet}",
               f"XBZ {' '.join(bconn[q] for q in _ports(bnet, bname))} {bname}"]
-        conn[p] = conn[n] = conn[op] = conn[on] = None
-    for j, (op, on) in enumerate(cell.outs):
-        sfx = _sfx(j)
-        if biased:
-            drivers.append(buffer_net(sz, "RX", "outp", "outn", "rxp", "rxn"))
+        conn[p] = conn[n] = None
+        drivers.append(buffer_net(sz, "RX", "outp", "outn", "rxp", "rxn"))
+    for k, pins in enumerate(cell.outs):
+        sfx = out_suffix(k)
+        if cell.biases:
+            conn[pins[0]] = conn[pins[1]] = None
             continue
+        if cell.cmos_out:
+            # CMOS output: loaded by one schematic inverter
+            conn[pins[0]] = f"outp{sfx}"
+            L += cmos_inv(f"RX{sfx}", f"outp{sfx}", f"rx{sfx}")
+            continue
+        op, on = pins
         conn[op], conn[on] = f"outp{sfx}", f"outn{sfx}"
-        drivers.append(buffer_net(sz, "RX" if j == 0 else f"RX{j}", f"outp{sfx}",
-                                  f"outn{sfx}", f"rxp{sfx}", f"rxn{sfx}"))
+        drivers.append(buffer_net(sz, f"RX{sfx}", f"outp{sfx}", f"outn{sfx}", f"rxp{sfx}",
+                                  f"rxn{sfx}"))
     for d in drivers:
         L.append(dev_netlist(d).rstrip())
     ports = _ports(netlist, cell.name)
@@ -509,16 +596,24 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         q = st.init_q
         L.append(f".ic v(outp)={vdd - (0 if q else dsz.v_sw):.4g} "
                  f"v(outn)={vdd - (dsz.v_sw if q else 0):.4g}")
-    vecs = ["v(outp)", "v(outn)", "i(vdut)"]
-    vecs += [f"v(out{x}{_sfx(j)})" for j in range(1, len(cell.outs)) for x in "pn"]
+    vecs = [f"v({p}{out_suffix(k)})" for k in range(len(cell.outs))
+            for p in (("outp",) if cell.cmos_out else ("outp", "outn"))]
+    vecs.append("i(vdut)")
     if cell.data_in:
         vecs += ["v(dutp_in)", "v(dutn_in)"]
+    if cell.cmos_in:
+        vecs += ["v(dut_a)"]
     if cell.clock_in:
         vecs += ["v(dut_ck)", "v(dut_ckn)"]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "option numdgt=8", f"tran {TSTEP_PS:g}p {st.t_end:g}p",
           "wrdata tran.dat " + " ".join(vecs), ".endc", ".end"]
     return "\n".join(L) + "\n"
+
+
+def out_suffix(k: int) -> str:
+    """Bench node suffix of output k (outp, outn; outp1, outn1; ...)."""
+    return "" if k == 0 else str(k)
 
 
 def _crossings(t, y, rising=None):
@@ -544,7 +639,7 @@ class Result:
     delay_ps: float = math.nan           # CK->Q (clocked) or IN->OUT (buffer), mean
     i_supply_ma: float = math.nan        # mean cell supply current
     samples: int = 0
-    mismatches: list = field(default_factory=list)   # (t ps, want, V(Q)-V(QN)) wrong sign
+    mismatches: list = field(default_factory=list)   # ("[output ]t=ps", want, V(Q)-V(QN)) wrong sign
     low_swing: list = field(default_factory=list)    # right sign, below the swing
     logic_ok: bool = False       # every sample has the model's sign (buffer: DC gain/offset)
     swing_ok: bool = False       # every sample reaches the required swing
@@ -619,7 +714,7 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
     st = stimulus(c.kind, period, n)
     req, req_src = swing_min(c, corner)
     res = Result(cell, corner, str(netlist), False, "", swing_req=req)
-    exps = expected_all(c, st, BUILD / "sim" / "functional" / f"{cell}_{tag}_{corner}")
+    exps = expected_outputs(c, st, BUILD / "sim" / "functional" / f"{cell}_{tag}_{corner}")
     try:
         d = run_tran(c, netlist, corner, st, tag)
     except ng.NgspiceError as exc:
@@ -627,36 +722,44 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
         res.seconds = time.monotonic() - t0
         return res
     t = d["time"] * 1e12
-    vd = d["v(outp)"] - d["v(outn)"]
+    multi = len(c.outs) > 1
+    vdd = ng.CORNERS[corner].vdd
+
+    def out_diff(k: int):
+        """Output k as a signed difference: differential, or a CMOS pin against VDD/2."""
+        sfx = out_suffix(k)
+        return d[f"v(outp{sfx})"] - (vdd / 2 if c.cmos_out else d[f"v(outn{sfx})"])
     checked, mism, low, swings = 0, [], [], []
-    # every output pair against its model output (the first pair is V(Q) - V(QN))
-    for j, exp in enumerate(exps):
-        sfx = _sfx(j)
-        vdj = d[f"v(outp{sfx})"] - d[f"v(outn{sfx})"]
+    for k, exp in enumerate(exps):
+        vd = out_diff(k)
+        name = c.outs[k][0]
         for ts, q in zip(st.samples, exp):
             if q is None:
                 continue
-            v = float(np.interp(ts, t, vdj))
+            v = float(np.interp(ts, t, vd))
             checked += 1
             swings.append(abs(v))
+            where = f"{name} t={round(ts)}" if multi else f"t={round(ts)}"
             if (v > 0) != bool(q):
-                mism.append((round(ts), q, round(v, 4)))
+                mism.append((where, q, round(v, 4)))
             elif abs(v) < req:
-                low.append((round(ts), q, round(v, 4)))
+                low.append((where, q, round(v, 4)))
     n_samples = len(st.samples) * len(exps)
     res.samples, res.mismatches, res.low_swing = checked, mism, low
     res.logic_ok = checked >= n_samples // 2 and not mism
     res.swing_min = min(swings) if swings else math.nan
     res.i_supply_ma = float(-np.mean(d["i(vdut)"]) * 1e3)
     # delay: input edge (differential zero crossing at the cell's pins) to the next
-    # output crossing within half a period
+    # crossing of the first output within half a period
     if c.clock_in:
-        tin = _crossings(t, d["v(dut_ck)"] - d["v(dut_ckn)"], rising=True)
+        tin = _crossings(t, d["v(dut_ck)"] - d["v(dut_ckn)"], rising=c.out_edge_rising)
+    elif c.cmos_in:
+        tin = _crossings(t, d["v(dut_a)"] - vdd / 2)
     else:
         tin = _crossings(t, d["v(dutp_in)"] - d["v(dutn_in)"])
     if st.delay_window:
         tin = tin[(tin > st.delay_window[0]) & (tin < st.delay_window[1])]
-    tout = _crossings(t, vd)
+    tout = _crossings(t, out_diff(0))
     dl = []
     for ti in tin:
         nxt = tout[(tout > ti) & (tout < ti + period / 2)]
@@ -668,7 +771,7 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
         fails.append(f"only {checked} of {n_samples} samples defined by the model")
     if mism:
         fails.append(f"{len(mism)} of {checked} samples differ from the model (first: "
-                     f"t={mism[0][0]} ps want Q={mism[0][1]} got V(Q)-V(QN)={mism[0][2]} V)")
+                     f"{mism[0][0]} ps want Q={mism[0][1]} got V(Q)-V(QN)={mism[0][2]} V)")
     if low:
         fails.append(f"{len(low)} of {checked} samples below the required swing "
                      f"{req:.3f} V (smallest {min(abs(x[2]) for x in low):.3f} V)")

@@ -1,9 +1,10 @@
 """Run the kit DRC or LVS over every built cell, in parallel, with a progress line per
 cell and a summary table.  Exit status 1 when any cell fails.
 
-    python -m fascil.verify drc [--jobs N] [--build build] [NAME ...]
+    python -m fascil.verify drc [--jobs N] [--build build] [--batch] [NAME ...]
     python -m fascil.verify lvs [--jobs N] [--build build] [NAME ...]
     python -m fascil.verify array [--build build]     # (re)build the abutment array
+    python -m fascil.verify kitstats [--build build]  # kit runs of the last make test
 
 Targets: every catalogue cell whose GDS is in <build>/gds, the abutment array
 (<build>/gds/fascil_abut.gds, DRC only) and the driver self-test case
@@ -21,7 +22,7 @@ from pathlib import Path
 
 from ..catalog import CELLS, ROOT, TAP_CELL
 from .arrays import between_taps, build_array
-from .drc import run_drc
+from .drc import Member, run_drc, run_drc_batch
 from .lvs import run_lvs
 
 ARRAY = "fascil_abut"
@@ -67,9 +68,10 @@ def make_array(build: Path) -> list[Path]:
     """The abutment array, and every tapless cell between tap cells."""
     gds = build / "gds"
     files = [gds / f"{e.name}.gds" for e in CELLS
-             if e.in_arrays and not e.tapless and e.name != TAP_CELL]
+             if e.in_arrays and not e.tapless and not e.mixed and e.name != TAP_CELL]
     loose = [gds / f"{e.name}.gds" for e in CELLS if e.in_arrays and e.tapless]
-    missing = [str(f) for f in files + loose if not f.is_file()]
+    mixed = [gds / f"{e.name}.gds" for e in CELLS if e.in_arrays and e.mixed]
+    missing = [str(f) for f in files + loose + mixed if not f.is_file()]
     if missing:
         raise SystemExit(f"build the cells first (make cells); missing: {missing}")
     tap = gds / f"{TAP_CELL}.gds"
@@ -80,7 +82,8 @@ def make_array(build: Path) -> list[Path]:
                          flat_name=e.name)
     for old in gds.glob(f"{ARRAY}*.gds"):
         old.unlink()
-    return build_array(files, gds / f"{ARRAY}.gds", ARRAY, tapless=loose, tap=tap)
+    return build_array(files, gds / f"{ARRAY}.gds", ARRAY, tapless=loose, tap=tap,
+                       mixed=mixed)
 
 
 def _table(rows: list[tuple[str, str, str]], head: tuple[str, str, str]) -> str:
@@ -91,14 +94,45 @@ def _table(rows: list[tuple[str, str, str]], head: tuple[str, str, str]) -> str:
     return "\n".join(lines)
 
 
+def kitstats(log: Path) -> str:
+    """Number, wall and CPU seconds of the kit runs logged in ``log`` (_kit.run_kit)."""
+    import json
+    rows: dict[str, list[float]] = {}
+    if log.is_file():
+        for ln in log.read_text().splitlines():
+            if ln.strip():
+                d = json.loads(ln)
+                r = rows.setdefault(d["kind"], [0, 0.0, 0.0])
+                r[0] += 1
+                r[1] += d["wall"]
+                r[2] += d["cpu"]
+    if not rows:
+        return f"kit runs: none logged in {log}"
+    lines = [f"kit runs ({log}):"]
+    for kind, (n, wall, cpu) in sorted(rows.items()):
+        lines.append(f"  {kind}: {n:.0f} runs, CPU {cpu:.0f} s, wall {wall:.0f} s summed")
+    return "\n".join(lines)
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m fascil.verify")
-    ap.add_argument("what", choices=("drc", "lvs", "array"))
+    ap.add_argument("what", choices=("drc", "lvs", "array", "kitstats"))
     ap.add_argument("names", nargs="*")
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2) // 2))
     ap.add_argument("--build", type=Path, default=ROOT / "build")
-    a = ap.parse_args(argv)
+    ap.add_argument("--batch", action="store_true",
+                    help="drc: every cell in one kit run, each judged on its own box "
+                         "(fascil.verify.drc.run_drc_batch; one deck set-up instead of one "
+                         "per cell)")
+    a = ap.parse_intermixed_args(argv)
+    if a.batch and a.what != "drc":
+        ap.error("--batch goes with drc only")
     build = a.build.resolve()
+    if a.what == "kitstats":
+        from ._kit import kit_log
+        os.environ.setdefault("FASCIL_BUILD", str(build))
+        print(kitstats(kit_log()))
+        return 0
     if a.what == "array":
         for f in make_array(build):
             print(f"wrote {f}")
@@ -111,9 +145,16 @@ def main(argv: list[str] | None = None) -> int:
         raise SystemExit(f"nothing to check in {build}: run `make cells` first")
     rows, failed = {}, 0
     t0 = time.monotonic()
+    batched = {}
+    if a.batch:
+        print(f"DRC: {len(todo)} cell(s) in one batch run (minutes)", flush=True)
+        batched = run_drc_batch([Member(tg.name, *tg.drc()) for tg in todo],
+                                run_dir=build / "drc" / "_batch")
 
     def job(tg: Target):
         rd = build / a.what / tg.name
+        if batched:
+            return batched[tg.name]
         if a.what == "drc":
             g, top = tg.drc()
             return run_drc(g, run_dir=rd, topcell=top)

@@ -3,19 +3,28 @@
 `timescale 1ps/1ps
 module tb;
   reg d = 0, ck = 0;
-  wire bp, bn, lq, lqn, fq, fqn, vq, vqn;
+  wire bp, bn, lq, lqn, fq, fqn, vq, vqn, cp, cn, oa, ob, ox;
   integer checks = 0, fails = 0;
   cml_buf    ub (.INP(d), .INN(~d), .OUTP(bp), .OUTN(bn));
   cml_dlatch ul (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q(lq), .QN(lqn));
   cml_dff    uf (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q(fq), .QN(fqn));
   cml_div2   uv (.CK(ck), .CKN(~ck), .Q(vq), .QN(vqn));
+  wire x0, x0n, x1, x1n;
+  cml_demux12 ux (.D(d), .DN(~d), .CK(ck), .CKN(~ck), .Q0(x0), .Q0N(x0n), .Q1(x1), .Q1N(x1n));
+  reg [15:0] pat = 16'b1011_0010_0111_0100;
+  reg p0, p1;
+  integer k;
+  cmos2cml    uc (.A(d), .OUTP(cp), .OUTN(cn));
+  cml2cmos_da ua (.INP(d), .INN(~d), .OUT(oa));
+  cml2cmos_sb us (.INP(d), .INN(~d), .OUT(ob));
+  cml2cmos_da un (.INP(d), .INN(d), .OUT(ox));  // not complementary: undefined
   // clock control (issue 9): I/Q divider, selector, phase shifter, bit rotator
   reg a = 0, b = 0, s = 0;
   wire iq, iqn, im, imn, so, son, po, pon, xo, xon;
   cml_div2_iq ui (.CK(ck), .CKN(~ck), .Q(iq), .QN(iqn), .QM(im), .QMN(imn));
-  cml_sel    us (.A(a), .AN(~a), .B(b), .BN(~b), .S(s), .SN(~s), .OUTP(so), .OUTN(son));
+  cml_sel    usel (.A(a), .AN(~a), .B(b), .BN(~b), .S(s), .SN(~s), .OUTP(so), .OUTN(son));
   cml_phase  up (.D0(a), .D0N(~a), .D90(b), .D90N(~b), .P90(s), .P90N(~s), .OUTP(po), .OUTN(pon));
-  cml_xor    ux (.D(a), .DN(~a), .INV(s), .INVN(~s), .OUTP(xo), .OUTN(xon));
+  cml_xor    uxr (.D(a), .DN(~a), .INV(s), .INVN(~s), .OUTP(xo), .OUTN(xon));
   reg prev_iq, prev_im;
   integer ia, ib, is;
   task check(input cond, input [8*40-1:0] what);
@@ -29,7 +38,11 @@ module tb;
     release uv.ff.master.Q; release uv.ff.slave.Q;
     release ui.master.Q; release ui.slave.Q;
     ck = 1; #1 ck = 0; #1 check(fq === 0, "dff takes D=0 at a first edge");
-    #10 d = 1; #1 check(bp === 1 && bn === 0, "buf follows");
+    #10 check(cp === 0 && cn === 1 && oa === 0 && ob === 0, "converters follow D=0");
+    check(ox === 1'bx, "cml2cmos: equal inputs give x");
+    d = 1; #1 check(bp === 1 && bn === 0, "buf follows");
+    check(cp === 1 && cn === 0, "cmos2cml follows A");
+    check(oa === 1 && ob === 1, "cml2cmos_da/sb follow INP");
     ck = 1; #1 check(lq === 1, "latch transparent on CK high");
     d = 0; #1 check(lq === 0, "latch follows D while CK high");
     ck = 0; #1 d = 1; #1 check(lq === 0, "latch holds on CK low");
@@ -43,6 +56,16 @@ module tb;
       ck = 1; #1 check(vq === ~prev_vq, "div2 toggles at each rising edge");
       ck = 0; #1 check(vq === ~prev_vq, "div2 holds at the falling edge");
       check(vqn === ~vq, "div2 QN is the complement");
+    end
+    // demux: rising edges take the even bits, falling edges the odd ones; both
+    // outputs change at the falling edge only
+    for (k = 0; k < 8; k = k + 1) begin
+      p0 = x0; p1 = x1;
+      d = pat[2*k]; #1 ck = 1; #1 check(x0 === p0 && x1 === p1, "demux holds at the rising edge");
+      d = pat[2*k+1]; #1 check(x0 === p0 && x1 === p1, "demux holds while CK is high");
+      ck = 0; #1 check(x0 === pat[2*k] && x1 === pat[2*k+1], "demux Q0/Q1 = even/odd bit");
+      check(x0n === ~x0 && x1n === ~x1, "demux QN are the complements");
+      d = ~d; #1 check(x0 === pat[2*k] && x1 === pat[2*k+1], "demux holds while CK is low");
     end
     // I/Q divider: Q toggles at rising edges, QM at falling edges, QM = ~Q after a
     // falling edge and QM = Q after a rising edge (Q lags QM by half an input period)
@@ -63,7 +86,7 @@ module tb;
           check(po === (s ? b : a) && pon === ~po, "phase: OUT = P90 ? D90 : D0");
           check(xo === (a ^ s) && xon === ~xo, "xor: OUT = D ^ INV");
         end
-    s = 1; #1 force us.SN = 1; #1 check(so === 1'bx, "sel: S = SN gives x"); release us.SN;
+    s = 1; #1 force usel.SN = 1; #1 check(so === 1'bx, "sel: S = SN gives x"); release usel.SN;
     $display("DONE %0d checks %0d fails", checks, fails);
     $finish;
   end
