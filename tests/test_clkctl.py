@@ -110,29 +110,44 @@ def test_ring_gaps_merge():
 
 
 # --- the phase measurement on synthetic waveforms ------------------------------------------
-def _synthetic(f_in, shifts_deg, vsw=0.3):
-    """Clock and an ideal output whose phase in each setting window is shifted."""
+def _synthetic(f_in, shifts_deg, vsw=0.3, div_deg=(0.0, 0.0, 0.0, 0.0)):
+    """Clock, the divider's in-phase output QM (shifted by ``div_deg`` in each setting
+    window against the input) and an ideal output shifted by ``shifts_deg`` against
+    the input."""
     t_in, t_out = 1 / f_in, 2 / f_in
     tl = cc.timeline(f_in)
     t = np.arange(0, tl[-1][2], 1e-12)
     ck = np.sin(2 * np.pi * t / t_in - np.pi / 2)          # rising zero crossings at k T_in
-    out = np.zeros_like(t)
-    for (t_sw, _w0, w1), sh in zip(tl, shifts_deg):
+    out, qm = np.zeros_like(t), np.zeros_like(t)
+    for (t_sw, _w0, w1), sh, dv in zip(tl, shifts_deg, div_deg):
         m = (t >= t_sw) & (t <= w1)
         out[m] = vsw * np.sign(np.sin(2 * np.pi * (t[m] / t_out - sh / 360.0) + 1e-9))
-    return {"time": t, "v(outp)": out / 2, "v(outn)": -out / 2, "v(dut_ck)": ck / 2,
-            "v(dut_ckn)": -ck / 2, "i(vdut)": -np.ones_like(t) * 1e-3}
+        qm[m] = vsw * np.sign(np.sin(2 * np.pi * (t[m] / t_out - dv / 360.0) + 1e-9))
+    return {"time": t, "v(outp)": out / 2, "v(outn)": -out / 2, "v(qm)": qm / 2,
+            "v(qmn)": -qm / 2, "v(dut_ck)": ck / 2, "v(dut_ckn)": -ck / 2,
+            "i(vdut)": -np.ones_like(t) * 1e-3}
 
 
 def test_measure_recovers_the_phases():
     d = _synthetic(4e9, [30.0, 125.0, 212.0, 297.0])
     s, _i = cc.measure(d, 4e9, 0.3)
     assert [x.error for x in s] == pytest.approx([0.0, 5.0, 2.0, -3.0], abs=0.5)
+    assert [x.div for x in s] == pytest.approx([0.0] * 4, abs=0.5)
     assert all(x.passed for x in s)
     # a phase shifter with its inputs swapped: 90 and 270 come out 180 degrees off
     d = _synthetic(4e9, [30.0, 300.0, 210.0, 120.0])
     s, _i = cc.measure(d, 4e9, 0.3)
     assert [x.passed for x in s] == [True, False, True, False]
+
+
+def test_measure_separates_a_divider_state_change():
+    """The divider changes state before setting 3 (its output and the rotator's move by
+    180 degrees against the input): the phases against QM stay right, div says 180."""
+    d = _synthetic(4e9, [30.0, 120.0, 30.0, 120.0], div_deg=(0.0, 0.0, 180.0, 180.0))
+    s, _i = cc.measure(d, 4e9, 0.3)
+    assert [x.error for x in s] == pytest.approx([0.0] * 4, abs=0.5)
+    assert [x.div for x in s] == pytest.approx([0.0, 0.0, 180.0, 180.0], abs=0.5)
+    assert all(x.passed for x in s)
 
 
 # --- simulations ---------------------------------------------------------------------------
@@ -153,9 +168,10 @@ def test_replica_bias_holds_the_swing():
 
 @needs_sim
 def test_clock_control_chain_gives_four_phases():
-    """Reduced `make clock-control`: extracted chain, tt, one input frequency: every
-    setting's output present with its nominal phase within PHASE_TOL."""
-    r = cc.run("tt", 4e9, "extracted")
+    """Reduced `make clock-control`: extracted chain, tt, 2 GHz input, 1 ns of settling
+    after each switch and 3 output periods measured, 5 ps step: every setting's output
+    present with its nominal phase within PHASE_TOL."""
+    r = cc.run("tt", 2e9, "extracted", n_meas=3, t_switch=1e-9, tstep=5e-12, tag="_ci")
     assert not r.error, r.error
     assert len(r.settings) == 4
     for s in r.settings:

@@ -25,13 +25,6 @@ CORNERS = ("tt", "ss")
 #: (fascil.sizing.tailfit, docs/sizing.md) and reach the swing at tt and ss.
 KNOWN_LOW_SWING: dict[str, str] = {}
 
-#: the same, for one corner only: (cell, corner) -> reason
-KNOWN_LOW_SWING_AT = {
-    ("cml_div2_iq_1000u", "ss"): (
-        "cml_div2_1000u's latches (the same devices and layout, master outputs as pins): "
-        "extracted at ss both swing about 0.247 V against 0.256 V"),
-}
-
 needs_tools = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("ngspice") is None,
                                  reason="iverilog and ngspice are needed")
 
@@ -48,7 +41,6 @@ def test_every_current_mode_cell_is_covered():
     cml = [e.name for e in ALL if e.pcell.startswith("cml_") or e.mixed]
     assert cml and sorted(cml) == sorted(CELLS)
     assert set(KNOWN_LOW_SWING) <= set(CELLS)
-    assert {c for c, _k in KNOWN_LOW_SWING_AT} <= set(CELLS)
 
 
 @needs_tools
@@ -58,16 +50,15 @@ def test_extracted_cell_matches_model(cell, corner):
     _gds(cell)
     net = catalogue_netlist(cell, "CC", build=BUILD)
     r = fn.check_cell(cell, net, corner, tag="extracted")
-    why = KNOWN_LOW_SWING.get(cell) or KNOWN_LOW_SWING_AT.get((cell, corner))
     record.cell(cell, f"sim_{corner}", r.passed, r.details,
-                known=bool(why) and r.logic_ok and not r.swing_ok)
+                known=cell in KNOWN_LOW_SWING and r.logic_ok and not r.swing_ok)
     assert r.samples >= 8, r.details
     assert r.logic_ok, f"{cell} {corner}: {r.details}"
-    if why:
+    if cell in KNOWN_LOW_SWING:
         assert not r.swing_ok, (f"{cell} {corner} now reaches the swing "
                                 f"({r.swing_min:.3f} V): remove it from KNOWN_LOW_SWING")
         pytest.xfail(f"{cell} {corner}: swing {r.swing_min:.3f} V < {r.swing_req:.3f} V: "
-                     f"{why}")
+                     f"{KNOWN_LOW_SWING[cell]}")
     assert r.swing_ok, f"{cell} {corner}: {r.details}"
     assert r.passed, r.details
 

@@ -36,13 +36,12 @@ Left to right: the replica load pair (k strips each, VDD heads up), row N1 (the
 replica: buffer finger width, 3 gate and 3 drain buses like the buffer's row), row N2
 (OTA pair, MT2, MD, MSU; 1 um fingers), row P (PA, PB, MP, PC in an NWell island
 with its ntap strip).  Nets between rows: VB on the bias track (Metal3 track 4), X on
-Metal3 track 2 and VREF on track 3 (under the rows' gate buses), CS, G1 and G by
-Metal1 jumpers between rows, XO by Metal2 above the rows.  VDD reaches the rail on
+Metal3 track 2 (under the rows' gate buses), VREF by a Metal2 link between the N1 and
+N2 gate buses, CS, G1 and G by Metal1 jumpers between rows, XO by Metal2 from its load
+head to its drain bus.  VDD reaches the rail on
 Metal1 straps through gaps in the ring's top side.
 """
 from __future__ import annotations
-
-import math
 
 from .. import tech as t
 from ..layout import Canvas, snap, snap_up
@@ -52,11 +51,10 @@ from ..primitives.mosrow import M1_BUS_W, M1_STRAP_W, M2_BUS_PITCH, M2_BUS_W, Fi
 from ..template import BIAS_NET, BIAS_Y, H_PITCH, HEIGHT, RAIL_IN
 from ..template.frame import _tap_bar
 from . import cml
-from .cml import (JUMPER_PITCH, HEAD_PAD, _Builder, _close, _fit, _pair, _tail, check_params,
-                  devices, load_top_y)
+from .cml import JUMPER_PITCH, _Builder, _close, _fit, check_params, devices, load_top_y
 
-#: Metal3 tracks (index x 0.42 um) of X and VREF, below the bias track (track 4)
-X_TRACK, VREF_TRACK = 2, 3
+#: Metal3 track (index x 0.42 um) of X, below the bias track (track 4)
+X_TRACK = 2
 #: row N2: finger width (um) and fingers per device
 N2_WF = 1.0
 N2 = {"MD": 2, "MT2": 1, "MSU": 2, "PAIR": 2}
@@ -148,12 +146,15 @@ def cml_replica_bias(i_tail_ua: int = 500, name: str | None = None) -> Canvas:
     # room left of N1 for the XO and X drops (Metal2 verticals)
     x_xo = snap(res_right + 0.8)
     x_x = snap(x_xo + JUMPER_PITCH)
-    x_n1 = snap_up(x_x + JUMPER_PITCH - probe.jumper_x("left"))
+    # (and for N1's VB drop between the X drop and the row: the row's VSS columns go
+    # down on Metal2, no room for a drop between them)
+    x_n1 = snap_up(x_x + 2 * JUMPER_PITCH - probe.jumper_x("left"))
     n1 = b.row(buf.switch.wf, [tail, sw], gate_order=["VREF", BIAS_NET, "VDD"],
                sd_order=["CS", "X", "XO"], x0=x_n1)
-    # VB: tail gate bus to the bias track
-    _m2_to_track(b, BIAS_NET, _gate_xs(n1, BIAS_NET)[0], n1.gate_bus_y[BIAS_NET], BIAS_Y,
-                 via1_at_from=True)
+    # VB: tail gate bus, stretched left of the row, to the bias track
+    x_vb = snap(n1.jumper_x("left"))
+    n1.extend_gate_bus(cv, BIAS_NET, x_vb)
+    _m2_to_track(b, BIAS_NET, x_vb, n1.gate_bus_y[BIAS_NET], BIAS_Y, via1_at_from=True)
     # VDD gate bus: stretched left under the loads to a strap up to the rail
     n1.extend_gate_bus(cv, "VDD", x_vdd_gate)
     _vdd_strap(b, x_vdd_gate, n1.gate_bus_y["VDD"] - M1_BUS_W / 2, M1_STRAP_W)

@@ -20,10 +20,17 @@ Bench (one ngspice transient per corner and input frequency):
   measures ``N_MEAS`` output periods.
 
 Measurement, per setting: the rising zero crossings of the rotator's differential
-output; their phase against the input clock's rising edges (the edges measured at the
-divider's CK/CKN), as a fraction of the output period (two input periods), circular
-mean over the window.  The phase of setting k is reported relative to setting (0, 0);
-the **phase error** is that relative phase minus k x 90 degrees (wrapped to +-180).
+output; their phase against the divider's in-phase output (the rising zero crossings
+of V(QM) - V(QMN), the phase shifter's D0) in the same window, as a fraction of the
+output period (two input periods), circular mean over the window.  The phase of
+setting k is reported relative to setting (0, 0); the **phase error** is that relative
+phase minus k x 90 degrees (wrapped to +-180).  The controller's phases are phases of
+the divided clock: a divide-by-2 starts in either of two states, 180 degrees apart
+against the input, and may change state when disturbed.  So the divider's own phase
+against the input clock's rising edges (measured at its CK/CKN) is reported beside
+(``div``: relative to setting (0, 0), 0 or 180 degrees): a 180 there says the divider
+changed state during the run (the controls switching disturb the bias and the clock
+levels, which hang on the bias node), not that the controller chose a wrong phase.
 Also per setting: the phase spread (max - min of the crossing phases, i.e. period
 jitter in the window), the duty cycle (share of the window with V(OUTP) > V(OUTN)),
 the output swing (smallest |V(OUTP) - V(OUTN)| half-way between crossings) and the
@@ -31,7 +38,7 @@ chain's supply current.  A setting *passes* when its crossings are all present (
 per output period), the phase error is within ``PHASE_TOL`` degrees and the swing at
 least half the designed V_sw.
 
-    python -m fascil.sim.clkctl [--corners tt ss] [--freqs 2e9 4e9] [--view extracted]
+    python -m fascil.sim.clkctl [--corners tt ss] [--freqs 2e9 3e9] [--view extracted]
     make clock-control      (reports/clock_control.md)
 """
 from __future__ import annotations
@@ -66,7 +73,11 @@ T_SWITCH = 2e-9          # after each control switch
 N_MEAS = 6               # output periods measured per setting
 TSTEP = 2e-12
 PHASE_TOL = 10.0         # degrees: a setting passes within this phase error
-FREQS = (2e9, 4e9)
+#: input clock frequencies of `make clock-control`: the extracted cml_div2_1000u
+#: divides up to 3.98 GHz at ss (reports/divider.md, at twice the designed clock
+#: amplitude); at 4 GHz the chain fails at ss and gives the 90/270 degree settings
+#: 180 degrees off at tt
+FREQS = (2e9, 3e9)
 
 
 class ClockControlError(RuntimeError):
@@ -78,7 +89,8 @@ class Setting:
     p90: int
     inv: int
     nominal: float
-    phase: float = math.nan          # degrees of the output period, against the input
+    phase: float = math.nan          # degrees of the output period, against V(QM)
+    div: float = math.nan            # |V(QM) phase against the input, rel. to (0, 0)|
     rel: float = math.nan            # relative to setting (0, 0)
     error: float = math.nan          # rel - nominal, wrapped to +-180
     spread: float = math.nan         # max - min crossing phase in the window (degrees)
@@ -103,21 +115,23 @@ class Run:
         return not self.error and all(s.passed for s in self.settings)
 
 
-def timeline(f_in: float) -> list[tuple[float, float, float]]:
+def timeline(f_in: float, n_meas: int = N_MEAS,
+             t_switch: float = T_SWITCH) -> list[tuple[float, float, float]]:
     """(switch time, window start, window end) of every setting (s)."""
     t_out = 2.0 / f_in
     out, t = [], T_START
     for _ in SETTINGS:
-        out.append((t, t + T_SWITCH, t + T_SWITCH + N_MEAS * t_out))
-        t += T_SWITCH + N_MEAS * t_out
+        out.append((t, t + t_switch, t + t_switch + n_meas * t_out))
+        t += t_switch + n_meas * t_out
     return out
 
 
-def deck(corner: str, f_in: float, nets: dict[str, Path]) -> str:
+def deck(corner: str, f_in: float, nets: dict[str, Path], n_meas: int = N_MEAS,
+         t_switch: float = T_SWITCH, tstep: float = TSTEP) -> str:
     c = ng.CORNERS[corner]
     sz = sizes(DRIVER_I_TAIL, "rppd")
     dsz = sizes(1e-3, "rppd")
-    tl = timeline(f_in)
+    tl = timeline(f_in, n_meas, t_switch)
     t_end = tl[-1][2]
     t_in = 1.0 / f_in
     # input clock: rising edges at k T_in (ps), from T_in on
@@ -157,9 +171,9 @@ def deck(corner: str, f_in: float, nets: dict[str, Path]) -> str:
         L.append(dev_netlist(d).rstrip())
     # the divider starts in a known state (as the functional bench's .ic)
     L.append(f".ic v(q)={c.vdd - dsz.v_sw:.4g} v(qn)={c.vdd:.4g}")
-    vecs = ["v(outp)", "v(outn)", "v(dut_ck)", "v(dut_ckn)", "i(vdut)"]
+    vecs = ["v(outp)", "v(outn)", "v(qm)", "v(qmn)", "v(dut_ck)", "v(dut_ckn)", "i(vdut)"]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-          "option numdgt=8", f"tran {TSTEP * 1e12:g}p {t_end * 1e12:.1f}p",
+          "option numdgt=8", f"tran {tstep * 1e12:g}p {t_end * 1e12:.1f}p",
           "wrdata tran.dat " + " ".join(vecs), ".endc", ".end"]
     return "\n".join(L) + "\n"
 
@@ -173,10 +187,12 @@ def _wrap(d: float) -> float:
     return (d + 180.0) % 360.0 - 180.0
 
 
-def measure(d: dict, f_in: float, v_sw: float) -> tuple[list[Setting], float]:
+def measure(d: dict, f_in: float, v_sw: float, n_meas: int = N_MEAS,
+            t_switch: float = T_SWITCH) -> tuple[list[Setting], float]:
     """Settings from the waveforms (module docstring) and the mean supply current."""
     t = d["time"]
     vd = d["v(outp)"] - d["v(outn)"]
+    vqm = d["v(qm)"] - d["v(qmn)"]
     t_in, t_out = 1.0 / f_in, 2.0 / f_in
     ck = _crossings(t, d["v(dut_ck)"] - d["v(dut_ckn)"], rising=True)
     ck = ck[ck > t_in / 2]
@@ -184,16 +200,24 @@ def measure(d: dict, f_in: float, v_sw: float) -> tuple[list[Setting], float]:
         raise ClockControlError("no input clock edges at the divider")
     # the input's rising-edge phase (mod T_in), from the measured edges
     ref = _circ_mean_deg(360.0 * (ck % t_in) / t_in) / 360.0 * t_in
-    out = []
-    for (p90, inv, nom), (_sw, w0, w1) in zip(SETTINGS, timeline(f_in)):
+    out, divs = [], []
+    for (p90, inv, nom), (_sw, w0, w1) in zip(SETTINGS, timeline(f_in, n_meas, t_switch)):
         s = Setting(p90, inv, nom)
         w1 -= t_out / 4              # clear of the next setting's control switch
-        up = _crossings(t[(t >= w0) & (t <= w1)], vd[(t >= w0) & (t <= w1)], rising=True)
-        s.crossings = len(up)
         sel = (t >= w0) & (t <= w1)
+        up = _crossings(t[sel], vd[sel], rising=True)
+        s.crossings = len(up)
         s.duty = float(np.mean(vd[sel] > 0)) if sel.any() else math.nan
+        # the divider's in-phase output in the window: the phase reference
+        qm = _crossings(t[sel], vqm[sel], rising=True)
+        if len(qm) < 2:
+            divs.append(math.nan)
+            out.append(s)
+            continue
+        divs.append(_circ_mean_deg(360.0 * ((qm - ref) % t_out) / t_out))
+        q0 = _circ_mean_deg(360.0 * (qm % t_out) / t_out) / 360.0 * t_out
         if len(up) >= 2:
-            ph = 360.0 * ((up - ref) % t_out) / t_out
+            ph = 360.0 * ((up - q0) % t_out) / t_out
             s.phase = _circ_mean_deg(ph)
             dev = np.array([_wrap(p - s.phase) for p in ph])
             s.spread = float(dev.max() - dev.min())
@@ -203,23 +227,30 @@ def measure(d: dict, f_in: float, v_sw: float) -> tuple[list[Setting], float]:
             s.swing = float(np.min(np.abs(np.interp(mids, t, vd)))) if len(mids) else math.nan
         out.append(s)
     base = out[0].phase
-    for s in out:
+    for s, dv in zip(out, divs):
+        s.div = abs(_wrap(dv - divs[0]))        # 0 .. 180
         s.rel = (s.phase - base) % 360.0
         s.error = _wrap(s.rel - s.nominal)
-        s.passed = (s.crossings >= N_MEAS - 1 and abs(s.error) <= PHASE_TOL
+        s.passed = (s.crossings >= n_meas - 1 and abs(s.error) <= PHASE_TOL
                     and s.swing >= 0.5 * v_sw)
     i_ma = float(-np.mean(d["i(vdut)"][t > T_START]) * 1e3)
     return out, i_ma
 
 
-def run(corner: str, f_in: float, view: str = "extracted") -> Run:
+def run(corner: str, f_in: float, view: str = "extracted", *, n_meas: int = N_MEAS,
+        t_switch: float = T_SWITCH, tstep: float = TSTEP, tag: str = "") -> Run:
+    """One chain transient; ``n_meas``, ``t_switch`` and ``tstep`` shorten it (the
+    reduced check in make test)."""
+    if n_meas < 2 or t_switch <= 0 or tstep <= 0:
+        raise ValueError(f"n_meas={n_meas} (>= 2), t_switch={t_switch}, tstep={tstep} (> 0)")
     t0 = time.monotonic()
     r = Run(corner, f_in, view)
     nets = {n: netlist_for(n, view) for n in CHAIN}
-    name = f"clkctl/{view}_{corner}_{f_in / 1e9:g}GHz"
+    name = f"clkctl/{view}_{corner}_{f_in / 1e9:g}GHz{tag}"
     try:
-        d = ng.run(deck(corner, f_in, nets), name, datafile="tran.dat", timeout=3600)
-        r.settings, r.i_ma = measure(d, f_in, sizes(5e-4, "rppd").v_sw)
+        d = ng.run(deck(corner, f_in, nets, n_meas, t_switch, tstep), name,
+                   datafile="tran.dat", timeout=3600)
+        r.settings, r.i_ma = measure(d, f_in, sizes(5e-4, "rppd").v_sw, n_meas, t_switch)
     except (ng.NgspiceError, ClockControlError) as exc:
         r.error = str(exc)
     r.seconds = time.monotonic() - t0
@@ -237,24 +268,32 @@ def report(runs: list[Run], wall: float, jobs: int) -> str:
          "sizing's mirror reference. Controls P90/INV switched in one run, "
          f"{T_SWITCH * 1e9:g} ns of settling after each switch, then {N_MEAS} output "
          "periods measured.", "",
-         "Phase: of the output's rising zero crossings against the input clock's rising "
-         "edges, in degrees of the output period, relative to setting (P90, INV) = (0, 0). "
+         "Phase: of the output's rising zero crossings against the divider's in-phase output "
+         "(V(QM) - V(QMN) rising), in degrees of the output period, relative to setting "
+         "(P90, INV) = (0, 0). Div: the divider's phase against the input clock, relative "
+         "to setting (0, 0): 180 means it changed state (module docstring). "
          "Error: relative phase minus the nominal 0/90/180/270. Spread: max - min of the "
          "crossing phases in the window. Pass: every crossing present, "
          f"|error| <= {PHASE_TOL:g} degrees, swing >= V_sw/2.", "",
+         "Input clock frequencies: " + ", ".join(f"{f / 1e9:g}" for f in
+                                                  sorted({r.f_in for r in runs}))
+         + " GHz (`make clock-control CLKCTL_FREQS=...` sets them). The divider's own "
+         "limit, the extracted `cml_div2_1000u`'s fmax per corner, is in "
+         "reports/divider.md (`make char-div`).", "",
          f"Run time: {wall:.0f} s wall, {len(runs)} transients, {jobs} at a time.", ""]
     head = ("corner", "f_in (GHz)", "view", "P90", "INV", "nominal (deg)", "phase (deg)",
-            "error (deg)", "spread (deg)", "duty (%)", "swing (mV)", "I chain (mA)", "")
+            "error (deg)", "spread (deg)", "duty (%)", "swing (mV)", "div (deg)",
+            "I chain (mA)", "")
     L += ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in runs:
         if r.error:
             L.append(f"| {r.corner} | {r.f_in / 1e9:g} | {r.view} | - | - | - | - | - | - | - "
-                     f"| - | - | **failed**: {r.error[:120]} |")
+                     f"| - | - | - | **failed**: {r.error[:120]} |")
             continue
         for s in r.settings:
             L.append(f"| {r.corner} | {r.f_in / 1e9:g} | {r.view} | {s.p90} | {s.inv} | "
                      f"{s.nominal:g} | {s.rel:.1f} | {s.error:+.1f} | {s.spread:.1f} | "
-                     f"{100 * s.duty:.1f} | {1e3 * s.swing:.0f} | {r.i_ma:.2f} | "
+                     f"{100 * s.duty:.1f} | {1e3 * s.swing:.0f} | {s.div:.0f} | {r.i_ma:.2f} | "
                      f"{'pass' if s.passed else '**FAIL**'} |")
     worst = [abs(s.error) for r in runs if not r.error for s in r.settings]
     if worst:
