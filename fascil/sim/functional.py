@@ -155,7 +155,8 @@ class Cell:
     def clock_in(self) -> tuple[str, str] | None:
         if self.kind in CLKCTL_PINS:
             return CLKCTL_PINS[self.kind].get("clock")
-        return ("CK", "CKN") if self.kind in ("cml_dlatch", "cml_dff", "cml_div2") else None
+        return ("CK", "CKN") if self.kind in ("cml_dlatch", "cml_dff", "cml_div2",
+                                              "cml_demux12") else None
 
     @property
     def outs(self) -> list[tuple[str, ...]]:
