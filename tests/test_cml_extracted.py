@@ -68,7 +68,8 @@ def test_extracted_cell_matches_model(cell, corner):
                                       ("cml_dlatch_1000u", "D", "CK"),
                                       ("cml_div2_1000u", "CK", "CKN"),
                                       ("cml2cmos_sb", "INP", "INN"),
-                                      ("cmos2cml_500u", "OUTP", "OUTN")])
+                                      ("cmos2cml_500u", "OUTP", "OUTN"),
+                                      ("cml_phase_500u", "P90", "P90N")])
 def test_bench_rejects_crossed_nets(cell, a, b):
     """The extracted netlist with two nets crossed inside the cell must fail the check
     on logic (not only on swing)."""

@@ -12,7 +12,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = [ROOT / "verilog" / f"{m}.v" for m in ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2",
                                                   "cml_demux12", "cmos2cml", "cml2cmos_da",
-                                                  "cml2cmos_sb")]
+                                                  "cml2cmos_sb", "cml_div2_iq",
+                                                  "cml_sel", "cml_phase", "cml_xor")]
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not on PATH")
@@ -24,7 +25,7 @@ def test_models_pass_their_bench(tmp_path):
     r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
     m = re.search(r"DONE (\d+) checks (\d+) fails", r.stdout)
     assert m, r.stdout + r.stderr
-    assert int(m.group(1)) >= 25
+    assert int(m.group(1)) >= 80
     assert int(m.group(2)) == 0, r.stdout
 
 
