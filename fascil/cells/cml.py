@@ -682,7 +682,12 @@ def _latch_stage(b: _Builder, dev: Devices, x0: float | None, n: dict, tag: str,
     jumpers stand right of the row (Q inner, QN outer; the QN gate bus is the lower,
     so neither stretch crosses the other jumper); the loads follow.  The left side
     stays free for the D/DN connections.  Returns the row, the load heads and the
-    right edge of the stage."""
+    right edge of the stage.
+
+    The gate buses go D, Q, DN, QN: D/DN span the sampling pair only and Q/QN the
+    latching pair only, so each complementary pair lies two levels apart (their
+    coupling capacitance is a differential, Miller-doubled load on the outputs; in
+    the master-slave cells D/DN of one latch are the other's outputs)."""
     samp = _pair(dev, {"D1": n["QN"], "D2": n["Q"], "S": n["S1"], "G1": n["D"],
                        "G2": n["DN"]}, f"MS{tag}")
     latch = _pair(dev, {"D1": n["QN"], "D2": n["Q"], "S": n["S2"], "G1": n["Q"],
@@ -690,7 +695,7 @@ def _latch_stage(b: _Builder, dev: Devices, x0: float | None, n: dict, tag: str,
     strips = [_tail(dev, dev.tail.ng, n["S1"], n["CK"], f"MT1{tag}"), samp, latch,
               _tail(dev, dev.tail.ng, n["S2"], n["CKN"], f"MT2{tag}")]
     row = b.row(dev.switch.wf, strips,
-                gate_order=[n["D"], n["DN"], n["Q"], n["QN"], *(n[c] for c in clocks)],
+                gate_order=[n["D"], n["Q"], n["DN"], n["QN"], *(n[c] for c in clocks)],
                 sd_order=[n["QN"], n["Q"], (n["S1"], n["S2"])], x0=x0, i_tail=dev.i_tail)
     xq = row.jumper_x("right")
     row.tie_gate_to_sd(b.cv, n["Q"], x=xq)
@@ -840,9 +845,10 @@ def cml_dff(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
     return b.cv
 
 
-#: Metal3 tracks of the divider's feedback (tech LEF pitch 0.42): each output on the
-#: track over its own drain bus (not side by side: the two lines' coupling is a
-#: differential load on the outputs); where the buses are doubled on Metal3 (2 mA), on
+#: Metal3 tracks of the divider's feedback (tech LEF pitch 0.42): QN on the track over
+#: its own drain bus, Q on the track over the source bus, the outermost level (not side
+#: by side: the two lines' coupling is a differential load on the outputs); where the
+#: buses are doubled on Metal3 (2 mA), on
 #: two tracks over the data gate buses below the diffusion, clear of the clock buses
 #: (the lowest two)
 FEEDBACK_TRACKS_LOW = (6, 7)
@@ -878,12 +884,14 @@ def _ms_stages_fb(b: _Builder, dev: Devices):
     cv = b.cv
     xr1 = snap(sright + RES_MARGIN + M1_BUS_W / 2)
     xr2 = snap(xr1 + JUMPER_PITCH)
-    xl2 = mrow.jumper_x("left")                # master DN (= Q) gate bus: level 1
+    xl2 = mrow.jumper_x("left")                # master DN (= Q) gate bus: level 2
     xl1 = snap(xl2 - JUMPER_PITCH)             # master D (= QN) gate bus: level 0
     ext2 = t.Via2.width / 2 + t.enclosure(t.Via2, t.Metal3, top=True)[1]
     low = bool(srow.bus_m3)
-    tracks = FEEDBACK_TRACKS_LOW if low else tuple(
-        round(srow.sd_bus_y[n] / 0.42) for n in ("Q", "QN"))
+    # Q on the track over the source bus (the outermost level), QN over its own bus:
+    # a free track or more between them
+    tracks = FEEDBACK_TRACKS_LOW if low else (
+        round(srow.sd_bus_y[srow.sd_levels()[-1]] / 0.42), round(srow.sd_bus_y["QN"] / 0.42))
     # going down (low tracks) Q's vertical passes QN's level: it stands outside
     outer = "Q" if low else "QN"
     for net, track in (("Q", tracks[0]), ("QN", tracks[1])):

@@ -129,7 +129,7 @@ def cml_demux12(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None
 
 def _route_data(b: _Builder, a1: MosRow, b1: MosRow) -> None:
     """D/DN from A1's gate buses to B1's on two Metal3 tracks: at each end a via
-    stack (Via1, Metal2, Via2) left of the row, DN (level 1) on the inner position and
+    stack (Via1, Metal2, Via2) left of the row, DN (level 2) on the inner position and
     the lower track, D (level 0) on the outer position and the upper track."""
     cv = b.cv
     ext2 = t.Via2.width / 2 + t.enclosure(t.Via2, t.Metal3, top=True)[1]
