@@ -6,9 +6,12 @@
 #   make pex-report      schematic vs extracted (CC pre_layout 0/1, RC) benches at tt/ss
 #                        -> reports/extracted.md
 #   make test-pex        tests/test_cml_extracted.py alone
+#   make settle-diag     latch family at ss: the functional bench on the extracted netlist
+#                        and on copies without wiring C / Q-QN coupling / with smaller
+#                        pairs -> reports/settling.md (about 10 min)
 PEX_JOBS ?= 2
 
-.PHONY: pex functional pex-report test-pex
+.PHONY: pex functional pex-report test-pex settle-diag
 
 pex: cells
 	PEX_PY=$(PEX_PY) $(PY) -m fascil.verify.pex --mode CC RC --jobs $(PEX_JOBS)
@@ -22,3 +25,7 @@ pex-report: cells
 
 test-pex: cells
 	PEX_PY=$(PEX_PY) $(PY) -m pytest -n $(JOBS) -q tests/test_cml_extracted.py
+
+settle-diag: cells
+	@echo "settle-diag: 24 functional benches at ss on extracted and modified netlists (about 10 min)"
+	PEX_PY=$(PEX_PY) $(PY) -m fascil.sim.settling --corners ss --jobs $(PEX_JOBS)

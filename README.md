@@ -54,6 +54,7 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make row-cells-report` | `reports/row_cells.md`: our row cells against the kit's (area, input capacitance, delay, leakage at typ) |
 | `make latch-trip` | the row latch's trip point (P/N ratio check) |
 | `make pex` / `make functional` / `make pex-report` / `make test-pex` | kpex extraction of every cell into `build/pex/` / extracted functional benches (tt, ss) / `reports/extracted.md` (extracted vs schematic) / the extraction tests alone (`docs/extraction.md`) |
+| `make settle-diag` | latch family at ss: the functional bench on extracted netlists and on copies without wiring C / Q-QN coupling / with smaller pairs, `reports/settling.md` (`docs/extraction.md`) |
 | `make char-div` / `make char-div-report` / `make test-div` | the divider sweep (fmax, self-oscillation, sensitivity curve, extracted and schematic, tt/ss; ~90 min with JOBS=2) -> `reports/divider.md` + `reports/img/divider_sensitivity.png` / the report again / the divider tests |
 | `make cml-limits` | builds the current-mode cells at both ends of their tail-current range (rppd 200-2000 uA, rsil 200-1030 uA), kit DRC on each, and checks that the first values outside are refused |
 | `make xor` / `make lef-check` / `make arc-check` | the CI gate's checks alone (`mk/gate.mk`): no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1), LEF pins on their layout shapes, one Liberty arc per row cell re-simulated within 10 %; `make test` also plants damage on copies in `build/ci/damage/` (`fascil/verify/damage.py`) and ends with the summary table (`make ci-summary` prints it again) |

@@ -149,6 +149,43 @@ bench rejects the DEMUX (hand CDL) with Q0 and Q1 crossed. Its data-rate limit i
 * Extraction slows the flip-flop and the divider much more than the thesis's 20-30 %:
   CK->Q +39 to +65 %, as the master's outputs cross the whole 272 um row to the slave.
 
+## Latch family at ss: settling and output coupling (`make settle-diag`)
+
+`make settle-diag` (`fascil/sim/settling.py`, about 5 min once extracted) runs the
+functional bench at ss on the extracted latch, divider (rsil and 0.5 mA rppd) and on
+copies of their netlists with the wiring capacitance removed, the Q-QN coupling
+removed, or part of the pair fingers dropped, and writes reports/settling.md. Findings
+(figures from that report, after the bus-order change below):
+
+* **The shortfall is settling, not DC.** The samples 0.45 T after a falling CK edge
+  reach the requirement in every rsil cell (dlatch 0.359 V, div2 0.338 V against
+  0.323 V); those 0.45 T after a rising edge do not (0.246 V, 0.251 V). The drawn tails
+  give the swing (tailfit); the clock levels are those of the sizing.
+* **rsil cells are about twice as slow as rppd ones.** The rsil pairs are 69 um (73
+  fingers) against 35 um for rppd: gain 1.5 at a 0.25 V swing needs gm/I_D >= 12 /V,
+  i.e. 7 uA/um instead of 14. Their load is also 1.44 x its tt value at ss (rppd 1.06 x).
+  Without any wiring capacitance the rsil latch still misses (0.319 V); the divider
+  reaches 0.347 V.
+* **Wiring**: the output nets carry 83-100 fF of extracted capacitance (rsil latch),
+  a third of it between Q and QN (a coupling between complementary nets is a
+  Miller-doubled load on each). With only the Q-QN coupling removed: +33 to +40 mV.
+* **What would pass** (modified netlists, not layouts): pairs of a gain-1.3 request
+  (0.55 x the fingers), wiring scaled with the shorter row (0.69 x) and no Q-QN
+  coupling: 0.326 V (dlatch) and 0.327 V (div2) at ss, and they pass at tt too. The
+  same pair fraction in rppd cells fails (hold swing 0.21 V at ss): a lower gain is an
+  rsil-only remedy, and its ff corner (rsil 0.7 x R) is not measured.
+
+**Bus order (this change).** The latch stage's gate buses go D, Q, DN, QN (D/DN span
+only the sampling pair, Q/QN only the latching pair, so each complementary pair is two
+levels apart; in the master-slave cells the master's D/DN are the slave's outputs), and
+the divider's feedback runs Q on the Metal3 track over the source bus instead of next to
+QN. Q-QN coupling: cml_div2_500u 36 -> 19 fF, its worst ss sample 0.253 -> 0.269 V
+(required 0.256 V); rsil dlatch 38 -> 30 fF (0.237 -> 0.246 V), rsil div2 0.235 ->
+0.251 V, rsil dff 0.318 -> 0.324 V. Putting the source bus between the two drain buses
+as well (tried) halves the drain-bus coupling too but puts Q on the outermost level,
+whose stretches to the loads and jumpers pass under the ring's Metal2 bridges (M2.b/M2.e);
+that needs the bridges or the stretches rerouted.
+
 ## Targets and tests
 
 | target | does | time |
@@ -157,6 +194,7 @@ bench rejects the DEMUX (hand CDL) with Q0 and Q1 crossed. Its data-rate limit i
 | `make functional` | the extracted benches at tt and ss | ~3 min |
 | `make pex-report` | fresh CC+RC extraction, 44 benches, reports/extracted.md | ~15 min with 2 jobs |
 | `make test-pex` | tests/test_cml_extracted.py | ~6.5 min with 2 workers |
+| `make settle-diag` | latch family at ss on extracted and modified netlists, reports/settling.md | ~5 min with 2 jobs (after extraction) |
 
 `tests/test_cml_extracted.py` (in `make test`): every current-mode cell extracted (CC,
 pre_layout=0) and checked at tt and ss, the three crossed-net netlists rejected, the
