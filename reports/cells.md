@@ -16,14 +16,15 @@ total length.
 | cml_buf_500u | 22.56 x 7.56 | 170.6 | 3 (26 fingers) | 2 | rppd 1 x 0.64 x 1.23 um, 600 ohm | 2.21 | 0.30 | 500 | 500 | 0.60 |
 | cml_buf_1000u | 36.48 x 7.56 | 275.8 | 3 (49 fingers) | 2 | rppd 1 x 1.32 x 1.27 um, 301 ohm | 2.36 | 0.30 | 1000 | 1000 | 1.20 |
 | cml_buf_2000u | 65.28 x 7.56 | 493.5 | 3 (98 fingers) | 2 | rppd 1 x 2.34 x 1.09 um, 150 ohm | 2.36 | 0.30 | 2000 | 2000 | 2.40 |
-| cml_dlatch_1000u | 153.60 x 7.56 | 1161.2 | 6 (276 fingers) | 2 | rppd 1 x 1.32 x 1.27 um, 301 ohm | 0.94 | 0.30 | 1000 | 1000 | 1.20 |
-| cml_dff_1000u | 307.20 x 7.56 | 2322.4 | 12 (552 fingers) | 4 | rppd 1 x 1.32 x 1.27 um, 301 ohm | 0.94 | 0.30 | 1000 | 2000 | 2.40 |
-| cml_div2_1000u | 309.60 x 7.56 | 2340.6 | 12 (552 fingers) | 4 | rppd 1 x 1.32 x 1.27 um, 301 ohm | 0.94 | 0.30 | 1000 | 2000 | 2.40 |
+| cml_dlatch_1000u | 157.92 x 7.56 | 1193.9 | 6 (284 fingers) | 2 | rppd 1 x 1.32 x 1.27 um, 301 ohm | 0.94 | 0.30 | 1000 | 1000 | 1.20 |
+| cml_dff_1000u | 315.36 x 7.56 | 2384.1 | 12 (568 fingers) | 4 | rppd 1 x 1.32 x 1.27 um, 301 ohm | 0.94 | 0.30 | 1000 | 2000 | 2.40 |
+| cml_div2_1000u | 317.76 x 7.56 | 2402.3 | 12 (568 fingers) | 4 | rppd 1 x 1.32 x 1.27 um, 301 ohm | 0.94 | 0.30 | 1000 | 2000 | 2.40 |
 | cml_buf_1000u_rsil | 68.16 x 7.56 | 515.3 | 3 (77 fingers) | 2 | rsil 4 x 1 x 7.8 um, 250 ohm (folded) | 2.38 | 0.25 | 1000 | 1000 | 1.20 |
-| cml_dlatch_1000u_rsil | 240.96 x 7.56 | 1821.7 | 6 (412 fingers) | 2 | rsil 4 x 1 x 7.8 um, 250 ohm (folded) | 0.95 | 0.25 | 1000 | 1000 | 1.20 |
-| cml_dff_1000u_rsil | 481.44 x 7.56 | 3639.7 | 12 (824 fingers) | 4 | rsil 4 x 1 x 7.8 um, 250 ohm (folded) | 0.95 | 0.25 | 1000 | 2000 | 2.40 |
-| cml_div2_1000u_rsil | 483.84 x 7.56 | 3657.8 | 12 (824 fingers) | 4 | rsil 4 x 1 x 7.8 um, 250 ohm (folded) | 0.95 | 0.25 | 1000 | 2000 | 2.40 |
-| cml_div2_500u | 164.64 x 7.56 | 1244.7 | 12 (276 fingers) | 4 | rppd 1 x 0.64 x 1.23 um, 600 ohm | 0.94 | 0.30 | 500 | 1000 | 1.20 |
-| cml_div2_2000u | 590.40 x 7.56 | 4463.4 | 12 (1088 fingers) | 4 | rppd 1 x 2.34 x 1.09 um, 150 ohm | 0.95 | 0.30 | 2000 | 4000 | 4.80 |
+| cml_dlatch_1000u_rsil | 246.72 x 7.56 | 1865.2 | 6 (424 fingers) | 2 | rsil 4 x 1 x 7.8 um, 250 ohm (folded) | 0.95 | 0.25 | 1000 | 1000 | 1.20 |
+| cml_dff_1000u_rsil | 493.44 x 7.56 | 3730.4 | 12 (848 fingers) | 4 | rsil 4 x 1 x 7.8 um, 250 ohm (folded) | 0.95 | 0.25 | 1000 | 2000 | 2.40 |
+| cml_div2_1000u_rsil | 495.84 x 7.56 | 3748.6 | 12 (848 fingers) | 4 | rsil 4 x 1 x 7.8 um, 250 ohm (folded) | 0.95 | 0.25 | 1000 | 2000 | 2.40 |
+| cml_div2_500u | 168.48 x 7.56 | 1273.7 | 12 (284 fingers) | 4 | rppd 1 x 0.64 x 1.23 um, 600 ohm | 0.94 | 0.30 | 500 | 1000 | 1.20 |
+| cml_div2_2000u | 606.72 x 7.56 | 4586.8 | 12 (1120 fingers) | 4 | rppd 1 x 2.34 x 1.09 um, 150 ohm | 0.95 | 0.30 | 2000 | 4000 | 4.80 |
+| cml_demux12_500u | 416.16 x 7.56 | 3146.2 | 30 (710 fingers) | 10 | rppd 1 x 0.64 x 1.23 um, 600 ohm | 0.94 | 0.30 | 500 | 2500 | 3.00 |
 
 Simulated swing of the 1 mA rsil buffer (reports/op_point.md, `make op`): tt 0.247 V, ss 0.342 V, ff 0.175 V.
