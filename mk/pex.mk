@@ -8,10 +8,11 @@
 #   make test-pex        tests/test_cml_extracted.py alone
 #   make settle-diag     latch family at ss: the functional bench on the extracted netlist
 #                        and on copies without wiring C / Q-QN coupling / with smaller
-#                        pairs -> reports/settling.md (about 10 min)
+#                        pairs -> reports/settling.md (about 10 min); it measures the
+#                        held-back rsil variants too (`make held-back` builds them)
 PEX_JOBS ?= 2
 
-.PHONY: pex functional pex-report test-pex settle-diag
+.PHONY: pex functional pex-report test-pex settle-diag held-back
 
 pex: cells
 	PEX_PY=$(PEX_PY) $(PY) -m fascil.verify.pex --mode CC RC --jobs $(PEX_JOBS)
@@ -26,6 +27,10 @@ pex-report: cells
 test-pex: cells
 	PEX_PY=$(PEX_PY) $(PY) -m pytest -n $(JOBS) -q tests/test_cml_extracted.py
 
-settle-diag: cells
+# the held-back variants (fascil.catalog.HELD_BACK) into build/gds/, for settle-diag
+held-back: setup
+	$(KLAYOUT) -zz -r scripts/build_cells.py -rd outdir=$(BUILD)/gds -rd held=1
+
+settle-diag: cells held-back
 	@echo "settle-diag: 24 functional benches at ss on extracted and modified netlists (about 10 min)"
 	PEX_PY=$(PEX_PY) $(PY) -m fascil.sim.settling --corners ss --jobs $(PEX_JOBS)

@@ -30,7 +30,7 @@ was replaced.
 
 | cells | where | checks |
 |---|---|---|
-| current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff` (1 mA), `cml_div2` (0.5, 1, 2 mA), rppd loads; rsil variants `*_1000u_rsil` of buf/dlatch/dff/div2; `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; sizes from `fascil/sizing` (latch clocked tails fitted by simulation: `fascil/sizing/tailfit.py`); `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v`, LEF blocks `lef/fascil_cml.lef`, extracted functional benches at tt/ss (`reports/extracted.md`), divider sweep `reports/divider.md`, DEMUX eye `reports/demux_eye.md` |
+| current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff` (1 mA), `cml_div2` (0.5, 1, 2 mA), rppd loads; rsil variants `cml_buf_1000u_rsil`, `cml_dff_1000u_rsil` (`cml_dlatch_1000u_rsil` and `cml_div2_1000u_rsil` are drawn but held back: too slow at ss, `fascil.catalog.HELD_BACK`, `reports/settling.md`; `make held-back` builds them); `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; sizes from `fascil/sizing` (latch clocked tails fitted by simulation: `fascil/sizing/tailfit.py`); `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v`, LEF blocks `lef/fascil_cml.lef`, extracted functional benches at tt/ss (`reports/extracted.md`), divider sweep `reports/divider.md`, DEMUX eye `reports/demux_eye.md` |
 | clock control (issue 9): `cml_div2_iq` (divider with its 0/90 degree outputs), `cml_phase` (phase shifter), `cml_xor` (EXOR bit rotator), `cml_sel` (2:1 selector), `cml_replica_bias` (drives VB so the buffers' swing holds across corners) | `fascil/cells/clkctl.py`, `fascil/cells/replica_bias.py`; `reports/clock_control.md`, `reports/replica_bias.md` | as the current-mode cells above, plus `tests/test_clkctl.py` |
 | row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_dlatch_x1` (D-latch), `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss}.lib` read by OpenSTA, OpenROAD block (`make block`), `reports/row_cells.md` against the kit's cells |
 | CML/CMOS converters (mixed cells): `cmos2cml_500u`, `cml2cmos_da` (differential amplifier + inverters), `cml2cmos_sb` (self-biased) | `fascil/cells/conv.py`; `docs/converters.md`; template: `docs/template.md` "Mixed cells" | kit DRC alone and in the array's single rows, kit LVS against `cdl/`, Verilog models, LEF blocks in `lef/fascil_cml.lef`, extracted functional benches (tt/ss), `reports/converters.md` |
