@@ -66,17 +66,19 @@ so the cell's VSS and VDD reach the bench through the rail from the label, not a
 whole rail as in a row; the RC figures are therefore pessimistic for the supplies. With
 that caveat, RC changes (report, "RC against CC"):
 
-* buffers: delay +5 to +23 %, and the supply current falls 4 % (0.5 mA), 10 % (1 mA) and
-  23 % (2 mA): the tail's source sees the VSS path as degeneration (effective VSS
-  resistance from the label to the tail sources, computed from the RC netlist: about
-  8, 10 and 15 ohm). The 2 mA buffer's swing falls below the requirement at tt.
-* dlatch: current -26 %, swing 0.124 V at tt.
-* dff and div2: **kpex RC fails its consistency check**: the Metal1 of one clocked tail's
-  source straps (48 fingers, VSS) is not connected by metal to the rest of VSS. It joins
-  the ring's top side between two VDD gaps, and that piece of the ring reaches the VSS
-  rail only through the ptap diffusion under it. LVS accepts it (the ptap diffusion
-  connects), CC cannot see it; RC refuses it. The tail current of that latch then flows
-  through diffusion. This is a layout finding for the cells' owner.
+Figures below: the `make pex-report` run of 2026-12-16 on the merged latch layout (66 x
+0.94 um clocked tails per 1 mA; its progress lines, the report's tables where written).
+
+* buffers: delay +4 to +12 %, and the supply current falls 3 % (0.5 mA), 5 % (1 mA) and
+  9 % (2 mA) at tt: the tail's source sees the VSS path as degeneration. All buffers keep
+  the required swing in RC.
+* dlatch, dff and div2 (1 mA, rppd): kpex RC now extracts them (the consistency failure
+  of the earlier layout, a clocked tail's VSS straps reaching VSS only through the ptap
+  diffusion, is gone), but in RC their current falls 16-22 % (dlatch 0.85 mA, dff 1.82,
+  div2 1.80 mA at tt) and **the swing falls below the requirement** at tt and ss (dlatch
+  0.257/0.234 V, dff 0.242/0.214 V, div2 0.238/0.211 V against 0.281/0.256 V): the
+  single-point VSS port of kpex (above) degenerates the long rows' tails. Whether a row's
+  distributed VSS restores it is open; a finding for the cells' owner.
 
 CC is therefore the mode of the functional benches and the tests; RC is measured in the
 report.
@@ -133,21 +135,23 @@ bench rejects the DEMUX (hand CDL) with Q0 and Q1 crossed. Its data-rate limit i
 ## Results (report, first table)
 
 * Buffers (0.5, 1, 2 mA): extracted and schematic match the model with the required
-  swing at tt and ss; DC gain 1.44-1.47 (tt), 1.32-1.34 (ss), no offset. Extraction adds
-  12-27 % to the IN->OUT delay (18-32 ps schematic).
-* cml_dlatch, cml_dff, cml_div2: **logic matches the model at every sample, at tt and ss,
-  schematic and extracted; the swing does not reach the requirement** (0.20-0.22 V at tt,
-  0.14-0.18 V at ss, extracted and schematic alike). Cause, measured in the report's
-  "tail devices" table: the clocked tails use 0.94 um fingers (48 per tail, to fit the
-  six-bus row), and at the mirror's V_bias, whose reference has 2.28 um fingers, such a
-  device carries 0.83 of I_tail (the buffers' tails, with 2.2-2.4 um fingers, carry
-  0.97-1.00). The supply current confirms it (0.81 mA per latch at tt, 0.72 mA at ss).
-  The fix belongs to the cells or the bias (a reference with the tails' finger width, or
-  wider tails), not to this bench; the tests keep the swing check and list these cells in
-  `KNOWN_LOW_SWING` (a listed cell must still match the model; the test fails as soon as
-  its swing is reached, so the list cannot go stale).
-* Extraction slows the flip-flop and the divider much more than the thesis's 20-30 %:
-  CK->Q +39 to +65 %, as the master's outputs cross the whole 272 um row to the slave.
+  swing at tt and ss. Extraction adds 13-14 % (0.5 mA), 20 % (1 mA) and 35-38 % (2 mA) to
+  the IN->OUT delay (18-33 ps schematic).
+* cml_dlatch, cml_dff, cml_div2 (1 mA, rppd): with the clocked tails fitted by simulation
+  (docs/sizing.md, 66 x 0.94 um per 1 mA) they **match the model and reach the required
+  swing at tt and ss, schematic and extracted** (extracted: dlatch 0.310/0.286 V, dff
+  0.312/0.281 V, div2 0.308/0.273 V at tt/ss against 0.281/0.256 V); the supply current is
+  1.08 mA per latch at tt. `KNOWN_LOW_SWING` is empty.
+* The rsil family (0.25 V swing) **misses the required swing at ss**, schematic included
+  (dlatch 0.314 V schematic, 0.237 V extracted; dff 0.322/0.318 V; div2 0.317/0.235 V
+  against 0.323 V, which is reports/op_point.md's worst rsil DC swing at ss, 0.340 V, less
+  5 %); the rsil buffer's schematic misses its requirement by 1 mV at tt and 9 mV at ss,
+  its extracted netlist passes. The extracted cml_div2_500u misses it at ss by 3 mV (0.253 V against
+  0.256 V; reports/datasheet.md). These benches fail in tests/test_cml_extracted.py: a
+  finding for the cells' owner, not a bench matter.
+* Extraction slows the latch family well beyond the thesis's 20-30 %: CK->Q +32 % (tt) /
+  +70 % (ss) for the dlatch, +42 % / +15 % for the dff, +58 % / +59 % for the 1 mA divider.
+  The divider's fmax falls 44-53 % (reports/divider.md).
 
 ## Targets and tests
 
