@@ -8,12 +8,13 @@ import pytest
 from fascil.catalog import CELLS
 from fascil.cells import cml
 
-CML = [e for e in CELLS if e.pcell.startswith("cml_")]
 FAMILY = {"cml_buf": ("buf", 3), "cml_dlatch": ("latch", 6), "cml_dff": ("latch", 6),
           "cml_div2": ("latch", 6), "cml_demux12": ("latch", 6)}
 #: stages of the multi-latch cells (instance-name suffixes in their CDL)
 STAGE_TAGS = {"cml_dff": ("M", "S"), "cml_div2": ("M", "S"),
               "cml_demux12": ("A1", "A2", "B1", "B2", "B3")}
+#: the Release 1 cells and the DEMUX (the clock-control cells: tests/test_clkctl.py)
+CML = [e for e in CELLS if e.pcell in FAMILY]
 
 
 def _cdl_devices(path):

@@ -56,5 +56,7 @@ def load_all() -> dict[str, PCellDef]:
     importlib.import_module("fascil.cells.cml")
     importlib.import_module("fascil.cells.demux")
     importlib.import_module("fascil.cells.conv")
+    importlib.import_module("fascil.cells.clkctl")
+    importlib.import_module("fascil.cells.replica_bias")
     importlib.import_module("fascil.cmos.pcells")
     return REGISTRY

@@ -77,6 +77,26 @@ TSTEP_PS = 5
 DRIVER_I_TAIL = 1e-3
 
 KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2", "cml_demux12")
+#: the clock-control cells (issue 9, fascil/cells/clkctl.py, fascil/cells/replica_bias.py)
+CLKCTL = ("cml_sel", "cml_phase", "cml_xor", "cml_div2_iq", "cml_replica_bias")
+#: per clock-control kind: differential data inputs (driven by data buffers), the clock
+#: input, DC control inputs (complementary CMOS levels, ideal sources) and the output
+#: pairs (the first is the one delay is measured on)
+CLKCTL_PINS = {
+    "cml_div2_iq": {"clock": ("CK", "CKN"), "out": [("Q", "QN"), ("QM", "QMN")]},
+    "cml_sel": {"data": [("A", "AN"), ("B", "BN")], "ctl": [("S", "SN")],
+                "out": [("OUTP", "OUTN")]},
+    "cml_phase": {"data": [("D0", "D0N"), ("D90", "D90N")], "ctl": [("P90", "P90N")],
+                  "out": [("OUTP", "OUTN")]},
+    "cml_xor": {"data": [("D", "DN")], "ctl": [("INV", "INVN")], "out": [("OUTP", "OUTN")]},
+    # a bias cell: the bench's buffer of the cell's family runs on the cell's VB (its
+    # data input and output are the bench's), the cell's VREF is V_sw below VDD
+    "cml_replica_bias": {"data": [("INP", "INN")], "out": [("OUTP", "OUTN")],
+                         "biases": "cml_buf"},
+}
+#: Verilog path of the slave latch's Q in each divider model (the bench forces the
+#: start state there, as the transient's .ic does)
+DIV_STATE = {"cml_div2": "dut.ff.slave.Q", "cml_div2_iq": "dut.slave.Q"}
 #: the CML/CMOS converters (fascil/cells/conv.py): a CMOS input (cmos2cml) or a CMOS
 #: output (cml2cmos_*) on the same bench
 CONVERTERS = ("cmos2cml", "cml2cmos_da", "cml2cmos_sb")
@@ -91,12 +111,32 @@ CMOS_INV = {"wn": 0.74, "wp": 1.12}
 @dataclass(frozen=True)
 class Cell:
     name: str
-    kind: str              # one of KINDS or CONVERTERS
+    kind: str              # one of KINDS, CLKCTL or CONVERTERS
     i_tail: float | None   # A (None: no tail-current parameter)
     res: str
 
     @property
+    def data_ins(self) -> list[tuple[str, str]]:
+        """Every differential data input (the clock-control cells may have two)."""
+        if self.kind in CLKCTL_PINS:
+            return CLKCTL_PINS[self.kind].get("data", [])
+        return [self.data_in] if self.data_in else []
+
+    @property
+    def controls(self) -> list[tuple[str, str]]:
+        """DC control inputs (complementary CMOS levels)."""
+        return CLKCTL_PINS.get(self.kind, {}).get("ctl", [])
+
+    @property
+    def biases(self) -> str | None:
+        """A bias cell: the kind of the cell its VB drives on the bench."""
+        return CLKCTL_PINS.get(self.kind, {}).get("biases")
+
+    @property
     def data_in(self) -> tuple[str, str] | None:
+        if self.kind in CLKCTL_PINS:
+            d = CLKCTL_PINS[self.kind].get("data")
+            return d[0] if d else None
         return {"cml_buf": ("INP", "INN"), "cml_dlatch": ("D", "DN"),
                 "cml_dff": ("D", "DN"), "cml_demux12": ("D", "DN"),
                 "cml2cmos_da": ("INP", "INN"), "cml2cmos_sb": ("INP", "INN")}.get(self.kind)
@@ -113,6 +153,8 @@ class Cell:
 
     @property
     def clock_in(self) -> tuple[str, str] | None:
+        if self.kind in CLKCTL_PINS:
+            return CLKCTL_PINS[self.kind].get("clock")
         return ("CK", "CKN") if self.kind in ("cml_dlatch", "cml_dff", "cml_div2",
                                               "cml_demux12") else None
 
@@ -125,6 +167,8 @@ class Cell:
             return [("OUT",)]
         if self.kind == "cml_demux12":
             return [("Q0", "Q0N"), ("Q1", "Q1N")]
+        if self.kind in CLKCTL_PINS:
+            return CLKCTL_PINS[self.kind]["out"]
         return [("OUTP", "OUTN") if self.kind in ("cml_buf", "cmos2cml") else ("Q", "QN")]
 
     @property
@@ -146,16 +190,16 @@ class Cell:
 def cell_of(name: str) -> Cell:
     from ..catalog import by_name
     e = by_name(name)
-    if e.pcell not in KINDS + CONVERTERS:
+    if e.pcell not in KINDS + CLKCTL + CONVERTERS:
         raise ValueError(f"{name}: not a current-mode cell (pcell {e.pcell}); "
-                         f"functional benches exist for {KINDS + CONVERTERS}")
+                         f"functional benches exist for {KINDS + CLKCTL + CONVERTERS}")
     i = e.params.get("i_tail_ua")
     return Cell(name, e.pcell, None if i is None else i * 1e-6, e.params.get("res", "rppd"))
 
 
 def current_mode_cells() -> list[str]:
     from ..catalog import CELLS
-    return [e.name for e in CELLS if e.pcell in KINDS + CONVERTERS]
+    return [e.name for e in CELLS if e.pcell in KINDS + CLKCTL + CONVERTERS]
 
 
 @lru_cache(maxsize=None)
@@ -210,6 +254,8 @@ class Stimulus:
     #: rising clock edges (ps), for CK->Q
     ck_rise: list[float] = field(default_factory=list)
     init_q: int | None = None                       # state forced at t=0 (div2)
+    #: input edges counted for the delay only inside this window (ps); None: all
+    delay_window: tuple[float, float] | None = None
 
 
 def prbs(n: int, seed: int = 0x5A) -> list[int]:
@@ -222,11 +268,39 @@ def prbs(n: int, seed: int = 0x5A) -> list[int]:
     return out
 
 
+#: bits after a DC control input switches that the bench does not sample: the tail
+#: gate settles to V_bias through the cell's pass devices (fascil.cells.clkctl)
+CTL_SETTLE_BITS = 3
+
+
+def _controlled(kind: str, T: float, t0: float, n: int) -> Stimulus:
+    """Cells with DC controls (selector, phase shifter, bit rotator): every data input a
+    PRBS (one bit per period), the control low for the first n/2 sampled bits and high
+    for the last n/2 (a DC input, switched once; CTL_SETTLE_BITS bits after the switch
+    are not sampled).  Samples late in every bit."""
+    half = n // 2
+    nb = 2 * half + CTL_SETTLE_BITS
+    st = Stimulus(T, t0 + (nb + 0.5) * T)
+    pins = CLKCTL_PINS[kind]
+    for k, (p, _n) in enumerate(pins["data"]):
+        bits = prbs(nb, seed=0x5A + 0x21 * k)
+        st.events[p] = [(0.0, 1 - bits[0])] + [(t0 + j * T, b) for j, b in enumerate(bits)]
+    t_sw = t0 + half * T
+    for c, _cn in pins["ctl"]:
+        st.events[c] = [(0.0, 0), (t_sw, 1)]
+    st.samples = [t0 + (j + 0.9) * T for j in range(nb)
+                  if not half <= j < half + CTL_SETTLE_BITS]
+    st.delay_window = (t0 - T / 2, t_sw)
+    return st
+
+
 def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulus:
     T = float(period)
     t0 = T                                  # first edge after one period of settling
+    if CLKCTL_PINS.get(kind, {}).get("ctl"):
+        return _controlled(kind, T, t0, n)
     st = Stimulus(T, t0 + (n + 0.5) * T)
-    if kind in ("cml_buf",) + CONVERTERS:
+    if kind in ("cml_buf", "cml_replica_bias") + CONVERTERS:
         bits = prbs(n)
         pin = "A" if kind == "cmos2cml" else "INP"
         st.events[pin] = [(0.0, 1 - bits[0])] + [(t0 + k * T, b) for k, b in enumerate(bits)]
@@ -249,7 +323,7 @@ def stimulus(kind: str, period: float = PERIOD_PS, n: int = N_CYCLES) -> Stimulu
             d += [(t0 + (k + 0.125) * T, bits[2 * k + 1]),
                   (t0 + (k + 0.625) * T, bits[2 * k + 2])]
         st.events["D"] = d
-    if kind == "cml_div2":
+    if kind in DIV_STATE:
         st.init_q = 0
     return st
 
@@ -276,8 +350,23 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
                            ".Q1(Q1), .Q1N(Q1N)",
             "cmos2cml": ".A(A), .OUTP(OUTP), .OUTN(OUTN)",
             "cml2cmos_da": ".INP(INP), .INN(~INP), .OUT(OUT)",
-            "cml2cmos_sb": ".INP(INP), .INN(~INP), .OUT(OUT)"}[k]
-    L.append(f"  {k} dut ({pins});")
+            "cml2cmos_sb": ".INP(INP), .INN(~INP), .OUT(OUT)"}.get(k)
+    if cell.biases:
+        # the bias cell's model, and the biased buffer's gated by its VB
+        (p, n), = cell.data_ins
+        (op, on), = cell.outs
+        L += ["  wire vb, q0, qn0;", "  cml_replica_bias dut (.VREF(1'b1), .VB(vb));",
+              f"  {cell.biases} load (.INP({p}), .INN(~{p}), .OUTP(q0), .OUTN(qn0));",
+              f"  assign {op} = vb === 1'b1 ? q0 : 1'bx;",
+              f"  assign {on} = vb === 1'b1 ? qn0 : 1'bx;"]
+    else:
+        if pins is None:
+            # clock-control cells: complementary inputs, the negative pin the inverse
+            conn = [f".{p}({p}), .{n}(~{p})" for p, n in
+                    cell.data_ins + ([cell.clock_in] if cell.clock_in else []) + cell.controls]
+            conn += [f".{p}({p}), .{n}({n})" for p, n in cell.outs]
+            pins = ", ".join(conn)
+        L.append(f"  {k} dut ({pins});")
     L += [f"  assign {n} = ~{p};" for p, n in pairs if n == f"{p}_n"]
     # time-ordered actions: (time, order, statement)
     acts = []
@@ -290,8 +379,8 @@ def _model_bench(cell: Cell, st: Stimulus) -> str:
     acts.sort()
     L.append("  initial begin")
     if st.init_q is not None:
-        L += [f"    force dut.ff.slave.Q = {st.init_q};", "    #0;",
-              "    release dut.ff.slave.Q;"]
+        L += [f"    force {DIV_STATE[k]} = {st.init_q};", "    #0;",
+              f"    release {DIV_STATE[k]};"]
     now = 0.0
     for t, _, s in acts:
         if t > now:
@@ -316,7 +405,7 @@ def expected_outputs(cell: Cell, st: Stimulus, work: Path) -> list[list[int | No
     work.mkdir(parents=True, exist_ok=True)
     tb = work / "model_tb.v"
     tb.write_text(_model_bench(cell, st))
-    srcs = [VERILOG / f"{m}.v" for m in KINDS + CONVERTERS]
+    srcs = [VERILOG / f"{m}.v" for m in KINDS + CLKCTL + CONVERTERS]
     vvp = work / "model_tb.vvp"
     r = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(tb), *map(str, srcs)],
                        capture_output=True, text=True)
@@ -417,6 +506,20 @@ def cmos_inv(name: str, inp: str, out: str, vdd: str = "vdd") -> list[str]:
             f"X{name}P {out} {inp} {vdd} {vdd} sg13_lv_pmos w={CMOS_INV['wp']}u l=0.13u ng=1"]
 
 
+def clock_source(events: list[tuple[float, int]], corner: ng.Corner, v_clk: float):
+    """(deck lines, driver devices) of a clock on nodes dut_ck/dut_ckn: ideal ramps at
+    the data levels into a schematic 1 mA CML buffer, its outputs level-shifted to the
+    clocked-tail levels (high = V(nbias), low = V(nbias) - v_clk; docs/sizing.md)."""
+    sz = sizes(DRIVER_I_TAIL, "rppd")
+    hi, lo = corner.vdd, corner.vdd - sz.v_sw
+    k = v_clk / sz.v_sw
+    lines = [f"VCK_P ckp 0 {_pwl(events, hi, lo)}",
+             f"VCK_N ckn 0 {_pwl(events, hi, lo, inv=True)}",
+             f"BCKP dut_ck 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbp))",
+             f"BCKN dut_ckn 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbn))"]
+    return lines, buffer_net(sz, "DC", "ckp", "ckn", "ckbp", "ckbn")
+
+
 def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str:
     sz = sizes(DRIVER_I_TAIL, "rppd")
     dsz = sizes(cell.i_tail, cell.res) if cell.i_tail is not None else None
@@ -429,29 +532,51 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
     L += bias_lines(sz)
     conn = {"VDD": "vddc", "VSS": "0", "VB": "nbias"}
     drivers = []
-    if cell.data_in:
-        p, n = cell.data_in
+    if cell.biases:
+        # the cell drives its own VB node; VREF = VDD - V_sw (ideal)
+        conn["VB"], conn["VREF"] = "vbr", "vref"
+        L.append(f"VREF vref 0 {vdd - dsz.v_sw:g}")
+    for j, (p, n) in enumerate(cell.data_ins):
+        ev, sfx = st.events[p], out_suffix(j)
+        L += [f"VDI_P{sfx} dip{sfx} 0 {_pwl(ev, hi, lo)}",
+              f"VDI_N{sfx} din{sfx} 0 {_pwl(ev, hi, lo, inv=True)}"]
+        drivers.append(buffer_net(sz, f"DD{sfx}", f"dip{sfx}", f"din{sfx}",
+                                  f"dutp_in{sfx}", f"dutn_in{sfx}"))
+        conn[p], conn[n] = f"dutp_in{sfx}", f"dutn_in{sfx}"
+    for p, n in cell.controls:
+        # DC control: complementary CMOS levels (0 / VDD), ideal sources
         ev = st.events[p]
-        L += [f"VDI_P dip 0 {_pwl(ev, hi, lo)}", f"VDI_N din 0 {_pwl(ev, hi, lo, inv=True)}"]
-        drivers.append(buffer_net(sz, "DD", "dip", "din", "dutp_in", "dutn_in"))
-        conn[p], conn[n] = "dutp_in", "dutn_in"
+        L += [f"VCT_{p} ct_{p.lower()} 0 {_pwl(ev, vdd, 0.0)}",
+              f"VCT_{n} ct_{n.lower()} 0 {_pwl(ev, vdd, 0.0, inv=True)}"]
+        conn[p], conn[n] = f"ct_{p.lower()}", f"ct_{n.lower()}"
     if cell.cmos_in:
         # CMOS input: an ideal 0/VDD ramp through two schematic inverters
         L.append(f"VDA a_src 0 {_pwl(st.events[cell.cmos_in], vdd, 0.0)}")
         L += cmos_inv("DA1", "a_src", "a_mid") + cmos_inv("DA2", "a_mid", "dut_a")
         conn[cell.cmos_in] = "dut_a"
     if cell.clock_in:
-        v_clk = dsz.v_clk_high - dsz.v_clk_low
-        ev = st.events["CK"]
-        L += [f"VCK_P ckp 0 {_pwl(ev, hi, lo)}", f"VCK_N ckn 0 {_pwl(ev, hi, lo, inv=True)}"]
-        drivers.append(buffer_net(sz, "DC", "ckp", "ckn", "ckbp", "ckbn"))
-        # level shift: data levels (VDD, VDD - V_sw) -> clock levels (V_bias, V_bias - V_clk)
-        k = v_clk / sz.v_sw
-        L += [f"BCKP dut_ck 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbp))",
-              f"BCKN dut_ckn 0 V=v(nbias)-{k:.6g}*(v(vdd)-v(ckbn))"]
+        lines, drv = clock_source(st.events["CK"], corner, dsz.v_clk_high - dsz.v_clk_low)
+        L += lines
+        drivers.append(drv)
         conn["CK"], conn["CKN"] = "dut_ck", "dut_ckn"
+    if cell.biases:
+        # the biased buffer between driver and receiver: the catalogue's buffer of the
+        # cell's tail current, its hand CDL (cml_buf_<I>u) with VB on the cell's VB
+        (p, n), = cell.data_ins
+        (op, on), = cell.outs
+        bname = f"{cell.biases}_{round(cell.i_tail * 1e6)}u"
+        bnet = schematic_netlist(bname)
+        bconn = {"VDD": "vddc", "VSS": "0", "VB": "vbr", "INP": conn[p], "INN": conn[n],
+                 "OUTP": "outp", "OUTN": "outn"}
+        L += [f".include {bnet}",
+              f"XBZ {' '.join(bconn[q] for q in _ports(bnet, bname))} {bname}"]
+        conn[p] = conn[n] = None
+        drivers.append(buffer_net(sz, "RX", "outp", "outn", "rxp", "rxn"))
     for k, pins in enumerate(cell.outs):
         sfx = out_suffix(k)
+        if cell.biases:
+            conn[pins[0]] = conn[pins[1]] = None
+            continue
         if cell.cmos_out:
             # CMOS output: loaded by one schematic inverter
             conn[pins[0]] = f"outp{sfx}"
@@ -464,7 +589,7 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
     for d in drivers:
         L.append(dev_netlist(d).rstrip())
     ports = _ports(netlist, cell.name)
-    missing = [p for p in ports if p not in conn]
+    missing = [p for p in ports if conn.get(p) is None]
     if missing:
         raise ValueError(f"{netlist}: ports {missing} of {cell.name} have no bench connection")
     L.append(f"XDUT {' '.join(conn[p] for p in ports)} {cell.name}")
@@ -633,6 +758,8 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
         tin = _crossings(t, d["v(dut_a)"] - vdd / 2)
     else:
         tin = _crossings(t, d["v(dutp_in)"] - d["v(dutn_in)"])
+    if st.delay_window:
+        tin = tin[(tin > st.delay_window[0]) & (tin < st.delay_window[1])]
     tout = _crossings(t, out_diff(0))
     dl = []
     for ti in tin:

@@ -18,14 +18,25 @@ module tb;
   cml2cmos_da ua (.INP(d), .INN(~d), .OUT(oa));
   cml2cmos_sb us (.INP(d), .INN(~d), .OUT(ob));
   cml2cmos_da un (.INP(d), .INN(d), .OUT(ox));  // not complementary: undefined
+  // clock control (issue 9): I/Q divider, selector, phase shifter, bit rotator
+  reg a = 0, b = 0, s = 0;
+  wire iq, iqn, im, imn, so, son, po, pon, xo, xon;
+  cml_div2_iq ui (.CK(ck), .CKN(~ck), .Q(iq), .QN(iqn), .QM(im), .QMN(imn));
+  cml_sel    usel (.A(a), .AN(~a), .B(b), .BN(~b), .S(s), .SN(~s), .OUTP(so), .OUTN(son));
+  cml_phase  up (.D0(a), .D0N(~a), .D90(b), .D90N(~b), .P90(s), .P90N(~s), .OUTP(po), .OUTN(pon));
+  cml_xor    uxr (.D(a), .DN(~a), .INV(s), .INVN(~s), .OUTP(xo), .OUTN(xon));
+  reg prev_iq, prev_im;
+  integer ia, ib, is;
   task check(input cond, input [8*40-1:0] what);
     begin checks = checks + 1; if (!cond) begin fails = fails + 1; $display("FAIL %0s at %0t", what, $time); end end
   endtask
   reg prev_vq;
   initial begin
     // initialise the divider's state (a real divider starts in either state)
-    force uv.ff.master.Q = 0; force uv.ff.slave.Q = 0; #1;
+    force uv.ff.master.Q = 0; force uv.ff.slave.Q = 0;
+    force ui.master.Q = 0; force ui.slave.Q = 0; #1;
     release uv.ff.master.Q; release uv.ff.slave.Q;
+    release ui.master.Q; release ui.slave.Q;
     ck = 1; #1 ck = 0; #1 check(fq === 0, "dff takes D=0 at a first edge");
     #10 check(cp === 0 && cn === 1 && oa === 0 && ob === 0, "converters follow D=0");
     check(ox === 1'bx, "cml2cmos: equal inputs give x");
@@ -56,6 +67,26 @@ module tb;
       check(x0n === ~x0 && x1n === ~x1, "demux QN are the complements");
       d = ~d; #1 check(x0 === pat[2*k] && x1 === pat[2*k+1], "demux holds while CK is low");
     end
+    // I/Q divider: Q toggles at rising edges, QM at falling edges, QM = ~Q after a
+    // falling edge and QM = Q after a rising edge (Q lags QM by half an input period)
+    repeat (4) begin
+      prev_iq = iq; prev_im = im;
+      ck = 1; #1 check(iq === ~prev_iq && im === prev_im, "div2_iq: Q toggles at rising, QM holds");
+      check(im === iq, "div2_iq: Q took QM");
+      prev_iq = iq; prev_im = im;
+      ck = 0; #1 check(im === ~prev_im && iq === prev_iq, "div2_iq: QM toggles at falling, Q holds");
+      check(im === ~iq && imn === ~im && iqn === ~iq, "div2_iq: QM = QN, complements");
+    end
+    // selector, phase shifter and bit rotator over every input combination
+    for (is = 0; is < 2; is = is + 1)
+      for (ia = 0; ia < 2; ia = ia + 1)
+        for (ib = 0; ib < 2; ib = ib + 1) begin
+          s = is; a = ia; b = ib; #1;
+          check(so === (s ? a : b) && son === ~so, "sel: OUT = S ? A : B");
+          check(po === (s ? b : a) && pon === ~po, "phase: OUT = P90 ? D90 : D0");
+          check(xo === (a ^ s) && xon === ~xo, "xor: OUT = D ^ INV");
+        end
+    s = 1; #1 force usel.SN = 1; #1 check(so === 1'bx, "sel: S = SN gives x"); release usel.SN;
     $display("DONE %0d checks %0d fails", checks, fails);
     $finish;
   end

@@ -30,7 +30,8 @@ was replaced.
 
 | cells | where | checks |
 |---|---|---|
-| current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff` (1 mA), `cml_div2` (0.5, 1, 2 mA), rppd loads; rsil variants `*_1000u_rsil` of buf/dlatch/dff/div2; `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; sizes from `fascil/sizing` (latch clocked tails fitted by simulation: `fascil/sizing/tailfit.py`); `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v`, LEF blocks `lef/fascil_cml.lef`, extracted functional benches at tt/ss (`reports/extracted.md`), divider sweep `reports/divider.md`, DEMUX eye `reports/demux_eye.md` |
+| current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff` (1 mA), `cml_div2` (0.5, 1, 2 mA), rppd loads; rsil variants `cml_buf_1000u_rsil`, `cml_dff_1000u_rsil` (`cml_dlatch_1000u_rsil` and `cml_div2_1000u_rsil` are drawn but held back: too slow at ss, `fascil.catalog.HELD_BACK`, `reports/settling.md`; `make held-back` builds them); `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; sizes from `fascil/sizing` (latch clocked tails fitted by simulation: `fascil/sizing/tailfit.py`); `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v`, LEF blocks `lef/fascil_cml.lef`, extracted functional benches at tt/ss (`reports/extracted.md`), divider sweep `reports/divider.md`, DEMUX eye `reports/demux_eye.md` |
+| clock control (issue 9): `cml_div2_iq` (divider with its 0/90 degree outputs), `cml_phase` (phase shifter), `cml_xor` (EXOR bit rotator), `cml_sel` (2:1 selector), `cml_replica_bias` (drives VB so the buffers' swing holds across corners) | `fascil/cells/clkctl.py`, `fascil/cells/replica_bias.py`; `reports/clock_control.md`, `reports/replica_bias.md` | as the current-mode cells above, plus `tests/test_clkctl.py` |
 | row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_dlatch_x1` (D-latch), `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss}.lib` read by OpenSTA, OpenROAD block (`make block`), `reports/row_cells.md` against the kit's cells |
 | CML/CMOS converters (mixed cells): `cmos2cml_500u`, `cml2cmos_da` (differential amplifier + inverters), `cml2cmos_sb` (self-biased) | `fascil/cells/conv.py`; `docs/converters.md`; template: `docs/template.md` "Mixed cells" | kit DRC alone and in the array's single rows, kit LVS against `cdl/`, Verilog models, LEF blocks in `lef/fascil_cml.lef`, extracted functional benches (tt/ss), `reports/converters.md` |
 | primitives: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` | `fascil/primitives/`; `docs/pcells.md` | 60+ parameter sets, kit DRC and LVS each |
@@ -54,12 +55,14 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make row-cells-report` | `reports/row_cells.md`: our row cells against the kit's (area, input capacitance, delay, leakage at typ) |
 | `make latch-trip` | the row latch's trip point (P/N ratio check) |
 | `make pex` / `make functional` / `make pex-report` / `make test-pex` | kpex extraction of every cell into `build/pex/` / extracted functional benches (tt, ss) / `reports/extracted.md` (extracted vs schematic) / the extraction tests alone (`docs/extraction.md`) |
+| `make settle-diag` | latch family at ss: the functional bench on extracted netlists and on copies without wiring C / Q-QN coupling / with smaller pairs, `reports/settling.md` (`docs/extraction.md`) |
 | `make char-div` / `make char-div-report` / `make test-div` | the divider sweep (fmax, self-oscillation, sensitivity curve, extracted and schematic, tt/ss; ~90 min with JOBS=2) -> `reports/divider.md` + `reports/img/divider_sensitivity.png` / the report again / the divider tests |
 | `make cml-limits` | builds the current-mode cells at both ends of their tail-current range (rppd 200-2000 uA, rsil 200-1030 uA), kit DRC on each, and checks that the first values outside are refused |
 | `make xor` / `make lef-check` / `make arc-check` | the CI gate's checks alone (`mk/gate.mk`): no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1), LEF pins on their layout shapes, one Liberty arc per row cell re-simulated within 10 %; `make test` also plants damage on copies in `build/ci/damage/` (`fascil/verify/damage.py`) and ends with the summary table (`make ci-summary` prints it again) |
 | `make eye` / `make eye-report` | 2^7-1 PRBS eye sweep through the extracted `cml_demux12_500u` at tt and ss up to failure (`mk/eye.mk`, `fascil/sim/eye.py`; slow, not in `make test`) -> `reports/demux_eye.md` + one PNG per corner / the report again from `build/eye/` |
 | `make char-conv` / `make test-conv` | the converter table `reports/converters.md` (delay, duty-cycle distortion, supply current; extracted, tt/ss, 0.1-1.25 GHz; about 1.5 min) / the converter tests alone |
 | `make datasheet` / `make datasheet-report` | `reports/datasheet.md` + `reports/datasheet.csv`: per current-mode catalogue cell and corner (tt, ss) swing, supply current, power, delay, maximum rate (extracted) and area, and a divider of kit `sg13g2_dfrbp_1` flip-flops for comparison (`mk/datasheet.mk`, `fascil/sim/datasheet.py`; needs `make cells`; reuses `make char-div`'s fmax of the same layout, runs everything else it lacks; slow, not in `make test`) / the files again from `build/datasheet/` |
+| `make clock-control` / `make replica-bias` / `make test-clkctl` | the extracted chain divider -> phase shifter -> EXOR bit rotator at tt and ss (input clock `CLKCTL_FREQS`, default 2 and 3 GHz): the four phases and their phase error -> `reports/clock_control.md` (about 15 min) / buffer swing at tt/ss/ff with a fixed VB, the ideal-current mirror and the replica bias, loop start-up and VREF step -> `reports/replica_bias.md` (about 4 min) / the clock-control tests alone (`mk/clkctl.mk`) |
 | `make clean` / `make distclean` | remove `build/` / also the venvs |
 
 Targets from `mk/*.mk`: `make nmos-table` (sg13_lv_nmos gm/ID table) and `make op`
