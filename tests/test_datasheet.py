@@ -38,6 +38,8 @@ def _f(r, k):
 def test_figures_in_sane_ranges(rows):
     cells = {e.name: e for e in DS.datasheet_cells()}
     for r in rows:
+        if r["cell"] not in cells:
+            continue        # a cell no longer in the catalogue: test_a_row_per_cell_and_corner
         e = cells[r["cell"]]
         where = f"{r['cell']} {r['corner']}"
         assert float(r["vdd_v"]) == ng.CORNERS[r["corner"]].vdd, where

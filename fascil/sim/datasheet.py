@@ -116,8 +116,9 @@ def datasheet_cells() -> list:
 
 
 def benched(entry) -> bool:
-    from .functional import CONVERTERS, KINDS
-    return entry.pcell in KINDS + CONVERTERS
+    """The functional benches know the cell (fascil.sim.functional.current_mode_cells)."""
+    from .functional import current_mode_cells
+    return entry.name in current_mode_cells()
 
 
 def is_div_variant(entry) -> bool:
@@ -298,9 +299,8 @@ def measure(entry, corner: str, build: Path = BUILD, out: Path = OUT) -> dict:
            "i_tail_ua": entry.params.get("i_tail_ua"), "width_um": w, "height_um": h,
            "note": ""}
     if not benched(entry):
-        from .functional import CONVERTERS, KINDS
         res["note"] = (f"no functional bench for PCell {entry.pcell} "
-                       f"(fascil.sim.functional knows {', '.join(KINDS + CONVERTERS)})")
+                       "(fascil.sim.functional.current_mode_cells)")
     else:
         net = catalogue_netlist(entry.name, "CC", 0, build=build)
         r = _bench(entry.name, corner, net, START_PERIOD_PS)
