@@ -8,25 +8,25 @@ Phase: of the output's rising zero crossings against the divider's in-phase outp
 
 Input clock frequencies: 2, 3 GHz (`make clock-control CLKCTL_FREQS=...` sets them). The divider's own limit, the extracted `cml_div2_1000u`'s fmax per corner, is in reports/divider.md (`make char-div`).
 
-Run time: 863 s wall, 4 transients, 2 at a time.
+Run time: 1245 s wall, 4 transients, 2 at a time.
 
 | corner | f_in (GHz) | view | P90 | INV | nominal (deg) | phase (deg) | error (deg) | spread (deg) | duty (%) | swing (mV) | div (deg) | I chain (mA) |  |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2 | extracted | 0 | 0 | 0 | 0.0 | +0.0 | 0.0 | 48.0 | 328 | 0 | 3.17 | pass |
-| tt | 2 | extracted | 1 | 0 | 90 | 94.1 | +4.1 | 0.1 | 47.5 | 333 | 1 | 3.17 | pass |
-| tt | 2 | extracted | 0 | 1 | 180 | 179.4 | -0.6 | 0.0 | 51.9 | 324 | 0 | 3.17 | pass |
-| tt | 2 | extracted | 1 | 1 | 270 | 272.9 | +2.9 | 0.1 | 52.5 | 330 | 1 | 3.17 | pass |
-| tt | 3 | extracted | 0 | 0 | 0 | 0.0 | +0.0 | 0.0 | 48.4 | 295 | 0 | 3.09 | pass |
-| tt | 3 | extracted | 1 | 0 | 90 | 94.0 | +4.0 | 0.1 | 49.1 | 295 | 0 | 3.09 | pass |
-| tt | 3 | extracted | 0 | 1 | 180 | 181.3 | +1.3 | 0.3 | 47.5 | 292 | 180 | 3.09 | pass |
-| tt | 3 | extracted | 1 | 1 | 270 | 271.9 | +1.9 | 0.1 | 50.1 | 292 | 180 | 3.09 | pass |
-| ss | 2 | extracted | 0 | 0 | 0 | 0.0 | +0.0 | 0.0 | 47.9 | 292 | 0 | 2.77 | pass |
-| ss | 2 | extracted | 1 | 0 | 90 | 94.0 | +4.0 | 0.3 | 47.7 | 267 | 1 | 2.77 | pass |
-| ss | 2 | extracted | 0 | 1 | 180 | 180.0 | -0.0 | 0.4 | 52.1 | 236 | 0 | 2.77 | pass |
-| ss | 2 | extracted | 1 | 1 | 270 | 272.9 | +2.9 | 0.3 | 52.3 | 266 | 1 | 2.77 | pass |
-| ss | 3 | extracted | 0 | 0 | 0 | 0.0 | +0.0 | 0.0 | 48.4 | 216 | 0 | 2.67 | pass |
-| ss | 3 | extracted | 1 | 0 | 90 | 93.8 | +3.8 | 0.4 | 49.9 | 191 | 1 | 2.67 | pass |
-| ss | 3 | extracted | 0 | 1 | 180 | 183.3 | +3.3 | 10.1 | 45.7 | 15 | 178 | 2.67 | **FAIL** |
-| ss | 3 | extracted | 1 | 1 | 270 | 272.9 | +2.9 | 0.4 | 50.2 | 186 | 179 | 2.67 | pass |
+| tt | 2 | extracted | 0 | 0 | 0 | 0.0 | +0.0 | 0.0 | 48.1 | 327 | 0 | 3.17 | pass |
+| tt | 2 | extracted | 1 | 0 | 90 | 93.7 | +3.7 | 0.1 | 47.4 | 334 | 1 | 3.17 | pass |
+| tt | 2 | extracted | 0 | 1 | 180 | 179.2 | -0.8 | 0.0 | 51.9 | 324 | 0 | 3.17 | pass |
+| tt | 2 | extracted | 1 | 1 | 270 | 272.5 | +2.5 | 0.1 | 52.6 | 331 | 1 | 3.17 | pass |
+| tt | 3 | extracted | 0 | 0 | 0 | 0.0 | +0.0 | 0.0 | 48.1 | 298 | 0 | 3.10 | pass |
+| tt | 3 | extracted | 1 | 0 | 90 | 94.1 | +4.1 | 0.1 | 48.7 | 300 | 0 | 3.10 | pass |
+| tt | 3 | extracted | 0 | 1 | 180 | 180.4 | +0.4 | 1.6 | 52.0 | 295 | 0 | 3.10 | pass |
+| tt | 3 | extracted | 1 | 1 | 270 | 271.8 | +1.8 | 0.1 | 51.2 | 298 | 0 | 3.10 | pass |
+| ss | 2 | extracted | 0 | 0 | 0 | 0.0 | +0.0 | 0.0 | 48.0 | 293 | 0 | 2.77 | pass |
+| ss | 2 | extracted | 1 | 0 | 90 | 93.8 | +3.8 | 0.3 | 47.5 | 270 | 1 | 2.77 | pass |
+| ss | 2 | extracted | 0 | 1 | 180 | 179.8 | -0.2 | 0.4 | 52.1 | 236 | 0 | 2.77 | pass |
+| ss | 2 | extracted | 1 | 1 | 270 | 272.6 | +2.6 | 0.3 | 52.4 | 268 | 1 | 2.77 | pass |
+| ss | 3 | extracted | 0 | 0 | 0 | 0.0 | +0.0 | 0.0 | 48.5 | 231 | 0 | 2.68 | pass |
+| ss | 3 | extracted | 1 | 0 | 90 | 94.5 | +4.5 | 0.4 | 49.6 | 206 | 1 | 2.68 | pass |
+| ss | 3 | extracted | 0 | 1 | 180 | 181.8 | +1.8 | 7.7 | 51.8 | 153 | 0 | 2.68 | pass |
+| ss | 3 | extracted | 1 | 1 | 270 | 273.0 | +3.0 | 0.5 | 50.5 | 205 | 1 | 2.68 | pass |
 
-Largest phase error: 4.1 degrees; 3 of 4 runs pass every setting.
+Largest phase error: 4.5 degrees; 4 of 4 runs pass every setting.
