@@ -137,8 +137,15 @@ def cdl_to_spice(cdl: Path, out: Path) -> Path:
         if ln[:1].upper() in ("M", "R") and len(ln.split()) > 4:
             ln = "X" + ln
         lines.append(ln)
+    text = "\n".join(lines) + "\n"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text("\n".join(lines) + "\n")
+    if out.is_file() and out.read_text() == text:
+        return out
+    # written aside and renamed: parallel benches include this file while others call
+    # here, and must never read a part of it
+    tmp = out.with_name(f".{out.name}.{os.getpid()}.{threading.get_ident()}")
+    tmp.write_text(text)
+    tmp.replace(out)
     return out
 
 
