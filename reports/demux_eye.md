@@ -2,7 +2,7 @@
 
 Written by `make eye` (fascil/sim/eye.py); do not edit by hand. Every figure is from an ngspice transient of the kpex 2.5D CC netlist (MOS pre_layout=0) of `cml_demux12_500u`; the bench and the measurement are in the module docstring.
 
-Run time of `make eye` (JOBS=2, netlist already extracted): 31 min wall.
+Run time of `make eye` (EYE_JOBS=2, after `make cells`): 24 min wall, of which 3.0 min kpex extraction of the DEMUX.
 
 ## Bench
 
@@ -14,35 +14,35 @@ Run time of `make eye` (JOBS=2, netlist already extracted): 31 min wall.
 
 ## tt
 
-Highest error-free rate: **8 Gb/s** (clock 4 GHz); first failing rate 8.5 Gb/s.
+Highest error-free rate: **8.5 Gb/s** (clock 4.25 GHz); first failing rate 9 Gb/s.
 
 | rate (Gb/s) | clock (GHz) | Tb (ps) | Q0 height (mV) | Q0 width (UI) | Q0 width (ps) | Q0 errors | Q1 height (mV) | Q1 width (UI) | Q1 width (ps) | Q1 errors | in phase (ps) | I_DUT (mA) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 500.0 | 543 | 0.99 | 995 | 0/127 | 553 | 0.99 | 995 | 0/127 | +0.1 | 4.53 | pass |
-| 4 | 2 | 250.0 | 811 | 0.99 | 498 | 0/127 | 844 | 0.97 | 485 | 0/127 | -1.4 | 4.31 | pass |
-| 6 | 3 | 166.7 | 825 | 0.97 | 323 | 0/127 | 783 | 0.91 | 303 | 0/127 | -0.4 | 4.20 | pass |
-| 7 | 3.5 | 142.9 | 715 | 0.93 | 266 | 0/127 | 580 | 0.83 | 239 | 0/127 | +0.5 | 4.12 | pass |
-| 8 | 4 | 125.0 | 353 | 0.74 | 185 | 0/127 | 207 | 0.58 | 146 | 0/127 | +1.2 | 4.19 | pass |
-| 8.5 | 4.25 | 117.6 | closed (-106) | 0.00 | 0 | 7/127 | closed (-27) | 0.00 | 0 | 4/127 | +1.6 | 4.19 | FAIL |
-| 9 | 4.5 | 111.1 | closed (-353) | 0.00 | 0 | 15/127 | closed (-120) | 0.00 | 0 | 12/127 | +1.8 | 4.10 | FAIL |
-| 10 | 5 | 100.0 | closed (-708) | 0.00 | 0 | 19/127 | closed (-272) | 0.00 | 0 | 19/127 | +2.4 | 4.24 | FAIL |
+| 2 | 1 | 500.0 | 565 | 0.99 | 995 | 0/127 | 574 | 0.99 | 995 | 0/127 | +0.3 | 4.78 | pass |
+| 4 | 2 | 250.0 | 846 | 0.99 | 498 | 0/127 | 879 | 0.97 | 485 | 0/127 | +0.0 | 4.58 | pass |
+| 6 | 3 | 166.7 | 876 | 0.98 | 327 | 0/127 | 865 | 0.92 | 307 | 0/127 | +0.2 | 4.47 | pass |
+| 7 | 3.5 | 142.9 | 790 | 0.94 | 270 | 0/127 | 719 | 0.86 | 247 | 0/127 | +0.7 | 4.40 | pass |
+| 8 | 4 | 125.0 | 614 | 0.84 | 210 | 0/127 | 439 | 0.72 | 181 | 0/127 | +1.1 | 4.44 | pass |
+| 8.5 | 4.25 | 117.6 | 386 | 0.61 | 144 | 0/127 | 262 | 0.45 | 106 | 0/127 | +1.3 | 4.43 | pass |
+| 9 | 4.5 | 111.1 | closed (-49) | 0.00 | 0 | 6/127 | closed (38) | 0.00 | 0 | 4/127 | +1.5 | 4.38 | FAIL |
+| 10 | 5 | 100.0 | closed (-486) | 0.00 | 0 | 15/127 | closed (-182) | 0.00 | 0 | 12/127 | +1.8 | 4.46 | FAIL |
 
-![tt eye at 4 and 8 Gb/s](img/demux_eye_tt.png)
+![tt eye at 4 and 8.5 Gb/s](img/demux_eye_tt.png)
 
 
 ## ss
 
-Highest error-free rate: **7 Gb/s** (clock 3.5 GHz); first failing rate 7.5 Gb/s.
+Highest error-free rate: **7.5 Gb/s** (clock 3.75 GHz); first failing rate 8 Gb/s.
 
 | rate (Gb/s) | clock (GHz) | Tb (ps) | Q0 height (mV) | Q0 width (UI) | Q0 width (ps) | Q0 errors | Q1 height (mV) | Q1 width (UI) | Q1 width (ps) | Q1 errors | in phase (ps) | I_DUT (mA) | result |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 2 | 1 | 500.0 | 539 | 0.99 | 995 | 0/127 | 548 | 0.99 | 995 | 0/127 | -0.1 | 3.73 | pass |
-| 4 | 2 | 250.0 | 762 | 0.99 | 495 | 0/127 | 756 | 0.96 | 480 | 0/127 | -1.0 | 3.57 | pass |
-| 6 | 3 | 166.7 | 636 | 0.93 | 310 | 0/127 | 525 | 0.86 | 287 | 0/127 | +0.1 | 3.49 | pass |
-| 7 | 3.5 | 142.9 | 296 | 0.73 | 210 | 0/127 | 233 | 0.69 | 197 | 0/127 | +0.8 | 3.43 | pass |
-| 7.5 | 3.75 | 133.3 | closed (-41) | 0.00 | 0 | 4/127 | 68 | 0.41 | 108 | 0/127 | +1.2 | 3.49 | FAIL |
-| 8 | 4 | 125.0 | closed (-232) | 0.00 | 0 | 15/127 | closed (-56) | 0.00 | 0 | 8/127 | +1.5 | 3.50 | FAIL |
-| 9 | 4.5 | 111.1 | closed (-523) | 0.00 | 0 | 21/127 | closed (-193) | 0.00 | 0 | 19/127 | +2.0 | 3.44 | FAIL |
+| 2 | 1 | 500.0 | 563 | 0.99 | 995 | 0/127 | 574 | 0.99 | 995 | 0/127 | +0.1 | 3.91 | pass |
+| 4 | 2 | 250.0 | 799 | 0.99 | 495 | 0/127 | 795 | 0.96 | 480 | 0/127 | +0.1 | 3.77 | pass |
+| 6 | 3 | 166.7 | 707 | 0.94 | 315 | 0/127 | 626 | 0.88 | 293 | 0/127 | +0.4 | 3.68 | pass |
+| 7 | 3.5 | 142.9 | 508 | 0.84 | 240 | 0/127 | 388 | 0.77 | 219 | 0/127 | +0.8 | 3.63 | pass |
+| 7.5 | 3.75 | 133.3 | 299 | 0.64 | 171 | 0/127 | 242 | 0.64 | 169 | 0/127 | +1.0 | 3.67 | pass |
+| 8 | 4 | 125.0 | closed (-19) | 0.00 | 0 | 7/127 | closed (108) | 0.00 | 0 | 1/127 | +1.2 | 3.67 | FAIL |
+| 9 | 4.5 | 111.1 | closed (-344) | 0.00 | 0 | 17/127 | closed (-119) | 0.00 | 0 | 13/127 | +1.4 | 3.63 | FAIL |
 
-![ss eye at 4 and 7 Gb/s](img/demux_eye_ss.png)
+![ss eye at 4 and 7.5 Gb/s](img/demux_eye_ss.png)
 
