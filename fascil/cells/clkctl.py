@@ -163,21 +163,8 @@ def cml_xor(i_tail_ua: int = 500, name: str | None = None) -> Canvas:
 def cml_div2_iq(i_tail_ua: int = 1000, name: str | None = None) -> Canvas:
     """Static divide-by-2 with both latch outputs as pins: QM/QMN (master, changes at
     the falling CK edge: 0 degrees) and Q/QN (slave, at the next rising edge: 90)."""
-    check_params(i_tail_ua, "rppd")
-    dev = devices(i_tail_ua * 1e-6, "rppd", max_wf=_fit("latch", 6, "rppd"), clocked=True)
-    name = name or f"cml_div2_iq_{i_tail_ua}u"
-    b = _Builder(name, ["CK", "CKN", "Q", "QN", "QM", "QMN"])
-    mrow, srow, right = cml._ms_stages_fb(b, dev)
-    _close(b, right)
-    for net in ("CKN", "CK"):
-        _gate_pin(b.cv, mrow, net)
-    for net in ("Q", "QN"):
-        _drain_pin(b.cv, srow, net)
-    for net in ("QM", "QMN"):
-        _drain_pin(b.cv, mrow, net)
-    b.cv.cell.devices = dev
-    b.cv.cell.em = b.em
-    return b.cv
+    return cml.draw_div2(name or f"cml_div2_iq_{i_tail_ua}u", i_tail_ua, "rppd",
+                         master_pins=("QM", "QMN"))
 
 
 _I = (Param("i_tail_ua", "int", 500, "Tail current of each pair (uA)"),)

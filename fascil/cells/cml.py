@@ -857,10 +857,16 @@ FEEDBACK_TRACKS_LOW = (6, 7)
 def cml_div2(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """Static divide-by-2 (thesis Fig. 3.10): the master-slave flip-flop with its
     inverted output fed back (Q -> DN, QN -> D); Q/QN toggle at each rising CK edge."""
+    name = name or f"cml_div2_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
+    return draw_div2(name, i_tail_ua, res)
+
+
+def draw_div2(name: str, i_tail_ua: int, res: str, master_pins: tuple[str, ...] = ()) -> Canvas:
+    """The divider's drawing; `master_pins` (QM, QMN) also pin the master latch's
+    outputs (cml_div2_iq, fascil/cells/clkctl.py)."""
     check_params(i_tail_ua, res)
     dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res), clocked=True)
-    name = name or f"cml_div2_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
-    b = _Builder(name, ["CK", "CKN", "Q", "QN"])
+    b = _Builder(name, ["CK", "CKN", "Q", "QN", *master_pins])
     # the master's D/DN are the slave's QN/Q: rename before drawing
     mrow, srow, right = _ms_stages_fb(b, dev)
     _close(b, right)
@@ -868,6 +874,8 @@ def cml_div2(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) 
         _gate_pin(b.cv, mrow, net)
     for net in ("Q", "QN"):
         _drain_pin(b.cv, srow, net)
+    for net in master_pins:
+        _drain_pin(b.cv, mrow, net)
     b.cv.cell.devices = dev
     b.cv.cell.em = b.em
     return b.cv
