@@ -75,8 +75,9 @@ pcell-doc: setup
 
 # ---------------------------------------------------------------- tests
 test: cells
-	rm -rf $(BUILD)/ci/results $(BUILD)/ci/batches $(BUILD)/ci/kit_runs.jsonl
+	rm -rf $(BUILD)/ci/results $(BUILD)/ci/batches $(BUILD)/ci/kit_runs.jsonl $(BUILD)/ci/datasheet
 	rc=0; $(PY) -m pytest -n $(JOBS) --dist loadgroup --no-loadscope-reorder -q --durations=40 tests || rc=$$?; \
+	  $(PY) -m fascil.sim.datasheet --report-only --out $(BUILD)/ci/datasheet --compare || rc=1; \
 	  $(PY) scripts/ci_summary.py --build $(BUILD) || rc=1; \
 	  $(PY) -m fascil.verify kitstats --build $(BUILD); exit $$rc
 

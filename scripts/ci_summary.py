@@ -23,7 +23,12 @@ from fascil.verify import arccheck, lefcheck, record  # noqa: E402
 from fascil.verify.__main__ import ARRAY  # noqa: E402
 from fascil.verify.damage import DAMAGES  # noqa: E402
 
-CHECKS = ("drc", "lvs", "xor", "lef", "arc", "sim_tt", "sim_ss")
+CHECKS = ("drc", "lvs", "xor", "lef", "arc", "sim_tt", "sim_ss", "ds_tt", "ds_ss")
+#: committed reports that `make test` regenerates and compares (fascil.verify.record.view)
+VIEWS = {"lef_cml": "lef/fascil_cml.lef from the built layouts (tests/test_rowcells_views.py)",
+         "lef_rowcells": "lef/fascil_rowcells.lef from the row cells' layouts (same)",
+         "datasheet": "reports/datasheet.md, .csv, _brackets.json from fresh simulations "
+                      "(fascil.sim.datasheet --compare)"}
 NA = "-"
 
 
@@ -36,6 +41,7 @@ def expected_cells(build: Path) -> dict[str, dict[str, str | None]]:
     macros = {m for f in lefcheck.lef_files(ROOT) for m in lefcheck.parse(f.read_text())}
     timed = set(arccheck.timed_cells(arccheck.lib_path(ROOT).read_text()))
     sim_cells = sim_cells_expected()
+    ds_cells = datasheet_cells_expected()
     out = {}
     for e in CELLS:
         out[e.name] = {
@@ -46,10 +52,20 @@ def expected_cells(build: Path) -> dict[str, dict[str, str | None]]:
             "arc": None if e.name in timed else "no timing arc",
             "sim_tt": sim_cells.get(e.name, "no functional bench"),
             "sim_ss": sim_cells.get(e.name, "no functional bench"),
+            "ds_tt": None if e.name in ds_cells else "not a datasheet cell",
+            "ds_ss": None if e.name in ds_cells else "not a datasheet cell",
         }
     for g in sorted((build / "gds").glob(f"{ARRAY}*.gds")):
         out[g.stem] = {c: (None if c == "drc" else "array") for c in CHECKS}
     return out
+
+
+def datasheet_cells_expected() -> set[str]:
+    """Cells with a datasheet row regenerated in CI (tests/test_datasheet.py)."""
+    if not sim_available():
+        return set()
+    from fascil.sim.datasheet import datasheet_cells
+    return {e.name for e in datasheet_cells()}
 
 
 def sim_cells_expected() -> dict[str, str | None]:
@@ -127,6 +143,16 @@ def main(argv=None) -> int:
     if pending:
         lines += ["", f"{len(pending)} damage check(s) NOT RUN (pending, never counted as "
                       "caught): " + ", ".join(f"{r[0]}/{r[2]}" for r in pending)]
+    lines += ["", "## Committed reports regenerated", ""]
+    vrows = []
+    for name, what in VIEWS.items():
+        r = res.get(("view", name, "regenerated"))
+        st = r["status"] if r else "MISSING"
+        if st != "identical":
+            bad.append(f"view {name}: {st}" + (f" ({r['detail'][:160]})" if r else ""))
+            st = st.upper()
+        vrows.append([name, st, what])
+    lines += _table(["report", "result", "what"], vrows)
     lines += ["", f"**{'FAILED' if bad else 'PASSED'}**" +
               (f": {len(bad)} problem(s)" if bad else "")]
     lines += [f"- {b}" for b in bad]

@@ -71,6 +71,14 @@ def in_batch(key: str):
     return pytest.mark.xdist_group(f"drc_{key}")
 
 
+def sim_group(cell: str, corner: str) -> str:
+    """The xdist group of a cell's benches at a corner: the extracted bench
+    (tests/test_cml_extracted.py) and the datasheet's regeneration of the same cell
+    (tests/test_datasheet.py), which reads its waveform, run on one worker, in this
+    order (test files in name order)."""
+    return f"sim_{cell}_{corner}"
+
+
 # ------------------------------------------------------------------ test order (pytest -n)
 #: Rough seconds of the long tests on one quiet core (from `make test`'s --durations),
 #: for ordering only: longest first, so that with `-n 2 --dist loadgroup
@@ -81,10 +89,11 @@ WEIGHTS = [
     (r"^drc_res_ring$", 60),
     (r"^drc_primitives$", 50),
     (r"^drc_rowcells$", 35),
-    (r"test_cml_extracted\.py::test_extracted_cell_matches_model\[cml_div2_2000u-tt", 300),
-    (r"test_cml_extracted\.py::test_extracted_cell_matches_model\[cml_(div2|dff)_1000u.*-tt", 180),
-    (r"test_cml_extracted\.py::test_extracted_cell_matches_model\[.*-tt", 80),
-    (r"test_cml_extracted\.py::test_extracted_cell_matches_model", 30),
+    # sim_<cell>_<corner>: the extracted bench and the datasheet row (sim_group)
+    (r"^sim_cml_div2_2000u_tt$", 300),
+    (r"^sim_cml_(div2|dff)_1000u.*_tt$", 180),
+    (r"^sim_.*_tt$", 80),
+    (r"^sim_", 30),
     (r"test_template\.py::test_every_pcell_draws_in_klayout", 105),
     (r"test_damage_sim\.py::", 70),
     (r"test_block\.py::test_block_flow", 70),

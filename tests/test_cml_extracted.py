@@ -9,7 +9,7 @@ import shutil
 
 import pytest
 
-from conftest import BUILD
+from conftest import BUILD, sim_group
 from fascil.sim import functional as fn
 from fascil.verify import record
 from fascil.verify.pex import PexError, catalogue_netlist, extract
@@ -44,8 +44,9 @@ def test_every_current_mode_cell_is_covered():
 
 
 @needs_tools
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("cell,corner", [
+    pytest.param(c, k, marks=pytest.mark.xdist_group(sim_group(c, k)))
+    for c in CELLS for k in CORNERS])
 def test_extracted_cell_matches_model(cell, corner):
     _gds(cell)
     net = catalogue_netlist(cell, "CC", build=BUILD)

@@ -1,15 +1,28 @@
 """The datasheet (fascil.sim.datasheet, `make datasheet`): the committed CSV parses, has a
 row per catalogue current-mode cell and corner, its figures are within sane ranges and its
 areas are the built cells' (so a layout change without a new datasheet fails here); the
-writer refuses missing or stale inputs.  Cheap: no simulation."""
+writer refuses missing or stale inputs.
+
+Regenerated (issue 11): every row from fresh simulations of the extracted cell, every
+search started at its committed bracket (reports/datasheet_brackets.json), must equal the
+committed row; so must the kit divider's.  Their results go to build/ci/datasheet/, from
+which `make test` then writes the three files again and compares them whole
+(fascil.sim.datasheet --compare)."""
 import csv
 import json
 import re
+import shutil
 
 import pytest
 
+from conftest import sim_group
 from fascil.sim import datasheet as DS
 from fascil.sim import ngspice as ng
+from fascil.verify import record
+
+needs_tools = pytest.mark.skipif(shutil.which("iverilog") is None or
+                                 shutil.which("ngspice") is None,
+                                 reason="iverilog and ngspice are needed")
 
 CSV = DS.REPORT_CSV
 
@@ -124,3 +137,96 @@ def test_bad_arguments():
         DS.main(["--jobs", "0"])
     with pytest.raises(SystemExit):
         DS.main(["--cells", "no_such_cell", "--no-report"])
+
+
+# --- regeneration from fresh simulations ---------------------------------------------------
+@pytest.fixture(scope="module")
+def committed():
+    rows_ = {}
+    with open(CSV, newline="") as fh:
+        for r in csv.DictReader(fh):
+            rows_[(r["cell"], r["corner"])] = r
+    return rows_, DS.committed_brackets()
+
+
+def _differences(want: dict, got: dict) -> list[str]:
+    return [f"{k}: committed {want.get(k)!r}, regenerated {got.get(k)!r}"
+            for k in DS.CSV_FIELDS if want.get(k) != got.get(k)]
+
+
+@needs_tools
+@pytest.mark.parametrize("cell,corner", [
+    pytest.param(e.name, c, marks=pytest.mark.xdist_group(sim_group(e.name, c)))
+    for e in DS.datasheet_cells() for c in DS.CORNERS])
+def test_row_regenerates(cell, corner, committed):
+    """Fresh simulations (the searches started at the committed bracket) give the
+    committed row, every column."""
+    rows_, brackets = committed
+    e = next(x for x in DS.datasheet_cells() if x.name == cell)
+    seeds = brackets["cells"].get(cell, {}).get(corner, {})
+    r = DS.measure(e, corner, out=DS.CHECK_OUT, seeds=seeds)
+    got = DS.row(e, corner, r)
+    want = rows_.get((cell, corner), {})
+    diff = _differences(want, got) if want else ["no committed row"]
+    record.cell(cell, f"ds_{corner}", not diff, "; ".join(diff)[:400] or "identical")
+    assert not diff, f"{cell} {corner}: " + "; ".join(diff) + " (make datasheet)"
+    assert DS.brackets_of(r) == seeds, f"{cell} {corner}: brackets moved"
+
+
+@needs_tools
+@pytest.mark.parametrize("corner", DS.CORNERS)
+def test_kit_divider_regenerates(corner, committed):
+    _, brackets = committed
+    seed = brackets["kit"][corner]
+    k = DS.kit_divider(corner, DS.CHECK_OUT, seed)
+    assert [k["fmax"], k["f_fail"]] == seed, \
+        f"kit divider {corner}: fmax bracket {seed} -> {[k['fmax'], k['f_fail']]}"
+
+
+def test_compare_finds_a_changed_figure(tmp_path):
+    """The whole-file comparison (`make test` runs it after these tests) fails on one
+    changed digit and passes on the committed files themselves."""
+    for f in (DS.REPORT_MD, DS.REPORT_CSV, DS.REPORT_BRACKETS):
+        shutil.copy(f, tmp_path / f.name)
+    assert DS.compare(tmp_path) == []
+    text = (tmp_path / DS.REPORT_CSV.name).read_text()
+    m = re.search(r",(\d+\.\d{3}),", text)
+    x = m.group(1)
+    y = f"{float(x) + 0.001:.3f}"
+    (tmp_path / DS.REPORT_CSV.name).write_text(text.replace(f",{x},", f",{y},", 1))
+    diffs = DS.compare(tmp_path)
+    assert len(diffs) == 1 and y in diffs[0] and DS.REPORT_CSV.name in diffs[0]
+
+
+def test_seeded_search_keeps_or_redoes_a_bracket():
+    """rate_search with a seed: a bracket that holds costs its two points and is kept; one
+    that no longer holds is searched again from the start (bench stubbed by a threshold:
+    periods >= 300 ps pass)."""
+    calls = []
+
+    class R:
+        def __init__(self, ok):
+            self.passed = self.logic_ok = ok
+            self.swing_min = 0.3 if ok else 0.1
+
+        def __bool__(self):
+            return self.passed
+
+    cache = {DS.START_PERIOD_PS: R(True)}
+    orig = DS._bench
+    try:
+        DS._bench = lambda cell, corner, net, p: (calls.append(p), R(p >= 300))[1]
+        s = DS.rate_search("c", "tt", None, bool, DS.START_PERIOD_PS, None, dict(cache),
+                           seed=[300.0, 290.0])
+        assert (s["period_ps"], s["fail_ps"]) == (300.0, 290.0) and calls == [300.0, 290.0]
+        calls.clear()
+        cold = DS.rate_search("c", "tt", None, bool, DS.START_PERIOD_PS, None, dict(cache))
+        n_cold = len(calls)
+        calls.clear()
+        # a stale seed: the cell got faster, its old failing point 380 ps passes now
+        s = DS.rate_search("c", "tt", None, bool, DS.START_PERIOD_PS, None, dict(cache),
+                           seed=[400.0, 380.0])
+        assert (s["period_ps"], s["fail_ps"]) == (cold["period_ps"], cold["fail_ps"])
+        assert calls[:2] == [400.0, 380.0] and len(calls) == 2 + n_cold
+    finally:
+        DS._bench = orig

@@ -1,7 +1,7 @@
 """Divider measurements (fascil.sim.divider): the pass criterion on synthetic waveforms,
-bad parameters, and the reduced CI check of `make char-div`: an fmax search of the
-extracted cml_div2_500u at tt, which must divide just below the found fmax, fail well
-above it, and not fall below the floor stated from reports/divider.md."""
+bad parameters, and the re-measurement of an fmax bracket (Runner.bracket).  The CI
+check of fmax itself is the datasheet's (tests/test_datasheet.py): every divider
+variant's committed bracket re-measured at tt and ss on the extracted layout."""
 import numpy as np
 import pytest
 
@@ -58,20 +58,23 @@ def test_bad_parameters():
         D.Runner(b).fmax(f_start=0)
 
 
-#: extracted cml_div2_500u, tt, A = 600 mV: reports/divider.md gives fmax = 5.60 GHz
-#: (first failure 5.67 GHz); the CI check requires at least this floor (~80 % of it)
-FMAX_FLOOR_500U_TT = 4.5e9
+def test_bracket_keeps_or_rejects(monkeypatch):
+    """Runner.bracket (the datasheet's re-measurement of a committed fmax, which replaced
+    the reduced fmax search here: tests/test_datasheet.py re-measures the exact bracket
+    of every divider variant at tt and ss): kept when the low point divides and the high
+    one does not, None otherwise (stubbed points: dividing below 5 GHz)."""
+    b = D.Bench(500, "schematic", "tt", D.netlist("cml_div2_500u", "schematic"))
+    r = D.Runner(b)
+    seen = []
 
-
-def test_fmax_extracted_500u_tt():
-    net = D.netlist("cml_div2_500u", "extracted")
-    r = D.Runner(D.Bench(500, "extracted", "tt", net))
-    res = r.fmax(D.A_MAX, f_start=2e9, f_rel=0.05)
-    fmax = res["fmax"]
-    assert fmax is not None, res
-    assert fmax >= FMAX_FLOOR_500U_TT, f"fmax {fmax / 1e9:.2f} GHz below the floor"
-    below = r.point(0.95 * fmax, D.A_MAX)
-    assert below.ok, below.why
-    assert below.swing >= S_MIN
-    above = r.point(1.5 * fmax, D.A_MAX)
-    assert not above.ok, f"still divides at 1.5 x fmax = {1.5 * fmax / 1e9:.2f} GHz"
+    def point(f, amp):
+        seen.append(f)
+        ok = f < 5e9
+        return D.Point(f, amp, ok, "divides" if ok else "0 rising", 0.3, 1e-3, f / 2, 0.0)
+    monkeypatch.setattr(r, "point", point)
+    got = r.bracket(D.A_MAX, 4.95e9, 5.05e9)
+    assert got["fmax"] == 4.95e9 and got["f_fail"] == 5.05e9 and got["idd"] == 1e-3
+    assert r.bracket(D.A_MAX, 4.0e9, 4.5e9) is None          # the failing side divides
+    assert r.bracket(D.A_MAX, 5.1e9, 5.2e9) is None          # the passing side fails
+    assert r.bracket(D.A_MAX, None, 6e9)["fmax"] is None     # failed at its start
+    assert seen[:2] == [5.05e9, 4.95e9]

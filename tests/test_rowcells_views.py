@@ -14,6 +14,7 @@ import pytest
 from conftest import BUILD
 from fascil import tech as t
 from fascil.cmos.rowcells import SPECS
+from fascil.verify import record
 from fascil.views import lef, libcompare
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +23,7 @@ CASES = ROOT / "tests" / "cases"
 
 def test_lef_regenerates_byte_equal(tmp_path):
     text = lef.lef_text(tmp_path / "gds")
+    record.view("lef_rowcells", text == (ROOT / "lef" / "fascil_rowcells.lef").read_text())
     assert text == (ROOT / "lef" / "fascil_rowcells.lef").read_text(), \
         "lef/fascil_rowcells.lef is stale: run `make lef-rowcells`"
 
@@ -195,6 +197,7 @@ def test_cml_lef_regenerates_byte_equal():
     missing = [e.name for e in CML if not (BUILD / "gds" / f"{e.name}.gds").is_file()]
     assert not missing, f"run `make cells`: {missing}"
     text = lef.cml_lef_text(BUILD / "gds")
+    record.view("lef_cml", text == (ROOT / "lef" / "fascil_cml.lef").read_text())
     assert text == (ROOT / "lef" / "fascil_cml.lef").read_text(), \
         "lef/fascil_cml.lef is stale: run `make lef-cml`"
 

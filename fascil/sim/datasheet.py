@@ -41,9 +41,21 @@ of the flip-flop at 1 GHz and at its fmax; area from the kit's LEF.
 
 Results are cached per cell and corner in build/datasheet/*.json, keyed by the SHA-1 of
 the GDS's records without their dates (:func:`layout_sha1`; the kit netlist's SHA-1 for
-the comparison) and :data:`METHOD`; `make datasheet`
-reruns whatever is missing or stale, with a progress line per simulation, and then writes
-both files; ``--report-only`` writes them from the results and refuses missing ones.
+the comparison, the hand CDL's for the schematic dividers) and :data:`METHOD`; `make
+datasheet` reruns whatever is missing or stale, with a progress line per simulation, and
+then writes reports/datasheet.md, reports/datasheet.csv and reports/datasheet_brackets.json
+(every search's last passing and first failing point, exact); ``--report-only`` writes
+them from the results and refuses missing ones.
+
+Regenerated in CI (issue 11): ``--seeded`` measures everything afresh (nothing cached is
+read; the 1000 ps bench may reuse the waveform of the test suite's identical run, same
+inputs by :func:`fascil.sim.ngspice.inputs_key`), with every search started at its
+committed bracket (reports/datasheet_brackets.json): the point on the passing side must
+still pass and the one on the failing side still fail -- two simulations a search instead
+of eight to twelve.  A bracket that no longer holds is searched again from the start, so
+the figure moves and the comparison with the committed files fails.  ``--compare``
+compares the written files with the committed ones (exit 1 on any difference, with a
+diff).  The full searches from the start are `make datasheet`'s.
 """
 from __future__ import annotations
 
@@ -67,11 +79,15 @@ from . import ngspice as ng
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 OUT = BUILD / "datasheet"
-REPORT_MD = ROOT / "reports" / "datasheet.md"
-REPORT_CSV = ROOT / "reports" / "datasheet.csv"
+REPORTS = ROOT / "reports"
+REPORT_MD = REPORTS / "datasheet.md"
+REPORT_CSV = REPORTS / "datasheet.csv"
+REPORT_BRACKETS = REPORTS / "datasheet_brackets.json"
+#: where CI's seeded regeneration keeps its results and writes its files
+CHECK_OUT = BUILD / "ci" / "datasheet"
 CORNERS = ("tt", "ss")
 #: bump when a measurement changes: cached results of another method are rerun
-METHOD = 1
+METHOD = 2
 #: functional-bench rate search: start, floor and relative resolution of the period
 START_PERIOD_PS = 1000.0
 MIN_PERIOD_PS = 40.0
@@ -194,10 +210,22 @@ def _fresh(path: Path, key: dict) -> dict | None:
     return r if all(r.get(k) == v for k, v in key.items()) else None
 
 
+def _save(path: Path, res: dict) -> dict:
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.{threading.get_ident()}")
+    tmp.write_text(json.dumps(res, indent=1))
+    tmp.replace(path)
+    return res
+
+
 def _bench(cell: str, corner: str, net: Path, period: float):
-    from .functional import check_cell
-    r = check_cell(cell, net, corner, tag=f"ds_p{period:.1f}", period=period)
-    log(f"{cell:22s} {corner} T={period:7.1f} ps: {'pass' if r.passed else 'FAIL'} "
+    from .functional import PERIOD_PS, check_cell
+    # the nominal bench is the test suite's (tests/test_cml_extracted.py: same tag, same
+    # deck): its waveform is read when that run left it
+    nominal = period == PERIOD_PS
+    r = check_cell(cell, net, corner, tag="extracted" if nominal else f"ds_p{period:.2f}",
+                   period=period, reuse=nominal)
+    log(f"{cell:22s} {corner} T={period:7.2f} ps: {'pass' if r.passed else 'FAIL'} "
         f"(swing {r.swing_min:.3f} V, delay {r.delay_ps:.1f} ps, I {r.i_supply_ma:.3f} mA; "
         f"{r.details[:90]}) [{r.seconds:.0f} s]")
     return r
@@ -220,16 +248,30 @@ def loose_ok(threshold: float):
 
 
 def rate_search(cell: str, corner: str, net: Path, ok, start: float, fail: float | None,
-                cache: dict) -> dict:
+                cache: dict, seed: list | None = None) -> dict:
     """Shortest period passing ``ok`` (a predicate on the functional bench's Result):
     ``start`` passes; halve until a failure or MIN_PERIOD_PS, then bisect to PERIOD_REL.
-    ``cache`` maps period -> Result (shared by the searches of one cell and corner)."""
+    ``cache`` maps period -> Result (shared by the searches of one cell and corner).
+    ``seed``: an earlier result's [shortest passing period, first failing period (None:
+    the floor passed)], re-measured first and kept when it still holds."""
 
     def bench(p):
         p = round(p, 2)
         if p not in cache:
             cache[p] = _bench(cell, corner, net, p)
         return cache[p]
+
+    def result(hi_pass, lo_fail):
+        return {"period_ps": hi_pass, "fail_ps": lo_fail, "bound": "limit" if lo_fail is None
+                else "", "why": "" if lo_fail is None else
+                ("logic differs from the model" if not cache[lo_fail].logic_ok else
+                 f"smallest swing {cache[lo_fail].swing_min * 1e3:.0f} mV")}
+    if seed is not None:
+        p, f = seed
+        if ok(bench(p)) and (p <= MIN_PERIOD_PS if f is None else not ok(bench(f))):
+            return result(p, f)
+        log(f"{cell:22s} {corner}: bracket {seed} no longer holds: searching from "
+            f"{start:g} ps")
     hi_pass, lo_fail = start, fail
     while lo_fail is None and hi_pass > MIN_PERIOD_PS:
         p = round(max(hi_pass / 2, MIN_PERIOD_PS), 2)
@@ -243,61 +285,85 @@ def rate_search(cell: str, corner: str, net: Path, ok, start: float, fail: float
             hi_pass = mid
         else:
             lo_fail = mid
-    return {"period_ps": hi_pass, "fail_ps": lo_fail, "bound": "limit" if lo_fail is None
-            else "", "why": "" if lo_fail is None else
-            ("logic differs from the model" if not cache[lo_fail].logic_ok else
-             f"smallest swing {cache[lo_fail].swing_min * 1e3:.0f} mV")}
+    return result(hi_pass, lo_fail)
 
 
-def div_fmax(entry, corner: str, build: Path = BUILD) -> dict:
-    """fmax of a divider variant, extracted, at A_MAX: from make char-div's result when it
-    was measured on the same layout (its ``gds_sha1``), else searched here the same way."""
+def div_fmax(entry, corner: str, view: str = "extracted", build: Path = BUILD,
+             seed: list | None = None, reuse_chardiv: bool = True) -> dict:
+    """fmax of a divider variant at A_MAX (fascil.sim.divider's search and criterion):
+    ``seed`` [fmax, f_fail] re-measured when given and kept when it holds; else, for the
+    extracted view, make char-div's result when it was measured on the same layout (its
+    ``gds_sha1``); else searched here the same way."""
     from . import divider as D
     i = entry.params["i_tail_ua"]
-    gds = gds_of(entry.name, build)
-    f = build / "divider" / f"cml_div2_{i}u_extracted_{corner}.json"
-    if f.is_file():
+    net = D.netlist(entry.name, view)
+    runner = D.Runner(D.Bench(i, view, corner, net), log=lambda m: log(m))
+    if seed is not None:
+        fm = runner.bracket(D.A_MAX, *seed)
+        if fm is not None:
+            return {**fm, "source": "committed bracket re-measured"}
+        log(f"{entry.name:22s} {corner} {view}: bracket {seed} no longer holds: searching")
+    f = build / "divider" / f"cml_div2_{i}u_{view}_{corner}.json"
+    if view == "extracted" and reuse_chardiv and seed is None and f.is_file():
         r = json.loads(f.read_text())
         fm = r.get("fmax") or {}
-        if r.get("gds_sha1") == layout_sha1(gds) and "f_fail" in fm and \
-                fm.get("amp") == D.A_MAX:
+        if r.get("gds_sha1") == layout_sha1(gds_of(entry.name, build)) and \
+                "f_fail" in fm and fm.get("amp") == D.A_MAX:
             log(f"{entry.name:22s} {corner} fmax from {f.relative_to(build.parent)}: "
                 f"{(fm['fmax'] or 0) / 1e9:.2f} GHz")
             return {**fm, "source": "make char-div (build/divider)"}
-    net = D.netlist(entry.name, "extracted")
-    runner = D.Runner(D.Bench(i, "extracted", corner, net), log=lambda m: log(m))
-    fm = runner.fmax(D.A_MAX)
-    return {**fm, "source": "searched by make datasheet (fascil.sim.divider)"}
+    return {**runner.fmax(D.A_MAX), "source": "searched by make datasheet"}
 
 
 def rate_entry(s: dict | None, what: str) -> dict:
     if s is None:
         return {"ghz": None, "fail_ghz": 1.0, "bound": "below", "period_ps": None,
+                "fail_ps": START_PERIOD_PS,
                 "method": f"functional bench ({what}) fails at {START_PERIOD_PS:g} ps"}
     p, f = s["period_ps"], s["fail_ps"]
     return {"ghz": 1e3 / p, "fail_ghz": None if f is None else 1e3 / f, "bound": s["bound"],
-            "period_ps": p,
+            "period_ps": p, "fail_ps": f,
             "method": f"functional bench ({what}), shortest passing period {p:.1f} ps"
                       + (f" (first failure {f:.1f} ps: {s['why'][:120]})" if f else
                          f" (search floor {MIN_PERIOD_PS:g} ps)")}
 
 
-def measure(entry, corner: str, build: Path = BUILD, out: Path = OUT) -> dict:
-    """One (cell, corner): cached in build/datasheet/<cell>_<corner>.json."""
+def fmax_entry(fm: dict) -> dict:
+    """The rate of a divider from its fmax search (no word on where it was measured: the
+    method text is the same for a fresh search and a re-measured bracket)."""
+    from . import divider as D
+    return {"ghz": None if fm["fmax"] is None else fm["fmax"] / 1e9,
+            "fail_ghz": fm["f_fail"] / 1e9, "bound": "below" if fm["fmax"] is None else "",
+            "method": f"fmax of fascil.sim.divider (make char-div), sine clock "
+                      f"{fm['amp'] * 1e3:.0f} mV, x{D.F_GROW:g} from {D.F_START / 1e9:g} GHz "
+                      f"then bisection to {D.F_REL:.0%} (first failure "
+                      f"{fm['f_fail'] / 1e9:.2f} GHz: {fm.get('why_fail') or fm.get('why')})"}
+
+
+def _key(entry, corner: str, build: Path) -> dict:
+    return {"method": METHOD, "gds_sha1": layout_sha1(gds_of(entry.name, build)),
+            "cell": entry.name, "corner": corner}
+
+
+def measure(entry, corner: str, build: Path = BUILD, out: Path = OUT,
+            seeds: dict | None = None) -> dict:
+    """One (cell, corner): cached in <out>/<cell>_<corner>.json.  ``seeds`` (the cell and
+    corner's entry of the committed brackets, or {}): measure afresh, whatever is cached,
+    starting every search at its seed."""
     from ..verify.pex import catalogue_netlist
-    key = {"method": METHOD, "gds_sha1": layout_sha1(gds_of(entry.name, build)),
-           "cell": entry.name,
-           "corner": corner}
+    key = _key(entry, corner, build)
     path = result_file(entry.name, corner, out)
-    old = _fresh(path, key)
-    if old is not None:
-        log(f"{entry.name:22s} {corner}: reusing {path.relative_to(build.parent)}")
-        return old
+    if seeds is None:
+        old = _fresh(path, key)
+        if old is not None:
+            log(f"{entry.name:22s} {corner}: reusing {path}")
+            return old
+    seeds = seeds or {}
     t0 = time.monotonic()
     w, h = area(entry.name, build)
     res = {**key, "pcell": entry.pcell, "vdd": ng.CORNERS[corner].vdd,
            "i_tail_ua": entry.params.get("i_tail_ua"), "width_um": w, "height_um": h,
-           "note": ""}
+           "note": "", "seeded": bool(seeds)}
     if not benched(entry):
         res["note"] = (f"no functional bench for PCell {entry.pcell} "
                        "(fascil.sim.functional.current_mode_cells)")
@@ -308,16 +374,16 @@ def measure(entry, corner: str, build: Path = BUILD, out: Path = OUT) -> dict:
                           "swing_req": r.swing_req, "delay_ps": r.delay_ps,
                           "i_ma": r.i_supply_ma}
         if is_div_variant(entry):
-            fm = div_fmax(entry, corner, build)
-            res["rate"] = {"ghz": None if fm["fmax"] is None else fm["fmax"] / 1e9,
-                           "fail_ghz": fm["f_fail"] / 1e9, "bound": "",
-                           "method": f"char-div fmax, sine clock {fm['amp'] * 1e3:.0f} mV "
-                                     f"(first failure {fm['f_fail'] / 1e9:.2f} GHz; "
-                                     f"{fm['source']})"}
+            fm = div_fmax(entry, corner, "extracted", build, seeds.get("fmax"))
+            res["fmax"] = fm
+            res["rate"] = fmax_entry(fm)
+            fs = div_fmax(entry, corner, "schematic", build, seeds.get("fmax_schematic"))
+            res["fmax_schematic"] = fs
         else:
             cache = {START_PERIOD_PS: r}
             res["rate"] = rate_entry(rate_search(entry.name, corner, net, bool,
-                                                 START_PERIOD_PS, None, cache)
+                                                 START_PERIOD_PS, None, cache,
+                                                 seeds.get("rate"))
                                      if r.passed else None, "full swing")
             thr = LOOSE_FRAC * full_swing(entry, corner)
             lo = loose_ok(thr)
@@ -325,14 +391,35 @@ def measure(entry, corner: str, build: Path = BUILD, out: Path = OUT) -> dict:
                 strict = res["rate"]
                 # the looser criterion passes wherever the strict one does
                 start = strict["period_ps"] if strict["period_ps"] else START_PERIOD_PS
-                s_ = rate_search(entry.name, corner, net, lo, start, None, cache)
+                s_ = rate_search(entry.name, corner, net, lo, start, None, cache,
+                                 seeds.get("rate_loose"))
             else:
                 s_ = None
             res["rate_loose"] = rate_entry(s_, f"logic, swing >= {thr * 1e3:.0f} mV")
     res["seconds"] = time.monotonic() - t0
-    out.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(res, indent=1))
-    return res
+    return _save(path, res)
+
+
+def brackets_of(r: dict) -> dict:
+    """The seeds a result gives the next seeded run (the committed brackets file)."""
+    b = {}
+    for k in ("rate", "rate_loose"):
+        if r.get(k) and "period_ps" in r[k] and r[k]["bound"] != "below":
+            b[k] = [r[k]["period_ps"], r[k]["fail_ps"]]
+    for k in ("fmax", "fmax_schematic"):
+        if r.get(k):
+            b[k] = [r[k]["fmax"], r[k]["f_fail"]]
+    return b
+
+
+def committed_brackets(path: Path = REPORT_BRACKETS) -> dict:
+    if not path.is_file():
+        raise DatasheetError(f"{path} missing: run make datasheet")
+    b = json.loads(path.read_text())
+    if b.get("method") != METHOD:
+        raise DatasheetError(f"{path} is of method {b.get('method')}, this code measures "
+                             f"method {METHOD}: run make datasheet")
+    return b
 
 
 # --- the kit's flip-flop as a divider -----------------------------------------------------
@@ -380,7 +467,7 @@ def kit_point(corner: str, f: float) -> dict:
     T = 1.0 / f
     t_stop = max(D.N_SETTLE * T, D.T_SETTLE) + (D.N_COUNT + 2.5) * T
     t0 = time.monotonic()
-    d = ng.run(kit_deck(corner, f, t_stop, T / 40), f"datasheet/kit_{corner}/f{f / 1e9:.4f}",
+    d = ng.run(kit_deck(corner, f, t_stop, T / 40), f"datasheet/kit_{corner}/f{f / 1e9:.6f}",
                timeout=1800)
     vdd = ng.CORNERS[corner].vdd
     ok, why, swing, idd, f_out = D.judge(d["time"], d["v(q)"], d["v(qn)"], -d["i(VFF)"], f,
@@ -391,23 +478,33 @@ def kit_point(corner: str, f: float) -> dict:
     return {"f": f, "ok": ok, "why": why, "swing": swing, "idd": idd}
 
 
-def kit_divider(corner: str, out: Path = OUT) -> dict:
+def kit_divider(corner: str, out: Path = OUT, seed: list | None = None) -> dict:
     """fmax (the divider's frequency search and criterion) and supply current at
-    KIT_COMMON_F and at fmax of the kit flip-flop divider; cached."""
+    KIT_COMMON_F and at fmax of the kit flip-flop divider; cached.  ``seed`` [fmax,
+    f_fail]: measure afresh, starting the search at that bracket."""
     from . import divider as D
     key = {"method": METHOD, "kit_sha1": sha1(kit_netlist()), "cell": KIT_CELL,
            "corner": corner}
     path = out / f"kit_{KIT_CELL}_{corner}.json"
-    old = _fresh(path, key)
-    if old is not None:
-        log(f"{KIT_CELL} {corner}: reusing {path}")
-        return old
+    if seed is None:
+        old = _fresh(path, key)
+        if old is not None:
+            log(f"{KIT_CELL} {corner}: reusing {path}")
+            return old
+    t0 = time.monotonic()
     common = kit_point(corner, KIT_COMMON_F)
     if not common["ok"]:
         raise DatasheetError(f"{KIT_CELL} divider fails at {KIT_COMMON_F / 1e9:g} GHz, "
                              f"{corner}: {common['why']}")
-    lo, plo = KIT_COMMON_F, common
-    f, hi, phi = lo, None, None
+    lo, plo, hi, phi = KIT_COMMON_F, common, None, None
+    if seed is not None:
+        q_hi = kit_point(corner, seed[1])
+        q_lo = kit_point(corner, seed[0]) if not q_hi["ok"] else None
+        if q_lo is not None and q_lo["ok"]:
+            lo, plo, hi, phi = seed[0], q_lo, seed[1], q_hi
+        else:
+            log(f"{KIT_CELL} {corner}: bracket {seed} no longer holds: searching")
+    f = lo
     while hi is None:
         f *= D.F_GROW
         if f > D.F_LIMIT:
@@ -428,10 +525,9 @@ def kit_divider(corner: str, out: Path = OUT) -> dict:
     res = {**key, "fmax": lo, "f_fail": hi, "why_fail": phi["why"], "swing_fmax": plo["swing"],
            "idd_fmax": plo["idd"], "idd_common": common["idd"], "f_common": KIT_COMMON_F,
            "swing_common": common["swing"], "vdd": ng.CORNERS[corner].vdd,
-           "width_um": w, "height_um": h}
-    out.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(res, indent=1))
-    return res
+           "width_um": w, "height_um": h, "seeded": seed is not None,
+           "seconds": time.monotonic() - t0}
+    return _save(path, res)
 
 
 # --- the report ---------------------------------------------------------------------------
@@ -439,39 +535,38 @@ def _num(x, fmt):
     return "" if x is None or (isinstance(x, float) and math.isnan(x)) else format(x, fmt)
 
 
+def row(e, c: str, r: dict) -> dict:
+    """The CSV row of catalogue entry ``e`` at corner ``c`` from its result ``r``."""
+    nom, rate = r.get("nominal"), r.get("rate")
+    row = {"cell": e.name, "pcell": e.pcell, "corner": c, "vdd_v": f"{r['vdd']:g}",
+           "i_tail_ua": "" if r["i_tail_ua"] is None else str(r["i_tail_ua"]),
+           "width_um": f"{r['width_um']:.2f}", "height_um": f"{r['height_um']:.2f}",
+           "area_um2": f"{r['width_um'] * r['height_um']:.1f}", "note": r["note"],
+           "delay_of": delay_of(e.pcell), "rate_of": rate_of(e.pcell)}
+    if nom:
+        row.update({"functional_1ghz": "pass" if nom["passed"] else "FAIL",
+                    "swing_v": _num(nom["swing"], ".3f"),
+                    "swing_req_v": _num(nom["swing_req"], ".3f"),
+                    "i_supply_ma": _num(nom["i_ma"], ".3f"),
+                    "power_mw": _num(nom["i_ma"] * r["vdd"], ".3f"),
+                    "delay_ps": _num(nom["delay_ps"], ".1f")})
+        if not nom["passed"] and not row["note"]:
+            row["note"] = "functional bench at 1000 ps: " + nom["details"][:200]
+    if rate:
+        row.update({"max_rate_ghz": _num(rate["ghz"], ".2f"),
+                    "rate_bound": {"limit": ">=", "below": "<"}.get(rate["bound"], ""),
+                    "rate_method": rate["method"]})
+    loose = r.get("rate_loose")
+    if loose:
+        row.update({"max_rate_loose_ghz": _num(loose["ghz"], ".2f"),
+                    "rate_loose_bound": {"limit": ">=", "below": "<"}.get(loose["bound"], ""),
+                    "rate_loose_method": loose["method"]})
+    return {k: row.get(k, "") for k in CSV_FIELDS}
+
+
 def rows(results: dict) -> list[dict]:
     """CSV rows, catalogue order, tt then ss."""
-    out = []
-    for e in datasheet_cells():
-        for c in CORNERS:
-            r = results[(e.name, c)]
-            nom, rate = r.get("nominal"), r.get("rate")
-            row = {"cell": e.name, "pcell": e.pcell, "corner": c, "vdd_v": f"{r['vdd']:g}",
-                   "i_tail_ua": "" if r["i_tail_ua"] is None else str(r["i_tail_ua"]),
-                   "width_um": f"{r['width_um']:.2f}", "height_um": f"{r['height_um']:.2f}",
-                   "area_um2": f"{r['width_um'] * r['height_um']:.1f}", "note": r["note"],
-                   "delay_of": delay_of(e.pcell), "rate_of": rate_of(e.pcell)}
-            if nom:
-                row.update({"functional_1ghz": "pass" if nom["passed"] else "FAIL",
-                            "swing_v": _num(nom["swing"], ".3f"),
-                            "swing_req_v": _num(nom["swing_req"], ".3f"),
-                            "i_supply_ma": _num(nom["i_ma"], ".3f"),
-                            "power_mw": _num(nom["i_ma"] * r["vdd"], ".3f"),
-                            "delay_ps": _num(nom["delay_ps"], ".1f")})
-                if not nom["passed"] and not row["note"]:
-                    row["note"] = "functional bench at 1000 ps: " + nom["details"][:200]
-            if rate:
-                row.update({"max_rate_ghz": _num(rate["ghz"], ".2f"),
-                            "rate_bound": {"limit": ">=", "below": "<"}.get(rate["bound"], ""),
-                            "rate_method": rate["method"]})
-            loose = r.get("rate_loose")
-            if loose:
-                row.update({"max_rate_loose_ghz": _num(loose["ghz"], ".2f"),
-                            "rate_loose_bound": {"limit": ">=", "below": "<"}.get(
-                                loose["bound"], ""),
-                            "rate_loose_method": loose["method"]})
-            out.append({k: row.get(k, "") for k in CSV_FIELDS})
-    return out
+    return [row(e, c, results[(e.name, c)]) for e in datasheet_cells() for c in CORNERS]
 
 
 def load_results(out: Path = OUT, build: Path = BUILD) -> tuple[dict, dict]:
@@ -514,15 +609,33 @@ def csv_text(rs: list[dict]) -> str:
     return buf.getvalue()
 
 
+def brackets_text(results: dict, kit: dict) -> str:
+    """reports/datasheet_brackets.json: every search's bracket, exact (the seeds of the
+    next seeded run)."""
+    cells = {}
+    for e in datasheet_cells():
+        for c in CORNERS:
+            b = brackets_of(results[(e.name, c)])
+            if b:
+                cells.setdefault(e.name, {})[c] = b
+    head = {"method": METHOD,
+            "about": "last passing and first failing point of every search of the last "
+                     "make datasheet (periods in ps, frequencies in Hz); the seeds of "
+                     "make datasheet-check and of CI (fascil/sim/datasheet.py)"}
+    kit_b = {c: [kit[c]["fmax"], kit[c]["f_fail"]] for c in CORNERS}
+    # a line per cell (json.dumps keeps the floats exact)
+    L = ["{"] + [f" {json.dumps(k)}: {json.dumps(v)}," for k, v in head.items()]
+    L += [' "cells": {'] + [f"  {json.dumps(k)}: {json.dumps(v)}," for k, v in cells.items()]
+    L[-1] = L[-1].rstrip(",")
+    L += [" },", f' "kit": {json.dumps(kit_b)}', "}"]
+    text = "\n".join(L) + "\n"
+    assert json.loads(text) == {**head, "cells": cells, "kit": kit_b}
+    return text
+
+
 def kit_section(results: dict, kit: dict) -> list[str]:
     from ..catalog import CELLS
     divs = [e for e in CELLS if is_div_variant(e)]
-    sch = {}
-    for e in divs:
-        for c in CORNERS:
-            f = BUILD / "divider" / f"cml_div2_{e.params['i_tail_ua']}u_schematic_{c}.json"
-            if f.is_file():
-                sch[(e.name, c)] = json.loads(f.read_text())["fmax"]
     L = ["## Comparison with a divider of kit flip-flops", "",
          f"`{KIT_CELL}` (the kit's D flip-flop with reset) with Q_N fed back to D and RESET_B "
          "high, simulated from the kit's own SPICE netlist "
@@ -530,7 +643,8 @@ def kit_section(results: dict, kit: dict) -> list[str]:
          "pre_layout=1). **The kit cell is a schematic: it was not extracted** (its wiring "
          "capacitance is missing), while our extracted figures include the parasitics of our "
          "layout. For a like-for-like view the table also gives our dividers' schematic fmax "
-         "(hand CDL, pre_layout=1, `make char-div`), the same kind of netlist as the kit's.",
+         "(hand CDL, pre_layout=1, the same search as `make char-div`), the same kind of "
+         "netlist as the kit's.",
          "",
          f"Bench: CLK from an ideal rail-to-rail square wave (edges {KIT_EDGE_FRAC:.0%} of T) "
          "through two schematic inverters (the functional benches' CMOS driver), Q and Q_N "
@@ -542,10 +656,13 @@ def kit_section(results: dict, kit: dict) -> list[str]:
          "(its internal clock inverters included; the driving inverters and the loads "
          "excluded, as our dividers' clock sources and loads are). Our dividers' power at "
          "1 GHz is the functional bench's (designed clock levels, square clock); at fmax "
-         "`make char-div`'s (sine clock of 600 mV, which overdrives the clocked tails). "
+         "the fmax search's (sine clock of 600 mV, which overdrives the clocked tails). "
          "Area: the kit's LEF SIZE against our GDS bounding box.", "",
          "| divider | corner | view | fmax (GHz) | P at 1 GHz (mW) | P at fmax (mW) | "
          "area (um²) |", "|---|---|---|---|---|---|---|"]
+
+    def p_fmax(fm, vdd):
+        return None if not fm or fm.get("idd") is None else fm["idd"] * vdd * 1e3
     for c in CORNERS:
         k = kit[c]
         L.append(f"| {KIT_CELL}, Q_N→D | {c} | kit schematic | {k['fmax'] / 1e9:.2f} | "
@@ -555,18 +672,13 @@ def kit_section(results: dict, kit: dict) -> list[str]:
         for e in divs:
             r = results[(e.name, c)]
             a = r["width_um"] * r["height_um"]
-            fm = r["rate"]["ghz"]
             p1 = r["nominal"]["i_ma"] * r["vdd"]
-            dv = json.loads((BUILD / "divider" / f"{e.name}_extracted_{c}.json").read_text()
-                            )["fmax"] if (BUILD / "divider" /
-                                          f"{e.name}_extracted_{c}.json").is_file() else {}
-            pf = dv.get("idd")
-            L.append(f"| {e.name} | {c} | extracted | {_num(fm, '.2f')} | {p1:.3f} | "
-                     f"{_num(None if pf is None else pf * r['vdd'] * 1e3, '.3f')} | {a:.1f} |")
-            s = sch.get((e.name, c))
-            if s:
-                L.append(f"| {e.name} | {c} | schematic | {_num(s['fmax'] / 1e9, '.2f')} | | "
-                         f"{_num(s['idd'] * r['vdd'] * 1e3, '.3f')} | |")
+            L.append(f"| {e.name} | {c} | extracted | {_num(r['rate']['ghz'], '.2f')} | "
+                     f"{p1:.3f} | {_num(p_fmax(r.get('fmax'), r['vdd']), '.3f')} | {a:.1f} |")
+            s = r.get("fmax_schematic") or {}
+            L.append(f"| {e.name} | {c} | schematic | "
+                     f"{_num(None if s.get('fmax') is None else s['fmax'] / 1e9, '.2f')} | | "
+                     f"{_num(p_fmax(s, r['vdd']), '.3f')} | |")
     # findings, computed from the rows above (no number typed in)
     L.append("")
     for c in CORNERS:
@@ -578,11 +690,11 @@ def kit_section(results: dict, kit: dict) -> list[str]:
             fm = r["rate"]["ghz"]
             if not fm:
                 continue
-            s = sch.get((e.name, c))
+            s = r.get("fmax_schematic") or {}
             L.append(f"* {c}, {e.name}: fmax {fm / (k['fmax'] / 1e9):.1f} x the kit "
                      "divider's (ours extracted, the kit's schematic"
                      + (f"; {s['fmax'] / k['fmax']:.1f} x, schematic against schematic)"
-                        if s and s.get("fmax") else ")")
+                        if s.get("fmax") else ")")
                      + f", at {r['nominal']['i_ma'] * r['vdd'] / p_kit:.0f} x its power at "
                      f"1 GHz and {r['width_um'] * r['height_um'] / a_kit:.0f} x its area.")
     L += ["", "Our dividers draw their tail currents at any clock frequency (static "
@@ -593,39 +705,33 @@ def kit_section(results: dict, kit: dict) -> list[str]:
     return L + [""]
 
 
-def write(results: dict, kit: dict, md: Path = REPORT_MD, csv_path: Path = REPORT_CSV,
-          wall: float | None = None) -> None:
+def md_text(results: dict, kit: dict) -> str:
     rs = rows(results)
-    csv_path.parent.mkdir(parents=True, exist_ok=True)
-    csv_path.write_text(csv_text(rs))
     L = ["# Datasheet: current-mode cells", "",
-         "Written by `make datasheet` (fascil/sim/datasheet.py); do not edit by hand. "
+         "Written by `make datasheet` (fascil/sim/datasheet.py); do not edit by hand; CI "
+         "regenerates it and requires it unchanged (`make datasheet-check`, the searches "
+         "started at the brackets of [datasheet_brackets.json](datasheet_brackets.json)). "
          "Machine-readable: [datasheet.csv](datasheet.csv). Every figure is a ngspice "
          "transient of the extracted cell (kpex 2.5D CC, MOS pre_layout=0) or the built "
-         "GDS; the method is in the module docstring.", ""]
-    if wall is not None:
-        spent = sum(r.get("seconds", 0) for r in results.values())
-        L += [f"Run time of the last `make datasheet`: {wall / 60:.1f} min wall (reusing the "
-              f"results of the same layouts in build/datasheet/ and build/divider/); the "
-              f"measurements themselves took {spent / 60:.0f} min (sum over cells and "
-              "corners, one job each; the divider fmax searches are `make char-div`'s).", ""]
-    L += ["* Swing: the smallest single-ended |V(Q) − V(QN)| at the functional bench's "
-          "samples (1000 ps clock period / bit time; for a CMOS output, |V(OUT) − VDD/2|); "
-          "required: the bench's requirement at that corner (fascil.sim.functional).",
-          "* I: the cell's mean supply current in that bench; P = I × VDD of the corner "
-          "(tt 1.2 V 27 °C, ss 1.08 V 125 °C with the slow resistor corner). I_tail is the "
-          "design tail current of one stage.",
-          "* Delay: the functional bench's mean (differential zero crossings at the cell's "
-          "pins), extracted.",
-          "* Max rate: dividers `cml_div2_<I>u`: fmax of `make char-div` (reports/divider.md). "
-          "Every other cell: the shortest clock period (bit time for buffers and converters) "
-          f"at which the functional bench still matches the Verilog model with the required "
-          f"swing, halving from 1000 ps, then bisection to {PERIOD_REL:.0%}; '>=' means "
-          f"it still passes at the search floor of {MIN_PERIOD_PS:g} ps. The DEMUX's data "
-          "rate is twice its clock (its PRBS eye: reports/demux_eye.md).", "",
-          "| cell | corner | I_tail (uA) | swing (V) | req. (V) | I (mA) | P (mW) | delay (ps) "
-          "| max rate | max rate, 0.5 swing | rate of | area (um²) | 1 GHz bench |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "GDS; the method is in the module docstring.", "",
+         "* Swing: the smallest single-ended |V(Q) − V(QN)| at the functional bench's "
+         "samples (1000 ps clock period / bit time; for a CMOS output, |V(OUT) − VDD/2|); "
+         "required: the bench's requirement at that corner (fascil.sim.functional).",
+         "* I: the cell's mean supply current in that bench; P = I × VDD of the corner "
+         "(tt 1.2 V 27 °C, ss 1.08 V 125 °C with the slow resistor corner). I_tail is the "
+         "design tail current of one stage.",
+         "* Delay: the functional bench's mean (differential zero crossings at the cell's "
+         "pins), extracted.",
+         "* Max rate: dividers `cml_div2_<I>u`: fmax of the divider bench of `make char-div` "
+         "(reports/divider.md). "
+         "Every other cell: the shortest clock period (bit time for buffers and converters) "
+         f"at which the functional bench still matches the Verilog model with the required "
+         f"swing, halving from 1000 ps, then bisection to {PERIOD_REL:.0%}; '>=' means "
+         f"it still passes at the search floor of {MIN_PERIOD_PS:g} ps. The DEMUX's data "
+         "rate is twice its clock (its PRBS eye: reports/demux_eye.md).", "",
+         "| cell | corner | I_tail (uA) | swing (V) | req. (V) | I (mA) | P (mW) | delay (ps) "
+         "| max rate | max rate, 0.5 swing | rate of | area (um²) | 1 GHz bench |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rs:
         below = f"< {1e3 / START_PERIOD_PS:.2f}"
         rate = below if r["rate_bound"] == "<" else \
@@ -646,7 +752,36 @@ def write(results: dict, kit: dict, md: Path = REPORT_MD, csv_path: Path = REPOR
                      + (f"; 0.5 swing: {r['rate_loose_method']}" if r["rate_loose_method"]
                         else ""))
     L += [""] + kit_section(results, kit)
-    md.write_text("\n".join(L) + "\n")
+    return "\n".join(L) + "\n"
+
+
+#: the committed files and the text of each, by file name
+def texts(results: dict, kit: dict) -> dict[str, str]:
+    return {REPORT_MD.name: md_text(results, kit), REPORT_CSV.name: csv_text(rows(results)),
+            REPORT_BRACKETS.name: brackets_text(results, kit)}
+
+
+def write(results: dict, kit: dict, to: Path = REPORTS) -> list[Path]:
+    to.mkdir(parents=True, exist_ok=True)
+    out = []
+    for name, text in texts(results, kit).items():
+        (to / name).write_text(text)
+        out.append(to / name)
+    return out
+
+
+def compare(written: Path, committed: Path = REPORTS) -> list[str]:
+    """Differences between the files written to ``written`` and the committed ones, as
+    unified diffs (empty: identical)."""
+    import difflib
+    diffs = []
+    for name in (REPORT_MD.name, REPORT_CSV.name, REPORT_BRACKETS.name):
+        a, b = committed / name, written / name
+        old = a.read_text().splitlines(keepends=True) if a.is_file() else []
+        new = b.read_text().splitlines(keepends=True)
+        if old != new:
+            diffs.append("".join(difflib.unified_diff(old, new, str(a), str(b), n=0)))
+    return diffs
 
 
 def main(argv=None) -> int:
@@ -664,10 +799,25 @@ def _main(argv=None) -> int:
                     help="measure only these cells (the report still needs every cell)")
     ap.add_argument("--no-report", action="store_true", help="measure only")
     ap.add_argument("--report-only", action="store_true",
-                    help="write the report from build/datasheet/*.json (refuses missing ones)")
+                    help="write the files from the results in --out (refuses missing ones)")
+    ap.add_argument("--seeded", action="store_true",
+                    help="measure afresh (nothing cached), every search started at its "
+                         "bracket in reports/datasheet_brackets.json")
+    ap.add_argument("--out", type=Path, default=None,
+                    help=f"results folder (default {OUT}; with --seeded {CHECK_OUT})")
+    ap.add_argument("--write-to", type=Path, default=None,
+                    help=f"where the three files go (default {REPORTS}; with --seeded "
+                         f"<out>/report)")
+    ap.add_argument("--compare", action="store_true",
+                    help="compare the written files with the committed ones: exit 1 and "
+                         "a diff when they differ")
     a = ap.parse_args(argv)
     if a.jobs < 1:
         ap.error("--jobs must be at least 1")
+    out = a.out or (CHECK_OUT if a.seeded else OUT)
+    to = a.write_to or (out / "report" if a.seeded or a.compare else REPORTS)
+    if a.compare and to.resolve() == REPORTS.resolve():
+        ap.error("--compare needs --write-to elsewhere than reports/")
     t0 = time.monotonic()
     if not a.report_only:
         cells = datasheet_cells()
@@ -677,26 +827,46 @@ def _main(argv=None) -> int:
             if bad:
                 ap.error(f"not datasheet cells: {bad}; known: {known}")
             cells = [e for e in cells if e.name in a.cells]
+        seeds = committed_brackets() if a.seeded else None
         jobs = [(e, c) for e in cells for c in CORNERS]
         print(f"datasheet: {len(cells)} cells x {len(CORNERS)} corners + the kit divider, "
-              f"{a.jobs} job(s)", flush=True)
+              f"{a.jobs} job(s){', seeded' if seeds else ''} -> {out}", flush=True)
 
         def one(j):
             if j[0] == "kit":
-                return kit_divider(j[1])
+                return kit_divider(j[1], out, seeds["kit"][j[1]] if seeds else None)
             e, c = j
-            return measure(e, c)
+            return measure(e, c, out=out, seeds=None if seeds is None else
+                           seeds["cells"].get(e.name, {}).get(c, {}))
 
         # the big cells first: they set the wall time
         jobs.sort(key=lambda j: -gds_of(j[0].name).stat().st_size)
         with ThreadPoolExecutor(max_workers=a.jobs) as ex:
             list(ex.map(one, jobs + [("kit", c) for c in CORNERS]))
+        print(f"datasheet: measured in {(time.monotonic() - t0) / 60:.1f} min", flush=True)
     if a.no_report:
         return 0
-    results, kit = load_results()
-    write(results, kit, wall=None if a.report_only else time.monotonic() - t0)
-    print(f"wrote {REPORT_MD} and {REPORT_CSV} ({time.monotonic() - t0:.0f} s)", flush=True)
+    results, kit = load_results(out)
+    written = write(results, kit, to)
+    print(f"wrote {', '.join(str(p) for p in written)} ({time.monotonic() - t0:.0f} s)",
+          flush=True)
+    if a.compare:
+        diffs = compare(to)
+        _record(diffs)
+        if diffs:
+            print("datasheet: the regenerated files differ from the committed ones:\n"
+                  + "\n".join(diffs), flush=True)
+            return 1
+        print("datasheet: regenerated identically (reports/datasheet.md, .csv, "
+              "_brackets.json)", flush=True)
     return 0
+
+
+def _record(diffs: list[str]) -> None:
+    """The CI summary's line (scripts/ci_summary.py)."""
+    from ..verify import record
+    record.view("datasheet", not diffs, "identical" if not diffs else
+                f"{len(diffs)} file(s) differ: " + "; ".join(d.splitlines()[0] for d in diffs))
 
 
 if __name__ == "__main__":

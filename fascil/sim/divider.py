@@ -374,6 +374,22 @@ class Runner:
         return {"fmax": lo, "f_fail": hi, "amp": amp, "swing": plo.swing, "idd": plo.idd,
                 "why_fail": phi.why}
 
+    def bracket(self, amp: float, f_pass: float | None, f_fail: float) -> dict | None:
+        """Re-measure an earlier :meth:`fmax` result (its ``fmax`` and ``f_fail``; ``fmax``
+        None: it failed at its start): the same dict when the point at ``f_pass`` still
+        divides and the one at ``f_fail`` still does not, else None (the bracket no longer
+        holds: search again)."""
+        q = self.point(f_fail, amp)
+        if q.ok:
+            return None
+        if f_pass is None:
+            return {"fmax": None, "f_fail": f_fail, "amp": amp, "why": q.why}
+        p = self.point(f_pass, amp)
+        if not p.ok:
+            return None
+        return {"fmax": f_pass, "f_fail": f_fail, "amp": amp, "swing": p.swing, "idd": p.idd,
+                "why_fail": q.why}
+
     def self_osc(self) -> dict:
         d, sec = self._run(0.0, 0.0, T_OSC, 5e-12, "osc")
         t, vd = d["time"], d["v(q)"] - d["v(qn)"]

@@ -651,14 +651,16 @@ class Result:
         return self.passed
 
 
-def run_tran(cell: Cell, netlist: Path, corner: str, st: Stimulus, tag: str):
+def run_tran(cell: Cell, netlist: Path, corner: str, st: Stimulus, tag: str,
+             reuse: bool = False):
     c = ng.CORNERS[corner]
     deck = tran_deck(cell, netlist, c, st)
     return ng.run(deck, f"functional/{cell.name}_{tag}_{corner}", datafile="tran.dat",
-                  timeout=1800)
+                  timeout=1800, reuse=reuse)
 
 
-def dc_check(cell: Cell, netlist: Path, corner: str, req: float, tag: str) -> dict:
+def dc_check(cell: Cell, netlist: Path, corner: str, req: float, tag: str,
+             reuse: bool = False) -> dict:
     """Buffer DC transfer: differential input swept +-V_sw around the data CM."""
     c = ng.CORNERS[corner]
     sz = sizes(DRIVER_I_TAIL, "rppd")
@@ -677,7 +679,7 @@ def dc_check(cell: Cell, netlist: Path, corner: str, req: float, tag: str) -> di
           "option numdgt=8", f"dc VID {-vsw:.4g} {vsw:.4g} 0.002",
           "wrdata dc.dat v(outp) v(outn)", ".endc", ".end"]
     d = ng.run("\n".join(L) + "\n", f"functional/{cell.name}_{tag}_{corner}_dc",
-               datafile="dc.dat")
+               datafile="dc.dat", reuse=reuse)
     vin = d["v-sweep"] if "v-sweep" in d else d[list(d)[0]]
     vout = d["v(outp)"] - d["v(outn)"]
     i0 = int(np.argmin(np.abs(vin)))
@@ -699,11 +701,13 @@ def dc_check(cell: Cell, netlist: Path, corner: str, req: float, tag: str) -> di
 
 
 def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
-               period: float = PERIOD_PS, n: int = N_CYCLES) -> Result:
+               period: float = PERIOD_PS, n: int = N_CYCLES, reuse: bool = False) -> Result:
     """Run the functional bench of catalogue cell `cell` on `netlist` (any SPICE file with
     ``.SUBCKT cell`` and the layout's pin names) at `corner` ("tt" or "ss").
     Result.passed is True only if every sample matches the Verilog model with at least
-    the required swing (and, for a buffer, the DC transfer check passes)."""
+    the required swing (and, for a buffer, the DC transfer check passes).  ``reuse``:
+    take the waveforms of an earlier run of the same inputs in the same folder
+    (fascil.sim.ngspice.run), e.g. the datasheet reading the test suite's bench."""
     t0 = time.monotonic()
     if corner not in ng.CORNERS:
         raise ValueError(f"corner must be one of {list(ng.CORNERS)}, not {corner!r}")
@@ -717,7 +721,7 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
     res = Result(cell, corner, str(netlist), False, "", swing_req=req)
     exps = expected_outputs(c, st, BUILD / "sim" / "functional" / f"{cell}_{tag}_{corner}")
     try:
-        d = run_tran(c, netlist, corner, st, tag)
+        d = run_tran(c, netlist, corner, st, tag, reuse)
     except ng.NgspiceError as exc:
         res.details = f"ngspice failed: {exc}"
         res.seconds = time.monotonic() - t0
@@ -778,7 +782,7 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
                      f"{req:.3f} V (smallest {min(abs(x[2]) for x in low):.3f} V)")
     res.swing_ok = checked > 0 and not low
     if c.kind == "cml_buf":
-        res.dc = dc_check(c, netlist, corner, req, tag)
+        res.dc = dc_check(c, netlist, corner, req, tag, reuse)
         fails += [f"DC: {f}" for f in res.dc["fails"]]
         res.logic_ok = res.logic_ok and not any("saturated" not in f for f in res.dc["fails"])
         res.swing_ok = res.swing_ok and not any("saturated" in f for f in res.dc["fails"])

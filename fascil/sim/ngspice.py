@@ -12,7 +12,10 @@ Results are exchanged through ``wrdata`` text files written by the deck's
 
 from __future__ import annotations
 
+import functools
+import hashlib
 import os
+import re
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -112,18 +115,53 @@ def read_wrdata(path: Path) -> dict[str, np.ndarray]:
     return {n: arr[:, i] for i, n in enumerate(names)}
 
 
+def inputs_key(deck: str) -> str:
+    """SHA-1 of everything a run's result depends on: the deck, the contents of the files
+    it ``.include``s, the kit's .spiceinit, the version of ngspice and the kit's model
+    files (names, sizes, modification times)."""
+    h = hashlib.sha1(deck.encode())
+    for m in re.finditer(r"^\.include\s+(\S+)", deck, re.M | re.I):
+        f = Path(m.group(1).strip("'\""))
+        h.update(f.read_bytes() if f.is_file() else f"missing {f}".encode())
+    h.update(spiceinit_path().read_bytes())
+    h.update(_ngspice_version().encode())
+    for f in sorted(models_dir().rglob("*")):
+        if f.is_file():
+            st = f.stat()
+            h.update(f"{f.name} {st.st_size} {st.st_mtime_ns}".encode())
+    return h.hexdigest()
+
+
+@functools.lru_cache(maxsize=None)
+def _ngspice_version() -> str:
+    try:
+        return subprocess.run([NGSPICE, "-v"], capture_output=True, text=True,
+                              timeout=60).stdout.strip()
+    except (OSError, subprocess.SubprocessError) as exc:
+        return f"unknown ({exc})"
+
+
 def run(deck: str, name: str, datafile: str = "out.dat",
-        timeout: float = 300.0) -> dict[str, np.ndarray]:
+        timeout: float = 300.0, reuse: bool = False) -> dict[str, np.ndarray]:
     """Run *deck* in ``build/sim/<name>/`` and return the wrdata columns.
 
-    Column keys are the vector names as ngspice writes them (lower case)."""
+    Column keys are the vector names as ngspice writes them (lower case).  With
+    ``reuse``, a result left in the same folder by a run of the same inputs
+    (:func:`inputs_key`, kept in ``inputs.sha1`` beside it) is read instead of running
+    ngspice again: the simulation is deterministic, so it is the same waveform."""
     work = BUILD / name
     work.mkdir(parents=True, exist_ok=True)
+    out = work / datafile
+    stamp = work / f"{datafile}.inputs.sha1"
+    key = inputs_key(deck)
+    if reuse and out.is_file() and stamp.is_file() and stamp.read_text().strip() == key:
+        return read_wrdata(out)
     shutil.copy(spiceinit_path(), work / ".spiceinit")
     (work / "deck.sp").write_text(deck)
-    out = work / datafile
     if out.exists():
         out.unlink()
+    if stamp.exists():
+        stamp.unlink()
     env = dict(os.environ, PDK=PDK, PDK_ROOT=str(PDK_ROOT),
                OMP_NUM_THREADS="1")
     proc = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=work, env=env,
@@ -138,6 +176,7 @@ def run(deck: str, name: str, datafile: str = "out.dat",
         raise NgspiceError(
             f"ngspice failed for {name} (rc={proc.returncode}); see "
             f"{work / 'ngspice.log'}:\n" + "\n".join(bad[:10]))
+    stamp.write_text(key + "\n")
     return read_wrdata(out)
 
 

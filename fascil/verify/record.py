@@ -3,6 +3,7 @@
 
     <build>/ci/results/cell__<cell>__<check>.json      {"status": "pass"|"fail", ...}
     <build>/ci/results/damage__<damage>__<check>.json  {"status": "caught"|"not caught", ...}
+    <build>/ci/results/view__<name>__regenerated.json  {"status": "identical"|"differs", ...}
 
 `make test` empties <build>/ci/results first, so an entry is from this run or missing.
 """
@@ -41,6 +42,13 @@ def cell(subject: str, check: str, passed: bool, detail: str = "",
     """``known``: the failure is one the tests mark as expected (xfail, with reason)."""
     status = "pass" if passed else ("xfail" if known else "fail")
     return _write("cell", subject, check, {"status": status, "detail": detail})
+
+
+def view(name: str, identical: bool, detail: str = "") -> Path:
+    """A committed view or report regenerated in CI: identical to the committed one or
+    not (``name``: e.g. "datasheet")."""
+    return _write("view", name, "regenerated",
+                  {"status": "identical" if identical else "differs", "detail": detail})
 
 
 def damage(name: str, check: str, damaged_fails: bool, original_passes: bool,

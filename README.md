@@ -61,7 +61,7 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make xor` / `make lef-check` / `make arc-check` | the CI gate's checks alone (`mk/gate.mk`): no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1), LEF pins on their layout shapes, one Liberty arc per row cell re-simulated within 10 %; `make test` also plants damage on copies in `build/ci/damage/` (`fascil/verify/damage.py`) and ends with the summary table (`make ci-summary` prints it again) |
 | `make eye` / `make eye-report` | 2^7-1 PRBS eye sweep through the extracted `cml_demux12_500u` at tt and ss up to failure (`mk/eye.mk`, `fascil/sim/eye.py`; slow, not in `make test`) -> `reports/demux_eye.md` + one PNG per corner / the report again from `build/eye/` |
 | `make char-conv` / `make test-conv` | the converter table `reports/converters.md` (delay, duty-cycle distortion, supply current; extracted, tt/ss, 0.1-1.25 GHz; about 1.5 min) / the converter tests alone |
-| `make datasheet` / `make datasheet-report` | `reports/datasheet.md` + `reports/datasheet.csv`: per current-mode catalogue cell and corner (tt, ss) swing, supply current, power, delay, maximum rate (extracted) and area, and a divider of kit `sg13g2_dfrbp_1` flip-flops for comparison (`mk/datasheet.mk`, `fascil/sim/datasheet.py`; needs `make cells`; reuses `make char-div`'s fmax of the same layout, runs everything else it lacks; slow, not in `make test`) / the files again from `build/datasheet/` |
+| `make datasheet` / `make datasheet-report` / `make datasheet-check` | `reports/datasheet.md` + `reports/datasheet.csv` + `reports/datasheet_brackets.json`: per current-mode catalogue cell and corner (tt, ss) swing, supply current, power, delay, maximum rate (extracted) and area, and a divider of kit `sg13g2_dfrbp_1` flip-flops for comparison (`mk/datasheet.mk`, `fascil/sim/datasheet.py`; needs `make cells`; reuses `make char-div`'s fmax of the same layout, runs everything else it lacks; full searches from the start) / the files again from `build/datasheet/` / what `make test` does: every figure measured afresh, each rate search started at its committed bracket (the passing point must still pass, the failing one still fail), the three files written to `build/ci/datasheet/report/` and compared with `reports/` (any difference fails CI) |
 | `make clock-control` / `make replica-bias` / `make test-clkctl` | the extracted chain divider -> phase shifter -> EXOR bit rotator at tt and ss (input clock `CLKCTL_FREQS`, default 2 and 3 GHz): the four phases and their phase error -> `reports/clock_control.md` (about 15 min) / buffer swing at tt/ss/ff with a fixed VB, the ideal-current mirror and the replica bias, loop start-up and VREF step -> `reports/replica_bias.md` (about 4 min) / the clock-control tests alone (`mk/clkctl.mk`) |
 | `make clean` / `make distclean` | remove `build/` / also the venvs |
 

@@ -1,13 +1,11 @@
 # Datasheet: current-mode cells
 
-Written by `make datasheet` (fascil/sim/datasheet.py); do not edit by hand. Machine-readable: [datasheet.csv](datasheet.csv). Every figure is a ngspice transient of the extracted cell (kpex 2.5D CC, MOS pre_layout=0) or the built GDS; the method is in the module docstring.
-
-Run time of the last `make datasheet`: 21.7 min wall (reusing the results of the same layouts in build/datasheet/ and build/divider/); the measurements themselves took 147 min (sum over cells and corners, one job each; the divider fmax searches are `make char-div`'s).
+Written by `make datasheet` (fascil/sim/datasheet.py); do not edit by hand; CI regenerates it and requires it unchanged (`make datasheet-check`, the searches started at the brackets of [datasheet_brackets.json](datasheet_brackets.json)). Machine-readable: [datasheet.csv](datasheet.csv). Every figure is a ngspice transient of the extracted cell (kpex 2.5D CC, MOS pre_layout=0) or the built GDS; the method is in the module docstring.
 
 * Swing: the smallest single-ended |V(Q) − V(QN)| at the functional bench's samples (1000 ps clock period / bit time; for a CMOS output, |V(OUT) − VDD/2|); required: the bench's requirement at that corner (fascil.sim.functional).
 * I: the cell's mean supply current in that bench; P = I × VDD of the corner (tt 1.2 V 27 °C, ss 1.08 V 125 °C with the slow resistor corner). I_tail is the design tail current of one stage.
 * Delay: the functional bench's mean (differential zero crossings at the cell's pins), extracted.
-* Max rate: dividers `cml_div2_<I>u`: fmax of `make char-div` (reports/divider.md). Every other cell: the shortest clock period (bit time for buffers and converters) at which the functional bench still matches the Verilog model with the required swing, halving from 1000 ps, then bisection to 5%; '>=' means it still passes at the search floor of 40 ps. The DEMUX's data rate is twice its clock (its PRBS eye: reports/demux_eye.md).
+* Max rate: dividers `cml_div2_<I>u`: fmax of the divider bench of `make char-div` (reports/divider.md). Every other cell: the shortest clock period (bit time for buffers and converters) at which the functional bench still matches the Verilog model with the required swing, halving from 1000 ps, then bisection to 5%; '>=' means it still passes at the search floor of 40 ps. The DEMUX's data rate is twice its clock (its PRBS eye: reports/demux_eye.md).
 
 | cell | corner | I_tail (uA) | swing (V) | req. (V) | I (mA) | P (mW) | delay (ps) | max rate | max rate, 0.5 swing | rate of | area (um²) | 1 GHz bench |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -62,16 +60,16 @@ Rate method per row:
 * cml_dlatch_1000u ss: functional bench (full swing), shortest passing period 771.1 ps (first failure 738.4 ps: smallest swing 253 mV); 0.5 swing: functional bench (logic, swing >= 150 mV), shortest passing period 478.8 ps (first failure 458.5 ps: smallest swing 148 mV)
 * cml_dff_1000u tt: functional bench (full swing), shortest passing period 569.4 ps (first failure 545.2 ps: smallest swing 276 mV); 0.5 swing: functional bench (logic, swing >= 150 mV), shortest passing period 369.2 ps (first failure 353.6 ps: smallest swing 139 mV)
 * cml_dff_1000u ss: functional bench (full swing), shortest passing period 620.9 ps (first failure 594.6 ps: smallest swing 254 mV); 0.5 swing: functional bench (logic, swing >= 150 mV), shortest passing period 420.4 ps (first failure 402.6 ps: smallest swing 143 mV)
-* cml_div2_1000u tt: char-div fmax, sine clock 600 mV (first failure 6.78 GHz; searched by make datasheet (fascil.sim.divider))
-* cml_div2_1000u ss: char-div fmax, sine clock 600 mV (first failure 5.39 GHz; searched by make datasheet (fascil.sim.divider))
+* cml_div2_1000u tt: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 6.78 GHz: swing below 150 mV between 2.179 and 2.312 ns)
+* cml_div2_1000u ss: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 5.39 GHz: swing below 150 mV between 2.347 and 2.539 ns)
 * cml_buf_1000u_rsil tt: functional bench (full swing), shortest passing period 184.6 ps (first failure 176.8 ps: smallest swing 232 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 114.6 ps (first failure 109.8 ps: smallest swing 117 mV)
 * cml_buf_1000u_rsil ss: functional bench (full swing), shortest passing period 261.1 ps (first failure 250.0 ps: smallest swing 322 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 125.0 ps (first failure 119.7 ps: smallest swing 107 mV)
 * cml_dff_1000u_rsil tt: functional bench (full swing), shortest passing period 707.1 ps (first failure 677.1 ps: smallest swing 231 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 478.8 ps (first failure 458.5 ps: smallest swing 122 mV)
 * cml_dff_1000u_rsil ss: functional bench (full swing), shortest passing period 1000.0 ps (first failure 957.6 ps: smallest swing 315 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 569.4 ps (first failure 545.2 ps: smallest swing 111 mV)
-* cml_div2_500u tt: char-div fmax, sine clock 600 mV (first failure 6.61 GHz; searched by make datasheet (fascil.sim.divider))
-* cml_div2_500u ss: char-div fmax, sine clock 600 mV (first failure 5.33 GHz; searched by make datasheet (fascil.sim.divider))
-* cml_div2_2000u tt: char-div fmax, sine clock 600 mV (first failure 5.82 GHz; searched by make datasheet (fascil.sim.divider))
-* cml_div2_2000u ss: char-div fmax, sine clock 600 mV (first failure 4.63 GHz; searched by make datasheet (fascil.sim.divider))
+* cml_div2_500u tt: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 6.61 GHz: swing below 150 mV between 2.232 and 2.369 ns)
+* cml_div2_500u ss: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 5.33 GHz: swing below 150 mV between 2.196 and 2.378 ns)
+* cml_div2_2000u tt: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 5.82 GHz: swing below 150 mV between 2.195 and 2.348 ns)
+* cml_div2_2000u ss: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 4.63 GHz: swing below 150 mV between 2.092 and 2.296 ns)
 * cml_demux12_500u tt: functional bench (full swing), shortest passing period 677.1 ps (first failure 648.4 ps: smallest swing 273 mV); 0.5 swing: functional bench (logic, swing >= 150 mV), shortest passing period 439.1 ps (first failure 420.4 ps: smallest swing 147 mV)
 * cml_demux12_500u ss: functional bench (full swing), shortest passing period 707.1 ps (first failure 677.1 ps: smallest swing 249 mV); 0.5 swing: functional bench (logic, swing >= 150 mV), shortest passing period 478.8 ps (first failure 458.5 ps: smallest swing 140 mV)
 * cmos2cml_500u tt: functional bench (full swing), shortest passing period 369.2 ps (first failure 353.6 ps: smallest swing 280 mV); 0.5 swing: functional bench (logic, swing >= 150 mV), shortest passing period 284.7 ps (first failure 272.6 ps: smallest swing 137 mV)
@@ -93,25 +91,25 @@ Rate method per row:
 
 ## Comparison with a divider of kit flip-flops
 
-`sg13g2_dfrbp_1` (the kit's D flip-flop with reset) with Q_N fed back to D and RESET_B high, simulated from the kit's own SPICE netlist (libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, MOS with the kit default pre_layout=1). **The kit cell is a schematic: it was not extracted** (its wiring capacitance is missing), while our extracted figures include the parasitics of our layout. For a like-for-like view the table also gives our dividers' schematic fmax (hand CDL, pre_layout=1, `make char-div`), the same kind of netlist as the kit's.
+`sg13g2_dfrbp_1` (the kit's D flip-flop with reset) with Q_N fed back to D and RESET_B high, simulated from the kit's own SPICE netlist (libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice, MOS with the kit default pre_layout=1). **The kit cell is a schematic: it was not extracted** (its wiring capacitance is missing), while our extracted figures include the parasitics of our layout. For a like-for-like view the table also gives our dividers' schematic fmax (hand CDL, pre_layout=1, the same search as `make char-div`), the same kind of netlist as the kit's.
 
-Bench: CLK from an ideal rail-to-rail square wave (edges 10% of T) through two schematic inverters (the functional benches' CMOS driver), Q and Q_N each loaded by one such inverter (our dividers drive one CML buffer). Pass: the divider's own criterion (fascil.sim.divider.judge: the f/2 count, period, phase lock) with |V(Q) − V(Q_N)| reaching 0.5 × VDD, the same fraction of the full differential swing as our S_min = 0.5 V_sw; fmax by the same search (×1.5 from 1 GHz, bisection to 2 %). Current: the flip-flop's own supply source (its internal clock inverters included; the driving inverters and the loads excluded, as our dividers' clock sources and loads are). Our dividers' power at 1 GHz is the functional bench's (designed clock levels, square clock); at fmax `make char-div`'s (sine clock of 600 mV, which overdrives the clocked tails). Area: the kit's LEF SIZE against our GDS bounding box.
+Bench: CLK from an ideal rail-to-rail square wave (edges 10% of T) through two schematic inverters (the functional benches' CMOS driver), Q and Q_N each loaded by one such inverter (our dividers drive one CML buffer). Pass: the divider's own criterion (fascil.sim.divider.judge: the f/2 count, period, phase lock) with |V(Q) − V(Q_N)| reaching 0.5 × VDD, the same fraction of the full differential swing as our S_min = 0.5 V_sw; fmax by the same search (×1.5 from 1 GHz, bisection to 2 %). Current: the flip-flop's own supply source (its internal clock inverters included; the driving inverters and the loads excluded, as our dividers' clock sources and loads are). Our dividers' power at 1 GHz is the functional bench's (designed clock levels, square clock); at fmax the fmax search's (sine clock of 600 mV, which overdrives the clocked tails). Area: the kit's LEF SIZE against our GDS bounding box.
 
 | divider | corner | view | fmax (GHz) | P at 1 GHz (mW) | P at fmax (mW) | area (um²) |
 |---|---|---|---|---|---|---|
 | sg13g2_dfrbp_1, Q_N→D | tt | kit schematic | 3.25 | 0.054 | 0.173 | 52.6 |
-| cml_div2_1000u | tt | extracted | 6.69 | 2.600 | 4.185 | 2402.3 |
+| cml_div2_1000u | tt | extracted | 6.69 | 2.600 | 4.214 | 2402.3 |
 | cml_div2_1000u | tt | schematic | 11.11 | | 4.247 | |
-| cml_div2_500u | tt | extracted | 6.52 | 1.300 | 2.119 | 1273.7 |
+| cml_div2_500u | tt | extracted | 6.52 | 1.300 | 2.140 | 1273.7 |
 | cml_div2_500u | tt | schematic | 10.97 | | 2.167 | |
-| cml_div2_2000u | tt | extracted | 5.75 | 5.187 | 8.271 | 4586.8 |
+| cml_div2_2000u | tt | extracted | 5.75 | 5.187 | 8.312 | 4586.8 |
 | cml_div2_2000u | tt | schematic | 11.11 | | 8.489 | |
 | sg13g2_dfrbp_1, Q_N→D | ss | kit schematic | 2.01 | 0.043 | 0.085 | 52.6 |
-| cml_div2_1000u | ss | extracted | 5.33 | 2.079 | 3.056 | 2402.3 |
+| cml_div2_1000u | ss | extracted | 5.33 | 2.079 | 3.081 | 2402.3 |
 | cml_div2_1000u | ss | schematic | 9.07 | | 3.111 | |
-| cml_div2_500u | ss | extracted | 5.26 | 1.040 | 1.544 | 1273.7 |
+| cml_div2_500u | ss | extracted | 5.26 | 1.040 | 1.561 | 1273.7 |
 | cml_div2_500u | ss | schematic | 9.07 | | 1.585 | |
-| cml_div2_2000u | ss | extracted | 4.57 | 4.151 | 6.055 | 4586.8 |
+| cml_div2_2000u | ss | extracted | 4.57 | 4.151 | 6.086 | 4586.8 |
 | cml_div2_2000u | ss | schematic | 9.18 | | 6.224 | |
 
 * tt, cml_div2_1000u: fmax 2.1 x the kit divider's (ours extracted, the kit's schematic; 3.4 x, schematic against schematic), at 48 x its power at 1 GHz and 46 x its area.
