@@ -87,28 +87,52 @@ def test_lef_pin_moved_is_caught():
 
 
 # --- Liberty arc ------------------------------------------------------------------------------
+LIBS = {c: arccheck.lib_path(ROOT, c) for c in arccheck.CORNERS}
+
+
+def test_arc_corners():
+    """The arc check covers the fast corner besides tt, each against its own file."""
+    assert set(arccheck.CORNERS) == {"tt", "ff"}
+    assert LIB == LIBS["tt"] and LIBS["ff"].name == "fascil_rowcells_ff.lib"
+
+
 def test_arc_cells():
-    """Every row cell with an input has its arc in the tt Liberty file."""
+    """Every row cell with an input has its arc in the tt and the ff Liberty file."""
     from fascil.cmos.rowcells import SPECS
-    assert set(ARC_CELLS) == {c for c, s in SPECS.items() if s.inputs}
+    want = {c for c, s in SPECS.items() if s.inputs}
+    for corner, lib in LIBS.items():
+        assert set(arccheck.timed_cells(lib.read_text())) == want, corner
 
 
 @pytest.mark.parametrize("cell", ARC_CELLS)
 def test_arc_resimulated(cell):
-    """The arc re-simulated on this run's extraction lies within 10 % of lib/; for the
-    cell the planted damage names, a Liberty copy with that delay halved must fail."""
+    """The arc re-simulated on this run's extraction, at tt and at ff, lies within 10 %
+    of that corner's file in lib/, and is faster at ff than at tt (simulated and in the
+    tables); for the cell the planted damage names, a Liberty copy with that delay
+    halved must fail (the tt file, recorded; the ff file, asserted)."""
     work = CI / "arc" / cell
     if work.exists():
         shutil.rmtree(work)
-    sim, slew, load = arccheck.simulate(cell, BUILD, work)
-    res = arccheck.compare(cell, LIB, sim, slew, load)
-    record.cell(cell, "arc", res.clean, res.summary())
+    sims, slew, load = arccheck.simulate(cell, BUILD, work)
+    assert set(sims) == set(LIBS)
+    res = {c: arccheck.compare(cell, LIBS[c], sims[c], slew, load) for c in LIBS}
+    record.cell(cell, "arc", all(r.clean for r in res.values()),
+                "; ".join(f"{c}: {r.summary()}" for c, r in res.items()))
     d = damage.by_name("lib_delay_halved")
     if cell == d.cell:
         out = CI / "damage" / "lib_delay_halved.lib"
-        d.edit(LIB, out)
-        bad = arccheck.compare(cell, out, sim, slew, load)
-        record.damage(d.name, "arc", not bad.clean, res.clean, bad.summary())
+        d.edit(LIBS["tt"], out)
+        bad = arccheck.compare(cell, out, sims["tt"], slew, load)
+        record.damage(d.name, "arc", not bad.clean, res["tt"].clean, bad.summary())
         assert not bad.clean, bad.summary()
-        assert bad.table["cell_rise"] == pytest.approx(res.table["cell_rise"] / 2, rel=1e-3)
-    assert res.clean, f"{cell}: {res.summary()}"
+        assert bad.table["cell_rise"] == pytest.approx(res["tt"].table["cell_rise"] / 2,
+                                                       rel=1e-3)
+        out_ff = CI / "damage" / "lib_delay_halved_ff.lib"
+        d.edit(LIBS["ff"], out_ff)
+        bad_ff = arccheck.compare(cell, out_ff, sims["ff"], slew, load)
+        assert not bad_ff.clean and res["ff"].clean, bad_ff.summary()
+    for c, r in res.items():
+        assert r.clean, f"{cell} {c}: {r.summary()}"
+    for k in arccheck.KEYS:
+        assert sims["ff"][k] < sims["tt"][k], (cell, k, sims)
+        assert res["ff"].table[k] < res["tt"].table[k], (cell, k)

@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 
 import klayout.db as kdb
+import numpy as np
 import pytest
 
 from conftest import BUILD
@@ -49,11 +50,68 @@ def test_lef_content():
             assert all(abs(x / 0.48 - round(x / 0.48)) < 1e-9 and 0 < x < w for x in xs)
 
 
+#: every corner with a committed Liberty file (make char-rowcells writes them all)
+LIB_CORNERS = ["tt", "ss", "ff"]
+
+
+def test_lib_corners_are_the_characterised_ones():
+    from fascil.sim import ngspice as ng
+    from fascil.sim.char_rowcells import LIB_CORNERS as CHAR
+    assert list(CHAR) == LIB_CORNERS
+    assert sorted(p.name for p in (ROOT / "lib").glob("fascil_rowcells_*.lib")) == \
+        sorted(f"fascil_rowcells_{c}.lib" for c in LIB_CORNERS)
+    for c in LIB_CORNERS:
+        corner = ng.CORNERS[c]
+        text = (ROOT / "lib" / f"fascil_rowcells_{c}.lib").read_text()
+        # the header names the corner's models and its PVT, and the library uses it
+        assert f"corner {c} ({corner.mos}, VDD={corner.vdd:g} V, {corner.temp:g} C)" in text
+        assert f"library (fascil_rowcells_{c})" in text
+        assert f"  nom_voltage : {corner.vdd:g};" in text
+        assert f"  nom_temperature : {corner.temp:g};" in text
+        assert f"  default_operating_conditions : {c};" in text
+        assert f"  voltage_map (VDD, {corner.vdd:g});" in text
+
+
+def _arc_tables(text):
+    """{(cell, related pin, key): 5 x 5 values} of every delay / transition table."""
+    out = {}
+    for cell in re.findall(r"^  cell \((\S+)\)", text, re.M):
+        body = _cell_block(text, cell)
+        for arc in re.findall(r"timing \(\) \{(.*?)\n      \}", body, re.S):
+            rel = re.search(r'related_pin : "(\S+)";', arc)[1]
+            for key, vals in re.findall(r"(cell_rise|cell_fall|rise_transition|"
+                                        r"fall_transition) \(delay_x\d\) \{\s*"
+                                        r"values \((.*?)\);", arc, re.S):
+                out[(cell, rel, key)] = [[float(v) for v in r.split(",")]
+                                         for r in re.findall(r'"([^"]*)"', vals)]
+    return out
+
+
+def test_liberty_corners_order():
+    """Same arcs in every corner's file; every delay and transition at every table
+    point is shorter at ff (1.32 V, -40 C, mos_ff) than at tt, and at tt than at ss."""
+    tabs = {c: _arc_tables((ROOT / "lib" / f"fascil_rowcells_{c}.lib").read_text())
+            for c in LIB_CORNERS}
+    assert len(tabs["tt"]) == 4 * 4 + 2 * 4
+    assert set(tabs["ff"]) == set(tabs["tt"]) == set(tabs["ss"])
+    for arc in tabs["tt"]:
+        ff, tt, ss = (np.array(tabs[c][arc]) for c in ("ff", "tt", "ss"))
+        assert ff.shape == tt.shape == (5, 5), arc
+        assert (ff < tt).all(), (arc, ff, tt)
+        assert (tt < ss).all(), (arc, tt, ss)
+    # the figures docs/rowcells.md quotes: inv_x1 at slew 0.1 ns, 5 fF (table point
+    # [2][2]) faster at ff than tt by a real margin, not by rounding
+    for key in ("cell_rise", "cell_fall"):
+        ff = tabs["ff"][("fascil_inv_x1", "A", key)][2][2]
+        tt = tabs["tt"][("fascil_inv_x1", "A", key)][2][2]
+        assert 0.5 * tt < ff < 0.95 * tt, (key, ff, tt)
+
+
 def _lib_cells(path):
     return set(re.findall(r"^  cell \((\S+)\)", path.read_text(), re.M))
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_liberty_tables(corner):
     path = ROOT / "lib" / f"fascil_rowcells_{corner}.lib"
     text = path.read_text()
@@ -72,7 +130,7 @@ def test_liberty_tables(corner):
 
 
 @pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA not installed")
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_sta_path(corner, tmp_path):
     env = dict(os.environ, LIB=str(ROOT / "lib" / f"fascil_rowcells_{corner}.lib"),
                NETLIST=str(CASES / "rowcells_sta.v"))
@@ -126,7 +184,7 @@ def _cell_block(text, cell):
         i += 1
 
 
-@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_liberty_latch(corner):
     """The latch is a latch group (enable CLK, data D) with D->Q (combinational,
     transparent) and CLK->Q (rising_edge) 5 x 5 tables, setup/hold against the falling

@@ -30,8 +30,9 @@ and, on the same extracted netlist:
 
 ``--trip`` prints the inverter trip point of the latch's P/N sizing (make latch-trip).
 
-Run by ``make char-rowcells`` (writes lib/fascil_rowcells_{tt,ss}.lib); it takes a
-few minutes.  Decks and waveforms go to build/sim/rowcells/.
+Run by ``make char-rowcells`` (writes lib/fascil_rowcells_{tt,ss,ff}.lib, one file per
+corner of fascil.sim.ngspice.CORNERS, each by the same code); it takes a few minutes
+per corner.  Decks and waveforms go to build/sim/rowcells/.
 """
 from __future__ import annotations
 
@@ -53,6 +54,9 @@ from . import ngspice as ng
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "rowcells"
 LIB_DIR = ROOT / "lib"
+#: the corners a Liberty file is written for (lib/fascil_rowcells_<corner>.lib):
+#: ss for setup, ff for hold, tt for the typical figures
+LIB_CORNERS = ("tt", "ss", "ff")
 
 #: table indices: input transition (ns, 20-80 %) and output load (pF) per drive
 SLEWS = (0.01, 0.04, 0.1, 0.25, 0.6)
@@ -693,7 +697,8 @@ def characterise(corner: ng.Corner, nets: dict[str, Netlist], workers: int) -> d
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--corners", nargs="+", default=["tt", "ss"])
+    ap.add_argument("--corners", nargs="+", default=list(LIB_CORNERS),
+                    choices=sorted(ng.CORNERS))
     ap.add_argument("--out", type=Path, default=LIB_DIR)
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--trip", action="store_true",

@@ -7,9 +7,11 @@ MOS instances left as kpex writes them, as ``make char-rowcells`` does) from the
 layout this run built and LVS-checks (the cell flattened between two tap cells,
 <build>/gds/<cell>_intap_flat.gds); the bench is ``fascil.sim.char_rowcells.measure``,
 the one that wrote the tables.  Compared: cell_rise and cell_fall of the input-to-
-output arc at input slew SLEWS[POINT[0]] and load LOADS[drive][POINT[1]], corner tt.
+output arc at input slew SLEWS[POINT[0]] and load LOADS[drive][POINT[1]], at each
+corner of CORNERS (tt and ff; one extraction, one bench per corner) against that
+corner's file lib/fascil_rowcells_<corner>.lib.
 
-    python -m fascil.verify.arccheck [--build build] [--lib LIB] [CELL ...]
+    python -m fascil.verify.arccheck [--build build] [--lib-dir lib] [--corners tt ff] [CELL ...]
 """
 from __future__ import annotations
 
@@ -20,7 +22,10 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 TOLERANCE = 0.10
+#: the corner of a single-corner check (the planted-damage benches, test_damage_sim)
 CORNER = "tt"
+#: the corners ``make arc-check`` and the CI gate re-simulate, each against its own file
+CORNERS = ("tt", "ff")
 #: (slew index, load index) of the table point re-simulated: the middle of the table
 POINT = (2, 2)
 KEYS = ("cell_rise", "cell_fall")
@@ -81,18 +86,23 @@ class ArcResult:
                          for k in KEYS) + f" at {self.slew:g} ns, {self.load:g} pF"
 
 
-def simulate(cell: str, build: Path, workdir: Path) -> tuple[dict[str, float], float, float]:
-    """The arc of ``cell`` on this build's layout (see :func:`simulate_gds`)."""
+def simulate(cell: str, build: Path, workdir: Path,
+             corners: tuple[str, ...] = CORNERS) -> tuple[dict[str, dict[str, float]],
+                                                          float, float]:
+    """The arc of ``cell`` on this build's layout at each of ``corners`` (see
+    :func:`simulate_gds_corners`)."""
     gds = build / "gds" / f"{cell}_intap_flat.gds"
     if not gds.is_file():
         raise FileNotFoundError(f"{gds} missing: run `make cells`")
-    return simulate_gds(cell, gds, workdir)
+    return simulate_gds_corners(cell, gds, workdir, corners)
 
 
-def simulate_gds(cell: str, gds: Path, workdir: Path) -> tuple[dict[str, float], float, float]:
-    """Extract top cell ``cell`` of ``gds`` and run the characterisation bench at the
-    table point; returns ({key: ns}, slew, load).  Raises RuntimeError when the bench
-    sees no output edge."""
+def simulate_gds_corners(cell: str, gds: Path, workdir: Path,
+                         corners: tuple[str, ...] = CORNERS
+                         ) -> tuple[dict[str, dict[str, float]], float, float]:
+    """Extract top cell ``cell`` of ``gds`` once and run the characterisation bench at
+    the table point at each corner; returns ({corner: {key: ns}}, slew, load).  Raises
+    RuntimeError when the bench sees no output edge."""
     from ..sim import char_rowcells as ch
     from ..sim import ngspice as ng
     from .pex import extract
@@ -101,8 +111,18 @@ def simulate_gds(cell: str, gds: Path, workdir: Path) -> tuple[dict[str, float],
     net = ch.Netlist(cell, netlist, "kpex 2.5D CC (klayout-pex)")
     slew = ch.SLEWS[POINT[0]]
     load = ch.LOADS[ch.drive(cell)][POINT[1]]
-    got = ch.measure(net, ng.CORNERS[CORNER], slew, load)
-    return {k: float(got[k]) for k in KEYS}, slew, load
+    out = {}
+    for corner in corners:
+        got = ch.measure(net, ng.CORNERS[corner], slew, load)
+        out[corner] = {k: float(got[k]) for k in KEYS}
+    return out, slew, load
+
+
+def simulate_gds(cell: str, gds: Path, workdir: Path,
+                 corner: str = CORNER) -> tuple[dict[str, float], float, float]:
+    """:func:`simulate_gds_corners` at one corner: ({key: ns}, slew, load)."""
+    sims, slew, load = simulate_gds_corners(cell, gds, workdir, (corner,))
+    return sims[corner], slew, load
 
 
 def compare(cell: str, lib: Path, simulated: dict[str, float], slew: float,
@@ -126,16 +146,21 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m fascil.verify.arccheck")
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--build", type=Path, default=ROOT / "build")
-    ap.add_argument("--lib", type=Path, default=lib_path(ROOT))
+    ap.add_argument("--lib-dir", type=Path, default=ROOT / "lib",
+                    help="folder of fascil_rowcells_<corner>.lib")
+    ap.add_argument("--corners", nargs="+", default=list(CORNERS))
     a = ap.parse_args(argv)
-    cells = a.cells or timed_cells(a.lib.read_text())
+    libs = {c: a.lib_dir / f"fascil_rowcells_{c}.lib" for c in a.corners}
+    cells = a.cells or timed_cells(libs[a.corners[0]].read_text())
     bad = 0
     for k, c in enumerate(cells, 1):
-        sim, slew, load = simulate(c, a.build.resolve(), a.build.resolve() / "ci" / "arc" / c)
-        r = compare(c, a.lib, sim, slew, load)
-        bad += not r.clean
-        print(f"[{k}/{len(cells)}] {c}: {'pass' if r.clean else 'FAIL'} ({r.summary()})",
-              flush=True)
+        sims, slew, load = simulate(c, a.build.resolve(), a.build.resolve() / "ci" / "arc" / c,
+                                    tuple(a.corners))
+        for corner in a.corners:
+            r = compare(c, libs[corner], sims[corner], slew, load)
+            bad += not r.clean
+            print(f"[{k}/{len(cells)}] {c} {corner}: {'pass' if r.clean else 'FAIL'} "
+                  f"({r.summary()})", flush=True)
     return 1 if bad else 0
 
 
