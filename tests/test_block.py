@@ -1,6 +1,6 @@
 """The OpenROAD block (issue 7 item 5, docs/block.md): tests/cases/block.v through our
 flow (fascil/block/flow.tcl) to a merged GDS, kit DRC and kit LVS clean, the routed
-block timed by OpenSTA; and the checks fail where they must (a swapped net in the
+block timed by OpenSTA at tt/ss/ff (setup checked at ss, hold at ff); and the checks fail where they must (a swapped net in the
 LVS reference, a cell without GDS, a bad netlist)."""
 import re
 import shutil
@@ -10,7 +10,8 @@ import pytest
 
 from conftest import BUILD
 from fascil.block import CML_LEF, NETLIST, ROW_LEF, TECH_LEF, TOP, geometry, lef_sizes
-from fascil.block.__main__ import PHYSICAL_ONLY, build, def_components
+from fascil.block.__main__ import (PHYSICAL_ONLY, build, def_components, sta_figures,
+                                   timing_problems)
 from fascil.block.merge import merge
 from fascil.block.netlist import block_cdl, read_verilog
 from fascil.cmos.rowcells import SPECS
@@ -40,17 +41,39 @@ def test_block_flow_drc_lvs_sta(tmp_path):
     macro_y = {y for _, c, _, y in comps if c.startswith("cml_")}
     assert len(macro_y) == 1
     assert not [i for i, c, _, y in comps if not c.startswith("cml_") and y in macro_y]
-    # timing of the routed block, both corners, through the four logic cells
-    for corner in ("tt", "ss"):
+    # timing of the routed block at the three corners, through the four logic cells
+    arr = {}
+    for corner in ("tt", "ss", "ff"):
         line = res.figures[f"worst path {corner}"]
         assert line.startswith("din -> dout"), line
         for cell in ("fascil_buf_x1", "fascil_inv_x1", "fascil_inv_x4", "fascil_buf_x4"):
             assert cell in line
         arrival = float(re.search(r"arrival (\S+) ns", line)[1])
         assert 0 < arrival < 2
-    tt = float(re.search(r"arrival (\S+)", res.figures["worst path tt"])[1])
-    ss = float(re.search(r"arrival (\S+)", res.figures["worst path ss"])[1])
-    assert ss > tt
+        short = float(re.search(r"arrival (\S+) ns", res.figures[f"shortest path {corner}"])[1])
+        assert 0 < short <= arrival
+        arr[corner] = (arrival, short)
+    # the fast corner is faster than typical, typical faster than slow (max and min)
+    assert arr["ff"][0] < arr["tt"][0] < arr["ss"][0], arr
+    assert arr["ff"][1] < arr["tt"][1] < arr["ss"][1], arr
+    # setup signed off at ss, hold at ff: met, and the same slack as that corner's path
+    setup = float(res.figures["setup slack ss"].split()[0])
+    hold = float(res.figures["hold slack ff"].split()[0])
+    assert setup == pytest.approx(2 - arr["ss"][0], abs=2e-4), res.figures["setup slack ss"]
+    assert hold == pytest.approx(arr["ff"][1], abs=2e-4), res.figures["hold slack ff"]
+    assert setup > 0 and hold > 0
+    assert "dout" in res.figures["setup slack ss"] and "dout" in res.figures["hold slack ff"]
+    sta = (tmp_path / "block" / "sta.rpt").read_text()
+    assert "Corner: ff" in sta and "=== hold check (min delay) at corner ff" in sta
+    # a violated hold (or setup) in the report is a failure of the block
+    assert not timing_problems(res.figures)
+    bad_sta = re.sub(r"(=== hold check \(min delay\) at corner ff\n.*?)(\d+\.\d+)( \(MET\))",
+                     r"\1-0.0100 (VIOLATED)", sta, count=1, flags=re.S)
+    bad_sta = re.sub(r"(=== hold check \(min delay\) at corner ff\n.*?\S+\s+)(\d+\.\d+)\n",
+                     r"\1-0.0100\n", bad_sta, count=1, flags=re.S)
+    assert bad_sta != sta
+    probs = timing_problems(sta_figures(bad_sta))
+    assert len(probs) == 1 and probs[0].startswith("hold violated at ff"), probs
 
     # LVS must fail when the reference swaps two nets (outp/outn of u5/u6)
     cdl = (tmp_path / "block" / f"{TOP}.cdl").read_text()

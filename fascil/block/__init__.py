@@ -21,7 +21,9 @@ TOP = "fascil_block"
 TECH_LEF = tech.KIT / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 ROW_LEF = ROOT / "lef" / "fascil_rowcells.lef"
 CML_LEF = ROOT / "lef" / "fascil_cml.lef"
-LIBS = {c: ROOT / "lib" / f"fascil_rowcells_{c}.lib" for c in ("tt", "ss")}
+LIBS = {c: ROOT / "lib" / f"fascil_rowcells_{c}.lib" for c in ("tt", "ss", "ff")}
+#: the corner each check is signed off at (flow.tcl: setup = max delay, hold = min)
+SETUP_CORNER, HOLD_CORNER = "ss", "ff"
 FLOW_TCL = Path(__file__).with_name("flow.tcl")
 
 #: rows of the core, bottom to top; the current-mode macros fill row CML_ROW alone

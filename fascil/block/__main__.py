@@ -3,7 +3,8 @@
     python -m fascil.block [--build build] [--out build/block]
 
 Steps (a progress line each): openroad with fascil/block/flow.tcl (floorplan, tracks,
-macros, taps, PDN, placement, fill, route; 0 route DRC violations or it fails), the
+macros, taps, PDN, placement, fill, route; 0 route DRC violations or it fails; timing
+at tt/ss/ff: setup must be met at ss, hold at ff, or it fails), the
 routed DEF merged with our cell GDS (build/gds) into <out>/fascil_block.gds, the
 block CDL from tests/cases/block.v and cdl/, then the kit DRC (--no_density) and kit
 LVS (--run_mode=deep) side by side.  Writes <out>/summary.txt; exit status 1 on any
@@ -25,8 +26,8 @@ from ..catalog import CELLS
 from ..verify.drc import run_drc
 from ..verify.lvs import run_lvs
 from ..template import HEIGHT
-from . import (CML_LEF, FLOW_TCL, LIBS, NETLIST, ROOT, ROW_LEF, TAP_DIST, TECH_LEF, TOP,
-               geometry)
+from . import (CML_LEF, FLOW_TCL, HOLD_CORNER, LIBS, NETLIST, ROOT, ROW_LEF, SETUP_CORNER,
+               TAP_DIST, TECH_LEF, TOP, geometry)
 from .merge import flatten_instances, merge
 from .netlist import block_cdl, read_verilog
 
@@ -52,6 +53,7 @@ def _say(msg: str):
 def run_flow(out: Path, geom, threads: int = 2, timeout: float = 900) -> tuple[int | None, str]:
     env = dict(os.environ, TECH_LEF=str(TECH_LEF), ROW_LEF=str(ROW_LEF),
                CML_LEF=str(CML_LEF), LIB_TT=str(LIBS["tt"]), LIB_SS=str(LIBS["ss"]),
+               LIB_FF=str(LIBS["ff"]),
                NETLIST=str(NETLIST), TOP=TOP, OUT=str(out), TAP_DIST=f"{TAP_DIST:g}", ROW_H=f"{HEIGHT:g}",
                **geom.env())
     log = out / "flow.log"
@@ -78,20 +80,61 @@ def def_components(def_path: Path) -> list[tuple[str, str, float, float]]:
     return out
 
 
+def _path(body: str, kind: str) -> tuple[str, str, float, float, list[str]]:
+    """(start, end, arrival, slack, cells) of the first path of type ``kind`` (max or
+    min) in a report_checks text."""
+    head, rest = body.split(f"Path Type: {kind}", 1)
+    path = rest.split("Path Type: ")[0]
+    start = re.findall(r"Startpoint: (\S+)", head)[-1]
+    end = re.findall(r"Endpoint: (\S+)", head)[-1]
+    arrival = float(re.search(r"(\S+)\s+data arrival time", path)[1])
+    slack = float(re.search(r"(-?\S+)\s+slack", path)[1])
+    cells = list(dict.fromkeys(re.findall(r"\S+/\S+ \((\S+)\)", path)))
+    return start, end, arrival, slack, cells
+
+
+def check_slacks(body: str) -> tuple[float, list[tuple[str, float]]]:
+    """Worst slack over the path groups (``-format slack_only``) and each endpoint's
+    slack (``-format end``) of one check section of sta.rpt."""
+    groups = re.search(r"^Group\s+Slack\n-+\n(.*?)(?:\n\n|\Z)", body, re.S | re.M)
+    slacks = [float(v) for v in re.findall(r"^\S+\s+(-?\d\S*)$", groups[1], re.M)]
+    ends = [(e, float(v)) for e, v in
+            re.findall(r"^(\S+) \(\w+\)\s+\S+\s+\S+\s+(-?\d\S*) \((?:MET|VIOLATED)\)$",
+                       body, re.M)]
+    if not slacks or not ends:
+        raise ValueError("no slack in the check section")
+    return min(slacks), ends
+
+
 def sta_figures(text: str) -> dict[str, str]:
-    """Worst (max) path per corner from sta.rpt: start, end, arrival, slack."""
+    """From sta.rpt: the worst max (setup) and min (hold) path per corner (start, end,
+    arrival, slack), the setup check's worst slack at SETUP_CORNER and the hold
+    check's at HOLD_CORNER with their endpoints."""
+    sec = dict(re.findall(r"^=== (.*?)\n(.*?)(?=^=== |\Z)", text, re.S | re.M))
     figs = {}
-    for corner, body in re.findall(r"=== corner (\w+)\n(.*?)(?==== corner|\Z)", text, re.S):
-        head, rest = body.split("Path Type: max", 1)
-        mx = rest.split("Path Type: min")[0]
-        start = re.findall(r"Startpoint: (\S+)", head)[-1]
-        end = re.findall(r"Endpoint: (\S+)", head)[-1]
-        arrival = float(re.search(r"(\S+)\s+data arrival time", mx)[1])
-        slack = float(re.search(r"(-?\S+)\s+slack", mx)[1])
-        cells = re.findall(r"\S+/\S+ \((\S+)\)", mx)
-        figs[corner] = (f"{start} -> {end}: arrival {arrival:.4f} ns, slack {slack:.4f} ns "
-                        f"(2 ns budget), through {' '.join(dict.fromkeys(cells))}")
+    for corner in LIBS:
+        body = sec[f"corner {corner}"]
+        start, end, arrival, slack, cells = _path(body, "max")
+        figs[f"worst path {corner}"] = (f"{start} -> {end}: arrival {arrival:.4f} ns, slack "
+                                        f"{slack:.4f} ns (2 ns budget), through {' '.join(cells)}")
+        start, end, arrival, slack, cells = _path(body, "min")
+        figs[f"shortest path {corner}"] = (f"{start} -> {end}: arrival {arrival:.4f} ns, "
+                                           f"hold slack {slack:.4f} ns")
+    for check, kind, corner in (("setup", "max", SETUP_CORNER), ("hold", "min", HOLD_CORNER)):
+        worst, ends = check_slacks(sec[f"{check} check ({kind} delay) at corner {corner}"])
+        figs[f"{check} slack {corner}"] = (f"{worst:.4f} ns ("
+                                           + ", ".join(f"{e} {v:.4f}" for e, v in ends) + ")")
     return figs
+
+
+def timing_problems(figs: dict[str, str]) -> list[str]:
+    """Setup violated at SETUP_CORNER or hold at HOLD_CORNER (negative worst slack)."""
+    out = []
+    for check, corner in (("setup", SETUP_CORNER), ("hold", HOLD_CORNER)):
+        fig = figs.get(f"{check} slack {corner}")
+        if fig is not None and float(fig.split()[0]) < 0:
+            out.append(f"{check} violated at {corner}: worst slack {fig}")
+    return out
 
 
 def build(out: Path, build_dir: Path) -> Result:
@@ -142,10 +185,10 @@ def build(out: Path, build_dir: Path) -> Result:
         res.problems.append("no tap cell inserted")
     sta = (out / "sta.rpt").read_text() if (out / "sta.rpt").is_file() else ""
     try:
-        for corner, line in sta_figures(sta).items():
-            res.figures[f"worst path {corner}"] = line
-    except (IndexError, TypeError) as exc:
-        res.problems.append(f"no timed path in {out}/sta.rpt ({exc})")
+        res.figures.update(sta_figures(sta))
+    except (IndexError, TypeError, KeyError, ValueError) as exc:
+        res.problems.append(f"no timed path or check in {out}/sta.rpt ({exc!r})")
+    res.problems += timing_problems(res.figures)
     _say(f"flow {res.seconds['flow']:.1f} s, route DRC violations {m[1]}")
 
     _say("merge DEF + cell GDS -> GDS (KLayout)")

@@ -2,12 +2,13 @@
 # platform.  Run by fascil/block/__main__.py as
 #   openroad -no_init -no_splash -exit fascil/block/flow.tcl
 # with the environment:
-#   TECH_LEF ROW_LEF CML_LEF LIB_TT LIB_SS NETLIST TOP OUT   (OUT = the run folder)
+#   TECH_LEF ROW_LEF CML_LEF LIB_TT LIB_SS LIB_FF NETLIST TOP OUT   (OUT = the run folder)
 #   GEOM  = "die_w die_h core_x0 core_y0 core_w core_h"  (um; from fascil.block)
 #   MACROS = "inst x y orient inst x y orient ..."        (current-mode cells, FIXED)
 #   TAP_DIST  (um between tap cells in a row), ROW_H (row height, um)
 # Sources tracks.tcl (our routing tracks) and pdn.tcl (our power grid).
-# Writes OUT/fascil_block.{odb,def,v}, OUT/route_drc.rpt, OUT/sta.rpt.
+# Writes OUT/fascil_block.{odb,def,v}, OUT/route_drc.rpt, OUT/sta.rpt (worst max and min
+# path per corner tt/ss/ff, then the setup check at ss and the hold check at ff).
 set out $::env(OUT)
 proc step {msg} { puts "== block flow: $msg" ; flush stdout }
 
@@ -15,9 +16,11 @@ step "read"
 read_lef $::env(TECH_LEF)
 read_lef $::env(ROW_LEF)
 read_lef $::env(CML_LEF)
-define_corners tt ss
+# three corners of our Liberty: setup is signed off at ss, hold at ff, tt is typical
+define_corners tt ss ff
 read_liberty -corner tt $::env(LIB_TT)
 read_liberty -corner ss $::env(LIB_SS)
+read_liberty -corner ff $::env(LIB_FF)
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
 
@@ -81,12 +84,24 @@ set_wire_rc -signal -layer Metal2
 estimate_parasitics -global_routing
 set fh [open $out/sta.rpt w]
 close $fh
-foreach corner {tt ss} {
-  set fh [open $out/sta.rpt a]
-  puts $fh "=== corner $corner"
+proc rpt_line {text} {
+  set fh [open $::env(OUT)/sta.rpt a]
+  puts $fh $text
   close $fh
+}
+# every corner's worst max and min path (tt for reference)
+foreach corner {tt ss ff} {
+  rpt_line "=== corner $corner"
   report_checks -corner $corner -path_delay max -fields {slew cap input_pins} -digits 4 >> $out/sta.rpt
   report_checks -corner $corner -path_delay min -digits 4 >> $out/sta.rpt
 }
-report_worst_slack -max -digits 4 >> $out/sta.rpt
+# the checks: setup at the slow corner (ss), hold at the fast corner (ff); the slack
+# per path group and each endpoint's worst slack
+rpt_line "=== setup check (max delay) at corner ss"
+report_checks -corner ss -path_delay max -format slack_only -digits 4 >> $out/sta.rpt
+report_checks -corner ss -path_delay max -format end -digits 4 >> $out/sta.rpt
+rpt_line "=== hold check (min delay) at corner ff"
+report_checks -corner ff -path_delay min -format slack_only -digits 4 >> $out/sta.rpt
+report_checks -corner ff -path_delay min -format end -digits 4 >> $out/sta.rpt
+rpt_line "=== end"
 step "done"
