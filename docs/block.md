@@ -43,7 +43,7 @@ our own Tcl, no ORFS platform:
 | power | Metal1 rails 0.60 µm on the rows, a VDD/VSS ring Metal3/Metal4 in the margin, rails joined to the ring's Metal4 sides, which are the supply pins.  pdngen cuts followpins over block instances, so the two rails the macro row shares with its neighbours are drawn again end to end (they are the macros' own rail halves) | `pdn.tcl` |
 | place | `place_pins` (Metal2/Metal3), `global_placement`, `detailed_placement`, `filler_placement` fill8/4/2/1, `check_placement` | `flow.tcl` |
 | route | signals Metal2–Metal4, `global_route`, `detailed_route`; the driver fails unless it reports 0 violations | `flow.tcl` |
-| timing | OpenSTA in OpenROAD, corners tt and ss (our two Liberty files), global-route parasitics, inputs/outputs against a 2 ns virtual clock; worst path per corner in `summary.txt` (the macros have no Liberty: paths end/start at them unconstrained) | `flow.tcl` |
+| timing | OpenSTA in OpenROAD, `define_corners tt ss ff` with our three Liberty files (`read_liberty -corner`), global-route parasitics, inputs/outputs against a 2 ns virtual clock. `sta.rpt`: the worst max and min path per corner, then the **setup check at ss** and the **hold check at ff** (slack per path group and per endpoint); `summary.txt` has each corner's paths and both checks' worst slack, and the block fails on a negative setup slack at ss or hold slack at ff. The macros have no Liberty (paths end/start at them unconstrained) and the latch's enable `en` is an unclocked input, so the timed endpoint is `dout` | `flow.tcl`, `__main__.py` |
 | GDS | KLayout reads the routed DEF with the kit's layer map (`sg13g2.map`), every cell taken from **our** GDS (`build/gds`) by its FOREIGN name; the merge checks each placed cell is shape for shape its GDS (LEF geometry or a missing GDS stops it) | `merge.py` |
 | CDL | the hand-written cell CDLs (`cdl/`) and `tests/cases/block.v` joined (taps and fill have no devices) | `netlist.py` |
 | DRC | kit `run_drc.py --no_density` through `fascil/verify` (a crash, exception or missing report is a failure) | |
@@ -51,19 +51,29 @@ our own Tcl, no ORFS platform:
 
 `make block` output (`build/block/summary.txt`), on this machine:
 
-    die: 62.4 x 37.8 um
-    core: 52.8 x 22.68 um at (4.8, 7.56)
+    die: 68.64 x 37.8 um
+    core: 59.04 x 22.68 um at (4.8, 7.56)
     route DRC violations: 0
-    instances: cml_buf_1000u 1, cml_buf_500u 1, fascil_buf_x1 1, fascil_buf_x4 1, fascil_fill1 6, fascil_fill2 3, fascil_fill4 4, fascil_fill8 18, fascil_inv_x1 3, fascil_inv_x4 1, fascil_tap 4, fascil_tiehi 1, fascil_tielo 1
-    worst path tt: din -> dout: arrival 0.2658 ns, slack 1.7342 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4
-    worst path ss: din -> dout: arrival 0.4055 ns, slack 1.5945 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4
+    instances: cml_buf_1000u 1, cml_buf_500u 1, fascil_buf_x1 1, fascil_buf_x4 1, fascil_dlatch_x1 1, fascil_fill1 5, fascil_fill2 4, fascil_fill4 4, fascil_fill8 19, fascil_inv_x1 3, fascil_inv_x4 1, fascil_tap 6, fascil_tiehi 1, fascil_tielo 1
+    worst path tt: din -> dout: arrival 0.2903 ns, slack 1.7097 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4
+    shortest path tt: din -> dout: arrival 0.2749 ns, hold slack 0.2749 ns
+    worst path ss: din -> dout: arrival 0.4454 ns, slack 1.5546 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4
+    shortest path ss: din -> dout: arrival 0.4269 ns, hold slack 0.4269 ns
+    worst path ff: din -> dout: arrival 0.1955 ns, slack 1.8045 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4
+    shortest path ff: din -> dout: arrival 0.1884 ns, hold slack 0.1884 ns
+    setup slack ss: 1.5546 ns (dout 1.5546)
+    hold slack ff: 0.1884 ns (dout 0.1884)
     DRC: clean
     LVS: match
 
 The flow takes 3–7 s, DRC about 45 s and LVS about 12 s (run side by side); the whole
-of `tests/test_block.py` takes about 56 s on two cores (`taskset -c 0,1`).
+of `tests/test_block.py` takes about 56 s on two cores (`taskset -c 0,1`).  (The run
+above, on 2026-12-16 with the ff corner added: flow 2.4 s, DRC 18.2 s, LVS 4.8 s.)
 
-`tests/test_block.py` runs it once and also checks that the checks can fail: LVS
+`tests/test_block.py` runs it once: arrival ff < tt < ss for the worst max and the
+shortest min path, the setup slack at ss and hold slack at ff met and equal to those
+corners' paths; it also checks that the checks can fail (a report whose hold slack
+at ff is edited to −0.01 ns fails the block), LVS
 against the CDL with outp/outn swapped must mismatch; the merge must refuse LEF
 geometry (our LEFs left out) and a cell without GDS; the CDL writer refuses an
 unknown or missing pin, a positional connection and a device-less cell.

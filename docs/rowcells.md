@@ -119,14 +119,17 @@ the tt row is also in `reports/row_cells.md` next to the kit's `sg13g2_dlhq_1`):
 |---|---|---|---|---|---|---|
 | tt (1.20 V, 27 °C) | 149.6 / 176.6 ps | 135.5 / 176.5 ps | 151.4 / 123.1 ps | −117.2 / −96.7 ps | 4.25 / 7.60 fF | 0.318 nW |
 | ss (1.08 V, 125 °C) | 218.8 / 259.3 ps | 196.0 / 259.3 ps | 202.2 / 173.8 ps | −157.2 / −132.8 ps | 4.07 / 7.32 fF | 1.710 nW |
+| ff (1.32 V, −40 °C) | 109.6 / 123.1 ps | 100.6 / 123.6 ps | 118.2 / 88.9 ps | −87.9 / −69.3 ps | 4.45 / 7.90 fF | 0.518 nW |
 
 CLK drives three gates (clock inverter, TG1's NMOS, TG2's PMOS), hence its 7.6 fF
 against the kit's 2.3 fF (the kit buffers its GATE input); the kit's cell also has a
 min_pulse_width on GATE, ours has none yet.
 
 OpenSTA (`tests/cases/rowcells_sta.*`) times din -> u7/D against the falling clk with
-the library setup time and a path through u7/Q to lq; the routed block
-(`tests/cases/block.v`, `make block`) holds one latch (D = n1, CLK = input `en`).
+the library setup time and a path through u7/Q to lq, at each corner (tt, ss, ff);
+the routed block (`tests/cases/block.v`, `make block`) holds one latch (D = n1,
+CLK = input `en`; `en` has no clock in the block's constraints, so the block's setup
+and hold checks do not cover the latch — `rowcells_sta` does).
 
 ## Checks (`tests/test_rowcells.py`, `tests/test_rowcells_views.py`)
 
@@ -142,11 +145,22 @@ the library setup time and a path through u7/Q to lq; the routed block
 * template geometry per cell (width on the site grid, rails, NWell edge, output pin on
   an inner Metal2 track), the cells are 7.56 µm tall (no kit cell is), PCells registered.
 * LEF regenerated from the layout equals `lef/fascil_rowcells.lef` byte for byte.
-* Liberty tables 5 × 5 with finite positive values; OpenSTA (`sta`) reads each `.lib`,
+* Liberty, for each of the three files (tt, ss, ff): tables 5 × 5 with finite positive
+  values; the header's corner, models, VDD and temperature are `fascil.sim.ngspice`'s
+  for that corner; OpenSTA (`sta`) reads each `.lib` with no warning or error,
   links `tests/cases/rowcells_sta.v` (every cell: the test checks each instance linked
   to its Liberty cell) and reports the path buf_x1 → inv_x1 → inv_x4 → buf_x4 with a
-  finite arrival (tie, tap and fill cells have no timing arc).  The routed block is
-  timed too (`docs/block.md`).
+  finite arrival (tie, tap and fill cells have no timing arc).  Across the files
+  (`test_liberty_corners_order`): the same 24 delay/transition tables, and at every
+  table point ff < tt < ss; inv_x1's delay at slew 0.1 ns / 5 fF at ff lies between
+  50 % and 95 % of tt's.  The routed block is timed at the three corners, setup
+  checked at ss and hold at ff (`docs/block.md`).
+* Liberty arc re-simulated (`make arc-check`, `fascil/verify/arccheck.py`, in `make test`
+  through `tests/test_gate_views.py`): each cell with an arc is extracted again from
+  this build's layout and its cell_rise / cell_fall at slew 0.1 ns and the middle load
+  simulated at tt and at ff, each within 10 % of its own file; the ff arc must be
+  faster than the tt arc (simulated and in the tables); a copy of the tt and of the
+  ff file with inv_x1's delay halved must fail.
 * the latch: its CDL's device widths are the generator's and an inverter of them trips
   within 5 mV of VDD/2 at tt; the CDL simulated in ngspice latches (transparent, holds
   against D toggling, takes D again); the generator's strip has the CDL's devices; bad
@@ -169,10 +183,14 @@ the library setup time and a path through u7/Q to lq; the routed block
   klayout.db: a pin is the Metal1/Metal2 connected (through Via1) to the pin text's shape;
   OBS is the rest of Metal1/Metal2; SIZE from prBoundary; CLASS CORE / CORE TIEHIGH /
   CORE TIELOW / CORE WELLTAP / CORE SPACER.
-* `make char-rowcells` → `lib/fascil_rowcells_tt.lib` (tt, 1.20 V, 27 °C) and
-  `lib/fascil_rowcells_ss.lib` (ss, 1.08 V, 125 °C) (`fascil/sim/char_rowcells.py`,
-  about 1–2 minutes on 12 cores for the combinational cells; with the latch 16.5 minutes
-  with `JOBS=3`, most of it the setup/hold bisections): kpex 2.5D (mode CC) netlists of each cell between taps
+* `make char-rowcells` → `lib/fascil_rowcells_tt.lib` (tt: mos_tt, res_typ, 1.20 V, 27 °C),
+  `lib/fascil_rowcells_ss.lib` (ss: mos_ss, res_wcs, 1.08 V, 125 °C) and
+  `lib/fascil_rowcells_ff.lib` (ff: mos_ff, res_bcs, 1.32 V, −40 °C), one file per corner
+  of `fascil.sim.ngspice.CORNERS` by the same code (`fascil/sim/char_rowcells.py`,
+  `LIB_CORNERS`; `make char-rowcells ROWCELL_CORNERS=ff` rewrites one file alone).
+  The three corners take 23 minutes with `JOBS=2` (about 8 per corner, most of it the
+  latch's setup/hold bisections); that run rewrote the tt and ss files byte for byte.
+  The ss file is the one setup is checked against, the ff file hold: kpex 2.5D (mode CC) netlists of each cell between taps
   (the Liberty header names the netlist used per cell; a failed extraction stops the
   run with an error, never falls back to the schematic — tested with a failing kpex),
   ngspice benches over input slew (0.01 … 0.6 ns, 20–80 %) × load
@@ -181,7 +199,7 @@ the library setup time and a path through u7/Q to lq; the routed block
   (charge over a swing / VDD), leakage per input state; max_transition /
   max_capacitance = the table edges. Tie cells are checked to hold their level.
 
-| at slew 0.1 ns, load 5 fF | tt rise / fall | ss rise / fall |
-|---|---|---|
-| inv_x1 | 64.6 / 61.1 ps | 84.2 / 80.0 ps |
-| buf_x1 | 95.2 / 98.9 ps | 131.2 / 136.6 ps |
+| at slew 0.1 ns, load 5 fF | ff rise / fall | tt rise / fall | ss rise / fall |
+|---|---|---|---|
+| inv_x1 | 47.0 / 46.5 ps | 64.6 / 61.1 ps | 84.2 / 80.0 ps |
+| buf_x1 | 70.1 / 71.3 ps | 95.2 / 98.9 ps | 131.2 / 136.6 ps |
