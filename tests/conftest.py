@@ -89,11 +89,15 @@ WEIGHTS = [
     (r"^drc_res_ring$", 60),
     (r"^drc_primitives$", 50),
     (r"^drc_rowcells$", 35),
-    # sim_<cell>_<corner>: the extracted bench and the datasheet row (sim_group)
-    (r"^sim_cml_div2_2000u_tt$", 300),
-    (r"^sim_cml_(div2|dff)_1000u.*_tt$", 180),
+    # sim_<cell>_<corner>: the extracted bench (kpex at tt) and the datasheet row
+    # (sim_group); from a `make test` on 8 cores
+    (r"^sim_cml_div2_2000u_tt$", 450),
+    (r"^sim_cml_(dff_1000u_rsil|demux12_500u)_tt$", 320),
+    (r"^sim_cml_(dff_1000u_rsil|div2_iq_1000u|dff_1000u)_ss$", 260),
+    (r"^sim_cml_(div2_iq_1000u|div2_1000u|dff_1000u)_tt$", 240),
+    (r"^sim_cml_demux12_500u_ss$", 160),
     (r"^sim_.*_tt$", 80),
-    (r"^sim_", 30),
+    (r"^sim_", 40),
     (r"test_template\.py::test_every_pcell_draws_in_klayout", 105),
     (r"test_damage_sim\.py::", 70),
     (r"test_block\.py::test_block_flow", 70),
