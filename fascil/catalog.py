@@ -62,6 +62,13 @@ CELLS: list[Entry] = [
           cdl="cml_buf_1000u_rsil.cdl"),
     Entry("cml_dff_1000u_rsil", "cml_dff", {"i_tail_ua": 1000, "res": "rsil"},
           cdl="cml_dff_1000u_rsil.cdl"),
+    # the rsil latch and divider, shipped with pairs sized for the rsil latch gain
+    # (fascil.cells.cml.LATCH_GAIN, docs/sizing.md "rsil latch gain"; they were held
+    # back while their gain-1.5 pairs settled too slowly at ss: reports/settling.md)
+    Entry("cml_dlatch_1000u_rsil", "cml_dlatch", {"i_tail_ua": 1000, "res": "rsil"},
+          cdl="cml_dlatch_1000u_rsil.cdl"),
+    Entry("cml_div2_1000u_rsil", "cml_div2", {"i_tail_ua": 1000, "res": "rsil"},
+          cdl="cml_div2_1000u_rsil.cdl"),
     # divider tail-current variants (issue 6: toggle rate and sensitivity per variant)
     Entry("cml_div2_500u", "cml_div2", {"i_tail_ua": 500}, cdl="cml_div2_500u.cdl"),
     Entry("cml_div2_2000u", "cml_div2", {"i_tail_ua": 2000}, cdl="cml_div2_2000u.cdl"),
@@ -90,17 +97,8 @@ CELLS: list[Entry] = [
 #: `make test` and says which (a held-back cell is no catalogue cell: `make cells`, the
 #: checks and the views leave it out; `make held-back` builds it into build/gds/ and
 #: `make settle-diag` measures it).  reports/settling.md has the figures.
-HELD_BACK: dict[str, tuple[Entry, str]] = {e.name: (e, why) for e, why in [
-    (Entry("cml_dlatch_1000u_rsil", "cml_dlatch", {"i_tail_ua": 1000, "res": "rsil"},
-           cdl="cml_dlatch_1000u_rsil.cdl"),
-     "extracted at ss its output reaches 0.246 V 0.45 T after a rising clock edge at "
-     "1 GHz against the required 0.323 V (slow settling: the rsil sizing's 69 um pairs, "
-     "rsil 1.44x hotter, 83-100 fF on Q/QN)"),
-    (Entry("cml_div2_1000u_rsil", "cml_div2", {"i_tail_ua": 1000, "res": "rsil"},
-           cdl="cml_div2_1000u_rsil.cdl"),
-     "extracted at ss its output reaches 0.251 V 0.45 T after a rising clock edge at "
-     "1 GHz against the required 0.323 V (as cml_dlatch_1000u_rsil)"),
-]}
+#: Empty since the rsil latch and divider ship (pairs of the rsil latch gain).
+HELD_BACK: dict[str, tuple[Entry, str]] = {}
 
 TAP_CELL = "fascil_tap"
 

@@ -9,7 +9,8 @@
 #   make settle-diag     latch family at ss: the functional bench on the extracted netlist
 #                        and on copies without wiring C / Q-QN coupling / with smaller
 #                        pairs -> reports/settling.md (about 10 min); it measures the
-#                        held-back rsil variants too (`make held-back` builds them)
+#                        held-back variants too, if any (`make held-back` builds them;
+#                        fascil.catalog.HELD_BACK is empty at present)
 PEX_JOBS ?= 2
 
 .PHONY: pex functional pex-report test-pex settle-diag held-back

@@ -5,7 +5,13 @@
 SIZING_TABLE  := data/sg13_lv_nmos_gmid.csv
 SIZING_REPORT := reports/op_point.md
 
-.PHONY: nmos-table op test-sizing
+.PHONY: nmos-table op test-sizing tail-fit
+
+# Clocked-tail finger fit alone -> data/latch_tail_fit.csv (fascil.sizing.tailfit; seconds
+# per grid point).  TAILFIT_RES=rsil refits one load type's rows and keeps the others.
+TAILFIT_RES ?=
+tail-fit:
+	$(PY) -m fascil.sizing.tailfit $(if $(TAILFIT_RES),--res $(TAILFIT_RES))
 
 # Re-characterise sg13_lv_nmos (tt/ss/ff) -> data/ CSV + docs/img plot.
 nmos-table:

@@ -36,7 +36,8 @@ for e in CELLS:
     i_tail = e.params["i_tail_ua"]
     res = e.params.get("res", "rppd")
     fam, lv = FAMILY[e.pcell]
-    dev = cml.devices(i_tail * 1e-6, res, max_wf=cml._fit(fam, lv, res))
+    dev = cml.devices(i_tail * 1e-6, res, max_wf=cml._fit(fam, lv, res),
+                      clocked=fam == "latch")
     v_sw = cml.SWING[res][0]
     seg = dev.res_segments
     ohms = rl.resistance(res, dev.res_w, dev.res_l, seg)

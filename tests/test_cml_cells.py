@@ -351,3 +351,22 @@ def test_vss_ring_is_one_piece_of_metal(entry):
             continue                                 # a VDD strap crossing the ring
         assert net is not None and net.cluster_id == rail_net.cluster_id, \
             f"ring piece at {c.x / um:.2f} um not joined to the VSS rail in metal"
+
+
+def test_latch_gain_per_load():
+    """The latch family is sized for LATCH_GAIN of its load (rsil: lower, for speed at ss,
+    docs/sizing.md "rsil latch gain"), the buffers for GAIN: the rsil latch's pair is the
+    gain-1.3 request's, about half the rsil buffer's; the rppd latch keeps GAIN."""
+    from fascil.sizing import size_cml
+    assert cml.LATCH_GAIN["rppd"] == cml.GAIN
+    assert cml.LATCH_GAIN["rsil"] < cml.GAIN
+    v_sw, v_clk = cml.SWING["rsil"]
+    want = size_cml(1e-3, v_sw, cml.LATCH_GAIN["rsil"], "rsil",
+                    res_w=cml.load_width(1e-3, "rsil"), v_clk=v_clk).m_switch.w
+    latch = cml.devices(1e-3, "rsil", max_wf=cml._fit("latch", 6, "rsil"), clocked=True)
+    buf = cml.devices(1e-3, "rsil", max_wf=cml._fit("buf", 3, "rsil"))
+    buf15 = size_cml(1e-3, v_sw, cml.GAIN, "rsil", res_w=cml.load_width(1e-3, "rsil"),
+                     v_clk=v_clk).m_switch.w
+    assert want <= latch.switch.w < want + latch.switch.wf
+    assert buf15 <= buf.switch.w < buf15 + buf.switch.wf
+    assert latch.switch.w < 0.6 * buf.switch.w

@@ -60,6 +60,13 @@ from ..template.frame import draw_bias_track, draw_ptap_ring, draw_rails
 #: the switching pair of every cell at 1.2 V: V_sw = I_tail R and DC gain
 V_SW = 0.30
 GAIN = 1.5
+#: DC gain requested for the latch-family stages (dlatch, dff, div2: sampling and
+#: latching pairs) per load type.  rppd: GAIN.  rsil: lower, for speed: at V_sw =
+#: 0.25 V gain 1.5 needs gm/ID >= 13.8 /V (7.3 uA/um, 69 um pairs against rppd's
+#: 35 um), and the rsil load is 1.44x its tt value at ss, where the extracted latches
+#: then settled too slowly (reports/settling.md, docs/sizing.md "rsil latch gain").
+#: The buffers keep GAIN (a chain of buffers must restore levels at every corner).
+LATCH_GAIN = {"rppd": GAIN, "rsil": 1.3}
 #: single-ended swing and clock swing (None: = V_sw) per load type.  rsil's
 #: +3100 ppm/K and its res_wcs sheet leave at most 0.287 V of swing at ss
 #: (docs/sizing.md); its cells swing 0.25 V with a 0.30 V clock, the rsil variant of
@@ -155,12 +162,20 @@ def head_rows(i_tail: float, kind: str, w: float) -> int:
     return 1 if one else 2
 
 
+def stage_gain(res: str, clocked: bool) -> float:
+    """The DC gain a stage is sized for: :data:`LATCH_GAIN` for the latch family
+    (clocked tails), :data:`GAIN` for the buffers."""
+    return LATCH_GAIN[res] if clocked else GAIN
+
+
 def latch_sizing(i_tail: float, res: str = "rppd", v_sw: float | None = None,
-                 gain: float = GAIN, max_wf: float | None = None):
+                 gain: float | None = None, max_wf: float | None = None):
     """(sizing, drawn switching pair) of a stage: the pair re-fingered to at most
-    ``max_wf`` (default: the latch row's cap, :data:`MAX_WF`)."""
+    ``max_wf`` (default: the latch row's cap, :data:`MAX_WF`); ``gain`` defaults to the
+    latch family's (:data:`LATCH_GAIN`)."""
     if res not in SWING:
         raise ValueError(f"res={res!r}: must be one of {', '.join(RES_KINDS)}")
+    gain = LATCH_GAIN[res] if gain is None else gain
     sw_def, v_clk = SWING[res]
     v_sw = sw_def if v_sw is None else v_sw
     max_wf = _fit("latch", 6, res) if max_wf is None else max_wf
@@ -174,10 +189,13 @@ def latch_sizing(i_tail: float, res: str = "rppd", v_sw: float | None = None,
 
 
 def devices(i_tail: float, res: str = "rppd", v_sw: float | None = None,
-            gain: float = GAIN, max_wf: float | None = None, clocked: bool = False) -> Devices:
+            gain: float | None = None, max_wf: float | None = None,
+            clocked: bool = False) -> Devices:
     """Sizes for one stage; ``max_wf`` caps the finger width (the row must fit the
     template: see :func:`max_finger_w`), keeping the sized total W or more.  ``v_sw``
-    defaults to the load type's swing (:data:`SWING`).  The load is the sizing's:
+    defaults to the load type's swing (:data:`SWING`), ``gain`` to the stage's
+    (:func:`stage_gain`: the latch family's per load type for ``clocked``, else
+    :data:`GAIN`).  The load is the sizing's:
     rppd must come out as one segment (it stands upright), rsil as two or more (it is
     folded) no wider than the fold allows (:func:`fold_room`).
 
@@ -188,6 +206,7 @@ def devices(i_tail: float, res: str = "rppd", v_sw: float | None = None,
     less current per um at the mirror's V_bias."""
     if res not in SWING:
         raise ValueError(f"res={res!r}: must be one of {', '.join(RES_KINDS)}")
+    gain = stage_gain(res, clocked) if gain is None else gain
     sz, sw = latch_sizing(i_tail, res, v_sw, gain,
                           max_wf=math.inf if max_wf is None else max_wf)
     wf = sw.wf

@@ -140,14 +140,21 @@ def runs_for(cell: str, keep: float) -> list[tuple[str, str, dict]]:
              {"pair_keep": keep, "qqn": 0.0, "cext": "row"})]
 
 
+#: the ``pair xF`` variants keep the fraction of the pair a request for this much less
+#: gain than the stage's (fascil.cells.cml.LATCH_GAIN) would draw
+GAIN_STEP = 0.2
+
+
 def pair_ratio(cell: str) -> float:
-    """W of the pair a gain-1.3 request gives over the drawn pair (rsil), else 0.5."""
+    """W of the pair a request for the stage's gain less GAIN_STEP gives over the drawn
+    pair (rppd: gain 1.3 against 1.5; rsil: 1.1 against 1.3)."""
     c = fn.cell_of(cell)
-    from ..cells.cml import SWING, load_width, latch_sizing
+    from ..cells.cml import LATCH_GAIN, SWING, load_width, latch_sizing
     from ..sizing import size_cml
     _sz, drawn = latch_sizing(c.i_tail, c.res)
     v_sw, v_clk = SWING[c.res]
-    low = size_cml(c.i_tail, v_sw, 1.3, c.res, res_w=load_width(c.i_tail, c.res), v_clk=v_clk)
+    low = size_cml(c.i_tail, v_sw, LATCH_GAIN[c.res] - GAIN_STEP, c.res,
+                   res_w=load_width(c.i_tail, c.res), v_clk=v_clk)
     return min(1.0, round(low.m_switch.w / drawn.w, 3))
 
 

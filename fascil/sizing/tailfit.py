@@ -20,7 +20,10 @@ there the off sampling tail still leaks ~1 % of I_tail into the held output and 
 cross-coupled pair, not fully switched at 125 C, amplifies the loss.
 
 ``make nmos-table`` (``python -m fascil.sizing.nmos_table``) runs the fit over a grid
-of tail currents for both load types and writes ``data/latch_tail_fit.csv``: per grid
+of tail currents for both load types and writes ``data/latch_tail_fit.csv`` (``make
+tail-fit`` the fit alone, ``make tail-fit TAILFIT_RES=rsil`` one load type's rows,
+keeping the others; the pairs are those of the stage's gain,
+``fascil.cells.cml.LATCH_GAIN``): per grid
 point, the continuous count n* (linear between the last failing and the first
 passing n) as the factor k = n* wf / m_tail.w.  ``tail_fingers`` interpolates k in
 I_tail and rounds n = k m_tail.w / wf up, so at a grid point it gives the simulated
@@ -143,10 +146,39 @@ def fit(sz: CmlSizes, switch: MosSize, log=None, where: str = "tailfit") -> dict
     return row
 
 
-def generate(path: Path = CSV_PATH, log=print) -> list[dict]:
+def _read_rows(path: Path) -> list[dict]:
+    """The rows of an existing fit table, as :func:`generate` returns them."""
+    with open(path) as fh:
+        lines = [ln for ln in fh if not ln.startswith("#")]
+    rows = []
+    for r in csv.DictReader(lines):
+        rows.append(dict(res=r["res"], i_tail_ua=int(r["i_tail_ua"]), n=int(r["n"]),
+                         n_star=float(r["n_star"]), wf=float(r["wf"]),
+                         w_sized=float(r["w_sized"]), k=float(r["k"]),
+                         margin_mv=float(r["margin_mv"]),
+                         margin_below_mv=float(r["margin_below_mv"])))
+    return rows
+
+
+def generate(path: Path = CSV_PATH, log=print, only: tuple[str, ...] | None = None
+             ) -> list[dict]:
+    """Fit every grid point of the load types in ``only`` (default: all) and write the
+    table; the rows of the other load types are kept from the existing file."""
     from ..cells import cml
+    only = tuple(GRID_UA) if only is None else tuple(only)
+    for res in only:
+        if res not in GRID_UA:
+            raise SizingError(f"no clocked-tail fit grid for {res!r}: one of {list(GRID_UA)}")
+    kept = [r for r in _read_rows(path) if r["res"] not in only] if path.exists() else []
+    missing = [res for res in GRID_UA if res not in only and
+               not any(r["res"] == res for r in kept)]
+    if missing:
+        raise SizingError(f"{path.name} has no rows for {missing}: fit them too")
     rows = []
     for res, grid in GRID_UA.items():
+        if res not in only:
+            rows += [r for r in kept if r["res"] == res]
+            continue
         for ua in grid:
             log(f"tail fit: {res} {ua} uA")
             sz, switch = cml.latch_sizing(ua * 1e-6, res)
@@ -202,7 +234,12 @@ def tail_fingers(i_tail: float, res: str, w_sized: float, wf: float) -> int:
 
 
 def main(argv=None) -> int:
-    rows = generate()
+    import argparse
+    ap = argparse.ArgumentParser(description="clocked-tail finger fit -> " + CSV_PATH.name)
+    ap.add_argument("--res", nargs="+", choices=tuple(GRID_UA),
+                    help="refit only these load types (the other rows are kept)")
+    a = ap.parse_args(argv)
+    rows = generate(only=tuple(a.res) if a.res else None)
     print(f"wrote {CSV_PATH.relative_to(REPO)} ({len(rows)} points)")
     return 0
 

@@ -142,11 +142,16 @@ bench rejects the DEMUX (hand CDL) with Q0 and Q1 crossed. Its data-rate limit i
   swing at tt and ss, schematic and extracted** (extracted: dlatch 0.310/0.286 V, dff
   0.312/0.281 V, div2 0.308/0.273 V at tt/ss against 0.281/0.256 V); the supply current is
   1.08 mA per latch at tt. `KNOWN_LOW_SWING` is empty.
-* The rsil family (0.25 V swing) **misses the required swing at ss**, schematic included
-  (dlatch 0.314 V schematic, 0.237 V extracted; dff 0.322/0.318 V; div2 0.317/0.235 V
-  against 0.323 V, which is reports/op_point.md's worst rsil DC swing at ss, 0.340 V, less
-  5 %); the rsil buffer's schematic misses its requirement by 1 mV at tt and 9 mV at ss,
-  its extracted netlist passes. The extracted cml_div2_500u misses it at ss by 3 mV (0.253 V against
+* The rsil family (0.25 V swing): the latch family's pairs are sized for gain 1.3
+  (`fascil.cells.cml.LATCH_GAIN`, docs/sizing.md "rsil latch gain"); extracted, the
+  dlatch, dff and div2 **reach the required swing at tt and ss** (dlatch 0.287/0.337 V,
+  dff 0.284/0.370 V, div2 0.280/0.352 V at tt/ss against 0.233/0.323 V, which is
+  reports/op_point.md's worst rsil DC swing, 0.245/0.340 V, less 5 %; the rsil variant
+  there stays the gain-1.5 request). With the former gain-1.5 pairs (69 um) they missed
+  at ss (dlatch 0.246 V, div2 0.251 V extracted, the dlatch 0.314 V even as schematic),
+  and the dlatch and divider were held back. The rsil buffer keeps gain 1.5: its
+  schematic misses its requirement by 1 mV at tt and 9 mV at ss, its extracted netlist
+  passes. The extracted cml_div2_500u misses it at ss by 3 mV (0.253 V against
   0.256 V; reports/datasheet.md). These benches fail in tests/test_cml_extracted.py: a
   finding for the cells' owner, not a bench matter.
 * Extraction slows the latch family well beyond the thesis's 20-30 %: CK->Q +32 % (tt) /

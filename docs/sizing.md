@@ -351,11 +351,92 @@ pair puts the tail's drain lower), and the driver's clock costs more at ss. With
 fitted count the conducting tail carries 1.09 I_tail at tt and 0.96 I_tail at ss when
 clocked by a CML driver (the sized latch: 1.015 / 0.937 at V_bias), 1.13 / 1.02 at
 V_bias exactly: the latches draw about 9 % more than I_tail at tt. Catalogue counts:
-rppd 0.5 mA 33 × 0.94, 1 mA 66 × 0.94, 2 mA 130 × 0.95; rsil 1 mA 66 × 0.95 µm.
+rppd 0.5 mA 33 × 0.94, 1 mA 66 × 0.94, 2 mA 130 × 0.95; rsil 1 mA 75 × 0.93 µm (with the
+gain-1.3 pairs of the next section; 66 × 0.95 µm with the former gain-1.5 pairs). The rsil
+rows of the table are fitted at the rsil latch gain: k = 1.53–1.55 (was 1.36–1.38); the
+smaller pairs run at twice the density and put the tails' drain lower.
 
 `tests/test_sizing.py` re-simulates the catalogue's 1 mA latch: the table's count passes,
 one finger less fails, the old count falls short by more than 30 mV, and the conducting
 tail (driver's clock) carries I_tail within ±10 % at tt and ss.
+
+## rsil latch gain (`fascil.cells.cml.LATCH_GAIN`)
+
+The latch-family stages (`cml_dlatch`, `cml_dff`, `cml_div2`: sampling and latching pairs)
+are sized with `LATCH_GAIN[res]`: 1.5 for rppd (= `GAIN`), **1.3 for rsil**. The buffers
+keep 1.5 for both loads (`cml_buf_1000u_rsil` is unchanged): a chain of buffers must
+restore levels, and the buffer bench requires a gain above 1 at every corner.
+
+**Why.** The method's relation (thesis §2.9.2, V_sw = 2 I0 R, gm0(J) = (2|A_v|/V_sw) J +
+|A_v| gds0(J)) ties the pair's density to gain / swing. At the rsil swing of 0.25 V,
+gain 1.5 needs gm/I_D ≥ 2 × 1.5 / 0.25 = 12 /V plus the gds term: the method lands at
+J = 7.26 µA/µm (gm/I_D 13.75 /V), 69 µm pairs (73 × 0.95 µm drawn), twice the rppd pairs
+(0.30 V: 14.15 µA/µm, 35 µm). With those pairs the extracted rsil latch and
+divider reached only 0.246 / 0.251 V at ss 0.45 T after a rising clock edge at 1 GHz
+against the required 0.323 V (reports/settling.md before this change): the outputs carried
+83–100 fF (latch) of wiring and drain capacitance, the D inputs 69 µm of gate, and rsil is
+1.44 × its tt value at ss, where the DC gain of these pairs is far above 1.5 anyway (DC
+swing 0.340–0.380 V). The settle-diag bounds (pairs of a gain-1.3 request, shorter wiring,
+no Q-QN coupling: 0.326 / 0.327 V) pointed at the pair size.
+
+**Sizes at 1 mA** (`size_cml(1e-3, 0.25, 1.3, "rsil")`, `cml.devices(1e-3, "rsil",
+clocked=True)`): J = 13.13 µA/µm, gm/I_D = 11.57 /V, table gain 1.301; pair W 38.08 µm
+sized, drawn 41 × 0.93 µm = 38.13 µm each (0.55 × the gain-1.5 pair); the sizing's tail
+(45.41 µm) and V_bias (0.617 V at tt) do not change, only the mirror reference's
+VDS-matching resistor (194 → 428 Ω; not part of the cells); clocked tails fitted at the new
+pairs (previous section) 75 × 0.93 µm = 69.75 µm; loads unchanged (rsil 1 × 31.2 µm, 4
+segments, 250 Ω at tt). The dlatch row shrinks from 424 to 314 fingers (cell 246.72 →
+190.56 µm wide), the dff's and the divider's from 848 to 628 (493.44 → 381.60 µm and
+495.84 → 383.52 µm); the output nets' extracted capacitance falls from 100 / 83 fF to
+65 / 53 fF (dlatch Q / QN), Q-QN coupling 30 → 20 fF.
+
+**The requirement is unchanged.** The functional bench's required swing is the worst DC
+swing of reports/op_point.md's rsil variant (`make op`: buffer and latch of the gain-1.5
+request, 0.340 V at ss, 0.245 V at tt) less 5 %: 0.323 V (ss), 0.233 V (tt). That variant
+stays at gain 1.5.
+
+**Measured, extracted (kpex CC, pre_layout=0) functional bench of tests/test_cml_extracted.py**
+(smallest swing at the samples 0.45 T after a rising / a falling CK edge; required 0.323 V
+ss, 0.233 V tt):
+
+| cell, latch gain | tails | corner | after rise [V] | after fall [V] | CK->Q [ps] | I [mA] | Q / QN [fF] |
+|---|---|---|---|---|---|---|---|
+| dlatch, 1.5 (before) | 66 × 0.95 | ss | 0.246 | 0.359 | 148 | 1.014 | 100 / 83 |
+| div2, 1.5 (before) | 66 × 0.95 | ss | 0.251 | 0.338 | 185 | 2.029 | 173 / 149 |
+| dlatch, 1.3 (catalogue) | 75 × 0.93 | tt | 0.295 | 0.287 | 118 | 1.217 | 65 / 53 |
+| dlatch, 1.3 (catalogue) | 75 × 0.93 | ss | **0.337** | 0.375 | 112 | 1.070 | 65 / 53 |
+| div2, 1.3 (catalogue) | 75 × 0.93 | tt | 0.288 | 0.280 | 103 | 2.423 | 119 / 103 |
+| div2, 1.3 (catalogue) | 75 × 0.93 | ss | **0.352** | 0.361 | 132 | 2.139 | 119 / 103 |
+| dff, 1.3 (catalogue) | 75 × 0.93 | tt | 0.298 | 0.284 | 85 | 2.430 | 65 / 58 |
+| dff, 1.3 (catalogue) | 75 × 0.93 | ss | 0.393 | 0.370 | 107 | 2.151 | 65 / 58 |
+
+Trials (layouts drawn by `cml.cml_dlatch` with the gain and tail count set by hand,
+exported from Python, same kpex and bench): gain 1.3 with the old 66 tails: 0.309 V at ss
+after rise (fails: the smaller pairs' lower common source costs tail current, hence the
+refit); gain 1.2 (30 × 0.95 µm pairs, 80 tails): 0.364 / 0.300 V at ss / tt, CK->Q 128 ps
+at ss, 1.14 / 1.30 mA. 1.3 is kept: it passes with the smallest change and keeps more loop
+gain for the hold state at ff (below).
+
+**DC states** (the make-op latch bench of `tailfit.latch_ops`, clock from a CML driver for
+the drawn latches; swing track / hold [V]):
+
+| latch | tt | ss | ff |
+|---|---|---|---|
+| sized, gain 1.5 (table devices) | 0.248 / 0.245 | 0.346 / 0.340 | 0.175 / 0.161 |
+| drawn, gain 1.5, 66 tails | 0.268 / 0.270 | 0.349 / 0.346 | 0.195 / 0.200 |
+| sized, gain 1.3 | 0.238 / 0.231 | 0.343 / 0.340 | 0.158 / **0.075** |
+| drawn, gain 1.3, 75 tails (catalogue) | 0.261 / 0.275 | 0.344 / 0.348 | 0.181 / 0.177 |
+| sized, gain 1.2 | 0.225 / 0.207 | 0.334 / 0.336 | 0.146 / **0.010** |
+| drawn, gain 1.2, 80 tails | 0.253 / 0.277 | 0.337 / 0.351 | 0.173 / 0.160 |
+
+**Limits of the choice.** rsil is 0.7 × its tt value at ff: the table-sized gain-1.3
+latch's cross-coupled pair then has a loop gain below 1 and holds only 0.075 V at ff. The
+drawn latch holds 0.177 V at ff because its fitted tail carries more than I_tail (the fit
+is bound at ss); the ff corner is not part of the functional bench and its transient hold
+is not measured. The drawn rsil latches draw 1.22 mA per latch at tt and 1.07 mA at ss in
+the functional bench (the rppd latch 1.08 / 0.97 mA). A lower gain is an rsil-only remedy:
+the rppd cells with pairs of a gain-1.3 request fail the hold swing at ss
+(reports/settling.md, `pair x0.60` rows: 0.21 V).
 
 ## Current limits (electromigration) of the cells' branch-current paths
 

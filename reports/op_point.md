@@ -95,14 +95,14 @@ The latch cells draw every finger of their row at one width (about 0.94 um, fasc
 | rppd 2 mA | fit | 130 x 0.95 | ss | 2037.9 | 2031.3 | 0.314 | 0.313 |
 | rppd 2 mA | fit, clock from a CML driver | 130 x 0.95 | tt | 2176.9 | 2175.2 | 0.319 | 0.320 |
 | rppd 2 mA | fit, clock from a CML driver | 130 x 0.95 | ss | 1925.3 | 1919.4 | 0.298 | 0.292 |
-| rsil 1 mA | sized (table devices) | 19 x 2.39 | tt | 1014.0 | 1013.4 | 0.248 | 0.245 |
-| rsil 1 mA | sized (table devices) | 19 x 2.39 | ss | 943.8 | 945.9 | 0.346 | 0.340 |
-| rsil 1 mA | width rule | 48 x 0.95 | tt | 845.2 | 844.0 | 0.208 | 0.193 |
-| rsil 1 mA | width rule | 48 x 0.95 | ss | 775.9 | 777.9 | 0.285 | 0.275 |
-| rsil 1 mA | fit | 66 x 0.95 | tt | 1142.6 | 1141.8 | 0.276 | 0.280 |
-| rsil 1 mA | fit | 66 x 0.95 | ss | 1041.8 | 1044.6 | 0.380 | 0.377 |
-| rsil 1 mA | fit, clock from a CML driver | 66 x 0.95 | tt | 1106.0 | 1105.3 | 0.268 | 0.270 |
-| rsil 1 mA | fit, clock from a CML driver | 66 x 0.95 | ss | 956.3 | 959.3 | 0.349 | 0.346 |
+| rsil 1 mA | sized (table devices) | 19 x 2.39 | tt | 1016.5 | 1014.6 | 0.238 | 0.231 |
+| rsil 1 mA | sized (table devices) | 19 x 2.39 | ss | 950.8 | 956.5 | 0.343 | 0.340 |
+| rsil 1 mA | width rule | 49 x 0.93 | tt | 843.2 | 839.4 | 0.199 | 0.150 |
+| rsil 1 mA | width rule | 49 x 0.93 | ss | 778.3 | 783.2 | 0.281 | 0.267 |
+| rsil 1 mA | fit | 75 x 0.93 | tt | 1256.4 | 1253.4 | 0.278 | 0.303 |
+| rsil 1 mA | fit | 75 x 0.93 | ss | 1144.9 | 1151.6 | 0.401 | 0.414 |
+| rsil 1 mA | fit, clock from a CML driver | 75 x 0.93 | tt | 1161.6 | 1159.0 | 0.261 | 0.275 |
+| rsil 1 mA | fit, clock from a CML driver | 75 x 0.93 | ss | 967.9 | 975.3 | 0.344 | 0.348 |
 
 ## Variant I_tail = 0.5 mA, V_sw = 0.3 V, gain 1.5, rppd, V_clk = 0.30 V
 
