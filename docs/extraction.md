@@ -151,9 +151,8 @@ bench rejects the DEMUX (hand CDL) with Q0 and Q1 crossed. Its data-rate limit i
   at ss (dlatch 0.246 V, div2 0.251 V extracted, the dlatch 0.314 V even as schematic),
   and the dlatch and divider were held back. The rsil buffer keeps gain 1.5: its
   schematic misses its requirement by 1 mV at tt and 9 mV at ss, its extracted netlist
-  passes. The extracted cml_div2_500u misses it at ss by 3 mV (0.253 V against
-  0.256 V; reports/datasheet.md). These benches fail in tests/test_cml_extracted.py: a
-  finding for the cells' owner, not a bench matter.
+  passes. The extracted cml_div2_500u reaches 0.269 V at ss against 0.256 V
+  (reports/settling.md; 0.253 V before the bus-order change below).
 * Extraction slows the latch family well beyond the thesis's 20-30 %: CK->Q +32 % (tt) /
   +70 % (ss) for the dlatch, +42 % / +15 % for the dff, +58 % / +59 % for the 1 mA divider.
   The divider's fmax falls 44-53 % (reports/divider.md).
@@ -163,26 +162,32 @@ bench rejects the DEMUX (hand CDL) with Q0 and Q1 crossed. Its data-rate limit i
 `make settle-diag` (`fascil/sim/settling.py`, about 5 min once extracted) runs the
 functional bench at ss on the extracted latch, divider (rsil and 0.5 mA rppd) and on
 copies of their netlists with the wiring capacitance removed, the Q-QN coupling
-removed, or part of the pair fingers dropped, and writes reports/settling.md. Findings
-(figures from that report, after the bus-order change below):
+removed, or part of the pair fingers dropped (the pair a request for the stage's gain
+less 0.2 would draw), and writes reports/settling.md.
 
-* **The shortfall is settling, not DC.** The samples 0.45 T after a falling CK edge
-  reach the requirement in every rsil cell (dlatch 0.359 V, div2 0.338 V against
-  0.323 V); those 0.45 T after a rising edge do not (0.246 V, 0.251 V). The drawn tails
-  give the swing (tailfit); the clock levels are those of the sizing.
-* **rsil cells are about twice as slow as rppd ones.** The rsil pairs are 69 um (73
-  fingers) against 35 um for rppd: gain 1.5 at a 0.25 V swing needs gm/I_D >= 12 /V,
-  i.e. 7 uA/um instead of 14. Their load is also 1.44 x its tt value at ss (rppd 1.06 x).
-  Without any wiring capacitance the rsil latch still misses (0.319 V); the divider
-  reaches 0.347 V.
-* **Wiring**: the output nets carry 83-100 fF of extracted capacitance (rsil latch),
-  a third of it between Q and QN (a coupling between complementary nets is a
-  Miller-doubled load on each). With only the Q-QN coupling removed: +33 to +40 mV.
-* **What would pass** (modified netlists, not layouts): pairs of a gain-1.3 request
-  (0.55 x the fingers), wiring scaled with the shorter row (0.69 x) and no Q-QN
-  coupling: 0.326 V (dlatch) and 0.327 V (div2) at ss, and they pass at tt too. The
-  same pair fraction in rppd cells fails (hold swing 0.21 V at ss): a lower gain is an
-  rsil-only remedy, and its ff corner (rsil 0.7 x R) is not measured.
+Findings with the former gain-1.5 rsil pairs (69 um, 73 fingers; the figures of the
+report before the rsil latch gain, after the bus-order change below), which held
+cml_dlatch_1000u_rsil and cml_div2_1000u_rsil back:
+
+* **The shortfall was settling, not DC.** The samples 0.45 T after a falling CK edge
+  reached the requirement in every rsil cell (dlatch 0.359 V, div2 0.338 V against
+  0.323 V); those 0.45 T after a rising edge did not (0.246 V, 0.251 V).
+* **rsil cells were about twice as slow as rppd ones**: gain 1.5 at a 0.25 V swing needs
+  gm/I_D >= 12 /V, i.e. 7 uA/um instead of 14, and the rsil load is 1.44 x its tt value
+  at ss (rppd 1.06 x). Without any wiring capacitance the latch still missed (0.319 V).
+* **Wiring**: the output nets carried 83-100 fF (rsil latch), 30 fF of it between Q and
+  QN. With only the Q-QN coupling removed: +33 to +40 mV.
+* **Bound**: pairs of a gain-1.3 request (0.55 x the fingers), wiring scaled with the
+  shorter row (0.69 x) and no Q-QN coupling: 0.326 V (dlatch) and 0.327 V (div2) at ss.
+  The same pair fraction in rppd cells fails (hold swing 0.21 V at ss).
+
+**Remedy (docs/sizing.md "rsil latch gain")**: the rsil latch family is sized for gain
+1.3 (41 x 0.93 um pairs, clocked tails refitted to 75 x 0.93 um). Report now: extracted
+at ss the dlatch reaches 0.337 V after a rising edge and 0.375 V after a falling one,
+the divider 0.352 / 0.361 V (required 0.323 V); Q / QN carry 65 / 53 fF (dlatch) and
+119 / 103 fF (divider), Q-QN 20 / 34 fF. Going further down (the `pair x0.56` rows: the
+pair of a gain-1.1 request on the gain-1.3 tails) no longer helps the divider: its samples
+after a falling edge (hold) fall to 0.317 V; the cross-coupled pair needs the loop gain.
 
 **Bus order (this change).** The latch stage's gate buses go D, Q, DN, QN (D/DN span
 only the sampling pair, Q/QN only the latching pair, so each complementary pair is two
