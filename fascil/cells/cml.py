@@ -62,9 +62,10 @@ V_SW = 0.30
 GAIN = 1.5
 #: DC gain requested for the latch-family stages (dlatch, dff, div2: sampling and
 #: latching pairs) per load type.  rppd: GAIN.  rsil: lower, for speed: at V_sw =
-#: 0.25 V gain 1.5 needs gm/ID >= 13.8 /V (7.3 uA/um, 69 um pairs against rppd's
-#: 35 um), and the rsil load is 1.44x its tt value at ss, where the extracted latches
-#: then settled too slowly (reports/settling.md, docs/sizing.md "rsil latch gain").
+#: 0.25 V gain 1.5 needs gm/ID >= 12 /V plus the gds term (the method lands at
+#: 7.3 uA/um, 69 um pairs against rppd's 35 um), and the rsil load is 1.44x its tt
+#: value at ss, where the extracted latches then settled too slowly (reports/settling.md,
+#: docs/sizing.md "rsil latch gain").
 #: The buffers keep GAIN (a chain of buffers must restore levels at every corner).
 LATCH_GAIN = {"rppd": GAIN, "rsil": 1.3}
 #: single-ended swing and clock swing (None: = V_sw) per load type.  rsil's
