@@ -415,7 +415,10 @@ exported from Python, same kpex and bench): gain 1.3 with the old 66 tails: 0.30
 after rise (fails: the smaller pairs' lower common source costs tail current, hence the
 refit); gain 1.2 (30 × 0.95 µm pairs, 80 tails): 0.364 / 0.300 V at ss / tt, CK->Q 128 ps
 at ss, 1.14 / 1.30 mA. 1.3 is kept: it passes with the smallest change and keeps more loop
-gain for the hold state at ff (below).
+gain for the hold state at ff (below); 1.2 would leave 41 mV of margin at ss instead of
+14 mV. Further down the hold suffers: the divider with the pairs of a gain-1.1 request on
+the gain-1.3 tails falls to 0.317 V after a falling edge at ss (reports/settling.md,
+`pair x0.56`).
 
 **DC states** (the make-op latch bench of `tailfit.latch_ops`, clock from a CML driver for
 the drawn latches; swing track / hold [V]):
@@ -434,7 +437,10 @@ latch's cross-coupled pair then has a loop gain below 1 and holds only 0.075 V a
 drawn latch holds 0.177 V at ff because its fitted tail carries more than I_tail (the fit
 is bound at ss); the ff corner is not part of the functional bench and its transient hold
 is not measured. The drawn rsil latches draw 1.22 mA per latch at tt and 1.07 mA at ss in
-the functional bench (the rppd latch 1.08 / 0.97 mA). A lower gain is an rsil-only remedy:
+the functional bench (the rppd latch 1.08 / 0.97 mA). The margin in clock rate is small:
+at ss the dlatch still passes the bench (its required swing) at a 957.6 ps period and fails
+at 917 ps, i.e. about 1.04 GHz; the divider 1.14 GHz, the dff 1.54 GHz (reports/datasheet.md,
+max rate). A lower gain is an rsil-only remedy:
 the rppd cells with pairs of a gain-1.3 request fail the hold swing at ss
 (reports/settling.md, `pair x0.60` rows: 0.21 V).
 
