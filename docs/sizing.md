@@ -440,7 +440,13 @@ is not measured. The drawn rsil latches draw 1.22 mA per latch at tt and 1.07 mA
 the functional bench (the rppd latch 1.08 / 0.97 mA). The margin in clock rate is small:
 at ss the dlatch still passes the bench (its required swing) at a 957.6 ps period and fails
 at 917 ps, i.e. about 1.04 GHz; the divider 1.14 GHz, the dff 1.54 GHz (reports/datasheet.md,
-max rate). A lower gain is an rsil-only remedy:
+max rate). Other views of the same layout (a partial `make pex-report` run, stopped for
+time; reports/extracted.md is not regenerated): with pre_layout=1 on the extracted
+devices (the layout's gate capacitance counted twice, docs/extraction.md) the dlatch
+reaches 0.319 V at ss and fails, the divider 0.333 V and the dff 0.370 V pass; in RC
+(kpex's single-point VSS port, pessimistic) the dlatch passes, 0.296 / 0.326 V at tt / ss
+(run alone: in the stopped report run its RC benches returned no data), while the dff
+falls to 0.213 V at tt, as the rppd latch family does in RC. A lower gain is an rsil-only remedy:
 the rppd cells with pairs of a gain-1.3 request fail the hold swing at ss
 (reports/settling.md, `pair x0.60` rows: 0.21 V).
 
