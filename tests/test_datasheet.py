@@ -114,21 +114,31 @@ def test_writer_refuses_stale_inputs(tmp_path):
         DS.load_results(out=tmp_path)
 
 
-def test_layout_hash_ignores_the_dates(tmp_path):
+def test_layout_hash_ignores_the_dates_and_the_shape_order(tmp_path):
     import klayout.db as kdb
-    ly = kdb.Layout()
-    top = ly.create_cell("T")
-    top.shapes(ly.layer(1, 0)).insert(kdb.Box(0, 0, 100, 100))
+
+    def write(path, boxes, text_at=(100, 100)):
+        ly = kdb.Layout()
+        top = ly.create_cell("T")
+        for b in boxes:
+            top.shapes(ly.layer(1, 0)).insert(kdb.Box(*b))
+        top.shapes(ly.layer(8, 25)).insert(kdb.Text("A", kdb.Trans(*text_at)))
+        ly.write(str(path))
     a, b = tmp_path / "a.gds", tmp_path / "b.gds"
-    ly.write(str(a))
+    write(a, [(0, 0, 100, 100), (200, 0, 300, 50)])
     raw = bytearray(a.read_bytes())
     assert raw[8:10] == b"\x01\x02"                 # BGNLIB after the 6-byte HEADER
     raw[10:12] = (1999).to_bytes(2, "big")        # its first date's year
     b.write_bytes(bytes(raw))
     assert DS.sha1(a) != DS.sha1(b)
     assert DS.layout_sha1(a) == DS.layout_sha1(b)
-    top.shapes(ly.layer(1, 0)).insert(kdb.Box(0, 0, 10, 20))
-    ly.write(str(b))
+    # the same shapes in another order, one box cut in two abutting halves
+    write(b, [(200, 0, 300, 50), (50, 0, 100, 100), (0, 0, 50, 100)])
+    assert DS.sha1(a) != DS.sha1(b)
+    assert DS.layout_sha1(a) == DS.layout_sha1(b)
+    write(b, [(0, 0, 100, 100), (200, 0, 300, 60)])             # a shape moved
+    assert DS.layout_sha1(a) != DS.layout_sha1(b)
+    write(b, [(0, 0, 100, 100), (200, 0, 300, 50)], (100, 110))  # a label moved
     assert DS.layout_sha1(a) != DS.layout_sha1(b)
 
 

@@ -40,8 +40,8 @@ differential swing as our S_min = 0.5 V_sw) and the same frequency search; suppl
 of the flip-flop at 1 GHz and at its fmax; area from the kit's LEF.
 
 Results are cached per cell and corner in build/datasheet/*.json, keyed by the SHA-1 of
-the GDS's records without their dates (:func:`layout_sha1`; the kit netlist's SHA-1 for
-the comparison, the hand CDL's for the schematic dividers) and :data:`METHOD`; `make
+the GDS's geometry (:func:`layout_sha1`; the kit netlist's SHA-1 for
+the comparison) and :data:`METHOD`; `make
 datasheet` reruns whatever is missing or stale, with a progress line per simulation, and
 then writes reports/datasheet.md, reports/datasheet.csv and reports/datasheet_brackets.json
 (every search's last passing and first failing point, exact); ``--report-only`` writes
@@ -148,18 +148,31 @@ def sha1(path: Path) -> str:
 
 
 def layout_sha1(gds: Path) -> str:
-    """SHA-1 of a GDS file's records without the BGNLIB/BGNSTR dates: equal for the same
-    layout written again (`make cells` rewrites every GDS with the time of writing)."""
-    data = Path(gds).read_bytes()
-    h = hashlib.sha1()
-    i = 0
-    while i + 4 <= len(data):
-        n = int.from_bytes(data[i:i + 2], "big")
-        if n < 4:
-            break
-        rec = data[i + 2]
-        h.update(data[i + 2:i + 4] if rec in (0x01, 0x05) else data[i + 2:i + n])
-        i += n
+    """SHA-1 of a GDS file's geometry, whatever the order its shapes were written in and
+    whenever: per layer, the merged polygons of the top cell (flattened) and its texts,
+    each sorted.  Equal for the same layout written again (`make cells` rewrites every
+    GDS with the time of writing, and PDKMaster writes shapes in an order that varies
+    from run to run), different as soon as a shape or a label moves."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    tops = ly.top_cells()
+    if len(tops) != 1:
+        raise DatasheetError(f"{gds}: {len(tops)} top cells, want one")
+    top = tops[0]
+    h = hashlib.sha1(f"{top.name} dbu={ly.dbu:g}".encode())
+    for li in sorted(ly.layer_indexes(), key=lambda i: (ly.get_info(i).layer,
+                                                         ly.get_info(i).datatype)):
+        info = ly.get_info(li)
+        reg = kdb.Region(top.begin_shapes_rec(li))
+        reg.merge()
+        polys = sorted(str(p_) for p_ in reg.each())
+        texts = sorted(f"{t.string}@{t.x},{t.y}" for t in
+                       kdb.Texts(top.begin_shapes_rec(li)).each())
+        if polys or texts:
+            h.update(f"L{info.layer}/{info.datatype}:".encode())
+            h.update("|".join(polys).encode())
+            h.update(("T" + "|".join(texts)).encode())
     return h.hexdigest()
 
 

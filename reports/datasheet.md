@@ -23,8 +23,12 @@ Written by `make datasheet` (fascil/sim/datasheet.py); do not edit by hand; CI r
 | cml_div2_1000u | ss | 1000 | 0.274 | 0.256 | 1.925 | 2.079 | 116.4 (CK rise to Q) | 5.33 |  | input clock (GHz) | 2402.3 | pass |
 | cml_buf_1000u_rsil | tt | 1000 | 0.260 | 0.233 | 1.043 | 1.252 | 34.0 (IN to OUT) | 5.42 | 8.72 | bit rate (Gb/s) | 515.3 | pass |
 | cml_buf_1000u_rsil | ss | 1000 | 0.347 | 0.323 | 0.966 | 1.043 | 44.2 (IN to OUT) | 3.83 | 8.00 | bit rate (Gb/s) | 515.3 | pass |
-| cml_dff_1000u_rsil | tt | 1000 | 0.274 | 0.233 | 2.280 | 2.736 | 114.9 (CK rise to Q) | 1.41 | 2.09 | clock (GHz) | 3730.4 | pass |
-| cml_dff_1000u_rsil | ss | 1000 | 0.324 | 0.323 | 2.033 | 2.196 | 113.0 (CK rise to Q) | 1.00 | 1.76 | clock (GHz) | 3730.4 | pass |
+| cml_dff_1000u_rsil | tt | 1000 | 0.284 | 0.233 | 2.430 | 2.916 | 84.6 (CK rise to Q) | 2.09 | 2.95 | clock (GHz) | 2884.9 | pass |
+| cml_dff_1000u_rsil | ss | 1000 | 0.370 | 0.323 | 2.151 | 2.323 | 106.8 (CK rise to Q) | 1.54 | 2.48 | clock (GHz) | 2884.9 | pass |
+| cml_dlatch_1000u_rsil | tt | 1000 | 0.287 | 0.233 | 1.217 | 1.461 | 118.2 (CK rise to Q) | 1.68 | 2.71 | clock (GHz) | 1440.6 | pass |
+| cml_dlatch_1000u_rsil | ss | 1000 | 0.337 | 0.323 | 1.070 | 1.156 | 112.0 (CK rise to Q) | 1.04 | 2.18 | clock (GHz) | 1440.6 | pass |
+| cml_div2_1000u_rsil | tt | 1000 | 0.280 | 0.233 | 2.423 | 2.908 | 103.3 (CK rise to Q) | 1.54 | 2.38 | input clock (GHz) | 2899.4 | pass |
+| cml_div2_1000u_rsil | ss | 1000 | 0.352 | 0.323 | 2.139 | 2.310 | 132.3 (CK rise to Q) | 1.14 | 2.09 | input clock (GHz) | 2899.4 | pass |
 | cml_div2_500u | tt | 500 | 0.302 | 0.281 | 1.084 | 1.300 | 121.0 (CK rise to Q) | 6.52 |  | input clock (GHz) | 1273.7 | pass |
 | cml_div2_500u | ss | 500 | 0.269 | 0.256 | 0.963 | 1.040 | 128.5 (CK rise to Q) | 5.26 |  | input clock (GHz) | 1273.7 | pass |
 | cml_div2_2000u | tt | 2000 | 0.295 | 0.281 | 4.323 | 5.187 | 118.4 (CK rise to Q) | 5.75 |  | input clock (GHz) | 4586.8 | pass |
@@ -64,8 +68,12 @@ Rate method per row:
 * cml_div2_1000u ss: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 5.39 GHz: swing below 150 mV between 2.347 and 2.539 ns)
 * cml_buf_1000u_rsil tt: functional bench (full swing), shortest passing period 184.6 ps (first failure 176.8 ps: smallest swing 232 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 114.6 ps (first failure 109.8 ps: smallest swing 117 mV)
 * cml_buf_1000u_rsil ss: functional bench (full swing), shortest passing period 261.1 ps (first failure 250.0 ps: smallest swing 322 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 125.0 ps (first failure 119.7 ps: smallest swing 107 mV)
-* cml_dff_1000u_rsil tt: functional bench (full swing), shortest passing period 707.1 ps (first failure 677.1 ps: smallest swing 231 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 478.8 ps (first failure 458.5 ps: smallest swing 122 mV)
-* cml_dff_1000u_rsil ss: functional bench (full swing), shortest passing period 1000.0 ps (first failure 957.6 ps: smallest swing 315 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 569.4 ps (first failure 545.2 ps: smallest swing 111 mV)
+* cml_dff_1000u_rsil tt: functional bench (full swing), shortest passing period 478.8 ps (first failure 458.5 ps: smallest swing 227 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 338.6 ps (first failure 324.2 ps: smallest swing 115 mV)
+* cml_dff_1000u_rsil ss: functional bench (full swing), shortest passing period 648.4 ps (first failure 620.9 ps: smallest swing 314 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 402.6 ps (first failure 385.6 ps: smallest swing 113 mV)
+* cml_dlatch_1000u_rsil tt: functional bench (full swing), shortest passing period 594.6 ps (first failure 569.4 ps: smallest swing 231 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 369.2 ps (first failure 353.6 ps: smallest swing 113 mV)
+* cml_dlatch_1000u_rsil ss: functional bench (full swing), shortest passing period 957.6 ps (first failure 917.0 ps: smallest swing 323 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 458.5 ps (first failure 439.1 ps: smallest swing 116 mV)
+* cml_div2_1000u_rsil tt: functional bench (full swing), shortest passing period 648.4 ps (first failure 620.9 ps: smallest swing 232 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 420.4 ps (first failure 402.6 ps: smallest swing 124 mV)
+* cml_div2_1000u_rsil ss: functional bench (full swing), shortest passing period 878.1 ps (first failure 840.9 ps: smallest swing 317 mV); 0.5 swing: functional bench (logic, swing >= 125 mV), shortest passing period 478.8 ps (first failure 458.5 ps: smallest swing 118 mV)
 * cml_div2_500u tt: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 6.61 GHz: swing below 150 mV between 2.232 and 2.369 ns)
 * cml_div2_500u ss: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 5.33 GHz: swing below 150 mV between 2.196 and 2.378 ns)
 * cml_div2_2000u tt: fmax of fascil.sim.divider (make char-div), sine clock 600 mV, x1.5 from 1 GHz then bisection to 2% (first failure 5.82 GHz: swing below 150 mV between 2.195 and 2.348 ns)
