@@ -72,9 +72,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 from . import ngspice as ng
+from .progress import Progress
 
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
@@ -114,14 +113,8 @@ class DatasheetError(RuntimeError):
     pass
 
 
-_print_lock = threading.Lock()
-_count = [0]
-
-
-def log(msg: str) -> None:
-    with _print_lock:
-        _count[0] += 1
-        print(f"[{_count[0]:4d}] {msg}", flush=True)
+#: a numbered progress line per simulation
+log = Progress(4)
 
 
 # --- the catalogue ------------------------------------------------------------------------

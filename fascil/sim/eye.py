@@ -52,7 +52,6 @@ import argparse
 import json
 import math
 import sys
-import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass
@@ -63,6 +62,7 @@ import numpy as np
 from . import ngspice as ng
 from .decks import buffer_net, netlist as dev_netlist
 from .functional import DRIVER_I_TAIL, RAMP_PS, _pwl, bias_lines, out_suffix, prbs, sizes
+from .progress import Progress
 
 ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "eye"
@@ -265,14 +265,8 @@ def input_phase_ps(t_ps, vin, tm: Timing) -> float:
 
 
 # --- runs ------------------------------------------------------------------------------------
-_lock = threading.Lock()
-_count = [0]
-
-
-def _log(msg: str) -> None:
-    with _lock:
-        _count[0] += 1
-        print(f"[{_count[0]:3d}] {msg}", flush=True)
+#: a numbered progress line per simulation
+_log = Progress(3)
 
 
 def netlist() -> Path:
