@@ -68,6 +68,8 @@ CELLS: list[Entry] = [
     # CMOS row D-latch (issue 10 item 2, docs/rowcells.md)
     Entry("fascil_dlatch_x1", "dlatch", {"drive": 1}, cdl="fascil_dlatch_x1.cdl",
           tapless=True),
+    # CMOS row flip-flop, positive edge (two latches of the dlatch's style)
+    Entry("fascil_dff_x1", "dff", {"drive": 1}, cdl="fascil_dff_x1.cdl", tapless=True),
     # 1:2 DEMUX, MS + MSS flip-flops (issue 10 item 1, fascil/cells/demux.py)
     Entry("cml_demux12_500u", "cml_demux12", {"i_tail_ua": 500}, cdl="cml_demux12_500u.cdl"),
     # CML/CMOS converters (issue 9, fascil/cells/conv.py): mixed cells

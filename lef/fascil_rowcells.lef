@@ -563,4 +563,114 @@ MACRO fascil_dlatch_x1
   END
 END fascil_dlatch_x1
 
+MACRO fascil_dff_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN fascil_dff_x1 0 0 ;
+  SIZE 7.2 BY 7.56 ;
+  SYMMETRY X Y ;
+  SITE FascilSite ;
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 5.665 4.91 6.24 5.17 ;
+    END
+  END D
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.605 2.39 6.48 2.65 ;
+    END
+  END CLK
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.375 0.655 0.59 0.945 ;
+        RECT 0.375 6.265 0.59 6.555 ;
+        RECT 0.38 0.945 0.59 1.1 ;
+        RECT 0.38 6.555 0.59 6.88 ;
+      LAYER Metal2 ;
+        RECT 0.38 0.655 0.58 6.555 ;
+    END
+  END Q
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 7.26 7.2 7.56 ;
+        RECT 0.915 6.13 1.075 7.26 ;
+        RECT 1.935 6.13 2.095 7.26 ;
+        RECT 3.975 6.13 4.135 7.26 ;
+        RECT 6.015 6.13 6.175 7.26 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 0 7.2 0.3 ;
+        RECT 0.915 0.3 1.075 1.03 ;
+        RECT 1.935 0.3 2.095 1.03 ;
+        RECT 3.975 0.3 4.135 1.03 ;
+        RECT 6.015 0.3 6.175 1.03 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.61 4.07 1.4 4.33 ;
+      RECT 1.12 4.91 2.93 5.17 ;
+      RECT 1.4 0.655 1.61 1.1 ;
+      RECT 1.4 4.055 1.61 4.345 ;
+      RECT 1.4 6.265 1.61 6.88 ;
+      RECT 1.61 4.07 2.4 4.33 ;
+      RECT 2.42 0.655 2.63 1.1 ;
+      RECT 2.42 6.265 2.63 6.88 ;
+      RECT 2.65 1.55 6.5 1.81 ;
+      RECT 2.93 0.655 3.14 1.1 ;
+      RECT 2.93 4.895 3.14 5.185 ;
+      RECT 2.93 6.265 3.14 6.88 ;
+      RECT 3.14 4.91 3.18 5.17 ;
+      RECT 3.16 3.23 6.5 3.49 ;
+      RECT 3.4 4.07 3.44 4.33 ;
+      RECT 3.44 0.655 3.65 1.1 ;
+      RECT 3.44 4.055 3.65 4.345 ;
+      RECT 3.44 6.265 3.65 6.88 ;
+      RECT 3.65 4.07 4.44 4.33 ;
+      RECT 3.67 4.91 4.97 5.17 ;
+      RECT 4.46 0.655 4.67 1.1 ;
+      RECT 4.46 6.265 4.67 6.88 ;
+      RECT 4.97 0.655 5.18 1.1 ;
+      RECT 4.97 4.895 5.18 5.185 ;
+      RECT 4.97 6.265 5.18 6.88 ;
+      RECT 5.18 4.91 5.22 5.17 ;
+      RECT 5.48 0.655 5.69 1.1 ;
+      RECT 5.48 6.265 5.69 6.88 ;
+      RECT 6.5 0.655 6.71 1.1 ;
+      RECT 6.5 1.535 6.71 1.825 ;
+      RECT 6.5 3.215 6.71 3.505 ;
+      RECT 6.5 6.265 6.71 6.88 ;
+      RECT 6.71 1.55 6.75 1.81 ;
+      RECT 6.71 3.23 6.75 3.49 ;
+    LAYER Metal2 ;
+      RECT 1.405 0.655 1.605 6.555 ;
+      RECT 2.425 0.655 2.625 6.555 ;
+      RECT 2.935 0.655 3.135 6.555 ;
+      RECT 3.445 0.655 3.645 6.555 ;
+      RECT 4.465 0.655 4.665 6.555 ;
+      RECT 4.975 0.655 5.175 6.555 ;
+      RECT 5.485 0.655 5.685 6.555 ;
+      RECT 6.505 0.655 6.705 6.555 ;
+  END
+END fascil_dff_x1
+
 END LIBRARY

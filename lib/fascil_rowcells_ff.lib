@@ -3,6 +3,7 @@
  * benches on the netlists below; do not edit by hand.
  *   fascil_buf_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_buf_x4: kpex 2.5D CC (klayout-pex)
+ *   fascil_dff_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_dlatch_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x4: kpex 2.5D CC (klayout-pex)
@@ -736,6 +737,197 @@ library (fascil_rowcells_ff) {
             "0.02696, 0.02693, 0.02697, 0.02708, 0.02725", \
             "0.02906, 0.02902, 0.02904, 0.02914, 0.02931", \
             "0.03460, 0.03454, 0.03454, 0.03461, 0.03477"\
+          );
+        }
+      }
+    }
+  }
+  cell (fascil_dff_x1) {
+    area : 54.432;
+    cell_leakage_power : 0.7905;
+    leakage_power () {
+      when : "!D&CLK&!Q";
+      value : 0.7531;
+    }
+    leakage_power () {
+      when : "D&CLK&!Q";
+      value : 0.7419;
+    }
+    leakage_power () {
+      when : "D&!CLK&!Q";
+      value : 0.9751;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!Q";
+      value : 0.9212;
+    }
+    leakage_power () {
+      when : "D&CLK&Q";
+      value : 0.6281;
+    }
+    leakage_power () {
+      when : "!D&CLK&Q";
+      value : 0.7028;
+    }
+    leakage_power () {
+      when : "!D&!CLK&Q";
+      value : 0.8057;
+    }
+    leakage_power () {
+      when : "D&!CLK&Q";
+      value : 0.7962;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00446;
+      rise_capacitance : 0.00446;
+      fall_capacitance : 0.00446;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {
+          values ( \
+            "0.06738, 0.09961, 0.19336", \
+            "0.04102, 0.07324, 0.16699", \
+            "0.00684, 0.03613, 0.10938"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "0.08105, 0.11426, 0.20508", \
+            "0.09180, 0.12402, 0.20703", \
+            "0.15234, 0.18359, 0.27051"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint) {
+          values ( \
+            "-0.05566, -0.08789, -0.18164", \
+            "-0.03223, -0.06348, -0.15332", \
+            "-0.00391, -0.03223, -0.10449"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "-0.06348, -0.09570, -0.18164", \
+            "-0.07812, -0.10938, -0.18750", \
+            "-0.12207, -0.15332, -0.24121"\
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive) {
+          values ( \
+            "0.02164, 0.02144, 0.02154, 0.02255, 0.02595"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.02164, 0.02144, 0.02154, 0.02255, 0.02595"\
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.01144;
+      rise_capacitance : 0.00959;
+      fall_capacitance : 0.01328;
+      max_transition : 0.6;
+      internal_power () {
+        rise_power (passive) {
+          values ( \
+            "0.00855, 0.00815, 0.00829, 0.00934, 0.01261"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.00855, 0.00815, 0.00829, 0.00934, 0.01261"\
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.03;
+      max_transition : 0.6;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_x1) {
+          values ( \
+            "0.10556, 0.11045, 0.11861, 0.13427, 0.17027", \
+            "0.11819, 0.12309, 0.13124, 0.14691, 0.18291", \
+            "0.14237, 0.14726, 0.15542, 0.17108, 0.20708", \
+            "0.18156, 0.18643, 0.19456, 0.21020, 0.24617", \
+            "0.23308, 0.23797, 0.24612, 0.26178, 0.29779"\
+          );
+        }
+        rise_transition (delay_x1) {
+          values ( \
+            "0.01457, 0.01877, 0.02653, 0.04443, 0.09373", \
+            "0.01457, 0.01877, 0.02653, 0.04443, 0.09373", \
+            "0.01457, 0.01876, 0.02653, 0.04443, 0.09373", \
+            "0.01447, 0.01866, 0.02642, 0.04436, 0.09370", \
+            "0.01463, 0.01881, 0.02656, 0.04444, 0.09375"\
+          );
+        }
+        cell_fall (delay_x1) {
+          values ( \
+            "0.07830, 0.08308, 0.09091, 0.10468, 0.13284", \
+            "0.08966, 0.09443, 0.10226, 0.11603, 0.14419", \
+            "0.10993, 0.11470, 0.12252, 0.13629, 0.16447", \
+            "0.14105, 0.14590, 0.15379, 0.16766, 0.19590", \
+            "0.18552, 0.19058, 0.19872, 0.21275, 0.24111"\
+          );
+        }
+        fall_transition (delay_x1) {
+          values ( \
+            "0.01363, 0.01740, 0.02370, 0.03614, 0.06938", \
+            "0.01364, 0.01742, 0.02372, 0.03615, 0.06939", \
+            "0.01374, 0.01751, 0.02379, 0.03620, 0.06940", \
+            "0.01422, 0.01798, 0.02421, 0.03649, 0.06951", \
+            "0.01564, 0.01931, 0.02526, 0.03710, 0.06971"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_x1) {
+          values ( \
+            "0.02780, 0.02786, 0.02798, 0.02817, 0.02840", \
+            "0.02793, 0.02799, 0.02810, 0.02830, 0.02853", \
+            "0.02868, 0.02874, 0.02885, 0.02905, 0.02928", \
+            "0.03073, 0.03079, 0.03090, 0.03110, 0.03133", \
+            "0.03609, 0.03615, 0.03626, 0.03645, 0.03668"\
+          );
+        }
+        fall_power (power_x1) {
+          values ( \
+            "0.01912, 0.01922, 0.01939, 0.01962, 0.01982", \
+            "0.01823, 0.01833, 0.01849, 0.01872, 0.01892", \
+            "0.01814, 0.01823, 0.01838, 0.01860, 0.01881", \
+            "0.02004, 0.02010, 0.02023, 0.02044, 0.02065", \
+            "0.02615, 0.02618, 0.02626, 0.02643, 0.02665"\
           );
         }
       }

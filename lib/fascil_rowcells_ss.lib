@@ -3,6 +3,7 @@
  * benches on the netlists below; do not edit by hand.
  *   fascil_buf_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_buf_x4: kpex 2.5D CC (klayout-pex)
+ *   fascil_dff_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_dlatch_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x4: kpex 2.5D CC (klayout-pex)
@@ -736,6 +737,197 @@ library (fascil_rowcells_ss) {
             "0.01673, 0.01677, 0.01684, 0.01694, 0.01707", \
             "0.01704, 0.01708, 0.01715, 0.01725, 0.01737", \
             "0.01779, 0.01783, 0.01789, 0.01798, 0.01810"\
+          );
+        }
+      }
+    }
+  }
+  cell (fascil_dff_x1) {
+    area : 54.432;
+    cell_leakage_power : 2.6099;
+    leakage_power () {
+      when : "!D&CLK&!Q";
+      value : 2.5348;
+    }
+    leakage_power () {
+      when : "D&CLK&!Q";
+      value : 3.3699;
+    }
+    leakage_power () {
+      when : "D&!CLK&!Q";
+      value : 3.3007;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!Q";
+      value : 2.2510;
+    }
+    leakage_power () {
+      when : "D&CLK&Q";
+      value : 2.5302;
+    }
+    leakage_power () {
+      when : "!D&CLK&Q";
+      value : 2.5723;
+    }
+    leakage_power () {
+      when : "!D&!CLK&Q";
+      value : 2.0738;
+    }
+    leakage_power () {
+      when : "D&!CLK&Q";
+      value : 2.2464;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00408;
+      rise_capacitance : 0.00408;
+      fall_capacitance : 0.00408;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {
+          values ( \
+            "0.16406, 0.20312, 0.37500", \
+            "0.12891, 0.16797, 0.34180", \
+            "0.03516, 0.07520, 0.22559"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "0.20020, 0.23926, 0.41406", \
+            "0.19336, 0.23242, 0.40527", \
+            "0.31055, 0.34863, 0.50781"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint) {
+          values ( \
+            "-0.13379, -0.17285, -0.34570", \
+            "-0.10156, -0.14062, -0.31152", \
+            "-0.02246, -0.06250, -0.20996"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "-0.15332, -0.19238, -0.36328", \
+            "-0.16406, -0.20312, -0.36914", \
+            "-0.26074, -0.29883, -0.45312"\
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive) {
+          values ( \
+            "0.01407, 0.01393, 0.01383, 0.01376, 0.01393"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.01407, 0.01393, 0.01383, 0.01376, 0.01393"\
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.01066;
+      rise_capacitance : 0.00900;
+      fall_capacitance : 0.01231;
+      max_transition : 0.6;
+      internal_power () {
+        rise_power (passive) {
+          values ( \
+            "0.00569, 0.00543, 0.00526, 0.00523, 0.00547"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.00569, 0.00543, 0.00526, 0.00523, 0.00547"\
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.03;
+      max_transition : 0.6;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_x1) {
+          values ( \
+            "0.25629, 0.26758, 0.28659, 0.32395, 0.41209", \
+            "0.26949, 0.28077, 0.29978, 0.33715, 0.42529", \
+            "0.29739, 0.30867, 0.32768, 0.36505, 0.45319", \
+            "0.36515, 0.37644, 0.39545, 0.43282, 0.52096", \
+            "0.47619, 0.48741, 0.50635, 0.54362, 0.63175"\
+          );
+        }
+        rise_transition (delay_x1) {
+          values ( \
+            "0.03339, 0.04314, 0.06177, 0.10559, 0.22565", \
+            "0.03339, 0.04314, 0.06177, 0.10559, 0.22565", \
+            "0.03338, 0.04314, 0.06177, 0.10559, 0.22565", \
+            "0.03338, 0.04314, 0.06177, 0.10559, 0.22565", \
+            "0.03313, 0.04289, 0.06152, 0.10542, 0.22561"\
+          );
+        }
+        cell_fall (delay_x1) {
+          values ( \
+            "0.18348, 0.19474, 0.21332, 0.24638, 0.31562", \
+            "0.19576, 0.20702, 0.22560, 0.25866, 0.32791", \
+            "0.22149, 0.23275, 0.25132, 0.28437, 0.35362", \
+            "0.28080, 0.29203, 0.31059, 0.34364, 0.41293", \
+            "0.37354, 0.38493, 0.40363, 0.43686, 0.50626"\
+          );
+        }
+        fall_transition (delay_x1) {
+          values ( \
+            "0.03210, 0.04102, 0.05601, 0.08603, 0.16713", \
+            "0.03213, 0.04105, 0.05603, 0.08604, 0.16713", \
+            "0.03216, 0.04108, 0.05606, 0.08606, 0.16714", \
+            "0.03228, 0.04120, 0.05616, 0.08613, 0.16715", \
+            "0.03341, 0.04225, 0.05705, 0.08667, 0.16735"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_x1) {
+          values ( \
+            "0.01793, 0.01799, 0.01807, 0.01820, 0.01834", \
+            "0.01789, 0.01794, 0.01803, 0.01816, 0.01830", \
+            "0.01798, 0.01804, 0.01813, 0.01825, 0.01839", \
+            "0.01834, 0.01839, 0.01848, 0.01861, 0.01875", \
+            "0.01914, 0.01920, 0.01929, 0.01941, 0.01955"\
+          );
+        }
+        fall_power (power_x1) {
+          values ( \
+            "0.01297, 0.01305, 0.01318, 0.01332, 0.01344", \
+            "0.01255, 0.01263, 0.01275, 0.01290, 0.01301", \
+            "0.01213, 0.01221, 0.01233, 0.01247, 0.01258", \
+            "0.01187, 0.01195, 0.01206, 0.01220, 0.01232", \
+            "0.01234, 0.01240, 0.01250, 0.01263, 0.01276"\
           );
         }
       }

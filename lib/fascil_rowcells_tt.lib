@@ -3,6 +3,7 @@
  * benches on the netlists below; do not edit by hand.
  *   fascil_buf_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_buf_x4: kpex 2.5D CC (klayout-pex)
+ *   fascil_dff_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_dlatch_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x1: kpex 2.5D CC (klayout-pex)
  *   fascil_inv_x4: kpex 2.5D CC (klayout-pex)
@@ -736,6 +737,197 @@ library (fascil_rowcells_tt) {
             "0.02119, 0.02122, 0.02129, 0.02142, 0.02158", \
             "0.02191, 0.02194, 0.02201, 0.02214, 0.02229", \
             "0.02371, 0.02373, 0.02379, 0.02390, 0.02405"\
+          );
+        }
+      }
+    }
+  }
+  cell (fascil_dff_x1) {
+    area : 54.432;
+    cell_leakage_power : 0.4684;
+    leakage_power () {
+      when : "!D&CLK&!Q";
+      value : 0.4375;
+    }
+    leakage_power () {
+      when : "D&CLK&!Q";
+      value : 0.5257;
+    }
+    leakage_power () {
+      when : "D&!CLK&!Q";
+      value : 0.5450;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!Q";
+      value : 0.4501;
+    }
+    leakage_power () {
+      when : "D&CLK&Q";
+      value : 0.4119;
+    }
+    leakage_power () {
+      when : "!D&CLK&Q";
+      value : 0.4735;
+    }
+    leakage_power () {
+      when : "!D&!CLK&Q";
+      value : 0.4793;
+    }
+    leakage_power () {
+      when : "D&!CLK&Q";
+      value : 0.4245;
+    }
+    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }
+    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.00426;
+      rise_capacitance : 0.00426;
+      fall_capacitance : 0.00426;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint) {
+          values ( \
+            "0.10254, 0.13867, 0.26953", \
+            "0.07227, 0.10840, 0.24023", \
+            "0.01074, 0.04590, 0.15332"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "0.12598, 0.16211, 0.29492", \
+            "0.13086, 0.16699, 0.29297", \
+            "0.21777, 0.25293, 0.37207"\
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint) {
+          values ( \
+            "-0.08398, -0.12012, -0.25195", \
+            "-0.05566, -0.09180, -0.21973", \
+            "-0.00391, -0.04004, -0.14453"\
+          );
+        }
+        fall_constraint (constraint) {
+          values ( \
+            "-0.09766, -0.13477, -0.26074", \
+            "-0.11328, -0.14941, -0.26660", \
+            "-0.17773, -0.21289, -0.33008"\
+          );
+        }
+      }
+      internal_power () {
+        when : "!CLK";
+        rise_power (passive) {
+          values ( \
+            "0.01756, 0.01737, 0.01726, 0.01736, 0.01818"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.01756, 0.01737, 0.01726, 0.01736, 0.01818"\
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 0.01103;
+      rise_capacitance : 0.00929;
+      fall_capacitance : 0.01278;
+      max_transition : 0.6;
+      internal_power () {
+        rise_power (passive) {
+          values ( \
+            "0.00704, 0.00668, 0.00655, 0.00673, 0.00761"\
+          );
+        }
+        fall_power (passive) {
+          values ( \
+            "0.00704, 0.00668, 0.00655, 0.00673, 0.00761"\
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      function : "IQ";
+      max_capacitance : 0.03;
+      max_transition : 0.6;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_x1) {
+          values ( \
+            "0.16108, 0.16837, 0.18061, 0.20462, 0.26111", \
+            "0.17422, 0.18151, 0.19375, 0.21777, 0.27426", \
+            "0.20128, 0.20857, 0.22081, 0.24483, 0.30132", \
+            "0.25576, 0.26304, 0.27529, 0.29930, 0.35579", \
+            "0.33306, 0.34033, 0.35254, 0.37653, 0.43303"\
+          );
+        }
+        rise_transition (delay_x1) {
+          values ( \
+            "0.02150, 0.02782, 0.03986, 0.06824, 0.14603", \
+            "0.02150, 0.02782, 0.03986, 0.06824, 0.14603", \
+            "0.02150, 0.02781, 0.03986, 0.06824, 0.14603", \
+            "0.02145, 0.02777, 0.03983, 0.06822, 0.14603", \
+            "0.02143, 0.02774, 0.03977, 0.06819, 0.14604"\
+          );
+        }
+        cell_fall (delay_x1) {
+          values ( \
+            "0.11599, 0.12316, 0.13493, 0.15553, 0.19764", \
+            "0.12810, 0.13526, 0.14704, 0.16763, 0.20974", \
+            "0.15248, 0.15964, 0.17140, 0.19198, 0.23411", \
+            "0.19727, 0.20449, 0.21631, 0.23705, 0.27926", \
+            "0.26123, 0.26860, 0.28055, 0.30134, 0.34362"\
+          );
+        }
+        fall_transition (delay_x1) {
+          values ( \
+            "0.02027, 0.02589, 0.03517, 0.05331, 0.10178", \
+            "0.02029, 0.02591, 0.03519, 0.05332, 0.10179", \
+            "0.02032, 0.02594, 0.03522, 0.05334, 0.10179", \
+            "0.02074, 0.02635, 0.03566, 0.05370, 0.10192", \
+            "0.02185, 0.02736, 0.03637, 0.05402, 0.10199"\
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (power_x1) {
+          values ( \
+            "0.02250, 0.02257, 0.02267, 0.02284, 0.02302", \
+            "0.02247, 0.02254, 0.02265, 0.02281, 0.02299", \
+            "0.02275, 0.02282, 0.02292, 0.02309, 0.02327", \
+            "0.02352, 0.02359, 0.02370, 0.02386, 0.02404", \
+            "0.02530, 0.02536, 0.02547, 0.02563, 0.02581"\
+          );
+        }
+        fall_power (power_x1) {
+          values ( \
+            "0.01588, 0.01598, 0.01613, 0.01632, 0.01647", \
+            "0.01520, 0.01530, 0.01545, 0.01564, 0.01579", \
+            "0.01472, 0.01481, 0.01496, 0.01514, 0.01529", \
+            "0.01490, 0.01498, 0.01512, 0.01529, 0.01545", \
+            "0.01655, 0.01662, 0.01673, 0.01689, 0.01707"\
           );
         }
       }

@@ -34,35 +34,74 @@ def test_block_flow_drc_lvs_sta(tmp_path):
     cells = {c for _, c, _, _ in comps}
     # every row cell (taps and fills inserted by the flow) and the macros
     assert {"fascil_tap", "fascil_inv_x1", "fascil_inv_x4", "fascil_buf_x1",
-            "fascil_buf_x4", "fascil_tiehi", "fascil_tielo"} <= cells
+            "fascil_buf_x4", "fascil_tiehi", "fascil_tielo", "fascil_dlatch_x1",
+            "fascil_dff_x1"} <= cells
     assert cells & {n for n in SPECS if n.startswith("fascil_fill")}
     assert {"cml_buf_500u", "cml_buf_1000u"} <= cells
     # the macros' row holds nothing else; they sit on the row grid, flipped like it
     macro_y = {y for _, c, _, y in comps if c.startswith("cml_")}
     assert len(macro_y) == 1
     assert not [i for i, c, _, y in comps if not c.startswith("cml_") and y in macro_y]
-    # timing of the routed block at the three corners, through the four logic cells
+    # timing of the routed block at the three corners, against the block clock clk:
+    # the chain din -> dout through the four logic cells
+    num = lambda text, label: float(re.search(rf"{label} (-?\S+) ns", text)[1])
     arr = {}
     for corner in ("tt", "ss", "ff"):
-        line = res.figures[f"worst path {corner}"]
-        assert line.startswith("din -> dout"), line
+        line = res.figures[f"din -> dout {corner}"]
         for cell in ("fascil_buf_x1", "fascil_inv_x1", "fascil_inv_x4", "fascil_buf_x4"):
             assert cell in line
-        arrival = float(re.search(r"arrival (\S+) ns", line)[1])
-        assert 0 < arrival < 2
-        short = float(re.search(r"arrival (\S+) ns", res.figures[f"shortest path {corner}"])[1])
-        assert 0 < short <= arrival
+        arrival, short = num(line, "^arrival"), num(line, "shortest arrival")
+        assert 0 < short <= arrival < 2, line
+        assert num(line, "slack") == pytest.approx(2 - arrival, abs=2e-4), line
+        # the corner's worst / shortest path is no better than this chain's
+        assert num(res.figures[f"worst path {corner}"], "slack") <= 2 - arrival + 2e-4
+        assert num(res.figures[f"shortest path {corner}"], "hold slack") <= short + 2e-4
         arr[corner] = (arrival, short)
     # the fast corner is faster than typical, typical faster than slow (max and min)
     assert arr["ff"][0] < arr["tt"][0] < arr["ss"][0], arr
     assert arr["ff"][1] < arr["tt"][1] < arr["ss"][1], arr
-    # setup signed off at ss, hold at ff: met, and the same slack as that corner's path
+    # the flip-flop u10 (D = n3, CLK = clk, Q = fq): its D checked against the rising
+    # clk with the Liberty setup / hold time of that corner, its Q launched by clk
+    flop = {}
+    for corner in ("tt", "ss", "ff"):
+        su, ho = (res.figures[f"flop u10 {k} {corner}"] for k in ("setup", "hold"))
+        out = res.figures[f"flop u10 output {corner}"]
+        for line in (su, ho):
+            assert line.startswith("din -> u10/D (rising edge-triggered flip-flop clocked "
+                                   "by clk)"), line
+        assert out.startswith("u10 (rising edge-triggered flip-flop clocked by clk) -> fq"), out
+        t_su, t_ho = num(su, "library setup time"), num(ho, "library hold time")
+        # slack = clock at the flop (period + clock wire) - setup - arrival, and
+        # arrival - clock at the flop - hold; the wire delay of clk is small and >= 0
+        clk_su, clk_ho = num(su, "clock at the flop"), num(ho, "clock at the flop")
+        assert 2 <= clk_su < 2.05 and 0 <= clk_ho < 0.05, (su, ho)
+        assert num(su, "slack") == pytest.approx(clk_su - t_su - num(su, "arrival"), abs=3e-4)
+        assert num(ho, "slack") == pytest.approx(num(ho, "arrival") - clk_ho - t_ho, abs=3e-4)
+        # a capture window of positive width, and a positive setup time at these slews
+        assert 0 < t_su < 0.5 and t_su + t_ho > 0, (su, ho)
+        q = num(out, "arrival")
+        assert 0 < q < 1, out
+        flop[corner] = (t_su, q)
+    assert flop["ff"][0] < flop["tt"][0] < flop["ss"][0], flop
+    assert flop["ff"][1] < flop["tt"][1] < flop["ss"][1], flop
+    # setup signed off at ss, hold at ff: met, the worst slack that of the corner's worst
+    # / shortest path, and every endpoint's slack the one of its path above
     setup = float(res.figures["setup slack ss"].split()[0])
     hold = float(res.figures["hold slack ff"].split()[0])
-    assert setup == pytest.approx(2 - arr["ss"][0], abs=2e-4), res.figures["setup slack ss"]
-    assert hold == pytest.approx(arr["ff"][1], abs=2e-4), res.figures["hold slack ff"]
+    assert setup == pytest.approx(num(res.figures["worst path ss"], "slack"), abs=2e-4)
+    assert hold == pytest.approx(num(res.figures["shortest path ff"], "hold slack"), abs=2e-4)
     assert setup > 0 and hold > 0
-    assert "dout" in res.figures["setup slack ss"] and "dout" in res.figures["hold slack ff"]
+    ends = {k: dict((e, float(v)) for e, v in
+                    re.findall(r"(\S+) (-?\d\.\d+)", res.figures[f"{k} slack {c}"].split("(", 1)[1]))
+            for k, c in (("setup", "ss"), ("hold", "ff"))}
+    assert {"dout", "fq", "u10/D"} <= set(ends["setup"]) and {"dout", "fq", "u10/D"} <= set(ends["hold"])
+    assert ends["setup"]["dout"] == pytest.approx(2 - arr["ss"][0], abs=2e-4)
+    assert ends["hold"]["dout"] == pytest.approx(arr["ff"][1], abs=2e-4)
+    assert ends["setup"]["u10/D"] == pytest.approx(num(res.figures["flop u10 setup ss"], "slack"), abs=2e-4)
+    assert ends["hold"]["u10/D"] == pytest.approx(num(res.figures["flop u10 hold ff"], "slack"), abs=2e-4)
+    assert ends["setup"]["fq"] == pytest.approx(num(res.figures["flop u10 output ss"], "slack"), abs=2e-4)
+    assert min(ends["setup"].values()) == pytest.approx(setup, abs=1e-4)
+    assert min(ends["hold"].values()) == pytest.approx(hold, abs=1e-4)
     sta = (tmp_path / "block" / "sta.rpt").read_text()
     assert "Corner: ff" in sta and "=== hold check (min delay) at corner ff" in sta
     # a violated hold (or setup) in the report is a failure of the block

@@ -150,9 +150,10 @@ def test_bad_cell_names_the_choice():
 def test_pcells_registered():
     from fascil.cmos import pcells  # noqa: F401
     from fascil.pcells import REGISTRY
-    for name in ("inv", "buf", "tiehi", "tielo", "tap", "fill", "dlatch"):
+    for name in ("inv", "buf", "tiehi", "tielo", "tap", "fill", "dlatch", "dff"):
         assert name in REGISTRY
     assert REGISTRY["inv"].schematic(drive=4) == (ROOT / "cdl/fascil_inv_x4.cdl").read_text()
+    assert REGISTRY["dff"].schematic(drive=1) == (ROOT / "cdl/fascil_dff_x1.cdl").read_text()
 
 
 # --- the latch (issue 10 item 2) ------------------------------------------------------
@@ -220,6 +221,19 @@ def test_latch_cdl_latches(tmp_path):
         assert abs(got - q * v) < 0.1 * v, (t0, dv, ck, got)
 
 
+def _strip_devices(cell, side):
+    """{(gate net, {source/drain nets})} the generator's strip draws on one side."""
+    spec = rc.SPECS[cell]
+    got = set()
+    for i, g in enumerate(spec.gates):
+        if g is rc.BREAK:
+            continue
+        gn = g[side] if isinstance(g, tuple) else g
+        a, b = spec.columns[i][side], spec.columns[i + 1][side]
+        got.add((gn, frozenset((a, b))))
+    return got
+
+
 def test_latch_layout_is_the_circuit():
     """Split transmission gates, one diffusion break, Q on a Metal2 track, CLKN on two
     levels: what the generator draws follows the spec's structure."""
@@ -260,3 +274,69 @@ def test_split_gate_and_level_errors():
     with pytest.raises(ValueError, match="drive=4"):
         from fascil.cmos import pcells as pc
         pc.dlatch(drive=4)
+
+
+# --- the flip-flop ----------------------------------------------------------------------
+DFF = "fascil_dff_x1"
+
+
+def test_dff_sizes_and_devices_match_the_cdl():
+    """22 devices of the latch's widths; the generator's strip draws exactly the CDL's
+    devices (gate net and source/drain nets per NMOS and per PMOS; each once: no two
+    devices of the CDL share gate and terminals), four split transmission gates, one
+    diffusion break, and the cell is 15 sites wide."""
+    devs = _cdl_devices(DFF)
+    assert len(devs) == 22
+    for name, (_, _, _, model, w) in devs.items():
+        want = rc.DLATCH_WN if model == "sg13_lv_nmos" else rc.DLATCH_WP
+        assert w == pytest.approx(want), name
+    spec = rc.SPECS[DFF]
+    assert (spec.wn, spec.wp) == (rc.DLATCH_WN, rc.DLATCH_WP)
+    assert spec.pins == ("D", "CLK", "Q") and spec.output == "Q"
+    assert spec.gates.count(rc.BREAK) == 1
+    split = [g for g in spec.gates if isinstance(g, tuple)]
+    assert sorted(split) == [("CLK", "CLKN")] * 2 + [("CLKN", "CLK")] * 2
+    for side, model in ((0, "sg13_lv_nmos"), (1, "sg13_lv_pmos")):
+        want = [(gg, frozenset((dd, ss))) for dd, gg, ss, m, _ in devs.values() if m == model]
+        assert len(set(want)) == len(want) == 11
+        assert _strip_devices(DFF, side) == set(want), model
+    assert rc._place(spec)[0] == 15
+
+
+def test_dff_cdl_is_a_flip_flop(tmp_path):
+    """The hand-written CDL (the LVS reference) in ngspice at tt: Q takes D at each
+    rising CLK edge only (D toggling while CLK is high or low never reaches Q)."""
+    from fascil.sim import ngspice as ng
+    tt = ng.CORNERS["tt"]
+    sub = (ROOT / "cdl" / f"{DFF}.cdl").read_text()
+    sub = "\n".join(("X" + ln) if ln[:1].upper() == "M" else ln for ln in sub.splitlines())
+    v = tt.vdd
+    # (time ns, D, CLK): edges 20 ps, samples at the end of each 1 ns step
+    steps = [(0, 1, 0), (1, 1, 1), (2, 0, 1), (3, 0, 0), (4, 1, 0), (5, 0, 0), (6, 0, 1),
+             (7, 1, 1), (8, 1, 0), (9, 1, 1), (10, 0, 1), (11, 0, 0), (12, 0, 1)]
+    want_q = [None, 1, 1, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0]
+
+    def pwl(k):
+        pts = [f"0 {steps[0][k] * v}"]
+        for (t0, *a), (_, *b) in zip(steps, steps[1:]):
+            pts.append(f"{t0 + 1}n {a[k - 1] * v} {t0 + 1.02}n {b[k - 1] * v}")
+        return "PWL(" + " ".join(pts) + ")"
+
+    deck = ng.header("dff CDL function", tt, resistors=False) + sub + "\n" + (
+        f"VDD vdd 0 {v}\nVSS vss 0 0\nVD d 0 {pwl(1)}\nVC clk 0 {pwl(2)}\n"
+        f"X1 d clk q vdd vss {DFF}\nCL q 0 5f\n"
+        ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+        "tran 2p 13n\nwrdata out.dat v(q)\n.endc\n.end\n")
+    d = ng.run(deck, f"test_dff_cdl_{tmp_path.name}", datafile="out.dat")
+    tm = d["time"] * 1e9
+    for (t0, dv, ck), q in zip(steps, want_q):
+        if q is None:
+            continue
+        got = d["v(q)"][tm <= t0 + 0.95][-1]
+        assert abs(got - q * v) < 0.1 * v, (t0, dv, ck, got)
+
+
+def test_dff_drive_refused():
+    from fascil.cmos import pcells as pc
+    with pytest.raises(ValueError, match="drive=2"):
+        pc.dff(drive=2)

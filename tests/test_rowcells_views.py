@@ -94,7 +94,11 @@ def test_liberty_corners_order():
     point is shorter at ff (1.32 V, -40 C, mos_ff) than at tt, and at tt than at ss."""
     tabs = {c: _arc_tables((ROOT / "lib" / f"fascil_rowcells_{c}.lib").read_text())
             for c in LIB_CORNERS}
-    assert len(tabs["tt"]) == 4 * 4 + 2 * 4
+    # 4 combinational cells, the latch (D->Q, CLK->Q), the flip-flop (CLK->Q): 4 each
+    assert len(tabs["tt"]) == 4 * 4 + 2 * 4 + 4
+    assert {k for k in tabs["tt"] if k[0] == DFF} == {
+        (DFF, "CLK", k) for k in ("cell_rise", "cell_fall", "rise_transition",
+                                  "fall_transition")}
     assert set(tabs["ff"]) == set(tabs["tt"]) == set(tabs["ss"])
     for arc in tabs["tt"]:
         ff, tt, ss = (np.array(tabs[c][arc]) for c in ("ff", "tt", "ss"))
@@ -120,8 +124,9 @@ def test_liberty_tables(corner):
     assert _lib_cells(path) == set(SPECS)
     tables = re.findall(r"(cell_rise|cell_fall|rise_transition|fall_transition) "
                         r"\(delay_x\d\) \{\s*values \((.*?)\);", text, re.S)
-    # 4 combinational cells with an input, 4 tables each; the latch: D->Q and CLK->Q
-    assert len(tables) == 4 * 4 + 2 * 4
+    # 4 combinational cells with an input, 4 tables each; the latch: D->Q and CLK->Q;
+    # the flip-flop: CLK->Q
+    assert len(tables) == 4 * 4 + 2 * 4 + 4
     for kind, body in tables:
         rows = re.findall(r'"([^"]*)"', body)
         vals = [[float(v) for v in r.split(",")] for r in rows]
@@ -170,6 +175,23 @@ def test_sta_path(corner, tmp_path):
     thru = sec["through the latch (u7/Q -> lq)"]
     assert re.search(r"u7/Q \(fascil_dlatch_x1\)", thru) and "u8/Y (fascil_inv_x1)" in thru, thru
     arrival = float(re.search(r"(\S+)\s+data arrival time", thru)[1])
+    assert math.isfinite(arrival) and 0 < arrival < 5, arrival
+    # the flip-flop: D checked against the rising clk with the library's setup and
+    # hold times, and a path from its clock through Q
+    fsetup = sec["dff setup (u9/D against the rising clk)"]
+    assert "Endpoint: u9 (rising edge-triggered flip-flop clocked by clk)" in fsetup, fsetup
+    assert "u9/D (fascil_dff_x1)" in fsetup and "slack (MET)" in fsetup, fsetup
+    # the report subtracts the library setup time from the required time (its
+    # Delay column, before the Time column): a positive setup at these slews
+    lib_setup = -float(re.search(r"(-?\d\S*)\s+\S+\s+library setup time", fsetup)[1])
+    assert 0.01 < lib_setup < 1, fsetup
+    fhold = sec["dff hold (u9/D)"]
+    assert "Endpoint: u9 (rising edge-triggered flip-flop clocked by clk)" in fhold, fhold
+    assert "library hold time" in fhold and "slack (MET)" in fhold, fhold
+    fq = sec["from the flip-flop (u9/CLK -> u9/Q -> fq)"]
+    assert "Startpoint: u9 (rising edge-triggered flip-flop clocked by clk)" in fq, fq
+    assert re.search(r"u9/Q \(fascil_dff_x1\)", fq) and "u10/Y (fascil_inv_x1)" in fq, fq
+    arrival = float(re.search(r"(\S+)\s+data arrival time", fq)[1])
     assert math.isfinite(arrival) and 0 < arrival < 5, arrival
 
 
@@ -220,16 +242,60 @@ def test_liberty_latch(corner):
     assert re.search(r'internal_power \(\) \{\s*related_pin : "CLK";', body)
 
 
+DFF = "fascil_dff_x1"
+
+
+@pytest.mark.parametrize("corner", LIB_CORNERS)
+def test_liberty_dff(corner):
+    """The flip-flop is an ff group (next_state D, clocked_on CLK) with one CLK->Q
+    rising_edge arc (5 x 5 tables), setup/hold of D against the rising CLK (3 x 3,
+    rise and fall), a clock pin, pin caps, leakage in the eight D/CLK/Q states, and no
+    D->Q arc."""
+    from fascil.sim.char_rowcells import CSLEWS
+    text = (ROOT / "lib" / f"fascil_rowcells_{corner}.lib").read_text()
+    body = _cell_block(text, DFF)
+    assert re.search(r'ff \(IQ, IQN\) \{\s*next_state : "D";\s*clocked_on : "CLK";', body)
+    assert 'function : "IQ";' in body and "latch (" not in body
+    clk = re.search(r"pin \(CLK\) \{(.*?)\n    \}", body, re.S)[1]
+    assert "clock : true;" in clk
+    caps = [float(v) for v in re.findall(r"\bcapacitance : (\S+);", body)]
+    assert len(caps) == 2 and all(0.0005 < c < 0.03 for c in caps), caps
+    types = re.findall(r"timing_type : (\S+);", body)
+    assert sorted(types) == ["hold_rising", "rising_edge", "setup_rising"]
+    assert re.findall(r'related_pin : "(\S+)";', body) == ["CLK"] * 4
+    cons = {}
+    for kind in ("setup_rising", "hold_rising"):
+        blk = body.split(f"timing_type : {kind};")[1].split("\n      }\n")[0]
+        for key in ("rise_constraint", "fall_constraint"):
+            rows = re.findall(r'"([^"]*)"', blk.split(key)[1].split(");")[0])
+            vals = [[float(v) for v in r.split(",")] for r in rows]
+            assert len(vals) == len(CSLEWS) and all(len(r) == len(CSLEWS) for r in vals)
+            assert all(math.isfinite(v) and -1 < v < 1 for r in vals for v in r)
+            cons[(kind, key)] = vals
+    # setup + hold > 0 at every table point: a D edge cannot both be captured and
+    # leave the held value alone (a window of zero width would be a broken bench)
+    for key in ("rise_constraint", "fall_constraint"):
+        su, ho = cons[("setup_rising", key)], cons[("hold_rising", key)]
+        assert all(su[i][j] + ho[i][j] > 0 for i in range(3) for j in range(3)), key
+    whens = re.findall(r'when : "([^"]*)";\s*value : (\S+);', body)
+    assert len(whens) == 8 and all(0 < float(v) < 10 for _, v in whens), whens
+    assert {w for w, _ in whens} == {f"{d}D&{c}CLK&{q}Q" for d in ("", "!")
+                                     for c in ("", "!") for q in ("", "!")}
+    assert re.search(r'internal_power \(\) \{\s*related_pin : "CLK";', body)
+
+
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus Verilog not on PATH")
-def test_latch_model_bench(tmp_path):
+@pytest.mark.parametrize("cell,bench,least", [(LATCH, "fascil_dlatch_tb.v", 12),
+                                              (DFF, "fascil_dff_tb.v", 14)])
+def test_latch_model_bench(cell, bench, least, tmp_path):
     out = tmp_path / "tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(out),
-                    str(CASES / "fascil_dlatch_tb.v"), str(ROOT / "verilog" / f"{LATCH}.v")],
+                    str(CASES / bench), str(ROOT / "verilog" / f"{cell}.v")],
                    check=True, capture_output=True, text=True)
     r = subprocess.run(["vvp", "-n", str(out)], capture_output=True, text=True, timeout=60)
     m = re.search(r"DONE (\d+) checks (\d+) fails", r.stdout)
     assert m, r.stdout + r.stderr
-    assert int(m.group(1)) >= 12 and int(m.group(2)) == 0, r.stdout
+    assert int(m.group(1)) >= least and int(m.group(2)) == 0, r.stdout
 
 
 def test_every_row_cell_has_a_model_and_the_block_uses_every_logic_cell():

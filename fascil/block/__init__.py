@@ -24,6 +24,10 @@ CML_LEF = ROOT / "lef" / "fascil_cml.lef"
 LIBS = {c: ROOT / "lib" / f"fascil_rowcells_{c}.lib" for c in ("tt", "ss", "ff")}
 #: the corner each check is signed off at (flow.tcl: setup = max delay, hold = min)
 SETUP_CORNER, HOLD_CORNER = "ss", "ff"
+#: the block's clock input (flow.tcl: create_clock on it) and the flip-flop cells it
+#: clocks (each instance's D checks and output path are reported per corner)
+CLOCK = "clk"
+FLOP_CELLS = ("fascil_dff_x1",)
 FLOW_TCL = Path(__file__).with_name("flow.tcl")
 
 #: rows of the core, bottom to top; the current-mode macros fill row CML_ROW alone

@@ -26,8 +26,8 @@ from ..catalog import CELLS
 from ..verify.drc import run_drc
 from ..verify.lvs import run_lvs
 from ..template import HEIGHT
-from . import (CML_LEF, FLOW_TCL, HOLD_CORNER, LIBS, NETLIST, ROOT, ROW_LEF, SETUP_CORNER,
-               TAP_DIST, TECH_LEF, TOP, geometry)
+from . import (CLOCK, CML_LEF, FLOP_CELLS, FLOW_TCL, HOLD_CORNER, LIBS, NETLIST, ROOT,
+               ROW_LEF, SETUP_CORNER, TAP_DIST, TECH_LEF, TOP, geometry)
 from .merge import flatten_instances, merge
 from .netlist import block_cdl, read_verilog
 
@@ -50,8 +50,10 @@ def _say(msg: str):
     print(f"== block: {msg}", flush=True)
 
 
-def run_flow(out: Path, geom, threads: int = 2, timeout: float = 900) -> tuple[int | None, str]:
+def run_flow(out: Path, geom, flops: list[str] = (), threads: int = 2,
+             timeout: float = 900) -> tuple[int | None, str]:
     env = dict(os.environ, TECH_LEF=str(TECH_LEF), ROW_LEF=str(ROW_LEF),
+               CLOCK=CLOCK, FLOPS=" ".join(flops),
                CML_LEF=str(CML_LEF), LIB_TT=str(LIBS["tt"]), LIB_SS=str(LIBS["ss"]),
                LIB_FF=str(LIBS["ff"]),
                NETLIST=str(NETLIST), TOP=TOP, OUT=str(out), TAP_DIST=f"{TAP_DIST:g}", ROW_H=f"{HEIGHT:g}",
@@ -106,10 +108,37 @@ def check_slacks(body: str) -> tuple[float, list[tuple[str, float]]]:
     return min(slacks), ends
 
 
+def flop_check(body: str, kind: str) -> dict[str, float | str]:
+    """One flip-flop section of sta.rpt (a single report_checks path): start, end,
+    the endpoint's kind, data arrival, data required, slack, the clock's arrival at
+    the capturing (setup / hold) or launching (output) flop and the library setup or
+    hold time where there is one (as the Liberty gives it: the report subtracts the
+    setup time from the required time, adds the hold time)."""
+    out: dict[str, float | str] = {}
+    head, rest = body.split(f"Path Type: {kind}", 1)
+    out["start"] = re.search(r"Startpoint: (\S+)", head)[1]
+    out["end"] = re.search(r"Endpoint: (\S+)", head)[1]
+    out["end_kind"] = re.search(r"Endpoint: \S+ \((.*?)\)", head)[1]
+    out["start_kind"] = re.search(r"Startpoint: \S+ \((.*?)\)", head)[1]
+    out["arrival"] = float(re.search(r"(-?\S+)\s+data arrival time", rest)[1])
+    out["required"] = float(re.search(r"(-?\S+)\s+data required time", rest)[1])
+    out["slack"] = float(re.search(r"(-?\S+)\s+slack \((?:MET|VIOLATED)\)", rest)[1])
+    for lib, sign in (("setup", -1.0), ("hold", 1.0)):
+        m = re.search(rf"(-?\d\S*)\s+(-?\S+)\s+library {lib} time", rest)
+        if m:
+            out[f"library {lib}"] = sign * float(m[1])
+    # the clock pin of the flop (capture: after the data arrival; launch: before it)
+    clk = re.findall(r"(-?\d\S*)\s+[\^v] (\S+/CLK) \(", rest)
+    if clk:   # capturing: the last CLK pin of the report; launching: the first
+        out["clock at flop"] = float(clk[-1][0] if "library" in rest else clk[0][0])
+    return out
+
+
 def sta_figures(text: str) -> dict[str, str]:
-    """From sta.rpt: the worst max (setup) and min (hold) path per corner (start, end,
-    arrival, slack), the setup check's worst slack at SETUP_CORNER and the hold
-    check's at HOLD_CORNER with their endpoints."""
+    """From sta.rpt: per corner the worst max (setup) and min (hold) path (start, end,
+    arrival, slack) and the din -> dout chain; each flip-flop's setup and hold check of
+    D and its output path per corner; the setup check's worst slack at SETUP_CORNER and
+    the hold check's at HOLD_CORNER with every endpoint's."""
     sec = dict(re.findall(r"^=== (.*?)\n(.*?)(?=^=== |\Z)", text, re.S | re.M))
     figs = {}
     for corner in LIBS:
@@ -120,6 +149,28 @@ def sta_figures(text: str) -> dict[str, str]:
         start, end, arrival, slack, cells = _path(body, "min")
         figs[f"shortest path {corner}"] = (f"{start} -> {end}: arrival {arrival:.4f} ns, "
                                            f"hold slack {slack:.4f} ns")
+        body = sec.get(f"path din -> dout at corner {corner}")
+        if body is not None:
+            _, _, arrival, slack, cells = _path(body, "max")
+            _, _, short, hold, _ = _path(body, "min")
+            figs[f"din -> dout {corner}"] = (
+                f"arrival {arrival:.4f} ns, slack {slack:.4f} ns, through {' '.join(cells)}; "
+                f"shortest arrival {short:.4f} ns, hold slack {hold:.4f} ns")
+    for name, body in sec.items():
+        m = re.fullmatch(r"flop (\S+) (setup|hold|output) at corner (\S+)", name)
+        if not m:
+            continue
+        inst, what, corner = m.groups()
+        f = flop_check(body, "min" if what == "hold" else "max")
+        if what == "output":
+            figs[f"flop {inst} output {corner}"] = (
+                f"{f['start']} ({f['start_kind']}) -> {f['end']}: arrival {f['arrival']:.4f} ns, "
+                f"slack {f['slack']:.4f} ns")
+        else:
+            figs[f"flop {inst} {what} {corner}"] = (
+                f"{f['start']} -> {f['end']}/D ({f['end_kind']}): arrival {f['arrival']:.4f} ns, "
+                f"clock at the flop {f['clock at flop']:.4f} ns, library {what} time "
+                f"{f[f'library {what}']:.4f} ns, slack {f['slack']:.4f} ns")
     for check, kind, corner in (("setup", "max", SETUP_CORNER), ("hold", "min", HOLD_CORNER)):
         worst, ends = check_slacks(sec[f"{check} check ({kind} delay) at corner {corner}"])
         figs[f"{check} slack {corner}"] = (f"{worst:.4f} ns ("
@@ -156,7 +207,8 @@ def build(out: Path, build_dir: Path) -> Result:
 
     _say(f"openroad flow ({FLOW_TCL.name}) -> {out}")
     t0 = time.monotonic()
-    rc, log = run_flow(out, geom)
+    flops = [inst for cell, inst, _ in mod.instances if cell in FLOP_CELLS]
+    rc, log = run_flow(out, geom, flops)
     res.seconds["flow"] = time.monotonic() - t0
     m = re.search(r"block flow: route DRC violations (\d+)", log)
     if rc != 0 or m is None:

@@ -6,9 +6,11 @@
 #   GEOM  = "die_w die_h core_x0 core_y0 core_w core_h"  (um; from fascil.block)
 #   MACROS = "inst x y orient inst x y orient ..."        (current-mode cells, FIXED)
 #   TAP_DIST  (um between tap cells in a row), ROW_H (row height, um)
+#   CLOCK (the block's clock input port), FLOPS (flip-flop instances it clocks)
 # Sources tracks.tcl (our routing tracks) and pdn.tcl (our power grid).
 # Writes OUT/fascil_block.{odb,def,v}, OUT/route_drc.rpt, OUT/sta.rpt (worst max and min
-# path per corner tt/ss/ff, then the setup check at ss and the hold check at ff).
+# path per corner tt/ss/ff, each flip-flop's D checks and output path per corner, then
+# the setup check at ss and the hold check at ff).
 set out $::env(OUT)
 proc step {msg} { puts "== block flow: $msg" ; flush stdout }
 
@@ -74,10 +76,12 @@ write_def $out/fascil_block.def
 write_verilog -include_pwr_gnd $out/fascil_block.v
 
 step "timing of the routed block (global-route parasitics)"
-# an external clock budget: inputs and outputs timed against a 2 ns virtual clock
-create_clock -name vclk -period 2
-set_input_delay 0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
+# the block's clock on its clock port (2 ns), propagated through the routed clock
+# net to the flip-flops; inputs and outputs timed against it (the 2 ns budget)
+create_clock -name clk -period 2 [get_ports $::env(CLOCK)]
+set_propagated_clock [get_clocks clk]
+set_input_delay 0 -clock clk [all_inputs -no_clocks]
+set_output_delay 0 -clock clk [all_outputs]
 set_input_transition 0.05 [all_inputs]
 set_load 0.005 [all_outputs]
 set_wire_rc -signal -layer Metal2
@@ -95,13 +99,31 @@ foreach corner {tt ss ff} {
   report_checks -corner $corner -path_delay max -fields {slew cap input_pins} -digits 4 >> $out/sta.rpt
   report_checks -corner $corner -path_delay min -digits 4 >> $out/sta.rpt
 }
+# the logic chain din -> dout through the four logic cells, at every corner
+foreach corner {tt ss ff} {
+  rpt_line "=== path din -> dout at corner $corner"
+  report_checks -corner $corner -from [get_ports din] -to [get_ports dout] -path_delay max -fields {slew cap input_pins} -digits 4 >> $out/sta.rpt
+  report_checks -corner $corner -from [get_ports din] -to [get_ports dout] -path_delay min -digits 4 >> $out/sta.rpt
+}
+# each flip-flop: its D against the clock (setup and hold) and its output path from
+# the clock pin, at every corner
+foreach flop $::env(FLOPS) {
+  foreach corner {tt ss ff} {
+    rpt_line "=== flop $flop setup at corner $corner"
+    report_checks -corner $corner -to [get_pins $flop/D] -path_delay max -digits 4 >> $out/sta.rpt
+    rpt_line "=== flop $flop hold at corner $corner"
+    report_checks -corner $corner -to [get_pins $flop/D] -path_delay min -digits 4 >> $out/sta.rpt
+    rpt_line "=== flop $flop output at corner $corner"
+    report_checks -corner $corner -from [get_pins $flop/CLK] -path_delay max -digits 4 >> $out/sta.rpt
+  }
+}
 # the checks: setup at the slow corner (ss), hold at the fast corner (ff); the slack
-# per path group and each endpoint's worst slack
+# per path group and each endpoint's worst slack (every endpoint, worst first)
 rpt_line "=== setup check (max delay) at corner ss"
 report_checks -corner ss -path_delay max -format slack_only -digits 4 >> $out/sta.rpt
-report_checks -corner ss -path_delay max -format end -digits 4 >> $out/sta.rpt
+report_checks -corner ss -path_delay max -format end -group_path_count 1000 -endpoint_path_count 1 -digits 4 >> $out/sta.rpt
 rpt_line "=== hold check (min delay) at corner ff"
 report_checks -corner ff -path_delay min -format slack_only -digits 4 >> $out/sta.rpt
-report_checks -corner ff -path_delay min -format end -digits 4 >> $out/sta.rpt
+report_checks -corner ff -path_delay min -format end -group_path_count 1000 -endpoint_path_count 1 -digits 4 >> $out/sta.rpt
 rpt_line "=== end"
 step "done"

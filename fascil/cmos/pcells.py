@@ -46,6 +46,11 @@ def dlatch(drive: int = 1, name: str | None = None):
     return rowcell(f"fascil_dlatch_x{drive}", name)
 
 
+def dff(drive: int = 1, name: str | None = None):
+    _check("drive", drive, (1,))
+    return rowcell(f"fascil_dff_x{drive}", name)
+
+
 def _cdl(cell: str):
     def schematic(name: str | None = None, **_):
         return (CDL_DIR / f"{cell}.cdl").read_text()
@@ -70,6 +75,9 @@ register(PCellDef("buf", "CMOS row buffer (x1/x4) on the Fascil site", DRIVE, bu
 register(PCellDef("dlatch", "CMOS row D-latch, transparent while CLK is high (Q follows D)",
                   (Param("drive", "int", 1, "Drive strength (1)", choices=(1,)),), dlatch,
                   schematic=_cdl_drive("fascil_dlatch", (1,)), tags=("rowcell",)))
+register(PCellDef("dff", "CMOS row D flip-flop, positive edge (Q takes D as CLK rises)",
+                  (Param("drive", "int", 1, "Drive strength (1)", choices=(1,)),), dff,
+                  schematic=_cdl_drive("fascil_dff", (1,)), tags=("rowcell",)))
 register(PCellDef("tiehi", "CMOS row tie-high cell", (), tiehi,
                   schematic=_cdl("fascil_tiehi"), tags=("rowcell",)))
 register(PCellDef("tielo", "CMOS row tie-low cell", (), tielo,

@@ -455,6 +455,35 @@ def _dlatch() -> RowSpec:
         pin_access={"D": 7})
 
 
+def _dff() -> RowSpec:
+    """Positive-edge D flip-flop: two latches of the dlatch's style (transmission
+    gates as split gates, inverter feedback), master transparent while CLK is low,
+    slave while CLK is high; one clock inverter, D through an input inverter, Q
+    buffered:
+
+        CLK -> CLKN;  D -> Dn
+        master: TG1m (on while CLK low): Dn - X1;  X1 -> X1B (I1);  X1B -> fb1 (I2);
+                TG2m (on while CLK high): fb1 - X1
+        slave:  TG1s (on while CLK high): X1B - X2;  X2 -> X2B (I3);  X2B -> fb2 (I4);
+                TG2s (on while CLK low): fb2 - X2;  X2B -> Q (I5): Q = X2 = X1B = D
+
+    One strip, left to right (NMOS/PMOS net of each column, gate between):
+    Q |X2B| VSS |X2| X2B  (break)  VSS |X2B| fb2 |CLKN/CLK| X2 |CLK/CLKN| X1B |X1| VSS
+      |X1B| fb1 |CLK/CLKN| X1 |CLKN/CLK| Dn |D| VSS |CLK| CLKN
+    The gate levels are the dlatch's five: CLKN, CLK, CLKN (the split gates), then
+    X2B and X1B side by side, then X2, X1 and D side by side.  D's Metal1 pin reaches
+    over the VSS column beside it, as in the latch."""
+    return RowSpec(
+        "fascil_dff_x1", ("D", "CLK", "Q"), "Q", DLATCH_WN, DLATCH_WP,
+        [("Q", "Q"), ("VSS", "VDD"), ("X2B", "X2B"), ("VSS", "VDD"), ("fb2", "fb2"),
+         ("X2", "X2"), ("X1B", "X1B"), ("VSS", "VDD"), ("fb1", "fb1"), ("X1", "X1"),
+         ("Dn", "Dn"), ("VSS", "VDD"), ("CLKN", "CLKN")],
+        ["X2B", "X2", BREAK, "X2B", ("CLKN", "CLK"), ("CLK", "CLKN"), "X1", "X1B",
+         ("CLK", "CLKN"), ("CLKN", "CLK"), "D", "CLK"],
+        stack=(("CLKN",), ("CLK",), ("CLKN",), ("X2B", "X1B"), ("X2", "X1", "D")),
+        pin_access={"D": 11})
+
+
 SPECS: dict[str, RowSpec] = {
     "fascil_inv_x1": _inv(1),
     "fascil_inv_x4": _inv(4),
@@ -472,6 +501,7 @@ SPECS: dict[str, RowSpec] = {
     **{f"fascil_fill{n}": RowSpec(f"fascil_fill{n}", (), None, kind="fill", sites=n)
        for n in (1, 2, 4, 8)},
     "fascil_dlatch_x1": _dlatch(),
+    "fascil_dff_x1": _dff(),
 }
 TAP = "fascil_tap"
 LOGIC = [n for n, s in SPECS.items() if s.kind not in ("tap", "fill")]

@@ -28,6 +28,16 @@ and, on the same extracted netlist:
   Q alone and of D edges while opaque, leakage in six states (one transient, the
   held states reached by closing the latch).
 
+The flip-flop (fascil_dff_x1, positive edge) gets an ``ff`` group and, by the same
+benches extended (a set-up clock pulse first stores a known Q):
+
+* CLK -> Q (rising_edge) slew x load tables, internal energy per output edge;
+* setup_rising / hold_rising of D against the rising CLK over CSLEWS x CSLEWS, by
+  bisection to 1 ps with the latch's criterion, setup also bounded by a CLK -> Q
+  push-out of PUSHOUT (10 %) over the delay with D long settled;
+* D and CLK pin capacitance, internal power of CLK edges that leave Q alone and of D
+  edges while CLK is low, leakage in the eight D / CLK / Q states.
+
 ``--trip`` prints the inverter trip point of the latch's P/N sizing (make latch-trip).
 
 Run by ``make char-rowcells`` (writes lib/fascil_rowcells_{tt,ss,ff}.lib, one file per
@@ -64,9 +74,11 @@ LOADS = {1: (0.0005, 0.002, 0.005, 0.012, 0.03), 4: (0.002, 0.008, 0.02, 0.048, 
 LO, HI = 0.2, 0.8
 FUNCTION = {"fascil_inv_x1": "!A", "fascil_inv_x4": "!A", "fascil_buf_x1": "A",
             "fascil_buf_x4": "A", "fascil_tiehi": "1", "fascil_tielo": "0",
-            "fascil_dlatch_x1": "IQ"}
+            "fascil_dlatch_x1": "IQ", "fascil_dff_x1": "IQ"}
 #: sequential cells: the latch group (state IQ), its enable and data pins
 LATCHES = {"fascil_dlatch_x1": {"enable": "CLK", "data": "D"}}
+#: flip-flops: the ff group (state IQ), its clock and data pins (positive edge)
+FLOPS = {"fascil_dff_x1": {"clock": "CLK", "data": "D"}}
 #: inputs held at a fixed level (fraction of VDD) while another input is switched:
 #: the latch's D -> Q arc is measured transparent (CLK high)
 HELD = {"fascil_dlatch_x1": {"CLK": 1.0}}
@@ -390,30 +402,33 @@ LATCH_STATES = (("!D&CLK", 0, 1), ("D&CLK", 1, 1), ("D&!CLK&Q", 1, 0),
                 ("D&!CLK&!Q", 1, 0))
 
 
-def latch_leakage(net: Netlist, corner: ng.Corner) -> dict[str, tuple[float, float]]:
-    """Leakage (W) and Q (V) per state: one transient walks through LATCH_STATES
+def latch_leakage(net: Netlist, corner: ng.Corner,
+                  states: tuple = LATCH_STATES) -> dict[str, tuple[float, float]]:
+    """Leakage (W) and Q (V) per state: one transient walks through ``states``
     (fast edges, 4 ns each; the held states are reached by closing the latch), the
-    supply current is averaged over the last 0.5 ns of each state (tight abstol)."""
+    supply current is averaged over the last 0.5 ns of each state (tight abstol).
+    A state whose ``when`` is None only sets the cell up (DFF_STATES) and is not
+    reported."""
     v, step, r = corner.vdd, 4.0, 0.01
-    d_steps, clk_steps = [(0, LATCH_STATES[0][1])], [(0, LATCH_STATES[0][2])]
-    for i, (_, dv, cv) in enumerate(LATCH_STATES[1:], 1):
+    d_steps, clk_steps = [(0, states[0][1])], [(0, states[0][2])]
+    for i, (_, dv, cv) in enumerate(states[1:], 1):
         t0 = i * step
         if cv != clk_steps[-1][1]:
             clk_steps.append((t0, cv, r))
         if dv != d_steps[-1][1]:
             d_steps.append((t0 + 0.5, dv, r))   # D after the clock has closed
-    tend = len(LATCH_STATES) * step
+    tend = len(states) * step
     deck = _latch_deck(net, corner, "leakage states", d_steps, clk_steps, 0, tend,
                        extra=".option abstol=1e-15 reltol=1e-5\n")
     deck = deck.replace("CL out 0 0p\n", "")
     d = _run_latch(net, corner, "leak", deck)
     tm = d["t"]
     out = {}
-    for i, (when, _, _) in enumerate(LATCH_STATES):
+    for i, (when, _, _) in enumerate(states):
         m = (tm >= (i + 1) * step - 0.5) & (tm <= (i + 1) * step - 0.01)
         p = float(-np.mean(d["i(VDD)"][m]) * v)
         q = float(np.mean(d["v(out)"][m]))
-        if when in out:
+        if when is None or when in out:
             continue        # a state visited twice (to reach another) counts once
         out[when] = (p, q)
     return out
@@ -453,6 +468,208 @@ def characterise_latch(net: Netlist, corner: ng.Corner, workers: int) -> dict:
         if abs(q - want * corner.vdd) > CRIT * corner.vdd:
             raise RuntimeError(f"{cell} {corner.name}: state {when}: Q = {q:.3f} V")
     return {"clkq": tabs, "constraints": constraints, "leakage": leak,
+            "cclk_rise": float(np.mean([c["cclk_rise"] for c in clkq])),
+            "cclk_fall": float(np.mean([c["cclk_fall"] for c in clkq])),
+            "pin_power": {p: {key: [pw[(p, s)][key] for s in SLEWS]
+                              for key in ("rise_power", "fall_power")}
+                          for p in ("CLK", "D")}}
+
+
+# --- flip-flop benches ----------------------------------------------------------------------
+#: the DFF's set-up clock pulse before a measurement: CLK rises at DFF_INIT[0] and falls
+#: at DFF_INIT[1] (fast edges), so Q holds the initial D; DFF_SETTLE: from then on Q
+#: is settled (checked)
+DFF_INIT = (0.2, 1.2)
+DFF_SETTLE = 1.6
+_FAST = 0.01
+
+
+def dff_clk_q(net: Netlist, corner: ng.Corner, slew: float, load: float) -> dict:
+    """CLK -> Q of the flip-flop (rising edge): a set-up pulse stores D = 0, then D
+    rises while CLK is low and CLK rises (Q rises), CLK falls, D falls, CLK rises (Q
+    falls).  Internal energy per output edge (supply energy from the rising CLK edge to
+    the next falling one, minus C V^2 for a rising Q), CLK pin capacitance from the
+    clock source's charge, as the latch's CLK -> Q bench."""
+    v, rc, rd = corner.vdd, _ramp(slew), _ramp(D_SLEW)
+    period = 2.0 + 25 * slew + 60 * load
+    tb = DFF_INIT[1] + 0.5          # D rises (master transparent)
+    tc = tb + rd + 0.5              # CLK rises: Q rises
+    td = tc + period                # CLK falls
+    te = td + rc + 0.3              # D falls
+    tf = te + rd + 0.5              # CLK rises: Q falls
+    tend = tf + period
+    deck = _latch_deck(net, corner, f"DFF CLK->Q slew={slew}ns load={load}pF",
+                       [(0, 0), (tb, 1, rd), (te, 0, rd)],
+                       [(0, 0), (DFF_INIT[0], 1, _FAST), (DFF_INIT[1], 0, _FAST),
+                        (tc, 1, rc), (td, 0, rc), (tf, 1, rc)], load, tend)
+    d = _run_latch(net, corner, f"clkq_s{slew:g}_l{load:g}", deck)
+    tm, vc, vo = d["t"], d["v(clk)"], d["v(out)"]
+    res = {}
+    for key, t0, t1, rising, since in (("rise", tc, td, True, DFF_SETTLE),
+                                       ("fall", tf, tend, False, td)):
+        before = vo[(tm >= since) & (tm <= t0)]
+        if np.max(np.abs(before - (0.0 if rising else v))) > CRIT * v:
+            raise RuntimeError(f"{net.cell} {corner.name}: Q changed before the clock "
+                               f"edge (CLK->Q bench, slew {slew}, load {load})")
+        tin = _cross(tm, vc, v / 2, t0, True)
+        tout = _cross(tm, vo, v / 2, t0, rising)
+        lo = _cross(tm, vo, LO * v, t0, rising)
+        hi = _cross(tm, vo, HI * v, t0, rising)
+        res[f"cell_{key}"] = tout - tin
+        res[f"{key}_transition"] = abs(hi - lo)
+        e = -v * _integ(tm, d["i(VDD)"], t0, t1) * 1e-9 * 1e12
+        res[f"{key}_power"] = e - (load * v * v if rising else 0.0)
+        res[f"cclk_{key}"] = abs(_integ(tm, d["i(VCLK)"], t0, t1)) * 1e-9 * 1e12 / v
+    return res
+
+
+def dff_input_power(net: Netlist, corner: ng.Corner, pin: str, slew: float) -> dict:
+    """Internal energy (pJ) of input edges that leave Q unchanged (Q = D = 0 stored by
+    the set-up pulse): CLK toggling with D = 0, or D toggling while CLK is low (the
+    master follows D, the slave holds); a full cycle's supply energy split evenly
+    between the rising and the falling edge.  For D also its pin capacitance (the
+    source's charge over each edge / VDD)."""
+    v, r = corner.vdd, _ramp(slew)
+    half = 1.5 + 3 * r
+    t1 = DFF_SETTLE + 0.4
+    t2 = t1 + half
+    tend = t2 + half
+    init = [(0, 0), (DFF_INIT[0], 1, _FAST), (DFF_INIT[1], 0, _FAST)]
+    if pin == "CLK":     # D = 0 = Q throughout
+        d_steps, clk_steps = [(0, 0)], init + [(t1, 1, r), (t2, 0, r)]
+    else:                # CLK low from DFF_INIT[1]: D rises and falls, Q stays 0
+        d_steps, clk_steps = [(0, 0), (t1, 1, r), (t2, 0, r)], init
+    deck = _latch_deck(net, corner, f"DFF {pin} power slew={slew}ns", d_steps, clk_steps,
+                       LOADS[1][0], tend)
+    d = _run_latch(net, corner, f"pw{pin.lower()}_s{slew:g}", deck)
+    tm, vo = d["t"], d["v(out)"]
+    if float(np.max(np.abs(vo[tm > DFF_SETTLE]))) > CRIT * v:
+        raise RuntimeError(f"{net.cell} {corner.name}: Q moved in the {pin} power bench")
+    e = -v * _integ(tm, d["i(VDD)"], t1, tend) * 1e-9 * 1e12
+    res = {"rise_power": e / 2, "fall_power": e / 2}
+    if pin == "D":
+        res["cin_rise"] = abs(_integ(tm, d["i(VD)"], t1, t2)) * 1e-9 * 1e12 / v
+        res["cin_fall"] = abs(_integ(tm, d["i(VD)"], t2, tend)) * 1e-9 * 1e12 / v
+    return res
+
+
+#: the flip-flop's setup also bounds the clock-to-Q push-out: the captured value's
+#: 50 % point may come at most PUSHOUT later (relative) than with D long settled.
+#: With the latch's level criterion alone the setup and hold of a flip-flop meet at one
+#: point (measured: setup + hold = 1 ps, the bisection's step, everywhere at tt), where
+#: CLK -> Q grows without bound (metastability)
+PUSHOUT = 0.10
+
+
+def _dff_constraint_trial(net, corner, kind: str, d_rise: bool, s_clk: float, s_d: float,
+                          offset: float, tag: str) -> tuple[bool, float | None]:
+    """One trial: (pass by the level criterion, CLK -> Q delay of the new value (ns)
+    or None).  A set-up pulse stores the old D (Q = old), CLK low (master
+    transparent), CLK rises (50 % at tc) and stays high; D moves to the new value
+    with its 50 % point at tc - offset (setup) or tc + offset (hold).  setup passes
+    when Q ends within CRIT x VDD of the new value (also 1 ns before the end); hold
+    passes when Q never moves CRIT x VDD or more from the old value."""
+    v, rc, rd = corner.vdd, _ramp(s_clk), _ramp(s_d)
+    tc = 4.0
+    tend = tc + 3.0 + rc
+    t_d = tc - offset if kind == "setup" else tc + offset
+    old, new = (0, 1) if d_rise else (1, 0)
+    deck = _latch_deck(net, corner, f"DFF {kind} D {'rise' if d_rise else 'fall'} "
+                       f"CLK slew={s_clk} D slew={s_d} offset={offset:.4f}ns",
+                       [(0, old), (t_d - rd / 2, new, rd)],
+                       [(0, 0), (DFF_INIT[0], 1, _FAST), (DFF_INIT[1], 0, _FAST),
+                        (tc - rc / 2, 1, rc)], LOADS[1][1], tend, tstep=CSTEP)
+    d = _run_latch(net, corner, tag, deck)
+    tm, vo = d["t"], d["v(out)"]
+    if kind == "setup":
+        want = new * v
+        ok = (abs(vo[-1] - want) < CRIT * v
+              and abs(vo[tm <= tend - 1.0][-1] - want) < CRIT * v)
+        try:
+            delay = _cross(tm, vo, v / 2, tc - rc / 2, bool(new)) - tc
+        except RuntimeError:
+            delay = None
+        return ok, delay
+    return float(np.max(np.abs(vo[tm > DFF_SETTLE] - old * v))) < CRIT * v, None
+
+
+def dff_constraint(net: Netlist, corner: ng.Corner, kind: str, d_rise: bool,
+                   s_clk: float, s_d: float) -> float:
+    """Smallest passing offset (ns) by bisection to CRES: setup = CLK-rise 50 % minus
+    D 50 %; hold = D 50 % minus CLK-rise 50 % (negative: D may change before).  A
+    setup trial passes by the level criterion and when its CLK -> Q delay is at most
+    (1 + PUSHOUT) times the one with D settled 1.5 ns ahead (the range's pass end)."""
+    lo, hi = (-0.5, 1.5) if kind == "setup" else (-1.5, 0.5)
+    tag = f"{kind}_{'r' if d_rise else 'f'}_c{s_clk:g}_d{s_d:g}"
+    trial = lambda off: _dff_constraint_trial(net, corner, kind, d_rise, s_clk, s_d, off, tag)
+    ok_ref, d_ref = trial(hi)
+    if kind == "setup" and (not ok_ref or d_ref is None or d_ref <= 0):
+        raise RuntimeError(f"{net.cell} {corner.name} {tag}: no clean capture with D "
+                           f"{hi} ns ahead (CLK -> Q {d_ref})")
+
+    def run(off):
+        ok, delay = trial(off)
+        if kind == "setup":
+            ok = ok and delay is not None and delay <= (1 + PUSHOUT) * d_ref
+        return ok
+    if not run(hi) or run(lo):
+        raise RuntimeError(f"{net.cell} {corner.name} {tag}: no pass/fail boundary in "
+                           f"[{lo}, {hi}] ns")
+    while hi - lo > CRES:
+        mid = (lo + hi) / 2
+        if run(mid):
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+#: leakage states of the flip-flop: (when, D, CLK) in sequence, Q from history; the
+#: first state (None) only sets up; every D / CLK / Q combination once
+DFF_STATES = ((None, 0, 0), ("!D&CLK&!Q", 0, 1), ("D&CLK&!Q", 1, 1),
+              ("D&!CLK&!Q", 1, 0), ("!D&!CLK&!Q", 0, 0), (None, 1, 0),
+              ("D&CLK&Q", 1, 1), ("!D&CLK&Q", 0, 1), ("!D&!CLK&Q", 0, 0),
+              ("D&!CLK&Q", 1, 0))
+
+
+def characterise_dff(net: Netlist, corner: ng.Corner, workers: int) -> dict:
+    """Everything of the flip-flop: CLK -> Q tables, setup / hold against the rising
+    CLK, pin capacitances, internal power, leakage per state."""
+    cell = net.cell
+    clkq_jobs = [(s, l) for s in SLEWS for l in LOADS[1]]
+    cons_jobs = [(k, r, sc, sd) for k in ("setup", "hold") for r in (True, False)
+                 for sc in CSLEWS for sd in CSLEWS]
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        f_leak = ex.submit(latch_leakage, net, corner, DFF_STATES)
+        f_clkq = [ex.submit(dff_clk_q, net, corner, s, l) for s, l in clkq_jobs]
+        f_pw = {(p, s): ex.submit(dff_input_power, net, corner, p, s)
+                for p in ("CLK", "D") for s in SLEWS}
+        f_cons = [ex.submit(dff_constraint, net, corner, *j) for j in cons_jobs]
+        n = len(f_cons)
+        cons = []
+        for i, f in enumerate(f_cons, 1):
+            cons.append(f.result())
+            print(f"  {cell} {corner.name}: constraint {i}/{n}", flush=True)
+        clkq = [f.result() for f in f_clkq]
+        pw = {k: f.result() for k, f in f_pw.items()}
+        leak = f_leak.result()
+    nl = len(LOADS[1])
+    tabs = {key: [[clkq[i * nl + j][key] for j in range(nl)] for i in range(len(SLEWS))]
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition",
+                        "rise_power", "fall_power")}
+    nc = len(CSLEWS)
+    constraints = {}
+    for idx, (k, r, _, _) in enumerate(cons_jobs[::nc * nc]):
+        vals = cons[idx * nc * nc:(idx + 1) * nc * nc]
+        constraints[(k, r)] = [vals[i * nc:(i + 1) * nc] for i in range(nc)]
+    for when, (_, q) in leak.items():
+        want = 1 if "Q" in when.split("&") else 0
+        if abs(q - want * corner.vdd) > CRIT * corner.vdd:
+            raise RuntimeError(f"{cell} {corner.name}: state {when}: Q = {q:.3f} V")
+    cin_rise = float(np.mean([pw[("D", s)]["cin_rise"] for s in SLEWS]))
+    cin_fall = float(np.mean([pw[("D", s)]["cin_fall"] for s in SLEWS]))
+    return {"clkq": tabs, "constraints": constraints, "leakage": leak,
+            "cin_rise": cin_rise, "cin_fall": cin_fall, "cin": (cin_rise + cin_fall) / 2,
             "cclk_rise": float(np.mean([c["cclk_rise"] for c in clkq])),
             "cclk_fall": float(np.mean([c["cclk_fall"] for c in clkq])),
             "pin_power": {p: {key: [pw[(p, s)][key] for s in SLEWS]
@@ -543,6 +760,53 @@ def _latch_enable_pin(dd: dict, latch: dict) -> list[str]:
             *_table("fall_power", "passive", pw["fall_power"]), "      }", "    }"]
 
 
+def _flop_data_pin(dd: dict, flop: dict) -> list[str]:
+    """Setup and hold of the data pin against the rising clock edge, and its internal
+    power while the clock is low (the master follows D, Q holds)."""
+    out = []
+    for kind in ("setup", "hold"):
+        out += ["      timing () {", f'        related_pin : "{flop["clock"]}";',
+                f"        timing_type : {kind}_rising;"]
+        for d_rise, key in ((True, "rise_constraint"), (False, "fall_constraint")):
+            out += _table(key, "constraint", dd["constraints"][(kind, d_rise)])
+        out.append("      }")
+    pw = dd["pin_power"][flop["data"]]
+    out += ["      internal_power () {", f'        when : "!{flop["clock"]}";',
+            *_table("rise_power", "passive", pw["rise_power"]),
+            *_table("fall_power", "passive", pw["fall_power"]), "      }"]
+    return out
+
+
+def _flop_cell(cell: str, dd: dict, flop: dict) -> list[str]:
+    """The pins of a flip-flop cell: ff group, D (setup / hold), CLK (clock), Q
+    (rising_edge arc from CLK)."""
+    inp, out = flop["data"], SPECS[cell].output
+    dr = drive(cell)
+    L = ['    ff (IQ, IQN) {', f'      next_state : "{inp}";',
+         f'      clocked_on : "{flop["clock"]}";', '    }',
+         f"    pin ({inp}) {{", "      direction : input;",
+         '      related_power_pin : VDD;', '      related_ground_pin : VSS;',
+         f"      capacitance : {dd['cin']:.5f};",
+         f"      rise_capacitance : {dd['cin_rise']:.5f};",
+         f"      fall_capacitance : {dd['cin_fall']:.5f};",
+         *_flop_data_pin(dd, flop), "    }",
+         *_latch_enable_pin(dd, {"enable": flop["clock"]}),
+         f"    pin ({out}) {{", "      direction : output;",
+         '      related_power_pin : VDD;', '      related_ground_pin : VSS;',
+         f'      function : "{FUNCTION[cell]}";',
+         f"      max_capacitance : {LOADS[dr][-1]:g};",
+         f"      max_transition : {SLEWS[-1]:g};",
+         "      timing () {", f'        related_pin : "{flop["clock"]}";',
+         "        timing_sense : non_unate;", "        timing_type : rising_edge;"]
+    for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        L += _table(key, f"delay_x{dr}", dd["clkq"][key])
+    L += ["      }", "      internal_power () {", f'        related_pin : "{flop["clock"]}";']
+    for key in ("rise_power", "fall_power"):
+        L += _table(key, f"power_x{dr}", dd["clkq"][key])
+    L += ["      }", "    }"]
+    return L
+
+
 def liberty(corner: ng.Corner, data: dict, sources: dict[str, str]) -> str:
     name = f"fascil_rowcells_{corner.name}"
     kp = sorted(set(sources.values()))
@@ -582,7 +846,7 @@ def liberty(corner: ng.Corner, data: dict, sources: dict[str, str]) -> str:
               "    variable_2 : total_output_net_capacitance;",
               f'    index_1 ("{", ".join(f"{s:g}" for s in SLEWS)}");',
               f'    index_2 ("{", ".join(f"{c:g}" for c in LOADS[d])}");', "  }"]
-    if any(c in data for c in LATCHES):
+    if any(c in data for c in (*LATCHES, *FLOPS)):
         L += ["  lu_table_template (constraint) {", "    variable_1 : related_pin_transition;",
               "    variable_2 : constrained_pin_transition;",
               f'    index_1 ("{", ".join(f"{s:g}" for s in CSLEWS)}");',
@@ -609,6 +873,9 @@ def liberty(corner: ng.Corner, data: dict, sources: dict[str, str]) -> str:
             L.append("  }")
             continue
         dd = data[cell]
+        if cell in FLOPS:
+            L += _flop_cell(cell, dd, FLOPS[cell]) + ["  }"]
+            continue
         inp, out = _pins(cell)
         dr = drive(cell)
         latch = LATCHES.get(cell)
@@ -660,21 +927,22 @@ def liberty(corner: ng.Corner, data: dict, sources: dict[str, str]) -> str:
 
 
 def characterise(corner: ng.Corner, nets: dict[str, Netlist], workers: int) -> dict:
-    jobs = [(c, s, l) for c in LOGIC if SPECS[c].inputs
+    jobs = [(c, s, l) for c in LOGIC if SPECS[c].inputs and c not in FLOPS
             for s in SLEWS for l in LOADS[drive(c)]]
-    comb = [c for c in LOGIC if c not in LATCHES]
+    comb = [c for c in LOGIC if c not in LATCHES and c not in FLOPS]
     with ThreadPoolExecutor(max_workers=workers) as ex:
         results = list(ex.map(lambda j: measure(nets[j[0]], corner, j[1], j[2]), jobs))
         leaks = dict(zip(comb, ex.map(lambda c: leakage(nets[c], corner), comb)))
     print(f"{corner.name}: combinational arcs done", flush=True)
     seq = {c: characterise_latch(nets[c], corner, workers) for c in LATCHES}
+    seq.update({c: characterise_dff(nets[c], corner, workers) for c in FLOPS})
     data: dict[str, dict] = {}
     for c in LOGIC:
         if c in seq:
             data[c] = {**seq[c]}
         else:
             data[c] = {"leakage": leaks[c]}
-        if not SPECS[c].inputs:
+        if not SPECS[c].inputs or c in FLOPS:
             continue
         rs = [r for (cc, _, _), r in zip(jobs, results) if cc == c]
         n = len(LOADS[drive(c)])

@@ -6,10 +6,11 @@ The netlist is extracted afresh (kpex 2.5D CC through :func:`fascil.verify.pex.e
 MOS instances left as kpex writes them, as ``make char-rowcells`` does) from the
 layout this run built and LVS-checks (the cell flattened between two tap cells,
 <build>/gds/<cell>_intap_flat.gds); the bench is ``fascil.sim.char_rowcells.measure``,
-the one that wrote the tables.  Compared: cell_rise and cell_fall of the input-to-
-output arc at input slew SLEWS[POINT[0]] and load LOADS[drive][POINT[1]], at each
-corner of CORNERS (tt and ff; one extraction, one bench per corner) against that
-corner's file lib/fascil_rowcells_<corner>.lib.
+the one that wrote the tables (for a flip-flop, which has no input-to-output arc,
+``dff_clk_q``: its CLK -> Q arc, the first timing table of its cell).  Compared:
+cell_rise and cell_fall of the input-to-output arc at input slew SLEWS[POINT[0]] and
+load LOADS[drive][POINT[1]], at each corner of CORNERS (tt and ff; one extraction, one
+bench per corner) against that corner's file lib/fascil_rowcells_<corner>.lib.
 
     python -m fascil.verify.arccheck [--build build] [--lib-dir lib] [--corners tt ff] [CELL ...]
 """
@@ -111,9 +112,10 @@ def simulate_gds_corners(cell: str, gds: Path, workdir: Path,
     net = ch.Netlist(cell, netlist, "kpex 2.5D CC (klayout-pex)")
     slew = ch.SLEWS[POINT[0]]
     load = ch.LOADS[ch.drive(cell)][POINT[1]]
+    bench = ch.dff_clk_q if cell in ch.FLOPS else ch.measure
     out = {}
     for corner in corners:
-        got = ch.measure(net, ng.CORNERS[corner], slew, load)
+        got = bench(net, ng.CORNERS[corner], slew, load)
         out[corner] = {k: float(got[k]) for k in KEYS}
     return out, slew, load
 

@@ -28,7 +28,10 @@ PAIRS = [("fascil_inv_x1", "sg13g2_inv_1"), ("fascil_inv_x4", "sg13g2_inv_4"),
          ("fascil_tiehi", "sg13g2_tiehi"), ("fascil_tielo", "sg13g2_tielo"),
          ("fascil_fill1", "sg13g2_fill_1"), ("fascil_fill2", "sg13g2_fill_2"),
          ("fascil_fill4", "sg13g2_fill_4"), ("fascil_fill8", "sg13g2_fill_8"),
-         ("fascil_tap", None), ("fascil_dlatch_x1", "sg13g2_dlhq_1")]
+         ("fascil_tap", None), ("fascil_dlatch_x1", "sg13g2_dlhq_1"),
+         # the kit has no flip-flop without reset: its D flip-flop with active-low
+         # reset and Q only (RESET_B inactive in its figures below)
+         ("fascil_dff_x1", "sg13g2_dfrbpq_1")]
 #: the table point: input slew 0.1 ns; load 5 fF (x1 cells) / 20 fF (x4 cells), the
 #: middle point of our tables (fascil/sim/char_rowcells.py SLEWS, LOADS)
 SLEW_NS = 0.1
@@ -205,6 +208,9 @@ def figures(lib: Library, name: str, drive: int) -> Figures:
         f.leak_nw = float(c.attrs["cell_leakage_power"]) * lib.leak_w * 1e9
     pins = c.sub("pin")
     ins = [p for p in pins if p.attrs.get("direction") == "input"]
+    ff = c.sub("ff")
+    if ff:              # a flip-flop: the data pin's capacitance
+        ins = [p for p in ins if p.args[0] == ff[0].attrs["next_state"]]
     if ins:
         f.cin_ff = float(ins[0].attrs["capacitance"]) * lib.cap_f * 1e15
     for p in pins:
@@ -267,6 +273,39 @@ def latch_figures(lib: Library, name: str, drive: int) -> LatchFigures:
                         pair("setup_falling"), pair("hold_falling"))
 
 
+def flop_figures(lib: Library, name: str, drive: int) -> LatchFigures:
+    """Clock -> Q delay at (SLEW_NS, LOAD_PF), clock pin capacitance, setup and hold of
+    the data pin against the rising clock at clock slew = D slew = SLEW_NS, from a
+    cell with an ff group (clocked_on the clock, next_state the data pin)."""
+    c = lib.cell(name)
+    ff = c.sub("ff")
+    if not ff:
+        raise ValueError(f"{name}: no ff group")
+    clk = ff[0].attrs["clocked_on"]
+    data = ff[0].attrs["next_state"]
+    pins = {p.args[0]: p for p in c.sub("pin")}
+    x = SLEW_NS * 1e-9 / lib.time_s
+    delay, cons = {}, {}
+    for p in pins.values():
+        for tm in p.sub("timing"):
+            kind = tm.attrs.get("timing_type")
+            if tm.attrs.get("related_pin") != clk:
+                continue
+            if kind == "rising_edge":
+                for key in ("cell_rise", "cell_fall"):
+                    i1, i2, vals = lib.table(tm.sub(key)[0])
+                    delay[key] = lookup(i1, i2, vals, x, LOAD_PF[drive] * 1e-12 / lib.cap_f)
+            elif kind in ("setup_rising", "hold_rising") and p.args[0] == data:
+                for key in ("rise_constraint", "fall_constraint"):
+                    i1, i2, vals = lib.table(tm.sub(key)[0])
+                    cons[(kind, key)] = lookup(i1, i2, vals, x, x)
+    ps = lib.time_s * 1e12
+    pair = lambda k: (cons[(k, "rise_constraint")] * ps, cons[(k, "fall_constraint")] * ps)
+    return LatchFigures(name, clk, float(pins[clk].attrs["capacitance"]) * lib.cap_f * 1e15,
+                        delay["cell_rise"] * ps, delay["cell_fall"] * ps,
+                        pair("setup_rising"), pair("hold_rising"))
+
+
 def _n(v: float | None, fmt: str) -> str:
     return "—" if v is None else format(v, fmt)
 
@@ -295,6 +334,18 @@ def report(ours_path: Path = OURS, kit_path: Path = KIT_LIB) -> str:
             continue
         a, b = latch_figures(ours, mine, 1), latch_figures(kit, theirs, 1)
         latch_rows.append(
+            f"| {mine} ({a.enable}) | {theirs} ({b.enable}) | "
+            f"{a.cin_en_ff:.2f} / {b.cin_en_ff:.2f} | "
+            f"{a.clkq_rise_ps:.1f} / {b.clkq_rise_ps:.1f} | "
+            f"{a.clkq_fall_ps:.1f} / {b.clkq_fall_ps:.1f} | "
+            f"{a.setup_ps[0]:.1f}, {a.setup_ps[1]:.1f} / {b.setup_ps[0]:.1f}, {b.setup_ps[1]:.1f} | "
+            f"{a.hold_ps[0]:.1f}, {a.hold_ps[1]:.1f} / {b.hold_ps[0]:.1f}, {b.hold_ps[1]:.1f} |")
+    flop_rows = []
+    for mine, theirs in PAIRS:
+        if not theirs or not ours.cell(mine).sub("ff"):
+            continue
+        a, b = flop_figures(ours, mine, 1), flop_figures(kit, theirs, 1)
+        flop_rows.append(
             f"| {mine} ({a.enable}) | {theirs} ({b.enable}) | "
             f"{a.cin_en_ff:.2f} / {b.cin_en_ff:.2f} | "
             f"{a.clkq_rise_ps:.1f} / {b.clkq_rise_ps:.1f} | "
@@ -341,6 +392,26 @@ def report(ours_path: Path = OURS, kit_path: Path = KIT_LIB) -> str:
             "| setup ps (D rise, fall) | hold ps (D rise, fall) |",
             "|---|---|---|---|---|---|---|",
             *latch_rows,
+        ]
+    if flop_rows:
+        lines += [
+            "",
+            "## Flip-flops (positive edge)",
+            "",
+            "The flip-flop has no combinational arc (delay columns above: —; C_in is the D",
+            "pin's).  Here: the clock pin's capacitance, clock -> Q (rising clock) at slew",
+            f"{SLEW_NS:g} ns and {LOAD_PF[1] * 1e3:g} fF, and setup / hold of D against the "
+            "rising clock at",
+            f"clock slew = D slew = {SLEW_NS:g} ns (each: D rising, D falling); ours by the "
+            "latch's criterion",
+            "with setup also bounded by a 10 % clock -> Q push-out (`PUSHOUT`).  The kit has no",
+            "flip-flop without reset: its `sg13g2_dfrbpq_1` has an active-low RESET_B (its arcs",
+            "from CLK are read; reset arcs left out).",
+            "",
+            "| ours (clock) | kit (clock) | C_clk fF | clk->Q rise ps | clk->Q fall ps "
+            "| setup ps (D rise, fall) | hold ps (D rise, fall) |",
+            "|---|---|---|---|---|---|---|",
+            *flop_rows,
         ]
     return "\n".join(lines) + "\n"
 

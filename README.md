@@ -32,7 +32,7 @@ was replaced.
 |---|---|---|
 | current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff` (1 mA), `cml_div2` (0.5, 1, 2 mA), rppd loads; rsil variants `cml_buf_1000u_rsil`, `cml_dff_1000u_rsil` (`cml_dlatch_1000u_rsil` and `cml_div2_1000u_rsil` are drawn but held back: too slow at ss, `fascil.catalog.HELD_BACK`, `reports/settling.md`; `make held-back` builds them); `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; sizes from `fascil/sizing` (latch clocked tails fitted by simulation: `fascil/sizing/tailfit.py`); `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v`, LEF blocks `lef/fascil_cml.lef`, extracted functional benches at tt/ss (`reports/extracted.md`), divider sweep `reports/divider.md`, DEMUX eye `reports/demux_eye.md` |
 | clock control (issue 9): `cml_div2_iq` (divider with its 0/90 degree outputs), `cml_phase` (phase shifter), `cml_xor` (EXOR bit rotator), `cml_sel` (2:1 selector), `cml_replica_bias` (drives VB so the buffers' swing holds across corners) | `fascil/cells/clkctl.py`, `fascil/cells/replica_bias.py`; `reports/clock_control.md`, `reports/replica_bias.md` | as the current-mode cells above, plus `tests/test_clkctl.py` |
-| row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_dlatch_x1` (D-latch), `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss,ff}.lib` (typical, slow 1.08 V 125 °C, fast 1.32 V −40 °C) read by OpenSTA, arc re-simulation at tt and ff, OpenROAD block (`make block`, setup checked at ss, hold at ff), `reports/row_cells.md` against the kit's cells |
+| row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_dlatch_x1` (D-latch), `fascil_dff_x1` (positive-edge D flip-flop), `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss,ff}.lib` (typical, slow 1.08 V 125 °C, fast 1.32 V −40 °C) read by OpenSTA, arc re-simulation at tt and ff, OpenROAD block (`make block`, clocked flip-flop, setup checked at ss, hold at ff), `reports/row_cells.md` against the kit's cells |
 | CML/CMOS converters (mixed cells): `cmos2cml_500u`, `cml2cmos_da` (differential amplifier + inverters), `cml2cmos_sb` (self-biased) | `fascil/cells/conv.py`; `docs/converters.md`; template: `docs/template.md` "Mixed cells" | kit DRC alone and in the array's single rows, kit LVS against `cdl/`, Verilog models, LEF blocks in `lef/fascil_cml.lef`, extracted functional benches (tt/ss), `reports/converters.md` |
 | primitives: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` | `fascil/primitives/`; `docs/pcells.md` | 60+ parameter sets, kit DRC and LVS each |
 
@@ -51,7 +51,7 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make cells-report` | rewrites `reports/cells.md` (size, devices, current, power of the current-mode cells) |
 | `make lef-rowcells` / `make char-rowcells` | regenerate the row cells' LEF / Liberty at tt, ss and ff (kpex + ngspice, minutes per corner; `ROWCELL_CORNERS=ff` rewrites one corner's file alone) |
 | `make lef` / `make lef-cml` / `make lib` / `make rowcells` | all LEF / the current-mode LEF blocks `lef/fascil_cml.lef` / the row cells' Liberty (as `make char-rowcells`) / builds the cells |
-| `make block` / `make test-block` | OpenROAD block `tests/cases/block.v` on our SITE (own floorplan, tracks and PDN Tcl in `fascil/block/`): place, taps, fill, route, timing at tt/ss/ff (setup checked at ss, hold at ff), merged GDS, kit DRC and LVS |
+| `make block` / `make test-block` | OpenROAD block `tests/cases/block.v` on our SITE (own floorplan, tracks and PDN Tcl in `fascil/block/`): place, taps, fill, route, timing at tt/ss/ff against the block clock `clk` (setup checked at ss, hold at ff; the flip-flop's D checks and output path at each corner), merged GDS, kit DRC and LVS |
 | `make row-cells-report` | `reports/row_cells.md`: our row cells against the kit's (area, input capacitance, delay, leakage at typ) |
 | `make latch-trip` | the row latch's trip point (P/N ratio check) |
 | `make pex` / `make functional` / `make pex-report` / `make test-pex` | kpex extraction of every cell into `build/pex/` / extracted functional benches (tt, ss) / `reports/extracted.md` (extracted vs schematic) / the extraction tests alone (`docs/extraction.md`) |

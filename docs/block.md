@@ -30,6 +30,8 @@ current-mode buffers as macros:
     din -> buf_x1 -> inv_x1 -> inv_x4 -> buf_x4 -> dout
     (buf_x1, inv_x1 outputs) -> cml_buf_500u -> cml_buf_1000u -> inv_x1 x2 -> outp/outn
     tiehi -> hi, tielo -> lo, vb -> VB of both macros
+    n1 -> dlatch_x1 (enable en) -> lq
+    n3 -> dff_x1 u10 (clock clk: Q takes D as clk rises) -> fq
 
 `python -m fascil.block` (`make block`, output in `build/block/`) drives OpenROAD with
 our own Tcl, no ORFS platform:
@@ -43,36 +45,60 @@ our own Tcl, no ORFS platform:
 | power | Metal1 rails 0.60 µm on the rows, a VDD/VSS ring Metal3/Metal4 in the margin, rails joined to the ring's Metal4 sides, which are the supply pins.  pdngen cuts followpins over block instances, so the two rails the macro row shares with its neighbours are drawn again end to end (they are the macros' own rail halves) | `pdn.tcl` |
 | place | `place_pins` (Metal2/Metal3), `global_placement`, `detailed_placement`, `filler_placement` fill8/4/2/1, `check_placement` | `flow.tcl` |
 | route | signals Metal2–Metal4, `global_route`, `detailed_route`; the driver fails unless it reports 0 violations | `flow.tcl` |
-| timing | OpenSTA in OpenROAD, `define_corners tt ss ff` with our three Liberty files (`read_liberty -corner`), global-route parasitics, inputs/outputs against a 2 ns virtual clock. `sta.rpt`: the worst max and min path per corner, then the **setup check at ss** and the **hold check at ff** (slack per path group and per endpoint); `summary.txt` has each corner's paths and both checks' worst slack, and the block fails on a negative setup slack at ss or hold slack at ff. The macros have no Liberty (paths end/start at them unconstrained) and the latch's enable `en` is an unclocked input, so the timed endpoint is `dout` | `flow.tcl`, `__main__.py` |
+| timing | OpenSTA in OpenROAD, `define_corners tt ss ff` with our three Liberty files (`read_liberty -corner`), global-route parasitics; `create_clock` (2 ns) on the block's clock input `clk`, propagated through its routed net to the flip-flop u10; every other input and every output timed against it (`all_inputs -no_clocks`). `sta.rpt`: the worst max and min path per corner, the chain din -> dout per corner, the flip-flop's D checks (setup: max, hold: min, against the rising clk with that corner's library setup / hold time) and its output path u10/CLK -> fq per corner, then the **setup check at ss** and the **hold check at ff** (slack per path group and of every endpoint); `summary.txt` has all of them, and the block fails on a negative setup slack at ss or hold slack at ff. The macros have no Liberty (paths end/start at them unconstrained) and the latch's enable `en` is an unclocked input, so the timed endpoints are `dout`, `u10/D` and `fq` | `flow.tcl`, `__main__.py` |
 | GDS | KLayout reads the routed DEF with the kit's layer map (`sg13g2.map`), every cell taken from **our** GDS (`build/gds`) by its FOREIGN name; the merge checks each placed cell is shape for shape its GDS (LEF geometry or a missing GDS stops it) | `merge.py` |
 | CDL | the hand-written cell CDLs (`cdl/`) and `tests/cases/block.v` joined (taps and fill have no devices) | `netlist.py` |
 | DRC | kit `run_drc.py --no_density` through `fascil/verify` (a crash, exception or missing report is a failure) | |
 | LVS | kit `run_lvs.py --run_mode=deep` against that CDL, on a copy whose row-cell instances are flattened (a tapless cell's wells reach VDD/VSS only through the block's taps, so as a subcircuit it would carry two bulk pins its CDL lacks; their pin texts are dropped so they do not become top ports); the current-mode macros stay subcircuits | `merge.py` |
 
-`make block` output (`build/block/summary.txt`), on this machine:
+`make block` output (`build/block/summary.txt`), on this machine (2026-12-16, with the
+flip-flop u10 clocked by `clk`):
 
     die: 68.64 x 37.8 um
     core: 59.04 x 22.68 um at (4.8, 7.56)
     route DRC violations: 0
-    instances: cml_buf_1000u 1, cml_buf_500u 1, fascil_buf_x1 1, fascil_buf_x4 1, fascil_dlatch_x1 1, fascil_fill1 5, fascil_fill2 4, fascil_fill4 4, fascil_fill8 19, fascil_inv_x1 3, fascil_inv_x4 1, fascil_tap 6, fascil_tiehi 1, fascil_tielo 1
-    worst path tt: din -> dout: arrival 0.2903 ns, slack 1.7097 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4
-    shortest path tt: din -> dout: arrival 0.2749 ns, hold slack 0.2749 ns
-    worst path ss: din -> dout: arrival 0.4454 ns, slack 1.5546 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4
-    shortest path ss: din -> dout: arrival 0.4269 ns, hold slack 0.4269 ns
-    worst path ff: din -> dout: arrival 0.1955 ns, slack 1.8045 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4
-    shortest path ff: din -> dout: arrival 0.1884 ns, hold slack 0.1884 ns
-    setup slack ss: 1.5546 ns (dout 1.5546)
-    hold slack ff: 0.1884 ns (dout 0.1884)
+    instances: cml_buf_1000u 1, cml_buf_500u 1, fascil_buf_x1 1, fascil_buf_x4 1, fascil_dff_x1 1, fascil_dlatch_x1 1, fascil_fill1 8, fascil_fill2 7, fascil_fill4 6, fascil_fill8 15, fascil_inv_x1 3, fascil_inv_x4 1, fascil_tap 6, fascil_tiehi 1, fascil_tielo 1
+    worst path tt: din -> u10: arrival 0.2336 ns, slack 1.6310 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_dff_x1
+    shortest path tt: u10 -> fq: arrival 0.1607 ns, hold slack 0.1607 ns
+    din -> dout tt: arrival 0.3032 ns, slack 1.6968 ns, through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4; shortest arrival 0.2850 ns, hold slack 0.2850 ns
+    worst path ss: din -> u10: arrival 0.3550 ns, slack 1.4339 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_dff_x1
+    shortest path ss: u10 -> fq: arrival 0.2449 ns, hold slack 0.2449 ns
+    din -> dout ss: arrival 0.4634 ns, slack 1.5366 ns, through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4; shortest arrival 0.4420 ns, hold slack 0.4420 ns
+    worst path ff: din -> u10: arrival 0.1581 ns, slack 1.7528 ns (2 ns budget), through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_dff_x1
+    shortest path ff: u10 -> fq: arrival 0.1122 ns, hold slack 0.1122 ns
+    din -> dout ff: arrival 0.2036 ns, slack 1.7964 ns, through fascil_buf_x1 fascil_inv_x1 fascil_inv_x4 fascil_buf_x4; shortest arrival 0.1952 ns, hold slack 0.1952 ns
+    flop u10 setup tt: din -> u10/D (rising edge-triggered flip-flop clocked by clk): arrival 0.2336 ns, clock at the flop 2.0002 ns, library setup time 0.1355 ns, slack 1.6310 ns
+    flop u10 hold tt: din -> u10/D (rising edge-triggered flip-flop clocked by clk): arrival 0.2237 ns, clock at the flop 0.0002 ns, library hold time -0.0795 ns, slack 0.3030 ns
+    flop u10 output tt: u10 (rising edge-triggered flip-flop clocked by clk) -> fq: arrival 0.2094 ns, slack 1.7906 ns
+    flop u10 setup ss: din -> u10/D (rising edge-triggered flip-flop clocked by clk): arrival 0.3550 ns, clock at the flop 2.0002 ns, library setup time 0.2113 ns, slack 1.4339 ns
+    flop u10 hold ss: din -> u10/D (rising edge-triggered flip-flop clocked by clk): arrival 0.3451 ns, clock at the flop 0.0002 ns, library hold time -0.1347 ns, slack 0.4797 ns
+    flop u10 output ss: u10 (rising edge-triggered flip-flop clocked by clk) -> fq: arrival 0.3214 ns, slack 1.6786 ns
+    flop u10 setup ff: din -> u10/D (rising edge-triggered flip-flop clocked by clk): arrival 0.1581 ns, clock at the flop 2.0002 ns, library setup time 0.0893 ns, slack 1.7528 ns
+    flop u10 hold ff: din -> u10/D (rising edge-triggered flip-flop clocked by clk): arrival 0.1538 ns, clock at the flop 0.0002 ns, library hold time -0.0490 ns, slack 0.2026 ns
+    flop u10 output ff: u10 (rising edge-triggered flip-flop clocked by clk) -> fq: arrival 0.1427 ns, slack 1.8573 ns
+    setup slack ss: 1.4339 ns (u10/D 1.4339, dout 1.5366, fq 1.6786)
+    hold slack ff: 0.1122 ns (fq 0.1122, dout 0.1952, u10/D 0.2026)
     DRC: clean
     LVS: match
 
 The flow takes 3–7 s, DRC about 45 s and LVS about 12 s (run side by side); the whole
 of `tests/test_block.py` takes about 56 s on two cores (`taskset -c 0,1`).  (The run
-above, on 2026-12-16 with the ff corner added: flow 2.4 s, DRC 18.2 s, LVS 4.8 s.)
+above, on 2026-12-16 with the ff corner added: flow 2.4 s, DRC 18.2 s, LVS 4.8 s; with
+the flip-flop: flow 4.1 s, DRC 21.7 s, LVS 4.9 s.)  With the real clock, the worst
+setup path at every corner is din -> u10/D (at ss: arrival 0.355 ns + library setup
+0.211 ns, slack 1.434 ns), the shortest hold path u10 -> fq (at ff: 0.112 ns); the
+chain din -> dout keeps its figures (slack 1.537 ns at ss, hold 0.195 ns at ff).
 
-`tests/test_block.py` runs it once: arrival ff < tt < ss for the worst max and the
-shortest min path, the setup slack at ss and hold slack at ff met and equal to those
-corners' paths; it also checks that the checks can fail (a report whose hold slack
+`tests/test_block.py` runs it once: the chain din -> dout through the four logic
+cells at each corner, its max and min arrival ff < tt < ss, its slack 2 ns − arrival,
+and no corner's worst (shortest) path better than it; the flip-flop u10 at each
+corner: its D checks end at a rising-edge flip-flop clocked by clk, slack = clock at
+the flop − library setup time − arrival (hold: arrival − clock − hold time), a positive
+library setup time and setup + hold > 0, its output path starts at u10, and its setup
+time and clock-to-fq arrival ff < tt < ss; the setup slack at ss and hold slack at ff
+met, equal to the worst / shortest path of those corners and the smallest of the
+endpoints' slacks, each endpoint (dout, u10/D, fq) with the slack of its own path
+above; it also checks that the checks can fail (a report whose hold slack
 at ff is edited to −0.01 ns fails the block), LVS
 against the CDL with outp/outn swapped must mismatch; the merge must refuse LEF
 geometry (our LEFs left out) and a cell without GDS; the CDL writer refuses an

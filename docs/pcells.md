@@ -314,6 +314,18 @@ pair strip.
 | `dummies` | bool | False | Dummy fingers at the pair's ends |
 | `ring` | bool | True | Draw the ptap guard ring |
 
+## dff
+
+CMOS row D flip-flop, positive edge (Q takes D as CLK rises)
+
+![dff](img/pcell_dff.png)
+
+Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `drive` | int | 1 | Drive strength (1) |
+
 ## dlatch
 
 CMOS row D-latch, transparent while CLK is high (Q follows D)

@@ -17,9 +17,10 @@ no generator library); every number comes from `fascil.tech` / `fascil.template`
 | `fascil_tap` | 3 | ptap (pSD) joined to VSS along the bottom, ntap strip joined to VDD in the NWell band | VDD, VSS |
 | `fascil_fill{1,2,4,8}` | 1, 2, 4, 8 | rails and NWell only | VDD, VSS |
 | `fascil_dlatch_x1` | 11 | D-latch, transparent while CLK is high: 14 devices, N 0.74/0.13, P 1.00/0.13 (see below) | D, CLK (Metal1), Q (Metal2 track) |
+| `fascil_dff_x1` | 15 | D flip-flop, positive edge: two latches of the D-latch's style, 22 devices, N 0.74/0.13, P 1.00/0.13 (see below) | D, CLK (Metal1), Q (Metal2 track) |
 
 PCells (registered by `fascil/cmos/pcells.py`): `inv(drive=1|4)`, `buf(drive=1|4)`,
-`tiehi`, `tielo`, `tap`, `fill(sites=1|2|4|8)`, `dlatch(drive=1)`.  Verilog models in `verilog/`.
+`tiehi`, `tielo`, `tap`, `fill(sites=1|2|4|8)`, `dlatch(drive=1)`, `dff(drive=1)`.  Verilog models in `verilog/`.
 
 ## Layout scheme
 
@@ -131,6 +132,97 @@ the routed block (`tests/cases/block.v`, `make block`) holds one latch (D = n1,
 CLK = input `en`; `en` has no clock in the block's constraints, so the block's setup
 and hold checks do not cover the latch — `rowcells_sta` does).
 
+## The flip-flop `fascil_dff_x1`
+
+Circuit (`cdl/fascil_dff_x1.cdl`, written by hand): a positive-edge master-slave D
+flip-flop of **two latches of the D-latch's style** (transmission gates with inverter
+feedback, every device N 0.74/0.13, P 1.00/0.13, so the inverters trip at mid-supply as
+the latch's do), one clock inverter, D through an input inverter, Q buffered:
+
+    CLK -> CLKN (clock inverter)                      D -> Dn (input inverter)
+    master, transparent while CLK is low:
+      TG1m: Dn - X1 (NMOS gate CLKN, PMOS gate CLK);  X1 -> X1B (I1);  X1B -> fb1 (I2)
+      TG2m: fb1 - X1 (NMOS CLK, PMOS CLKN): closes the master's loop while CLK is high
+    slave, transparent while CLK is high:
+      TG1s: X1B - X2 (NMOS CLK, PMOS CLKN);  X2 -> X2B (I3);  X2B -> fb2 (I4)
+      TG2s: fb2 - X2 (NMOS CLKN, PMOS CLK): closes the slave's loop while CLK is low
+    X2B -> Q (I5, output inverter): Q = X2 = X1B = D of the last rising CLK edge
+
+22 devices.  Decisions: **transmission-gate latches, not clocked inverters**: the
+generator already draws transmission gates as split gates, the latch's sizing and trip
+point carry over unchanged, and the five gate levels of the latch suffice.  **The
+slave is driven by X1B**, the output of the master's forward inverter I1 (a driven
+node, not the storage node X1, which a transmission gate alone holds), and its value
+is already D, so **Q is taken from X2B through I5**: the output never loads either
+storage loop, and Q = D without another inversion.  **One clock inverter inside**:
+CLK drives five gates (the clock inverter, TG1m's and TG2s's PMOS, TG2m's and TG1s's
+NMOS).  Right after the rising CLK edge, until CLKN has fallen (one inverter delay),
+TG1m's NMOS still conducts while TG1s already does; a new D would have to pass the
+input inverter, TG1m, I1 and TG1s in that time to race through.  That race is what the
+hold time measures (negative at every corner, see below: D may change before the edge).
+No reset, no QN (nothing in the project asks for them; the kit's closest cell,
+`sg13g2_dfrbpq_1`, is Q-only too, with an active-low reset).
+
+**Layout** (15 sites, 7.20 × 7.56 µm, the same generator and rules as the latch; no
+kit cell): one strip with one diffusion break,
+
+    Q |X2B| VSS |X2| X2B  (break)  VSS |X2B| fb2 |CLKN/CLK| X2 |CLK/CLKN| X1B |X1| VSS
+      |X1B| fb1 |CLK/CLKN| X1 |CLKN/CLK| Dn |D| VSS |CLK| CLKN
+
+the slave on the left (I5 and I3 share a VSS column, I4 starts after the break), the
+master and the clock inverter on the right.  The gate levels are the latch's five,
+bottom to top: CLKN, CLK, CLKN (the four split gates: the NMOS finger of a
+(CLKN, CLK) gate ends at the lower CLKN level, that of a (CLK, CLKN) gate at the CLK
+level, whose one Metal1 line joins all five CLK gates), then X2B and X1B side by side,
+then X2, X1 and D side by side.  Q is the Metal2 on the track x = 0.48; D's Metal1 pin
+reaches over the VSS column beside it (no Metal2 there), as the latch's does.
+
+**Liberty** (`make char-rowcells`, same kpex netlist flow and benches as the latch,
+`fascil/sim/char_rowcells.py`, `FLOPS`): `ff (IQ, IQN) { next_state : "D";
+clocked_on : "CLK"; }`, Q `function : "IQ"`; one arc CLK -> Q (rising_edge,
+non unate, 5 × 5 slew × load: a set-up clock pulse stores D = 0, D rises while CLK is
+low, CLK rises, Q rises; then CLK falls, D falls, CLK rises, Q falls; Q is checked not
+to move before each edge); setup_rising / hold_rising on D against CLK, rise and fall
+constraints over CLK slew × D slew (0.01, 0.1, 0.6 ns), each by bisection to 1 ps.
+**Criterion**: the latch's (10 % of VDD), with a **push-out bound on setup**.  A set-up
+pulse stores the old D, CLK rises at 4 ns and stays high; setup = the latest D edge
+(50 %) before CLK's rising 50 % point whose new value Q reaches within 10 % of the rail,
+still holds 1 ns before the end of the 3 ns window, **and** crosses 50 % no more than
+10 % later (`PUSHOUT`) than with D settled 1.5 ns ahead; hold = the earliest D edge
+after the edge (negative: before it) that never moves Q off the old value by 10 % of
+VDD.  Why the bound: with the latch's level criterion alone, a flip-flop's setup and
+hold meet at one point — measured at tt in a first run, setup + hold = 1 ps (the
+bisection's step) at all nine table points, e.g. 92.8 / −91.8 ps (D rising, slews
+0.1 ns), where the CLK -> Q delay grows without bound (the master resolving a
+half-captured value).  With the bound the same point gives 108.4 / −91.8 ps: a capture
+window of 16.6 ps and a CLK -> Q at most 10 % slower than the table's.  Pin caps from the sources' charge (D:
+toggling while CLK is low, the master following it; CLK: its edges in the CLK -> Q
+bench); internal power of Q per CLK -> Q edge, of CLK edges that leave Q alone and of
+D edges while CLK is low (`when : "!CLK"`), a full cycle split evenly; leakage in the
+eight D / CLK / Q states from one transient.  No D -> Q arc (the cell has none).
+
+From the committed Liberty files (figures at slew 0.1 ns and 5 fF, constraints at
+CLK slew = D slew = 0.1 ns, read with `fascil.views.libcompare`; the tt row is also in
+`reports/row_cells.md` next to the kit's `sg13g2_dfrbpq_1`):
+
+| corner | CLK->Q rise / fall | setup D rise / fall | hold D rise / fall | C_D / C_CLK | leakage |
+|---|---|---|---|---|---|
+| tt (1.20 V, 27 °C) | 220.8 / 171.4 ps | 108.4 / 167.0 ps | −91.8 / −149.4 ps | 4.26 / 11.03 fF | 0.468 nW |
+| ss (1.08 V, 125 °C) | 327.7 / 251.3 ps | 168.0 / 232.4 ps | −140.6 / −203.1 ps | 4.08 / 10.66 fF | 2.610 nW |
+| ff (1.32 V, −40 °C) | 155.4 / 122.5 ps | 73.2 / 124.0 ps | −63.5 / −109.4 ps | 4.46 / 11.44 fF | 0.790 nW |
+
+CLK -> Q rises slower than it falls: a rising X2 passes TG1s's NMOS first and its
+PMOS only once CLKN has fallen.  CLK drives five gates, hence its 11 fF against the
+kit's 2.8 fF.  The capture window (setup + hold) is
+16.6 / 17.6 ps at tt (D rising / falling, slews 0.1 ns).  `make arc-check`
+re-simulates the CLK -> Q arc on a fresh extraction: 220.8 / 171.4 ps at tt and
+155.4 / 122.5 ps at ff, equal to the files' values to 0.1 ps.
+
+OpenSTA (`tests/cases/rowcells_sta.*`) times din -> u9/D against the rising clk with
+the library setup and hold times and the path u9/CLK -> u9/Q -> fq, at each corner;
+the routed block (`tests/cases/block.v`, `make block`) clocks one flip-flop from its
+`clk` input (`docs/block.md`).
+
 ## Checks (`tests/test_rowcells.py`, `tests/test_rowcells_views.py`)
 
 * kit DRC (`run_drc.py --no_density`, no rule skipped): the tap cell and fill2/4/8 alone;
@@ -151,14 +243,15 @@ and hold checks do not cover the latch — `rowcells_sta` does).
   links `tests/cases/rowcells_sta.v` (every cell: the test checks each instance linked
   to its Liberty cell) and reports the path buf_x1 → inv_x1 → inv_x4 → buf_x4 with a
   finite arrival (tie, tap and fill cells have no timing arc).  Across the files
-  (`test_liberty_corners_order`): the same 24 delay/transition tables, and at every
+  (`test_liberty_corners_order`): the same 28 delay/transition tables, and at every
   table point ff < tt < ss; inv_x1's delay at slew 0.1 ns / 5 fF at ff lies between
   50 % and 95 % of tt's.  The routed block is timed at the three corners, setup
   checked at ss and hold at ff (`docs/block.md`).
 * Liberty arc re-simulated (`make arc-check`, `fascil/verify/arccheck.py`, in `make test`
   through `tests/test_gate_views.py`): each cell with an arc is extracted again from
   this build's layout and its cell_rise / cell_fall at slew 0.1 ns and the middle load
-  simulated at tt and at ff, each within 10 % of its own file; the ff arc must be
+  simulated at tt and at ff, each within 10 % of its own file (the flip-flop's arc is
+  CLK -> Q, by its own bench `dff_clk_q`); the ff arc must be
   faster than the tt arc (simulated and in the tables); a copy of the tt and of the
   ff file with inv_x1's delay halved must fail.
 * the latch: its CDL's device widths are the generator's and an inverter of them trips
@@ -169,9 +262,20 @@ and hold checks do not cover the latch — `rowcells_sta` does).
   (time borrowing against the falling clk, library setup and hold) and u7/Q → lq;
   the Verilog model passes `tests/cases/fascil_dlatch_tb.v` (Icarus); the block
   netlist uses every logic row cell.
+* the flip-flop: its CDL has 22 devices of the latch's widths and the generator's
+  strip draws exactly them (gate and source/drain nets per device, four split gates,
+  one break, 15 sites); the CDL simulated in ngspice takes D at each rising CLK edge
+  only (D toggling while CLK is high or low never reaches Q); drive 2 is refused; the
+  Liberty ff group, its single CLK -> Q arc and 3 × 3 setup_rising / hold_rising
+  constraints (setup + hold > 0 everywhere), eight leakage states; OpenSTA times
+  din → u9/D against the rising clk (library setup and hold) and u9/CLK → u9/Q → fq;
+  the Verilog model passes `tests/cases/fascil_dff_tb.v` (Icarus); DRC between taps,
+  in the abutment row and LVS as every other cell (the parametrisations run over all
+  cells).
 * `make row-cells-report` → `reports/row_cells.md`: area, input capacitance, delay at
   slew 0.1 ns / load 5 fF (x1) or 20 fF (x4) and leakage of our cells against the kit's
-  (sg13g2_inv_1/4, buf_1/4, tiehi/lo, fill_1…8, dlhq_1 with its own latch table) from
+  (sg13g2_inv_1/4, buf_1/4, tiehi/lo, fill_1…8, dlhq_1 with its own latch table,
+  dfrbpq_1 with its own flip-flop table) from
   the two typ Liberty files
   (`fascil/views/libcompare.py`); tested to regenerate identically.
 
@@ -190,6 +294,9 @@ and hold checks do not cover the latch — `rowcells_sta` does).
   `LIB_CORNERS`; `make char-rowcells ROWCELL_CORNERS=ff` rewrites one file alone).
   The three corners take 23 minutes with `JOBS=2` (about 8 per corner, most of it the
   latch's setup/hold bisections); that run rewrote the tt and ss files byte for byte.
+  With the flip-flop, `JOBS=3`: tt 15.5 min, ss and ff 27.6 min together; every other
+  cell's part of all three files came out byte for byte as before (the files differ
+  only by the flip-flop's cell and its netlist line in the header).
   The ss file is the one setup is checked against, the ff file hold: kpex 2.5D (mode CC) netlists of each cell between taps
   (the Liberty header names the netlist used per cell; a failed extraction stops the
   run with an error, never falls back to the schematic — tested with a failing kpex),

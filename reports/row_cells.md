@@ -23,6 +23,7 @@ Liberty files; do not edit by hand.  Each cell: **ours / kit's**.
 | fascil_fill8 | sg13g2_fill_8 | 29.030 / 14.515 (2.00) | — / — | — | — / — | — / — | — / 0.000 |
 | fascil_tap | (none: no tap cell in the kit's library) | 10.886 / — (—) | — / — | — | — / — | — / — | — / — |
 | fascil_dlatch_x1 | sg13g2_dlhq_1 | 39.917 / 30.845 (1.29) | 4.25 / 2.28 | 5 fF | 149.6 / 223.0 | 176.6 / 200.5 | 0.318 / 0.369 |
+| fascil_dff_x1 | sg13g2_dfrbpq_1 | 54.432 / 48.989 (1.11) | 4.26 / 1.42 | — | — / — | — / — | 0.468 / 0.511 |
 
 Our cells are 7.56 µm tall (the current-mode template, twice the kit's 3.78 µm
 row), so a cell of the same function takes more area; the fill cells show the
@@ -40,3 +41,17 @@ held value never 10 % off), the kit's from its own characterisation.
 | ours (enable) | kit (enable) | C_en fF | en->Q rise ps | en->Q fall ps | setup ps (D rise, fall) | hold ps (D rise, fall) |
 |---|---|---|---|---|---|---|
 | fascil_dlatch_x1 (CLK) | sg13g2_dlhq_1 (GATE) | 7.60 / 2.28 | 135.5 / 197.1 | 176.5 / 206.0 | 151.4, 123.1 / 118.3, 44.7 | -117.2, -96.7 / -108.6, -35.6 |
+
+## Flip-flops (positive edge)
+
+The flip-flop has no combinational arc (delay columns above: —; C_in is the D
+pin's).  Here: the clock pin's capacitance, clock -> Q (rising clock) at slew
+0.1 ns and 5 fF, and setup / hold of D against the rising clock at
+clock slew = D slew = 0.1 ns (each: D rising, D falling); ours by the latch's criterion
+with setup also bounded by a 10 % clock -> Q push-out (`PUSHOUT`).  The kit has no
+flip-flop without reset: its `sg13g2_dfrbpq_1` has an active-low RESET_B (its arcs
+from CLK are read; reset arcs left out).
+
+| ours (clock) | kit (clock) | C_clk fF | clk->Q rise ps | clk->Q fall ps | setup ps (D rise, fall) | hold ps (D rise, fall) |
+|---|---|---|---|---|---|---|
+| fascil_dff_x1 (CLK) | sg13g2_dfrbpq_1 (CLK) | 11.03 / 2.77 | 220.8 / 206.7 | 171.4 / 202.7 | 108.4, 167.0 / 126.7, 121.1 | -91.8, -149.4 / -72.1, -43.2 |
