@@ -1,7 +1,8 @@
 """CMOS row cells on the Fascil template (7.56 um x 0.48 um site), tapless.
 
 Cells: inverter and buffer (x1, x4), tie-high, tie-low, a D-latch (transmission
-gates as split gates, :func:`_dlatch`), a tap cell (ptap by VSS, ntap strip in the
+gates as split gates, :func:`_dlatch`), a positive-edge D flip-flop of two such
+latches (:func:`_dff`), a tap cell (ptap by VSS, ntap strip in the
 NWell band) and fill cells of 1, 2, 4, 8 sites.  Every cell is one
 diffusion strip per device type: NMOS in the lower half, PMOS in the NWell half,
 gates as vertical poly fingers crossing from one to the other.  The layout is drawn
