@@ -43,10 +43,12 @@ from __future__ import annotations
 
 import argparse
 import math
+import os
 import re
 import shutil
 import subprocess
 import sys
+import threading
 import tempfile
 import time
 from dataclasses import dataclass, field
@@ -442,7 +444,14 @@ def schematic_netlist(cell: str, build: Path = BUILD) -> Path:
         out.append(ln)
     p = build / "pex" / cell / f"{cell}.schematic.spice"
     p.parent.mkdir(parents=True, exist_ok=True)
-    p.write_text("\n".join(out) + "\n")
+    text = "\n".join(out) + "\n"
+    if not (p.is_file() and p.read_text() == text):
+        # written aside and renamed: parallel benches of the cell read this file while
+        # another one writes it (make pex-report, 6 jobs: "no .SUBCKT" from a truncated
+        # file)
+        tmp = p.with_name(f".{p.name}.{os.getpid()}.{threading.get_ident()}")
+        tmp.write_text(text)
+        tmp.replace(p)
     return p
 
 

@@ -56,6 +56,8 @@ def tail_currents(corner: str) -> list[tuple[str, str, float, float]]:
          f"VDD vdd 0 {c.vdd:g}"] + bias_lines(sz)
     rows, k = [], 0
     for name in current_mode_cells():
+        if cell_of(name).i_tail is None:
+            continue        # no tail-current parameter (the converters' self-biased stages)
         seen = set()
         for ln in by_name(name).cdl_path.read_text().splitlines():
             m = re.match(r"^(M\w+)\s+(\S+)\s+(VB|CK|CKN)\s+VSS\s+VSS\s+sg13_lv_nmos\s+(.*)$", ln)
@@ -88,6 +90,11 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--out", type=Path, default=REPORT)
+    ap.add_argument("--reuse", action="store_true",
+                    help="no fresh extraction (the netlists in build/pex, newer than the "
+                         "GDS) and the waveforms of an earlier run of the same inputs "
+                         "(fascil.sim.ngspice.run reuse): the report again after a failure "
+                         "past the benches")
     a = ap.parse_args(argv)
     from ..verify.pex import PexError, catalogue_netlist
     t0 = time.monotonic()
@@ -99,7 +106,7 @@ def main(argv=None) -> int:
     def pex_one(j):
         c, m = j
         try:
-            catalogue_netlist(c, m, None, build=BUILD, fresh=True)
+            catalogue_netlist(c, m, None, build=BUILD, fresh=not a.reuse)
             print(f"  kpex {c} {m}: ok", flush=True)
         except PexError as exc:
             pex_fail[j] = str(exc)
@@ -118,7 +125,7 @@ def main(argv=None) -> int:
 
     def one(j):
         c, v, k = j
-        r = check_cell(c, netlist_for(c, VIEWS[v]), k, tag=VIEWS[v])
+        r = check_cell(c, netlist_for(c, VIEWS[v]), k, tag=VIEWS[v], reuse=a.reuse)
         res[j] = r
         print(f"  [{len(res)}/{len(jobs)}] {c} {v} {k}: {'PASS' if r.passed else 'FAIL'} "
               f"delay {r.delay_ps:.1f} ps, swing {r.swing_min:.3f} V, "
@@ -143,7 +150,9 @@ def main(argv=None) -> int:
          " to the next Q crossing (clocked cells), IN to OUT crossing (buffer), mean."
          " Swing: the smallest |V(Q) - V(QN)| over the sampled cycles (the single-ended"
          " swing). I: the cell's mean supply current.",
-         f"Wall time of the benches: {wall:.0f} s with {a.jobs} jobs.",
+         (f"Wall time of the benches: {wall:.0f} s with {a.jobs} jobs." if not a.reuse else
+          "Written with --reuse: the extraction and the waveforms of the previous run of "
+          "the same inputs."),
          "",
          "## Schematic against extracted (CC, pre_layout=0)",
          "",
@@ -218,8 +227,10 @@ def main(argv=None) -> int:
         for n, dev, i, it in rows:
             L.append(f"| {n} | {dev} | {k} | {vb:.3f} | {i:.3f} | {it:.3f} | {i / it:.2f} |")
     L += ["", "## kpex time per cell", "",
-          "klayout-pex 2.5D, one thread, the fresh extractions of this run"
-          f" ({a.jobs} at a time on a shared machine; kpex's LVS step included):", "",
+          "klayout-pex 2.5D, one thread, "
+          + ("the extractions of the previous run (kpex's LVS step included):" if a.reuse else
+             f"the fresh extractions of this run ({a.jobs} at a time on a shared machine; "
+             "kpex's LVS step included):"), "",
           "| cell | fingers | CC [s] | RC [s] |", "|---|---|---|---|"]
     for c in cells:
         nf = _fingers(BUILD / "pex" / c / f"{c}.CC.kpex.spice")
