@@ -54,7 +54,7 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make block` / `make test-block` | OpenROAD block `tests/cases/block.v` on our SITE (own floorplan, tracks and PDN Tcl in `fascil/block/`): place, taps, fill, route, timing at tt/ss/ff against the block clock `clk` (setup checked at ss, hold at ff; the flip-flop's D checks and output path at each corner), merged GDS, kit DRC and LVS |
 | `make row-cells-report` | `reports/row_cells.md`: our row cells against the kit's (area, input capacitance, delay, leakage at typ) |
 | `make latch-trip` | the row latch's trip point (P/N ratio check) |
-| `make pex` / `make functional` / `make pex-report` / `make test-pex` | kpex extraction of every cell into `build/pex/` / extracted functional benches (tt, ss) / `reports/extracted.md` (extracted vs schematic) / the extraction tests alone (`docs/extraction.md`) |
+| `make pex` / `make functional` / `make pex-report` (`make pex-report-again`: the report from the last run's extraction and waveforms, nothing re-simulated) / `make test-pex` | kpex extraction of every cell into `build/pex/` / extracted functional benches (tt, ss) / `reports/extracted.md` (extracted vs schematic) / the extraction tests alone (`docs/extraction.md`) |
 | `make settle-diag` | latch family at ss: the functional bench on extracted netlists and on copies without wiring C / Q-QN coupling / with smaller pairs, `reports/settling.md` (`docs/extraction.md`) |
 | `make char-div` / `make char-div-report` / `make test-div` | the divider sweep (fmax, self-oscillation, sensitivity curve, extracted and schematic, tt/ss; ~90 min with JOBS=2) -> `reports/divider.md` + `reports/img/divider_sensitivity.png` / the report again / the divider tests |
 | `make tail-fit` | the clocked-tail finger fit alone -> `data/latch_tail_fit.csv` (`TAILFIT_RES=rsil`: one load type's rows; `make nmos-table` runs it too) |
