@@ -99,10 +99,19 @@ gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil 
 pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
 ptap ring, with
 
-* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
-* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VSS: the sources of the tail fingers taken down on Metal2 straps, across the gate
+  buses, to the ring's bottom side (joined to the VSS rail); the pieces of the ring's
+  top side between the VDD crossings are joined by Metal2 bridges,
+* VB (buffer) : the tail gate bus, stretched left of the row, dropped onto the
+  template's Metal3 bias track,
 * VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
-* outputs: the drain buses (Metal2) run to the loads' output heads.
+* outputs: the drain buses (Metal2, doubled on Metal3 where Metal2 alone cannot carry
+  the tail current in the room there) run to Metal1 drops beside the loads, which
+  reach the loads' output heads on stubs.
+
+Every element a branch current flows through is sized from that current with the
+kit's figures (fascil.tech ``EM_*``); the generator keeps a ledger of them
+(``cell.em``), which tests/test_cml_cells.py checks against the built layout.
 
 rppd loads (the default) are one short upright strip per resistor, their VDD heads at
 the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
@@ -126,6 +135,42 @@ is widened until its head contacts carry the tail current).
 | `i_tail_ua` | int | 1000 | Tail current (uA) |
 | `res` | string | rppd | Load resistor |
 
+## cml_demux12
+
+SCFL 1:2 DEMUX, MS + MSS flip-flops (7.56 um template)
+
+![cml_demux12](img/pcell_cml_demux12.png)
+
+1:2 DEMUX of clocked-tail SCFL latches (thesis 000_*.txt Fig. 3.18, issue 10 item 1).
+
+A master-slave flip-flop and a master-slave-slave flip-flop share the data input D/DN
+and the clock CK/CKN:
+
+* branch 1, MS (latches A1, A2): A1 transparent while CK is high, A2 while CK is low;
+  A1 closes at the falling CK edge, so Q1 takes the bit at the falling edge and shows
+  it from that edge on;
+* branch 0, MSS (latches B1, B2, B3): B1 transparent while CK is low, B2 while CK is
+  high, B3 while CK is low; B1 closes at the rising edge (the bit one half clock period
+  earlier), B2 holds it from the falling edge on and the extra latch B3 passes it
+  during CK low: Q0 changes at the falling edge too, aligned with Q1.
+
+With a half-rate clock whose rising edges sample the even bits b[2k] and whose falling
+edges sample the odd bits b[2k+1], after each falling edge (Q0, Q1) = (b[2k], b[2k+1]).
+
+Layout: the five latch stages of :func:`fascil.cells.cml._latch_stage` in one template
+row, A1 A2 B1 B2 B3 from the left, each with its loads to its right.  Consecutive
+stages of a branch are joined as in the flip-flop (two Metal1 jumpers in the gap,
+clock buses straight across under the upright rppd loads); every stage keeps CKN and CK
+on the same two gate-bus levels, so the clock buses run through all five.  D/DN reach
+B1 on two Metal3 tracks (:data:`DATA_TRACKS`, a free track between them: less D-DN
+coupling) over A1 and A2, from via stacks left of A1 to via stacks left of B1.  rppd loads only (the rsil fold fills
+the height the clock buses pass under; no rsil DEMUX is needed).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 500 | Tail current (uA) |
+| `res` | string | rppd | Load resistor |
+
 ## cml_dff
 
 SCFL master-slave D flip-flop (7.56 um template)
@@ -139,10 +184,19 @@ gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil 
 pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
 ptap ring, with
 
-* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
-* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VSS: the sources of the tail fingers taken down on Metal2 straps, across the gate
+  buses, to the ring's bottom side (joined to the VSS rail); the pieces of the ring's
+  top side between the VDD crossings are joined by Metal2 bridges,
+* VB (buffer) : the tail gate bus, stretched left of the row, dropped onto the
+  template's Metal3 bias track,
 * VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
-* outputs: the drain buses (Metal2) run to the loads' output heads.
+* outputs: the drain buses (Metal2, doubled on Metal3 where Metal2 alone cannot carry
+  the tail current in the room there) run to Metal1 drops beside the loads, which
+  reach the loads' output heads on stubs.
+
+Every element a branch current flows through is sized from that current with the
+kit's figures (fascil.tech ``EM_*``); the generator keeps a ledger of them
+(``cell.em``), which tests/test_cml_cells.py checks against the built layout.
 
 rppd loads (the default) are one short upright strip per resistor, their VDD heads at
 the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
@@ -179,10 +233,19 @@ gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil 
 pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
 ptap ring, with
 
-* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
-* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VSS: the sources of the tail fingers taken down on Metal2 straps, across the gate
+  buses, to the ring's bottom side (joined to the VSS rail); the pieces of the ring's
+  top side between the VDD crossings are joined by Metal2 bridges,
+* VB (buffer) : the tail gate bus, stretched left of the row, dropped onto the
+  template's Metal3 bias track,
 * VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
-* outputs: the drain buses (Metal2) run to the loads' output heads.
+* outputs: the drain buses (Metal2, doubled on Metal3 where Metal2 alone cannot carry
+  the tail current in the room there) run to Metal1 drops beside the loads, which
+  reach the loads' output heads on stubs.
+
+Every element a branch current flows through is sized from that current with the
+kit's figures (fascil.tech ``EM_*``); the generator keeps a ledger of them
+(``cell.em``), which tests/test_cml_cells.py checks against the built layout.
 
 rppd loads (the default) are one short upright strip per resistor, their VDD heads at
 the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
@@ -205,6 +268,51 @@ is widened until its head contacts carry the tail current).
 |---|---|---|---|
 | `i_tail_ua` | int | 1000 | Tail current (uA) |
 | `res` | string | rppd | Load resistor |
+
+## cml_div2_iq
+
+Static divide-by-2 with master (90 degree) outputs
+
+![cml_div2_iq](img/pcell_cml_div2_iq.png)
+
+Clock-control cells (issue 9; thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
+current-mode template, built from the Release 1 pieces of :mod:`fascil.cells.cml`.
+
+The clock controller after a divider stage is a phase shifter (in-phase or 90 degree
+output of the divider) followed by an EXOR bit rotator (the clock or its inverse):
+0/90/180/270 degrees, set by DC control inputs.
+
+* ``cml_sel`` (2:1 selector), ``cml_phase`` (phase shifter), ``cml_xor`` (bit rotator)
+  are one circuit with different input wiring: two differential pairs on one load
+  pair, each pair on its own tail; a DC control turns one tail on and the other off.
+  Selector: pair A on A/AN, pair B on B/BN, OUT = S ? A : B.  Phase shifter: the same
+  with the divider's in-phase output on pair A (D0/D0N) and its 90 degree output on
+  pair B (D90/D90N), OUT = P90 ? D90 : D0.  Bit rotator: both pairs on D/DN, pair B
+  with its drains crossed, OUT = INV ? ~D : D (an EXOR of D with a DC control).
+  A three-level selector (input pairs on a select pair on one tail) does not fit
+  1.2 V (docs/sizing.md: even the three-level latch does not keep its devices
+  saturated at ss); switching the tails is the clocked-tail latch's two-level scheme.
+* The control inputs are CMOS levels (0 / VDD) in complementary pairs (S/SN, P90/P90N,
+  INV/INVN): the thesis's "ground or open" pin needs an inverter and a pull-up,
+  PMOS and NWell that the current-mode cells do not have (docs/template.md); a row
+  inverter (fascil_inv_x1) or tie cells give the pair.  Each tail gate (GA, GB) is
+  switched by two small NMOS: a pass device from the bias track VB (on while its
+  control is high) and a pull-down to VSS (on while it is low), so the selected tail
+  sits at V_bias as a buffer's tail does and the other is off.  These four devices
+  are their own short row left of the main row (``switch row``).
+* The main row is the latch's row with the latching pair replaced by the second
+  input pair (6 gate buses: the latch family's finger width); the tails get the
+  clocked tails' finger count (:func:`fascil.cells.cml.devices` ``clocked=True``:
+  narrow fingers at V_bias carry less current per um than the mirror's).
+* ``cml_div2_iq``: the static divider of :func:`fascil.cells.cml.cml_div2` with the
+  master latch's outputs as pins too (QM/QMN): the master takes QN at each falling CK
+  edge, the slave takes QM at the next rising one, so Q lags QM by a half input period,
+  a quarter of the output period: QM is the in-phase output (D0 of the phase shifter),
+  Q the 90 degree one (D90).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 1000 | Tail current (uA) |
 
 ## cml_dlatch
 
@@ -219,10 +327,19 @@ gate buses below the diffusion, source/drain buses above it) plus its rppd/rsil 
 pair (``fascil.primitives.resload.draw_loads``) to the right, inside the template's
 ptap ring, with
 
-* VSS: the sources of the tail fingers strapped straight up to the ring's top side,
-* VB (buffer) : the tail gate bus dropped onto the template's Metal3 bias track,
+* VSS: the sources of the tail fingers taken down on Metal2 straps, across the gate
+  buses, to the ring's bottom side (joined to the VSS rail); the pieces of the ring's
+  top side between the VDD crossings are joined by Metal2 bridges,
+* VB (buffer) : the tail gate bus, stretched left of the row, dropped onto the
+  template's Metal3 bias track,
 * VDD: the loads' VDD heads taken up over the ring to the VDD rail on Metal1,
-* outputs: the drain buses (Metal2) run to the loads' output heads.
+* outputs: the drain buses (Metal2, doubled on Metal3 where Metal2 alone cannot carry
+  the tail current in the room there) run to Metal1 drops beside the loads, which
+  reach the loads' output heads on stubs.
+
+Every element a branch current flows through is sized from that current with the
+kit's figures (fascil.tech ``EM_*``); the generator keeps a ledger of them
+(``cell.em``), which tests/test_cml_cells.py checks against the built layout.
 
 rppd loads (the default) are one short upright strip per resistor, their VDD heads at
 the top.  rsil loads are several segments of about 8 um each, longer than the 5.7 um
@@ -245,6 +362,194 @@ is widened until its head contacts carry the tail current).
 |---|---|---|---|
 | `i_tail_ua` | int | 1000 | Tail current (uA) |
 | `res` | string | rppd | Load resistor |
+
+## cml_phase
+
+Phase shifter: in-phase / 90 degree select (P90/P90N)
+
+![cml_phase](img/pcell_cml_phase.png)
+
+Clock-control cells (issue 9; thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
+current-mode template, built from the Release 1 pieces of :mod:`fascil.cells.cml`.
+
+The clock controller after a divider stage is a phase shifter (in-phase or 90 degree
+output of the divider) followed by an EXOR bit rotator (the clock or its inverse):
+0/90/180/270 degrees, set by DC control inputs.
+
+* ``cml_sel`` (2:1 selector), ``cml_phase`` (phase shifter), ``cml_xor`` (bit rotator)
+  are one circuit with different input wiring: two differential pairs on one load
+  pair, each pair on its own tail; a DC control turns one tail on and the other off.
+  Selector: pair A on A/AN, pair B on B/BN, OUT = S ? A : B.  Phase shifter: the same
+  with the divider's in-phase output on pair A (D0/D0N) and its 90 degree output on
+  pair B (D90/D90N), OUT = P90 ? D90 : D0.  Bit rotator: both pairs on D/DN, pair B
+  with its drains crossed, OUT = INV ? ~D : D (an EXOR of D with a DC control).
+  A three-level selector (input pairs on a select pair on one tail) does not fit
+  1.2 V (docs/sizing.md: even the three-level latch does not keep its devices
+  saturated at ss); switching the tails is the clocked-tail latch's two-level scheme.
+* The control inputs are CMOS levels (0 / VDD) in complementary pairs (S/SN, P90/P90N,
+  INV/INVN): the thesis's "ground or open" pin needs an inverter and a pull-up,
+  PMOS and NWell that the current-mode cells do not have (docs/template.md); a row
+  inverter (fascil_inv_x1) or tie cells give the pair.  Each tail gate (GA, GB) is
+  switched by two small NMOS: a pass device from the bias track VB (on while its
+  control is high) and a pull-down to VSS (on while it is low), so the selected tail
+  sits at V_bias as a buffer's tail does and the other is off.  These four devices
+  are their own short row left of the main row (``switch row``).
+* The main row is the latch's row with the latching pair replaced by the second
+  input pair (6 gate buses: the latch family's finger width); the tails get the
+  clocked tails' finger count (:func:`fascil.cells.cml.devices` ``clocked=True``:
+  narrow fingers at V_bias carry less current per um than the mirror's).
+* ``cml_div2_iq``: the static divider of :func:`fascil.cells.cml.cml_div2` with the
+  master latch's outputs as pins too (QM/QMN): the master takes QN at each falling CK
+  edge, the slave takes QM at the next rising one, so Q lags QM by a half input period,
+  a quarter of the output period: QM is the in-phase output (D0 of the phase shifter),
+  Q the 90 degree one (D90).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 500 | Tail current of each pair (uA) |
+
+## cml_replica_bias
+
+Replica bias: drives VB so the buffers' swing holds (VREF = VDD - V_sw)
+
+![cml_replica_bias](img/pcell_cml_replica_bias.png)
+
+``cml_replica_bias``: a replica-bias cell that drives the bias track VB so that the
+current-mode buffers it biases keep their swing across corners (issue 9).
+
+Circuit (cdl/cml_replica_bias_500u.cdl)
+---------------------------------------
+* **Replica** of one buffer stage scaled down by k (the buffer's tail and pair finger
+  counts divided by k; k = 2 for the 500 uA buffer): tail MRT on VB, the conducting
+  switch MSN (gate VDD, the data-high level), the off switch MSF (gate VREF, the
+  data-low level), and the load RA from VDD to X made of k strips of the buffer's
+  load in series (R_rep = k R exactly, heads included, at every corner); the off
+  switch drains into the matching RB (VDD to XO).
+* **Error amplifier** (OTA): NMOS pair MA (VREF) / MB (X), L = 1 um, PMOS mirror PA
+  (diode, G1) / PB (G), tail MT2 on VB (its current follows the bias current, so the
+  OTA's output G sits at the mirror's level at balance: no systematic offset).
+* **Output**: PMOS MP (gate G) feeds the diode MD, whose gate and drain are VB: the
+  bias node is a mirror reference, as with the sizing's ideal reference current
+  (docs/sizing.md), but the current is set by the loop.  X above VREF (replica
+  current too low) pulls G down, MP up, VB up.  The loop holds X = VREF, i.e. the
+  replica's steered current times R = VDD - VREF = V_sw: the swing of a buffer on VB
+  is V_sw less the off switch's leakage share (which the same-size buffer has too).
+* **Compensation**: PMOS capacitor PC (gate G, source/drain VDD) makes G the
+  dominant pole (the bias track's load, 0.05-10 pF, is the second one).
+* **Start-up**: with VB = 0 the OTA tail is off and G floats high (MP off), a
+  stable dead state.  MSU (drain VDD, gate CS = the replica's common source, source
+  VB) pulls VB up then: CS sits near VDD - V_t while the replica carries no current,
+  and below VB once it does (MSU off).
+
+VREF is an input: the reference for the swing, VDD - V_sw (0.90 V at tt), as the
+ideal reference current is the input of the benches' mirror.  ``make replica-bias``
+(fascil.sim.replica) measures the buffers' swing at tt/ss/ff with this cell, with
+the ideal-current mirror and with a fixed VB.
+
+Layout (one cell of the 7.56 um current-mode template, ptap ring, VB on Metal3)
+-----------------------------------------------------------------------------------
+Left to right: the replica load pair (k strips each, VDD heads up), row N1 (the
+replica: buffer finger width, 3 gate and 3 drain buses like the buffer's row), row N2
+(OTA pair, MT2, MD, MSU; 1 um fingers), row P (PA, PB, MP, PC in an NWell island
+with its ntap strip).  Nets between rows: VB on the bias track (Metal3 track 4), X on
+Metal3 track 2 (under the rows' gate buses), VREF by a Metal2 link between the N1 and
+N2 gate buses, CS, G1 and G by Metal1 jumpers between rows, XO by Metal2 from its load
+head to its drain bus.  VDD reaches the rail on
+Metal1 straps through gaps in the ring's top side.
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 500 | Tail current of the biased buffers (uA) |
+
+## cml_sel
+
+CML 2:1 selector, switched tails, CMOS select S/SN
+
+![cml_sel](img/pcell_cml_sel.png)
+
+Clock-control cells (issue 9; thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
+current-mode template, built from the Release 1 pieces of :mod:`fascil.cells.cml`.
+
+The clock controller after a divider stage is a phase shifter (in-phase or 90 degree
+output of the divider) followed by an EXOR bit rotator (the clock or its inverse):
+0/90/180/270 degrees, set by DC control inputs.
+
+* ``cml_sel`` (2:1 selector), ``cml_phase`` (phase shifter), ``cml_xor`` (bit rotator)
+  are one circuit with different input wiring: two differential pairs on one load
+  pair, each pair on its own tail; a DC control turns one tail on and the other off.
+  Selector: pair A on A/AN, pair B on B/BN, OUT = S ? A : B.  Phase shifter: the same
+  with the divider's in-phase output on pair A (D0/D0N) and its 90 degree output on
+  pair B (D90/D90N), OUT = P90 ? D90 : D0.  Bit rotator: both pairs on D/DN, pair B
+  with its drains crossed, OUT = INV ? ~D : D (an EXOR of D with a DC control).
+  A three-level selector (input pairs on a select pair on one tail) does not fit
+  1.2 V (docs/sizing.md: even the three-level latch does not keep its devices
+  saturated at ss); switching the tails is the clocked-tail latch's two-level scheme.
+* The control inputs are CMOS levels (0 / VDD) in complementary pairs (S/SN, P90/P90N,
+  INV/INVN): the thesis's "ground or open" pin needs an inverter and a pull-up,
+  PMOS and NWell that the current-mode cells do not have (docs/template.md); a row
+  inverter (fascil_inv_x1) or tie cells give the pair.  Each tail gate (GA, GB) is
+  switched by two small NMOS: a pass device from the bias track VB (on while its
+  control is high) and a pull-down to VSS (on while it is low), so the selected tail
+  sits at V_bias as a buffer's tail does and the other is off.  These four devices
+  are their own short row left of the main row (``switch row``).
+* The main row is the latch's row with the latching pair replaced by the second
+  input pair (6 gate buses: the latch family's finger width); the tails get the
+  clocked tails' finger count (:func:`fascil.cells.cml.devices` ``clocked=True``:
+  narrow fingers at V_bias carry less current per um than the mirror's).
+* ``cml_div2_iq``: the static divider of :func:`fascil.cells.cml.cml_div2` with the
+  master latch's outputs as pins too (QM/QMN): the master takes QN at each falling CK
+  edge, the slave takes QM at the next rising one, so Q lags QM by a half input period,
+  a quarter of the output period: QM is the in-phase output (D0 of the phase shifter),
+  Q the 90 degree one (D90).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 500 | Tail current of each pair (uA) |
+
+## cml_xor
+
+EXOR bit rotator: D or its inverse (INV/INVN)
+
+![cml_xor](img/pcell_cml_xor.png)
+
+Clock-control cells (issue 9; thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
+current-mode template, built from the Release 1 pieces of :mod:`fascil.cells.cml`.
+
+The clock controller after a divider stage is a phase shifter (in-phase or 90 degree
+output of the divider) followed by an EXOR bit rotator (the clock or its inverse):
+0/90/180/270 degrees, set by DC control inputs.
+
+* ``cml_sel`` (2:1 selector), ``cml_phase`` (phase shifter), ``cml_xor`` (bit rotator)
+  are one circuit with different input wiring: two differential pairs on one load
+  pair, each pair on its own tail; a DC control turns one tail on and the other off.
+  Selector: pair A on A/AN, pair B on B/BN, OUT = S ? A : B.  Phase shifter: the same
+  with the divider's in-phase output on pair A (D0/D0N) and its 90 degree output on
+  pair B (D90/D90N), OUT = P90 ? D90 : D0.  Bit rotator: both pairs on D/DN, pair B
+  with its drains crossed, OUT = INV ? ~D : D (an EXOR of D with a DC control).
+  A three-level selector (input pairs on a select pair on one tail) does not fit
+  1.2 V (docs/sizing.md: even the three-level latch does not keep its devices
+  saturated at ss); switching the tails is the clocked-tail latch's two-level scheme.
+* The control inputs are CMOS levels (0 / VDD) in complementary pairs (S/SN, P90/P90N,
+  INV/INVN): the thesis's "ground or open" pin needs an inverter and a pull-up,
+  PMOS and NWell that the current-mode cells do not have (docs/template.md); a row
+  inverter (fascil_inv_x1) or tie cells give the pair.  Each tail gate (GA, GB) is
+  switched by two small NMOS: a pass device from the bias track VB (on while its
+  control is high) and a pull-down to VSS (on while it is low), so the selected tail
+  sits at V_bias as a buffer's tail does and the other is off.  These four devices
+  are their own short row left of the main row (``switch row``).
+* The main row is the latch's row with the latching pair replaced by the second
+  input pair (6 gate buses: the latch family's finger width); the tails get the
+  clocked tails' finger count (:func:`fascil.cells.cml.devices` ``clocked=True``:
+  narrow fingers at V_bias carry less current per um than the mirror's).
+* ``cml_div2_iq``: the static divider of :func:`fascil.cells.cml.cml_div2` with the
+  master latch's outputs as pins too (QM/QMN): the master takes QN at each falling CK
+  edge, the slave takes QM at the next rising one, so Q lags QM by a half input period,
+  a quarter of the output period: QM is the in-phase output (D0 of the phase shifter),
+  Q the 90 degree one (D90).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `i_tail_ua` | int | 500 | Tail current of each pair (uA) |
 
 ## cmos2cml
 
@@ -281,6 +586,18 @@ the simulations behind them.
 | `i_tail_ua` | int | 500 | Tail current (uA) |
 | `res` | string | rppd | Load resistor |
 
+## dff
+
+CMOS row D flip-flop, positive edge (Q takes D as CLK rises)
+
+![dff](img/pcell_dff.png)
+
+Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
+
+| parameter | type | default | meaning |
+|---|---|---|---|
+| `drive` | int | 1 | Drive strength (1) |
+
 ## diffpair
 
 NMOS differential pair with tail (sg13_lv_nmos)
@@ -313,18 +630,6 @@ pair strip.
 | `placement` | string | common_centroid | Pair placement |
 | `dummies` | bool | False | Dummy fingers at the pair's ends |
 | `ring` | bool | True | Draw the ptap guard ring |
-
-## dff
-
-CMOS row D flip-flop, positive edge (Q takes D as CLK rises)
-
-![dff](img/pcell_dff.png)
-
-Registered PCells of the CMOS row cells (generators in :mod:`fascil.cmos.rowcells`).
-
-| parameter | type | default | meaning |
-|---|---|---|---|
-| `drive` | int | 1 | Drive strength (1) |
 
 ## dlatch
 
@@ -487,9 +792,9 @@ Current per contact
 -------------------
 ``i_ma`` is the DC current of one resistor (the whole tail current of the CML stage,
 which one load carries at a time).  The current per contact is ``i_ma / contacts per
-end``.  The kit's tech LEF gives no DC limit for Cont; the limit used here is the LEF's
-Via1 ``DCCURRENTDENSITY AVERAGE`` (mA per cut), an ASSUMPTION stated in
-:data:`CONT_IMAX_SOURCE`.  A parameter set above it raises ``ValueError``.
+end``; the limit is the kit's 0.3 mA per contact and the Metal1 limits of the process
+specification (:data:`fascil.tech.EM_SOURCE`, :data:`CONT_IMAX_SOURCE`).  A parameter
+set above them raises ``ValueError``.
 
 Resistance from ``ohms``
 ------------------------
