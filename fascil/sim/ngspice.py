@@ -123,7 +123,15 @@ def inputs_key(deck: str) -> str:
     for m in re.finditer(r"^\.include\s+(\S+)", deck, re.M | re.I):
         f = Path(m.group(1).strip("'\""))
         h.update(f.read_bytes() if f.is_file() else f"missing {f}".encode())
-    h.update(spiceinit_path().read_bytes())
+    h.update(_kit_key().encode())
+    return h.hexdigest()
+
+
+@functools.lru_cache(maxsize=None)
+def _kit_key() -> str:
+    """The kit's .spiceinit, the ngspice version and the model files (names, sizes,
+    modification times): read once per process, not once per run."""
+    h = hashlib.sha1(spiceinit_path().read_bytes())
     h.update(_ngspice_version().encode())
     for f in sorted(models_dir().rglob("*")):
         if f.is_file():
