@@ -5,7 +5,7 @@
 SIZING_TABLE  := data/sg13_lv_nmos_gmid.csv
 SIZING_REPORT := reports/op_point.md
 
-.PHONY: nmos-table op test-sizing tail-fit
+.PHONY: nmos-table op test-sizing tail-fit speed-study speed-report
 
 # Clocked-tail finger fit alone -> data/latch_tail_fit.csv (fascil.sizing.tailfit; seconds
 # per grid point).  TAILFIT_RES=rsil refits one load type's rows and keeps the others.
@@ -27,3 +27,14 @@ $(SIZING_TABLE):
 
 test-sizing:
 	$(PY) -m pytest -q tests/test_sizing.py
+
+# Speed sizing study: every design point of fascil/sizing/points.py as a schematic
+# buffer, latch and divider with the wiring budget, clocked by the library's clock driver,
+# at tt/ss (DC states also at ff) -> reports/speed_study.md + reports/img/speed_sensitivity.png
+# (fascil/sim/speed.py; results in build/speed/).  speed-report: the report again from them.
+SPEED_POINTS ?=
+speed-study:
+	$(PY) -m fascil.sim.speed --jobs $(JOBS) $(if $(SPEED_POINTS),--points $(SPEED_POINTS))
+
+speed-report:
+	$(PY) -m fascil.sim.speed --report-only $(if $(SPEED_POINTS),--points $(SPEED_POINTS))

@@ -276,3 +276,8 @@ def size_cml(i_tail: float, v_sw: float, gain: float, res_type: str = "rppd", *,
         ft_switch_on=q_on_tt["ft"], gain_est=gain_est, v_a_tt=v_a_tt,
         v_a_ss=v_a_ss, margin_switch_ss=margin_switch_ss,
         margin_tail_ss=margin_tail_ss, v_sw_max_ss=v_sw_max_ss)
+
+
+#: public names of the method's device helpers (design points, fascil.sizing.points)
+fingers = _fingers
+vsb_solve = _vsb_solve

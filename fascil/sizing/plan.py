@@ -71,8 +71,18 @@ class ClockDrive:
     ``kind``:
       * ``"ideal"``: an ideal source at ``levels`` (a characterisation, no library cell),
       * ``"ac"``: a CML clock buffer (``buffer``) at data levels, coupled through
-        ``c_couple`` to the clock inputs, which sit at the clock common mode of a
-        diode-connected replica ``m_cm`` fed with ``i_cm`` through ``r_bias``;
+        ``c_couple`` (kit ``cap_cmim``) to the clock inputs, which are held through
+        ``r_bias`` at the common mode V_cm set by a replica: two devices ``m_cm``
+        (a 1/N copy of a latch's two clocked tails), gates on the two clock inputs,
+        drains joined at the source of ``m_casc`` (a 1/N copy of a conducting pair
+        device, gate at VDD, so the replica's drain sits where the tails' drains sit),
+        whose drain is V_cm, fed with ``i_cm`` = I_tail / N and decoupled by ``c_cm``.
+        The replica's *average* current equals ``i_cm`` at any clock amplitude,
+        frequency and corner, so the clocked tails' average current is N x ``i_cm`` =
+        I_tail;
+      * ``"ac_stacked"``: the same coupling; V_cm from a diode-connected copy ``m_cm`` of
+        the clock devices fed with ``i_cm`` over ``r_replica`` to ground, which puts the
+        clock pair's common source near I_cm x ``r_replica``;
       * ``"follower"``: a CML clock buffer followed by source followers ``m_follow``
         sunk by ``m_sink`` (gate at V_bias): the SCFL level shift down by one VGS.
     """
@@ -82,6 +92,9 @@ class ClockDrive:
     r_bias: ResSize | None = None
     m_cm: MosSize | None = None
     i_cm: float | None = None
+    r_replica: ResSize | None = None
+    m_casc: MosSize | None = None
+    c_cm: float | None = None
     m_follow: MosSize | None = None
     m_sink: MosSize | None = None
 
