@@ -1,4 +1,4 @@
-"""CI gate, views and kit-likeness (issue 8.6, 8.7): the committed LEF against the
+"""CI gate, views and kit-likeness: the committed LEF against the
 layout this run built, one Liberty arc per row cell re-simulated, and no cell equal
 to a kit cell.  Each has its planted damage, which must be caught (the check fails on
 the damaged copy and passes on the original); results go to build/ci/results for the
@@ -91,10 +91,12 @@ LIBS = {c: arccheck.lib_path(ROOT, c) for c in arccheck.CORNERS}
 
 
 def test_arc_corners():
-    """The arc check covers the fast corner besides tt (test_arc_resimulated compares
-    both and needs ff faster), each against its own file: the Liberty file it reads for
-    a corner is the library of that corner's PVT (fascil.sim.ngspice.CORNERS)."""
+    """The arc check covers the slow and the fast corner besides tt
+    (test_arc_resimulated compares all three and needs ss slower and ff faster), each
+    against its own file: the Liberty file it reads for a corner is the library of that
+    corner's PVT (fascil.sim.ngspice.CORNERS)."""
     from fascil.sim import ngspice as ng
+    assert arccheck.CORNERS == ("tt", "ss", "ff")
     assert LIB == LIBS["tt"]
     for c, lib in LIBS.items():
         text = lib.read_text()
@@ -105,7 +107,8 @@ def test_arc_corners():
 
 
 def test_arc_cells():
-    """Every row cell with an input has its arc in the tt and the ff Liberty file."""
+    """Every row cell with an input has its arc in the Liberty file of every corner the
+    check re-simulates."""
     from fascil.cmos.rowcells import SPECS
     want = {c for c, s in SPECS.items() if s.inputs}
     for corner, lib in LIBS.items():
@@ -114,10 +117,11 @@ def test_arc_cells():
 
 @pytest.mark.parametrize("cell", ARC_CELLS)
 def test_arc_resimulated(cell):
-    """The arc re-simulated on this run's extraction, at tt and at ff, lies within 10 %
-    of that corner's file in lib/, and is faster at ff than at tt (simulated and in the
-    tables); for the cell the planted damage names, a Liberty copy with that delay
-    halved must fail (the tt file, recorded; the ff file, asserted)."""
+    """The arc re-simulated on this run's extraction, at tt, ss and ff, lies within 10 %
+    of that corner's file in lib/, is slower at ss and faster at ff than at tt
+    (simulated and in the tables); for the cell the planted damage names, a Liberty
+    copy with that delay halved must fail (the tt file, recorded; the ss and ff files,
+    asserted)."""
     work = CI / "arc" / cell
     if work.exists():
         shutil.rmtree(work)
@@ -135,12 +139,73 @@ def test_arc_resimulated(cell):
         assert not bad.clean, bad.summary()
         assert bad.table["cell_rise"] == pytest.approx(res["tt"].table["cell_rise"] / 2,
                                                        rel=1e-3)
-        out_ff = CI / "damage" / "lib_delay_halved_ff.lib"
-        d.edit(LIBS["ff"], out_ff)
-        bad_ff = arccheck.compare(cell, out_ff, sims["ff"], slew, load)
-        assert not bad_ff.clean and res["ff"].clean, bad_ff.summary()
+        for corner in ("ss", "ff"):
+            out_c = CI / "damage" / f"lib_delay_halved_{corner}.lib"
+            d.edit(LIBS[corner], out_c)
+            bad_c = arccheck.compare(cell, out_c, sims[corner], slew, load)
+            assert not bad_c.clean and res[corner].clean, (corner, bad_c.summary())
     for c, r in res.items():
         assert r.clean, f"{cell} {c}: {r.summary()}"
     for k in arccheck.KEYS:
-        assert sims["ff"][k] < sims["tt"][k], (cell, k, sims)
-        assert res["ff"].table[k] < res["tt"].table[k], (cell, k)
+        assert sims["ff"][k] < sims["tt"][k] < sims["ss"][k], (cell, k, sims)
+        assert res["ff"].table[k] < res["tt"].table[k] < res["ss"].table[k], (cell, k)
+
+
+def _arc(ratio: float, key: str = "cell_rise") -> arccheck.ArcResult:
+    """inv_x1's tt arc against the committed file with ``key`` re-simulated at
+    ``ratio`` x the table (the other key equal to it)."""
+    text = LIB.read_text()
+    sim = {k: arccheck.lib_value(text, "fascil_inv_x1", k) for k in arccheck.KEYS}
+    sim[key] *= ratio
+    return arccheck.compare("fascil_inv_x1", LIB, sim, *arccheck.point("fascil_inv_x1"))
+
+
+@pytest.mark.parametrize("key", arccheck.KEYS)
+def test_arc_limit_each_side(key):
+    """10 % either way passes, a little beyond fails, slow and fast: the ratio's limits
+    both included, and the comparison of a re-simulated arc with its file."""
+    assert (arccheck.RATIO_LOW, arccheck.RATIO_HIGH) == (0.90, 1.10)
+    assert arccheck.ratio_ok(0.90) and arccheck.ratio_ok(1.10) and arccheck.ratio_ok(1.0)
+    assert not arccheck.ratio_ok(0.8999) and not arccheck.ratio_ok(1.1001)
+    assert _arc(1.0, key).clean and _arc(1.0999, key).clean and _arc(0.9001, key).clean
+    slow, fast = _arc(1.11, key), _arc(0.89, key)
+    assert not slow.clean and not fast.clean
+    assert "+11.0%" in slow.summary() and "-11.0%" in fast.summary()
+
+
+def test_arc_report_rows_and_ratio_digits(tmp_path):
+    """The report writes each ratio on the side of the limits it lies (more digits when
+    four would round a fail into the limits), a failing row says FAIL, and a row
+    without figures says why."""
+    assert arccheck.ratio_text(1.0) == "1.0000"
+    assert arccheck.ratio_text(1.10) == "1.1000"
+    assert arccheck.ratio_text(1.10004) == "1.10004"
+    assert arccheck.ratio_text(0.89996) == "0.89996"
+    assert arccheck.ratio_text(0.90004) == "0.9000"
+    ok, slow = _arc(1.0), _arc(1.11)
+    assert arccheck.report_row(ok, "tt").endswith("| pass |")
+    row = arccheck.report_row(slow, "tt")
+    assert "| 1.1100 |" in row and row.endswith("| FAIL |")
+    broken = arccheck.ArcResult("fascil_inv_x1", LIB, 0.1, 0.005, errors=["no edge"])
+    assert arccheck.report_row(broken, "ss").endswith("| FAIL: no edge |")
+    out = tmp_path / "arc.md"
+    arccheck.write_report(out, [("tt", ok), ("tt", slow)], 60.0)
+    text = out.read_text()
+    assert "1 of 2 rows pass" in text and "corners tt;" in text
+
+
+def test_committed_arc_report_is_of_the_committed_files():
+    """reports/arc_check.md (make arc-check) has a row per timed cell and corner, its
+    Liberty columns are the committed files' values, and each verdict follows its
+    ratios: a file regenerated without the report fails here."""
+    from fascil.spec import md_tables, sections
+    secs = sections((ROOT / "reports" / "arc_check.md").read_text())
+    (rows,) = md_tables(secs["Arcs"])
+    got = {(r["cell"], r["corner"]): r for r in rows}
+    assert set(got) == {(c, k) for c in ARC_CELLS for k in arccheck.CORNERS}
+    for (cell, corner), r in got.items():
+        text = LIBS[corner].read_text()
+        for k, col in (("cell_rise", "rise"), ("cell_fall", "fall")):
+            assert r[f"{col} Liberty (ps)"] == f"{arccheck.lib_value(text, cell, k) * 1e3:.2f}"
+        ok = all(arccheck.ratio_ok(float(r[f"{c} ratio"])) for c in ("rise", "fall"))
+        assert r["verdict"] == ("pass" if ok else "FAIL"), (cell, corner)

@@ -1,6 +1,6 @@
-"""Liberty arc re-simulation (issue 8.6): for each row cell with a timing arc, the
-arc is simulated again at one table point and must lie within 10 % of the committed
-Liberty value.
+"""Liberty arc re-simulation: for each row cell with a timing arc, the arc is
+simulated again at one table point and must lie within 10 % of the committed Liberty
+value.
 
 The netlist is extracted afresh (kpex 2.5D CC through :func:`fascil.verify.pex.extract`,
 MOS instances left as kpex writes them, as ``make char-rowcells`` does) from the
@@ -9,24 +9,32 @@ layout this run built and LVS-checks (the cell flattened between two tap cells,
 the one that wrote the tables (for a flip-flop, which has no input-to-output arc,
 ``dff_clk_q``: its CLK -> Q arc, the first timing table of its cell).  Compared:
 cell_rise and cell_fall of the input-to-output arc at input slew SLEWS[POINT[0]] and
-load LOADS[drive][POINT[1]], at each corner of CORNERS (tt and ff; one extraction, one
-bench per corner) against that corner's file lib/fascil_rowcells_<corner>.lib.
+load LOADS[drive][POINT[1]], at each corner of CORNERS (tt, ss and ff; one extraction,
+one bench per corner) against that corner's file lib/fascil_rowcells_<corner>.lib.
 
-    python -m fascil.verify.arccheck [--build build] [--lib-dir lib] [--corners tt ff] [CELL ...]
+``--report FILE`` (``make arc-check``: reports/arc_check.md) writes per cell and corner
+the Liberty value, the re-simulated one, their ratio and the verdict; the spec's
+``rowcell.arc_resim`` reads the ratios there (within RATIO_LOW .. RATIO_HIGH, 10 %).
+
+    python -m fascil.verify.arccheck [--build build] [--lib-dir lib] [--corners tt ss ff]
+                                     [--report FILE] [CELL ...]
 """
 from __future__ import annotations
 
 import argparse
 import re
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-TOLERANCE = 0.10
+#: the ratio re-simulated / Liberty must lie within [RATIO_LOW, RATIO_HIGH], both ends
+#: included (the spec's rowcell.arc_resim: within 0.90 .. 1.10)
+RATIO_LOW, RATIO_HIGH = 0.90, 1.10
 #: the corner of a single-corner check (the planted-damage benches, test_damage_sim)
 CORNER = "tt"
 #: the corners ``make arc-check`` and the CI gate re-simulate, each against its own file
-CORNERS = ("tt", "ff")
+CORNERS = ("tt", "ss", "ff")
 #: (slew index, load index) of the table point re-simulated: the middle of the table
 POINT = (2, 2)
 KEYS = ("cell_rise", "cell_fall")
@@ -61,6 +69,11 @@ def timed_cells(lib_text: str) -> list[str]:
     return out
 
 
+def ratio_ok(ratio: float) -> bool:
+    """Re-simulated / Liberty within the limits, both ends included."""
+    return RATIO_LOW <= ratio <= RATIO_HIGH
+
+
 @dataclass
 class ArcResult:
     cell: str
@@ -77,11 +90,15 @@ class ArcResult:
     def deviation(self, key: str) -> float:
         return self.simulated[key] / self.table[key] - 1.0
 
+    def ratio(self, key: str) -> float:
+        """Re-simulated over Liberty value."""
+        return self.simulated[key] / self.table[key]
+
     @property
     def clean(self) -> bool:
         return (not self.errors and not self.output_stuck
                 and set(self.simulated) == set(KEYS)
-                and all(abs(self.deviation(k)) <= TOLERANCE for k in KEYS))
+                and all(ratio_ok(self.ratio(k)) for k in KEYS))
 
     def summary(self) -> str:
         if self.output_stuck:
@@ -183,6 +200,76 @@ def lib_path(root: Path, corner: str = CORNER) -> Path:
     return root / "lib" / f"fascil_rowcells_{corner}.lib"
 
 
+def arc_name(cell: str) -> str:
+    """The arc the check re-simulates: input -> output (the flip-flop: CLK -> Q)."""
+    from ..sim import char_rowcells as ch
+    from ..cmos.rowcells import SPECS
+    if cell in ch.FLOPS:
+        return f"{ch.FLOPS[cell]['clock']} -> {SPECS[cell].output}"
+    return f"{SPECS[cell].inputs[0]} -> {SPECS[cell].output}"
+
+
+def ratio_text(ratio: float) -> str:
+    """``ratio`` with 4 decimals, or as many more as it takes for the written number to
+    lie on the same side of the limits as the ratio itself (a reader of the report, the
+    spec's rowcell.arc_resim, must not see a pass that is a fail)."""
+    for nd in range(4, 18):
+        txt = f"{ratio:.{nd}f}"
+        if ratio_ok(float(txt)) == ratio_ok(ratio):
+            return txt
+    return repr(ratio)
+
+
+REPORT_COLUMNS = ("cell", "corner", "arc", "rise Liberty (ps)", "rise re-simulated (ps)",
+                  "rise ratio", "fall Liberty (ps)", "fall re-simulated (ps)", "fall ratio",
+                  "verdict")
+
+
+def report_row(r: ArcResult, corner: str) -> str:
+    """One table row of the report: a result whose figures are missing says why."""
+    if r.errors or r.output_stuck or set(r.simulated) != set(KEYS) \
+            or set(r.table) != set(KEYS):
+        why = r.summary().replace("|", "/")
+        return (f"| {r.cell} | {corner} | {arc_name(r.cell)} | - | - | - | - | - | - | "
+                f"FAIL: {why} |")
+    cols = []
+    for k in KEYS:
+        cols += [f"{r.table[k] * 1e3:.2f}", f"{r.simulated[k] * 1e3:.2f}",
+                 ratio_text(r.ratio(k))]
+    return (f"| {r.cell} | {corner} | {arc_name(r.cell)} | {' | '.join(cols)} | "
+            f"{'pass' if r.clean else 'FAIL'} |")
+
+
+def write_report(path: Path, results: list[tuple[str, ArcResult]], seconds: float,
+                 jobs_note: str = "") -> None:
+    """reports/arc_check.md: one row per cell and corner (``results``: (corner, result)
+    in the order run)."""
+    from ..sim import char_rowcells as ch
+    slews = ch.SLEWS[POINT[0]]
+    loads = ", ".join(f"x{d}: {ch.LOADS[d][POINT[1]] * 1e3:g} fF" for d in sorted(ch.LOADS))
+    corners = []
+    for c, _ in results:
+        if c not in corners:
+            corners.append(c)
+    bad = sum(not r.clean for _, r in results)
+    L = ["# Liberty arcs re-simulated", "",
+         "Written by `make arc-check` (`python -m fascil.verify.arccheck --report`); do not "
+         "edit by hand. Each row cell with a timing arc is extracted again from the built "
+         "layout (kpex 2.5D CC, the cell flattened between two tap cells) and its arc "
+         "simulated by the bench that wrote the Liberty tables (`fascil.sim.char_rowcells`; "
+         "the flip-flop's CLK -> Q by `dff_clk_q`) at one table point: input slew "
+         f"{slews:g} ns, load {loads}. Each corner is compared with its own file "
+         "`lib/fascil_rowcells_<corner>.lib`. Ratio: re-simulated / Liberty; the verdict "
+         f"is pass when both ratios lie within {RATIO_LOW:.2f} .. {RATIO_HIGH:.2f}.",
+         "",
+         f"Wall time: {seconds / 60:.1f} min{jobs_note}; corners {', '.join(corners)}; "
+         f"{len(results) - bad} of {len(results)} rows pass.", "",
+         "## Arcs", "",
+         "| " + " | ".join(REPORT_COLUMNS) + " |", "|" + "---|" * len(REPORT_COLUMNS)]
+    L += [report_row(r, c) for c, r in results]
+    Path(path).write_text("\n".join(L) + "\n", encoding="utf-8")
+
+
 def main(argv: list[str] | None = None) -> int:
     from ..catalog import ROOT
     ap = argparse.ArgumentParser(prog="python -m fascil.verify.arccheck")
@@ -191,18 +278,26 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--lib-dir", type=Path, default=ROOT / "lib",
                     help="folder of fascil_rowcells_<corner>.lib")
     ap.add_argument("--corners", nargs="+", default=list(CORNERS))
+    ap.add_argument("--report", type=Path,
+                    help="write the table (per cell and corner) to this Markdown file")
     a = ap.parse_args(argv)
+    t0 = time.monotonic()
     libs = {c: a.lib_dir / f"fascil_rowcells_{c}.lib" for c in a.corners}
     cells = a.cells or timed_cells(libs[a.corners[0]].read_text())
     bad = 0
+    results = []
     for k, c in enumerate(cells, 1):
         sims, slew, load = simulate(c, a.build.resolve(), a.build.resolve() / "ci" / "arc" / c,
                                     tuple(a.corners))
         for corner in a.corners:
             r = compare(c, libs[corner], sims[corner], slew, load)
+            results.append((corner, r))
             bad += not r.clean
             print(f"[{k}/{len(cells)}] {c} {corner}: {'pass' if r.clean else 'FAIL'} "
                   f"({r.summary()})", flush=True)
+    if a.report:
+        write_report(a.report, results, time.monotonic() - t0)
+        print(f"wrote {a.report}")
     return 1 if bad else 0
 
 

@@ -53,7 +53,7 @@ was replaced.
 |---|---|---|
 | current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff` (1 mA), `cml_div2` (0.5, 1, 2 mA), rppd loads; rsil variants `cml_buf_1000u_rsil`, `cml_dlatch_1000u_rsil`, `cml_dff_1000u_rsil`, `cml_div2_1000u_rsil` (the rsil latch family's pairs are sized for gain 1.3, `fascil.cells.cml.LATCH_GAIN`: docs/sizing.md "rsil latch gain", `reports/settling.md`); `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; sizes from `fascil/sizing` (latch clocked tails fitted by simulation: `fascil/sizing/tailfit.py`); `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v`, LEF blocks `lef/fascil_cml.lef`, extracted functional benches at tt/ss (`reports/extracted.md`), divider sweep `reports/divider.md`, DEMUX eye `reports/demux_eye.md` |
 | clock control (issue 9): `cml_div2_iq` (divider with its 0/90 degree outputs), `cml_phase` (phase shifter), `cml_xor` (EXOR bit rotator), `cml_sel` (2:1 selector), `cml_replica_bias` (drives VB so the buffers' swing holds across corners) | `fascil/cells/clkctl.py`, `fascil/cells/replica_bias.py`; `reports/clock_control.md`, `reports/replica_bias.md` | as the current-mode cells above, plus `tests/test_clkctl.py` |
-| row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_dlatch_x1` (D-latch), `fascil_dff_x1` (positive-edge D flip-flop), `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss,ff}.lib` (typical, slow 1.08 V 125 °C, fast 1.32 V −40 °C) read by OpenSTA, arc re-simulation at tt and ff, OpenROAD block (`make block`, clocked flip-flop, setup checked at ss, hold at ff), `reports/row_cells.md` against the kit's cells |
+| row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_dlatch_x1` (D-latch), `fascil_dff_x1` (positive-edge D flip-flop), `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss,ff}.lib` (typical, slow 1.08 V 125 °C, fast 1.32 V −40 °C) read by OpenSTA, arc re-simulation at tt, ss and ff (`reports/arc_check.md`), OpenROAD block (`make block`, clocked flip-flop, setup checked at ss, hold at ff), `reports/row_cells.md` against the kit's cells |
 | CML/CMOS converters (mixed cells): `cmos2cml_500u`, `cml2cmos_da` (differential amplifier + inverters), `cml2cmos_sb` (self-biased) | `fascil/cells/conv.py`; `docs/converters.md`; template: `docs/template.md` "Mixed cells" | kit DRC alone and in the array's single rows, kit LVS against `cdl/`, Verilog models, LEF blocks in `lef/fascil_cml.lef`, extracted functional benches (tt/ss), `reports/converters.md` |
 | primitives: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` | `fascil/primitives/`; `docs/pcells.md` | 60+ parameter sets, kit DRC and LVS each |
 
@@ -80,7 +80,7 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make char-div` / `make char-div-report` / `make test-div` | the divider sweep (fmax, self-oscillation, sensitivity curve, extracted and schematic, tt/ss; ~90 min with JOBS=2) -> `reports/divider.md` + `reports/img/divider_sensitivity.png` / the report again / the divider tests |
 | `make tail-fit` | the clocked-tail finger fit alone -> `data/latch_tail_fit.csv` (`TAILFIT_RES=rsil`: one load type's rows; `make nmos-table` runs it too) |
 | `make cml-limits` | builds the current-mode cells at both ends of their tail-current range (rppd 200-2000 uA, rsil 200-1030 uA), kit DRC on each, and checks that the first values outside are refused |
-| `make xor` / `make lef-check` / `make arc-check` | the CI gate's checks alone (`mk/gate.mk`): no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1), LEF pins on their layout shapes, one Liberty arc per row cell re-simulated within 10 % at tt and at ff (each against its own file, and faster at ff); `make test` also plants damage on copies in `build/ci/damage/` (`fascil/verify/damage.py`) and ends with the summary table (`make ci-summary` prints it again) |
+| `make xor` / `make lef-check` / `make arc-check` | the CI gate's checks alone (`mk/gate.mk`): no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1), LEF pins on their layout shapes, one Liberty arc per row cell re-simulated within 10 % at tt, ss and ff (each against its own file, slower at ss and faster at ff; `make arc-check` writes `reports/arc_check.md`, about 1.5 min); `make test` also plants damage on copies in `build/ci/damage/` (`fascil/verify/damage.py`) and ends with the summary table (`make ci-summary` prints it again) |
 | `make eye` / `make eye-report` | 2^7-1 PRBS eye sweep through the extracted `cml_demux12_500u` at tt and ss up to failure (`mk/eye.mk`, `fascil/sim/eye.py`; slow, not in `make test`) -> `reports/demux_eye.md` + one PNG per corner / the report again from `build/eye/` |
 | `make char-conv` / `make test-conv` | the converter table `reports/converters.md` (delay, duty-cycle distortion, supply current; extracted, tt/ss, 0.1-1.25 GHz; about 1.5 min) / the converter tests alone |
 | `make datasheet` / `make datasheet-report` / `make datasheet-check` | `reports/datasheet.md` + `reports/datasheet.csv` + `reports/datasheet_brackets.json`: per current-mode catalogue cell and corner (tt, ss) swing, supply current, power, delay, maximum rate (extracted) and area, and a divider of kit `sg13g2_dfrbp_1` flip-flops for comparison (`mk/datasheet.mk`, `fascil/sim/datasheet.py`; needs `make cells`; reuses `make char-div`'s fmax of the same layout, runs everything else it lacks; full searches from the start) / the files again from `build/datasheet/` / what `make test` does: every figure measured afresh, each rate search started at its committed bracket (the passing point must still pass, the failing one still fail), the three files written to `build/ci/datasheet/report/` and compared with `reports/` (any difference fails CI) |

@@ -215,8 +215,9 @@ CLK -> Q rises slower than it falls: a rising X2 passes TG1s's NMOS first and it
 PMOS only once CLKN has fallen.  CLK drives five gates, hence its 11 fF against the
 kit's 2.8 fF.  The capture window (setup + hold) is
 16.6 / 17.6 ps at tt (D rising / falling, slews 0.1 ns).  `make arc-check`
-re-simulates the CLK -> Q arc on a fresh extraction: 220.8 / 171.4 ps at tt and
-155.4 / 122.5 ps at ff, equal to the files' values to 0.1 ps.
+re-simulates the CLK -> Q arc on a fresh extraction: 220.8 / 171.4 ps at tt,
+327.7 / 251.3 ps at ss and 155.4 / 122.5 ps at ff, equal to the files' values to
+0.1 ps (`reports/arc_check.md`).
 
 OpenSTA (`tests/cases/rowcells_sta.*`) times din -> u9/D against the rising clk with
 the library setup and hold times and the path u9/CLK -> u9/Q -> fq, at each corner;
@@ -250,10 +251,13 @@ the routed block (`tests/cases/block.v`, `make block`) clocks one flip-flop from
 * Liberty arc re-simulated (`make arc-check`, `fascil/verify/arccheck.py`, in `make test`
   through `tests/test_gate_views.py`): each cell with an arc is extracted again from
   this build's layout and its cell_rise / cell_fall at slew 0.1 ns and the middle load
-  simulated at tt and at ff, each within 10 % of its own file (the flip-flop's arc is
-  CLK -> Q, by its own bench `dff_clk_q`); the ff arc must be
-  faster than the tt arc (simulated and in the tables); a copy of the tt and of the
-  ff file with inv_x1's delay halved must fail.
+  simulated at tt, ss and ff, each within 10 % of its own file (re-simulated / Liberty
+  within 0.90 .. 1.10, both ends included; the flip-flop's arc is CLK -> Q, by its own
+  bench `dff_clk_q`); the ss arc must be slower and the ff arc faster than the tt arc
+  (simulated and in the tables); a copy of the tt, the ss and the ff file with
+  inv_x1's delay halved must fail, and 11 % slow or fast fails.  `make arc-check`
+  writes `reports/arc_check.md` (per cell and corner: Liberty value, re-simulated value,
+  ratio, verdict), which the spec's `rowcell.arc_resim` reads.
 * the latch: its CDL's device widths are the generator's and an inverter of them trips
   within 5 mV of VDD/2 at tt; the CDL simulated in ngspice latches (transparent, holds
   against D toggling, takes D again); the generator's strip has the CDL's devices; bad
