@@ -23,9 +23,13 @@ failure that names it.
 ## The unmet list
 
 `spec/targets.toml` is the written spec: each `[[figure]]` a requirement (limit, corner,
-view) and the committed report column that measures it; each `[[brief]]` an item of the
-brief (the 1:4 demonstrator, the 1:8 tree, its clock-skew study, the gates' edge cases,
-the independent benches ...) with what shows it built. `make unmet` (`fascil/spec.py`)
+view, and the condition under which it counts, e.g. the divider's fmax and the DEMUX's
+rate only with the clock the library's clock driver delivers) and the committed report
+column that measures it; each `[[limit]]` a written limit a bench reads (the functional
+bench's required swing, `swing.functional`, through `fascil.spec.limit`); each
+`[[brief]]` an item of the brief (the 1:4 demonstrator, the 1:8 tree, its clock-skew
+study, the gates' edge cases, the independent benches ...) with what shows it built.
+A figure whose report does not state its condition is NOT MEASURED, whatever its value. `make unmet` (`fascil/spec.py`)
 compares every figure with the committed measurement, per cell and corner, and prints
 each one not met or not measured, then every item not built. It is the only place where
 "not yet" may live: no held-back set, no known-failure list, no skipped test. It does not
