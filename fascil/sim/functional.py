@@ -1,4 +1,4 @@
-"""Functional benches of the current-mode cells (issue 6): extracted or schematic
+"""Functional benches of the current-mode cells: extracted or schematic
 netlist, tt or ss, outputs checked against the cell's Verilog model.
 
 For one cell (a catalogue ``cml_*`` entry) and one corner:
@@ -14,21 +14,21 @@ For one cell (a catalogue ``cml_*`` entry) and one corner:
    to the clocked-tail levels (high = V_bias of the mirror, low = V_bias - V_clk:
    docs/sizing.md), each output loaded by a schematic CML buffer, the bias from the
    sizing's mirror reference, the cell's VDD on its own source (supply current).
-4. The check (``check_cell``): for every output (``Cell.outs``: one pair, two for the
+4. The check (``check_cell``, the verdict on the waveforms ``judge``): for every output (``Cell.outs``: one pair, two for the
    1:2 DEMUX, Q0 and Q1) at every sample where the model's output is defined,
    sign(V(Q) - V(QN)) equals the model's Q and |V(Q) - V(QN)| (the single-ended swing)
    is at least the required swing (``swing_min``).  A buffer also gets a DC transfer
    check (``dc_check``): gain at balance above 1, offset within 10 % of V_sw, saturated
    output at least the required swing.
 
-Required swing: the design swing is V_sw = 0.30 V (fascil.cells.cml.V_SW).  The sizing
-report (reports/op_point.md, ``make op``) gives the DC swing of every variant and state
-at each corner; the worst of the cell's resistor family at a corner is what the design
-accepts there (rppd: 0.296 V at tt, 0.269 V at ss, i.e. -10 % at ss).  The requirement
-is that figure less SETTLE_ALLOW (5 %): the sizing's DC benches give each variant its
-own bias reference and read a settled operating point, while this bench biases every
-cell from the 1 mA design's mirror and samples a transient (the cells' tail currents
-differ from the sizing's by a few percent).  reports/extracted.md shows the margins.
+Required swing: the design swing is V_sw = 0.30 V (fascil.cells.cml.V_SW).  The
+requirement is a written limit of the spec, ``swing.functional`` in spec/targets.toml
+(read through :func:`fascil.spec.limit`), per load type (rppd, rsil) and corner: the
+worst DC swing of the sized stage (every variant and state that ``make op`` measured)
+less a settling allowance of 5 %: the sizing's DC benches give each variant its own
+bias reference and read a settled operating point, while this bench biases every cell
+from the 1 mA design's mirror and samples a transient (the cells' tail currents differ
+from the sizing's by a few percent).  reports/extracted.md shows the margins.
 
 The CML/CMOS converters (``CONVERTERS``) run on the same bench: a CMOS input (cmos2cml's
 A) is driven by two schematic inverters from an ideal 0/VDD ramp; a CMOS output
@@ -63,10 +63,9 @@ from .decks import bias_net, buffer_net, netlist as dev_netlist
 ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 VERILOG = ROOT / "verilog"
-OP_REPORT = ROOT / "reports" / "op_point.md"
 
-#: samples are taken before full settling: allowance below the sizing's DC swing
-SETTLE_ALLOW = 0.05
+#: the spec's limit of the required swing, by load type and corner
+SWING_LIMIT = "swing.functional"
 #: a buffer's input-referred DC offset must stay within this fraction of V_sw
 OFFSET_FRAC = 0.10
 #: clock period (ps) of the benches and the number of clock cycles / data bits
@@ -79,7 +78,7 @@ TSTEP_PS = 5
 DRIVER_I_TAIL = 1e-3
 
 KINDS = ("cml_buf", "cml_dlatch", "cml_dff", "cml_div2", "cml_demux12")
-#: the clock-control cells (issue 9, fascil/cells/clkctl.py, fascil/cells/replica_bias.py)
+#: the clock-control cells (fascil/cells/clkctl.py, fascil/cells/replica_bias.py)
 CLKCTL = ("cml_sel", "cml_phase", "cml_xor", "cml_div2_iq", "cml_replica_bias")
 #: per clock-control kind: differential data inputs (driven by data buffers), the clock
 #: input, DC control inputs (complementary CMOS levels, ideal sources) and the output
@@ -214,35 +213,20 @@ def sizes(i_tail: float, res: str):
 
 
 # --- required swing --------------------------------------------------------------------------
-def op_swings(report: Path = OP_REPORT) -> list[tuple[str, str, float]]:
-    """(variant, corner, swing) rows of the sizing report's summary table."""
-    rows = []
-    for ln in report.read_text().splitlines():
-        f = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if len(f) >= 8 and f[3] in ng.CORNERS and re.match(r"[\d.]+ mA \w+$", f[0]):
-            rows.append((f[0], f[3], float(f[7])))
-    if not rows:
-        raise ValueError(f"no summary rows in {report} (make op writes it)")
-    return rows
-
-
-def swing_min(cell: Cell, corner: str) -> tuple[float, str]:
-    """Required single-ended swing at `corner` and where it comes from: the worst DC
-    swing the sizing's own benches give for the cell's resistor family at that corner
-    (every variant and state of reports/op_point.md), less SETTLE_ALLOW.  A CMOS output
-    is checked as V(OUT) - VDD/2: it must come within CMOS_RAIL_FRAC of VDD of its rail."""
+def swing_min(cell: Cell, corner: str, spec_path: Path | None = None) -> tuple[float, str]:
+    """Required single-ended swing at `corner` and where it comes from: the spec's
+    limit SWING_LIMIT for the cell's load type and corner (spec/targets.toml, the sized
+    stage's worst DC swing less the settling allowance).  A CMOS output is checked as
+    V(OUT) - VDD/2: it must come within CMOS_RAIL_FRAC of VDD of its rail.  An entry
+    the spec lacks raises fascil.spec.SpecError naming the key."""
     if cell.cmos_out:
         vdd = ng.CORNERS[corner].vdd
         return (vdd * (0.5 - CMOS_RAIL_FRAC),
                 f"CMOS output within {CMOS_RAIL_FRAC:.0%} of VDD ({vdd:g} V) of its rail")
-    rows = op_swings()
-    mine = [s for v, c, s in rows if v.endswith(f" {cell.res}") and c == corner]
-    if not mine:
-        raise ValueError(f"{OP_REPORT} has no {cell.res} rows at {corner} (make op)")
-    worst = min(mine)
-    return (worst * (1 - SETTLE_ALLOW),
-            f"worst {cell.res} DC swing at {corner} in reports/op_point.md, "
-            f"{worst:.3f} V, less {SETTLE_ALLOW:.0%}")
+    from .. import spec
+    req = spec.limit(SWING_LIMIT, spec.SPEC if spec_path is None else spec_path,
+                     res=cell.res, corner=corner)
+    return req, f"spec {SWING_LIMIT} res={cell.res} corner={corner}"
 
 
 # --- stimulus ----------------------------------------------------------------------------------
@@ -749,6 +733,21 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
         res.details = f"ngspice failed: {exc}"
         res.seconds = time.monotonic() - t0
         return res
+    dc = dc_check(c, netlist, corner, req, tag, reuse) if c.kind == "cml_buf" else None
+    judge(res, c, st, exps, d, period, req_src, dc)
+    res.seconds = time.monotonic() - t0
+    return res
+
+
+def judge(res: Result, c: Cell, st: Stimulus, exps: list[list[int | None]], d: dict,
+          period: float, req_src: str = "", dc: dict | None = None) -> Result:
+    """The verdict of the functional bench on its waveforms ``d`` (ngspice's wrdata
+    columns: time in s, v(outp[k]), v(outn[k]), i(vdut), the input pins'), filled into
+    ``res`` (whose ``corner`` and ``swing_req`` it reads): every sample of ``st`` where
+    the model's output ``exps`` is defined must have the model's sign and reach
+    ``res.swing_req``; a buffer's DC transfer check ``dc`` (:func:`dc_check`) joins the
+    verdict."""
+    req, corner = res.swing_req, res.corner
     t = d["time"] * 1e12
     multi = len(c.outs) > 1
     vdd = ng.CORNERS[corner].vdd
@@ -806,7 +805,9 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
                      f"{req:.3f} V (smallest {min(abs(x[2]) for x in low):.3f} V)")
     res.swing_ok = checked > 0 and not low
     if c.kind == "cml_buf":
-        res.dc = dc_check(c, netlist, corner, req, tag, reuse)
+        if dc is None:
+            raise ValueError(f"{c.name}: a buffer's verdict needs its DC transfer check")
+        res.dc = dc
         fails += [f"DC: {f}" for f in res.dc["fails"]]
         res.logic_ok = res.logic_ok and not any("saturated" not in f for f in res.dc["fails"])
         res.swing_ok = res.swing_ok and not any("saturated" in f for f in res.dc["fails"])
@@ -814,7 +815,6 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
     res.details = ("; ".join(fails) if fails else
                    f"{checked} samples match the model, swing >= {res.swing_min:.3f} V") + \
         f" (required swing {req:.3f} V: {req_src})"
-    res.seconds = time.monotonic() - t0
     return res
 
 

@@ -110,13 +110,16 @@ For one cell, one netlist (extracted or schematic) and one corner (tt: mos_tt + 
   saturated output at least the required swing.
 
 **Swing and tolerance.** Design swing 0.30 V single-ended (0.60 V differential). The
-required swing at a corner is the worst DC swing that the sizing's own benches report
-for the cell's resistor family at that corner (reports/op_point.md, `make op`: rppd
-0.296 V at tt, 0.269 V at ss, i.e. the design itself accepts -10 % at ss), less 5 %:
-the sizing's DC benches give each variant its own reference and read settled operating
-points, while this bench biases every cell from the 1 mA mirror and samples a
-transient (tail currents differ by up to 3 % between the two). Required: 0.281 V at tt,
-0.256 V at ss. The figures are read from reports/op_point.md when the bench runs.
+required swing is a written limit of the spec, `swing.functional` in
+`spec/targets.toml` (per load type and corner, read through `fascil.spec.limit` when
+the bench runs): the worst DC swing that the sizing's own benches measured for the
+cell's resistor family at that corner (`make op`: rppd 0.296 V at tt, 0.269 V at ss,
+i.e. the design itself accepts -10 % at ss), less 5 %: the sizing's DC benches give
+each variant its own reference and read settled operating points, while this bench
+biases every cell from the 1 mA mirror and samples a transient (tail currents differ by
+up to 3 % between the two). Required: 0.281 V at tt, 0.256 V at ss (rppd); 0.233 V at
+tt, 0.323 V at ss (rsil). A missing entry stops the bench with an error naming the
+spec key.
 
 **Damage.** `swap_nets(netlist, cell, a, b, out)` crosses two nets inside the cell (the
 ports stay). The tests check that the bench rejects, on logic, the extracted buffer with
@@ -125,7 +128,7 @@ crossed in the divider is not a fault the bench can see: a divider's output pola
 is arbitrary.)
 
 **Several outputs.** A cell may have more than one output pair (`Cell.outs`): the 1:2
-DEMUX `cml_demux12_500u` (issue 10) is checked at both, Q0 (the bit of the rising clock
+DEMUX `cml_demux12_500u` is checked at both, Q0 (the bit of the rising clock
 edge) and Q1 (the bit of the falling edge), each against its own output of the Verilog
 model at every sample and each loaded by a buffer; its CK->Q delay is taken from the
 falling edge, after which both outputs change. tests/test_cml_demux.py checks that the
@@ -146,9 +149,9 @@ bench rejects the DEMUX (hand CDL) with Q0 and Q1 crossed. Its data-rate limit i
 * The rsil family (0.25 V swing): the latch family's pairs are sized for gain 1.3
   (`fascil.cells.cml.LATCH_GAIN`, docs/sizing.md "rsil latch gain"); extracted, the
   dlatch, dff and div2 **reach the required swing at tt and ss** (dlatch 0.287/0.337 V,
-  dff 0.284/0.370 V, div2 0.280/0.352 V at tt/ss against 0.233/0.323 V, which is
-  reports/op_point.md's worst rsil DC swing, 0.245/0.340 V, less 5 %; the rsil variant
-  there stays the gain-1.5 request). With the former gain-1.5 pairs (69 um) they missed
+  dff 0.284/0.370 V, div2 0.280/0.352 V at tt/ss against 0.233/0.323 V, the spec's
+  `swing.functional` for rsil: the worst rsil DC swing of `make op`, 0.245/0.340 V,
+  less 5 %; the rsil variant there stays the gain-1.5 request). With the former gain-1.5 pairs (69 um) they missed
   at ss (dlatch 0.246 V, div2 0.251 V extracted, the dlatch 0.314 V even as schematic),
   and the dlatch and divider were held back. The rsil buffer keeps gain 1.5: its
   schematic misses its requirement by 1 mV at tt and 9 mV at ss, its extracted netlist
