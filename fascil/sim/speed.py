@@ -270,9 +270,27 @@ def op_state(pp: P.PointPlans, corner: str, cell: str, state: str, clk=None) -> 
     musts = [x["margin"] for x in out["devices"].values() if x["must_sat"]]
     out["worst_margin"] = min(musts) if musts else float("nan")
     out["swing"] = abs(out["q"] - out["qn"])
-    tails = {"XML3"} if cell != "latch" else {"XML5", "XML6", "XML7"}
+    if cell != "latch":
+        tails = {"XML3"}
+    else:
+        tails = {"XML7"} if pp.latch.topology == "stacked" else {"XML5", "XML6"}
     out["i_tail"] = sum(v["ids"] for d, v in out["devices"].items() if d in tails)
     return out
+
+
+def margin_violations(ops: dict, limit: float = MARGIN_MIN) -> list[str]:
+    """Every must-saturate device whose VDS - VDSAT is below ``limit`` in a DC state:
+    ``ops`` maps a label (e.g. "tt latch hold") to an :func:`op_state` result; the
+    balanced state is a bias point, not a logic state, and is not judged."""
+    bad = []
+    for label, op in ops.items():
+        if label.endswith("balanced"):
+            continue
+        for d, v in op["devices"].items():
+            if v["must_sat"] and not v["margin"] >= limit:
+                bad.append(f"{label}: {d} VDS - VDSAT = {v['margin'] * 1e3:+.1f} mV "
+                           f"< {limit * 1e3:.0f} mV")
+    return bad
 
 
 def node_caps(op: dict, topology: str) -> dict:
@@ -314,20 +332,20 @@ def divider_point(pp, corner, f, data, source="driver", amp=None, tag="drv") -> 
                 ck_mean_high=float(ck[ck > mid].mean()), ck_mean_low=float(ck[ck <= mid].mean()))
 
 
-def fmax(pp, corner, data, log) -> dict:
+def fmax(pp, corner, data, log, tag: str = "drv") -> dict:
     """Bisection on the frequency of the driver-clocked divider: grow from F_START by
     F_GROW until a failure (or shrink until a pass), then to F_REL."""
     steps = Steps(growths(F_START, F_LIMIT, F_GROW) + growths(0.1e9, F_START, F_GROW)
                   + log_halvings(F_GROW, F_REL) + 2, f"{pp.point.name} {corner} fmax")
     f = F_START
-    r = divider_point(pp, corner, f, data)
+    r = divider_point(pp, corner, f, data, tag=tag)
     lo = hi = None
     if r["ok"]:
         lo = r
         while True:
             steps()
             f *= F_GROW
-            r = divider_point(pp, corner, f, data)
+            r = divider_point(pp, corner, f, data, tag=tag)
             if not r["ok"]:
                 hi = r
                 break
@@ -337,7 +355,7 @@ def fmax(pp, corner, data, log) -> dict:
         while f > 0.2e9:
             steps()
             f /= F_GROW
-            r = divider_point(pp, corner, f, data)
+            r = divider_point(pp, corner, f, data, tag=tag)
             if r["ok"]:
                 lo = r
                 break
@@ -348,7 +366,7 @@ def fmax(pp, corner, data, log) -> dict:
     while hi["f"] / lo["f"] - 1 > F_REL:
         steps()
         m = math.sqrt(lo["f"] * hi["f"])
-        r = divider_point(pp, corner, m, data)
+        r = divider_point(pp, corner, m, data, tag=tag)
         if r["ok"]:
             lo = r
         else:
@@ -520,6 +538,22 @@ def study_corner(pp: P.PointPlans, corner: str, log, full: bool = True) -> Corne
     return res
 
 
+#: latch-output wiring (fF) of the chosen point's wiring sweep
+WIRING_SWEEP = (0.0, 5.0, 10.0, 15.0, 20.0)
+
+
+def wiring_sweep(name: str, corner: str, log) -> list[dict]:
+    """fmax of point ``name`` with each latch-output wiring of WIRING_SWEEP (the other
+    budgets unchanged)."""
+    rows = []
+    for c_out in WIRING_SWEEP:
+        pp = P.plans(name, wiring=P.WiringBudget(latch_out=c_out))
+        data = _data_levels(pp, corner)
+        r = fmax(pp, corner, data, log, tag=f"wire{c_out:g}")
+        rows.append(dict(c_out=c_out, fmax=r["fmax"], first_fail=r["first_fail"]))
+    return rows
+
+
 def result_path(name: str, corner: str) -> Path:
     return OUT / f"{name}_{corner}.json"
 
@@ -534,12 +568,25 @@ def run(names: list[str], jobs: int, log=print, full: bool = True) -> None:
         r = study_corner(pp, c, log, full)
         result_path(n, c).write_text(json.dumps(asdict(r), indent=1, default=float))
         return task
+    def sweep(task):
+        n, c = task
+        rows = wiring_sweep(n, c, log)
+        (OUT / f"{n}_{c}_wiring.json").write_text(json.dumps(rows, indent=1))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         list(ex.map(one, tasks))
+        if P.CHOSEN in names:
+            list(ex.map(sweep, [(P.CHOSEN, c) for c in TRAN_CORNERS]))
 
 
 def load(name: str, corner: str) -> dict:
     p = result_path(name, corner)
+    if not p.is_file():
+        raise SpeedError(f"no result {p}: run `make speed-study`")
+    return json.loads(p.read_text())
+
+
+def load_wiring(name: str, corner: str) -> list[dict]:
+    p = OUT / f"{name}_{corner}_wiring.json"
     if not p.is_file():
         raise SpeedError(f"no result {p}: run `make speed-study`")
     return json.loads(p.read_text())

@@ -70,6 +70,8 @@ def latch(plan: StagePlan, p: str, d: str, dn: str, q: str, qn: str, ck: str, ck
     """D-latch, transparent while ``ck`` is high.  clocked_tail: the sampling pair's
     tail is a device with its gate on ``ck``, the latching pair's on ``ckn``; stacked:
     both pairs on a clock pair on a constant tail (gate ``nbias``)."""
+    if plan.topology not in ("clocked_tail", "stacked"):
+        raise ValueError(f"{plan.point}: {plan.topology} is not a latch")
     a1, a2 = f"{p.lower()}_a1", f"{p.lower()}_a2"
     out = (_r(f"XR{p}1", vdd, q, plan.load) + _r(f"XR{p}2", vdd, qn, plan.load)
            + [_m(f"XM{p}1", qn, d, a1, plan.m_switch), _m(f"XM{p}2", q, dn, a1, plan.m_switch),
@@ -80,8 +82,6 @@ def latch(plan: StagePlan, p: str, d: str, dn: str, q: str, qn: str, ck: str, ck
         b = f"{p.lower()}_b"
         out += [_m(f"XM{p}5", a1, ck, b, plan.m_clk), _m(f"XM{p}6", a2, ckn, b, plan.m_clk),
                 _m(f"XM{p}7", b, nbias, "0", plan.m_tail)]
-    else:
-        raise ValueError(f"{plan.point}: {plan.topology} is not a latch")
     return out + wire(f"{p}q", q, plan.wiring.c_out) + wire(f"{p}qn", qn, plan.wiring.c_out)
 
 

@@ -48,7 +48,8 @@ class DesignPoint:
     constant tail (buffers, clock buffer, stacked latch) mirrors one V_bias, so all are
     at ``j_tail``;
     ``replica_n``: the replica's scale (ac); ``c_couple``: coupling capacitor (fF, ac);
-    ``r_bias``: the clock inputs' bias resistors (ohm, ac)."""
+    ``r_bias``: the clock inputs' bias resistors (ohm, ac); both at 1 mA, scaled up
+    with larger tail currents by :func:`plans`."""
     name: str
     topology: str
     v_sw: float
@@ -172,15 +173,20 @@ def plans(dp: DesignPoint | str, i_tail: float = 1e-3,
     i_ck = dp.clock_i_ratio * i_tail
     ck_buf = _buffer(dp, i_ck, dp.clock_v_sw, tab, Wiring(0.0, 0.0, "coupling network"),
                      f"{dp.name}_clock", dp.clock_j_pair or dp.j_pair)
+    # above 1 mA the coupling network scales with the clocked devices' gate capacitance
+    # (ratio and time constant kept): C with I_tail, the bias resistors with 1 / I_tail;
+    # below, the 1 mA network (the clock inputs' wiring does not shrink with the stage)
+    k = max(1.0, i_tail / 1e-3)
+    c_couple, r_bias = dp.c_couple * k, dp.r_bias / k
     if dp.clock == "ac":
         n = dp.replica_n
-        drive = ClockDrive("ac", ck_buf, c_couple=dp.c_couple,
-                           r_bias=geometry(dp.res_type, dp.r_bias),
+        drive = ClockDrive("ac", ck_buf, c_couple=c_couple,
+                           r_bias=geometry(dp.res_type, r_bias),
                            m_cm=_mos(m_clk.w / n), i_cm=i_tail / n,
                            m_casc=_mos(m_sw.w / n), c_cm=500.0)
         vgs_on = tab.at("tt", SWITCH_L, dp.j_clk)["vgs"]
         c_gate = tab.at("tt", SWITCH_L, dp.j_clk)["cgg_w"] * m_clk.w * (2 + 1 / n)
-        a_pin = dp.clock_v_sw * dp.c_couple / (dp.c_couple + c_gate + wiring.clock_in)
+        a_pin = dp.clock_v_sw * c_couple / (c_couple + c_gate + wiring.clock_in)
         clock = (vgs_on, vgs_on - a_pin)
     elif dp.clock == "ac_stacked":
         # the clock pair's common source at the tail's VDSAT + 50 mV (tt)
@@ -188,8 +194,8 @@ def plans(dp: DesignPoint | str, i_tail: float = 1e-3,
         i_cm = i_tail / n
         b = tab.at("tt", SWITCH_L, dp.j_tail)["vdsat"] + 0.05
         m_cm = _mos(2 * m_clk.w / n)          # at the crossing density of the clock pair
-        drive = ClockDrive("ac_stacked", ck_buf, c_couple=dp.c_couple,
-                           r_bias=geometry(dp.res_type, dp.r_bias), m_cm=m_cm, i_cm=i_cm,
+        drive = ClockDrive("ac_stacked", ck_buf, c_couple=c_couple,
+                           r_bias=geometry(dp.res_type, r_bias), m_cm=m_cm, i_cm=i_cm,
                            r_replica=geometry(dp.res_type, b / i_cm), c_cm=500.0)
         vcm = b + tab.at("tt", SWITCH_L, dp.j_clk / 2, vsb=b)["vgs"]
         clock = (vcm + dp.clock_v_sw / 2, vcm - dp.clock_v_sw / 2)

@@ -82,6 +82,7 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make pex` / `make functional` / `make pex-report` (`make pex-report-again`: the report from the last run's extraction and waveforms, nothing re-simulated) / `make test-pex` | kpex extraction of every cell into `build/pex/` / extracted functional benches (tt, ss) / `reports/extracted.md` (extracted vs schematic) / the extraction tests alone (`docs/extraction.md`) |
 | `make settle-diag` | latch family at ss: the functional bench on extracted netlists and on copies without wiring C / Q-QN coupling / with smaller pairs, `reports/settling.md` (`docs/extraction.md`) |
 | `make char-div` / `make char-div-report` / `make test-div` | the divider sweep (fmax, self-oscillation, sensitivity curve, extracted and schematic, tt/ss; ~90 min with JOBS=2) -> `reports/divider.md` + `reports/img/divider_sensitivity.png` / the report again / the divider tests |
+| `make speed-study` / `make speed-report` | the speed-sizing study: every design point of `fascil/sizing/points.py` as a schematic buffer, latch and divider with the wiring budget, clocked by the library's clock driver, tt/ss (DC states also ff): fmax, grid, sensitivity, delay, rate, regeneration, headroom, currents, device capacitance -> `reports/speed_study.md` + `reports/img/speed_sensitivity.png` (`fascil/sim/speed.py`; `SPEED_POINTS=a,b` for some points) / the report again from `build/speed/` |
 | `make tail-fit` | the clocked-tail finger fit alone -> `data/latch_tail_fit.csv` (`TAILFIT_RES=rsil`: one load type's rows; `make nmos-table` runs it too) |
 | `make cml-limits` | builds the current-mode cells at both ends of their tail-current range (rppd 200-2000 uA, rsil 200-1030 uA), kit DRC on each, and checks that the first values outside are refused |
 | `make xor` / `make lef-check` / `make arc-check` | the CI gate's checks alone (`mk/gate.mk`): no cell equal to a kit cell (XOR of Activ, GatPoly, Metal1), LEF pins on their layout shapes, one Liberty arc per row cell re-simulated within 10 % at tt, ss and ff (each against its own file, slower at ss and faster at ff; `make arc-check` writes `reports/arc_check.md`, about 1.5 min); `make test` also plants damage on copies in `build/ci/damage/` (`fascil/verify/damage.py`) and ends with the summary table (`make ci-summary` prints it again) |
@@ -121,7 +122,7 @@ the rule, and draws nothing.
 | `fascil/cells` | current-mode cells assembled from `mosrow` rows and `resload` loads in the template |
 | `fascil/cmos`, `fascil/views` | CMOS row cells; the LEF writer |
 | `verilog/`, `lef/`, `lib/`, `reports/` | models, committed views, short generated reports |
-| `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`) |
+| `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`); `fascil/sizing/plan.py`: `StagePlan`, the one object a stage is drawn and simulated from; `fascil/sizing/points.py`: the design points and the chosen one; `fascil/sim/stage_net.py`: schematic netlists written from plans |
 | `fascil/catalog.py` | the fixed cells `make cells` builds, with their LVS reference |
 | `cdl/` | hand-written cell schematics (LVS references, never generated from layout) |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself |

@@ -1,19 +1,134 @@
 # Sizing method for 1.2 V sg13_lv current-mode cells
 
-This page explains how `fascil.sizing` sizes the CML buffer and the SCFL
-D-latch on IHP SG13G2 `sg13_lv_nmos`, and why. Every number below comes from
-one of two commands:
+This page explains how `fascil.sizing` sizes the current-mode stage (CML buffer, SCFL
+D-latch) on IHP SG13G2 `sg13_lv_nmos`, and why. Every number below comes from one of
+these commands:
 
 * `make nmos-table`: characterises the device and writes
   `data/sg13_lv_nmos_gmid.csv` and `docs/img/nmos_gmid_ft.png` (about 1 s).
-* `make op`: sizes the report variants and runs their DC operating points at
-  tt/ss/ff. It writes `reports/op_point.md` (about 4 s) and exits non-zero
-  if a device that must be saturated is not.
+* `make speed-study`: the design points of the stage as schematic buffers, latches and
+  dividers with a wiring budget (`reports/speed_study.md`, about 25 min with 6 jobs).
+* `make op`: the DC operating points of the chosen design point (and of the catalogue
+  cells' sizing) at tt/ss/ff. It writes `reports/op_point.md` and exits non-zero if a
+  device that must be saturated is less than 50 mV from saturation.
 
 All simulations use ngspice 45 with the kit's PSP103/r3_cmc OSDI models
 (`cornerMOSlv.lib` mos_tt/mos_ss/mos_ff, `cornerRES.lib`
-res_typ/res_wcs/res_bcs). The MOS subcircuits keep their default
-`pre_layout=1`: this is pre-layout sizing, with no extracted parasitics.
+res_typ/res_wcs/res_bcs, `cornerCAP.lib`). The MOS subcircuits keep their default
+`pre_layout=1`: this is pre-layout sizing; the wiring is the budget below.
+
+## Speed sizing: the design point the cells are redrawn to
+
+The catalogue cells are clean in DRC and LVS but slow: their 7.56 um rows of narrow
+fingers put 65-119 fF of wiring on each latch output (reports/extracted.md), their pairs
+(35 um per mA, gain 1.5 at V_sw = 0.30 V) add as much again of device capacitance, and
+their divider was characterised with a 0.6 V clock, twice the designed swing, that drew
+1.4-1.8 times the design current (reports/divider.md). This section chooses, by
+simulation of the kit's schematic view with a stated wiring budget, the electrical
+design point every current-mode cell is to be redrawn to.
+
+**Method.** As in "Predictive Models for Power Dissipation in Optical Transceivers",
+2.9.2 MCML Design Rules: the swing is V_sw = 2 I0 R = I_tail R; the pairs' current
+density J = I0 / W sets gm/ID (device table below) and with it the gain
+|A_v| = gm R = (gm/ID) I0 R. A point (`fascil.sizing.points.DesignPoint`) fixes V_sw, J
+of the pairs, the topology, the density of the clocked tails or clock pair, the density
+of the constant tails, and how the clock reaches the clocked devices; `plans(point,
+I_tail)` turns it into `StagePlan`s (below) for the latch, the buffer and the clock driver.
+
+**Wiring budget** (`fascil.sizing.points.WiringBudget`), added as capacitance to ground
+on the schematic: 10 fF on each latch output, 6 fF on each buffer output, 20 fF on each
+clock input. Where the numbers come from: klayout-pex's SG13G2 process figures
+(`klayout_pex_protobuf/ihp-sg13g2_tech.pb.json`: Metal1 35.0 aF/um^2 and 39.6 aF/um
+of edge, Metal2 18.2 aF/um^2 and 34.8 aF/um) give 0.07-0.09 fF per um of a minimum
+Metal1/Metal2 line to substrate, about 0.13 fF/um with a neighbour at minimum space. A
+latch output of the compact stage (loads beside the pair, 1-4 rows) runs about 30 um
+inside the stage and 20 um to the next one: 50 um x 0.13 fF/um + 3 fF of contacts,
+vias and gate stubs = about 10 fF. A buffer output drives one neighbour (about 25 um:
+6 fF); a clock input spans the clocked tails of two latches and the coupling network
+(about 120 um: 16 fF + vias = 20 fF). The budget is a target for the drawing; the
+extracted cells are judged against their own figures.
+
+**Clock and data levels.** Data inputs and outputs are DC-coupled at the loads' levels:
+high = VDD, low = VDD - I_tail R, a buffer or a latch drives the next directly. The
+clocked tails need the clock at their own levels: high where a clocked tail carries
+I_tail (its VGS at that density, about 0.6-0.7 V), low well below its threshold. A
+source follower (SCFL, "High-Speed MOS ICs for a Signal Processor Input Interface ...",
+3.5.1) shifts the data levels down by one VGS to about VDD - 0.6 V, which follows VDD
+(1.08 V at ss) and not the tails' VGS: the tails' current would move with the supply.
+The library's clock driver (`ClockDrive` "ac", `fascil.sim.stage_net.clock_driver`) is
+therefore a CML clock buffer at data levels (2 mA, 0.42 V) whose outputs are coupled
+through 800 fF kit MIM capacitors (`cap_cmim`, they can sit above the stage) onto the
+clock inputs, which are held through 10 kOhm (rppd) at a common mode V_cm set by a
+replica: a 1/4 copy of one latch's two clocked tails, gates on the two clock inputs,
+drains on a 1/4 copy of a conducting pair device (gate at VDD, so the replica's drain
+sits where the tails' drains sit), fed with I_tail / 4 into V_cm. The replica's
+*average* current equals I_tail / 4 at any clock amplitude, frequency and corner, so the
+clocked tails' average current is I_tail (a plain diode reference set the crossing
+current instead and let the average move 20-25 % between tt and ss). The common mode
+settles within 12 ns of start-up (within 1 mV; the benches wait that long). What the
+driver delivers is measured, not assumed (reports/speed_study.md "Clock levels"): for
+the chosen point 0.66 / 0.36 V at tt, 0.68 / 0.40 V at ss, 0.63 / 0.32 V at ff.
+
+**Bias.** The constant tails (buffers, clock buffer) mirror a 1:4 reference fed with
+I_ref (an input of the library, the same at every corner; the reference's drain sits on
+a resistor at the tails' drain voltage): the 1 mA buffer tail carries 1.027 / 0.948 /
+1.099 mA at tt / ss / ff. The clocked tails' average is set by the clock driver's
+replica from the same kind of reference current: the divider at fmax draws 2.07 mA at
+tt and 2.04 mA at ss, 1.03 and 1.02 times its design current of 2 I_tail.
+
+**Points** (1 mA per stage; reports/speed_study.md has every figure):
+
+| point | topology | V_sw | pairs (J, W per mA) | clock devices | fmax tt / ss (GHz) | buffer delay tt (ps) | worst margin tt / ss / ff (mV) | C_Q own + fan-out (fF) |
+|---|---|---|---|---|---|---|---|---|
+| today | clocked tail | 0.30 V | 14.2 uA/um, 35 um | tails 45 um | 6.34 / 5.75 | 24.4 | +86 / +88 / +69 | 76 + 33 |
+| stacked_sf | stacked, SCFL followers | 0.40 V | 50 uA/um, 10 um | pair 33 um, tail 33 um | no division | 12.1 | -203 / -23 / -151 | 22 + 10 |
+| stacked | stacked, coupled clock | 0.36 V | 25 uA/um, 20 um | pair 25 um, tail 33 um | 6.89 / none | 17.9 | -117 / -219 / +31 | 44 + 20 |
+| dense | clocked tail | 0.45 V | 55 uA/um, 9 um | tails 12.5 um | 12.73 / none | 12.4 | -16 / -184 / +33 | 21 + 10 |
+| mid | clocked tail | 0.40 V | 40 uA/um, 12.5 um | tails 12.5 um | 11.38 / none | 14.1 | +44 / -112 / +44 | 29 + 13 |
+| **fit** | clocked tail | 0.36 V | 22 uA/um, 23 um | tails 33 um | **8.38 / 7.49** | 19.6 | **+72 / +55 / +59** | 49 + 22 |
+
+**The slow corner decides.** At ss (1.08 V, 125 C) the conducting pair device, its gate
+at VDD, puts the common source at VDD - VGS(2J): 0.30 V at 20 uA/um of pair density,
+0.23 V at 40, 0.16 V at 55 (device table). The tail below it needs VDSAT + 50 mV, and
+PSP's VDSAT does not fall below about 0.18 V at 125 C: the dense and mid pairs leave
+their clocked tails in the linear region at ss (-184, -112 mV), and neither divides at
+ss at any frequency, although both are the fastest at tt (12.7 and 11.4 GHz). A stacked
+clock pair needs a second VDSAT in the same room: with the SCFL followers the clock sits
+a VGS below VDD and the stack has no headroom at any corner; with a coupled clock the
+stacked latch divides to 6.9 GHz at tt and not at ss. "today" keeps its margins but
+its 35 um pairs put 108 fF of devices on each output.
+
+**Choice: "fit"** (`fascil.sizing.points.CHOSEN`): the clocked-tail latch two high,
+V_sw = 0.36 V (R = 359 Ohm at 1 mA), pairs at 22 uA/um (22.8 um each at 1 mA, gm/ID 9.8,
+table gain 1.77), clocked tails at 30 uA/um (33 um), constant tails at 30 uA/um, the
+coupled clock driver above. It is the densest point whose every must-saturate device
+keeps 50 mV at tt, ss and ff (the denser J = 25 / clocked tails 35 uA/um leaves 33 mV at
+ss, tests/test_speed.py); against "today" it halves the device capacitance per output
+(70 against 108 fF) and raises fmax by 32 % at tt and 30 % at ss at the same current.
+
+**What it does not reach.** The figures of the spec for this point (spec/targets.toml
+`speed.*`) are 11 GHz at tt and 8 GHz at ss for the divider, 15 ps for the buffer at
+fan-out one: "fit" gives 8.38 / 7.49 GHz and 19.6 ps, and one grid frequency below its
+fmax at tt (8 GHz) fails. They stay on the unmet list. The points that reach them at tt
+(dense, mid) give up ss. Wiring is not what holds "fit" back: without any wiring on
+the latch outputs it divides to 8.98 / 8.03 GHz, and each fF costs about 0.6 % of fmax
+(8.61 / 7.60 GHz at 5 fF, 7.92 / 6.99 GHz at 20 fF; reports/speed_study.md "Wiring on the
+latch outputs"), so the budget matters for the drawing (today's extracted outputs carry
+65-119 fF) but no drawing reaches 11 GHz with these pairs. Pairs whose body is tied to
+their source (the kit's `isolbox`) would raise the common source by 28-35 mV at ss
+(device table, VSB = 0 against VSB = A): not yet the room the dense pairs need.
+
+`make op` checks the chosen point at 0.5, 1 and 2 mA (the coupling network scales up
+with the tail above 1 mA): worst margins +71 / +54 / +60 mV (0.5 mA, tt / ss / ff),
++72 / +55 / +59 (1 mA), +77 / +61 / +63 (2 mA); the binding device is the latching
+pair's clocked tail in hold at ss.
+
+**One way.** `fascil.sizing` returns one `StagePlan` (`fascil/sizing/plan.py`) holding
+every number a stage needs: devices (W, L, fingers), the load (W, L, segments, R), the
+bias (reference, ratio, V_bias), the levels, the clock drive with its network, the metal
+widths and cuts its branch current needs, and the wiring budget. The schematic writers
+(`fascil/sim/stage_net.py`) and the cells read the plan; the catalogue cells' plans come
+from `fascil/sizing/catalogue.py` with their drawn finger widths and tail counts.
 
 ## Corners
 
@@ -228,7 +343,7 @@ same devices.
 * Clock: 0.617 / 0.317 V (CM 0.467 V) at tt, tracking V_bias at other
   corners.
 
-## Chosen design point and figures (`make op`)
+## The catalogue cells' design point and figures (`make op`)
 
 `reports/op_point.md` covers I_tail = 0.5, 1 and 2 mA with V_sw = 0.30 V,
 gain 1.5 and rppd, plus a 1 mA rsil variant. The swing of 0.30 V is
