@@ -1,4 +1,4 @@
-# Sizing method, sg13_lv_nmos table and DC operating-point report (issue 3).
+# Sizing method, sg13_lv_nmos table, DC operating-point report and the speed-sizing study.
 # Included by the top-level Makefile, which defines PY.
 # ngspice runs go to build/sim/ (decks, raw data, logs; not committed).
 
@@ -26,7 +26,7 @@ $(SIZING_TABLE):
 	$(PY) -m fascil.sizing.nmos_table
 
 test-sizing:
-	$(PY) -m pytest -q tests/test_sizing.py
+	$(PY) -m pytest -q tests/test_sizing.py tests/test_speed.py
 
 # Speed sizing study: every design point of fascil/sizing/points.py as a schematic
 # buffer, latch and divider with the wiring budget, clocked by the library's clock driver,

@@ -381,17 +381,19 @@ def grid_check(pp, corner, data, f_top) -> list[dict]:
 
 
 def sensitivity(pp, corner, data, f_top) -> list[dict]:
-    """Per grid frequency up to the first that fails even at A_MAX: the smallest ideal
-    sine amplitude (into the coupling network / followers) that divides, and the
-    amplitude it gives at the clock inputs."""
-    rows = []
+    """Per grid frequency: the smallest ideal sine amplitude (into the coupling network /
+    followers) that divides, and the amplitude it gives at the clock inputs; the curve
+    ends after two grid frequencies above ``f_top`` in a row that fail even at A_MAX."""
+    rows, misses = [], 0
     for f in GRID:
-        if f > 1.5 * max(f_top, F_START):
+        if misses >= 2:
             break
         top = divider_point(pp, corner, f, data, "sine", A_MAX, "sens")
         if not top["ok"]:
             rows.append(dict(f=f, a_min=None, a_pin=None))
+            misses += f > f_top
             continue
+        misses = 0
         lo, hi = 0.0, A_MAX
         best = top
         steps = Steps(halvings(A_MAX, A_RES) + 1, f"{pp.point.name} {corner} sensitivity")

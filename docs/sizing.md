@@ -621,6 +621,21 @@ power grid's next tap; the grid (`fascil/block/pdn.tcl`, which today taps the Me
 rails only at the ends of the rows) has to tap them within that budget. This is left
 open for the block flow.
 
+## Tests of the speed sizing (`tests/test_speed.py`, about 15 s)
+
+* Every design point's plans follow its densities and swing at 0.5, 1 and 2 mA; bad
+  points (a density outside the table, a swing at VDD_ss, an unknown load or clock
+  kind) are refused naming the limit.
+* The schematic writers: the clocked tail's gate on CK and source on VSS, the stacked
+  clock pair on a tail at V_bias, the wiring budget on every node, the MIM size.
+* The saturation gate of `make op`: 50.0 mV passes, 49.9 mV fails, one corner failing
+  while the others pass (tt, then ff) is named; the chosen point re-simulated at ss
+  passes with the committed margin, a point with denser pairs and tails (25 / 35 uA/um)
+  is caught.
+* The chosen point's committed fmax still divides and its first failing frequency still
+  fails (tt, ss, with the library's clock driver), with the committed supply current;
+  the buffer delay at tt is the committed one.
+
 ## Tests (`tests/test_sizing.py`, about 5 s)
 
 * **Kit resistor model:** the rppd/rsil formula matches the kit subcircuit

@@ -9,6 +9,8 @@ Written by `make speed-study` (fascil/sim/speed.py); do not edit by hand. Every 
 * Clock: the library's clock driver of each point (fascil.sizing.plan.ClockDrive: a CML clock buffer, then the coupling network or the source followers), its buffer fed a sine between the data levels a library buffer delivers at the corner; no overdriving source.
 * Data: from a library buffer of the point at the corner (buffer benches: a driver buffer before the buffer measured, a load buffer after it).
 
+Run time: 1.1 min.
+
 ## Design points
 
 | point | topology | V_sw (V) | R (ohm) | J pair (uA/um) | sampling / latching pair W (um) | gm/ID (1/V) | gain (table) | clock devices | buffer pair on tail (um) | clock driver |
@@ -187,22 +189,22 @@ Smallest ideal-sine amplitude at the clock-driver network's input that divides (
 
 **today ss:** 0.5 GHz 0.394 (0.323), 1 GHz 0.319 (0.260), 2 GHz 0.253 (0.206), 3 GHz 0.197 (0.161), 4 GHz 0.169 (0.138), 5 GHz 0.178 (0.146), 6 GHz 0.309 (0.255), 7 GHz – (–), 8 GHz – (–)
 
-**stacked_sf tt:** 0.5 GHz – (–), 1 GHz – (–), 2 GHz – (–), 3 GHz – (–), 4 GHz – (–), 5 GHz – (–), 6 GHz – (–)
+**stacked_sf tt:** 0.5 GHz – (–), 1 GHz – (–)
 
-**stacked_sf ss:** 0.5 GHz – (–), 1 GHz – (–), 2 GHz – (–), 3 GHz – (–), 4 GHz – (–), 5 GHz – (–), 6 GHz – (–)
+**stacked_sf ss:** 0.5 GHz – (–), 1 GHz – (–)
 
 **stacked tt:** 0.5 GHz 0.591 (0.528), 1 GHz 0.384 (0.342), 2 GHz 0.300 (0.266), 3 GHz 0.253 (0.225), 4 GHz 0.225 (0.200), 5 GHz 0.216 (0.192), 6 GHz 0.225 (0.200), 7 GHz 0.281 (0.251), 8 GHz 0.534 (0.479), 9 GHz – (–), 10 GHz – (–)
 
-**stacked ss:** 0.5 GHz 1.031 (0.916), 1 GHz 0.731 (0.648), 2 GHz 0.581 (0.514), 3 GHz 0.506 (0.447), 4 GHz 0.469 (0.414), 5 GHz 0.469 (0.415), 6 GHz 0.572 (0.507)
+**stacked ss:** 0.5 GHz 1.031 (0.916), 1 GHz 0.731 (0.648), 2 GHz 0.581 (0.514), 3 GHz 0.506 (0.447), 4 GHz 0.469 (0.414), 5 GHz 0.469 (0.415), 6 GHz 0.572 (0.507), 7 GHz – (–), 8 GHz – (–)
 
 **dense tt:** 0.5 GHz 0.441 (0.406), 1 GHz 0.403 (0.371), 2 GHz 0.403 (0.371), 3 GHz 0.347 (0.319), 4 GHz 0.300 (0.276), 5 GHz 0.272 (0.250), 6 GHz 0.234 (0.216), 7 GHz 0.206 (0.190), 8 GHz 0.169 (0.155), 9 GHz 0.150 (0.138), 10 GHz 0.141 (0.130), 11 GHz 0.159 (0.147), 12 GHz 0.225 (0.208), 13 GHz – (–), 14 GHz – (–)
 
-**dense ss:** 0.5 GHz 0.834 (0.767), 1 GHz 0.806 (0.741), 2 GHz 0.722 (0.663), 3 GHz 0.628 (0.576), 4 GHz 0.553 (0.507), 5 GHz 0.487 (0.447), 6 GHz 0.431 (0.395)
+**dense ss:** 0.5 GHz 0.834 (0.767), 1 GHz 0.806 (0.741), 2 GHz 0.722 (0.663), 3 GHz 0.628 (0.576), 4 GHz 0.553 (0.507), 5 GHz 0.487 (0.447), 6 GHz 0.431 (0.395), 7 GHz 0.375 (0.343), 8 GHz 0.347 (0.318), 9 GHz 0.338 (0.309), 10 GHz – (–), 11 GHz – (–)
 
-**mid tt:** 0.5 GHz 0.403 (0.372), 1 GHz 0.375 (0.346), 2 GHz 0.366 (0.337), 3 GHz 0.309 (0.285), 4 GHz 0.272 (0.250), 5 GHz 0.234 (0.216), 6 GHz 0.206 (0.190), 7 GHz 0.169 (0.156), 8 GHz 0.150 (0.138), 9 GHz 0.150 (0.139), 10 GHz 0.188 (0.173), 11 GHz – (–), 12 GHz – (–), 13 GHz – (–), 14 GHz – (–)
+**mid tt:** 0.5 GHz 0.403 (0.372), 1 GHz 0.375 (0.346), 2 GHz 0.366 (0.337), 3 GHz 0.309 (0.285), 4 GHz 0.272 (0.250), 5 GHz 0.234 (0.216), 6 GHz 0.206 (0.190), 7 GHz 0.169 (0.156), 8 GHz 0.150 (0.138), 9 GHz 0.150 (0.139), 10 GHz 0.188 (0.173), 11 GHz – (–), 12 GHz – (–), 13 GHz – (–)
 
-**mid ss:** 0.5 GHz 0.834 (0.768), 1 GHz 0.656 (0.603), 2 GHz 0.581 (0.533), 3 GHz 0.487 (0.447), 4 GHz 0.431 (0.396), 5 GHz 0.366 (0.335), 6 GHz 0.319 (0.292)
+**mid ss:** 0.5 GHz 0.834 (0.768), 1 GHz 0.656 (0.603), 2 GHz 0.581 (0.533), 3 GHz 0.487 (0.447), 4 GHz 0.431 (0.396), 5 GHz 0.366 (0.335), 6 GHz 0.319 (0.292), 7 GHz 0.281 (0.258), 8 GHz 0.272 (0.249), 9 GHz – (–), 10 GHz – (–)
 
-**fit tt:** 0.5 GHz 0.300 (0.255), 1 GHz 0.281 (0.240), 2 GHz 0.225 (0.191), 3 GHz 0.188 (0.160), 4 GHz 0.150 (0.128), 5 GHz 0.122 (0.105), 6 GHz 0.103 (0.089), 7 GHz 0.122 (0.105), 8 GHz 0.206 (0.177), 9 GHz 1.078 (0.951), 10 GHz – (–), 11 GHz – (–), 12 GHz – (–)
+**fit tt:** 0.5 GHz 0.300 (0.255), 1 GHz 0.281 (0.240), 2 GHz 0.225 (0.191), 3 GHz 0.188 (0.160), 4 GHz 0.150 (0.128), 5 GHz 0.122 (0.105), 6 GHz 0.103 (0.089), 7 GHz 0.122 (0.105), 8 GHz 0.206 (0.177), 9 GHz 1.078 (0.951), 10 GHz – (–), 11 GHz – (–)
 
-**fit ss:** 0.5 GHz 0.356 (0.302), 1 GHz 0.366 (0.310), 2 GHz 0.281 (0.238), 3 GHz 0.234 (0.198), 4 GHz 0.197 (0.167), 5 GHz 0.159 (0.135), 6 GHz 0.150 (0.128), 7 GHz 0.197 (0.167), 8 GHz 1.144 (0.998), 9 GHz – (–), 10 GHz – (–), 11 GHz – (–)
+**fit ss:** 0.5 GHz 0.356 (0.302), 1 GHz 0.366 (0.310), 2 GHz 0.281 (0.238), 3 GHz 0.234 (0.198), 4 GHz 0.197 (0.167), 5 GHz 0.159 (0.135), 6 GHz 0.150 (0.128), 7 GHz 0.197 (0.167), 8 GHz 1.144 (0.998), 9 GHz – (–), 10 GHz – (–)
