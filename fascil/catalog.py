@@ -63,7 +63,7 @@ CELLS: list[Entry] = [
     Entry("cml_dff_1000u_rsil", "cml_dff", {"i_tail_ua": 1000, "res": "rsil"},
           cdl="cml_dff_1000u_rsil.cdl"),
     # the rsil latch and divider, shipped with pairs sized for the rsil latch gain
-    # (fascil.cells.cml.LATCH_GAIN, docs/sizing.md "rsil latch gain"; they were held
+    # (fascil.sizing.catalogue.LATCH_GAIN, docs/sizing.md "rsil latch gain"; they were held
     # back while their gain-1.5 pairs settled too slowly at ss: reports/settling.md)
     Entry("cml_dlatch_1000u_rsil", "cml_dlatch", {"i_tail_ua": 1000, "res": "rsil"},
           cdl="cml_dlatch_1000u_rsil.cdl"),

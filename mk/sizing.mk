@@ -13,9 +13,11 @@ TAILFIT_RES ?=
 tail-fit:
 	$(PY) -m fascil.sizing.tailfit $(if $(TAILFIT_RES),--res $(TAILFIT_RES))
 
-# Re-characterise sg13_lv_nmos (tt/ss/ff) -> data/ CSV + docs/img plot.
+# Re-characterise sg13_lv_nmos (tt/ss/ff) -> data/ CSV + docs/img plot, then the
+# clocked-tail fit on top of it (data/latch_tail_fit.csv).
 nmos-table:
 	$(PY) -m fascil.sizing.nmos_table
+	$(PY) -m fascil.sizing.tailfit
 
 # Size the report variants, run their DC operating points at tt/ss/ff and
 # write reports/op_point.md; fails if a must-saturate device is not saturated.

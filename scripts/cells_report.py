@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build"
 OUT = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "reports" / "cells.md"
 STAGES = {"cml_buf": 1, "cml_dlatch": 1, "cml_dff": 2, "cml_div2": 2, "cml_demux12": 5}
-FAMILY = {"cml_buf": ("buf", 3), "cml_dlatch": ("latch", 6), "cml_dff": ("latch", 6),
-          "cml_div2": ("latch", 6), "cml_demux12": ("latch", 6)}
+FAMILY = {"cml_buf": "buf", "cml_dlatch": "latch", "cml_dff": "latch", "cml_div2": "latch",
+          "cml_demux12": "latch"}
 
 rows = []
 for e in CELLS:
@@ -35,10 +35,9 @@ for e in CELLS:
     fingers = sum(int(x) for x in re.findall(r"ng=(\d+)", text))
     i_tail = e.params["i_tail_ua"]
     res = e.params.get("res", "rppd")
-    fam, lv = FAMILY[e.pcell]
-    dev = cml.devices(i_tail * 1e-6, res, max_wf=cml._fit(fam, lv, res),
-                      clocked=fam == "latch")
-    v_sw = cml.SWING[res][0]
+    plan = cml.stage_plan(i_tail * 1e-6, res, FAMILY[e.pcell])
+    dev = cml.Devices.of(plan)
+    v_sw = plan.v_sw
     seg = dev.res_segments
     ohms = rl.resistance(res, dev.res_w, dev.res_l, seg)
     load = (f"{res} {seg} x {dev.res_w:g} x {dev.res_l / seg:g} um, {ohms:.0f} ohm"

@@ -45,8 +45,7 @@ def test_catalogue_has_the_clock_control_cells():
 def test_two_pair_cdl_follows_the_sizing(entry):
     """Pairs and tails as the latch row's (clocked-tail finger count), switches as
     clkctl draws them (two pass fingers, one pull-down finger)."""
-    dev = cml.devices(entry.params["i_tail_ua"] * 1e-6, "rppd",
-                      max_wf=cml._fit("latch", 6, "rppd"), clocked=True)
+    dev = cml.Devices.of(cml.stage_plan(entry.params["i_tail_ua"] * 1e-6, "rppd", "latch"))
     got = _cdl(entry.cdl_path)
     sw = ("sg13_lv_nmos", clkctl.SWITCH_W * clkctl.PASS_FINGERS, clkctl.SWITCH_L,
           clkctl.PASS_FINGERS)

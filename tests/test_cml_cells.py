@@ -1,6 +1,6 @@
-"""The hand-written CDL of every current-mode cell carries the sizes the sizing
-method gives (fascil.cells.cml.devices): a re-sized cell whose CDL was not
-updated fails here with the device named, before LVS does."""
+"""The hand-written CDL of every current-mode cell carries the sizes of the plan it is
+drawn from (fascil.cells.cml.stage_plan): a re-sized cell whose CDL was not updated
+fails here with the device named, before LVS does."""
 import re
 
 import pytest
@@ -8,8 +8,8 @@ import pytest
 from fascil.catalog import CELLS
 from fascil.cells import cml
 
-FAMILY = {"cml_buf": ("buf", 3), "cml_dlatch": ("latch", 6), "cml_dff": ("latch", 6),
-          "cml_div2": ("latch", 6), "cml_demux12": ("latch", 6)}
+FAMILY = {"cml_buf": "buf", "cml_dlatch": "latch", "cml_dff": "latch", "cml_div2": "latch",
+          "cml_demux12": "latch"}
 #: stages of the multi-latch cells (instance-name suffixes in their CDL)
 STAGE_TAGS = {"cml_dff": ("M", "S"), "cml_div2": ("M", "S"),
               "cml_demux12": ("A1", "A2", "B1", "B2", "B3")}
@@ -31,10 +31,9 @@ def _cdl_devices(path):
 
 @pytest.mark.parametrize("entry", CML, ids=lambda e: e.name)
 def test_cdl_sizes_follow_the_sizing(entry):
-    fam, levels = FAMILY[entry.pcell]
+    fam = FAMILY[entry.pcell]
     res = entry.params.get("res", "rppd")
-    dev = cml.devices(entry.params["i_tail_ua"] * 1e-6, res,
-                      max_wf=cml._fit(fam, levels, res), clocked=fam == "latch")
+    dev = cml.Devices.of(cml.stage_plan(entry.params["i_tail_ua"] * 1e-6, res, fam))
     got = _cdl_devices(entry.cdl_path)
     sw = (dev.switch.w, dev.switch.l, dev.switch.ng)
     tail = (dev.tail.w, dev.tail.l, dev.tail.ng)
@@ -83,7 +82,7 @@ def test_cdl_load_gives_the_swing(entry):
 
     res = entry.params.get("res", "rppd")
     i_tail = entry.params["i_tail_ua"] * 1e-6
-    segments = cml.devices(i_tail, res).res_segments
+    segments = cml.stage_plan(i_tail, res).load.segments
     assert (segments >= 2) if res == "rsil" else (segments == 1), segments
     loads = {v for k, v in _cdl_devices(entry.cdl_path).items() if k.startswith("R")}
     assert len(loads) == 1, loads
@@ -103,7 +102,7 @@ def test_rsil_layout_is_folded(entry):
 
     gds = BUILD / "gds" / f"{entry.name}.gds"
     assert gds.is_file(), f"{gds} missing: run `make cells` (make test does)"
-    dev = cml.devices(entry.params["i_tail_ua"] * 1e-6, "rsil")
+    dev = cml.Devices.of(cml.stage_plan(entry.params["i_tail_ua"] * 1e-6, "rsil"))
     ly = kdb.Layout()
     ly.read(str(gds))
     li = ly.find_layer(*POLYRES_GDS)
@@ -135,15 +134,26 @@ def test_pcell_refuses(fn, params, match):
 
 def test_rsil_limit_is_the_fold():
     """rsil_max_ua is where the fold stops fitting: the load at the limit folds inside
-    fold_room, one uA more needs a wider load that does not."""
+    fold_room, one uA more needs a wider load that does not, and the cells' load check
+    refuses that load; the catalogue's rsil range ends at the same current."""
+    import dataclasses
+
     from fascil.primitives import resload as rl
+    from fascil.sizing import catalogue
 
     hi = cml.rsil_max_ua()
     lo_y, hi_y = cml.fold_room()
     assert rl.fold_height(cml.load_width(hi * 1e-6, "rsil")) <= hi_y - lo_y + 1e-9
     assert rl.fold_height(cml.load_width((hi + 1) * 1e-6, "rsil")) > hi_y - lo_y
+    at_hi = cml.stage_plan(hi * 1e-6, "rsil")
+    cml.check_load(at_hi)
+    wider = dataclasses.replace(at_hi, i_tail=(hi + 1) * 1e-6, load=dataclasses.replace(
+        at_hi.load, w=cml.load_width((hi + 1) * 1e-6, "rsil")))
     with pytest.raises(ValueError, match="folds to .* more than"):
-        cml.devices((hi + 1) * 1e-6, "rsil")
+        cml.check_load(wider)
+    assert catalogue.TAIL_UA["rsil"][1] == hi
+    with pytest.raises(ValueError, match="above 1030 uA, the upper end of the catalogue"):
+        cml.stage_plan((hi + 1) * 1e-6, "rsil")
 
 
 def test_fold_refuses_what_it_cannot_draw():
@@ -362,9 +372,8 @@ def test_latch_gain_per_load():
     the rppd latch's pair the rppd buffer's within a finger."""
     pair = {}
     for res in ("rppd", "rsil"):
-        pair[res] = (cml.devices(1e-3, res, max_wf=cml._fit("latch", 6, res),
-                                 clocked=True).switch,
-                     cml.devices(1e-3, res, max_wf=cml._fit("buf", 3, res)).switch)
+        pair[res] = (cml.stage_plan(1e-3, res, "latch").m_switch,
+                     cml.stage_plan(1e-3, res, "buf").m_switch)
     latch, buf = pair["rsil"]
     assert latch.w < 0.6 * buf.w, pair
     latch, buf = pair["rppd"]

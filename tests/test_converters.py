@@ -49,8 +49,7 @@ def test_cdl_sizes_follow_the_generator(entry):
     got = _cdl(entry.cdl_path)
     n, p = "sg13_lv_nmos", "sg13_lv_pmos"
     if entry.pcell == "cmos2cml":
-        dev = cml.devices(entry.params["i_tail_ua"] * 1e-6, "rppd",
-                          max_wf=cml._fit("buf", 3, "rppd"))
+        dev = cml.Devices.of(cml.stage_plan(entry.params["i_tail_ua"] * 1e-6, "rppd", "buf"))
         wn, wp = conv.C2C_INV["wn"], conv.C2C_INV["wp"]
         sw = (dev.switch.w, dev.switch.l, dev.switch.ng)
         want = {"MN1": ("AN", "A", "VSS", n, wn, 0.13, 1),

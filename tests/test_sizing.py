@@ -173,11 +173,10 @@ def test_clocked_tail_count_is_the_simulated_minimum():
     driver, it swings at least as much as the sized latch in track and hold at tt and
     ss; one finger less does not.  The old rule (the sizing's width in whole fingers)
     falls short by tens of mV."""
-    from fascil.cells import cml
-    from fascil.sizing import tailfit
+    from fascil.sizing import catalogue, tailfit
 
-    sz, sw = cml.latch_sizing(1e-3, "rppd")
-    n = cml.devices(1e-3, "rppd", max_wf=cml._fit("latch", 6, "rppd"), clocked=True).tail.ng
+    sz, sw = tailfit.latch_sizing(1e-3, "rppd")
+    n = catalogue.plan(1e-3, "rppd", "latch").m_clk.ng
     old = round(sz.m_tail.w / sw.wf)
     variants = [("ref", sz)] + [(f"n{k}", tailfit.drawn(sz, sw, k)) for k in (n, n - 1, old)]
     ops = tailfit.latch_ops(variants, where="pytest",

@@ -1,4 +1,4 @@
-"""Clock-control cells (issue 9; thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
+"""Clock-control cells (thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
 current-mode template, built from the Release 1 pieces of :mod:`fascil.cells.cml`.
 
 The clock controller after a divider stage is a phase shifter (in-phase or 90 degree
@@ -25,8 +25,8 @@ output of the divider) followed by an EXOR bit rotator (the clock or its inverse
   are their own short row left of the main row (``switch row``).
 * The main row is the latch's row with the latching pair replaced by the second
   input pair (6 gate buses: the latch family's finger width); the tails get the
-  clocked tails' finger count (:func:`fascil.cells.cml.devices` ``clocked=True``:
-  narrow fingers at V_bias carry less current per um than the mirror's).
+  clocked tails' finger count (the latch family's plan, :func:`fascil.cells.cml.stage_plan`
+  ``"latch"``: narrow fingers at V_bias carry less current per um than the mirror's).
 * ``cml_div2_iq``: the static divider of :func:`fascil.cells.cml.cml_div2` with the
   master latch's outputs as pins too (QM/QMN): the master takes QN at each falling CK
   edge, the slave takes QM at the next rising one, so Q lags QM by a half input period,
@@ -41,8 +41,8 @@ from ..primitives.mosrow import Finger, MosRow, Strip
 from .. import tech as t
 from ..template import BIAS_NET, BIAS_Y
 from . import cml
-from .cml import (JUMPER_PITCH, LOAD_GAP, _Builder, _close, _drain_pin, _first_x, _fit,
-                  _gate_pin, _pair, _tail, check_params, devices)
+from .cml import (JUMPER_PITCH, LOAD_GAP, Devices, _Builder, _close, _drain_pin, _first_x,
+                  _gate_pin, _pair, _tail, check_params, stage_plan)
 
 #: the switch row's finger (um); each pass device has PASS_FINGERS of them, each
 #: pull-down one.  A pass device settles its tail gate to V_bias with a gate-source
@@ -100,7 +100,8 @@ def two_pair_cell(kind: str, i_tail_ua: int = 500, name: str | None = None) -> C
         raise ValueError(f"kind={kind!r}: one of {', '.join(KINDS)}")
     check_params(i_tail_ua, "rppd")
     k = KINDS[kind]
-    dev = devices(i_tail_ua * 1e-6, "rppd", max_wf=_fit("latch", 6, "rppd"), clocked=True)
+    plan = stage_plan(i_tail_ua * 1e-6, "rppd", "latch")
+    dev = Devices.of(plan)
     name = name or f"{kind}_{i_tail_ua}u"
     a, an = k["a"]
     bb, bn = k["b"]
@@ -141,6 +142,7 @@ def two_pair_cell(kind: str, i_tail_ua: int = 500, name: str | None = None) -> C
     for net in ("OUTP", "OUTN"):
         _drain_pin(b.cv, row, net)
     b.cv.cell.devices = dev
+    b.cv.cell.plan = plan
     b.cv.cell.em = b.em
     return b.cv
 

@@ -29,12 +29,17 @@ the drain buses left of the VDD strap.  The fold fills the inside height, so in 
 master-slave cells the clock gate buses cross under the master's loads on Metal2
 instead of Metal1.
 
-Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
-the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width; the latches' clocked tails the finger count sized by
-simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
-width in whole fingers; the load resistor
-is widened until its head contacts carry the tail current).
+Every size comes from one plan (:class:`fascil.sizing.plan.StagePlan`) per stage: each
+cell's entry point asks :func:`stage_plan` for it, which passes this module's layout
+limits -- the row's finger cap (:func:`_fit`, checked against the template) and the load
+width (:func:`load_width`, the narrowest load whose head contacts carry the tail
+current) -- to :func:`fascil.sizing.catalogue.stage_plan` and checks that the load it
+gets back stands in the ring (:func:`check_load`).  The plan holds the sizes reconciled
+with the layout's one-row rule (all fingers of a row share one finger width: the tail
+gets the switching pair's finger width; the latches' clocked tails the finger count
+sized by simulation at that width, the buffer's tail the sizing's width in whole
+fingers); the drawing reads them through :class:`Devices`, a view of the plan, and
+sizes nothing itself.
 """
 from __future__ import annotations
 
@@ -50,30 +55,16 @@ from ..primitives import resload as rl
 from ..primitives.diffpair import pair_strip
 from ..primitives.mosrow import (M1_BUS_PITCH, M1_BUS_W, M1_STRAP_W, M2_BUS_W, Finger, MosRow,
                                  Strip, bus_space, gate_offset)
-from ..sizing import size_cml
-from ..sizing.tailfit import tail_fingers
-from ..sizing.method import MosSize as Mos
+from ..sizing import catalogue
+# the catalogue's sizing choices (swing, gains, load types), re-exported for the cells
+from ..sizing.catalogue import GAIN, LATCH_GAIN, RES_KINDS, SWING, V_SW  # noqa: F401
+from ..sizing.plan import MosSize as Mos, StagePlan
 from ..template import (M1_WIDE_SPACE, BIAS_NET, BIAS_Y, HEIGHT, RAIL_IN, RING_ACT_W, RING_INSET,
                         RING_M1_W, RING_TOP, SITE_W)
 from ..template.frame import draw_bias_track, draw_ptap_ring, draw_rails
+# the layout facts the sizing reads (the loads' head rows and width, the finger caps)
+from ..template.stage import FINGER_CAP as MAX_WF, HEAD_ROWS, load_width  # noqa: F401
 
-#: the switching pair of every cell at 1.2 V: V_sw = I_tail R and DC gain
-V_SW = 0.30
-GAIN = 1.5
-#: DC gain requested for the latch-family stages (dlatch, dff, div2: sampling and
-#: latching pairs) per load type.  rppd: GAIN.  rsil: lower, for speed: at V_sw =
-#: 0.25 V gain 1.5 needs gm/ID >= 12 /V plus the gds term (the method lands at
-#: 7.3 uA/um, 69 um pairs against rppd's 35 um), and the rsil load is 1.44x its tt
-#: value at ss, where the extracted latches then settled too slowly (reports/settling.md,
-#: docs/sizing.md "rsil latch gain").
-#: The buffers keep GAIN (a chain of buffers must restore levels at every corner).
-LATCH_GAIN = {"rppd": GAIN, "rsil": 1.3}
-#: single-ended swing and clock swing (None: = V_sw) per load type.  rsil's
-#: +3100 ppm/K and its res_wcs sheet leave at most 0.287 V of swing at ss
-#: (docs/sizing.md); its cells swing 0.25 V with a 0.30 V clock, the rsil variant of
-#: reports/op_point.md (`make op`).
-SWING = {"rppd": (V_SW, None), "rsil": (0.25, 0.30)}
-RES_KINDS = tuple(SWING)
 #: tail currents (uA) the PCells accept, per load type.  Lower ends: the smallest tails
 #: `make cml-limits` builds and checks (kit DRC) for the four cells; below, the rppd
 #: load grows too long to stand between the ring's top and the master-slave clock
@@ -129,7 +120,9 @@ RES_MARGIN = snap_up(2 * t.PSD_ACTIV_ENC + t.pSD.min_space)
 
 @dataclass(frozen=True)
 class Devices:
-    """Layout-ready sizes of one current-mode stage (all in um)."""
+    """Layout-ready sizes of one current-mode stage (all in um): a view of its
+    :class:`~fascil.sizing.plan.StagePlan` (:meth:`of`), or, for a stage the catalogue
+    does not size (the converters' amplifier), given directly."""
     i_tail: float          # A
     switch: Mos            # each device of the switching (and latching) pair
     tail: Mos              # the tail / each clocked tail
@@ -138,105 +131,72 @@ class Devices:
     res_l: float           # total body length of one load (all its segments)
     res_segments: int = 1  # series strips of one load
 
-
-#: most contact rows per load head: the upright rppd loads one (the primitive's row;
-#: they grow wider instead), the folded rsil loads two (their width is bound by the
-#: fold's height)
-HEAD_ROWS = {"rppd": 1, "rsil": rl.MAX_HEAD_ROWS}
-
-
-def load_width(i_tail: float, kind: str) -> float:
-    """Narrowest load width (0.01 um steps) whose head contacts (up to
-    :data:`HEAD_ROWS` rows) and Metal1 carry I_tail: the current limits of
-    ``resload.plan`` (Cont per cut, Metal1 by width; fascil.tech.EM_SOURCE)."""
-    w = t.resistor(kind).min_width
-    i_ma = i_tail * 1e3
-    while (HEAD_ROWS[kind] * rl.contacts_per_end(kind, w) * rl.cont_imax_ma() < i_ma - 1e-9
-           or rl.m1_imax_ma(w) < i_ma - 1e-9):
-        w = round(w + 0.01, 2)
-    return w
+    @classmethod
+    def of(cls, plan: StagePlan) -> "Devices":
+        """The plan's pair, its tail (the constant tail of a buffer, each clocked tail
+        of a latch) and its load (total body length of its segments)."""
+        tail = plan.m_clk if plan.topology == "clocked_tail" else plan.m_tail
+        ld = plan.load
+        return cls(plan.i_tail, plan.m_switch, tail, ld.kind, ld.w,
+                   round(ld.l * ld.segments, 6), ld.segments)
 
 
-def head_rows(i_tail: float, kind: str, w: float) -> int:
-    """Contact rows per head: one if a row across the width carries I_tail, else two."""
-    one = rl.contacts_per_end(kind, w) * rl.cont_imax_ma() >= i_tail * 1e3 - 1e-9
-    return 1 if one else 2
+#: gate-bus levels of each family's row: the buffer's (inputs and VB) and the latch's
+#: (D, Q, DN, QN and the two clocks; the clock-control cells' two pairs and tails)
+GATE_LEVELS = {"buf": 3, "latch": 6}
 
 
-def stage_gain(res: str, clocked: bool) -> float:
-    """The DC gain a stage is sized for: :data:`LATCH_GAIN` for the latch family
-    (clocked tails), :data:`GAIN` for the buffers."""
-    return LATCH_GAIN[res] if clocked else GAIN
-
-
-def latch_sizing(i_tail: float, res: str = "rppd", v_sw: float | None = None,
-                 gain: float | None = None, max_wf: float | None = None):
-    """(sizing, drawn switching pair) of a stage: the pair re-fingered to at most
-    ``max_wf`` (default: the latch row's cap, :data:`MAX_WF`); ``gain`` defaults to the
-    latch family's (:data:`LATCH_GAIN`)."""
+def stage_plan(i_tail: float, res: str = "rppd", family: str = "buf") -> StagePlan:
+    """The plan one stage of ``family`` (``"buf"``: a pair on a constant tail,
+    ``"latch"``: a clocked-tail latch row) is drawn from:
+    :func:`fascil.sizing.catalogue.stage_plan` with this module's layout limits as its
+    inputs, the row's finger cap (:func:`_fit`, checked to fit the template) and the
+    load width (:func:`load_width`); then :func:`check_load`.  The same plan as
+    :func:`fascil.sizing.catalogue.plan`, which reads the same limits from
+    :mod:`fascil.template.stage` without the template checks."""
+    if family not in GATE_LEVELS:
+        raise ValueError(f"family={family!r}: one of {', '.join(GATE_LEVELS)}")
     if res not in SWING:
         raise ValueError(f"res={res!r}: must be one of {', '.join(RES_KINDS)}")
-    gain = LATCH_GAIN[res] if gain is None else gain
-    sw_def, v_clk = SWING[res]
-    v_sw = sw_def if v_sw is None else v_sw
-    max_wf = _fit("latch", 6, res) if max_wf is None else max_wf
-    sz = size_cml(i_tail, v_sw, gain, res, res_w=load_width(i_tail, res), v_clk=v_clk)
-    sw = Mos(sz.m_switch.w, sz.m_switch.l, sz.m_switch.ng)
-    if sw.wf > max_wf + 1e-9:
-        ng = math.ceil(sz.m_switch.w / max_wf - 1e-9)
-        wf = math.ceil(round(sz.m_switch.w / ng / 0.01, 6)) * 0.01
-        sw = Mos(round(ng * wf, 6), sw.l, ng)
-    return sz, sw
+    p = catalogue.stage_plan(i_tail, res, clocked=family == "latch",
+                             max_wf=_fit(family, GATE_LEVELS[family], res),
+                             load_w=load_width(i_tail, res))
+    check_load(p)
+    return p
 
 
-def devices(i_tail: float, res: str = "rppd", v_sw: float | None = None,
-            gain: float | None = None, max_wf: float | None = None,
-            clocked: bool = False) -> Devices:
-    """Sizes for one stage; ``max_wf`` caps the finger width (the row must fit the
-    template: see :func:`max_finger_w`), keeping the sized total W or more.  ``v_sw``
-    defaults to the load type's swing (:data:`SWING`), ``gain`` to the stage's
-    (:func:`stage_gain`: the latch family's per load type for ``clocked``, else
-    :data:`GAIN`).  The load is the sizing's:
-    rppd must come out as one segment (it stands upright), rsil as two or more (it is
-    folded) no wider than the fold allows (:func:`fold_room`).
-
-    The tail gets the row's finger width.  A constant tail (buffer, ``clocked`` False)
-    gets the sizing's width in whole fingers; the latches' clocked tails (``clocked``)
-    get the finger count sized by simulation at that finger width
-    (:func:`fascil.sizing.tailfit.tail_fingers`, docs/sizing.md): narrow fingers carry
-    less current per um at the mirror's V_bias."""
-    if res not in SWING:
-        raise ValueError(f"res={res!r}: must be one of {', '.join(RES_KINDS)}")
-    gain = stage_gain(res, clocked) if gain is None else gain
-    sz, sw = latch_sizing(i_tail, res, v_sw, gain,
-                          max_wf=math.inf if max_wf is None else max_wf)
-    wf = sw.wf
-    if clocked:
-        n_tail = tail_fingers(i_tail, res, sz.m_tail.w, wf)
-    else:
-        n_tail = max(1, round(sz.m_tail.w / wf))
-    tail = Mos(round(n_tail * wf, 6), sz.m_tail.l, n_tail)
-    seg, w = sz.load.segments, sz.load.w
+def check_load(plan: StagePlan) -> None:
+    """The plan's load as the cells place it: rppd as one upright segment hung from
+    :func:`load_top_y` no lower than :func:`rppd_floor`; rsil as two or more segments
+    folded in four rows no taller than the ring's room (:func:`fold_room`).
+    ValueError names the limit."""
+    i_tail, res, ld = plan.i_tail, plan.res_type, plan.load
+    seg, w = ld.segments, ld.w
     if res == "rppd" and seg != 1:
         raise ValueError(f"i_tail={i_tail * 1e6:g} uA: the rppd load needs {seg} segments; "
                          f"the cells place rppd loads of one upright segment only")
     if res == "rppd":
-        bottom = rppd_poly_bottom(sz.load.l)
+        bottom = rppd_poly_bottom(ld.l)
         if bottom < rppd_floor() - 1e-9:
             raise ValueError(f"i_tail={i_tail * 1e6:g} uA: the upright rppd load "
-                             f"({sz.load.l} um) would reach down to y={bottom:.2f} um, below "
+                             f"({ld.l} um) would reach down to y={bottom:.2f} um, below "
                              f"{rppd_floor():.2f} um (its implants keep pSD.b from the ring)")
     if res == "rsil":
         if seg < 2:
             raise ValueError(f"i_tail={i_tail * 1e6:g} uA: the rsil load is a single "
-                             f"segment ({sz.load.l} um); the fold needs 2 or more")
+                             f"segment ({ld.l} um); the fold needs 2 or more")
         room = fold_room()
         if rl.fold_height(w) > room[1] - room[0] + 1e-9:
             raise ValueError(f"i_tail={i_tail * 1e6:g} uA: the rsil load width {w} um "
                              f"folds to {rl.fold_height(w):.2f} um of poly, more than the "
                              f"{room[1] - room[0]:.2f} um the ring leaves "
                              f"(4 strips + 3 gaps; EXTB.c to the ring's pSD)")
-    return Devices(i_tail, sw, tail, res, w, round(sz.load.l * seg, 6), seg)
+
+
+def head_rows(i_tail: float, kind: str, w: float) -> int:
+    """Contact rows per head: one if a row across the width carries I_tail, else two."""
+    one = rl.contacts_per_end(kind, w) * rl.cont_imax_ma() >= i_tail * 1e3 - 1e-9
+    return 1 if one else 2
 
 
 def rppd_poly_bottom(l: float) -> float:
@@ -367,9 +327,9 @@ def max_finger_w(n_gate_levels: int, kind: str, i_tail: float | None = None) -> 
     return wf
 
 
-#: finger-width cap per cell family (um): fixed, so the sizes (and the hand-written
-#: CDL that carries them) do not move with every template detail; checked to fit
-MAX_WF = {"buf": 2.4, "latch": 0.95}
+#: finger-width cap per cell family (um): :data:`MAX_WF` (fascil.template.stage.FINGER_CAP),
+#: fixed, so the sizes (and the hand-written CDL that carries them) do not move with
+#: every template detail; :func:`_fit` checks that it fits
 
 
 def _fit(family: str, n_gate_levels: int, kind: str, i_tail: float | None = None) -> float:
@@ -629,7 +589,8 @@ class _Builder:
 def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """CML buffer (thesis Fig. 3.22): INP/INN -> OUTP/OUTN, tail gate on VB."""
     check_params(i_tail_ua, res)
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("buf", 3, res))
+    plan = stage_plan(i_tail_ua * 1e-6, res, "buf")
+    dev = Devices.of(plan)
     name = name or f"cml_buf_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["INP", "INN", "OUTP", "OUTN"])
     sd, gates = pair_strip(dev.switch.ng, "common_centroid", dev.switch.l)
@@ -672,6 +633,7 @@ def cml_buf(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
         xs = [sx for sx, n in zip(row.sd_x, row.sd) if n == net]
         cv.label(net, t.Metal2, xs[0], row.sd_bus_y[net])
     cv.cell.devices = dev
+    cv.cell.plan = plan
     cv.cell.em = b.em
     return cv
 
@@ -769,7 +731,8 @@ LATCH_NETS = {"D": "D", "DN": "DN", "CK": "CK", "CKN": "CKN", "Q": "Q", "QN": "Q
 def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -> Canvas:
     """SCFL D-latch, clocked tails: transparent while CK is high (Q follows D)."""
     check_params(i_tail_ua, res)
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res), clocked=True)
+    plan = stage_plan(i_tail_ua * 1e-6, res, "latch")
+    dev = Devices.of(plan)
     name = name or f"cml_dlatch_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
     row, heads, right = _latch_stage(b, dev, _first_x(0), LATCH_NETS, "")
@@ -779,6 +742,7 @@ def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None
     for net in ("Q", "QN"):
         _drain_pin(b.cv, row, net)
     b.cv.cell.devices = dev
+    b.cv.cell.plan = plan
     b.cv.cell.em = b.em
     return b.cv
 
@@ -851,7 +815,8 @@ def cml_dff(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
     """Master-slave D flip-flop of two clocked-tail latches: Q takes D at the rising
     edge of CK (CK/CKN differential)."""
     check_params(i_tail_ua, res)
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res), clocked=True)
+    plan = stage_plan(i_tail_ua * 1e-6, res, "latch")
+    dev = Devices.of(plan)
     name = name or f"cml_dff_{i_tail_ua}u" + ("" if res == "rppd" else f"_{res}")
     b = _Builder(name, ["D", "DN", "CK", "CKN", "Q", "QN"])
     mrow, srow, right = _ms_stages(b, dev, 0)
@@ -861,6 +826,7 @@ def cml_dff(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None) -
     for net in ("Q", "QN"):
         _drain_pin(b.cv, srow, net)
     b.cv.cell.devices = dev
+    b.cv.cell.plan = plan
     b.cv.cell.em = b.em
     return b.cv
 
@@ -885,7 +851,8 @@ def draw_div2(name: str, i_tail_ua: int, res: str, master_pins: tuple[str, ...] 
     """The divider's drawing; `master_pins` (QM, QMN) also pin the master latch's
     outputs (cml_div2_iq, fascil/cells/clkctl.py)."""
     check_params(i_tail_ua, res)
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res), clocked=True)
+    plan = stage_plan(i_tail_ua * 1e-6, res, "latch")
+    dev = Devices.of(plan)
     b = _Builder(name, ["CK", "CKN", "Q", "QN", *master_pins])
     # the master's D/DN are the slave's QN/Q: rename before drawing
     mrow, srow, right = _ms_stages_fb(b, dev)
@@ -897,6 +864,7 @@ def draw_div2(name: str, i_tail_ua: int, res: str, master_pins: tuple[str, ...] 
     for net in master_pins:
         _drain_pin(b.cv, mrow, net)
     b.cv.cell.devices = dev
+    b.cv.cell.plan = plan
     b.cv.cell.em = b.em
     return b.cv
 

@@ -1,9 +1,9 @@
-"""CML/CMOS converters (issue 9): mixed cells, a current-mode part and a CMOS part in
+"""CML/CMOS converters: mixed cells, a current-mode part and a CMOS part in
 one 7.56 um template cell (docs/template.md, "Mixed cells").
 
 * ``cmos2cml``   CMOS A -> CML OUTP/OUTN.  CMOS part: two inverters (A -> AN -> AB);
   current-mode part: the CML buffer's pair, tail and rppd loads
-  (:func:`fascil.cells.cml.devices`), its gates driven rail to rail by AB / AN.
+  (its plan: :func:`fascil.cells.cml.stage_plan`), its gates driven rail to rail by AB / AN.
 * ``cml2cmos_da`` CML INP/INN -> CMOS OUT.  Current-mode part: an NMOS pair on a tail
   biased from VB; CMOS part: the pair's PMOS current-mirror load (differential to
   single ended: a differential amplifier) and two inverters.
@@ -136,7 +136,8 @@ def cmos2cml(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None) -
         raise ValueError(f"res={res!r}: cmos2cml is drawn with rppd loads only "
                          f"(the folded rsil load is not placed in mixed cells)")
     cml.check_params(i_tail_ua, res)
-    dev = cml.devices(i_tail_ua * 1e-6, res, max_wf=cml._fit("buf", 3, res))
+    plan = cml.stage_plan(i_tail_ua * 1e-6, res, "buf")
+    dev = cml.Devices.of(plan)
     name = name or f"cmos2cml_{i_tail_ua}u"
     b = _Builder(name, ["A", "OUTP", "OUTN"])
     cv = b.cv
@@ -178,6 +179,7 @@ def cmos2cml(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None) -
     for net in ("OUTP", "OUTN"):
         _drain_pin(cv, row, net)
     cv.cell.devices = dev
+    cv.cell.plan = plan
     cv.cell.em = b.em
     return cv
 

@@ -30,8 +30,8 @@ from ..layout import Canvas, snap, snap_up
 from ..pcells import Param, PCellDef, register
 from ..primitives.mosrow import M1_BUS_W, MosRow
 from ..template import M1_WIDE_SPACE
-from .cml import (BUS_TOP, JUMPER_PITCH, RES_MARGIN, _Builder, _close, _drain_pin, _first_x,
-                  _fit, _gate_pin, _latch_stage, check_params, devices, rppd_pad_bottom)
+from .cml import (BUS_TOP, JUMPER_PITCH, RES_MARGIN, Devices, _Builder, _close, _drain_pin,
+                  _first_x, _gate_pin, _latch_stage, check_params, rppd_pad_bottom, stage_plan)
 
 #: (stage, transparent while CK is high, input net, output net); the inverted nets
 #: carry an N suffix.  Drawing order left to right.
@@ -88,7 +88,8 @@ def cml_demux12(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None
         raise ValueError(f"res={res!r}: cml_demux12 is drawn with rppd loads only (the "
                          f"clock buses pass under its upright loads; a folded rsil load "
                          f"fills that height)")
-    dev = devices(i_tail_ua * 1e-6, res, max_wf=_fit("latch", 6, res), clocked=True)
+    plan = stage_plan(i_tail_ua * 1e-6, res, "latch")
+    dev = Devices.of(plan)
     name = name or f"cml_demux12_{i_tail_ua}u"
     b = _Builder(name, list(PINS))
     cv = b.cv
@@ -123,6 +124,7 @@ def cml_demux12(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None
     for net, tag in (("Q1", "A2"), ("Q1N", "A2"), ("Q0", "B3"), ("Q0N", "B3")):
         _drain_pin(cv, rows[tag], net)
     cv.cell.devices = dev
+    cv.cell.plan = plan
     cv.cell.em = b.em
     return cv
 

@@ -51,7 +51,8 @@ from ..primitives.mosrow import M1_BUS_W, M1_STRAP_W, M2_BUS_PITCH, M2_BUS_W, Fi
 from ..template import BIAS_NET, BIAS_Y, H_PITCH, HEIGHT, RAIL_IN
 from ..template.frame import _tap_bar
 from . import cml
-from .cml import JUMPER_PITCH, _Builder, _close, _fit, check_params, devices, load_top_y
+from ..sizing.plan import StagePlan
+from .cml import JUMPER_PITCH, Devices, _Builder, _close, check_params, load_top_y, stage_plan
 
 #: Metal3 track (index x 0.42 um) of X, below the bias track (track 4)
 X_TRACK = 2
@@ -68,10 +69,15 @@ PC_L = 3.0
 K_CHOICES = (4, 2)
 
 
-def replica_ratio(i_tail_ua: int) -> tuple[int, object]:
+def replica_ratio(i_tail_ua: int) -> tuple[int, Devices]:
     """(k, buffer devices): the largest k in K_CHOICES dividing both the buffer's tail
-    and pair finger counts; ValueError when none does."""
-    dev = devices(i_tail_ua * 1e-6, "rppd", max_wf=_fit("buf", 3, "rppd"))
+    and pair finger counts (the buffer's plan, :func:`fascil.cells.cml.stage_plan`);
+    ValueError when none does."""
+    return _ratio(i_tail_ua, stage_plan(i_tail_ua * 1e-6, "rppd", "buf"))
+
+
+def _ratio(i_tail_ua: int, plan: StagePlan) -> tuple[int, Devices]:
+    dev = Devices.of(plan)
     for k in K_CHOICES:
         if dev.tail.ng % k == 0 and dev.switch.ng % k == 0:
             return k, dev
@@ -118,7 +124,8 @@ def _vdd_strap(b: _Builder, x: float, y_from: float, w: float):
 def cml_replica_bias(i_tail_ua: int = 500, name: str | None = None) -> Canvas:
     """Replica bias for the ``i_tail_ua`` CML buffer family (module docstring)."""
     check_params(i_tail_ua, "rppd")
-    k, buf = replica_ratio(i_tail_ua)
+    plan = stage_plan(i_tail_ua * 1e-6, "rppd", "buf")
+    k, buf = _ratio(i_tail_ua, plan)
     name = name or f"cml_replica_bias_{i_tail_ua}u"
     b = _Builder(name, ["VREF"])
     cv = b.cv
@@ -266,6 +273,7 @@ def cml_replica_bias(i_tail_ua: int = 500, name: str | None = None) -> Canvas:
     b.vdd_gaps = merge_gaps(b.vdd_gaps)
     _close(b, right)
     cv.cell.devices = buf
+    cv.cell.plan = plan
     cv.cell.replica_k = k
     return cv
 

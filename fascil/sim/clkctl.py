@@ -57,8 +57,8 @@ import numpy as np
 from ..catalog import ROOT
 from . import ngspice as ng
 from .decks import buffer_net, netlist as dev_netlist
-from .functional import (DRIVER_I_TAIL, _crossings, _ports, _pwl, bias_lines, clock_source,
-                         netlist_for, sizes)
+from .functional import (_crossings, _ports, _pwl, bias_lines, cell_of, clock_source,
+                         clock_swing, driver, netlist_for, plan)
 
 BUILD = ROOT / "build"
 OUT = BUILD / "clkctl"
@@ -129,8 +129,8 @@ def timeline(f_in: float, n_meas: int = N_MEAS,
 def deck(corner: str, f_in: float, nets: dict[str, Path], n_meas: int = N_MEAS,
          t_switch: float = T_SWITCH, tstep: float = TSTEP) -> str:
     c = ng.CORNERS[corner]
-    sz = sizes(DRIVER_I_TAIL, "rppd")
-    dsz = sizes(1e-3, "rppd")
+    sz = driver()
+    dsz = plan(cell_of(DIV))           # the divider: its clock levels and V_sw
     tl = timeline(f_in, n_meas, t_switch)
     t_end = tl[-1][2]
     t_in = 1.0 / f_in
@@ -144,7 +144,7 @@ def deck(corner: str, f_in: float, nets: dict[str, Path], n_meas: int = N_MEAS,
     L += [f".include {nets[n]}" for n in CHAIN]
     L += [f"VDD vdd 0 {c.vdd:g}", f"VDUT vddc 0 {c.vdd:g}"]
     L += bias_lines(sz)
-    lines, drv = clock_source(ev, c, dsz.v_clk_high - dsz.v_clk_low)
+    lines, drv = clock_source(ev, c, clock_swing(dsz))
     L += lines
     # controls: CMOS levels, one step per setting
     for pin, idx in (("P90", 0), ("INV", 1)):
@@ -250,7 +250,7 @@ def run(corner: str, f_in: float, view: str = "extracted", *, n_meas: int = N_ME
     try:
         d = ng.run(deck(corner, f_in, nets, n_meas, t_switch, tstep), name,
                    datafile="tran.dat")
-        r.settings, r.i_ma = measure(d, f_in, sizes(5e-4, "rppd").v_sw, n_meas, t_switch)
+        r.settings, r.i_ma = measure(d, f_in, plan(cell_of(ROT)).v_sw, n_meas, t_switch)
     except (ng.NgspiceError, ClockControlError) as exc:
         r.error = str(exc)
     r.seconds = time.monotonic() - t0

@@ -242,10 +242,9 @@ def _bench(cell: str, corner: str, net: Path, period: float):
 def full_swing(entry, corner: str) -> float:
     """The full output swing the bench's swing figure is measured against: the cell's
     V_sw (0.30 V rppd, 0.25 V rsil), VDD/2 for a CMOS output (|V(OUT) - VDD/2|)."""
-    from ..cells.cml import SWING
-    from .functional import cell_of
+    from .functional import cell_of, plan
     c = cell_of(entry.name)
-    return ng.CORNERS[corner].vdd / 2 if c.cmos_out else SWING[c.res][0]
+    return ng.CORNERS[corner].vdd / 2 if c.cmos_out else plan(c).v_sw
 
 
 def loose_ok(threshold: float):

@@ -104,7 +104,8 @@ def resistor_deck(corner: Corner, kind: str, geoms: list[tuple[float, float]],
 
 
 # --------------------------------------------------------------------------
-# current-mode cells (sizes from fascil.sizing.CmlSizes)
+# current-mode cells (sizes from a fascil.sizing.plan.StagePlan or a method.CmlSizes:
+# the same field names; the bias from a plan's Bias or a CmlSizes)
 # --------------------------------------------------------------------------
 def _m(name, d, g, s, size) -> M:
     return M(name, d, g, s, size.w, size.l, size.ng)
@@ -116,7 +117,8 @@ def _r(name, a, b, size) -> R:
 
 def bias_net(sz) -> list:
     """Mirror reference: I_ref into the gate node ``nbias``; the reference
-    drain ``nref`` hangs below r_ref so that its VDS matches the tail's."""
+    drain ``nref`` hangs below r_ref so that its VDS matches the tail's.  ``sz``: anything
+    with ``i_ref``, ``m_ref``, ``r_ref`` (a plan's ``bias``, a CmlSizes)."""
     devs = [f"Iref vdd nbias dc {sz.i_ref:.6g}"]
     if sz.r_ref is not None:
         devs.append(_r("XRREF", "nbias", "nref", sz.r_ref))

@@ -62,8 +62,7 @@ from pathlib import Path
 import numpy as np
 
 from ..catalog import CELLS, CDL_DIR, ROOT
-from ..cells import cml
-from ..sizing import size_cml
+from ..sizing import catalogue
 from ..verify.pex import subckt_ports
 from . import decks
 from . import ngspice as ng
@@ -76,9 +75,9 @@ PLOT = ROOT / "reports" / "img" / "divider_sensitivity.png"
 
 VIEWS = ("extracted", "schematic")
 #: nominal clock amplitude: the designed clock swing (clock high - low = V_clk = V_sw)
-A_NOM = cml.V_SW
+A_NOM = catalogue.V_SW
 #: clock common mode of the supplementary runs: V(nbias) (V_clk/2 above the designed)
-CM_SHIFT_ALT = cml.V_SW / 2
+CM_SHIFT_ALT = catalogue.V_SW / 2
 #: sensitivity search range of the clock amplitude A (V, differential peak)
 A_MAX = 0.60
 A_RES = 0.005            # absolute resolution of the amplitude search (V)
@@ -125,8 +124,9 @@ def cell_name(i_ua: int) -> str:
 
 
 def sizing(i_ua: int):
-    i = i_ua * 1e-6
-    return size_cml(i, cml.V_SW, cml.GAIN, "rppd", res_w=cml.load_width(i, "rppd"))
+    """The plan the ``cml_div2_<I>u`` latches are drawn from (the catalogue's rppd latch
+    plan, :func:`fascil.sizing.catalogue.plan`): V_sw, the clock levels, the mirror."""
+    return catalogue.plan(i_ua * 1e-6, "rppd", "latch")
 
 
 def cdl_to_spice(cdl: Path, out: Path) -> Path:
@@ -191,7 +191,8 @@ def deck(b: Bench, f: float, amp: float, t_stop: float, t_max: float) -> str:
         raise ValueError(f"clock frequency {f} Hz < 0")
     c = ng.CORNERS[b.corner]
     sz = sizing(b.i_ua)
-    vclk = sz.v_clk_high - sz.v_clk_low
+    lv = sz.levels["tt"]
+    vclk = lv.clock_high - lv.clock_low
     load = f"cml_buf_{b.i_ua}u"
     load_net = schematic_netlist(load)
     conn = {"VDD": "vddd", "VSS": "0", "VB": "nbias", "CK": "ck", "CKN": "ckn", "Q": "q",
@@ -206,7 +207,7 @@ def deck(b: Bench, f: float, amp: float, t_stop: float, t_max: float) -> str:
     sine = f"{amp / 2:.6g}*sin(2*3.14159265358979*{f:.8g}*time)" if f > 0 else "0"
     bias = [d if isinstance(d, str) else (d.line() if isinstance(d, decks.M)
                                            else "\n".join(d.lines()))
-            for d in decks.bias_net(sz)]
+            for d in decks.bias_net(sz.bias)]
     vsw = sz.v_sw
     # KLU: the extracted netlists at ss spend ~85 % of the run in the default sparse
     # solver's factorisation (7x slower than KLU for the same time points and result)
@@ -660,7 +661,7 @@ def write(vs, corners, views, report: Path, png: Path, wall: float | None, jobs:
           f"{N_COUNT // 2} falling transitions of V(Q)−V(QN) through ±S_min/2, every output "
           f"period within 2T ± {PERIOD_TOL:.0%}, rising transitions phase-locked to the input "
           f"(circular resultant ≥ {PHASE_R}), and |V(Q)−V(QN)| reaching S_min = "
-          f"{SWING_FRAC:g} × V_sw = {SWING_FRAC * cml.V_SW * 1e3:.0f} mV between transitions. "
+          f"{SWING_FRAC:g} × V_sw = {SWING_FRAC * catalogue.V_SW * 1e3:.0f} mV between transitions. "
           "The divider starts from an unbalanced Q/QN (.ic); the criterion does not depend "
           "on which state it settles in.",
           f"* fmax: bisection on frequency (from {F_START / 1e9:g} GHz, ×{F_GROW} until a "

@@ -61,7 +61,8 @@ import numpy as np
 
 from . import ngspice as ng
 from .decks import buffer_net, netlist as dev_netlist
-from .functional import DRIVER_I_TAIL, RAMP_PS, _pwl, bias_lines, out_suffix, prbs, sizes
+from .functional import (RAMP_PS, _pwl, bias_lines, cell_of, clock_swing, driver, out_suffix,
+                         plan, prbs)
 from .progress import Progress
 from .steps import Steps, halvings
 
@@ -71,8 +72,6 @@ REPORT = ROOT / "reports" / "demux_eye.md"
 IMG = ROOT / "reports" / "img"
 
 CELL = "cml_demux12_500u"
-I_TAIL = 500e-6
-RES = "rppd"
 #: PRBS7 seed (functional.prbs: x^7 + x^6 + 1, 7-bit state)
 SEED = 0x5A
 PRBS_LEN = 127
@@ -144,9 +143,8 @@ def deck(netlist: Path, corner: str, b: list[int], tm: Timing, amp: float = CLOC
         raise ValueError(f"data rate {tm.rate:g} bit/s outside 0.1 .. 100 Gb/s")
     from .functional import _ports
     c = ng.CORNERS[corner]
-    sz = sizes(DRIVER_I_TAIL, "rppd")
-    dsz = sizes(I_TAIL, RES)
-    vclk = dsz.v_clk_high - dsz.v_clk_low
+    sz = driver()
+    vclk = clock_swing(plan(cell_of(CELL)))
     hi, lo = c.vdd, c.vdd - sz.v_sw
     ev = data_events(b, tm)
     f_ck = tm.rate / 2

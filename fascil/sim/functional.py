@@ -9,11 +9,12 @@ For one cell (a catalogue ``cml_*`` entry) and one corner:
    (``verilog/<pcell>.v``) run in Icarus on the same stimulus (``expected``): never
    written by hand.
 3. An ngspice transient (``tran_deck``): the cell's netlist, its differential inputs
-   driven by schematic CML buffers (the 1 mA design of ``fascil.sizing``; their inputs
-   are ideal ramps at the data levels), clock inputs level-shifted from such a buffer
-   to the clocked-tail levels (high = V_bias of the mirror, low = V_bias - V_clk:
-   docs/sizing.md), each output loaded by a schematic CML buffer, the bias from the
-   sizing's mirror reference, the cell's VDD on its own source (supply current).
+   driven by schematic CML buffers (the 1 mA design of ``fascil.sizing``, :func:`driver`;
+   their inputs are ideal ramps at the data levels), clock inputs level-shifted from
+   such a buffer to the clocked-tail levels (high = V_bias of the mirror, low = V_bias -
+   V_clk: docs/sizing.md; V_clk from the cell's plan, :func:`plan`), each output loaded
+   by a schematic CML buffer, the bias from the sizing's mirror reference, the cell's
+   VDD on its own source (supply current).
 4. The check (``check_cell``): for every output (``Cell.outs``: one pair, two for the
    1:2 DEMUX, Q0 and Q1) at every sample where the model's output is defined,
    sign(V(Q) - V(QN)) equals the model's Q and |V(Q) - V(QN)| (the single-ended swing)
@@ -21,8 +22,8 @@ For one cell (a catalogue ``cml_*`` entry) and one corner:
    check (``dc_check``): gain at balance above 1, offset within 10 % of V_sw, saturated
    output at least the required swing.
 
-Required swing: the design swing is V_sw = 0.30 V (fascil.cells.cml.V_SW).  The sizing
-report (reports/op_point.md, ``make op``) gives the DC swing of every variant and state
+Required swing: the design swing is V_sw = 0.30 V (fascil.sizing.catalogue.V_SW).  The
+sizing report (reports/op_point.md, ``make op``) gives the DC swing of every variant and state
 at each corner; the worst of the cell's resistor family at a corner is what the design
 accepts there (rppd: 0.296 V at tt, 0.269 V at ss, i.e. -10 % at ss).  The requirement
 is that figure less SETTLE_ALLOW (5 %): the sizing's DC benches give each variant its
@@ -52,7 +53,6 @@ import threading
 import tempfile
 import time
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
@@ -204,13 +204,28 @@ def current_mode_cells() -> list[str]:
     return [e.name for e in CELLS if e.pcell in KINDS + CLKCTL + CONVERTERS]
 
 
-@lru_cache(maxsize=None)
-def sizes(i_tail: float, res: str):
-    """The sizing the cells are drawn from (fascil.cells.cml.devices)."""
-    from ..cells.cml import GAIN, SWING, load_width
-    from ..sizing import size_cml
-    v_sw, v_clk = SWING[res]         # rsil cells swing 0.25 V with a 0.30 V clock
-    return size_cml(i_tail, v_sw, GAIN, res, res_w=load_width(i_tail, res), v_clk=v_clk)
+def driver():
+    """The benches' schematic CML buffer (data and clock drivers, output loads) and its
+    mirror reference (the bias of every bench): the plan of the sizing's 1 mA rppd
+    buffer with the table's devices (:func:`fascil.sizing.catalogue.sized`)."""
+    from ..sizing import catalogue
+    return catalogue.sized(DRIVER_I_TAIL, "rppd")
+
+
+def plan(cell: Cell):
+    """The plan the cell's stages are drawn from (:func:`fascil.sizing.catalogue.plan`):
+    its V_sw and, for a clocked cell (the latch family's plan), its clock levels.  None
+    for a cell without a tail-current parameter."""
+    from ..sizing import catalogue
+    if cell.i_tail is None:
+        return None
+    return catalogue.plan(cell.i_tail, cell.res, "latch" if cell.clock_in else "buf")
+
+
+def clock_swing(p) -> float:
+    """V_clk of a clocked plan: its clock high level less its clock low level (tt)."""
+    lv = p.levels["tt"]
+    return lv.clock_high - lv.clock_low
 
 
 # --- required swing --------------------------------------------------------------------------
@@ -503,9 +518,9 @@ def _pwl(evs: list[tuple[float, int]], hi: float, lo: float, inv: bool = False,
     return "PWL(" + " ".join(f"{t:g}p {x:.6g}" for t, x in pts) + ")"
 
 
-def bias_lines(sz) -> list[str]:
-    """The sizing's mirror reference (gate node ``nbias``) as deck lines."""
-    devs = bias_net(sz)
+def bias_lines(p) -> list[str]:
+    """The plan's mirror reference (gate node ``nbias``) as deck lines."""
+    devs = bias_net(p.bias)
     return [d for d in devs if isinstance(d, str)] + \
         [dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip()]
 
@@ -520,7 +535,7 @@ def clock_source(events: list[tuple[float, int]], corner: ng.Corner, v_clk: floa
     """(deck lines, driver devices) of a clock on nodes dut_ck/dut_ckn: ideal ramps at
     the data levels into a schematic 1 mA CML buffer, its outputs level-shifted to the
     clocked-tail levels (high = V(nbias), low = V(nbias) - v_clk; docs/sizing.md)."""
-    sz = sizes(DRIVER_I_TAIL, "rppd")
+    sz = driver()
     hi, lo = corner.vdd, corner.vdd - sz.v_sw
     k = v_clk / sz.v_sw
     lines = [f"VCK_P ckp 0 {_pwl(events, hi, lo)}",
@@ -531,8 +546,8 @@ def clock_source(events: list[tuple[float, int]], corner: ng.Corner, v_clk: floa
 
 
 def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str:
-    sz = sizes(DRIVER_I_TAIL, "rppd")
-    dsz = sizes(cell.i_tail, cell.res) if cell.i_tail is not None else None
+    sz = driver()
+    dsz = plan(cell)
     vdd = corner.vdd
     hi, lo = vdd, vdd - sz.v_sw          # ideal driver-input levels (data levels)
     L = [ng.header(f"{cell.name} functional bench, {netlist.name}", corner).rstrip(),
@@ -565,7 +580,7 @@ def tran_deck(cell: Cell, netlist: Path, corner: ng.Corner, st: Stimulus) -> str
         L += cmos_inv("DA1", "a_src", "a_mid") + cmos_inv("DA2", "a_mid", "dut_a")
         conn[cell.cmos_in] = "dut_a"
     if cell.clock_in:
-        lines, drv = clock_source(st.events["CK"], corner, dsz.v_clk_high - dsz.v_clk_low)
+        lines, drv = clock_source(st.events["CK"], corner, clock_swing(dsz))
         L += lines
         drivers.append(drv)
         conn["CK"], conn["CKN"] = "dut_ck", "dut_ckn"
@@ -680,8 +695,8 @@ def dc_check(cell: Cell, netlist: Path, corner: str, req: float, tag: str,
              reuse: bool = False) -> dict:
     """Buffer DC transfer: differential input swept +-V_sw around the data CM."""
     c = ng.CORNERS[corner]
-    sz = sizes(DRIVER_I_TAIL, "rppd")
-    vsw = sizes(cell.i_tail, cell.res).v_sw
+    sz = driver()
+    vsw = plan(cell).v_sw
     cm = c.vdd - vsw / 2
     L = [ng.header(f"{cell.name} DC transfer, {netlist.name}", c).rstrip(),
          f".include {netlist}", f"VDD vdd 0 {c.vdd:g}", f"VDUT vddc 0 {c.vdd:g}"]

@@ -22,8 +22,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ngspice as ng
-from .functional import (BUILD, bias_lines, DRIVER_I_TAIL, N_CYCLES, PERIOD_PS, TSTEP_PS, Result,
-                         cell_of, check_cell, current_mode_cells, netlist_for, sizes)
+from .functional import (BUILD, bias_lines, N_CYCLES, PERIOD_PS, TSTEP_PS, Result, cell_of,
+                         check_cell, current_mode_cells, driver, netlist_for)
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "reports" / "extracted.md"
@@ -51,7 +51,7 @@ def tail_currents(corner: str) -> list[tuple[str, str, float, float]]:
     import re
     from ..catalog import by_name
     c = ng.CORNERS[corner]
-    sz = sizes(DRIVER_I_TAIL, "rppd")
+    sz = driver()
     L = [ng.header(f"tail devices at V_bias, {corner}", c).rstrip(),
          f"VDD vdd 0 {c.vdd:g}"] + bias_lines(sz)
     rows, k = [], 0

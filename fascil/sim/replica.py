@@ -34,7 +34,7 @@ import numpy as np
 from ..catalog import ROOT, by_name
 from . import ngspice as ng
 from .decks import bias_net, netlist as dev_netlist
-from .functional import _ports, netlist_for, sizes
+from .functional import _ports, cell_of, netlist_for, plan
 
 REPORT = ROOT / "reports" / "replica_bias.md"
 CELL = "cml_replica_bias_500u"
@@ -50,12 +50,12 @@ def _buffer(cell: str) -> str:
     return f"cml_buf_{e.params['i_tail_ua']}u"
 
 
-def _bias(mode: str, corner: ng.Corner, i_tail: float, vb_fixed: float | None):
-    sz = sizes(i_tail, "rppd")
+def _bias(mode: str, corner: ng.Corner, vb_fixed: float | None):
     if mode == "fixed":
         return [f"VVB vb 0 {vb_fixed:.6g}"]
     if mode == "mirror":
-        devs = bias_net(sz)
+        # the mirror of the buffers the cell biases (their plan: the cell's)
+        devs = bias_net(plan(cell_of(CELL)).bias)
         text = [d for d in devs if isinstance(d, str)] + \
             [dev_netlist([d for d in devs if not isinstance(d, str)]).rstrip()]
         return [x.replace("nbias", "vb") for x in text]
@@ -64,13 +64,11 @@ def _bias(mode: str, corner: ng.Corner, i_tail: float, vb_fixed: float | None):
 
 def op_deck(mode: str, corner: str, nets: dict, vb_fixed: float | None = None) -> str:
     c = ng.CORNERS[corner]
-    e = by_name(CELL)
-    i_tail = e.params["i_tail_ua"] * 1e-6
-    v_sw = sizes(i_tail, "rppd").v_sw
+    v_sw = plan(cell_of(CELL)).v_sw
     buf = _buffer(CELL)
     L = [ng.header(f"{buf} swing, VB from {mode}", c).rstrip(), f".include {nets[buf]}",
          f"VDD vdd 0 {c.vdd:g}", f"VIP inp 0 {c.vdd:g}", f"VIN inn 0 {c.vdd - v_sw:g}"]
-    L += _bias(mode, c, i_tail, vb_fixed)
+    L += _bias(mode, c, vb_fixed)
     if mode == "replica":
         L += [f".include {nets[CELL]}", f"VREF vref 0 {c.vdd - v_sw:g}"]
         cn = {"VDD": "vdd", "VSS": "0", "VB": "vb", "VREF": "vref"}
@@ -92,8 +90,7 @@ def swing(mode: str, corner: str, nets: dict, vb_fixed: float | None = None) -> 
 
 def tran_deck(corner: str, nets: dict, cvb: str) -> str:
     c = ng.CORNERS[corner]
-    e = by_name(CELL)
-    v_sw = sizes(e.params["i_tail_ua"] * 1e-6, "rppd").v_sw
+    v_sw = plan(cell_of(CELL)).v_sw
     buf = _buffer(CELL)
     ramp = f"{T_RAMP * 1e9:g}n"
     vr = c.vdd - v_sw
@@ -167,8 +164,7 @@ def main(argv=None) -> int:
     with ThreadPoolExecutor(max_workers=a.jobs) as ex:
         lp = list(ex.map(one, ljobs))
     wall = time.monotonic() - t0
-    e = by_name(CELL)
-    v_sw = sizes(e.params["i_tail_ua"] * 1e-6, "rppd").v_sw
+    v_sw = plan(cell_of(CELL)).v_sw
     L = ["# Replica bias: buffer swing across corners, with and without it", "",
          "Written by `make replica-bias` (fascil/sim/replica.py); do not edit by hand. "
          "The benches are described in the module docstring; the cell in "

@@ -142,21 +142,20 @@ def runs_for(cell: str, keep: float) -> list[tuple[str, str, dict]]:
 
 
 #: the ``pair xF`` variants keep the fraction of the pair a request for this much less
-#: gain than the stage's (fascil.cells.cml.LATCH_GAIN) would draw
+#: gain than the stage's (fascil.sizing.catalogue.LATCH_GAIN) would draw
 GAIN_STEP = 0.2
 
 
 def pair_ratio(cell: str) -> float:
-    """W of the pair a request for the stage's gain less GAIN_STEP gives over the drawn
-    pair (rppd: gain 1.3 against 1.5; rsil: 1.1 against 1.3)."""
+    """W of the pair a request for the stage's gain less GAIN_STEP gives (the sizing's
+    pair, :func:`fascil.sizing.catalogue.sized`) over the drawn pair (the cell's plan)
+    (rppd: gain 1.3 against 1.5; rsil: 1.1 against 1.3)."""
+    from ..sizing import catalogue
     c = fn.cell_of(cell)
-    from ..cells.cml import LATCH_GAIN, SWING, load_width, latch_sizing
-    from ..sizing import size_cml
-    _sz, drawn = latch_sizing(c.i_tail, c.res)
-    v_sw, v_clk = SWING[c.res]
-    low = size_cml(c.i_tail, v_sw, LATCH_GAIN[c.res] - GAIN_STEP, c.res,
-                   res_w=load_width(c.i_tail, c.res), v_clk=v_clk)
-    return min(1.0, round(low.m_switch.w / drawn.w, 3))
+    drawn = catalogue.plan(c.i_tail, c.res, "latch").m_switch
+    low = catalogue.sized(c.i_tail, c.res, "latch",
+                          gain=catalogue.LATCH_GAIN[c.res] - GAIN_STEP).m_switch
+    return min(1.0, round(low.w / drawn.w, 3))
 
 
 def run(cells, corners, jobs: int, log=print) -> list[dict]:

@@ -1,11 +1,11 @@
 """sg13_lv_nmos characterisation table (gm/ID, gm, gds, fT proxy, VGS,
 VDSAT against drain current density I_D/W).
 
-Generated with the kit models by ``make nmos-table``
-(``python -m fascil.sizing.nmos_table``), which writes
-``data/sg13_lv_nmos_gmid.csv`` and ``docs/img/nmos_gmid_ft.png``, and then the
-clocked-tail fit of the drawn latches, ``data/latch_tail_fit.csv``
-(:mod:`fascil.sizing.tailfit`).
+Generated with the kit models by ``make nmos-table``: ``python -m
+fascil.sizing.nmos_table`` writes ``data/sg13_lv_nmos_gmid.csv`` and
+``docs/img/nmos_gmid_ft.png``, then the target runs the clocked-tail fit of the drawn
+latches, ``data/latch_tail_fit.csv`` (``python -m fascil.sizing.tailfit``, which reads
+this table: the table itself imports nothing of the fit).
 
 Quantities per row (all from the PSP103 operating point of the kit's
 ``sg13_lv_nmos`` subcircuit, pre_layout=1):
@@ -229,10 +229,6 @@ def main(argv: list[str] | None = None) -> int:
     print(f"wrote {CSV_PATH.relative_to(REPO)} ({len(rows)} rows, "
           f"{CSV_PATH.stat().st_size} bytes) and {PNG_PATH.relative_to(REPO)} "
           f"({PNG_PATH.stat().st_size} bytes)")
-    # the clocked tails of the drawn latches are sized by simulation on top of it
-    from . import tailfit
-    fit = tailfit.generate()
-    print(f"wrote {tailfit.CSV_PATH.relative_to(REPO)} ({len(fit)} points)")
     return 0
 
 

@@ -426,8 +426,7 @@ def clocked_tail_section() -> list[str]:
     """The drawn latches (pairs and clocked tails at the row's finger width) against the
     sized latch, DC at tt and ss: the old count (the sizing's tail width in whole
     fingers) and the simulated count of fascil.sizing.tailfit."""
-    from ..cells import cml
-    from . import tailfit
+    from . import catalogue, tailfit
     L = ["## Clocked tails as drawn (narrow fingers)", "",
          "The latch cells draw every finger of their row at one width (about 0.94 um, "
          "fascil.cells.cml.MAX_WF), the mirror reference has ~2.3 um fingers. Same DC bench "
@@ -442,9 +441,8 @@ def clocked_tail_section() -> list[str]:
          "| drawn latch | tails | fingers x wf [um] | corner | I track [uA] | I hold [uA] | swing track [V] | swing hold [V] |",
          "|---|---|---|---|---|---|---|---|"]
     for ua, res in DRAWN_LATCHES:
-        sz, sw = cml.latch_sizing(ua * 1e-6, res)
-        n_fit = cml.devices(ua * 1e-6, res, max_wf=cml._fit("latch", 6, res),
-                            clocked=True).tail.ng
+        sz, sw = tailfit.latch_sizing(ua * 1e-6, res)
+        n_fit = catalogue.plan(ua * 1e-6, res, "latch").m_clk.ng
         n_old = max(1, round(sz.m_tail.w / sw.wf))
         variants = [("sized", sz), ("old", tailfit.drawn(sz, sw, n_old)),
                     ("fit", tailfit.drawn(sz, sw, n_fit)),

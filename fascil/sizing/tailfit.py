@@ -2,7 +2,7 @@
 
 The sizing method gives the clocked tails a total width ``m_tail.w`` read from the
 gm/ID table, which is taken on 2 um fingers.  The latch cells draw every finger of
-their row at one width, about 0.94 um (``fascil.cells.cml.MAX_WF``), and at the
+their row at one width, about 0.94 um (``fascil.template.stage.FINGER_CAP``), and at the
 mirror's V_bias (the clock-high level; its reference has ~2.3 um fingers) such a
 narrow finger carries only about 0.83 of the current per um of a wide one (the kit's
 PSP card has a strong narrow-width term).  A tail of ``m_tail.w / wf`` fingers then
@@ -19,41 +19,51 @@ states, track and hold, at tt and at ss.  Hold is usually the binding state at s
 there the off sampling tail still leaks ~1 % of I_tail into the held output and the
 cross-coupled pair, not fully switched at 125 C, amplifies the loss.
 
-``make nmos-table`` (``python -m fascil.sizing.nmos_table``) runs the fit over a grid
-of tail currents for both load types and writes ``data/latch_tail_fit.csv`` (``make
-tail-fit`` the fit alone, ``make tail-fit TAILFIT_RES=rsil`` one load type's rows,
-keeping the others; the pairs are those of the stage's gain,
-``fascil.cells.cml.LATCH_GAIN``): per grid
+``make nmos-table`` (after the table) and ``make tail-fit`` (``python -m
+fascil.sizing.tailfit``, the fit alone; ``make tail-fit TAILFIT_RES=rsil`` one load
+type's rows, keeping the others) run the fit over a grid of tail currents for both load
+types and write ``data/latch_tail_fit.csv``; the pairs are those of the catalogue's
+latch plans (:func:`fascil.sizing.catalogue.sizing` at the stage's gain,
+``fascil.sizing.catalogue.LATCH_GAIN``, re-fingered to the latch row's cap): per grid
 point, the continuous count n* (linear between the last failing and the first
-passing n) as the factor k = n* wf / m_tail.w.  ``tail_fingers`` interpolates k in
-I_tail and rounds n = k m_tail.w / wf up, so at a grid point it gives the simulated
-count itself.  tests/test_sizing.py re-simulates the catalogue's 1 mA latch: the
-table's count passes, one finger less does not.
+passing n) as the factor k = n* wf / m_tail.w.  ``tail_fingers``
+(:mod:`fascil.sizing.tailtable`, which reads the table) interpolates k in I_tail and
+rounds n = k m_tail.w / wf up, so at a grid point it gives the simulated count itself.
+tests/test_sizing.py re-simulates the catalogue's 1 mA latch: the table's count passes,
+one finger less does not.
 """
 from __future__ import annotations
 
 import csv
 import dataclasses
-import math
 import sys
-from functools import lru_cache
 from pathlib import Path
-
-import numpy as np
 
 from ..sim.ngspice import CORNERS, REPO, run_many
 from ..sim.steps import Steps
+from ..template.stage import FINGER_CAP, load_width
+from . import catalogue
 from .errors import SizingError
 from .method import CmlSizes, MosSize
+from .tailtable import CSV_PATH, load, tail_fingers  # noqa: F401  (the table's reader)
 
-CSV_PATH = REPO / "data" / "latch_tail_fit.csv"
 FIT_CORNERS = ("tt", "ss")
 #: steps of the bracket search around the sizing's finger estimate (4 fingers each)
 BRACKET_STEPS = 50
-#: tail currents [uA] the fit is simulated at, per load type (the PCells' ranges,
-#: fascil.cells.cml.tail_range; the catalogue's currents are grid points)
+#: tail currents [uA] the fit is simulated at, per load type: from one end of the
+#: catalogue's range to the other (fascil.sizing.catalogue.TAIL_UA, which the PCells'
+#: ranges, fascil.cells.cml.tail_range, lie inside; the catalogue's currents are grid
+#: points)
 GRID_UA = {"rppd": (200, 300, 500, 700, 1000, 1400, 2000),
            "rsil": (200, 300, 500, 700, 1000, 1030)}
+
+
+def latch_sizing(i_tail: float, res: str) -> tuple[CmlSizes, MosSize]:
+    """(sizing, drawn switching pair) of the catalogue's latch of ``i_tail``: the
+    method's sizing at the latch family's gain and the pair re-fingered to the latch
+    row's cap (what :func:`fascil.sizing.catalogue.plan` draws)."""
+    sz = catalogue.sizing(i_tail, res, load_w=load_width(i_tail, res), clocked=True)
+    return sz, catalogue.drawn_pair(sz.m_switch, FINGER_CAP["latch"])
 
 
 def drawn(sz: CmlSizes, switch: MosSize, n: int) -> CmlSizes:
@@ -171,7 +181,6 @@ def generate(path: Path = CSV_PATH, log=print, only: tuple[str, ...] | None = No
              ) -> list[dict]:
     """Fit every grid point of the load types in ``only`` (default: all) and write the
     table; the rows of the other load types are kept from the existing file."""
-    from ..cells import cml
     only = tuple(GRID_UA) if only is None else tuple(only)
     for res in only:
         if res not in GRID_UA:
@@ -188,7 +197,7 @@ def generate(path: Path = CSV_PATH, log=print, only: tuple[str, ...] | None = No
             continue
         for ua in grid:
             log(f"tail fit: {res} {ua} uA")
-            sz, switch = cml.latch_sizing(ua * 1e-6, res)
+            sz, switch = latch_sizing(ua * 1e-6, res)
             r = fit(sz, switch, log, where=f"tailfit/{res}_{ua}")
             r.update(res=res, i_tail_ua=ua)
             rows.append(r)
@@ -211,33 +220,6 @@ def generate(path: Path = CSV_PATH, log=print, only: tuple[str, ...] | None = No
                          f"{r['margin_below_mv']:.2f}"])
     load.cache_clear()
     return rows
-
-
-@lru_cache(maxsize=2)
-def load(path: Path = CSV_PATH) -> dict:
-    """res -> (I_tail [uA] array, k array)."""
-    if not path.exists():
-        raise FileNotFoundError(f"{path} missing: run `make nmos-table`")
-    with open(path) as fh:
-        lines = [ln for ln in fh if not ln.startswith("#")]
-    out: dict[str, list] = {}
-    for r in csv.DictReader(lines):
-        out.setdefault(r["res"], []).append((float(r["i_tail_ua"]), float(r["k"])))
-    return {k: tuple(np.array(c) for c in zip(*sorted(v))) for k, v in out.items()}
-
-
-def tail_fingers(i_tail: float, res: str, w_sized: float, wf: float) -> int:
-    """Clocked-tail finger count at finger width ``wf`` for the sizing's tail width
-    ``w_sized`` (k interpolated in I_tail from the fit table, rounded up)."""
-    tab = load()
-    if res not in tab:
-        raise SizingError(f"no clocked-tail fit for {res} loads in {CSV_PATH.name}")
-    ua, k = tab[res]
-    x = i_tail * 1e6
-    if not ua[0] - 1e-6 <= x <= ua[-1] + 1e-6:
-        raise SizingError(f"I_tail={x:g} uA is outside the clocked-tail fit "
-                          f"{ua[0]:g}..{ua[-1]:g} uA for {res} ({CSV_PATH.name})")
-    return max(1, math.ceil(float(np.interp(x, ua, k)) * w_sized / wf - 1e-6))
 
 
 def main(argv=None) -> int:

@@ -51,7 +51,7 @@ was replaced.
 
 | cells | where | checks |
 |---|---|---|
-| current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff` (1 mA), `cml_div2` (0.5, 1, 2 mA), rppd loads; rsil variants `cml_buf_1000u_rsil`, `cml_dlatch_1000u_rsil`, `cml_dff_1000u_rsil`, `cml_div2_1000u_rsil` (the rsil latch family's pairs are sized for gain 1.3, `fascil.cells.cml.LATCH_GAIN`: docs/sizing.md "rsil latch gain", `reports/settling.md`); `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; sizes from `fascil/sizing` (latch clocked tails fitted by simulation: `fascil/sizing/tailfit.py`); `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v`, LEF blocks `lef/fascil_cml.lef`, extracted functional benches at tt/ss (`reports/extracted.md`), divider sweep `reports/divider.md`, DEMUX eye `reports/demux_eye.md` |
+| current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff` (1 mA), `cml_div2` (0.5, 1, 2 mA), rppd loads; rsil variants `cml_buf_1000u_rsil`, `cml_dlatch_1000u_rsil`, `cml_dff_1000u_rsil`, `cml_div2_1000u_rsil` (the rsil latch family's pairs are sized for gain 1.3, `fascil.sizing.catalogue.LATCH_GAIN`: docs/sizing.md "rsil latch gain", `reports/settling.md`); `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; every size from one plan per stage, `fascil.sizing.catalogue` (latch clocked tails fitted by simulation: `fascil/sizing/tailfit.py`); `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v`, LEF blocks `lef/fascil_cml.lef`, extracted functional benches at tt/ss (`reports/extracted.md`), divider sweep `reports/divider.md`, DEMUX eye `reports/demux_eye.md` |
 | clock control (issue 9): `cml_div2_iq` (divider with its 0/90 degree outputs), `cml_phase` (phase shifter), `cml_xor` (EXOR bit rotator), `cml_sel` (2:1 selector), `cml_replica_bias` (drives VB so the buffers' swing holds across corners) | `fascil/cells/clkctl.py`, `fascil/cells/replica_bias.py`; `reports/clock_control.md`, `reports/replica_bias.md` | as the current-mode cells above, plus `tests/test_clkctl.py` |
 | row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_dlatch_x1` (D-latch), `fascil_dff_x1` (positive-edge D flip-flop), `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss,ff}.lib` (typical, slow 1.08 V 125 °C, fast 1.32 V −40 °C) read by OpenSTA, arc re-simulation at tt and ff, OpenROAD block (`make block`, clocked flip-flop, setup checked at ss, hold at ff), `reports/row_cells.md` against the kit's cells |
 | CML/CMOS converters (mixed cells): `cmos2cml_500u`, `cml2cmos_da` (differential amplifier + inverters), `cml2cmos_sb` (self-biased) | `fascil/cells/conv.py`; `docs/converters.md`; template: `docs/template.md` "Mixed cells" | kit DRC alone and in the array's single rows, kit LVS against `cdl/`, Verilog models, LEF blocks in `lef/fascil_cml.lef`, extracted functional benches (tt/ss), `reports/converters.md` |
@@ -109,7 +109,7 @@ the rule, and draws nothing.
 | `spec/targets.toml`, `fascil/spec.py` | the written spec and the unmet list |
 | `fascil/paths.py`, `fascil/tools.py` | where the repository, the build folder and the kit are (`$PDK_ROOT/ihp-sg13g2`, one rule; another kit name is refused); the external programs Fascil calls |
 | `fascil/tech` | kit facts from the c4m-pdk-ihpsg13g2 tech object; the PDKMaster ↔ SPICE device-name map (`sg13g2_lv_nmos` ↔ `sg13_lv_nmos`); corners; kit paths |
-| `fascil/template` | the template's numbers (`docs/template.md`) and the drawing of its rails, NWell band, ptap ring and bias track |
+| `fascil/template` | the template's numbers (`docs/template.md`) and the drawing of its rails, NWell band, ptap ring and bias track; `stage.py`: the layout facts the sizing reads (finger cap per row family, load width for a current), below both sizing and cells |
 | `fascil/layout` | PDKMaster drawing helpers (contacts meeting M1.d, taps, GDS export) |
 | `fascil/primitives` | primitive PCells: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` (`docs/pcells.md`); `mosrow` draws wired rows of MOS fingers |
 | `fascil/pcells` | PCell registry, the KLayout library wrapper, the `frame` (empty template) PCell, figures |
@@ -117,7 +117,7 @@ the rule, and draws nothing.
 | `fascil/cells` | current-mode cells assembled from `mosrow` rows and `resload` loads in the template |
 | `fascil/cmos`, `fascil/views` | CMOS row cells; the LEF writer |
 | `verilog/`, `lef/`, `lib/`, `reports/` | models, committed views, short generated reports |
-| `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`) |
+| `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`); `fascil/sizing/catalogue.py` turns a request into the `StagePlan` (`fascil/sizing/plan.py`) a cell is drawn from and the benches read: sizing flows one way, the cells and benches size nothing |
 | `fascil/catalog.py` | the fixed cells `make cells` builds, with their LVS reference |
 | `cdl/` | hand-written cell schematics (LVS references, never generated from layout) |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself |

@@ -21,7 +21,7 @@ OUTN (Metal2 drain buses), OUT (Metal2 on a track).
 **cmos2cml.** Two inverters (N 1.48 / P 2.0 µm, P/N 1.35: the trip point near VDD/2 as
 in the row latch) make AN and AB = A. They drive the pair of a CML buffer **rail to
 rail**: the pair, the tail (gate on VB) and the rppd loads are exactly `cml_buf_<I>u`'s
-(`fascil.cells.cml.devices`), so the output has the CML levels (VDD, VDD − I_tail R)
+(the buffer's plan, `fascil.cells.cml.stage_plan`), so the output has the CML levels (VDD, VDD − I_tail R)
 and the tail sees the VDS it was sized for (the pair's on-device, gate at VDD, puts the
 common source where docs/sizing.md puts it). Driving both pair gates from inverters (one
 inverter delay apart, but each gate edge through an inverter) rather than A directly

@@ -144,7 +144,7 @@ bench rejects the DEMUX (hand CDL) with Q0 and Q1 crossed. Its data-rate limit i
   1.08 mA per latch at tt (in the CC view; in RC they miss it, a row of the unmet list,
   `make unmet`).
 * The rsil family (0.25 V swing): the latch family's pairs are sized for gain 1.3
-  (`fascil.cells.cml.LATCH_GAIN`, docs/sizing.md "rsil latch gain"); extracted, the
+  (`fascil.sizing.catalogue.LATCH_GAIN`, docs/sizing.md "rsil latch gain"); extracted, the
   dlatch, dff and div2 **reach the required swing at tt and ss** (dlatch 0.287/0.337 V,
   dff 0.284/0.370 V, div2 0.280/0.352 V at tt/ss against 0.233/0.323 V, which is
   reports/op_point.md's worst rsil DC swing, 0.245/0.340 V, less 5 %; the rsil variant

@@ -26,12 +26,12 @@ CML-to-CMOS converter: differential amplifier + inverters (mixed cell, tail on V
 
 ![cml2cmos_da](img/pcell_cml2cmos_da.png)
 
-CML/CMOS converters (issue 9): mixed cells, a current-mode part and a CMOS part in
+CML/CMOS converters: mixed cells, a current-mode part and a CMOS part in
 one 7.56 um template cell (docs/template.md, "Mixed cells").
 
 * ``cmos2cml``   CMOS A -> CML OUTP/OUTN.  CMOS part: two inverters (A -> AN -> AB);
   current-mode part: the CML buffer's pair, tail and rppd loads
-  (:func:`fascil.cells.cml.devices`), its gates driven rail to rail by AB / AN.
+  (its plan: :func:`fascil.cells.cml.stage_plan`), its gates driven rail to rail by AB / AN.
 * ``cml2cmos_da`` CML INP/INN -> CMOS OUT.  Current-mode part: an NMOS pair on a tail
   biased from VB; CMOS part: the pair's PMOS current-mirror load (differential to
   single ended: a differential amplifier) and two inverters.
@@ -59,12 +59,12 @@ Self-biased CML-to-CMOS converter (mixed cell, tail on the mirror's diode node)
 
 ![cml2cmos_sb](img/pcell_cml2cmos_sb.png)
 
-CML/CMOS converters (issue 9): mixed cells, a current-mode part and a CMOS part in
+CML/CMOS converters: mixed cells, a current-mode part and a CMOS part in
 one 7.56 um template cell (docs/template.md, "Mixed cells").
 
 * ``cmos2cml``   CMOS A -> CML OUTP/OUTN.  CMOS part: two inverters (A -> AN -> AB);
   current-mode part: the CML buffer's pair, tail and rppd loads
-  (:func:`fascil.cells.cml.devices`), its gates driven rail to rail by AB / AN.
+  (its plan: :func:`fascil.cells.cml.stage_plan`), its gates driven rail to rail by AB / AN.
 * ``cml2cmos_da`` CML INP/INN -> CMOS OUT.  Current-mode part: an NMOS pair on a tail
   biased from VB; CMOS part: the pair's PMOS current-mirror load (differential to
   single ended: a differential amplifier) and two inverters.
@@ -123,12 +123,17 @@ the drain buses left of the VDD strap.  The fold fills the inside height, so in 
 master-slave cells the clock gate buses cross under the master's loads on Metal2
 instead of Metal1.
 
-Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
-the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width; the latches' clocked tails the finger count sized by
-simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
-width in whole fingers; the load resistor
-is widened until its head contacts carry the tail current).
+Every size comes from one plan (:class:`fascil.sizing.plan.StagePlan`) per stage: each
+cell's entry point asks :func:`stage_plan` for it, which passes this module's layout
+limits -- the row's finger cap (:func:`_fit`, checked against the template) and the load
+width (:func:`load_width`, the narrowest load whose head contacts carry the tail
+current) -- to :func:`fascil.sizing.catalogue.stage_plan` and checks that the load it
+gets back stands in the ring (:func:`check_load`).  The plan holds the sizes reconciled
+with the layout's one-row rule (all fingers of a row share one finger width: the tail
+gets the switching pair's finger width; the latches' clocked tails the finger count
+sized by simulation at that width, the buffer's tail the sizing's width in whole
+fingers); the drawing reads them through :class:`Devices`, a view of the plan, and
+sizes nothing itself.
 
 | parameter | type | default | meaning |
 |---|---|---|---|
@@ -208,12 +213,17 @@ the drain buses left of the VDD strap.  The fold fills the inside height, so in 
 master-slave cells the clock gate buses cross under the master's loads on Metal2
 instead of Metal1.
 
-Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
-the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width; the latches' clocked tails the finger count sized by
-simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
-width in whole fingers; the load resistor
-is widened until its head contacts carry the tail current).
+Every size comes from one plan (:class:`fascil.sizing.plan.StagePlan`) per stage: each
+cell's entry point asks :func:`stage_plan` for it, which passes this module's layout
+limits -- the row's finger cap (:func:`_fit`, checked against the template) and the load
+width (:func:`load_width`, the narrowest load whose head contacts carry the tail
+current) -- to :func:`fascil.sizing.catalogue.stage_plan` and checks that the load it
+gets back stands in the ring (:func:`check_load`).  The plan holds the sizes reconciled
+with the layout's one-row rule (all fingers of a row share one finger width: the tail
+gets the switching pair's finger width; the latches' clocked tails the finger count
+sized by simulation at that width, the buffer's tail the sizing's width in whole
+fingers); the drawing reads them through :class:`Devices`, a view of the plan, and
+sizes nothing itself.
 
 | parameter | type | default | meaning |
 |---|---|---|---|
@@ -257,12 +267,17 @@ the drain buses left of the VDD strap.  The fold fills the inside height, so in 
 master-slave cells the clock gate buses cross under the master's loads on Metal2
 instead of Metal1.
 
-Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
-the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width; the latches' clocked tails the finger count sized by
-simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
-width in whole fingers; the load resistor
-is widened until its head contacts carry the tail current).
+Every size comes from one plan (:class:`fascil.sizing.plan.StagePlan`) per stage: each
+cell's entry point asks :func:`stage_plan` for it, which passes this module's layout
+limits -- the row's finger cap (:func:`_fit`, checked against the template) and the load
+width (:func:`load_width`, the narrowest load whose head contacts carry the tail
+current) -- to :func:`fascil.sizing.catalogue.stage_plan` and checks that the load it
+gets back stands in the ring (:func:`check_load`).  The plan holds the sizes reconciled
+with the layout's one-row rule (all fingers of a row share one finger width: the tail
+gets the switching pair's finger width; the latches' clocked tails the finger count
+sized by simulation at that width, the buffer's tail the sizing's width in whole
+fingers); the drawing reads them through :class:`Devices`, a view of the plan, and
+sizes nothing itself.
 
 | parameter | type | default | meaning |
 |---|---|---|---|
@@ -275,7 +290,7 @@ Static divide-by-2 with master (90 degree) outputs
 
 ![cml_div2_iq](img/pcell_cml_div2_iq.png)
 
-Clock-control cells (issue 9; thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
+Clock-control cells (thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
 current-mode template, built from the Release 1 pieces of :mod:`fascil.cells.cml`.
 
 The clock controller after a divider stage is a phase shifter (in-phase or 90 degree
@@ -302,8 +317,8 @@ output of the divider) followed by an EXOR bit rotator (the clock or its inverse
   are their own short row left of the main row (``switch row``).
 * The main row is the latch's row with the latching pair replaced by the second
   input pair (6 gate buses: the latch family's finger width); the tails get the
-  clocked tails' finger count (:func:`fascil.cells.cml.devices` ``clocked=True``:
-  narrow fingers at V_bias carry less current per um than the mirror's).
+  clocked tails' finger count (the latch family's plan, :func:`fascil.cells.cml.stage_plan`
+  ``"latch"``: narrow fingers at V_bias carry less current per um than the mirror's).
 * ``cml_div2_iq``: the static divider of :func:`fascil.cells.cml.cml_div2` with the
   master latch's outputs as pins too (QM/QMN): the master takes QN at each falling CK
   edge, the slave takes QM at the next rising one, so Q lags QM by a half input period,
@@ -351,12 +366,17 @@ the drain buses left of the VDD strap.  The fold fills the inside height, so in 
 master-slave cells the clock gate buses cross under the master's loads on Metal2
 instead of Metal1.
 
-Sizes come from :func:`fascil.sizing.size_cml`; :func:`devices` reconciles them with
-the layout's one-row rule (all fingers of a row share one finger width: the tail gets
-the switching pair's finger width; the latches' clocked tails the finger count sized by
-simulation at that width (``fascil.sizing.tailfit``), the buffer's tail the sizing's
-width in whole fingers; the load resistor
-is widened until its head contacts carry the tail current).
+Every size comes from one plan (:class:`fascil.sizing.plan.StagePlan`) per stage: each
+cell's entry point asks :func:`stage_plan` for it, which passes this module's layout
+limits -- the row's finger cap (:func:`_fit`, checked against the template) and the load
+width (:func:`load_width`, the narrowest load whose head contacts carry the tail
+current) -- to :func:`fascil.sizing.catalogue.stage_plan` and checks that the load it
+gets back stands in the ring (:func:`check_load`).  The plan holds the sizes reconciled
+with the layout's one-row rule (all fingers of a row share one finger width: the tail
+gets the switching pair's finger width; the latches' clocked tails the finger count
+sized by simulation at that width, the buffer's tail the sizing's width in whole
+fingers); the drawing reads them through :class:`Devices`, a view of the plan, and
+sizes nothing itself.
 
 | parameter | type | default | meaning |
 |---|---|---|---|
@@ -369,7 +389,7 @@ Phase shifter: in-phase / 90 degree select (P90/P90N)
 
 ![cml_phase](img/pcell_cml_phase.png)
 
-Clock-control cells (issue 9; thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
+Clock-control cells (thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
 current-mode template, built from the Release 1 pieces of :mod:`fascil.cells.cml`.
 
 The clock controller after a divider stage is a phase shifter (in-phase or 90 degree
@@ -396,8 +416,8 @@ output of the divider) followed by an EXOR bit rotator (the clock or its inverse
   are their own short row left of the main row (``switch row``).
 * The main row is the latch's row with the latching pair replaced by the second
   input pair (6 gate buses: the latch family's finger width); the tails get the
-  clocked tails' finger count (:func:`fascil.cells.cml.devices` ``clocked=True``:
-  narrow fingers at V_bias carry less current per um than the mirror's).
+  clocked tails' finger count (the latch family's plan, :func:`fascil.cells.cml.stage_plan`
+  ``"latch"``: narrow fingers at V_bias carry less current per um than the mirror's).
 * ``cml_div2_iq``: the static divider of :func:`fascil.cells.cml.cml_div2` with the
   master latch's outputs as pins too (QM/QMN): the master takes QN at each falling CK
   edge, the slave takes QM at the next rising one, so Q lags QM by a half input period,
@@ -467,7 +487,7 @@ CML 2:1 selector, switched tails, CMOS select S/SN
 
 ![cml_sel](img/pcell_cml_sel.png)
 
-Clock-control cells (issue 9; thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
+Clock-control cells (thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
 current-mode template, built from the Release 1 pieces of :mod:`fascil.cells.cml`.
 
 The clock controller after a divider stage is a phase shifter (in-phase or 90 degree
@@ -494,8 +514,8 @@ output of the divider) followed by an EXOR bit rotator (the clock or its inverse
   are their own short row left of the main row (``switch row``).
 * The main row is the latch's row with the latching pair replaced by the second
   input pair (6 gate buses: the latch family's finger width); the tails get the
-  clocked tails' finger count (:func:`fascil.cells.cml.devices` ``clocked=True``:
-  narrow fingers at V_bias carry less current per um than the mirror's).
+  clocked tails' finger count (the latch family's plan, :func:`fascil.cells.cml.stage_plan`
+  ``"latch"``: narrow fingers at V_bias carry less current per um than the mirror's).
 * ``cml_div2_iq``: the static divider of :func:`fascil.cells.cml.cml_div2` with the
   master latch's outputs as pins too (QM/QMN): the master takes QN at each falling CK
   edge, the slave takes QM at the next rising one, so Q lags QM by a half input period,
@@ -512,7 +532,7 @@ EXOR bit rotator: D or its inverse (INV/INVN)
 
 ![cml_xor](img/pcell_cml_xor.png)
 
-Clock-control cells (issue 9; thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
+Clock-control cells (thesis Figures 3.28-3.29, paper Fig. 4) in the 7.56 um
 current-mode template, built from the Release 1 pieces of :mod:`fascil.cells.cml`.
 
 The clock controller after a divider stage is a phase shifter (in-phase or 90 degree
@@ -539,8 +559,8 @@ output of the divider) followed by an EXOR bit rotator (the clock or its inverse
   are their own short row left of the main row (``switch row``).
 * The main row is the latch's row with the latching pair replaced by the second
   input pair (6 gate buses: the latch family's finger width); the tails get the
-  clocked tails' finger count (:func:`fascil.cells.cml.devices` ``clocked=True``:
-  narrow fingers at V_bias carry less current per um than the mirror's).
+  clocked tails' finger count (the latch family's plan, :func:`fascil.cells.cml.stage_plan`
+  ``"latch"``: narrow fingers at V_bias carry less current per um than the mirror's).
 * ``cml_div2_iq``: the static divider of :func:`fascil.cells.cml.cml_div2` with the
   master latch's outputs as pins too (QM/QMN): the master takes QN at each falling CK
   edge, the slave takes QM at the next rising one, so Q lags QM by a half input period,
@@ -557,12 +577,12 @@ CMOS-to-CML converter (mixed cell: inverters + CML buffer)
 
 ![cmos2cml](img/pcell_cmos2cml.png)
 
-CML/CMOS converters (issue 9): mixed cells, a current-mode part and a CMOS part in
+CML/CMOS converters: mixed cells, a current-mode part and a CMOS part in
 one 7.56 um template cell (docs/template.md, "Mixed cells").
 
 * ``cmos2cml``   CMOS A -> CML OUTP/OUTN.  CMOS part: two inverters (A -> AN -> AB);
   current-mode part: the CML buffer's pair, tail and rppd loads
-  (:func:`fascil.cells.cml.devices`), its gates driven rail to rail by AB / AN.
+  (its plan: :func:`fascil.cells.cml.stage_plan`), its gates driven rail to rail by AB / AN.
 * ``cml2cmos_da`` CML INP/INN -> CMOS OUT.  Current-mode part: an NMOS pair on a tail
   biased from VB; CMOS part: the pair's PMOS current-mirror load (differential to
   single ended: a differential amplifier) and two inverters.
