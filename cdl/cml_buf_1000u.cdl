@@ -1,5 +1,5 @@
 * cml_buf_1000u: CML buffer (thesis Fig. 3.22), I_tail = 1 mA, V_sw = 0.30 V, rppd loads.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(1e-3, max_wf=2.4) (the sizing
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(1e-3, max_wf=2.4) (the sizing
 * dataclass with the pair's finger width given to the tail). Not derived from layout.
 .SUBCKT cml_buf_1000u VDD VSS VB INP INN OUTP OUTN
 * switching pair: INP high pulls OUTN down

@@ -1,6 +1,6 @@
 * cml_buf_1000u_rsil: CML buffer (thesis Fig. 3.22), I_tail = 1 mA, rsil loads at
 * V_sw = 0.25 V (rsil allows at most 0.287 V at ss: docs/sizing.md), clock not used.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(1e-3, "rsil",
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(1e-3, "rsil",
 * max_wf=2.4) (the sizing dataclass, 0.25 V swing, the pair's finger width given to the
 * tail). Each load is the sizing's 4 series segments of w=1 x l=7.8 um, written as one
 * resistor of the total length (the kit LVS merges series strips). Not derived from layout.

@@ -4,7 +4,7 @@
 * at the falling edge of CK.  Branch 0, master-slave-slave: B1 transparent while CK is
 * low, B2 while CK is high, B3 while CK is low: Q0 takes D at the rising edge and shows
 * it from the following falling edge on, aligned with Q1.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(0.5e-3,
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(0.5e-3,
 * max_wf=0.95, clocked=True) (as cml_div2_500u). Not derived from layout.
 * VB: bias track passes through, unused. Clocked tails: finger count sized by
 * simulation at the drawn finger width (fascil.sizing.tailfit), as cml_div2_500u.

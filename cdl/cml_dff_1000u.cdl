@@ -1,7 +1,7 @@
 * cml_dff_1000u: SCFL master-slave D flip-flop of two clocked-tail latches, I_tail =
 * 1 mA per tail, V_sw = 0.30 V, rppd loads. Master transparent while CK is low, slave
 * while CK is high: Q takes D at the rising edge of CK.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(1e-3, max_wf=0.95)
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(1e-3, max_wf=0.95)
 * (as cml_dlatch_1000u). Not derived from layout. VB: bias track passes through, unused.
 * Clocked tails: finger count sized by simulation at the drawn finger width (the latch
 * clocked as from a CML driver, swings at least as the sized latch in track and hold

@@ -1,9 +1,9 @@
 * cml_dff_1000u_rsil: SCFL master-slave D flip-flop of two clocked-tail latches, I_tail =
 * 1 mA per tail, rsil loads at V_sw = 0.25 V, clock swing 0.30 V. Master transparent while
 * CK is low, slave while CK is high: Q takes D at the rising edge of CK.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(1e-3, "rsil",
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(1e-3, "rsil",
 * max_wf=0.95, clocked=True), as cml_dlatch_1000u_rsil: pairs sized for gain 1.3
-* (fascil.cells.cml.LATCH_GAIN, rsil latch family; docs/sizing.md "rsil latch gain"),
+* (fascil.sizing.catalogue.LATCH_GAIN, rsil latch family; docs/sizing.md "rsil latch gain"),
 * 41 x 0.93 um; clocked tails 75 x 0.93 um. Each load 4 x 7.8 um of w=1 um rsil in
 * series, written as one resistor of the total length. Not derived from layout.
 * VB: bias track passes through, unused.

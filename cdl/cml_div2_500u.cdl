@@ -1,7 +1,7 @@
 * cml_div2_500u: SCFL static divide-by-2 (thesis Fig. 3.10): the master-slave flip-flop
 * of cml_dff (at this tail current) with its inverted output fed back (master D = QN, DN = Q), I_tail =
 * 0.5 mA per tail, V_sw = 0.30 V, rppd loads. Q toggles at each rising edge of CK.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(0.5e-3, max_wf=0.95)
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(0.5e-3, max_wf=0.95)
 * (same circuit as cml_div2_1000u). Not derived from layout. VB: bias track passes through, unused.
 * Clocked tails: finger count sized by simulation at the drawn finger width (the latch
 * clocked as from a CML driver, swings at least as the sized latch in track and hold

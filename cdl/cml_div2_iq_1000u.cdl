@@ -2,7 +2,7 @@
 * outputs QM/QMN as pins too (issue 9): QM toggles at each falling edge of CK, Q takes it
 * at the next rising edge, so Q lags QM by 90 degrees of the output (a half input
 * period). I_tail = 1 mA per tail, V_sw = 0.30 V, rppd loads.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(1e-3, max_wf=0.95)
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(1e-3, max_wf=0.95)
 * (as cml_dlatch_1000u). Not derived from layout. VB: bias track passes through, unused.
 * Clocked tails: finger count sized by simulation at the drawn finger width (the latch
 * clocked as from a CML driver, swings at least as the sized latch in track and hold

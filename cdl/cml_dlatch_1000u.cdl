@@ -1,7 +1,7 @@
 * cml_dlatch_1000u: SCFL D-latch with clocked tails (docs/sizing.md: the three-level
 * latch of thesis Fig. 3.24 does not keep its devices saturated at ss, 1.08 V), I_tail =
 * 1 mA per tail, V_sw = 0.30 V, rppd loads. Transparent while CK is high.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(1e-3, max_wf=0.95)
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(1e-3, max_wf=0.95)
 * (switching pair re-fingered to fit the template row). Not derived from layout.
 * VB: the template's bias track passes through the cell; the latch does not use it.
 * Clocked tails: finger count sized by simulation at the drawn finger width (the latch

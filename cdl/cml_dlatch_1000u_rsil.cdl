@@ -1,9 +1,9 @@
 * cml_dlatch_1000u_rsil: SCFL D-latch with clocked tails (docs/sizing.md), I_tail = 1 mA
 * per tail, rsil loads at V_sw = 0.25 V, clock swing 0.30 V (the rsil variant of
 * reports/op_point.md). Transparent while CK is high.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(1e-3, "rsil",
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(1e-3, "rsil",
 * max_wf=0.95, clocked=True) (switching pair re-fingered to fit the template row):
-* pairs sized for gain 1.3 (fascil.cells.cml.LATCH_GAIN, rsil latch family;
+* pairs sized for gain 1.3 (fascil.sizing.catalogue.LATCH_GAIN, rsil latch family;
 * docs/sizing.md "rsil latch gain"), 41 x 0.93 um; clocked tails 75 x 0.93 um. Each
 * load is the sizing's 4 series segments of w=1 x l=7.8 um, written as one resistor
 * of the total length (the kit LVS merges series strips). Not derived from layout.

@@ -3,7 +3,7 @@
 * I_tail = 0.5 mA, V_sw = 0.30 V, rppd loads. OUT = P90 ? D90 : D0 (P90/P90N CMOS levels).
 * The selector circuit of cml_sel_500u: two pairs on one load pair, each on its own tail;
 * the tail gates GA/GB are switched between the bias track VB and VSS by P90N/P90.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(5e-4, max_wf=0.95,
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(5e-4, max_wf=0.95,
 * clocked=True). Not derived from layout.
 .SUBCKT cml_phase_500u VDD VSS VB D0 D0N D90 D90N P90 P90N OUTP OUTN
 * pair A: in-phase input

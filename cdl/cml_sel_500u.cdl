@@ -2,7 +2,7 @@
 * I_tail = 0.5 mA, V_sw = 0.30 V, rppd loads. OUT = S ? A : B (S/SN CMOS levels).
 * Two differential pairs on one load pair, each on its own tail; the tail gates GA/GB are
 * switched between the bias track VB (pass device) and VSS (pull-down) by S/SN.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(5e-4, max_wf=0.95,
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(5e-4, max_wf=0.95,
 * clocked=True) (the latch's row: switching pairs re-fingered, tails sized by simulation
 * at the drawn finger width, fascil.sizing.tailfit). Not derived from layout.
 .SUBCKT cml_sel_500u VDD VSS VB A AN B BN S SN OUTP OUTN

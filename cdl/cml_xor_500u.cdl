@@ -2,7 +2,7 @@
 * passes the clock D or its inverse. I_tail = 0.5 mA, V_sw = 0.30 V, rppd loads.
 * OUT = D XOR INV (INV/INVN CMOS levels, DC): both pairs on D/DN, pair B with its drains
 * crossed; the tail gates GA/GB are switched between the bias track VB and VSS.
-* Hand-written from the circuit; sizes from fascil.cells.cml.devices(5e-4, max_wf=0.95,
+* Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(5e-4, max_wf=0.95,
 * clocked=True). Not derived from layout.
 .SUBCKT cml_xor_500u VDD VSS VB D DN INV INVN OUTP OUTN
 * pair A: straight, D high pulls OUTN down

@@ -1,7 +1,7 @@
 * cmos2cml_500u: CMOS-to-CML converter, I_tail = 0.5 mA, V_sw = 0.30 V, rppd loads.
 * Two inverters make AN and AB (= A) from the CMOS input A; they drive the pair of a CML
 * buffer rail to rail, so OUTP follows A.  Hand-written from the circuit; inverter sizes
-* from fascil.cells.conv.C2C_INV, pair/tail/loads from fascil.cells.cml.devices(0.5e-3,
+* from fascil.cells.conv.C2C_INV, pair/tail/loads from fascil.sizing.catalogue.stage_plan(0.5e-3,
 * max_wf=2.4) (the cml_buf_500u sizes).  Not derived from layout.
 .SUBCKT cmos2cml_500u VDD VSS VB A OUTP OUTN
 MN1 AN A VSS VSS sg13_lv_nmos w=1.48u l=0.13u ng=1 m=1

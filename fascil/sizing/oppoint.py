@@ -429,7 +429,7 @@ def clocked_tail_section() -> list[str]:
     from . import catalogue, tailfit
     L = ["## Clocked tails as drawn (narrow fingers)", "",
          "The latch cells draw every finger of their row at one width (about 0.94 um, "
-         "fascil.cells.cml.MAX_WF), the mirror reference has ~2.3 um fingers. Same DC bench "
+         "fascil.template.stage.FINGER_CAP), the mirror reference has ~2.3 um fingers. Same DC bench "
          "as the latch above (clock high = V(nbias)), track and hold, with the drawn pairs "
          "and tails: `width rule` = the sizing's tail width in whole fingers (what the "
          "cells drew before), `fit` = the count of fascil.sizing.tailfit "

@@ -92,7 +92,12 @@ at VDD, puts the common source at VDD - VGS(2J): 0.30 V at 20 uA/um of pair dens
 0.23 V at 40, 0.16 V at 55 (device table). The tail below it needs VDSAT + 50 mV, and
 PSP's VDSAT does not fall below about 0.18 V at 125 C: the dense and mid pairs leave
 their clocked tails in the linear region at ss (-184, -112 mV), and neither divides at
-ss at any frequency, although both are the fastest at tt (12.7 and 11.4 GHz). A stacked
+ss at any frequency with the driver's clock, although both are the fastest at tt (12.7
+and 11.4 GHz). Their dense tails also need more clock than the driver gives: with an
+ideal sine into the coupling network they divide at ss up to 9 and 8 GHz, but only from
+0.25-0.77 V at the clock inputs (more at the low frequencies), and the driver's 0.34-0.35 V
+clock (its low level 0.53-0.55 V)
+leaves the off tail conducting and the latches lose their state. A stacked
 clock pair needs a second VDSAT in the same room: with the SCFL followers the clock sits
 a VGS below VDD and the stack has no headroom at any corner; with a coupled clock the
 stacked latch divides to 6.9 GHz at tt and not at ss. "today" keeps its margins but
@@ -415,7 +420,7 @@ V_sw = 0.25 V, swings 0.247 V (tt), 0.342 V (ss) and 0.175 V (ff), against
 
 The method sizes the tail from the gm/ID table, which is taken on 2 µm fingers. The
 latch cells draw their whole row with one finger width, about 0.94 µm (the row must fit
-six gate buses: `fascil.cells.cml.MAX_WF`), while the clock-high level is V_bias, the
+six gate buses: `fascil.template.stage.FINGER_CAP`), while the clock-high level is V_bias, the
 gate of the mirror reference whose fingers are about 2.3 µm wide. The kit's PSP card
 has a strong narrow-width term: at V_bias a 0.94 µm finger carries about 0.83 of the
 current per µm of a 2.3 µm one. The cells used to draw the sizing's tail width in whole
@@ -475,7 +480,7 @@ smaller pairs run at twice the density and put the tails' drain lower.
 one finger less fails, the old count falls short by more than 30 mV, and the conducting
 tail (driver's clock) carries I_tail within ±10 % at tt and ss.
 
-## rsil latch gain (`fascil.cells.cml.LATCH_GAIN`)
+## rsil latch gain (`fascil.sizing.catalogue.LATCH_GAIN`)
 
 The latch-family stages (`cml_dlatch`, `cml_dff`, `cml_div2`: sampling and latching pairs)
 are sized with `LATCH_GAIN[res]`: 1.5 for rppd (= `GAIN`), **1.3 for rsil**. The buffers
@@ -494,8 +499,8 @@ against the required 0.323 V (reports/settling.md before this change): the outpu
 swing 0.340–0.380 V). The settle-diag bounds (pairs of a gain-1.3 request, shorter wiring,
 no Q-QN coupling: 0.326 / 0.327 V) pointed at the pair size.
 
-**Sizes at 1 mA** (`size_cml(1e-3, 0.25, 1.3, "rsil")`, `cml.devices(1e-3, "rsil",
-clocked=True)`): J = 13.13 µA/µm, gm/I_D = 11.57 /V, table gain 1.301; pair W 38.08 µm
+**Sizes at 1 mA** (`size_cml(1e-3, 0.25, 1.3, "rsil")`, `fascil.sizing.catalogue.plan(1e-3, "rsil",
+"latch")`): J = 13.13 µA/µm, gm/I_D = 11.57 /V, table gain 1.301; pair W 38.08 µm
 sized, drawn 41 × 0.93 µm = 38.13 µm each (0.55 × the gain-1.5 pair); the sizing's tail
 (45.41 µm) and V_bias (0.617 V at tt) do not change, only the mirror reference's
 VDS-matching resistor (194 → 428 Ω; not part of the cells); clocked tails fitted at the new

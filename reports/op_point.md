@@ -144,7 +144,7 @@ Rejected requests (SizingError from `size_cml`, no simulation):
 Saturation check: all must-saturate devices saturated at tt, ss and ff.
 ## Clocked tails as drawn (narrow fingers)
 
-The latch cells draw every finger of their row at one width (about 0.94 um, fascil.cells.cml.MAX_WF), the mirror reference has ~2.3 um fingers. Same DC bench as the latch above (clock high = V(nbias)), track and hold, with the drawn pairs and tails: `width rule` = the sizing's tail width in whole fingers (what the cells drew before), `fit` = the count of fascil.sizing.tailfit (data/latch_tail_fit.csv, `make nmos-table`): the smallest count whose latch, clocked as a CML driver does (clock high below V(nbias) by a CML buffer's high-level drop, `fit, clock from a CML driver`), swings at least as much as the sized latch (table devices, clock high = V(nbias)) in both states at tt and ss. I = tail current of the conducting clocked tail.
+The latch cells draw every finger of their row at one width (about 0.94 um, fascil.template.stage.FINGER_CAP), the mirror reference has ~2.3 um fingers. Same DC bench as the latch above (clock high = V(nbias)), track and hold, with the drawn pairs and tails: `width rule` = the sizing's tail width in whole fingers (what the cells drew before), `fit` = the count of fascil.sizing.tailfit (data/latch_tail_fit.csv, `make nmos-table`): the smallest count whose latch, clocked as a CML driver does (clock high below V(nbias) by a CML buffer's high-level drop, `fit, clock from a CML driver`), swings at least as much as the sized latch (table devices, clock high = V(nbias)) in both states at tt and ss. I = tail current of the conducting clocked tail.
 
 | drawn latch | tails | fingers x wf [um] | corner | I track [uA] | I hold [uA] | swing track [V] | swing hold [V] |
 |---|---|---|---|---|---|---|---|
