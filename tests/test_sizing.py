@@ -81,8 +81,8 @@ def test_method_gain_relation(default_sizes):
     """The chosen density meets gm/W = A (2J/V_sw + gds/W) at its crossing."""
     sz = default_sizes
     tab = nmos_table.load()
-    from fascil.sizing.method import SWITCH_L, _vsb_solve
-    _, q = _vsb_solve(tab, "tt", SWITCH_L, sz.j_switch, sz.vcm_data)
+    from fascil.sizing.method import SWITCH_L, vsb_solve
+    _, q = vsb_solve(tab, "tt", SWITCH_L, sz.j_switch, sz.vcm_data)
     rhs = sz.gain * (2 * sz.j_switch / sz.v_sw + q["gds_w"])
     # finger rounding only lowers J, so the gain can only be met with margin
     assert q["gm_w"] >= rhs * 0.999

@@ -138,7 +138,7 @@ def test_chosen_point_saturated_at_ss(chosen):
     """The chosen point at ss: every must-saturate device of the latch (track, hold),
     buffer and clock buffer 50 mV from VDSAT; a point with 14 % denser pairs and
     denser clocked tails (J 25 / 35 uA/um) is caught by the same gate."""
-    data = S._data_levels(chosen, "ss")
+    data = S.data_levels(chosen, "ss")
     clk = S.clock_levels(chosen, "ss", data)
     ops = {f"ss {c} {s}": S.op_state(chosen, "ss", c, s, clk)
            for c, s in (("latch", "track"), ("latch", "hold"), ("buffer", "IN=1"),
@@ -148,7 +148,7 @@ def test_chosen_point_saturated_at_ss(chosen):
     row = report_row(CHOSEN.name, "ss")
     assert worst * 1e3 == pytest.approx(float(row["worst margin (mV)"]), abs=1.0)
     denser = P.plans(replace(CHOSEN, name="denser", j_pair=25.0, j_clk=35.0))
-    d_clk = S.clock_levels(denser, "ss", S._data_levels(denser, "ss"))
+    d_clk = S.clock_levels(denser, "ss", S.data_levels(denser, "ss"))
     d_ops = {f"ss latch {s}": S.op_state(denser, "ss", "latch", s, d_clk)
              for s in ("track", "hold")}
     bad = S.margin_violations(d_ops)
@@ -161,7 +161,7 @@ def test_chosen_fmax_bracket(chosen, corner):
     fails, with the library's clock driver; the supply current at fmax is the committed
     one (its ratio to 2 I_tail is a figure of the spec)."""
     row = report_row(CHOSEN.name, corner)
-    data = S._data_levels(chosen, corner)
+    data = S.data_levels(chosen, corner)
     f_ok, f_bad = float(row["fmax (GHz)"]) * 1e9, float(row["first fail (GHz)"]) * 1e9
     assert f_bad > f_ok and f_bad / f_ok - 1 < 2 * S.F_REL
     ok = S.divider_point(chosen, corner, f_ok, data)
@@ -175,7 +175,7 @@ def test_chosen_fmax_bracket(chosen, corner):
 
 def test_chosen_buffer_delay(chosen):
     """The buffer's delay at fan-out one at tt is the committed figure."""
-    data = S._data_levels(chosen, "tt")
+    data = S.data_levels(chosen, "tt")
     d = S.buffer_delay(chosen, "tt", data)
     assert d["tpd"] == pytest.approx(float(report_row(CHOSEN.name, "tt")["delay (ps)"]), abs=0.1)
     assert d["rise"] > 0 and d["fall"] > 0 and math.isfinite(d["tpd"])

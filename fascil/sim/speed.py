@@ -500,7 +500,7 @@ class CornerResult:
     sens: list = field(default_factory=list)
 
 
-def _data_levels(pp, corner) -> tuple[float, float]:
+def data_levels(pp, corner) -> tuple[float, float]:
     """What a library buffer delivers at the corner: its DC output high and low."""
     op = op_state(pp, corner, "buffer", "IN=1")
     return max(op["q"], op["qn"]), min(op["q"], op["qn"])
@@ -516,7 +516,7 @@ def clock_levels(pp, corner, data) -> tuple[float, float]:
 
 def study_corner(pp: P.PointPlans, corner: str, log, full: bool = True) -> CornerResult:
     res = CornerResult(corner)
-    res.data = _data_levels(pp, corner)
+    res.data = data_levels(pp, corner)
     res.clock = clock_levels(pp, corner, res.data)
     for cell, states in (("buffer", ("IN=1", "IN=0")), ("clockbuf", ("IN=1",)),
                          ("latch", ("track", "hold", "balanced"))):
@@ -550,7 +550,7 @@ def wiring_sweep(name: str, corner: str, log) -> list[dict]:
     rows = []
     for c_out in WIRING_SWEEP:
         pp = P.plans(name, wiring=P.WiringBudget(latch_out=c_out))
-        data = _data_levels(pp, corner)
+        data = data_levels(pp, corner)
         r = fmax(pp, corner, data, log, tag=f"wire{c_out:g}")
         rows.append(dict(c_out=c_out, fmax=r["fmax"], first_fail=r["first_fail"]))
     return rows
@@ -607,8 +607,9 @@ def main(argv=None) -> int:
     t0 = time.monotonic()
     if not a.report_only:
         run(names, a.jobs, Progress(), full=not a.quick)
+        print(f"speed study: {(time.monotonic() - t0) / 60:.1f} min")
     from .speed_report import write
-    write(names, wall=None if a.report_only else time.monotonic() - t0)
+    write(names)
     return 0
 
 

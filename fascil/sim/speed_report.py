@@ -47,7 +47,7 @@ def point_lines(dp: P.DesignPoint) -> list[str]:
             f"{tail} | {bu.m_switch.w:g} on {bu.m_tail.w:g} | {clk} |"]
 
 
-def write(names: list[str], wall: float | None = None) -> None:
+def write(names: list[str]) -> None:
     wb = WiringBudget()
     L = ["# Speed sizing of the current-mode stage: design points on schematic benches", "",
          "Written by `make speed-study` (fascil/sim/speed.py); do not edit by hand. Every "
@@ -66,8 +66,6 @@ def write(names: list[str], wall: float | None = None) -> None:
          "no overdriving source.",
          "* Data: from a library buffer of the point at the corner (buffer benches: a driver "
          "buffer before the buffer measured, a load buffer after it).", ""]
-    if wall is not None:
-        L += [f"Run time: {wall / 60:.1f} min.", ""]
     L += ["## Design points", "",
           "| point | topology | V_sw (V) | R (ohm) | J pair (uA/um) | sampling / latching "
           "pair W (um) | gm/ID (1/V) | gain (table) | clock devices | buffer pair on tail (um) "
@@ -203,7 +201,7 @@ def op_section(name: str = P.CHOSEN, i_tails=(0.5e-3, 1e-3, 2e-3), log=print
     for i_tail in i_tails:
         pp = P.plans(dp, i_tail)
         for c in S.OP_CORNERS:
-            data = S._data_levels(pp, c)
+            data = S.data_levels(pp, c)
             clk = S.clock_levels(pp, c, data)
             ops = {f"{i_tail * 1e3:g} mA {c} {cell} {st}": S.op_state(pp, c, cell, st, clk)
                    for cell, st in OP_STATES}

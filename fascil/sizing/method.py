@@ -106,7 +106,7 @@ class CmlSizes:
         return asdict(self)
 
 
-def _fingers(w: float, l: float, max_fw: float = MAX_FINGER_W) -> MosSize:
+def fingers(w: float, l: float, max_fw: float = MAX_FINGER_W) -> MosSize:
     if l < MOS_MIN_L - 1e-9:
         raise SizingError(f"gate length {l} um is below the minimum L {MOS_MIN_L} um")
     ng = max(1, math.ceil(w / max_fw - 1e-9))
@@ -117,7 +117,7 @@ def _fingers(w: float, l: float, max_fw: float = MAX_FINGER_W) -> MosSize:
     return MosSize(round(ng * wf, 6), l, ng)
 
 
-def _vsb_solve(tab, corner: str, l: float, j: float, vg: float) -> tuple[float, dict]:
+def vsb_solve(tab, corner: str, l: float, j: float, vg: float) -> tuple[float, dict]:
     """Source voltage of a device with gate at *vg*, bulk at 0, carrying
     density *j*: fixed point of Vs = vg - VGS(j, VSB=Vs)."""
     vs = 0.3
@@ -137,7 +137,7 @@ def switch_density(tab, v_sw: float, gain: float, vcm: float, l: float = SWITCH_
     grid = [lo * (hi / lo) ** (i / 400) for i in range(401)]
 
     def slack(j):
-        vs, q = _vsb_solve(tab, corner, l, j, vcm)
+        vs, q = vsb_solve(tab, corner, l, j, vcm)
         return q["gm_w"] - gain * (2 * j / v_sw + q["gds_w"]), vs, q
 
     s = [slack(j)[0] for j in grid]
@@ -188,7 +188,7 @@ def size_cml(i_tail: float, v_sw: float, gain: float, res_type: str = "rppd", *,
     # 2. switching pair
     vcm = vdd - v_sw / 2
     j, vs_bal, q_bal = switch_density(tab, v_sw, gain, vcm)
-    m_switch = _fingers(i0 / (j * 1e-6), SWITCH_L)
+    m_switch = fingers(i0 / (j * 1e-6), SWITCH_L)
     j = i0 / (m_switch.w * 1e-6)             # density after finger rounding
     q_bal = tab.at("tt", SWITCH_L, j, vsb=vs_bal)
     gm, gds = q_bal["gm_w"] * m_switch.w * 1e-6, q_bal["gds_w"] * m_switch.w * 1e-6
@@ -196,8 +196,8 @@ def size_cml(i_tail: float, v_sw: float, gain: float, res_type: str = "rppd", *,
 
     # 3. conducting switch (full I_tail) at tt and ss, gate at VDD
     j_on = 2 * j
-    v_a_tt, q_on_tt = _vsb_solve(tab, "tt", SWITCH_L, j_on, vdd)
-    v_a_ss, q_on_ss = _vsb_solve(tab, "ss", SWITCH_L, j_on, ss.vdd)
+    v_a_tt, q_on_tt = vsb_solve(tab, "tt", SWITCH_L, j_on, vdd)
+    v_a_ss, q_on_ss = vsb_solve(tab, "ss", SWITCH_L, j_on, ss.vdd)
     k_r_ss = resistance(res_type, load.w, load.l, load.segments, ss.res, ss.temp) / load.r
     v_sw_ss = v_sw * k_r_ss
     margin_switch_ss = (ss.vdd - v_sw_ss) - v_a_ss - q_on_ss["vdsat"]
@@ -250,14 +250,14 @@ def size_cml(i_tail: float, v_sw: float, gain: float, res_type: str = "rppd", *,
                 a = m
             else:
                 b = m
-    m_tail = _fingers(i_tail / (a * 1e-6), l_tail)
+    m_tail = fingers(i_tail / (a * 1e-6), l_tail)
     j_tail = i_tail / (m_tail.w * 1e-6)
     q_tail_tt = tab.at("tt", l_tail, j_tail)
     margin_tail_ss = v_a_ss - tab.at("ss", l_tail, j_tail)["vdsat"]
     vbias = q_tail_tt["vgs"]
 
     # 5. mirror reference, drain at v_a_tt
-    m_ref = _fingers(m_tail.w / mirror_ratio, l_tail)
+    m_ref = fingers(m_tail.w / mirror_ratio, l_tail)
     i_ref = i_tail * (m_ref.w / m_tail.w)
     r_ref_val = (vbias - v_a_tt) / i_ref
     r_ref = geometry(res_type, r_ref_val) if r_ref_val > 10 else None
@@ -277,7 +277,3 @@ def size_cml(i_tail: float, v_sw: float, gain: float, res_type: str = "rppd", *,
         v_a_ss=v_a_ss, margin_switch_ss=margin_switch_ss,
         margin_tail_ss=margin_tail_ss, v_sw_max_ss=v_sw_max_ss)
 
-
-#: public names of the method's device helpers (design points, fascil.sizing.points)
-fingers = _fingers
-vsb_solve = _vsb_solve

@@ -206,8 +206,8 @@ def _gain(res: dict) -> float:
 def _study3_job(sz: CmlSizes, c: Corner, tag: str, clk_scale: float = 2.0):
     """Three-level latch, track state, clock high swept; clock pair at
     clk_scale x the tail width (half the tail density)."""
-    from .method import _fingers
-    m_clk3 = _fingers(sz.m_tail.w * clk_scale, sz.m_tail.l)
+    from .method import fingers
+    m_clk3 = fingers(sz.m_tail.w * clk_scale, sz.m_tail.l)
     vclk = sz.v_clk_high - sz.v_clk_low
     hi, lo = _levels(c, sz)
     devs = (decks.bias_net(sz) + decks.buffer_net(sz, "D", "dp", "dn", "d", "db")
@@ -400,9 +400,9 @@ def report(runs: list[tuple[CmlSizes, dict]], elapsed: float) -> str:
                   "conducting device at VDD_ss, VSB interpolated):", "",
                   "| J = I0/W [uA/um] | fT proxy at I0, tt [GHz] | common source at ss [V] | left for clock + tail margins at ss [mV] |",
                   "|---|---|---|---|"]
-            from .method import SWITCH_L, _vsb_solve
+            from .method import SWITCH_L, vsb_solve
             for jj in (2.0, 5.0, 10.0, sz.j_switch, 20.0, 30.0):
-                va, _ = _vsb_solve(tab, "ss", SWITCH_L, 2 * jj, CORNERS["ss"].vdd)
+                va, _ = vsb_solve(tab, "ss", SWITCH_L, 2 * jj, CORNERS["ss"].vdd)
                 ft = tab.at("tt", SWITCH_L, jj, vsb=0.5)["ft"]
                 L.append(f"| {jj:.2f} | {ft:.1f} | {va:.3f} | {(va - 2 * vd_min) * 1e3:+.0f} |")
             L.append("")

@@ -19,7 +19,7 @@ from dataclasses import dataclass
 from ..sim.ngspice import CORNERS
 from . import nmos_table
 from .errors import SizingError
-from .method import SWITCH_L, MosSize, fingers as _fingers, vsb_solve as _vsb_solve
+from .method import SWITCH_L, MosSize, fingers, vsb_solve
 from .plan import Bias, Branch, ClockDrive, Levels, StagePlan, Wiring
 from .resistor import geometry
 from .rules import VDD_NOM
@@ -102,7 +102,7 @@ def point(name: str) -> DesignPoint:
 
 
 def _mos(w: float, l: float = SWITCH_L) -> MosSize:
-    return _fingers(w, l)
+    return fingers(w, l)
 
 
 def _buffer(dp: DesignPoint, i_tail: float, v_sw: float, tab, wiring: Wiring,
@@ -125,7 +125,7 @@ def bias(dp: DesignPoint, i_tail: float, tab=None, ratio: int = 4) -> Bias:
     m_ref = _mos(m_tail.w / ratio)
     i_ref = i_tail * m_ref.w / m_tail.w
     vbias = tab.at("tt", SWITCH_L, dp.j_tail)["vgs"]
-    v_a, _ = _vsb_solve(tab, "tt", SWITCH_L, 2 * dp.j_pair, VDD_NOM)
+    v_a, _ = vsb_solve(tab, "tt", SWITCH_L, 2 * dp.j_pair, VDD_NOM)
     r = (vbias - v_a) / i_ref
     r_ref = geometry(dp.res_type, r) if r > 10 else None
     return Bias(i_ref, m_ref, ratio, r_ref, vbias)
@@ -204,7 +204,7 @@ def plans(dp: DesignPoint | str, i_tail: float = 1e-3,
         i_sf = i_tail / 2
         drive = ClockDrive("follower", ck_buf, m_follow=_mos(i_sf / (j_sf * 1e-6)),
                            m_sink=_mos(i_sf / (dp.j_tail * 1e-6)))
-        vgs_sf = _vsb_solve(tab, "tt", SWITCH_L, j_sf, VDD_NOM)[0]
+        vgs_sf = vsb_solve(tab, "tt", SWITCH_L, j_sf, VDD_NOM)[0]
         clock = (vgs_sf, vgs_sf - dp.clock_v_sw)
     else:
         raise SizingError(f"clock {dp.clock!r}: ac, ac_stacked or follower")
@@ -223,8 +223,8 @@ def table_figures(dp: DesignPoint, corner: str = "tt") -> dict:
     tab = nmos_table.load()
     c = CORNERS[corner]
     vcm = c.vdd - dp.v_sw / 2
-    _, q = _vsb_solve(tab, corner, SWITCH_L, dp.j_pair, vcm)
-    a_on, q_on = _vsb_solve(tab, corner, SWITCH_L, 2 * dp.j_pair, c.vdd)
+    _, q = vsb_solve(tab, corner, SWITCH_L, dp.j_pair, vcm)
+    a_on, q_on = vsb_solve(tab, corner, SWITCH_L, 2 * dp.j_pair, c.vdd)
     r = dp.v_sw / 1e-3
     gm = q["gm_w"] * (0.5e-3 / (dp.j_pair * 1e-6)) * 1e-6
     vdsat_clk = tab.at(corner, SWITCH_L, dp.j_clk)["vdsat"]

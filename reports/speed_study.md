@@ -9,8 +9,6 @@ Written by `make speed-study` (fascil/sim/speed.py); do not edit by hand. Every 
 * Clock: the library's clock driver of each point (fascil.sizing.plan.ClockDrive: a CML clock buffer, then the coupling network or the source followers), its buffer fed a sine between the data levels a library buffer delivers at the corner; no overdriving source.
 * Data: from a library buffer of the point at the corner (buffer benches: a driver buffer before the buffer measured, a load buffer after it).
 
-Run time: 1.1 min.
-
 ## Design points
 
 | point | topology | V_sw (V) | R (ohm) | J pair (uA/um) | sampling / latching pair W (um) | gm/ID (1/V) | gain (table) | clock devices | buffer pair on tail (um) | clock driver |
