@@ -89,7 +89,7 @@ test: cells
 	  $(PY) scripts/ci_summary.py --build $(BUILD) || rc=1; \
 	  $(PY) -m fascil.verify kitstats --build $(BUILD); exit $$rc
 
-# the one unmet list: spec/targets.toml against the committed reports, and the brief's
+# the one unmet list: spec/targets.toml against the committed reports, and its
 # items not built yet (printed; never fails by itself)
 unmet: $(VENVS)/py311/.stamp
 	@$(PY) -m fascil.spec

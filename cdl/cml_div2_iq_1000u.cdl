@@ -1,5 +1,5 @@
 * cml_div2_iq_1000u: the static divide-by-2 of cml_div2_1000u with the master latch's
-* outputs QM/QMN as pins too (issue 9): QM toggles at each falling edge of CK, Q takes it
+* outputs QM/QMN as pins too: QM toggles at each falling edge of CK, Q takes it
 * at the next rising edge, so Q lags QM by 90 degrees of the output (a half input
 * period). I_tail = 1 mA per tail, V_sw = 0.30 V, rppd loads.
 * Hand-written from the circuit; sizes from fascil.sizing.catalogue.stage_plan(1e-3, max_wf=0.95)

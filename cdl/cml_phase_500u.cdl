@@ -1,4 +1,4 @@
-* cml_phase_500u: phase shifter (issue 9; thesis Fig. 3.29 left, paper Fig. 4 middle):
+* cml_phase_500u: phase shifter (thesis Fig. 3.29 left, paper Fig. 4 middle):
 * selects the divider's in-phase output D0 or its 90 degree output D90.
 * I_tail = 0.5 mA, V_sw = 0.30 V, rppd loads. OUT = P90 ? D90 : D0 (P90/P90N CMOS levels).
 * The selector circuit of cml_sel_500u: two pairs on one load pair, each on its own tail;

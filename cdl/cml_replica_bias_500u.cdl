@@ -1,4 +1,4 @@
-* cml_replica_bias_500u: replica bias of the 0.5 mA CML buffer family (issue 9): drives
+* cml_replica_bias_500u: replica bias of the 0.5 mA CML buffer family: drives
 * the bias track VB so that the buffers' steered current times their load is
 * VDD - VREF (= V_sw, 0.30 V), at every corner. VREF: the swing reference input.
 * Hand-written from the circuit (fascil/cells/replica_bias.py docstring); the replica is

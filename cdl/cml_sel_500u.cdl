@@ -1,4 +1,4 @@
-* cml_sel_500u: CML 2:1 selector with switched tails (issue 9; thesis Fig. 3.29 left),
+* cml_sel_500u: CML 2:1 selector with switched tails (thesis Fig. 3.29 left),
 * I_tail = 0.5 mA, V_sw = 0.30 V, rppd loads. OUT = S ? A : B (S/SN CMOS levels).
 * Two differential pairs on one load pair, each on its own tail; the tail gates GA/GB are
 * switched between the bias track VB (pass device) and VSS (pull-down) by S/SN.

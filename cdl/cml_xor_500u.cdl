@@ -1,4 +1,4 @@
-* cml_xor_500u: EXOR bit rotator (issue 9; thesis Fig. 3.29 right, paper Fig. 4 bottom):
+* cml_xor_500u: EXOR bit rotator (thesis Fig. 3.29 right, paper Fig. 4 bottom):
 * passes the clock D or its inverse. I_tail = 0.5 mA, V_sw = 0.30 V, rppd loads.
 * OUT = D XOR INV (INV/INVN CMOS levels, DC): both pairs on D/DN, pair B with its drains
 * crossed; the tail gates GA/GB are switched between the bias track VB and VSS.

@@ -69,28 +69,28 @@ CELLS: list[Entry] = [
           cdl="cml_dlatch_1000u_rsil.cdl"),
     Entry("cml_div2_1000u_rsil", "cml_div2", {"i_tail_ua": 1000, "res": "rsil"},
           cdl="cml_div2_1000u_rsil.cdl"),
-    # divider tail-current variants (issue 6: toggle rate and sensitivity per variant)
+    # divider tail-current variants (toggle rate and sensitivity per variant)
     Entry("cml_div2_500u", "cml_div2", {"i_tail_ua": 500}, cdl="cml_div2_500u.cdl"),
     Entry("cml_div2_2000u", "cml_div2", {"i_tail_ua": 2000}, cdl="cml_div2_2000u.cdl"),
-    # CMOS row D-latch (issue 10 item 2, docs/rowcells.md)
+    # CMOS row D-latch (docs/rowcells.md)
     Entry("fascil_dlatch_x1", "dlatch", {"drive": 1}, cdl="fascil_dlatch_x1.cdl",
           tapless=True),
     # CMOS row flip-flop, positive edge (two latches of the dlatch's style)
     Entry("fascil_dff_x1", "dff", {"drive": 1}, cdl="fascil_dff_x1.cdl", tapless=True),
-    # 1:2 DEMUX, MS + MSS flip-flops (issue 10 item 1, fascil/cells/demux.py)
+    # 1:2 DEMUX, MS + MSS flip-flops (fascil/cells/demux.py)
     Entry("cml_demux12_500u", "cml_demux12", {"i_tail_ua": 500}, cdl="cml_demux12_500u.cdl"),
-    # CML/CMOS converters (issue 9, fascil/cells/conv.py): mixed cells
+    # CML/CMOS converters (fascil/cells/conv.py): mixed cells
     Entry("cmos2cml_500u", "cmos2cml", {"i_tail_ua": 500}, cdl="cmos2cml_500u.cdl",
           mixed=True),
     Entry("cml2cmos_da", "cml2cmos_da", {}, cdl="cml2cmos_da.cdl", mixed=True),
     Entry("cml2cmos_sb", "cml2cmos_sb", {}, cdl="cml2cmos_sb.cdl", mixed=True),
-    # clock control (issue 9, fascil/cells/clkctl.py): divider with its 0/90 degree
+    # clock control (fascil/cells/clkctl.py): divider with its 0/90 degree
     # outputs, phase shifter, EXOR bit rotator, 2:1 selector
     Entry("cml_div2_iq_1000u", "cml_div2_iq", {"i_tail_ua": 1000}, cdl="cml_div2_iq_1000u.cdl"),
     Entry("cml_phase_500u", "cml_phase", {"i_tail_ua": 500}, cdl="cml_phase_500u.cdl"),
     Entry("cml_xor_500u", "cml_xor", {"i_tail_ua": 500}, cdl="cml_xor_500u.cdl"),
     Entry("cml_sel_500u", "cml_sel", {"i_tail_ua": 500}, cdl="cml_sel_500u.cdl"),
-    # replica bias of the 0.5 mA buffer family (issue 9, fascil/cells/replica_bias.py)
+    # replica bias of the 0.5 mA buffer family (fascil/cells/replica_bias.py)
     Entry("cml_replica_bias_500u", "cml_replica_bias", {"i_tail_ua": 500},
           cdl="cml_replica_bias_500u.cdl"),
 ]
@@ -99,7 +99,7 @@ TAP_CELL = "fascil_tap"
 
 
 def by_name(name: str) -> Entry:
-    """A catalogue cell by its name.  (A cell of the brief not built yet is no entry
+    """A catalogue cell by its name.  (A cell the spec asks for and not built yet is no entry
     here: it is a row of the unmet list, spec/targets.toml.)"""
     for e in CELLS:
         if e.name == name:

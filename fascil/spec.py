@@ -3,7 +3,8 @@
 Every ``[[figure]]`` of the spec is checked per cell, corner and column against the
 *committed* measurement it names (a report or CSV file in the repository), under the
 condition the figure names (a value measured under another condition is not a
-measurement of it); every ``[[brief]]`` item is checked for being built.  The unmet list
+measurement of it); every ``[[item]]`` (a row, cell or fault the spec asks to be built) is checked for
+being built.  The unmet list
 is every check not met (or not measured) and every item not built; it is empty only
 when all are met and built.  No release is cut while it holds a row (README).
 
@@ -101,7 +102,7 @@ class Check:
 
 @dataclass
 class Item:
-    """A row, cell or fault of the brief, and what is still missing of it."""
+    """A row, cell or fault the spec asks to be built, and what is still missing of it."""
     id: str
     what: str
     missing: list[str] = field(default_factory=list)
@@ -357,13 +358,13 @@ def load(path: Path = SPEC) -> dict:
     for lim in spec.get("limit", []):
         _check_limit(path, lim, CORNERS)
         ids.append(lim["id"])
-    for b in spec.get("brief", []):
+    for b in spec.get("item", []):
         for key in ("id", "what", "built_when"):
             if key not in b:
-                raise SpecError(f"{path}: brief item {b.get('id', '?')} has no '{key}'")
+                raise SpecError(f"{path}: item {b.get('id', '?')} has no '{key}'")
         unknown = set(b["built_when"]) - {"cells", "files"}
         if unknown or not b["built_when"]:
-            raise SpecError(f"{path}: brief item {b['id']}: built_when takes cells and/or "
+            raise SpecError(f"{path}: item {b['id']}: built_when takes cells and/or "
                             f"files, not {sorted(unknown) or 'nothing'}")
         ids.append(b["id"])
     dup = sorted({i for i in ids if ids.count(i) > 1})
@@ -441,11 +442,11 @@ def checks(spec: dict, root: Path = ROOT) -> list[Check]:
     return out
 
 
-def brief_items(spec: dict, root: Path = ROOT) -> list[Item]:
+def build_items(spec: dict, root: Path = ROOT) -> list[Item]:
     from .catalog import CELLS
     names = {e.name for e in CELLS}
     out = []
-    for b in spec.get("brief", []):
+    for b in spec.get("item", []):
         it = Item(b["id"], b["what"])
         bw = b["built_when"]
         it.missing += [f"cell {c} not in the catalogue" for c in bw.get("cells", [])
@@ -457,14 +458,14 @@ def brief_items(spec: dict, root: Path = ROOT) -> list[Item]:
 
 def report(spec: dict, root: Path = ROOT, show_all: bool = False) -> str:
     cs = checks(spec, root)
-    items = brief_items(spec, root)
+    items = build_items(spec, root)
     bad = [c for c in cs if not c.met]
     todo = [i for i in items if not i.built]
     n = len(bad) + len(todo)
     L = [f"== UNMET LIST (spec/targets.toml): {n} row(s)"
          + ("" if n == 0 else "; no release is cut while it holds a row"),
-         f"   figures: {len(cs) - len(bad)} of {len(cs)} checks met; brief: "
-         f"{len(items) - len(todo)} of {len(items)} items built", ""]
+         f"   figures: {len(cs) - len(bad)} of {len(cs)} checks met; items: "
+         f"{len(items) - len(todo)} of {len(items)} built", ""]
     if bad:
         L.append(f"Figures not met ({len(bad)}):")
         notes = {}
@@ -475,7 +476,7 @@ def report(spec: dict, root: Path = ROOT, show_all: bool = False) -> str:
         L += [f"    {k:20s} {s}" + (f": {nt}" if nt else "") for k, (s, nt) in notes.items()]
         L.append("")
     if todo:
-        L.append(f"Brief not built ({len(todo)}):")
+        L.append(f"Items not built ({len(todo)}):")
         for i in todo:
             L.append(f"  {i.id:22s} {i.what}: {'; '.join(i.missing)}")
         L.append("")

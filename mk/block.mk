@@ -1,4 +1,4 @@
-# LEF blocks of the current-mode cells (issue 11) and the OpenROAD block (issue 7).
+# LEF blocks of the current-mode cells and the OpenROAD block.
 # Included by the top-level Makefile (PY, BUILD).
 #   make lef-cml   lef/fascil_cml.lef from the catalogue GDS (make cells)
 #   make lef       both LEF files (row cells and current-mode cells)

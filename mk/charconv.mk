@@ -1,4 +1,4 @@
-# CML/CMOS converter table (issue 9, item 2).  Included by the top-level Makefile
+# CML/CMOS converter table.  Included by the top-level Makefile
 # (PY, PEX_PY, BUILD).
 #   make char-conv         delay (both edges), duty-cycle distortion and supply current of
 #                          every converter, extracted (kpex 2.5D CC), tt and ss, square-wave

@@ -1,4 +1,4 @@
-# Divider measurements (issue 6, item 3).  Included by the top-level Makefile (PY, PEX_PY).
+# Divider measurements.  Included by the top-level Makefile (PY, PEX_PY).
 #   make char-div        fmax, self-oscillation and input-sensitivity curves of every
 #                        cml_div2 variant at tt and ss, extracted (kpex 2.5D CC) and
 #                        schematic -> reports/divider.md, reports/img/divider_sensitivity.png

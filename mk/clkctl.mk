@@ -1,4 +1,4 @@
-# Clock control (issue 9): divider -> phase shifter -> EXOR bit rotator, and the replica
+# Clock control: divider -> phase shifter -> EXOR bit rotator, and the replica
 # bias.  Included by the top-level Makefile (PY, PEX_PY).  Not part of `make test`
 # (tests/test_clkctl.py runs a reduced chain check there: tt, 2 GHz, shorter windows).
 #   make clock-control  the chain (extracted, tt and ss, input clock CLKCTL_FREQS Hz), the

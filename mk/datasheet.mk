@@ -1,4 +1,4 @@
-# Datasheet of the current-mode cells (issue 11, item 2).  Included by the top-level
+# Datasheet of the current-mode cells.  Included by the top-level
 # Makefile (PY, PEX_PY).
 #   make datasheet         per current-mode catalogue cell and corner (tt, ss): swing,
 #                          supply current, power, delay (extracted), maximum rate, area; and

@@ -1,4 +1,4 @@
-# PRBS eye through the extracted 1:2 DEMUX (issue 10 item 3).  Included by the top-level
+# PRBS eye through the extracted 1:2 DEMUX.  Included by the top-level
 # Makefile (PY, PEX_PY).  Slow (a sweep of transients per corner): not part of `make test`.
 #   make eye          kpex of cml_demux12_500u if needed, then per corner (tt, ss) a data-
 #                     rate sweep up to failure -> reports/demux_eye.md and

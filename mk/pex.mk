@@ -1,4 +1,4 @@
-# Parasitic extraction and functional benches of the current-mode cells (issue 6).
+# Parasitic extraction and functional benches of the current-mode cells.
 # Included by the top-level Makefile (PY, PEX_PY, JOBS, BUILD).
 #   make pex             kpex 2.5D (CC and RC) of every current-mode catalogue cell into
 #                        build/pex/<cell>/, with kpex's time per cell (minutes)

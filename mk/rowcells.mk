@@ -1,4 +1,4 @@
-# CMOS row cells (issue 7).  Included by the top-level Makefile (PY, PEX_PY, KLAYOUT).
+# CMOS row cells.  Included by the top-level Makefile (PY, PEX_PY, KLAYOUT).
 #   make lef-rowcells    regenerate lef/fascil_rowcells.lef from the cells' layout
 #   make char-rowcells   kpex + ngspice characterisation -> lib/fascil_rowcells_{tt,ss,ff}.lib
 #                        (minutes per corner; not part of `make test`); `make lib` is the same;

@@ -1,4 +1,4 @@
-"""The OpenROAD block (issue 7 item 5, docs/block.md): tests/cases/block.v through our
+"""The OpenROAD block (docs/block.md): tests/cases/block.v through our
 flow (fascil/block/flow.tcl) to a merged GDS, kit DRC and kit LVS clean, the routed
 block timed by OpenSTA at tt/ss/ff (setup checked at ss, hold at ff); and the checks fail where they must (a swapped net in the
 LVS reference, a cell without GDS, a bad netlist)."""

@@ -1,4 +1,4 @@
-"""Clock-control cells (issue 9): the hand CDL carries the sizing's devices, the PCells
+"""Clock-control cells: the hand CDL carries the sizing's devices, the PCells
 refuse what they cannot draw, the replica bias holds the buffers' swing across corners,
 and the extracted chain divider -> phase shifter -> EXOR gives the four phases.
 

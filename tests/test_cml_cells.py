@@ -66,7 +66,7 @@ RSIL = [e for e in CML if e.params.get("res") == "rsil"]
 
 
 def test_rsil_cells_in_catalogue():
-    # the DEMUX (issue 10) is drawn with rppd loads only (fascil/cells/demux.py)
+    # the DEMUX is drawn with rppd loads only (fascil/cells/demux.py)
     assert {e.pcell for e in RSIL} == set(FAMILY) - {"cml_demux12"}, \
         "every release-1 current-mode cell has a shipped rsil variant"
 

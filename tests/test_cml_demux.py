@@ -1,4 +1,4 @@
-"""cml_demux12 (issue 10 item 1): the PCell's parameter checks, the stage plan (every
+"""cml_demux12: the PCell's parameter checks, the stage plan (every
 latch keeps CKN and CK on the same gate-bus levels; the two branches' polarities), the
 built layout's pins, and the functional bench's multi-output check rejecting a DEMUX
 whose outputs are crossed (hand CDL, about 10 s).  The extracted DEMUX at tt and ss is

@@ -1,4 +1,4 @@
-"""CML/CMOS converters (issue 9; fascil/cells/conv.py, fascil/sim/converters.py):
+"""CML/CMOS converters (fascil/cells/conv.py, fascil/sim/converters.py):
 
 * the hand CDL carries the generator's sizes (a re-sized cell fails here first);
 * the PCells refuse bad parameters;

@@ -1,4 +1,4 @@
-"""A crash planted into the damage checks (issue 16.3): a bench that errors is a
+"""A crash planted into the damage checks: a bench that errors is a
 failure of the check, never a caught damage.  Each test feeds a bench that cannot run
 through the code the damage tests use (fascil.verify.verdict on the result of
 fascil.sim.functional.check_cell, fascil.verify.arccheck.check_gds or

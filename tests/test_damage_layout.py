@@ -1,4 +1,4 @@
-"""Planted layout damage (issues 8, 11.3 and 16.3), on copies in build/ci/damage/: each
+"""Planted layout damage, on copies in build/ci/damage/: each
 check named in fascil.verify.damage.DAMAGES must FAIL on the damaged copy showing the
 planted fault (``Damage.sees``: the named DRC rule; the named nets, pins or devices in
 the LVS cross-reference), and PASS on the original.  The copy is of the layout the check

@@ -1,4 +1,4 @@
-"""Planted layout damage caught by extracted simulation (issues 8, 11.3 and 16.3): the
+"""Planted layout damage caught by extracted simulation: the
 damaged copy (fascil.verify.damage) is extracted with kpex and simulated; the bench
 must run on it and show the planted fault (``Damage.sees["sim"]``), and pass on the
 original's extraction.  Judged by fascil.verify.verdict: a bench that did not run

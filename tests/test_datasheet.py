@@ -3,7 +3,7 @@ row per catalogue current-mode cell and corner, its figures are within sane rang
 areas are the built cells' (so a layout change without a new datasheet fails here); the
 writer refuses missing or stale inputs.
 
-Regenerated (issue 11): every row from fresh simulations of the extracted cell, every
+Regenerated: every row from fresh simulations of the extracted cell, every
 search started at its committed bracket (reports/datasheet_brackets.json), must equal the
 committed row; so must the kit divider's.  Their results go to build/ci/datasheet/, from
 which `make test` then writes the three files again and compares them whole

@@ -1,4 +1,4 @@
-"""Issue 4 sweep: every parameter set of tests/cases/sweep_primitives.json built alone
+"""The primitives sweep: every parameter set of tests/cases/sweep_primitives.json built alone
 inside its guard ring, kit DRC clean (--no_density, every other rule run; all instances in
 one batch run, each judged on its own box) and kit LVS matched against the PCell's
 schematic, which is written from the parameters."""

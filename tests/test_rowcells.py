@@ -1,4 +1,4 @@
-"""Issue 7: CMOS row cells on the Fascil site.
+"""CMOS row cells on the Fascil site.
 
 * every cell between two tap cells (the cells are tapless, like the kit's library),
   the tap cell and the fill cells of >= 2 sites alone, and the abutment row (all cells
@@ -200,7 +200,7 @@ def test_pcells_registered():
     assert drawn == set(rc.SPECS)
 
 
-# --- the latch (issue 10 item 2) ------------------------------------------------------
+# --- the latch ------------------------------------------------------
 LATCH = "fascil_dlatch_x1"
 
 

@@ -1,4 +1,4 @@
-"""Issue 7 / 11 views: the LEF written from the layout (row cells, current-mode
+"""Row-cell and current-mode views: the LEF written from the layout (row cells, current-mode
 blocks), the Liberty files in OpenSTA, the comparison with the kit's cells, and the
 characterisation's refusal to fall back to a schematic."""
 import math
@@ -352,7 +352,7 @@ def test_every_row_cell_has_a_model_and_the_block_uses_every_logic_cell(tmp_path
     assert set(LOGIC) <= used, set(LOGIC) - used
 
 
-# --- current-mode cells as LEF blocks (issue 11) --------------------------------------
+# --- current-mode cells as LEF blocks --------------------------------------
 CML = lef.cml_cells()
 
 

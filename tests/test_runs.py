@@ -1,4 +1,4 @@
-"""Runs (issue 16 item 6): one run folder a test worker, limits by count and not by
+"""Runs: one run folder a test worker, limits by count and not by
 seconds, fixed seeds.
 
 * ngspice run folders are keyed by the pytest-xdist worker (fascil.sim.ngspice.work_dir):

@@ -1,4 +1,4 @@
-"""Sizing method and DC operating point (issue 3).
+"""Sizing method and DC operating point.
 
 Runs ngspice with the IHP SG13G2 kit models; the whole file takes a few
 seconds to a minute on 2 cores.

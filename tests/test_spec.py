@@ -183,29 +183,29 @@ source = {{ file = "r.md", columns = ["a"] }}
 """)
 
 
-def test_duplicate_ids_and_bad_brief_are_refused(tmp_path):
+def test_duplicate_ids_and_bad_items_are_refused(tmp_path):
     fig = '[[figure]]\nid = "f"\nwhat = "x"\nunit = "V"\nop = ">="\nlimit = 1\n' \
           'source = { file = "r.md", columns = ["a"] }\n'
     with pytest.raises(S.SpecError, match=r"ids used twice: \['f'\]"):
         _spec(tmp_path, fig + "\n" + fig)
     with pytest.raises(S.SpecError, match="built_when takes cells and/or files"):
-        _spec(tmp_path, '[[brief]]\nid = "b"\nwhat = "x"\nbuilt_when = { report = "r.md" }\n')
+        _spec(tmp_path, '[[item]]\nid = "b"\nwhat = "x"\nbuilt_when = { report = "r.md" }\n')
 
 
-def test_brief_item_built_only_when_all_its_parts_are(tmp_path):
+def test_item_built_only_when_all_its_parts_are(tmp_path):
     (tmp_path / "have.md").write_text("x")
     sp = _spec(tmp_path, """
-[[brief]]
+[[item]]
 id = "built"
 what = "x"
 built_when = { cells = ["cml_buf_500u"], files = ["have.md"] }
 
-[[brief]]
+[[item]]
 id = "half"
 what = "x"
 built_when = { cells = ["cml_buf_500u", "cml_nothing"], files = ["have.md", "gone.md"] }
 """)
-    items = {i.id: i for i in S.brief_items(sp, tmp_path)}
+    items = {i.id: i for i in S.build_items(sp, tmp_path)}
     assert items["built"].built and not items["built"].missing
     assert not items["half"].built
     assert items["half"].missing == ["cell cml_nothing not in the catalogue", "no gone.md"]
@@ -213,7 +213,7 @@ built_when = { cells = ["cml_buf_500u", "cml_nothing"], files = ["have.md", "gon
 
 def test_report_counts_every_unmet_row(root):
     sp = _spec(root, RATE + """
-[[brief]]
+[[item]]
 id = "tree"
 what = "a tree"
 built_when = { files = ["tree.md"] }

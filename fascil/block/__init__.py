@@ -1,4 +1,4 @@
-"""The OpenROAD block of issue 7 (docs/block.md): row cells and current-mode macros
+"""The OpenROAD block (docs/block.md): row cells and current-mode macros
 from our LEF/Liberty, floorplanned on FascilSite, placed, tapped, filled, powered and
 routed by our own Tcl (flow.tcl), merged to GDS with our cell GDS (merge.py) and
 checked with the kit DRC and LVS against a CDL of the block (netlist.py).

@@ -1,4 +1,4 @@
-# Fascil block flow (issue 7 item 5, docs/block.md): our own OpenROAD script, no ORFS
+# Fascil block flow (docs/block.md): our own OpenROAD script, no ORFS
 # platform.  Run by fascil/block/__main__.py as
 #   openroad -no_init -no_splash -exit fascil/block/flow.tcl
 # with the environment:

@@ -1,4 +1,5 @@
-"""1:2 DEMUX of clocked-tail SCFL latches (thesis 000_*.txt Fig. 3.18, issue 10 item 1).
+"""1:2 DEMUX of clocked-tail SCFL latches ("High-Speed MOS ICs for a Signal
+Processor Input Interface ...", 3.4.2 1:2 DEMUX Test Chip, Fig. 3.18).
 
 A master-slave flip-flop and a master-slave-slave flip-flop share the data input D/DN
 and the clock CK/CKN:

@@ -1,5 +1,5 @@
 """``cml_replica_bias``: a replica-bias cell that drives the bias track VB so that the
-current-mode buffers it biases keep their swing across corners (issue 9).
+current-mode buffers it biases keep their swing across corners.
 
 Circuit (cdl/cml_replica_bias_500u.cdl)
 ---------------------------------------

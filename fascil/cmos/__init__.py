@@ -1,1 +1,1 @@
-"""CMOS row cells on the Fascil site (issue 7): see :mod:`fascil.cmos.rowcells`."""
+"""CMOS row cells on the Fascil site: see :mod:`fascil.cmos.rowcells`."""

@@ -1,4 +1,4 @@
-"""Liberty characterisation of the CMOS row cells (issue 7).
+"""Liberty characterisation of the CMOS row cells.
 
 For each logic cell: the netlist kpex (klayout-pex, 2.5D engine, mode CC) extracts
 from the cell's layout (flattened between two tap cells, the way it is LVS-checked);

@@ -1,4 +1,4 @@
-"""Clock-control check (issue 9, item 3; thesis Figures 3.28-3.29, paper Fig. 4): the
+"""Clock-control check (thesis Figures 3.28-3.29, paper Fig. 4): the
 chain divider -> phase shifter -> EXOR bit rotator, and the four clock phases it gives.
 
 Bench (one ngspice transient per corner and input frequency):

@@ -1,9 +1,11 @@
-"""Converter table (issue 9, item 2): delay of both edges, duty-cycle distortion and
+"""Converter table: delay of both edges, duty-cycle distortion and
 supply current of every CML/CMOS converter of the catalogue, extracted, at tt and ss,
 over input frequencies from low to the rate the third DEMUX stage needs.
 
-The rate: the thesis' 1:8 DEMUX (000_*.txt 3.5.2, 3.6; paper 001_*.txt II) is three
-1:2 stages at 10, 5 and 2.5 Gbit/s input, clocked at half rate (5 GHz clock in); the
+The rate: the thesis' 1:8 DEMUX ("High-Speed MOS ICs for a Signal Processor Input
+Interface ...", 3.5.2 Design of 1:8 DEMUX, 3.6 Full Custom Design of 5 bit (5×4 channel)
+10 Gbit/s 1:8 DEMUX; "9.5 Gbit/s 20 Channel 1:8 DEMUX ...", II. Interface Architecture)
+is three 1:2 stages at 10, 5 and 2.5 Gbit/s input, clocked at half rate (5 GHz clock in); the
 SCFL-to-CMOS interface sits between the second and the third stage, so it carries the
 third stage's 2.5 Gbit/s data (a 1010 pattern is a 1.25 GHz square wave) and its
 1.25 GHz clock: :data:`F_STAGE3`.  The sweep :data:`FREQS_GHZ` ends there.

@@ -1,4 +1,4 @@
-"""Datasheet of the current-mode cells (issue 11, item 2): reports/datasheet.md and
+"""Datasheet of the current-mode cells: reports/datasheet.md and
 reports/datasheet.csv, per current-mode catalogue cell and corner (tt, ss).
 
 Catalogue-driven: every catalogue entry whose PCell is a current-mode one (``cml_*``) or a
@@ -47,7 +47,7 @@ then writes reports/datasheet.md, reports/datasheet.csv and reports/datasheet_br
 (every search's last passing and first failing point, exact); ``--report-only`` writes
 them from the results and refuses missing ones.
 
-Regenerated in CI (issue 11): ``--seeded`` measures everything afresh (nothing cached is
+Regenerated in CI: ``--seeded`` measures everything afresh (nothing cached is
 read; the 1000 ps bench may reuse the waveform of the test suite's identical run, same
 inputs by :func:`fascil.sim.ngspice.inputs_key`), with every search started at its
 committed bracket (reports/datasheet_brackets.json): the point on the passing side must

@@ -1,5 +1,7 @@
-"""Static divide-by-2 measurements (issue 6, item 3): the way the thesis measures its
-divider chips (000_*.txt sections 3.4.1, 3.5.5, 3.7.1), on ngspice benches.
+"""Static divide-by-2 measurements: the way the thesis measures its divider chips
+("High-Speed MOS ICs for a Signal Processor Input Interface ...", 3.4.1 Static
+Frequency Divider Test Chip, 3.5.5 Simulation and Test Results, 3.7.1 Ultra High Speed
+Circuit Simulation Results), on ngspice benches.
 
 For every tail-current variant of ``cml_div2`` (catalogue cells cml_div2_<I>u), corner
 (tt, ss) and view (``extracted``: klayout-pex 2.5D CC netlist from

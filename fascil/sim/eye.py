@@ -1,4 +1,4 @@
-"""2^7-1 PRBS eye through the extracted 1:2 DEMUX (issue 10 item 3): ``make eye``.
+"""2^7-1 PRBS eye through the extracted 1:2 DEMUX: ``make eye``.
 
 Bench (:func:`deck`), one ngspice transient per data rate R and corner:
 

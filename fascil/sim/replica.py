@@ -1,5 +1,5 @@
 """Replica bias: the swing of the buffers it biases at tt/ss/ff, with and without it,
-and the stability of its loop (issue 9; cell: fascil/cells/replica_bias.py).
+and the stability of its loop (cell: fascil/cells/replica_bias.py).
 
 Swing (DC operating point per corner): the catalogue buffer of the bias cell's family
 (``cml_buf_<I>u``; its hand CDL, or its extraction with ``--view extracted``) with its

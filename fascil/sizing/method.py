@@ -5,7 +5,8 @@ V_sw (= output high - output low = I_tail R = 2 I0 R; the differential
 output swings between +V_sw and -V_sw) and the small-signal DC gain |A_v| at
 the balance point, plus the load resistor type.
 
-Steps (after Crain & Perrott as summarised in seed 002, section 2.9.2):
+Steps (after Crain & Perrott as summarised in "Predictive Models for Power Dissipation in Optical Transceivers",
+2.9.2 MCML Design Rules):
 
 1. R = V_sw / I_tail.
 2. Switching-pair current density J = I0/W: the largest J of the tt table

@@ -1,4 +1,4 @@
-"""Planted damage (issues 8 and 11.3): edits of *copies* of built layouts with
+"""Planted damage: edits of *copies* of built layouts with
 klayout.db, never of the sources.  Each edit is checked here to have done what it says
 (the connectivity changed the way it should) before any sign-off check sees it, so a
 damage that is "not caught" cannot be a damage that was never planted.

@@ -1,4 +1,4 @@
-"""LEF/layout consistency (issue 8.6): each committed LEF macro against the layout
+"""LEF/layout consistency: each committed LEF macro against the layout
 `make cells` built for it.
 
 For every MACRO of every lef/*.lef file:

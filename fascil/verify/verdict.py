@@ -1,4 +1,4 @@
-"""Judging a planted damage (issue 16.3) from what a check's bench gave on the damaged
+"""Judging a planted damage from what a check's bench gave on the damaged
 copy and on the original.  One of three statuses:
 
 * ``caught``: both benches ran, the original passes, and the damaged copy shows the

@@ -1,4 +1,4 @@
-"""Kit-likeness check (issue 8.7): no cell of ours equals a cell of the kit's
+"""Kit-likeness check: no cell of ours equals a cell of the kit's
 sg13g2_stdcell library on Activ, GatPoly and Metal1.
 
 For each of our layouts and each kit cell K (window = K's prBoundary), in each of K's

@@ -1,5 +1,5 @@
-// fascil_block: hand-written netlist of the OpenROAD block test (issue 7, item 5;
-// docs/block.md).  Every row cell with a function (inv x1/x4, buf x1/x4, tiehi,
+// fascil_block: hand-written netlist of the OpenROAD block test
+// (docs/block.md).  Every row cell with a function (inv x1/x4, buf x1/x4, tiehi,
 // tielo, dlatch, dff; the flow adds tap and fill cells) and two current-mode cells
 // placed as macros in a row of their own, their bias VB on the Metal3 track (abutted:
 // one VB).

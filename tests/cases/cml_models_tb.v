@@ -18,7 +18,7 @@ module tb;
   cml2cmos_da ua (.INP(d), .INN(~d), .OUT(oa));
   cml2cmos_sb us (.INP(d), .INN(~d), .OUT(ob));
   cml2cmos_da un (.INP(d), .INN(d), .OUT(ox));  // not complementary: undefined
-  // clock control (issue 9): I/Q divider, selector, phase shifter, bit rotator
+  // clock control: I/Q divider, selector, phase shifter, bit rotator
   reg a = 0, b = 0, s = 0;
   wire iq, iqn, im, imn, so, son, po, pon, xo, xon;
   cml_div2_iq ui (.CK(ck), .CKN(~ck), .Q(iq), .QN(iqn), .QM(im), .QMN(imn));

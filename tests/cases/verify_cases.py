@@ -1,4 +1,4 @@
-"""Small layouts the driver tests draw themselves (issue 2).
+"""Small layouts the driver tests draw themselves.
 
 - ``nmos_tap``: one sg13_lv_nmos (W=1 um, L=0.13 um) with contacted source, drain and
   gate and a substrate tie on VSS: DRC clean, matches ``nmos_tap.cdl``.

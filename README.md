@@ -10,7 +10,7 @@ the kit's own DRC and LVS decks.
 ```sh
 make          # set up everything (three venvs) and build every cell into build/
 make test     # set up, build, and run the test suite (kit DRC/LVS included) — what CI runs
-make unmet    # the one unmet list: what the spec and the brief ask for that is not yet met or built
+make unmet    # the one unmet list: what the spec asks for that is not yet met or built
 ```
 
 `.ci/run` installs the Debian packages it uses (`apt-get update` first), checks every
@@ -27,7 +27,7 @@ view, and the condition under which it counts, e.g. the divider's fmax and the D
 rate only with the clock the library's clock driver delivers) and the committed report
 column that measures it; each `[[limit]]` a written limit a bench reads (the functional
 bench's required swing, `swing.functional`, through `fascil.spec.limit`); each
-`[[brief]]` an item of the brief (the 1:4 demonstrator, the 1:8 tree, its clock-skew
+`[[item]]` a row, cell or fault still to be built (the 1:4 demonstrator, the 1:8 tree, its clock-skew
 study, the gates' edge cases, the independent benches ...) with what shows it built.
 A figure whose report does not state its condition is NOT MEASURED, whatever its value. `make unmet` (`fascil/spec.py`)
 compares every figure with the committed measurement, per cell and corner, and prints
@@ -56,7 +56,7 @@ was replaced.
 | cells | where | checks |
 |---|---|---|
 | current-mode: `cml_buf` (0.5, 1, 2 mA), `cml_dlatch`, `cml_dff` (1 mA), `cml_div2` (0.5, 1, 2 mA), rppd loads; rsil variants `cml_buf_1000u_rsil`, `cml_dlatch_1000u_rsil`, `cml_dff_1000u_rsil`, `cml_div2_1000u_rsil` (the rsil latch family's pairs are sized for gain 1.3, `fascil.sizing.catalogue.LATCH_GAIN`: docs/sizing.md "rsil latch gain", `reports/settling.md`); `cml_demux12` (1:2 DEMUX, 0.5 mA, rppd) | `fascil/cells/cml.py`, `fascil/cells/demux.py`; every size from one plan per stage, `fascil.sizing.catalogue` (latch clocked tails fitted by simulation: `fascil/sizing/tailfit.py`); `reports/cells.md` | kit DRC alone and in the abutment array, kit LVS against `cdl/cml_*.cdl`, Verilog models `verilog/cml_*.v`, LEF blocks `lef/fascil_cml.lef`, extracted functional benches at tt/ss (`reports/extracted.md`), divider sweep `reports/divider.md`, DEMUX eye `reports/demux_eye.md` |
-| clock control (issue 9): `cml_div2_iq` (divider with its 0/90 degree outputs), `cml_phase` (phase shifter), `cml_xor` (EXOR bit rotator), `cml_sel` (2:1 selector), `cml_replica_bias` (drives VB so the buffers' swing holds across corners) | `fascil/cells/clkctl.py`, `fascil/cells/replica_bias.py`; `reports/clock_control.md`, `reports/replica_bias.md` | as the current-mode cells above, plus `tests/test_clkctl.py` |
+| clock control: `cml_div2_iq` (divider with its 0/90 degree outputs), `cml_phase` (phase shifter), `cml_xor` (EXOR bit rotator), `cml_sel` (2:1 selector), `cml_replica_bias` (drives VB so the buffers' swing holds across corners) | `fascil/cells/clkctl.py`, `fascil/cells/replica_bias.py`; `reports/clock_control.md`, `reports/replica_bias.md` | as the current-mode cells above, plus `tests/test_clkctl.py` |
 | row cells: `fascil_inv_x1/x4`, `fascil_buf_x1/x4`, `fascil_dlatch_x1` (D-latch), `fascil_dff_x1` (positive-edge D flip-flop), `fascil_tiehi/tielo`, `fascil_tap`, `fascil_fill1/2/4/8` | `fascil/cmos/`; `docs/rowcells.md` | kit DRC between tap cells and in rows, kit LVS, LEF `lef/fascil_rowcells.lef`, Liberty `lib/fascil_rowcells_{tt,ss,ff}.lib` (typical, slow 1.08 V 125 °C, fast 1.32 V −40 °C) read by OpenSTA, arc re-simulation at tt, ss and ff (`reports/arc_check.md`), OpenROAD block (`make block`, clocked flip-flop, setup checked at ss, hold at ff), `reports/row_cells.md` against the kit's cells |
 | CML/CMOS converters (mixed cells): `cmos2cml_500u`, `cml2cmos_da` (differential amplifier + inverters), `cml2cmos_sb` (self-biased) | `fascil/cells/conv.py`; `docs/converters.md`; template: `docs/template.md` "Mixed cells" | kit DRC alone and in the array's single rows, kit LVS against `cdl/`, Verilog models, LEF blocks in `lef/fascil_cml.lef`, extracted functional benches (tt/ss), `reports/converters.md` |
 | primitives: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` | `fascil/primitives/`; `docs/pcells.md` | 60+ parameter sets, kit DRC and LVS each |

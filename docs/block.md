@@ -1,4 +1,4 @@
-# The OpenROAD block and the current-mode LEF blocks (issues 7 and 11)
+# The OpenROAD block and the current-mode LEF blocks
 
 ## Current-mode cells as LEF blocks (`lef/fascil_cml.lef`)
 

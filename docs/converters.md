@@ -1,11 +1,11 @@
-# CML/CMOS converters (issue 9)
+# CML/CMOS converters
 
 Three mixed cells in the 7.56 µm template (layout scheme: `docs/template.md`, "Mixed
 cells"), generator `fascil/cells/conv.py`, hand CDL in `cdl/`, Verilog models in
 `verilog/`, LEF blocks in `lef/fascil_cml.lef`. Sources: the thesis' SCFL-to-CMOS
-interface (000_*.txt 3.5.1, Figure 3.26: buffers and level shifters, then a CMOS
+interface ("High-Speed MOS ICs for a Signal Processor Input Interface ...", 3.5.1 Design of Buffers, Latches, and Logic Interface, Figure 3.26: buffers and level shifters, then a CMOS
 inverter pair that "acts as a proper amplifier to convert the signal into real CMOS
-levels") and the DEMUX architecture of the paper (001_*.txt II, Fig. 2/4).
+levels") and the DEMUX architecture of the paper ("9.5 Gbit/s 20 Channel 1:8 DEMUX ...", II. Interface Architecture, Fig. 2/4).
 
 | cell | PCell (parameters) | function | W × H (µm) | devices |
 |---|---|---|---|---|

@@ -1,7 +1,6 @@
 # Parasitic extraction and functional benches of the current-mode cells
 
-Issue 6, items 1, 2, 4 and the functional part of 5. Every figure quoted here is in
-`reports/extracted.md`, which `make pex-report` regenerates; nothing below is typed in
+Every figure quoted here is in `reports/extracted.md`, which `make pex-report` regenerates; nothing below is typed in
 from elsewhere.
 
 ## Extraction (`fascil/verify/pex.py`)

@@ -146,7 +146,8 @@ SCFL 1:2 DEMUX, MS + MSS flip-flops (7.56 um template)
 
 ![cml_demux12](img/pcell_cml_demux12.png)
 
-1:2 DEMUX of clocked-tail SCFL latches (thesis 000_*.txt Fig. 3.18, issue 10 item 1).
+1:2 DEMUX of clocked-tail SCFL latches ("High-Speed MOS ICs for a Signal
+Processor Input Interface ...", 3.4.2 1:2 DEMUX Test Chip, Fig. 3.18).
 
 A master-slave flip-flop and a master-slave-slave flip-flop share the data input D/DN
 and the clock CK/CKN:
@@ -435,7 +436,7 @@ Replica bias: drives VB so the buffers' swing holds (VREF = VDD - V_sw)
 ![cml_replica_bias](img/pcell_cml_replica_bias.png)
 
 ``cml_replica_bias``: a replica-bias cell that drives the bias track VB so that the
-current-mode buffers it biases keep their swing across corners (issue 9).
+current-mode buffers it biases keep their swing across corners.
 
 Circuit (cdl/cml_replica_bias_500u.cdl)
 ---------------------------------------

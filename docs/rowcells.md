@@ -1,4 +1,4 @@
-# CMOS row cells (issue 7)
+# CMOS row cells
 
 Tapless CMOS cells on the Fascil template (`docs/template.md`): height 7.56 µm, site
 `FascilSite` 0.48 µm, VSS/VDD rails (inside halves, 0.30 µm) on Metal1, NWell from
@@ -42,7 +42,7 @@ PCells (registered by `fascil/cmos/pcells.py`): `inv(drive=1|4)`, `buf(drive=1|4
   over its fingers, and Metal1 — the input pin, or a line to the Via1 of its driving
   column (buffer internal node, tie-cell diode).
 
-## The D-latch `fascil_dlatch_x1` (issue 10)
+## The D-latch `fascil_dlatch_x1`
 
 Circuit (`cdl/fascil_dlatch_x1.cdl`, thesis Figure 3.25: two inverters and two
 transmission gates), transparent while CLK is high, holding while CLK is low:
