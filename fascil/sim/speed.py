@@ -191,24 +191,12 @@ def latch_hold_deck(pp: P.PointPlans, corner: str, clk: tuple[float, float], t_s
 OP_PARAMS = ("ids", "vds", "vdss", "vgs", "cgg", "cgsol", "cgdol", "cjd", "cdd")
 
 
-@dataclass
-class DevOp:
-    name: str
-    ids: float
-    vds: float
-    vdsat: float
-    must_sat: bool
-
-    @property
-    def margin(self) -> float:
-        return self.vds - self.vdsat
-
-
 def _op_deck(pp: P.PointPlans, corner: str, cell: str, state: str,
              clk: tuple[float, float] | None) -> tuple[str, list[str]]:
     """DC bench of one state.  buffer / clockbuf: IN=1 or IN=0, driven by an identical
-    buffer; latch: track (CK high, D=1), hold (CK low, D=0, Q held high by a nodeset)
-    or balanced (CK high, D at its common mode); a second latch on Q is the fan-out."""
+    buffer; latch: "balanced" (CK high, D at its common mode, an operating point) or
+    any other state: the track -> hold continuation sweep below (track at its first
+    point, hold at its last); a second latch on Q is the fan-out."""
     c = ng.CORNERS[corner]
     lines = [f"VDD vdd 0 dc {c.vdd:g}"] + sn.bias(pp.latch)
     b = pp.clock.buffer if cell == "clockbuf" else pp.buffer
@@ -293,7 +281,7 @@ def margin_violations(ops: dict, limit: float = MARGIN_MIN) -> list[str]:
     return bad
 
 
-def node_caps(op: dict, topology: str) -> dict:
+def node_caps(op: dict) -> dict:
     """Device capacitance on Q (fF) from a balanced-state op: the drains of the
     sampling (M2) and latching (M4) devices on Q, the latching gate on Q (M3), and the
     fan-out's sampling gate (F1)."""
@@ -474,11 +462,8 @@ def buffer_rate(pp, corner, data, dc_swing, log) -> dict:
 def regeneration(pp, corner, clk) -> dict:
     d = _run(latch_hold_deck(pp, corner, clk, 300e-12), f"speed/{pp.point.name}/regen_{corner}")
     t, vd = d["time"], np.abs(d["v(q)"] - d["v(qn)"])
-    try:
-        t1 = t[np.argmax(vd >= 0.02)] if np.any(vd >= 0.02) else None
-        t2 = t[np.argmax(vd >= 0.2)] if np.any(vd >= 0.2) else None
-    except ValueError:
-        t1 = t2 = None
+    t1 = t[np.argmax(vd >= 0.02)] if np.any(vd >= 0.02) else None
+    t2 = t[np.argmax(vd >= 0.2)] if np.any(vd >= 0.2) else None
     if t1 is None or t2 is None or t2 <= t1:
         return dict(tau_ps=None, why=f"|Q-QN| reached {vd.max() * 1e3:.0f} mV only")
     return dict(tau_ps=(t2 - t1) / math.log(10) * 1e12)
@@ -522,7 +507,7 @@ def study_corner(pp: P.PointPlans, corner: str, log, full: bool = True) -> Corne
                          ("latch", ("track", "hold", "balanced"))):
         for s in states:
             res.ops[f"{cell} {s}"] = op_state(pp, corner, cell, s, res.clock)
-    res.caps = node_caps(res.ops["latch balanced"], pp.latch.topology)
+    res.caps = node_caps(res.ops["latch balanced"])
     log(f"{pp.point.name} {corner}: op done, worst margin "
         f"{min(o['worst_margin'] for k, o in res.ops.items() if k != 'latch balanced') * 1e3:+.0f} mV")
     if corner not in TRAN_CORNERS:
@@ -548,9 +533,9 @@ def wiring_sweep(name: str, corner: str, log) -> list[dict]:
     """fmax of point ``name`` with each latch-output wiring of WIRING_SWEEP (the other
     budgets unchanged)."""
     rows = []
+    data = data_levels(P.plans(name), corner)     # the buffer's levels: no latch wiring
     for c_out in WIRING_SWEEP:
         pp = P.plans(name, wiring=P.WiringBudget(latch_out=c_out))
-        data = data_levels(pp, corner)
         r = fmax(pp, corner, data, log, tag=f"wire{c_out:g}")
         rows.append(dict(c_out=c_out, fmax=r["fmax"], first_fail=r["first_fail"]))
     return rows

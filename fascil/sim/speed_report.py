@@ -28,6 +28,11 @@ def corner_rows(name: str) -> dict:
     return {c: S.load(name, c) for c in S.OP_CORNERS}
 
 
+def _design_ma(name: str) -> float:
+    """The divider's design current (2 I_tail, mA)."""
+    return 2 * P.plans(name).latch.i_tail * 1e3
+
+
 def point_lines(dp: P.DesignPoint) -> list[str]:
     pp = P.plans(dp)
     la, bu, ck = pp.latch, pp.buffer, pp.clock
@@ -49,6 +54,7 @@ def point_lines(dp: P.DesignPoint) -> list[str]:
 
 def write(names: list[str]) -> None:
     wb = WiringBudget()
+    results = {n: corner_rows(n) for n in names}
     L = ["# Speed sizing of the current-mode stage: design points on schematic benches", "",
          "Written by `make speed-study` (fascil/sim/speed.py); do not edit by hand. Every "
          "number is an ngspice run of the kit's schematic view (sg13_lv_nmos pre_layout=1, "
@@ -85,14 +91,13 @@ def write(names: list[str]) -> None:
           "latch swing track / hold (V) | I tail track (mA) | C_Q own + fan-out (fF) |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for n in names:
-        rows = corner_rows(n)
+        i_des = _design_ma(n)
         for c in S.OP_CORNERS:
-            r = rows[c]
+            r = results[n][c]
             ops = r["ops"]
             tr, ho = ops["latch track"], ops["latch hold"]
             fm = r.get("fmax")
             at = fm and fm.get("at_fmax")
-            i_des = 2 * P.plans(n).latch.i_tail * 1e3
             L.append(
                 f"| {n} | {c} | {_f(fm and fm['fmax'] / 1e9)} | {_f(fm and fm['first_fail'] / 1e9)} "
                 f"| {_grid_fails(r) if fm else '–'} "
@@ -109,7 +114,7 @@ def write(names: list[str]) -> None:
           "| point | corner | cell, state | I (mA) | M1 | M2 | M3 | M4 | M5 | M6 | M7 |",
           "|---|---|---|---|---|---|---|---|---|---|---|"]
     for n in names:
-        for c, r in corner_rows(n).items():
+        for c, r in results[n].items():
             for k, o in r["ops"].items():
                 if k == "latch balanced":
                     continue
@@ -125,7 +130,7 @@ def write(names: list[str]) -> None:
           "| point | corner | data high / low (V) | clock high / low (V) | clock swing (V) |",
           "|---|---|---|---|---|"]
     for n in names:
-        for c, r in corner_rows(n).items():
+        for c, r in results[n].items():
             (dh, dl), (ch, cl) = r["data"], r["clock"]
             L.append(f"| {n} | {c} | {dh:.3f} / {dl:.3f} | {ch:.3f} / {cl:.3f} | {ch - cl:.3f} |")
     if P.CHOSEN in names:
@@ -145,26 +150,25 @@ def write(names: list[str]) -> None:
           f"({S.A_MAX:g} V).", ""]
     for n in names:
         for c in S.TRAN_CORNERS:
-            sens = S.load(n, c)["sens"]
+            sens = results[n][c]["sens"]
             if not sens:
                 continue
             L.append(f"**{n} {c}:** " + ", ".join(
                 f"{s['f'] / 1e9:g} GHz {_f(s['a_min'], '{:.3f}')} ({_f(s['a_pin'], '{:.3f}')})"
                 for s in sens))
             L.append("")
-    REPORT_TEXT = "\n".join(L).rstrip() + "\n"
-    S.REPORT.write_text(REPORT_TEXT)
-    plot(names)
+    S.REPORT.write_text("\n".join(L).rstrip() + "\n")
+    plot(names, results)
 
 
-def plot(names: list[str]) -> None:
+def plot(names: list[str], results: dict) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(1, 2, figsize=(10, 4), sharey=True)
     for k, c in enumerate(S.TRAN_CORNERS):
         for n in names:
-            sens = [s for s in S.load(n, c)["sens"] if s["a_pin"] is not None]
+            sens = [s for s in results[n][c]["sens"] if s["a_pin"] is not None]
             if sens:
                 ax[k].plot([s["f"] / 1e9 for s in sens], [s["a_pin"] for s in sens], "o-",
                            label=n)
