@@ -32,12 +32,11 @@ Levels: at tt only (the corners' levels are simulated: reports/op_point.md).
 """
 from __future__ import annotations
 
-import math
 from functools import lru_cache
 
 from ..template.stage import FINGER_CAP, load_width
 from .errors import SizingError
-from .method import CmlSizes, MosSize, size_cml
+from .method import CmlSizes, MosSize, fingers, size_cml
 from .plan import Bias, Branch, Levels, StagePlan, Wiring
 from .tailtable import CSV_PATH, tail_fingers
 
@@ -109,12 +108,7 @@ def sizing(i_tail: float, res: str, *, load_w: float, clocked: bool = False,
 def drawn_pair(m: MosSize, max_wf: float) -> MosSize:
     """The pair ``m`` re-fingered to at most ``max_wf`` per finger (0.01 um steps),
     keeping its total W or more."""
-    sw = MosSize(m.w, m.l, m.ng)
-    if sw.wf > max_wf + 1e-9:
-        ng = math.ceil(m.w / max_wf - 1e-9)
-        wf = math.ceil(round(m.w / ng / 0.01, 6)) * 0.01
-        sw = MosSize(round(ng * wf, 6), sw.l, ng)
-    return sw
+    return m if m.wf <= max_wf + 1e-9 else fingers(m.w, m.l, max_wf)
 
 
 def _bias(sz: CmlSizes) -> Bias:
