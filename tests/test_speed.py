@@ -67,6 +67,20 @@ def test_unknown_point():
         P.point("nokit")
 
 
+def test_spec_rows_read_the_chosen_point():
+    """The spec's speed figures and the saturation figure read the rows of
+    points.CHOSEN, not of another point."""
+    import tomllib
+    rows = tomllib.loads(spec.SPEC.read_text())["figure"]
+    speed = [f for f in rows if f["id"].startswith("speed.")]
+    assert {f["id"] for f in speed} >= {"speed.div_fmax_tt", "speed.div_fmax_ss",
+                                         "speed.div_grid", "speed.div_current",
+                                         "speed.buf_delay"}
+    assert all(f["source"]["match"]["point"] == P.CHOSEN for f in speed)
+    sat = next(f for f in rows if f["id"] == "op.saturation")
+    assert f"'{P.CHOSEN}'" in sat["source"]["section"]
+
+
 # --------------------------------------------------------------------------- netlists
 def test_latch_topologies():
     """clocked_tail: the sampling pair's tail has its gate on CK and its source on VSS;

@@ -327,7 +327,8 @@ def report(runs: list[tuple[CmlSizes, dict]], elapsed: float) -> str:
          "Corners: " + "; ".join(f"{c.name}: {c.mos} + {c.res}, VDD {c.vdd:g} V, "
                                  f"{c.temp:g} C" for c in CORNERS.values()) + ".",
          "The bias reference current I_ref is an ideal source (same value at all "
-         "corners). Buffer inputs and latch data come from an identical driver "
+         "corners). The catalogue cells' sizing (the sections after the chosen "
+         "point's): buffer inputs and latch data come from an identical driver "
          "buffer whose inputs are at VDD / VDD - V_sw; latch clock high = "
          "V(nbias), clock low = V(nbias) - V_clk.",
          f"Saturation rule: every device with I_D > {MUST_SAT_FRACTION:.0%} of "
