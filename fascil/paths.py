@@ -50,6 +50,15 @@ def kit_dir(name: str = KIT_NAME, root: Path | None = None) -> Path:
     return d
 
 
+def klayout_env(env: dict | None = None) -> dict:
+    """``env`` (default: this process's) with KLAYOUT_PYTHONPATH set for the klayout
+    application: the py313 venv's site-packages (PDKMaster and the kit's tech package)
+    and the repository (klayout ignores PYTHONPATH; the Makefile sets the same)."""
+    site = ROOT / ".venvs" / "py313" / "lib" / "python3.13" / "site-packages"
+    return dict(os.environ if env is None else env, KLAYOUT_PYTHONPATH=f"{site}:{ROOT}",
+                PDK_ROOT=str(pdk_root()), PDK=KIT_NAME)
+
+
 def build_dir() -> Path:
     """``$FASCIL_BUILD``, else <repo>/build."""
     return Path(os.environ.get("FASCIL_BUILD") or ROOT / "build")

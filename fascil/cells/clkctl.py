@@ -36,11 +36,12 @@ output of the divider) followed by an EXOR bit rotator (the clock or its inverse
 from __future__ import annotations
 
 from ..layout import Canvas, snap, snap_up
-from ..pcells import Param, PCellDef, register
+from ..pcells import PCellDef, register
 from ..primitives.mosrow import Finger, MosRow, Strip
 from .. import tech as t
 from ..template import BIAS_NET, BIAS_Y
 from . import cml
+from .cml import tail_param
 from .cml import (JUMPER_PITCH, LOAD_GAP, Devices, _Builder, _close, _drain_pin, _first_x,
                   _gate_pin, _pair, _tail, check_params, stage_plan)
 
@@ -169,11 +170,11 @@ def cml_div2_iq(i_tail_ua: int = 1000, name: str | None = None) -> Canvas:
                          master_pins=("QM", "QMN"))
 
 
-_I = (Param("i_tail_ua", "int", 500, "Tail current of each pair (uA)"),)
+_I = (tail_param(500, "Tail current of each pair", ("rppd",)),)
 register(PCellDef("cml_sel", "CML 2:1 selector, switched tails, CMOS select S/SN", _I,
                   cml_sel))
 register(PCellDef("cml_phase", "Phase shifter: in-phase / 90 degree select (P90/P90N)", _I,
                   cml_phase))
 register(PCellDef("cml_xor", "EXOR bit rotator: D or its inverse (INV/INVN)", _I, cml_xor))
 register(PCellDef("cml_div2_iq", "Static divide-by-2 with master (90 degree) outputs",
-                  (Param("i_tail_ua", "int", 1000, "Tail current (uA)"),), cml_div2_iq))
+                  (tail_param(1000, res_kinds=("rppd",)),), cml_div2_iq))

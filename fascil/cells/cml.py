@@ -50,7 +50,7 @@ from pdkmaster.technology import geometry as geo
 
 from .. import tech as t
 from ..layout import Canvas, snap, snap_up
-from ..pcells import Param, PCellDef, register
+from ..pcells import Limits, Param, PCellDef, register
 from ..primitives import resload as rl
 from ..primitives.diffpair import pair_strip
 from ..primitives.mosrow import (M1_BUS_PITCH, M1_BUS_W, M1_STRAP_W, M2_BUS_W, Finger, MosRow,
@@ -92,23 +92,55 @@ def tail_range(res: str) -> tuple[int, int]:
     return lo, (rsil_max_ua() if hi is None else hi)
 
 
-def check_params(i_tail_ua, res) -> None:
-    """The PCells' parameter check: ``res`` one of :data:`RES_KINDS`, ``i_tail_ua`` an
-    integer in :func:`tail_range` (ValueError names the limit)."""
+#: why the tail range ends where it does, per load type (shown with the range)
+TAIL_RULE = {
+    "rppd": "lower end: the smallest rppd tail `make cml-limits` builds and checks (the "
+            "load grows with 1/I_tail; below, it no longer stands between the ring's top "
+            "and the master-slave clock buses); upper end: the largest rppd tail it "
+            "builds and checks (I_TAIL_UA)",
+    "rsil": "lower end: the smallest rsil tail `make cml-limits` builds and checks "
+            "(I_TAIL_UA); upper end: the widest rsil load whose fold of four rows stands "
+            "inside the ring (fold_room, rsil_max_ua)",
+}
+
+
+def tail_limits(values: dict) -> Limits:
+    """The tail-current range (uA) of a current-mode PCell for its load type
+    (``values["res"]``, rppd when the cell has no such parameter) and the rule."""
+    res = values.get("res", "rppd")
     if res not in SWING:
         raise ValueError(f"res={res!r}: must be one of {' | '.join(RES_KINDS)}")
-    if isinstance(i_tail_ua, bool) or int(i_tail_ua) != i_tail_ua:
-        raise ValueError(f"i_tail_ua={i_tail_ua!r}: must be an integer (uA)")
     lo, hi = tail_range(res)
-    if i_tail_ua < lo:
-        raise ValueError(f"i_tail_ua={i_tail_ua}: below {lo} uA, the smallest {res} tail the "
-                         f"template cells are checked at (I_TAIL_UA; the {res} load grows "
-                         f"with 1/I_tail)")
-    if i_tail_ua > hi:
-        why = ("the rsil load folded in four rows would be taller than the ring's inside "
-               "(fold_room, rsil_max_ua)" if res == "rsil" else
-               "the largest rppd tail the template cells are checked at (I_TAIL_UA)")
-        raise ValueError(f"i_tail_ua={i_tail_ua}: above {hi} uA, {why}")
+    return Limits(lo, hi, TAIL_RULE[res], f"res={res}")
+
+
+def tail_param(default: int, description: str = "Tail current", res_kinds=RES_KINDS) -> Param:
+    """The ``i_tail_ua`` parameter of a current-mode PCell whose loads may be of
+    ``res_kinds``: unit, range per load type and rule (:func:`tail_limits`)."""
+    ranges = {r: tail_range(r) for r in res_kinds}
+    text = ", ".join(f"{r} {lo}..{hi}" for r, (lo, hi) in ranges.items()) + " uA"
+    span = (min(lo for lo, _ in ranges.values()), max(hi for _, hi in ranges.values()))
+    return Param("i_tail_ua", "int", default, description, unit="uA", limits=tail_limits,
+                 span=span, range_text=text)
+
+
+def res_param(res_kinds=RES_KINDS) -> Param:
+    return Param("res", "string", res_kinds[0], "Load resistor", choices=tuple(res_kinds))
+
+
+def check_params(i_tail_ua, res) -> None:
+    """The PCells' parameter check: ``res`` one of :data:`RES_KINDS`, ``i_tail_ua`` an
+    integer in :func:`tail_range` (ValueError names the range and the rule)."""
+    if res not in SWING:
+        raise ValueError(f"res={res!r}: must be one of {' | '.join(RES_KINDS)}")
+    if isinstance(i_tail_ua, bool) or not isinstance(i_tail_ua, (int, float)) \
+            or int(i_tail_ua) != i_tail_ua:
+        raise ValueError(f"i_tail_ua={i_tail_ua!r}: must be an integer (uA)")
+    lim = tail_limits({"res": res})
+    if not lim.lo <= i_tail_ua <= lim.hi:
+        side, end = ("below", lim.lo) if i_tail_ua < lim.lo else ("above", lim.hi)
+        raise ValueError(f"i_tail_ua={i_tail_ua}: {side} {end} uA, outside the {res} range "
+                         f"{lim.text('uA')}: {lim.rule}")
 
 
 #: gap between the ring's pSD and a content's n+ Activ / between row and loads
@@ -749,10 +781,7 @@ def cml_dlatch(i_tail_ua: int = 1000, res: str = "rppd", name: str | None = None
 
 # --- PCells ---------------------------------------------------------------------------
 
-_CML_PARAMS = (
-    Param("i_tail_ua", "int", 1000, "Tail current (uA)"),
-    Param("res", "string", "rppd", "Load resistor", choices=("rppd", "rsil")),
-)
+_CML_PARAMS = (tail_param(1000), res_param())
 register(PCellDef("cml_buf", "CML buffer (7.56 um template, ptap ring, VB on Metal3)",
                   _CML_PARAMS, cml_buf))
 register(PCellDef("cml_dlatch", "SCFL D-latch, clocked tails (7.56 um template)",

@@ -31,7 +31,7 @@ from pdkmaster.technology import geometry as geo
 from .. import tech as t
 from ..cmos.rowcells import BREAK, PITCH, RowSpec, _draw_logic, _place
 from ..layout import Canvas, snap, snap_up
-from ..pcells import Param, PCellDef, register
+from ..pcells import PCellDef, register
 from ..primitives.guardring import draw_ring
 from ..primitives.mosrow import M2_BUS_W, Finger, MosRow, Strip
 from ..template import (BIAS_NET, BIAS_Y, HEIGHT, NTAP_ACT_W, NTAP_INSET, NTAP_TOP, NWELL_TOP,
@@ -259,8 +259,7 @@ def cml2cmos_sb(name: str | None = None) -> Canvas:
 
 
 register(PCellDef("cmos2cml", "CMOS-to-CML converter (mixed cell: inverters + CML buffer)",
-                  (Param("i_tail_ua", "int", 500, "Tail current (uA)"),
-                   Param("res", "string", "rppd", "Load resistor", choices=("rppd",))),
+                  (cml.tail_param(500, res_kinds=("rppd",)), cml.res_param(("rppd",))),
                   cmos2cml))
 register(PCellDef("cml2cmos_da", "CML-to-CMOS converter: differential amplifier + "
                   "inverters (mixed cell, tail on VB)", (), cml2cmos_da))

@@ -28,9 +28,10 @@ from __future__ import annotations
 
 from .. import tech as t
 from ..layout import Canvas, snap, snap_up
-from ..pcells import Param, PCellDef, register
+from ..pcells import PCellDef, register
 from ..primitives.mosrow import M1_BUS_W, MosRow
 from ..template import M1_WIDE_SPACE
+from .cml import res_param, tail_param
 from .cml import (BUS_TOP, JUMPER_PITCH, RES_MARGIN, Devices, _Builder, _close, _drain_pin,
                   _first_x, _gate_pin, _latch_stage, check_params, rppd_pad_bottom, stage_plan)
 
@@ -153,6 +154,5 @@ def _route_data(b: _Builder, a1: MosRow, b1: MosRow) -> None:
 
 
 register(PCellDef("cml_demux12", "SCFL 1:2 DEMUX, MS + MSS flip-flops (7.56 um template)",
-                  (Param("i_tail_ua", "int", 500, "Tail current (uA)"),
-                   Param("res", "string", "rppd", "Load resistor", choices=("rppd",))),
+                  (tail_param(500, res_kinds=("rppd",)), res_param(("rppd",))),
                   cml_demux12))

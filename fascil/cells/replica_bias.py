@@ -45,7 +45,7 @@ from __future__ import annotations
 
 from .. import tech as t
 from ..layout import Canvas, snap, snap_up
-from ..pcells import Param, PCellDef, register
+from ..pcells import PCellDef, register
 from ..primitives import resload as rl
 from ..primitives.mosrow import M1_BUS_W, M1_STRAP_W, M2_BUS_PITCH, M2_BUS_W, Finger, MosRow, Strip
 from ..template import BIAS_NET, BIAS_Y, H_PITCH, HEIGHT, RAIL_IN
@@ -53,6 +53,7 @@ from ..template.frame import _tap_bar
 from . import cml
 from ..sizing.plan import StagePlan
 from .cml import JUMPER_PITCH, Devices, _Builder, _close, check_params, load_top_y, stage_plan
+from .cml import tail_param
 
 #: Metal3 track (index x 0.42 um) of X, below the bias track (track 4)
 X_TRACK = 2
@@ -317,5 +318,5 @@ def _draw_row(b: _Builder, row: MosRow, x0: float):
 
 register(PCellDef("cml_replica_bias",
                   "Replica bias: drives VB so the buffers' swing holds (VREF = VDD - V_sw)",
-                  (Param("i_tail_ua", "int", 500, "Tail current of the biased buffers (uA)"),),
+                  (tail_param(500, "Tail current of the biased buffers", ("rppd",)),),
                   cml_replica_bias))

@@ -40,3 +40,22 @@ def render(pcell: str, params: dict, out: Path | str, *, lines=(), size=(900, 70
     view.zoom_box(box.enlarged(margin + 0.4, margin))
     view.save_image(str(out), *size)
     return out
+
+
+def render_gds(gds: Path | str, out: Path | str, *, size=(1200, 420),
+               margin: float = 0.6) -> Path:
+    """Draw the top cell of ``gds`` with the kit's layer properties to ``out``."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    view = pya.LayoutView()
+    cvi = view.load_layout(str(gds), True)
+    lyp = kit_dir() / "libs.tech/klayout/tech/sg13g2.lyp"
+    if lyp.is_file():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    box = view.cellview(cvi).cell.dbbox()
+    view.zoom_box(box.enlarged(margin, margin))
+    view.save_image(str(out), *size)
+    return out

@@ -198,6 +198,19 @@ def cell_of(name: str) -> Cell:
     return Cell(name, e.pcell, None if i is None else i * 1e-6, e.params.get("res", "rppd"))
 
 
+def cell_for(pcell: str, params: dict, name: str) -> Cell:
+    """The bench's view of cell ``name`` drawn by PCell ``pcell`` with ``params`` (any
+    size, e.g. a re-sized cell outside the catalogue): the parameters are checked
+    (:func:`fascil.pcells.validate`, ParamError names the one refused)."""
+    from ..pcells import validate
+    if pcell not in KINDS + CLKCTL + CONVERTERS:
+        raise ValueError(f"pcell={pcell!r}: functional benches exist for "
+                         f"{', '.join(KINDS + CLKCTL + CONVERTERS)}")
+    v = validate(pcell, params)
+    i = v.get("i_tail_ua")
+    return Cell(name, pcell, None if i is None else i * 1e-6, v.get("res", "rppd"))
+
+
 def current_mode_cells() -> list[str]:
     from ..catalog import CELLS
     return [e.name for e in CELLS if e.pcell in KINDS + CLKCTL + CONVERTERS]
@@ -716,10 +729,11 @@ def dc_check(cell: Cell, netlist: Path, corner: str, req: float, tag: str,
     return res
 
 
-def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
+def check_cell(cell: str | Cell, netlist: Path, corner: str, *, tag: str | None = None,
                period: float = PERIOD_PS, n: int = N_CYCLES, reuse: bool = False) -> Result:
-    """Run the functional bench of catalogue cell `cell` on `netlist` (any SPICE file with
-    ``.SUBCKT cell`` and the layout's pin names) at `corner` ("tt" or "ss").
+    """Run the functional bench of `cell` (a catalogue name, or a :class:`Cell` of any
+    size from :func:`cell_for`) on `netlist` (any SPICE file with ``.SUBCKT <name>`` and
+    the layout's pin names) at `corner` ("tt" or "ss").
     Result.passed is True only if every sample matches the Verilog model with at least
     the required swing (and, for a buffer, the DC transfer check passes).  ``reuse``:
     take the waveforms of an earlier run of the same inputs in the same folder
@@ -733,7 +747,8 @@ def check_cell(cell: str, netlist: Path, corner: str, *, tag: str | None = None,
     t0 = time.monotonic()
     if corner not in ng.CORNERS:
         raise ValueError(f"corner must be one of {list(ng.CORNERS)}, not {corner!r}")
-    c = cell_of(cell)
+    c = cell if isinstance(cell, Cell) else cell_of(cell)
+    cell = c.name
     netlist = Path(netlist).resolve()
     if not netlist.is_file():
         raise FileNotFoundError(netlist)
@@ -852,8 +867,26 @@ def main(argv=None) -> int:
     ap.add_argument("--corners", nargs="+", default=["tt", "ss"])
     ap.add_argument("--view", nargs="+", default=["extracted"])
     ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--netlist", type=Path, help="bench this netlist (any size) instead "
+                    "of catalogue cells: with --pcell, --params and --name")
+    ap.add_argument("--pcell", help="the PCell that drew --netlist's cell, e.g. cml_div2")
+    ap.add_argument("--params", default="", help='its parameters, e.g. "i_tail_ua=750 res=rsil"')
+    ap.add_argument("--name", help="the netlist's subcircuit (the cell's name)")
     a = ap.parse_args(argv)
     from concurrent.futures import ThreadPoolExecutor
+    if a.netlist:
+        if a.cells or not (a.pcell and a.name):
+            ap.error("--netlist goes with --pcell and --name (and --params), no CELL names")
+        from ..pcells import parse_params
+        cell = cell_for(a.pcell, parse_params(a.params), a.name)
+        rs = []
+        for k in a.corners:
+            r = check_cell(cell, a.netlist, k, tag=a.netlist.stem)
+            print(f"{'PASS' if r.passed else 'FAIL'} {a.name} {k}: {r.details} "
+                  f"[delay {r.delay_ps:.1f} ps, I {r.i_supply_ma:.3f} mA, {r.seconds:.0f} s]",
+                  flush=True)
+            rs.append(r)
+        return 0 if all(rs) else 1
     cells = a.cells or current_mode_cells()
     jobs = [(c, v, k) for c in cells for v in a.view for k in a.corners]
     print(f"functional: {len(jobs)} bench(es), {a.jobs} at a time", flush=True)

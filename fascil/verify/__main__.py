@@ -3,6 +3,8 @@ cell and a summary table.  Exit status 1 when any cell fails.
 
     python -m fascil.verify drc [--jobs N] [--build build] [--batch] [NAME ...]
     python -m fascil.verify lvs [--jobs N] [--build build] [NAME ...]
+    python -m fascil.verify drc --gds X.gds [--top NAME] [--run-dir D]   # any layout
+    python -m fascil.verify lvs --gds X.gds --cdl X.cdl [--top NAME] [--run-dir D]
     python -m fascil.verify array [--build build]     # (re)build the abutment array
     python -m fascil.verify kitstats [--build build]  # kit runs of the last make test
 
@@ -114,6 +116,31 @@ def kitstats(log: Path) -> str:
     return "\n".join(lines)
 
 
+def one_layout(what: str, gds: Path, cdl: Path | None, top: str | None,
+               run_dir: Path | None, names: list[str]) -> int:
+    """Kit DRC or LVS of one layout file (any cell, e.g. a re-sized one): a line with
+    the verdict, exit status 1 unless clean."""
+    if what not in ("drc", "lvs"):
+        raise SystemExit(f"--gds goes with drc or lvs, not {what}")
+    if names:
+        raise SystemExit(f"--gds checks one layout: no cell names ({names})")
+    if not gds.is_file():
+        raise SystemExit(f"no layout {gds}")
+    top = top or gds.stem
+    rd = run_dir or gds.resolve().parent / what
+    if what == "drc":
+        if cdl is not None:
+            raise SystemExit("--cdl goes with lvs")
+        res = run_drc(gds, run_dir=rd, topcell=top)
+    else:
+        if cdl is None:
+            raise SystemExit("lvs --gds needs --cdl (the reference schematic)")
+        res = run_lvs(gds, cdl, topcell=top, run_dir=rd)
+    print(f"{what.upper()} {top}: {'pass' if res.clean else 'FAIL'} ({res.summary()}) "
+          f"[{rd}]", flush=True)
+    return 0 if res.clean else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m fascil.verify")
     ap.add_argument("what", choices=("drc", "lvs", "array", "kitstats"))
@@ -124,7 +151,17 @@ def main(argv: list[str] | None = None) -> int:
                     help="drc: every cell in one kit run, each judged on its own box "
                          "(fascil.verify.drc.run_drc_batch; one deck set-up instead of one "
                          "per cell)")
+    ap.add_argument("--gds", type=Path, help="check this layout instead of built "
+                    "catalogue cells (drc, lvs); its top cell --top (default: the file's stem)")
+    ap.add_argument("--cdl", type=Path, help="lvs --gds: the reference schematic")
+    ap.add_argument("--top", help="--gds: the top cell")
+    ap.add_argument("--run-dir", type=Path, help="--gds: the kit's run folder "
+                    "(default: <gds folder>/<drc|lvs>)")
     a = ap.parse_intermixed_args(argv)
+    if a.gds is not None:
+        return one_layout(a.what, a.gds, a.cdl, a.top, a.run_dir, a.names)
+    if a.cdl is not None or a.top is not None or a.run_dir is not None:
+        ap.error("--cdl, --top and --run-dir go with --gds")
     if a.batch and a.what != "drc":
         ap.error("--batch goes with drc only")
     build = a.build.resolve()

@@ -173,3 +173,18 @@ def between_taps(cell_gds: Path, tap_gds: Path, out: Path, flat_name: str | None
         merge_cell_shapes(topc)
         topc.name = flat_name
     return _write(ly, out)
+
+
+def self_abutment(gds: Path, out: Path, top: str, mixed: bool = False) -> Path:
+    """The one cell of ``gds`` abutting itself the way a placer puts it: for a cell
+    with its own ring or taps the rows of :func:`build_array` (side by side, rows
+    flipped VDD to VDD and mirrored, four in a row); a ``mixed`` cell (converters:
+    single rows only, never stacked) four in one row, every other one mirrored."""
+    if not mixed:
+        return build_array([Path(gds)], Path(out), top)[0]
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    cells = _read_tops(ly, [Path(gds)])
+    topc = ly.create_cell(top)
+    _placer(topc, cells)([0, 0, 0, 0], 0.0, flip_x=False, mirror_alt=True)
+    return _write_top(ly, topc, Path(out))

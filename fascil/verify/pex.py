@@ -21,6 +21,7 @@ the default.
 Command line (``make pex``): extract every current-mode catalogue cell into build/pex/:
 
     python -m fascil.verify.pex [--mode CC|RC] [--jobs N] [NAME ...]
+    python -m fascil.verify.pex --gds X.gds [--cell NAME] [--mode RC] [--out DIR]   # any layout
 """
 from __future__ import annotations
 
@@ -189,7 +190,28 @@ def main(argv=None) -> int:
     ap.add_argument("--mode", nargs="+", default=["CC"], choices=MODES)
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--build", type=Path, default=BUILD)
+    ap.add_argument("--gds", type=Path, help="extract this layout (any cell) instead of "
+                    "catalogue cells; its top cell --cell (default: the file's stem)")
+    ap.add_argument("--cell", help="--gds: the top cell")
+    ap.add_argument("--out", type=Path, help="--gds: the work folder (default: <gds "
+                    "folder>/pex)")
+    ap.add_argument("--pre-layout", type=int, choices=(0, 1), default=DEFAULT_PRE_LAYOUT)
     a = ap.parse_args(argv)
+    if a.gds is not None:
+        if a.names:
+            ap.error("--gds extracts one layout: no cell names")
+        cell = a.cell or a.gds.stem
+        out = a.out or a.gds.resolve().parent / "pex"
+        rc = 0
+        for m in a.mode:
+            t0 = time.monotonic()
+            try:
+                p = extract(cell, a.gds, out, m, pre_layout=a.pre_layout)
+                print(f"pex {cell} {m}: {time.monotonic() - t0:.1f} s  {p}", flush=True)
+            except PexError as exc:
+                print(f"pex {cell} {m}: FAILED {exc}", flush=True)
+                rc = 1
+        return rc
     names = a.names or current_mode_cells()
     known = current_mode_cells()
     bad = [n for n in names if n not in known]
