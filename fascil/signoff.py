@@ -49,7 +49,7 @@ from .pcells import ParamError, load_all, parse_params, validate
 #: times I_tail (the clocked-tail latches' two tails share one current; the divider,
 #: flip-flop and their kin hold two latches)
 TAILS = {"cml_buf": 1, "cml_dlatch": 1, "cml_dff": 2, "cml_div2": 2, "cml_div2_iq": 2,
-         "cml_demux12": 5, "cml_sel": 1, "cml_phase": 2, "cml_xor": 2, "cmos2cml": 1}
+         "cml_demux12": 5, "cml_sel": 1, "cml_phase": 1, "cml_xor": 1, "cmos2cml": 1}
 DIVIDERS = ("cml_div2", "cml_div2_iq")
 CORNERS = ("tt", "ss")
 EXTRACTION = ("RC", 0)          # kpex mode and the MOS pre_layout value

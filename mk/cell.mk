@@ -2,7 +2,16 @@
 # that command, and the schematic writers checked against the hand CDL.
 # Included by the top-level Makefile, which defines PY.
 
-.PHONY: cell bench-cell schematics
+.PHONY: cell bench-cell schematics gui
+
+# KLayout with the kit's technology (sg13g2) and layer properties and the Fascil PCell
+# library: KLAYOUT_PATH points at the kit's klayout folder (its technology, macros and
+# layer properties); GDS=<file> opens a layout, e.g. one `make cell` built.
+KIT_KLAYOUT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+GDS ?=
+gui: setup
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -e -n sg13g2 -l $(KIT_KLAYOUT)/tech/sg13g2.lyp \
+	  -rm scripts/fascil_lib.py $(GDS)
 
 # make cell PCELL=cml_div2 PARAMS="i_tail_ua=750 res=rsil" [NAME=...] [SWEEP=0]
 #   -> build/cells/<name>/ (GDS, schematic, LEF, DRC/LVS runs, extraction, summary.md);

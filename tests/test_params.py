@@ -4,6 +4,7 @@ KLayout (dialog, batch build).  Each range is tried at its ends and one step pas
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -181,3 +182,25 @@ def test_dialog_marks_a_tail_outside_the_range_of_its_load(ua, res, bad):
     assert st["i_tail_ua"][0] is bad
     assert ("outside its range" in st["i_tail_ua"][1]) is bad
     assert cml.TAIL_RULE[res] in st["i_tail_ua"][1]
+
+
+def test_gui_command_loads_the_kits_technology_and_the_library(tmp_path):
+    """`make gui` (the README's GUI command), run in batch (-zz for -e): the kit's
+    technology sg13g2 is registered with its layer properties and library Fascil loads."""
+    r = subprocess.run(["make", "-s", "-n", "gui", "GDS="], cwd=ROOT, capture_output=True,
+                       text=True)
+    cmd = " ".join(ln.rstrip("\\").strip() for ln in r.stdout.splitlines()
+                   if "klayout" in ln or "fascil_lib" in ln)
+    assert " -e -n sg13g2 -l " in cmd and "sg13g2.lyp" in cmd and "KLAYOUT_PATH=" in cmd, cmd
+    check = tmp_path / "check.py"
+    check.write_text("import pya\n"
+                     "t = pya.Technology.technology_by_name('sg13g2')\n"
+                     "print('TECH', t is not None and t.name, t and t.layer_properties_file)\n"
+                     "print('LIBS', pya.Library.library_names())\n")
+    batch = cmd.replace(" -e ", " -zz ") + f" -r {check}"
+    r = subprocess.run(batch, shell=True, cwd=ROOT, capture_output=True, text=True,
+                       env=dict(os.environ, KLAYOUT_HOME=str(tmp_path)))
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    assert "TECH sg13g2 sg13g2.lyp" in out, out
+    assert re.search(r"library Fascil: \d+ PCells", out) and "'Fascil'" in out, out

@@ -90,6 +90,7 @@ The template (7.56 µm rows, 0.48 µm site, rails, bias track, NWell, ptap ring)
 | `make char-conv` / `make test-conv` | the converter table `reports/converters.md` (delay, duty-cycle distortion, supply current; extracted, tt/ss, 0.1-1.25 GHz; about 1.5 min) / the converter tests alone |
 | `make datasheet` / `make datasheet-report` / `make datasheet-check` | `reports/datasheet.md` + `reports/datasheet.csv` + `reports/datasheet_brackets.json`: per current-mode catalogue cell and corner (tt, ss) swing, supply current, power, delay, maximum rate (extracted) and area, and a divider of kit `sg13g2_dfrbp_1` flip-flops for comparison (`mk/datasheet.mk`, `fascil/sim/datasheet.py`; needs `make cells`; reuses `make char-div`'s fmax of the same layout, runs everything else it lacks; full searches from the start) / the files again from `build/datasheet/` / what `make test` does: every figure measured afresh, each rate search started at its committed bracket (the passing point must still pass, the failing one still fail), the three files written to `build/ci/datasheet/report/` and compared with `reports/` (any difference fails CI) |
 | `make clock-control` / `make replica-bias` / `make test-clkctl` | the extracted chain divider -> phase shifter -> EXOR bit rotator at tt and ss (input clock `CLKCTL_FREQS`, default 2 and 3 GHz): the four phases and their phase error -> `reports/clock_control.md` (about 15 min) / buffer swing at tt/ss/ff with a fixed VB, the ideal-current mirror and the replica bias, loop start-up and VREF step -> `reports/replica_bias.md` (about 4 min) / the clock-control tests alone (`mk/clkctl.mk`) |
+| `make cell` / `make bench-cell` / `make schematics` / `make gui` | one cell at any size, built, signed off and extracted ("Re-sizing a cell") / that command for cml_div2 750 uA rsil without the sweep, timed on 2 cores, appended to `reports/bench_cell.csv` / every catalogue current-mode cell's written schematic against its hand CDL, `reports/schematics.md` / KLayout with the kit's technology and the library |
 | `make unmet` / `make check-tools` / `make ci-time` | the unmet list (above) / every external program and interpreter with its version, failing on a missing one / CI on 2 cores: a clean clone of HEAD, `.ci/run` under `taskset -c 0,1` with an empty HOME, the wall time appended to `reports/ci_runs.csv` (the spec's `ci.minutes_2core` reads its last row) |
 | `make clean` / `make distclean` | remove `build/` / also the venvs |
 
@@ -99,13 +100,71 @@ Targets from `mk/*.mk`: `make nmos-table` (sg13_lv_nmos gm/ID table) and `make o
 ## Using the PCells in KLayout
 
 ```sh
+make gui                      # KLayout with the kit's technology and layer properties and library "Fascil"
+make gui GDS=build/cells/cml_div2_750u_rsil/cml_div2_750u_rsil.gds   # ... opening a layout
 KLAYOUT_PYTHONPATH=$PWD/.venvs/py313/lib/python3.13/site-packages:$PWD \
   klayout -zz -r scripts/fascil_lib.py        # batch: registers and lists library "Fascil"
-KLAYOUT_PYTHONPATH=... klayout -e -rm scripts/fascil_lib.py   # GUI: library "Fascil" in the cell browser
 ```
 
-A PCell refuses a parameter below a rule with an error that names the parameter and
-the rule, and draws nothing.
+`make gui` runs `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -n sg13g2 -l
+.../tech/sg13g2.lyp -rm scripts/fascil_lib.py` with `KLAYOUT_PYTHONPATH` set as above:
+the kit's technology `sg13g2` and its layer properties, and library "Fascil" in the cell
+browser. The PCell dialog shows each parameter's unit and range (the tail current's per
+load type, e.g. "rppd 200..2000, rsil 200..1030 uA") with the rule behind the range as
+its tooltip, and marks a value outside the range of the chosen load with the error icon.
+Every parameter is declared once (`fascil.pcells.Param`) and checked before anything is
+drawn (`fascil.pcells.validate`): an unknown name, a value of the wrong type or one
+outside its range is refused with an error that names the parameter, the range and the
+rule, and nothing is drawn.
+
+## Re-sizing a cell
+
+One command builds a current-mode cell at any size in range, signs it off and extracts
+it:
+
+```sh
+make cell PCELL=cml_div2 PARAMS="i_tail_ua=750 res=rsil"      # or:
+.venvs/py311/bin/python -m fascil cell cml_div2 i_tail_ua=750 res=rsil [--no-sweep] [--name N]
+```
+
+It writes `build/cells/<name>/` (name `<pcell>_<I>u[_rsil]`, e.g. `cml_div2_750u_rsil`):
+the GDS (through the KLayout PCell library), a picture of it, the schematic (CDL,
+written from the same sizing plan the drawing reads: the LVS reference), the LEF macro
+(its pins checked on the layout), and runs, with a progress line per step: kit DRC
+(`--no_density`) of the cell alone and abutting itself, kit LVS (`--run_mode=deep`)
+against the schematic, kpex RC extraction (`pre_layout=0`), the functional bench on the
+extracted netlist at tt and ss (outputs against the Verilog model with the spec's
+required swing, delay, supply current) and, for a divider, fmax and the input
+sensitivity at tt and ss with the clock the library's clock driver delivers (`SWEEP=0`
+or `--no-sweep` leaves that sweep out). It ends with `summary.md` (one page: checks,
+figures, picture) and `summary.json`; exit status 0 only if every check passed. A
+refused parameter stops it before anything is written (exit status 2).
+
+| PCell | parameters | tail range | supply current (nominal) |
+|---|---|---|---|
+| `cml_buf`, `cml_dlatch`, `cml_dff`, `cml_div2` | `i_tail_ua` (uA), `res` = `rppd` \| `rsil` | rppd 200..2000 uA, rsil 200..1030 uA | 1 x I_tail (buffer, latch), 2 x I_tail (flip-flop, divider) |
+| `cml_demux12`, `cml_sel`, `cml_phase`, `cml_xor`, `cml_div2_iq`, `cml_replica_bias`, `cmos2cml` | `i_tail_ua` (uA), rppd loads | 200..2000 uA | 5, 1, 1, 1, 2, -, 1 x I_tail (the selected pair of the selector, phase shifter and rotator) |
+| `cml2cmos_da`, `cml2cmos_sb` | none | - | - |
+
+The supply current a cell draws is the nominal (the conducting tails x I_tail) times a
+factor the summary states per corner ("supply / nominal"): the tails are mirrored from
+the 1 mA design's reference, and the clocked tails of the latch family carry more than
+I_tail where the clock crossing leaves both on. Measured on the catalogue
+(reports/datasheet.md, extracted): rppd buffers 1.00 at tt and 0.92 at ss, the rppd
+latch family about 1.08 at tt and 0.97 at ss, the rsil latch family about 1.22 at tt
+and 1.07 at ss -- so "750 uA" in an rsil divider is about 2 x 1.22 x 0.75 = 1.83 mA at tt.
+
+Worked example (`make cell PCELL=cml_div2 PARAMS="i_tail_ua=750 res=rsil" SWEEP=0`, 2
+cores): BENCH_EXAMPLE
+
+The range ends come from the layout (`fascil.cells.cml.TAIL_RULE`): below 200 uA the
+rppd load no longer stands between the ring's top and the master-slave clock buses;
+above 1030 uA the rsil load, folded in four rows, would be taller than the ring's
+inside; 2000 uA is the largest rppd tail `make cml-limits` builds and checks. The
+drivers take any layout as well as catalogue names: `python -m fascil.verify drc --gds
+X.gds`, `python -m fascil.verify lvs --gds X.gds --cdl X.cdl`, `python -m
+fascil.verify.pex --gds X.gds --mode RC`, `python -m fascil.sim.functional --netlist
+X.spice --pcell cml_div2 --params "i_tail_ua=750 res=rsil" --name X`.
 
 ## Layout of the repository
 
