@@ -52,6 +52,8 @@ from .cml import (JUMPER_PITCH, LOAD_GAP, Devices, _Builder, _close, _drain_pin,
 SWITCH_W = 2.0
 SWITCH_L = 0.13
 PASS_FINGERS = 2   # (drawn in switch_row's strip)
+#: fingers of each pull-down device (drawn in switch_row's strip)
+PULLDOWN_FINGERS = 1
 
 #: pin names per cell: pair A gates, pair B gates, control pair, pair B crossed
 KINDS = {
@@ -74,6 +76,13 @@ def switch_row(b: _Builder, x0: float, on_a: str, on_b: str) -> MosRow:
     diffusion, then GA, then VB (VB leaves to the left, GA/GB to the right)."""
     sd = ["GA", BIAS_NET, "GA", "VSS", "GB", BIAS_NET, "GB"]
     gates = [on_a, on_a, on_b, on_a, on_b, on_b]
+    for ends, gate, n in ((("GA", BIAS_NET), on_a, PASS_FINGERS),
+                          (("GB", BIAS_NET), on_b, PASS_FINGERS),
+                          (("GA", "VSS"), on_b, PULLDOWN_FINGERS),
+                          (("GB", "VSS"), on_a, PULLDOWN_FINGERS)):
+        got = sum(1 for k, g in enumerate(gates) if g == gate and {sd[k], sd[k + 1]} == set(ends))
+        if got != n:
+            raise AssertionError(f"switch row: {got} fingers {ends[0]}-{ends[1]}, not {n}")
     strip = Strip(sd, [Finger(g, SWITCH_L) for g in gates], "MW")
     return b.row(SWITCH_W, [strip], gate_order=[on_a, on_b],
                  sd_order=["GB", "GA", BIAS_NET], x0=x0)

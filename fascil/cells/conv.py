@@ -49,6 +49,8 @@ AMP = {"wf": 2.0, "pair_fingers": 1,
        #: current the pair's buses are sized for (A): above the amplifiers' supply
        #: current at tt and ss (reports/converters.md: at most 0.1 mA)
        "i_em": 0.25e-3}
+#: gate length of the amplifier's NMOS pair and tail (um)
+AMP_L = 0.13
 #: the inverters of cmos2cml (um): NMOS / PMOS width (P/N 1.35: trip near VDD/2)
 C2C_INV = {"wn": 1.48, "wp": 2.0}
 #: sites of the ntap section at the CMOS part's outer end (bar at NTAP_INSET)
@@ -123,6 +125,15 @@ def _m2_vertical(cv: Canvas, net: str, x: float, y_a: float, y_b: float):
 
 
 # --- cmos2cml ----------------------------------------------------------------------------
+def check_cmos2cml(i_tail_ua, res) -> None:
+    """cmos2cml's parameter check: rppd loads only, then
+    :func:`fascil.cells.cml.check_params` (ValueError names the parameter)."""
+    if res != "rppd":
+        raise ValueError(f"res={res!r}: cmos2cml is drawn with rppd loads only "
+                         f"(the folded rsil load is not placed in mixed cells)")
+    cml.check_params(i_tail_ua, res)
+
+
 def c2c_spec() -> RowSpec:
     """A -> AN -> AB: two inverters in one strip, no output pin (AN, AB feed the pair)."""
     return RowSpec("cmos2cml_inv", ("A",), None, C2C_INV["wn"], C2C_INV["wp"],
@@ -132,10 +143,7 @@ def c2c_spec() -> RowSpec:
 def cmos2cml(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None) -> Canvas:
     """CMOS-to-CML converter: OUTP follows A.  The pair (gates AB, AN), tail (VB) and
     rppd loads are the CML buffer's of the same tail current."""
-    if res != "rppd":
-        raise ValueError(f"res={res!r}: cmos2cml is drawn with rppd loads only "
-                         f"(the folded rsil load is not placed in mixed cells)")
-    cml.check_params(i_tail_ua, res)
+    check_cmos2cml(i_tail_ua, res)
     plan = cml.stage_plan(i_tail_ua * 1e-6, res, "buf")
     dev = cml.Devices.of(plan)
     name = name or f"cmos2cml_{i_tail_ua}u"
@@ -202,7 +210,7 @@ def amp_spec() -> RowSpec:
 
 def _cml2cmos(kind: str, name: str | None) -> Canvas:
     name = name or kind
-    wf, lg = AMP["wf"], 0.13
+    wf, lg = AMP["wf"], AMP_L
     b = _Builder(name, ["INP", "INN", "OUT"])
     cv = b.cv
     tail_gate = "VB" if kind == "cml2cmos_da" else "N1"

@@ -81,14 +81,20 @@ def _clock_through(prev: MosRow, row: MosRow, cv: Canvas) -> None:
                                           if f.gate == net))
 
 
-def cml_demux12(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None) -> Canvas:
-    """1:2 DEMUX (MS + MSS flip-flops): after each falling CK edge Q0 holds the bit
-    taken at the rising edge before it, Q1 the bit taken at that falling edge."""
+def check_demux12(i_tail_ua, res) -> None:
+    """cml_demux12's parameter check: :func:`fascil.cells.cml.check_params`, then rppd
+    loads only (ValueError names the parameter)."""
     check_params(i_tail_ua, res)
     if res != "rppd":
         raise ValueError(f"res={res!r}: cml_demux12 is drawn with rppd loads only (the "
                          f"clock buses pass under its upright loads; a folded rsil load "
                          f"fills that height)")
+
+
+def cml_demux12(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None) -> Canvas:
+    """1:2 DEMUX (MS + MSS flip-flops): after each falling CK edge Q0 holds the bit
+    taken at the rising edge before it, Q1 the bit taken at that falling edge."""
+    check_demux12(i_tail_ua, res)
     plan = stage_plan(i_tail_ua * 1e-6, res, "latch")
     dev = Devices.of(plan)
     name = name or f"cml_demux12_{i_tail_ua}u"

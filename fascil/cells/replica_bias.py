@@ -59,6 +59,8 @@ X_TRACK = 2
 #: row N2: finger width (um) and fingers per device
 N2_WF = 1.0
 N2 = {"MD": 2, "MT2": 1, "MSU": 2, "PAIR": 2}
+#: gate length (um) of row N2's MSU, MD and MT2 (the OTA pair's is PAIR_L)
+N2_L = 0.13
 PAIR_L = 1.0
 #: row P: finger width, fingers per device, lengths (um)
 P_WF = 2.0
@@ -189,11 +191,11 @@ def cml_replica_bias(i_tail_ua: int = 500, name: str | None = None) -> Canvas:
     x_cs = snap(x_vref + JUMPER_PITCH)
     x_n2 = snap_up(x_cs + JUMPER_PITCH - probe.jumper_x("left"))
     msu = Strip(["VDD" if j % 2 == 0 else BIAS_NET for j in range(N2["MSU"] + 1)],
-                [Finger("CS", 0.13)] * N2["MSU"], "MSU")
+                [Finger("CS", N2_L)] * N2["MSU"], "MSU")
     md = Strip(["VSS" if j % 2 == 0 else BIAS_NET for j in range(N2["MD"] + 1)],
-               [Finger(BIAS_NET, 0.13)] * N2["MD"], "MD")
+               [Finger(BIAS_NET, N2_L)] * N2["MD"], "MD")
     mt2 = Strip(["VSS" if j % 2 == 0 else "S1" for j in range(N2["MT2"] + 1)],
-                [Finger(BIAS_NET, 0.13)] * N2["MT2"], "MT2")
+                [Finger(BIAS_NET, N2_L)] * N2["MT2"], "MT2")
     sd, gates = cml.pair_strip(N2["PAIR"], "common_centroid", PAIR_L)
     ren = {"D1": "G1", "D2": "G", "S": "S1", "G1": "VREF", "G2": "X"}
     ota = Strip([ren[n] for n in sd], [Finger(ren[g], PAIR_L) for g in gates], "MO")
