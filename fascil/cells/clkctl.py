@@ -41,6 +41,7 @@ from ..primitives.mosrow import Finger, MosRow, Strip
 from .. import tech as t
 from ..template import BIAS_NET, BIAS_Y
 from . import cml
+from . import schematic as _schem
 from .cml import (JUMPER_PITCH, LOAD_GAP, Devices, _Builder, _close, _drain_pin, _first_x,
                   _gate_pin, _pair, _tail, check_params, stage_plan)
 
@@ -180,9 +181,11 @@ def cml_div2_iq(i_tail_ua: int = 1000, name: str | None = None) -> Canvas:
 
 _I = (Param("i_tail_ua", "int", 500, "Tail current of each pair (uA)"),)
 register(PCellDef("cml_sel", "CML 2:1 selector, switched tails, CMOS select S/SN", _I,
-                  cml_sel))
+                  cml_sel, schematic=_schem.cml_sel))
 register(PCellDef("cml_phase", "Phase shifter: in-phase / 90 degree select (P90/P90N)", _I,
-                  cml_phase))
-register(PCellDef("cml_xor", "EXOR bit rotator: D or its inverse (INV/INVN)", _I, cml_xor))
+                  cml_phase, schematic=_schem.cml_phase))
+register(PCellDef("cml_xor", "EXOR bit rotator: D or its inverse (INV/INVN)", _I, cml_xor,
+                  schematic=_schem.cml_xor))
 register(PCellDef("cml_div2_iq", "Static divide-by-2 with master (90 degree) outputs",
-                  (Param("i_tail_ua", "int", 1000, "Tail current (uA)"),), cml_div2_iq))
+                  (Param("i_tail_ua", "int", 1000, "Tail current (uA)"),), cml_div2_iq,
+                  schematic=_schem.cml_div2_iq))

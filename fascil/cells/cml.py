@@ -64,6 +64,7 @@ from ..template import (M1_WIDE_SPACE, BIAS_NET, BIAS_Y, HEIGHT, RAIL_IN, RING_A
 from ..template.frame import draw_bias_track, draw_ptap_ring, draw_rails
 # the layout facts the sizing reads (the loads' head rows and width, the finger caps)
 from ..template.stage import FINGER_CAP as MAX_WF, HEAD_ROWS, load_width  # noqa: F401
+from . import schematic as _schem
 
 #: tail currents (uA) the PCells accept, per load type.  Lower ends: the smallest tails
 #: `make cml-limits` builds and checks (kit DRC) for the four cells; below, the rppd
@@ -754,9 +755,9 @@ _CML_PARAMS = (
     Param("res", "string", "rppd", "Load resistor", choices=("rppd", "rsil")),
 )
 register(PCellDef("cml_buf", "CML buffer (7.56 um template, ptap ring, VB on Metal3)",
-                  _CML_PARAMS, cml_buf))
+                  _CML_PARAMS, cml_buf, schematic=_schem.cml_buf))
 register(PCellDef("cml_dlatch", "SCFL D-latch, clocked tails (7.56 um template)",
-                  _CML_PARAMS, cml_dlatch))
+                  _CML_PARAMS, cml_dlatch, schematic=_schem.cml_dlatch))
 
 
 def _ms_stages(b: _Builder, dev: Devices, n_left: int, d: str = "D", dn: str = "DN"):
@@ -910,6 +911,6 @@ def _ms_stages_fb(b: _Builder, dev: Devices):
 
 
 register(PCellDef("cml_dff", "SCFL master-slave D flip-flop (7.56 um template)",
-                  _CML_PARAMS, cml_dff))
+                  _CML_PARAMS, cml_dff, schematic=_schem.cml_dff))
 register(PCellDef("cml_div2", "SCFL static divide-by-2 (7.56 um template)",
-                  _CML_PARAMS, cml_div2))
+                  _CML_PARAMS, cml_div2, schematic=_schem.cml_div2))

@@ -38,6 +38,7 @@ from ..template import (BIAS_NET, BIAS_Y, HEIGHT, NTAP_ACT_W, NTAP_INSET, NTAP_T
                         NWELL_Y, RAIL_IN, RING_ACT_W, RING_INSET, RING_TOP, SITE_W)
 from ..template.frame import _tap_bar, draw_bias_track, draw_rails
 from . import cml
+from . import schematic as _schem
 from .cml import (CONTENT_MARGIN, JUMPER_PITCH, LOAD_GAP, RES_MARGIN, _Builder, _first_x,
                   _gate_pin, _drain_pin, _pair)
 
@@ -269,8 +270,10 @@ def cml2cmos_sb(name: str | None = None) -> Canvas:
 register(PCellDef("cmos2cml", "CMOS-to-CML converter (mixed cell: inverters + CML buffer)",
                   (Param("i_tail_ua", "int", 500, "Tail current (uA)"),
                    Param("res", "string", "rppd", "Load resistor", choices=("rppd",))),
-                  cmos2cml))
+                  cmos2cml, schematic=_schem.cmos2cml))
 register(PCellDef("cml2cmos_da", "CML-to-CMOS converter: differential amplifier + "
-                  "inverters (mixed cell, tail on VB)", (), cml2cmos_da))
+                  "inverters (mixed cell, tail on VB)", (), cml2cmos_da,
+                  schematic=_schem.cml2cmos_da))
 register(PCellDef("cml2cmos_sb", "Self-biased CML-to-CMOS converter (mixed cell, tail on "
-                  "the mirror's diode node)", (), cml2cmos_sb))
+                  "the mirror's diode node)", (), cml2cmos_sb,
+                  schematic=_schem.cml2cmos_sb))

@@ -31,6 +31,7 @@ from ..layout import Canvas, snap, snap_up
 from ..pcells import Param, PCellDef, register
 from ..primitives.mosrow import M1_BUS_W, MosRow
 from ..template import M1_WIDE_SPACE
+from . import schematic as _schem
 from .cml import (BUS_TOP, JUMPER_PITCH, RES_MARGIN, Devices, _Builder, _close, _drain_pin,
                   _first_x, _gate_pin, _latch_stage, check_params, rppd_pad_bottom, stage_plan)
 
@@ -161,4 +162,4 @@ def _route_data(b: _Builder, a1: MosRow, b1: MosRow) -> None:
 register(PCellDef("cml_demux12", "SCFL 1:2 DEMUX, MS + MSS flip-flops (7.56 um template)",
                   (Param("i_tail_ua", "int", 500, "Tail current (uA)"),
                    Param("res", "string", "rppd", "Load resistor", choices=("rppd",))),
-                  cml_demux12))
+                  cml_demux12, schematic=_schem.cml_demux12))

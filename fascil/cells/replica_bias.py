@@ -51,6 +51,7 @@ from ..primitives.mosrow import M1_BUS_W, M1_STRAP_W, M2_BUS_PITCH, M2_BUS_W, Fi
 from ..template import BIAS_NET, BIAS_Y, H_PITCH, HEIGHT, RAIL_IN
 from ..template.frame import _tap_bar
 from . import cml
+from . import schematic as _schem
 from ..sizing.plan import StagePlan
 from .cml import JUMPER_PITCH, Devices, _Builder, _close, check_params, load_top_y, stage_plan
 
@@ -320,4 +321,4 @@ def _draw_row(b: _Builder, row: MosRow, x0: float):
 register(PCellDef("cml_replica_bias",
                   "Replica bias: drives VB so the buffers' swing holds (VREF = VDD - V_sw)",
                   (Param("i_tail_ua", "int", 500, "Tail current of the biased buffers (uA)"),),
-                  cml_replica_bias))
+                  cml_replica_bias, schematic=_schem.cml_replica_bias))

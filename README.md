@@ -118,8 +118,8 @@ the rule, and draws nothing.
 | `fascil/layout` | PDKMaster drawing helpers (contacts meeting M1.d, taps, GDS export) |
 | `fascil/primitives` | primitive PCells: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` (`docs/pcells.md`); `mosrow` draws wired rows of MOS fingers |
 | `fascil/pcells` | PCell registry, the KLayout library wrapper, the `frame` (empty template) PCell, figures |
-| `fascil/verify` | kit DRC and LVS drivers, abutment arrays and tap-cell wrapping, the `make drc`/`make lvs` runner |
-| `fascil/cells` | current-mode cells assembled from `mosrow` rows and `resload` loads in the template |
+| `fascil/verify` | kit DRC and LVS drivers, abutment arrays and tap-cell wrapping, the `make drc`/`make lvs` runner; `netcompare.compare_cdl`: two CDL files compared as netlists (KLayout's SPICE reader and `NetlistComparer`: connectivity, W, L, fingers, ports) |
+| `fascil/cells` | current-mode cells assembled from `mosrow` rows and `resload` loads in the template; `schematic.py` writes each current-mode PCell's CDL from its parameters and the plan it is drawn from (the LVS reference at any size the PCell accepts; the same netlist as `cdl/` at the catalogue's sizes, `tests/test_schematics.py`) |
 | `fascil/cmos`, `fascil/views` | CMOS row cells; the LEF writer |
 | `verilog/`, `lef/`, `lib/`, `reports/` | models, committed views, short generated reports |
 | `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`); `fascil/sizing/plan.py`: `StagePlan`, the one object a stage is drawn and simulated from; `fascil/sizing/catalogue.py` turns a catalogue request into the plan a cell is drawn from; `fascil/sizing/points.py`: the design points of the speed sizing and the chosen one; `fascil/sim/stage_net.py`: schematic netlists written from plans. Sizing flows one way: the cells and benches size nothing |
