@@ -41,6 +41,7 @@ from ..primitives.mosrow import Finger, MosRow, Strip
 from .. import tech as t
 from ..template import BIAS_NET, BIAS_Y
 from . import cml
+from . import schematic as _schem
 from .cml import tail_param
 from .cml import (JUMPER_PITCH, LOAD_GAP, Devices, _Builder, _close, _drain_pin, _first_x,
                   _gate_pin, _pair, _tail, check_params, stage_plan)
@@ -53,6 +54,8 @@ from .cml import (JUMPER_PITCH, LOAD_GAP, Devices, _Builder, _close, _drain_pin,
 SWITCH_W = 2.0
 SWITCH_L = 0.13
 PASS_FINGERS = 2   # (drawn in switch_row's strip)
+#: fingers of each pull-down device (drawn in switch_row's strip)
+PULLDOWN_FINGERS = 1
 
 #: pin names per cell: pair A gates, pair B gates, control pair, pair B crossed
 KINDS = {
@@ -75,6 +78,13 @@ def switch_row(b: _Builder, x0: float, on_a: str, on_b: str) -> MosRow:
     diffusion, then GA, then VB (VB leaves to the left, GA/GB to the right)."""
     sd = ["GA", BIAS_NET, "GA", "VSS", "GB", BIAS_NET, "GB"]
     gates = [on_a, on_a, on_b, on_a, on_b, on_b]
+    for ends, gate, n in ((("GA", BIAS_NET), on_a, PASS_FINGERS),
+                          (("GB", BIAS_NET), on_b, PASS_FINGERS),
+                          (("GA", "VSS"), on_b, PULLDOWN_FINGERS),
+                          (("GB", "VSS"), on_a, PULLDOWN_FINGERS)):
+        got = sum(1 for k, g in enumerate(gates) if g == gate and {sd[k], sd[k + 1]} == set(ends))
+        if got != n:
+            raise AssertionError(f"switch row: {got} fingers {ends[0]}-{ends[1]}, not {n}")
     strip = Strip(sd, [Finger(g, SWITCH_L) for g in gates], "MW")
     return b.row(SWITCH_W, [strip], gate_order=[on_a, on_b],
                  sd_order=["GB", "GA", BIAS_NET], x0=x0)
@@ -172,9 +182,11 @@ def cml_div2_iq(i_tail_ua: int = 1000, name: str | None = None) -> Canvas:
 
 _I = (tail_param(500, "Tail current of each pair", ("rppd",)),)
 register(PCellDef("cml_sel", "CML 2:1 selector, switched tails, CMOS select S/SN", _I,
-                  cml_sel))
+                  cml_sel, schematic=_schem.cml_sel))
 register(PCellDef("cml_phase", "Phase shifter: in-phase / 90 degree select (P90/P90N)", _I,
-                  cml_phase))
-register(PCellDef("cml_xor", "EXOR bit rotator: D or its inverse (INV/INVN)", _I, cml_xor))
+                  cml_phase, schematic=_schem.cml_phase))
+register(PCellDef("cml_xor", "EXOR bit rotator: D or its inverse (INV/INVN)", _I, cml_xor,
+                  schematic=_schem.cml_xor))
 register(PCellDef("cml_div2_iq", "Static divide-by-2 with master (90 degree) outputs",
-                  (tail_param(1000, res_kinds=("rppd",)),), cml_div2_iq))
+                  (tail_param(1000, res_kinds=("rppd",)),), cml_div2_iq,
+                  schematic=_schem.cml_div2_iq))

@@ -31,6 +31,7 @@ from ..layout import Canvas, snap, snap_up
 from ..pcells import PCellDef, register
 from ..primitives.mosrow import M1_BUS_W, MosRow
 from ..template import M1_WIDE_SPACE
+from . import schematic as _schem
 from .cml import res_param, tail_param
 from .cml import (BUS_TOP, JUMPER_PITCH, RES_MARGIN, Devices, _Builder, _close, _drain_pin,
                   _first_x, _gate_pin, _latch_stage, check_params, rppd_pad_bottom, stage_plan)
@@ -82,14 +83,20 @@ def _clock_through(prev: MosRow, row: MosRow, cv: Canvas) -> None:
                                           if f.gate == net))
 
 
-def cml_demux12(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None) -> Canvas:
-    """1:2 DEMUX (MS + MSS flip-flops): after each falling CK edge Q0 holds the bit
-    taken at the rising edge before it, Q1 the bit taken at that falling edge."""
+def check_demux12(i_tail_ua, res) -> None:
+    """cml_demux12's parameter check: :func:`fascil.cells.cml.check_params`, then rppd
+    loads only (ValueError names the parameter)."""
     check_params(i_tail_ua, res)
     if res != "rppd":
         raise ValueError(f"res={res!r}: cml_demux12 is drawn with rppd loads only (the "
                          f"clock buses pass under its upright loads; a folded rsil load "
                          f"fills that height)")
+
+
+def cml_demux12(i_tail_ua: int = 500, res: str = "rppd", name: str | None = None) -> Canvas:
+    """1:2 DEMUX (MS + MSS flip-flops): after each falling CK edge Q0 holds the bit
+    taken at the rising edge before it, Q1 the bit taken at that falling edge."""
+    check_demux12(i_tail_ua, res)
     plan = stage_plan(i_tail_ua * 1e-6, res, "latch")
     dev = Devices.of(plan)
     name = name or f"cml_demux12_{i_tail_ua}u"
@@ -155,4 +162,4 @@ def _route_data(b: _Builder, a1: MosRow, b1: MosRow) -> None:
 
 register(PCellDef("cml_demux12", "SCFL 1:2 DEMUX, MS + MSS flip-flops (7.56 um template)",
                   (tail_param(500, res_kinds=("rppd",)), res_param(("rppd",))),
-                  cml_demux12))
+                  cml_demux12, schematic=_schem.cml_demux12))
