@@ -47,7 +47,8 @@ from .pcells import ParamError, load_all, parse_params, validate
 
 #: tails that conduct together, per PCell: the nominal supply current is this many
 #: times I_tail (the clocked-tail latches' two tails share one current; the divider,
-#: flip-flop and their kin hold two latches)
+#: flip-flop and their kin hold two latches, the 1:2 DEMUX five; the selector, phase
+#: shifter and bit rotator conduct through their selected pair)
 TAILS = {"cml_buf": 1, "cml_dlatch": 1, "cml_dff": 2, "cml_div2": 2, "cml_div2_iq": 2,
          "cml_demux12": 5, "cml_sel": 1, "cml_phase": 1, "cml_xor": 1, "cmos2cml": 1}
 DIVIDERS = ("cml_div2", "cml_div2_iq")

@@ -35,4 +35,4 @@ bench-cell: setup
 # Every catalogue current-mode cell's written schematic against its hand CDL
 # (a netlist comparison) -> reports/schematics.md
 schematics: setup
-	$(PY) -m fascil.cells.schematic --report reports/schematics.md
+	$(PY) -m fascil.verify.netcompare --report reports/schematics.md

@@ -11,6 +11,7 @@ import re
 
 import pytest
 
+from conftest import ROOT
 from fascil.catalog import CELLS
 from fascil.cells import cml
 from fascil.cells.schematic import WRITERS, schematic
@@ -230,3 +231,43 @@ def test_refused_parameters_raise_the_drawings_error(pcell, params, key):
 def test_unknown_pcell_is_refused():
     with pytest.raises(ValueError, match="pcell='diffpair'"):
         schematic("diffpair")
+
+
+# --- the spec's figures of the one-cell work ----------------------------------------------
+def test_committed_schematics_report_is_current():
+    """reports/schematics.md (make schematics), which the spec's
+    cml.schematic_equals_cdl reads, is what the writers and the hand CDL give now."""
+    from fascil.verify.netcompare import catalogue_rows, report_text
+    assert (ROOT / "reports" / "schematics.md").read_text() == report_text(catalogue_rows())
+
+
+def _figure_checks(fid: str, root):
+    from fascil import spec as S
+    sp = S.load()
+    one = {**sp, "figure": [f for f in sp["figure"] if f["id"] == fid], "item": []}
+    return S.checks(one, root)
+
+
+def test_schematic_figure_fails_on_one_cell_with_one_difference(tmp_path):
+    from fascil.verify.netcompare import catalogue_rows, report_text
+    rows = catalogue_rows()
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "schematics.md").write_text(report_text(rows))
+    assert all(c.met for c in _figure_checks("cml.schematic_equals_cdl", tmp_path))
+    bad = [(c, p, 1, "device M1 planted") if c == "cml_div2_1000u_rsil" else (c, p, n, f)
+           for c, p, n, f in rows]
+    (tmp_path / "reports" / "schematics.md").write_text(report_text(bad))
+    checks = _figure_checks("cml.schematic_equals_cdl", tmp_path)
+    assert [c.cell for c in checks if not c.met] == ["cml_div2_1000u_rsil"]
+    assert len(checks) == len(rows) >= 21
+
+
+@pytest.mark.parametrize("minutes, met", [(10.0, True), (10.01, False)])
+def test_one_cell_bench_figure_at_its_limit_and_past_it(tmp_path, minutes, met):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "bench_cell.csv").write_text(
+        "date,commit,cores,wall_min,result,steps_s,command\n"
+        "2026-12-17,a,2,99.0,PASSED,,x\n"          # an earlier, slower run: not the last
+        f"2026-12-17,b,2,{minutes},PASSED,,x\n2026-12-17,c,8,1.0,PASSED,,x\n")
+    (c,) = _figure_checks("cell.bench_minutes_2core", tmp_path)
+    assert c.value == minutes and c.met is met

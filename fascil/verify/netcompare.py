@@ -212,3 +212,59 @@ def compare_cdl(a: str | Path, b: str | Path, top: str) -> list[str]:
     if not equal and not out:
         out.append(f"{top}: the comparer reports a difference it does not itemise")
     return out
+
+
+# --- the catalogue: written schematic against hand CDL --------------------------------------
+REPORT_SECTION = "Written schematic against hand CDL"
+
+
+def catalogue_rows() -> list[tuple[str, str, int, str]]:
+    """(cell, pcell, number of differences, first difference) for every catalogue cell
+    whose PCell writes a schematic and that has a hand CDL: the written schematic (from
+    the entry's parameters) against cdl/<cell>.cdl."""
+    from ..catalog import CELLS
+    from ..cells.schematic import WRITERS, schematic
+    rows = []
+    for e in CELLS:
+        if e.pcell not in WRITERS or e.cdl_path is None:
+            continue
+        diffs = compare_cdl(schematic(e.pcell, name=e.name, **e.params), e.cdl_path, e.name)
+        rows.append((e.name, e.pcell, len(diffs), diffs[0] if diffs else ""))
+    return rows
+
+
+def report_text(rows) -> str:
+    L = ["# Schematics written from the sizing plan against the hand CDL", "",
+         "Written by `make schematics` (fascil/verify/netcompare.py). For every catalogue "
+         "current-mode cell, the schematic its PCell writes from its parameters "
+         "(fascil/cells/schematic.py, from the plan the drawing reads) is compared with the "
+         "hand-written CDL in cdl/ as a netlist (KLayout's NetlistComparer: connectivity, "
+         f"every device's model, W and L within {TOL_UM} um, fingers and multiplier "
+         "exact; the top cell's ports by name and order). The hand CDL stays the "
+         "independent reference.", "", f"## {REPORT_SECTION}", "",
+         "| cell | pcell | differences | first difference |", "|---|---|---|---|"]
+    for cell, pcell, n, first in rows:
+        L.append(f"| {cell} | {pcell} | {n} | {first.replace('|', '/') or '-'} |")
+    n_bad = sum(1 for r in rows if r[2])
+    L += ["", f"{len(rows)} cells, {n_bad} with differences."]
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description="written schematics against the hand CDL")
+    ap.add_argument("--report", type=Path, help="write the Markdown report here")
+    a = ap.parse_args(argv)
+    rows = catalogue_rows()
+    text = report_text(rows)
+    if a.report:
+        a.report.write_text(text)
+        print(f"wrote {a.report}")
+    else:
+        print(text)
+    return 1 if any(r[2] for r in rows) else 0
+
+
+if __name__ == "__main__":
+    import sys
+    sys.exit(main())

@@ -176,7 +176,8 @@ X.spice --pcell cml_div2 --params "i_tail_ua=750 res=rsil" --name X`.
 | `fascil/template` | the template's numbers (`docs/template.md`) and the drawing of its rails, NWell band, ptap ring and bias track; `stage.py`: the layout facts the sizing reads (finger cap per row family, load width for a current), below both sizing and cells |
 | `fascil/layout` | PDKMaster drawing helpers (contacts meeting M1.d, taps, GDS export) |
 | `fascil/primitives` | primitive PCells: `diffpair`, `resload`, `pmosload`, `mirror`, `guardring` (`docs/pcells.md`); `mosrow` draws wired rows of MOS fingers |
-| `fascil/pcells` | PCell registry, the KLayout library wrapper, the `frame` (empty template) PCell, figures |
+| `fascil/pcells` | PCell registry with each parameter declared once (type, unit, range and rule: `Param`, `validate`), the KLayout library wrapper and its dialog, the batch build of one PCell to a GDS (`static.py`), the `frame` (empty template) PCell, figures |
+| `fascil/signoff.py`, `fascil/__main__.py` | the one-cell command (`python -m fascil cell`, `make cell`): build, sign off, extract, bench one cell at any size ("Re-sizing a cell") |
 | `fascil/verify` | kit DRC and LVS drivers, abutment arrays and tap-cell wrapping, the `make drc`/`make lvs` runner; `netcompare.compare_cdl`: two CDL files compared as netlists (KLayout's SPICE reader and `NetlistComparer`: connectivity, W, L, fingers, ports) |
 | `fascil/cells` | current-mode cells assembled from `mosrow` rows and `resload` loads in the template; `schematic.py` writes each current-mode PCell's CDL from its parameters and the plan it is drawn from (the LVS reference at any size the PCell accepts; the same netlist as `cdl/` at the catalogue's sizes, `tests/test_schematics.py`) |
 | `fascil/cmos`, `fascil/views` | CMOS row cells; the LEF writer |
