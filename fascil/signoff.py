@@ -336,8 +336,10 @@ def write_summary(oc: Outcome, folder: Path) -> Path:
     sup = f.get("supply", {})
     if fn:
         L += ["", "## Figures (extracted: kpex RC, pre_layout=0)", "",
-              "Inputs from the library's 1 mA CML buffers, each output loaded by one "
-              "(fascil.sim.functional); required swing: the spec's `swing.functional`.", "",
+              "Data inputs from the library's 1 mA CML buffers, a clock from such a buffer "
+              "level-shifted to the clocked tails' levels, each output loaded by one such "
+              "buffer (fascil.sim.functional); required swing: the spec's "
+              "`swing.functional`.", "",
               "| corner | functional | swing min (mV) | required (mV) | delay (ps) | "
               "supply (mA) | supply / nominal |", "|---|---|---|---|---|---|---|"]
         for corner, r in fn.items():

@@ -148,14 +148,18 @@ refused parameter stops it before anything is written (exit status 2).
 
 The supply current a cell draws is the nominal (the conducting tails x I_tail) times a
 factor the summary states per corner ("supply / nominal"): the tails are mirrored from
-the 1 mA design's reference, and the clocked tails of the latch family carry more than
-I_tail where the clock crossing leaves both on. Measured on the catalogue
-(reports/datasheet.md, extracted): rppd buffers 1.00 at tt and 0.92 at ss, the rppd
-latch family about 1.08 at tt and 0.97 at ss, the rsil latch family about 1.22 at tt
-and 1.07 at ss -- so "750 uA" in an rsil divider is about 2 x 1.22 x 0.75 = 1.83 mA at tt.
+the 1 mA design's reference, and the latch family's clocked tails (finger counts fitted
+per size, `fascil.sizing.tailtable`) carry more or less than I_tail depending on how the
+clock crossing leaves them. It depends on the size: the catalogue's 1 mA rsil divider
+draws 1.21 x nominal at tt and 1.07 x at ss (reports/datasheet.md, extracted CC), the
+750 uA rsil divider of the worked example 1.04 x at tt and 0.94 x at ss (RC).
 
-Worked example (`make cell PCELL=cml_div2 PARAMS="i_tail_ua=750 res=rsil" SWEEP=0`, 2
-cores): BENCH_EXAMPLE
+Worked example: `make cell PCELL=cml_div2 PARAMS="i_tail_ua=750 res=rsil" SWEEP=0` (as
+`make bench-cell` runs it, 2 cores) gave `build/cells/cml_div2_750u_rsil/summary.md`:
+303.36 x 7.56 um (2293 um^2); LEF pins on their shapes; kit DRC clean alone and abutted;
+LVS match; kpex RC in 150 s; functional at tt: swing 260 mV (required 233 mV), CK to Q
+117.2 ps, supply 1.565 mA; at ss: swing 334 mV (required 323 mV), 145.6 ps, 1.412 mA; in
+6.0 min in all (`reports/bench_cell.csv`; the spec's limit is 10 min).
 
 The range ends come from the layout (`fascil.cells.cml.TAIL_RULE`): below 200 uA the
 rppd load no longer stands between the ring's top and the master-slave clock buses;
