@@ -123,8 +123,10 @@ def test_rsil_layout_is_folded(entry):
     ({"res": "rhigh"}, r"res='rhigh': must be one of rppd \| rsil"),
     ({"i_tail_ua": 999.5}, r"must be an integer"),
     ({"i_tail_ua": 199}, r"below 200 uA"),
-    ({"i_tail_ua": 2001}, r"above 2000 uA, the largest rppd tail"),
-    ({"i_tail_ua": 1031, "res": "rsil"}, r"above 1030 uA, the rsil load folded"),
+    ({"i_tail_ua": 2001}, r"above 2000 uA, outside the rppd range 200..2000 uA: .*upper "
+                          r"end: the largest rppd tail"),
+    ({"i_tail_ua": 1031, "res": "rsil"}, r"above 1030 uA, outside the rsil range 200..1030 "
+                                         r"uA: .*upper end: the widest rsil load whose fold"),
     ({"i_tail_ua": 150, "res": "rsil"}, r"below 200 uA"),
 ])
 def test_pcell_refuses(fn, params, match):
