@@ -280,23 +280,39 @@ def _functional(pcell, values, name, netlist, corners, jobs, oc, log) -> dict:
 
 
 def _divider(values, name, netlist, corners, jobs, oc, folder, log) -> dict:
+    """fmax and the sensitivity curve at each corner, the divider clocked by the
+    library's clock driver sized for its plan (:mod:`fascil.sim.divclock`); the run
+    folders under build/sim/cells/<name>/."""
     from .sim import divclock
     from .sizing import catalogue
     plan = catalogue.plan(values["i_tail_ua"] * 1e-6, values.get("res", "rppd"), "latch")
+    run_dir = f"cells/{name}/divider"
 
     def one(corner):
-        r = divclock.sweep(netlist, name, plan, corner, log=lambda m: log(f"      {m}"),
-                           run_dir=folder / "divider")
-        return corner, r
+        t0 = time.monotonic()
+        fm = divclock.fmax(netlist, name, plan, corner, log=lambda m: log(f"      {m}"),
+                           run_dir=run_dir)
+        sens = divclock.sensitivity(netlist, name, plan, corner, fm["fmax"],
+                                    run_dir=run_dir) if fm["fmax"] else []
+        return corner, fm, sens, time.monotonic() - t0
 
     out = {}
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
-        for corner, r in ex.map(one, corners):
-            ok = r["fmax"] > 0
-            oc.checks.append(Check(f"divider {corner}", ok,
-                                   f"fmax {r['fmax'] / 1e9:.2f} GHz" if ok else
-                                   "divides at no frequency"))
-            out[corner] = r
+        for corner, fm, sens, sec in ex.map(one, corners):
+            ok = fm["fmax"] > 0
+            at = fm.get("at_fmax") or {}
+            oc.checks.append(Check(
+                f"divider {corner}", ok,
+                (f"fmax {fm['fmax'] / 1e9:.2f} GHz (fails at {fm['first_fail'] / 1e9:.2f}: "
+                 f"{fm['fail']['why']})") if ok else
+                f"divides at no frequency (first failure: {fm['fail']['why']})", sec))
+            out[corner] = {"fmax": fm["fmax"], "first_fail": fm["first_fail"],
+                           "i_ma": at.get("i_ma"), "swing": at.get("swing"),
+                           "ck_pp": at.get("ck_pp"),
+                           "sens": [{"f": r["f"], "a_min": r["a_min"], "a_pin": r["a_pin"]}
+                                    for r in sens]}
+            log(f"      divider {corner}: fmax {fm['fmax'] / 1e9:.2f} GHz, "
+                f"{len(sens)} sensitivity point(s) ({sec:.0f} s)")
     return out
 
 
@@ -317,6 +333,32 @@ def supply_figures(pcell: str, values: dict, functional: dict) -> dict:
 def _fmt(x, spec=".3f", scale=1.0) -> str:
     return "-" if x is None or (isinstance(x, float) and math.isnan(x)) else \
         format(x * scale, spec)
+
+
+def _sensitivity_plot(name: str, dv: dict, folder: Path) -> Path | None:
+    """The divider's input sensitivity per corner: the smallest clock amplitude into
+    the driver's coupling network that divides, against the input frequency."""
+    curves = {c: [(s["f"] / 1e9, s["a_min"] * 1e3) for s in r.get("sens", [])
+                  if s.get("a_min") is not None] for c, r in dv.items()}
+    if not any(curves.values()):
+        return None
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for c, pts in curves.items():
+        if pts:
+            ax.plot(*zip(*pts), marker="o", label=f"{c} (fmax {dv[c]['fmax'] / 1e9:.2f} GHz)")
+    ax.set_xlabel("input clock frequency (GHz)")
+    ax.set_ylabel("smallest amplitude (mV p-p)")
+    ax.set_title(f"{name}: input sensitivity, library clock driver's network")
+    ax.grid(True, alpha=0.3)
+    ax.legend()
+    fig.tight_layout()
+    out = folder / "sensitivity.png"
+    fig.savefig(out, dpi=110)
+    plt.close(fig)
+    return out
 
 
 def write_summary(oc: Outcome, folder: Path) -> Path:
@@ -356,10 +398,12 @@ def write_summary(oc: Outcome, folder: Path) -> Path:
               "* Clock: the library's clock driver (fascil.sizing.points.clock_drive), its "
               "buffer fed a sine at the levels a library buffer delivers; sensitivity: an "
               "ideal sine into the driver's coupling network.", "",
-              "| corner | fmax (GHz) | supply at fmax (mA) |", "|---|---|---|"]
+              "| corner | fmax (GHz) | first failure (GHz) | supply at fmax (mA) | "
+              "output swing at fmax (mV) | clock at CK (mV p-p) |", "|---|---|---|---|---|---|"]
         for corner, r in dv.items():
             L.append(f"| {corner} | {_fmt(r['fmax'], '.2f', 1e-9)} | "
-                     f"{_fmt(r.get('i_ma'), '.3f')} |")
+                     f"{_fmt(r['first_fail'], '.2f', 1e-9)} | {_fmt(r.get('i_ma'), '.3f')} | "
+                     f"{_fmt(r.get('swing'), '.0f', 1e3)} | {_fmt(r.get('ck_pp'), '.0f', 1e3)} |")
         rows = {c: {round(s['f'] / 1e9, 3): s for s in r.get('sens', [])} for c, r in dv.items()}
         fs = sorted({x for v in rows.values() for x in v})
         if fs:
@@ -372,6 +416,9 @@ def write_summary(oc: Outcome, folder: Path) -> Path:
                     cells.append("-" if s is None or s.get("a_min") is None
                                  else f"{s['a_min'] * 1e3:.0f}")
                 L.append(f"| {x:g} | " + " | ".join(cells) + " |")
+        png = _sensitivity_plot(oc.name, dv, folder)
+        if png:
+            L += ["", f"![input sensitivity]({png.name})"]
     if "picture" in f:
         L += ["", "## Layout", "", f"![{oc.name}]({f['picture']})"]
     L += ["", "Files: " + ", ".join(f"`{p}`" for p in (
