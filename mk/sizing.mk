@@ -28,7 +28,7 @@ $(SIZING_TABLE):
 	$(PY) -m fascil.sizing.nmos_table
 
 test-sizing:
-	$(PY) -m pytest -q tests/test_sizing.py tests/test_speed.py
+	$(PY) -m pytest -q tests/test_sizing.py tests/test_speed.py tests/test_divclock.py
 
 # Speed sizing study: every design point of fascil/sizing/points.py as a schematic
 # buffer, latch and divider with the wiring budget, clocked by the library's clock driver,

@@ -260,13 +260,12 @@ class Point:
     seconds: float
 
 
-def judge(t: np.ndarray, vq: np.ndarray, vqn: np.ndarray, idd: np.ndarray, f: float,
-          s_min: float) -> tuple[bool, str, float, float, float]:
-    """The pass criterion of the module docstring.  Returns (ok, why, swing, idd, f_out)."""
+def _window(t: np.ndarray, vd_all: np.ndarray, f: float, s_min: float):
+    """The counted window of :func:`judge`: its mask on ``t`` and the rising and
+    falling transitions of ``vd_all`` (through +/- s_min/2) inside it."""
     T = 1.0 / f
     t0 = max(N_SETTLE * T, T_SETTLE)
     h = s_min / 2
-    vd_all = vq - vqn
     # the window starts half an input period before the first rising transition after
     # the settling time, so that its edges fall between the transitions of a locked
     # output whatever its phase
@@ -282,11 +281,26 @@ def judge(t: np.ndarray, vq: np.ndarray, vqn: np.ndarray, idd: np.ndarray, f: fl
     m = (t >= w0) & (t <= w1)
     if m.sum() < 10:
         raise DividerError(f"only {m.sum()} time points in the window: simulation too short")
+    rise = [x for x in r_all if w0 <= x < w1]
+    fall = [x for x in f_all if w0 <= x < w1]
+    return m, rise, fall
+
+
+def _peaks(tw: np.ndarray, vd: np.ndarray, edges: list[float]) -> list[float]:
+    """max |vd| between each pair of consecutive transitions."""
+    return [float(np.max(np.abs(vd[(tw >= a) & (tw <= b_)])))
+            for a, b_ in zip(edges[:-1], edges[1:])]
+
+
+def judge(t: np.ndarray, vq: np.ndarray, vqn: np.ndarray, idd: np.ndarray, f: float,
+          s_min: float) -> tuple[bool, str, float, float, float]:
+    """The pass criterion of the module docstring.  Returns (ok, why, swing, idd, f_out)."""
+    T = 1.0 / f
+    vd_all = vq - vqn
+    m, rise, fall = _window(t, vd_all, f, s_min)
     tw, vd = t[m], vd_all[m]
     swing = float(np.ptp(vq[m]))
     i_mean = float(np.trapezoid(idd[m], tw) / (tw[-1] - tw[0]))
-    rise = [x for x in r_all if w0 <= x < w1]
-    fall = [x for x in f_all if w0 <= x < w1]
     f_out = (len(rise) - 1) / (rise[-1] - rise[0]) if len(rise) > 1 else 0.0
     want = N_COUNT // 2
     if len(rise) != want or len(fall) != want:
@@ -300,12 +314,24 @@ def judge(t: np.ndarray, vq: np.ndarray, vqn: np.ndarray, idd: np.ndarray, f: fl
     if r < PHASE_R:
         return False, f"not locked (phase R={r:.3f})", swing, i_mean, f_out
     edges = sorted(rise + fall)
-    for a, b_ in zip(edges[:-1], edges[1:]):
-        k = (tw >= a) & (tw <= b_)
-        if np.max(np.abs(vd[k])) < s_min:
+    for (a, b_), peak in zip(zip(edges[:-1], edges[1:]), _peaks(tw, vd, edges)):
+        if peak < s_min:
             return False, f"swing below {s_min * 1e3:.0f} mV between {a * 1e9:.3f} and " \
                           f"{b_ * 1e9:.3f} ns", swing, i_mean, f_out
     return True, "divides", swing, i_mean, f_out
+
+
+def swing_reached(t: np.ndarray, vq: np.ndarray, vqn: np.ndarray, f: float,
+                  s_min: float) -> float | None:
+    """What criterion 4 of :func:`judge` compares with ``s_min``: the smallest peak
+    |V(Q) - V(QN)| between consecutive transitions of the counted window (transitions
+    through +/- s_min/2); None with fewer than two transitions in the window."""
+    vd_all = vq - vqn
+    m, rise, fall = _window(t, vd_all, f, s_min)
+    edges = sorted(rise + fall)
+    if len(edges) < 2:
+        return None
+    return min(_peaks(t[m], vd_all[m], edges))
 
 
 class Runner:

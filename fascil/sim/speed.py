@@ -45,6 +45,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
+from typing import Callable
 
 import numpy as np
 
@@ -301,39 +302,54 @@ def _run(deck: str, name: str) -> dict:
     return ng.run(deck, name, reuse=True)
 
 
-def divider_point(pp, corner, f, data, source="driver", amp=None, tag="drv") -> dict:
+def tran_stop(f: float) -> float:
+    """Stop time of a divider transient at clock frequency ``f``: T_PRE for the clock's
+    common-mode loop, the settling periods of :func:`fascil.sim.divider.judge` (at least
+    2 ns) and N_COUNT + 3 periods."""
     T = 1.0 / f
-    settle = max(N_SETTLE * T, 2e-9)
-    t_stop = T_PRE + settle + (N_COUNT + 3) * T
-    key = f"{f / 1e9:.4f}G" + (f"_a{amp:.4f}" if amp is not None else "")
-    d = _run(divider_deck(pp, corner, f, data=data, source=source, amp=amp, t_stop=t_stop),
-             f"speed/{pp.point.name}/{tag}_{corner}/{key}")
+    return T_PRE + max(N_SETTLE * T, 2e-9) + (N_COUNT + 3) * T
+
+
+def measure(d: dict, f: float, s_min: float, q: str = "v(sq)", qn: str = "v(sqn)") -> dict:
+    """A divider transient's verdict and figures: :func:`fascil.sim.divider.judge` on
+    ``q`` / ``qn`` and the DUT's supply current ``i(vdut)`` after T_PRE with the required
+    swing ``s_min``; the clock at ``v(ck)`` over the second half (high / low extremes,
+    peak-to-peak, and the means of its upper and lower halves)."""
     m = d["time"] >= T_PRE
     t = d["time"][m] - T_PRE
-    ok, why, swing, idd, f_out = judge(t, d["v(sq)"][m], d["v(sqn)"][m], -d["i(vdut)"][m], f,
-                                       SWING_FRAC * pp.latch.v_sw)
+    ok, why, swing, idd, f_out = judge(t, d[q][m], d[qn][m], -d["i(vdut)"][m], f, s_min)
     w = t > t[-1] / 2
     ck = d["v(ck)"][m][w]
     mid = (ck.max() + ck.min()) / 2
-    return dict(f=f, ok=bool(ok), why=why, swing=swing, i_ma=idd * 1e3,
+    return dict(ok=bool(ok), why=why, swing=swing, i_ma=idd * 1e3,
                 ck_high=float(ck.max()), ck_low=float(ck.min()), ck_pp=float(np.ptp(ck)),
                 ck_mean_high=float(ck[ck > mid].mean()), ck_mean_low=float(ck[ck <= mid].mean()))
 
 
-def fmax(pp, corner, data, log, tag: str = "drv") -> dict:
-    """Bisection on the frequency of the driver-clocked divider: grow from F_START by
-    F_GROW until a failure (or shrink until a pass), then to F_REL."""
+def divider_point(pp, corner, f, data, source="driver", amp=None, tag="drv") -> dict:
+    key = f"{f / 1e9:.4f}G" + (f"_a{amp:.4f}" if amp is not None else "")
+    d = _run(divider_deck(pp, corner, f, data=data, source=source, amp=amp,
+                          t_stop=tran_stop(f)),
+             f"speed/{pp.point.name}/{tag}_{corner}/{key}")
+    return dict(f=f, **measure(d, f, SWING_FRAC * pp.latch.v_sw))
+
+
+def fmax_search(point: Callable[[float], dict], what: str, log) -> dict:
+    """Bisection on the clock frequency of a divider bench: grow from F_START by F_GROW
+    until a failure (or shrink until a pass), then to F_REL.  ``point(f)`` simulates
+    the bench at ``f`` and returns at least ``f``, ``ok``, ``why`` and ``i_ma``
+    (:func:`divider_point`); ``what`` names the bench in the log and the step limit."""
     steps = Steps(growths(F_START, F_LIMIT, F_GROW) + growths(0.1e9, F_START, F_GROW)
-                  + log_halvings(F_GROW, F_REL) + 2, f"{pp.point.name} {corner} fmax")
+                  + log_halvings(F_GROW, F_REL) + 2, f"{what} fmax")
     f = F_START
-    r = divider_point(pp, corner, f, data, tag=tag)
+    r = point(f)
     lo = hi = None
     if r["ok"]:
         lo = r
         while True:
             steps()
             f *= F_GROW
-            r = divider_point(pp, corner, f, data, tag=tag)
+            r = point(f)
             if not r["ok"]:
                 hi = r
                 break
@@ -343,40 +359,48 @@ def fmax(pp, corner, data, log, tag: str = "drv") -> dict:
         while f > 0.2e9:
             steps()
             f /= F_GROW
-            r = divider_point(pp, corner, f, data, tag=tag)
+            r = point(f)
             if r["ok"]:
                 lo = r
                 break
             hi = r
     if lo is None:
-        log(f"{pp.point.name} {corner}: divides at no frequency down to {f / 1e9:.2f} GHz")
+        log(f"{what}: divides at no frequency down to {f / 1e9:.2f} GHz")
         return dict(fmax=0.0, first_fail=hi["f"], at_fmax=None, fail=hi)
     while hi["f"] / lo["f"] - 1 > F_REL:
         steps()
         m = math.sqrt(lo["f"] * hi["f"])
-        r = divider_point(pp, corner, m, data, tag=tag)
+        r = point(m)
         if r["ok"]:
             lo = r
         else:
             hi = r
-    log(f"{pp.point.name} {corner}: fmax {lo['f'] / 1e9:.2f} GHz (fails {hi['f'] / 1e9:.2f}: "
+    log(f"{what}: fmax {lo['f'] / 1e9:.2f} GHz (fails {hi['f'] / 1e9:.2f}: "
         f"{hi['why']}), I {lo['i_ma']:.2f} mA")
     return dict(fmax=lo["f"], first_fail=hi["f"], at_fmax=lo, fail=hi)
+
+
+def fmax(pp, corner, data, log, tag: str = "drv") -> dict:
+    """:func:`fmax_search` on the driver-clocked divider of point ``pp``."""
+    return fmax_search(lambda f: divider_point(pp, corner, f, data, tag=tag),
+                       f"{pp.point.name} {corner}", log)
 
 
 def grid_check(pp, corner, data, f_top) -> list[dict]:
     return [divider_point(pp, corner, f, data) for f in GRID if f <= f_top]
 
 
-def sensitivity(pp, corner, data, f_top) -> list[dict]:
-    """Per grid frequency: the smallest ideal sine amplitude (into the coupling network /
-    followers) that divides, and the amplitude it gives at the clock inputs; the curve
-    ends after two grid frequencies above ``f_top`` in a row that fail even at A_MAX."""
+def sensitivity_search(point: Callable[[float, float], dict], what: str, f_top: float,
+                       grid=GRID) -> list[dict]:
+    """Per frequency of ``grid``: the smallest ideal sine amplitude (bisection between
+    0 and A_MAX to A_RES) at which ``point(f, amp)`` divides, and the amplitude it gives
+    at the clock inputs (``ck_pp``); the curve ends after two frequencies above
+    ``f_top`` in a row that fail even at A_MAX."""
     rows, misses = [], 0
-    for f in GRID:
+    for f in grid:
         if misses >= 2:
             break
-        top = divider_point(pp, corner, f, data, "sine", A_MAX, "sens")
+        top = point(f, A_MAX)
         if not top["ok"]:
             rows.append(dict(f=f, a_min=None, a_pin=None))
             misses += f > f_top
@@ -384,17 +408,24 @@ def sensitivity(pp, corner, data, f_top) -> list[dict]:
         misses = 0
         lo, hi = 0.0, A_MAX
         best = top
-        steps = Steps(halvings(A_MAX, A_RES) + 1, f"{pp.point.name} {corner} sensitivity")
+        steps = Steps(halvings(A_MAX, A_RES) + 1, f"{what} sensitivity")
         while hi - lo > A_RES:
             steps()
             m = round((lo + hi) / 2, 4)
-            r = divider_point(pp, corner, f, data, "sine", m, "sens")
+            r = point(f, m)
             if r["ok"]:
                 hi, best = m, r
             else:
                 lo = m
         rows.append(dict(f=f, a_min=hi, a_pin=best["ck_pp"]))
     return rows
+
+
+def sensitivity(pp, corner, data, f_top) -> list[dict]:
+    """:func:`sensitivity_search` on point ``pp``'s divider, an ideal sine into the
+    coupling network / followers, over GRID."""
+    return sensitivity_search(lambda f, a: divider_point(pp, corner, f, data, "sine", a, "sens"),
+                              f"{pp.point.name} {corner}", f_top)
 
 
 def _diff_crossings(t, v):

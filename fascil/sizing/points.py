@@ -14,7 +14,7 @@ them is :mod:`fascil.sim.speed` (``make speed-study``).
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ..sim.ngspice import CORNERS
 from . import nmos_table
@@ -146,6 +146,53 @@ class PointPlans:
     clock: ClockDrive
 
 
+def clock_drive(latch: StagePlan, dp: DesignPoint | str = CHOSEN) -> ClockDrive:
+    """The clock driver design point ``dp`` gives a latch drawn to plan ``latch``: the
+    rule of :func:`plans` (a clock buffer of ``clock_i_ratio`` x I_tail swinging
+    ``clock_v_sw``, its devices at the point's densities; the coupling network and the
+    1/N replica of ``latch.m_clk`` cascoded by a 1/N copy of ``latch.m_switch``; loads
+    and resistors of ``latch.res_type``), from the latch's ``i_tail``, ``m_clk``,
+    ``m_switch`` and ``res_type``.  For the point's own latch it is ``plans(dp,
+    i_tail).clock``; for a catalogue latch (:func:`fascil.sizing.catalogue.plan` with
+    family "latch") it is the driver the library puts in front of that cell."""
+    dp = point(dp) if isinstance(dp, str) else dp
+    if latch.topology == "buffer" or latch.m_clk is None:
+        raise SizingError(f"{latch.point}: a {latch.topology} plan has no clocked devices")
+    if latch.res_type not in ("rppd", "rsil"):
+        raise SizingError(f"res_type {latch.res_type!r}: rppd or rsil")
+    if latch.res_type != dp.res_type:
+        dp = replace(dp, res_type=latch.res_type)
+    tab = nmos_table.load()
+    i_ck = dp.clock_i_ratio * latch.i_tail
+    ck_buf = _buffer(dp, i_ck, dp.clock_v_sw, tab, Wiring(0.0, 0.0, "coupling network"),
+                     f"{dp.name}_clock", dp.clock_j_pair or dp.j_pair)
+    # above 1 mA the coupling network scales with the clocked devices' gate capacitance
+    # (ratio and time constant kept): C with I_tail, the bias resistors with 1 / I_tail;
+    # below, the 1 mA network (the clock inputs' wiring does not shrink with the stage)
+    k = max(1.0, latch.i_tail / 1e-3)
+    c_couple, r_bias = dp.c_couple * k, dp.r_bias / k
+    n = dp.replica_n
+    if dp.clock == "ac":
+        return ClockDrive("ac", ck_buf, c_couple=c_couple,
+                          r_bias=geometry(dp.res_type, r_bias),
+                          m_cm=_mos(latch.m_clk.w / n), i_cm=latch.i_tail / n,
+                          m_casc=_mos(latch.m_switch.w / n), c_cm=500.0)
+    if dp.clock == "ac_stacked":
+        # the clock pair's common source at the tail's VDSAT + 50 mV (tt)
+        i_cm = latch.i_tail / n
+        b = tab.at("tt", SWITCH_L, dp.j_tail)["vdsat"] + 0.05
+        m_cm = _mos(2 * latch.m_clk.w / n)          # at the crossing density of the clock pair
+        return ClockDrive("ac_stacked", ck_buf, c_couple=c_couple,
+                          r_bias=geometry(dp.res_type, r_bias), m_cm=m_cm, i_cm=i_cm,
+                          r_replica=geometry(dp.res_type, b / i_cm), c_cm=500.0)
+    if dp.clock == "follower":
+        j_sf = dp.j_tail
+        i_sf = latch.i_tail / 2
+        return ClockDrive("follower", ck_buf, m_follow=_mos(i_sf / (j_sf * 1e-6)),
+                          m_sink=_mos(i_sf / (dp.j_tail * 1e-6)))
+    raise SizingError(f"clock {dp.clock!r}: ac, ac_stacked or follower")
+
+
 def plans(dp: DesignPoint | str, i_tail: float = 1e-3,
           wiring: WiringBudget = WiringBudget()) -> PointPlans:
     """The latch, buffer and clock-driver plans of design point ``dp`` at ``i_tail``."""
@@ -169,49 +216,27 @@ def plans(dp: DesignPoint | str, i_tail: float = 1e-3,
     m_l = _mos(m_sw.w * dp.latch_ratio)
     m_clk = _mos(i_tail / (dp.j_clk * 1e-6))
     m_tail = _mos(i_tail / (dp.j_tail * 1e-6)) if dp.topology == "stacked" else None
-    # the clock driver
-    i_ck = dp.clock_i_ratio * i_tail
-    ck_buf = _buffer(dp, i_ck, dp.clock_v_sw, tab, Wiring(0.0, 0.0, "coupling network"),
-                     f"{dp.name}_clock", dp.clock_j_pair or dp.j_pair)
-    # above 1 mA the coupling network scales with the clocked devices' gate capacitance
-    # (ratio and time constant kept): C with I_tail, the bias resistors with 1 / I_tail;
-    # below, the 1 mA network (the clock inputs' wiring does not shrink with the stage)
-    k = max(1.0, i_tail / 1e-3)
-    c_couple, r_bias = dp.c_couple * k, dp.r_bias / k
-    if dp.clock == "ac":
-        n = dp.replica_n
-        drive = ClockDrive("ac", ck_buf, c_couple=c_couple,
-                           r_bias=geometry(dp.res_type, r_bias),
-                           m_cm=_mos(m_clk.w / n), i_cm=i_tail / n,
-                           m_casc=_mos(m_sw.w / n), c_cm=500.0)
-        vgs_on = tab.at("tt", SWITCH_L, dp.j_clk)["vgs"]
-        c_gate = tab.at("tt", SWITCH_L, dp.j_clk)["cgg_w"] * m_clk.w * (2 + 1 / n)
-        a_pin = dp.clock_v_sw * c_couple / (c_couple + c_gate + wiring.clock_in)
-        clock = (vgs_on, vgs_on - a_pin)
-    elif dp.clock == "ac_stacked":
-        # the clock pair's common source at the tail's VDSAT + 50 mV (tt)
-        n = dp.replica_n
-        i_cm = i_tail / n
-        b = tab.at("tt", SWITCH_L, dp.j_tail)["vdsat"] + 0.05
-        m_cm = _mos(2 * m_clk.w / n)          # at the crossing density of the clock pair
-        drive = ClockDrive("ac_stacked", ck_buf, c_couple=c_couple,
-                           r_bias=geometry(dp.res_type, r_bias), m_cm=m_cm, i_cm=i_cm,
-                           r_replica=geometry(dp.res_type, b / i_cm), c_cm=500.0)
-        vcm = b + tab.at("tt", SWITCH_L, dp.j_clk / 2, vsb=b)["vgs"]
-        clock = (vcm + dp.clock_v_sw / 2, vcm - dp.clock_v_sw / 2)
-    elif dp.clock == "follower":
-        j_sf = dp.j_tail
-        i_sf = i_tail / 2
-        drive = ClockDrive("follower", ck_buf, m_follow=_mos(i_sf / (j_sf * 1e-6)),
-                           m_sink=_mos(i_sf / (dp.j_tail * 1e-6)))
-        vgs_sf = vsb_solve(tab, "tt", SWITCH_L, j_sf, VDD_NOM)[0]
-        clock = (vgs_sf, vgs_sf - dp.clock_v_sw)
-    else:
-        raise SizingError(f"clock {dp.clock!r}: ac, ac_stacked or follower")
     latch = StagePlan(dp.name, dp.topology, i_tail, dp.v_sw, dp.res_type,
                       geometry(dp.res_type, dp.v_sw / i_tail), m_sw, m_l, m_clk, m_tail,
-                      bias(dp, i_tail, tab), levels(dp, dp.v_sw, clock),
-                      Branch.for_current(i_tail), w_latch, drive)
+                      bias(dp, i_tail, tab), levels(dp, dp.v_sw),
+                      Branch.for_current(i_tail), w_latch)
+    drive = clock_drive(latch, dp)
+    # the clock levels the driver gives this latch at tt (its clock inputs' wiring
+    # budget included)
+    if dp.clock == "ac":
+        n = dp.replica_n
+        vgs_on = tab.at("tt", SWITCH_L, dp.j_clk)["vgs"]
+        c_gate = tab.at("tt", SWITCH_L, dp.j_clk)["cgg_w"] * m_clk.w * (2 + 1 / n)
+        a_pin = dp.clock_v_sw * drive.c_couple / (drive.c_couple + c_gate + wiring.clock_in)
+        clock = (vgs_on, vgs_on - a_pin)
+    elif dp.clock == "ac_stacked":
+        b = tab.at("tt", SWITCH_L, dp.j_tail)["vdsat"] + 0.05
+        vcm = b + tab.at("tt", SWITCH_L, dp.j_clk / 2, vsb=b)["vgs"]
+        clock = (vcm + dp.clock_v_sw / 2, vcm - dp.clock_v_sw / 2)
+    else:
+        vgs_sf = vsb_solve(tab, "tt", SWITCH_L, dp.j_tail, VDD_NOM)[0]
+        clock = (vgs_sf, vgs_sf - dp.clock_v_sw)
+    latch = replace(latch, levels=levels(dp, dp.v_sw, clock), clock=drive)
     return PointPlans(dp, latch, buf, drive)
 
 
@@ -240,4 +265,4 @@ def describe(dp: DesignPoint) -> str:
 
 
 __all__ = ["CHOSEN", "POINTS", "DesignPoint", "PointPlans", "WiringBudget", "bias",
-           "describe", "plans", "point", "table_figures"]
+           "clock_drive", "describe", "plans", "point", "table_figures"]

@@ -122,7 +122,7 @@ the rule, and draws nothing.
 | `fascil/cells` | current-mode cells assembled from `mosrow` rows and `resload` loads in the template |
 | `fascil/cmos`, `fascil/views` | CMOS row cells; the LEF writer |
 | `verilog/`, `lef/`, `lib/`, `reports/` | models, committed views, short generated reports |
-| `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`); `fascil/sizing/plan.py`: `StagePlan`, the one object a stage is drawn and simulated from; `fascil/sizing/catalogue.py` turns a catalogue request into the plan a cell is drawn from; `fascil/sizing/points.py`: the design points of the speed sizing and the chosen one; `fascil/sim/stage_net.py`: schematic netlists written from plans. Sizing flows one way: the cells and benches size nothing |
+| `fascil/sizing`, `fascil/sim` | sizing method and ngspice benches (`docs/sizing.md`); `fascil/sizing/plan.py`: `StagePlan`, the one object a stage is drawn and simulated from; `fascil/sizing/catalogue.py` turns a catalogue request into the plan a cell is drawn from; `fascil/sizing/points.py`: the design points of the speed sizing and the chosen one; `fascil/sim/stage_net.py`: schematic netlists written from plans; `fascil/sim/divclock.py`: fmax and input sensitivity of any divider netlist (a re-sized `cml_div2`, extracted) clocked by the chosen point's clock driver sized for its plan (`fascil.sizing.points.clock_drive`; `python -m fascil.sim.divclock NETLIST CELL --i-tail-ua I --res R`, R rppd or rsil). Sizing flows one way: the cells and benches size nothing |
 | `fascil/catalog.py` | the fixed cells `make cells` builds, with their LVS reference |
 | `cdl/` | hand-written cell schematics (LVS references, never generated from layout) |
 | `tests/` | pytest; `tests/cases/` holds inputs the project writes itself |

@@ -641,6 +641,30 @@ open for the block flow.
   fails (tt, ss, with the library's clock driver), with the committed supply current;
   the buffer delay at tt is the committed one.
 
+## The clock driver of a drawn divider (`fascil/sim/divclock.py`)
+
+`fascil.sizing.points.clock_drive(latch, dp)` sizes design point `dp`'s clock driver
+(by default the chosen point's) for any latch plan, from its tail current, clocked
+tails, pair devices and load type; `plans()` builds its own latch's driver with it.
+`fascil.sim.divclock` clocks any divider netlist with the ports VDD VSS VB CK CKN Q QN
+(a re-sized `cml_div2`, schematic or extracted) with the driver sized for the plan the
+cell is drawn from (`fascil.sizing.catalogue.plan(i_tail, res, "latch")`): fmax and the
+input sensitivity by the speed study's searches, judged as the speed study's dividers
+are. The method is in the module docstring.
+
+Tests (`tests/test_divclock.py`, about 10 s):
+
+* `clock_drive` of every point's own latch is the driver `plans()` gives it (0.5, 1,
+  2 mA, rppd and rsil), and the 1 mA drivers are those the speed study ran with; the
+  driver of a catalogue latch copies that latch's clocked tails and pair in its replica.
+* The deck: the DUT's ports in the netlist's order, the clock network, the clock
+  buffer fed by the data buffer, one thread; netlists with other ports are refused.
+* The searches on a stand-in point: the fmax bracket within 2 %, the sensitivity on
+  the grid frequencies up to fmax, the same with one and two jobs.
+* The schematic cml_div2_1000u at tt divides at 2 GHz and not at 10 GHz (fmax 4.93
+  GHz); at 2 GHz a required swing 1 mV above the swing it reached fails, 1 mV below
+  passes.
+
 ## Tests (`tests/test_sizing.py`, about 5 s)
 
 * **Kit resistor model:** the rppd/rsil formula matches the kit subcircuit
