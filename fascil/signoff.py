@@ -234,7 +234,7 @@ def run(pcell: str, params: dict, *, name: str | None = None, out: Path | None =
         _step(log, k, n, f"divider fmax and sensitivity, library clock driver, "
                          f"{', '.join(corners)} (tens of minutes)")
         if netlist is not None:
-            oc.figures["divider"] = _divider(values, name, netlist, corners, jobs, oc,
+            oc.figures["divider"] = divider_figures(values, name, netlist, corners, jobs, oc,
                                              folder, log)
         else:
             oc.checks.append(Check("divider fmax", False, "no extracted netlist"))
@@ -279,7 +279,7 @@ def _functional(pcell, values, name, netlist, corners, jobs, oc, log) -> dict:
     return out
 
 
-def _divider(values, name, netlist, corners, jobs, oc, folder, log) -> dict:
+def divider_figures(values, name, netlist, corners, jobs, oc, folder, log) -> dict:
     """fmax and the sensitivity curve at each corner, the divider clocked by the
     library's clock driver sized for its plan (:mod:`fascil.sim.divclock`); the run
     folders under build/sim/cells/<name>/."""

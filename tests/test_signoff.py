@@ -108,3 +108,32 @@ def test_a_schematic_one_device_off_fails_lvs_alone_and_the_command(monkeypatch,
     assert (OUT / "cml_buf_1500u_plant" / "summary.md").read_text().startswith(
         "# cml_buf_1500u_plant: FAILED")
     assert "FAILED" in out.strip().splitlines()[-1]
+
+
+@pytest.mark.xdist_group("signoff_sweep")
+def test_divider_sweep_of_the_command_on_the_schematic_at_tt(tmp_path):
+    """The one-cell command's divider step (fmax and sensitivity, clocked by the
+    library's clock driver) on the hand-CDL schematic of cml_div2_1000u at tt (the
+    extracted sweep is the command's, minutes per corner): a check per corner, the
+    figures, the table and the plot in the summary."""
+    from fascil.sim import functional as fn
+    net = fn.schematic_netlist("cml_div2_1000u")
+    oc = signoff.Outcome("cml_div2", {"i_tail_ua": 1000, "res": "rppd"}, "cml_div2_1000u",
+                         str(tmp_path))
+    lines = []
+    dv = signoff.divider_figures(oc.params, "cml_div2_1000u", net, ("tt",), 1, oc, tmp_path,
+                                 lines.append)
+    (chk,) = oc.checks
+    assert chk.name == "divider tt" and chk.passed, chk
+    r = dv["tt"]
+    # the driver-clocked schematic divides up to about 5 GHz (fascil/sim/divclock.py)
+    assert 3e9 < r["fmax"] < r["first_fail"] <= 1.05 * r["fmax"] + 1e6, r
+    assert r["swing"] >= 0.5 * 0.30 and 1.0 < r["i_ma"] < 2.6, r
+    fs = [s["f"] for s in r["sens"]]
+    assert fs == [f for f in (0.5e9, 1e9, 2e9, 3e9, 4e9) if f <= r["fmax"]], fs
+    assert all(0 < s["a_min"] <= 0.6 and 0 < s["a_pin"] < s["a_min"] for s in r["sens"]), r
+    oc.figures["divider"] = dv
+    text = signoff.write_summary(oc, tmp_path).read_text()
+    assert "* Clock: the library's clock driver" in text
+    assert f"| tt | {r['fmax'] / 1e9:.2f} |" in text and "![input sensitivity]" in text
+    assert (tmp_path / "sensitivity.png").stat().st_size > 5000
