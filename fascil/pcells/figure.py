@@ -9,6 +9,16 @@ from ..paths import kit_dir
 from . import LIB_NAME
 
 
+def _style(view) -> None:
+    """The kit's layer properties, every level of the hierarchy, white, no grid."""
+    lyp = kit_dir() / "libs.tech/klayout/tech/sg13g2.lyp"
+    if lyp.is_file():
+        view.load_layer_props(str(lyp))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+
+
 def render(pcell: str, params: dict, out: Path | str, *, lines=(), size=(900, 700),
            margin: float = 0.6) -> Path:
     """Draw PCell ``pcell`` of library Fascil with ``params`` to ``out``; ``lines`` are
@@ -23,12 +33,7 @@ def render(pcell: str, params: dict, out: Path | str, *, lines=(), size=(900, 70
     pc = ly.create_cell(pcell, LIB_NAME, params)
     top.insert(pya.DCellInstArray(pc.cell_index(), pya.DTrans()))
     view.select_cell(top.cell_index(), cvi)
-    lyp = kit_dir() / "libs.tech/klayout/tech/sg13g2.lyp"
-    if lyp.is_file():
-        view.load_layer_props(str(lyp))
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
+    _style(view)
     box = top.dbbox()
     for y, label in lines:
         a = pya.Annotation()
@@ -49,12 +54,7 @@ def render_gds(gds: Path | str, out: Path | str, *, size=(1200, 420),
     out.parent.mkdir(parents=True, exist_ok=True)
     view = pya.LayoutView()
     cvi = view.load_layout(str(gds), True)
-    lyp = kit_dir() / "libs.tech/klayout/tech/sg13g2.lyp"
-    if lyp.is_file():
-        view.load_layer_props(str(lyp))
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
+    _style(view)
     box = view.cellview(cvi).cell.dbbox()
     view.zoom_box(box.enlarged(margin, margin))
     view.save_image(str(out), *size)
