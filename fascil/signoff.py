@@ -232,7 +232,8 @@ def run(pcell: str, params: dict, *, name: str | None = None, out: Path | None =
     k = 5
     if divider:
         _step(log, k, n, f"divider fmax and sensitivity, library clock driver, "
-                         f"{', '.join(corners)} (tens of minutes)")
+                         f"{', '.join(corners)} (about an hour per corner on the RC "
+                         f"netlist; --no-sweep leaves it out)")
         if netlist is not None:
             oc.figures["divider"] = divider_figures(values, name, netlist, corners, jobs, oc,
                                              folder, log)

@@ -135,8 +135,10 @@ written from the same sizing plan the drawing reads: the LVS reference), the LEF
 against the schematic, kpex RC extraction (`pre_layout=0`), the functional bench on the
 extracted netlist at tt and ss (outputs against the Verilog model with the spec's
 required swing, delay, supply current) and, for a divider, fmax and the input
-sensitivity at tt and ss with the clock the library's clock driver delivers (`SWEEP=0`
-or `--no-sweep` leaves that sweep out). It ends with `summary.md` (one page: checks,
+sensitivity at tt and ss with the clock the library's clock driver delivers
+(`fascil.sim.divclock`: each transient of the RC netlist takes 2 to 7 min, the sweep
+about 80 min per corner on one core each -- 77 min for cml_div2_1000u at tt, fmax 2.39
+GHz; `SWEEP=0` or `--no-sweep` leaves it out). It ends with `summary.md` (one page: checks,
 figures, picture) and `summary.json`; exit status 0 only if every check passed. A
 refused parameter stops it before anything is written (exit status 2).
 
