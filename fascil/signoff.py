@@ -291,10 +291,12 @@ def divider_figures(values, name, netlist, corners, jobs, oc, folder, log) -> di
 
     def one(corner):
         t0 = time.monotonic()
-        fm = divclock.fmax(netlist, name, plan, corner, log=lambda m: log(f"      {m}"),
-                           run_dir=run_dir)
+        def say(m):
+            log(f"      {m}")
+        fm = divclock.fmax(netlist, name, plan, corner, log=say, run_dir=run_dir,
+                           progress=say)
         sens = divclock.sensitivity(netlist, name, plan, corner, fm["fmax"],
-                                    run_dir=run_dir) if fm["fmax"] else []
+                                    run_dir=run_dir, progress=say) if fm["fmax"] else []
         return corner, fm, sens, time.monotonic() - t0
 
     out = {}

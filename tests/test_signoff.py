@@ -125,6 +125,9 @@ def test_divider_sweep_of_the_command_on_the_schematic_at_tt(tmp_path):
                                  lines.append)
     (chk,) = oc.checks
     assert chk.name == "divider tt" and chk.passed, chk
+    # a progress line per simulated point, each search's
+    assert sum("fmax search:" in m for m in lines) >= 3, lines
+    assert sum("sensitivity:" in m for m in lines) >= 5, lines
     r = dv["tt"]
     # the driver-clocked schematic divides up to about 5 GHz (fascil/sim/divclock.py)
     assert 3e9 < r["fmax"] < r["first_fail"] <= 1.05 * r["fmax"] + 1e6, r

@@ -179,29 +179,40 @@ def point(netlist: Path, cell: str, plan: StagePlan, corner: str, f: float, *,
 
 def fmax(netlist: Path, cell: str, plan: StagePlan, corner: str, log=print,
          run_dir: str | None = None, *, dp: P.DesignPoint | str = P.CHOSEN,
-         ck_bias: str = "driver") -> dict:
+         ck_bias: str = "driver", progress=None) -> dict:
     """The highest clock frequency at which the driver-clocked divider divides
     (:func:`fascil.sim.speed.fmax_search`): ``fmax``, ``first_fail`` (Hz), ``at_fmax``
-    and ``fail`` (the :func:`point` results at both)."""
-    return S.fmax_search(lambda f: point(netlist, cell, plan, corner, f, run_dir=run_dir,
-                                         dp=dp, ck_bias=ck_bias),
-                         f"{cell} {corner}", log)
+    and ``fail`` (the :func:`point` results at both).  ``progress(line)``: called after
+    every simulated point."""
+    def one(f):
+        r = point(netlist, cell, plan, corner, f, run_dir=run_dir, dp=dp, ck_bias=ck_bias)
+        if progress:
+            progress(f"{cell} {corner} fmax search: {f / 1e9:.3f} GHz "
+                     f"{'divides' if r['ok'] else 'fails: ' + r['why']}")
+        return r
+    return S.fmax_search(one, f"{cell} {corner}", log)
 
 
 def sensitivity(netlist: Path, cell: str, plan: StagePlan, corner: str, f_top: float,
                 run_dir: str | None = None, *, dp: P.DesignPoint | str = P.CHOSEN,
-                jobs: int = 1) -> list[dict]:
+                jobs: int = 1, progress=None) -> list[dict]:
     """Per grid frequency (``speed.GRID``) up to ``f_top`` (the driver-clocked fmax):
     the smallest ideal sine amplitude into the coupling network that still divides
     (``a_min``, V single-ended peak-to-peak; None if even ``speed.A_MAX`` fails) and
     the clock amplitude it gives at CK (``a_pin``)
     (:func:`fascil.sim.speed.sensitivity_search`).  Below ``f_top`` the search of one
-    frequency does not depend on the others', so ``jobs`` frequencies run at a time."""
+    frequency does not depend on the others', so ``jobs`` frequencies run at a time.
+    ``progress(line)``: called after every simulated point."""
+    def at(f_, a):
+        r = point(netlist, cell, plan, corner, f_, source="sine", amp=a, run_dir=run_dir,
+                  dp=dp)
+        if progress:
+            progress(f"{cell} {corner} sensitivity: {f_ / 1e9:g} GHz, {a * 1e3:.0f} mV "
+                     f"{'divides' if r['ok'] else 'fails'}")
+        return r
+
     def one(f):
-        return S.sensitivity_search(
-            lambda f_, a: point(netlist, cell, plan, corner, f_, source="sine", amp=a,
-                                run_dir=run_dir, dp=dp),
-            f"{cell} {corner}", f_top, grid=[f])
+        return S.sensitivity_search(at, f"{cell} {corner}", f_top, grid=[f])
     grid = [f for f in S.GRID if f <= f_top]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         return [row for rows in ex.map(one, grid) for row in rows]
