@@ -157,7 +157,7 @@ draws 1.21 x nominal at tt and 1.07 x at ss (reports/datasheet.md, extracted CC)
 750 uA rsil divider of the worked example 1.04 x at tt and 0.94 x at ss (RC).
 
 Worked example: `make cell PCELL=cml_div2 PARAMS="i_tail_ua=750 res=rsil" SWEEP=0` (as
-`make bench-cell` runs it, 2 cores) gave `build/cells/cml_div2_750u_rsil/summary.md`:
+`make bench-cell` runs it, 2 cores, into `build/bench_cell/`) gave its `summary.md`:
 303.36 x 7.56 um (2293 um^2); LEF pins on their shapes; kit DRC clean alone and abutted;
 LVS match; kpex RC in 150 s; functional at tt: swing 260 mV (required 233 mV), CK to Q
 117.2 ps, supply 1.565 mA; at ss: swing 334 mV (required 323 mV), 145.6 ps, 1.412 mA; in
