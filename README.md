@@ -166,7 +166,12 @@ LVS match; kpex RC in 150 s; functional at tt: swing 260 mV (required 233 mV), C
 The range ends come from the layout (`fascil.cells.cml.TAIL_RULE`): below 200 uA the
 rppd load no longer stands between the ring's top and the master-slave clock buses;
 above 1030 uA the rsil load, folded in four rows, would be taller than the ring's
-inside; 2000 uA is the largest rppd tail `make cml-limits` builds and checks. The
+inside; 2000 uA is the largest rppd tail `make cml-limits` builds and checks. Inside
+the range a size is signed off only when its command passes: `make cml-limits` checks
+the ends, and the one-cell command found `cml_div2` at 400 uA with rsil loads failing
+kit DRC (M1.b, 0.02 um beside the folded loads) and the required swing at ss (315 mV
+against 323 mV). The sign-off of a grid across every range is an item of the unmet list
+(`cml.range_grid`). The
 drivers take any layout as well as catalogue names: `python -m fascil.verify drc --gds
 X.gds`, `python -m fascil.verify lvs --gds X.gds --cdl X.cdl`, `python -m
 fascil.verify.pex --gds X.gds --mode RC`, `python -m fascil.sim.functional --netlist
