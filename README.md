@@ -161,7 +161,10 @@ Worked example: `make cell PCELL=cml_div2 PARAMS="i_tail_ua=750 res=rsil" SWEEP=
 303.36 x 7.56 um (2293 um^2); LEF pins on their shapes; kit DRC clean alone and abutted;
 LVS match; kpex RC in 150 s; functional at tt: swing 260 mV (required 233 mV), CK to Q
 117.2 ps, supply 1.565 mA; at ss: swing 334 mV (required 323 mV), 145.6 ps, 1.412 mA; in
-6.0 min in all (`reports/bench_cell.csv`; the spec's limit is 10 min).
+6.0 min in all (`reports/bench_cell.csv`; the spec's limit is 10 min). With the sweep
+(`SWEEP=1`, the default) its fmax search, clocked by the library's clock driver, gave
+2.02 GHz at tt (fails at 2.05 GHz: output swing below 125 mV) and 2.26 GHz at ss (fails
+at 2.29 GHz), 1.18 and 1.11 mA at fmax.
 
 The range ends come from the layout (`fascil.cells.cml.TAIL_RULE`): below 200 uA the
 rppd load no longer stands between the ring's top and the master-slave clock buses;
