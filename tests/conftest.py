@@ -91,6 +91,12 @@ WEIGHTS = [
     (r"^drc_rowcells$", 35),
     # sim_<cell>_<corner>: the extracted bench (kpex at tt) and the datasheet row
     # (sim_group); from a `make test` on 8 cores
+    # the one-cell command (tests/test_signoff.py): kpex RC and the functional bench
+    # at tt and ss of the 750 uA rsil divider, one job
+    (r"^signoff_div$", 440),
+    (r"^signoff_sweep$", 200),
+    (r"^signoff_buf$", 95),
+    (r"^signoff_plant$", 75),
     (r"^sim_cml_div2_2000u_tt$", 450),
     (r"^sim_cml_(dff_1000u_rsil|demux12_500u)_tt$", 320),
     (r"^sim_cml_(dff_1000u_rsil|div2_iq_1000u|dff_1000u)_ss$", 260),
