@@ -280,9 +280,11 @@ def _functional(pcell, values, name, netlist, corners, jobs, oc, log) -> dict:
     return out
 
 
-def divider_figures(values, name, netlist, corners, jobs, oc, folder, log) -> dict:
+def divider_figures(values, name, netlist, corners, jobs, oc, folder, log,
+                    grid=None) -> dict:
     """fmax and the sensitivity curve at each corner, the divider clocked by the
-    library's clock driver sized for its plan (:mod:`fascil.sim.divclock`); the run
+    library's clock driver sized for its plan (:mod:`fascil.sim.divclock`; ``grid``:
+    the sensitivity's frequencies, default the speed study's grid up to fmax); the run
     folders under build/sim/cells/<name>/."""
     from .sim import divclock
     from .sizing import catalogue
@@ -296,7 +298,8 @@ def divider_figures(values, name, netlist, corners, jobs, oc, folder, log) -> di
         fm = divclock.fmax(netlist, name, plan, corner, log=say, run_dir=run_dir,
                            progress=say)
         sens = divclock.sensitivity(netlist, name, plan, corner, fm["fmax"],
-                                    run_dir=run_dir, progress=say) if fm["fmax"] else []
+                                    run_dir=run_dir, progress=say, grid=grid) \
+            if fm["fmax"] else []
         return corner, fm, sens, time.monotonic() - t0
 
     out = {}

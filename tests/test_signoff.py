@@ -122,18 +122,20 @@ def test_divider_sweep_of_the_command_on_the_schematic_at_tt(tmp_path):
                          str(tmp_path))
     lines = []
     dv = signoff.divider_figures(oc.params, "cml_div2_1000u", net, ("tt",), 1, oc, tmp_path,
-                                 lines.append)
+                                 lines.append, grid=(1e9, 3e9, 40e9))
     (chk,) = oc.checks
     assert chk.name == "divider tt" and chk.passed, chk
     # a progress line per simulated point, each search's
     assert sum("fmax search:" in m for m in lines) >= 3, lines
-    assert sum("sensitivity:" in m for m in lines) >= 5, lines
+    assert sum("sensitivity:" in m for m in lines) >= 4, lines
     r = dv["tt"]
     # the driver-clocked schematic divides up to about 5 GHz (fascil/sim/divclock.py)
     assert 3e9 < r["fmax"] < r["first_fail"] <= 1.05 * r["fmax"] + 1e6, r
     assert r["swing"] >= 0.5 * 0.30 and 1.0 < r["i_ma"] < 2.6, r
     fs = [s["f"] for s in r["sens"]]
-    assert fs == [f for f in (0.5e9, 1e9, 2e9, 3e9, 4e9) if f <= r["fmax"]], fs
+    # two frequencies of the curve (the command's default: the speed study's grid up
+    # to fmax); 40 GHz lies above fmax and is not searched
+    assert fs == [1e9, 3e9], fs
     assert all(0 < s["a_min"] <= 0.6 and 0 < s["a_pin"] < s["a_min"] for s in r["sens"]), r
     oc.figures["divider"] = dv
     text = signoff.write_summary(oc, tmp_path).read_text()

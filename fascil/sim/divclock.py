@@ -195,14 +195,15 @@ def fmax(netlist: Path, cell: str, plan: StagePlan, corner: str, log=print,
 
 def sensitivity(netlist: Path, cell: str, plan: StagePlan, corner: str, f_top: float,
                 run_dir: str | None = None, *, dp: P.DesignPoint | str = P.CHOSEN,
-                jobs: int = 1, progress=None) -> list[dict]:
+                jobs: int = 1, progress=None, grid=None) -> list[dict]:
     """Per grid frequency (``speed.GRID``) up to ``f_top`` (the driver-clocked fmax):
     the smallest ideal sine amplitude into the coupling network that still divides
     (``a_min``, V single-ended peak-to-peak; None if even ``speed.A_MAX`` fails) and
     the clock amplitude it gives at CK (``a_pin``)
     (:func:`fascil.sim.speed.sensitivity_search`).  Below ``f_top`` the search of one
     frequency does not depend on the others', so ``jobs`` frequencies run at a time.
-    ``progress(line)``: called after every simulated point."""
+    ``progress(line)``: called after every simulated point; ``grid``: other
+    frequencies than ``speed.GRID``."""
     def at(f_, a):
         r = point(netlist, cell, plan, corner, f_, source="sine", amp=a, run_dir=run_dir,
                   dp=dp)
@@ -213,7 +214,7 @@ def sensitivity(netlist: Path, cell: str, plan: StagePlan, corner: str, f_top: f
 
     def one(f):
         return S.sensitivity_search(at, f"{cell} {corner}", f_top, grid=[f])
-    grid = [f for f in S.GRID if f <= f_top]
+    grid = [f for f in (S.GRID if grid is None else grid) if f <= f_top]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         return [row for rows in ex.map(one, grid) for row in rows]
 
