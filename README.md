@@ -173,8 +173,8 @@ inside; 2000 uA is the largest rppd tail `make cml-limits` builds and checks. In
 the range a size is signed off only when its command passes: `make cml-limits` checks
 the ends, and the one-cell command found `cml_div2` at 400 uA with rsil loads failing
 kit DRC (M1.b, 0.02 um beside the folded loads) and the required swing at ss (315 mV
-against 323 mV), and `cml_div2` at 300 uA with rppd loads short of the required swing
-at ss (254 mV against 256 mV). The sign-off of a grid across every range is an item of the unmet list
+against 323 mV), and `cml_div2` at 300 and 600 uA with rppd loads short of the required
+swing at ss on the RC netlist (254 and 253 mV against 256 mV). The sign-off of a grid across every range is an item of the unmet list
 (`cml.range_grid`). The
 drivers take any layout as well as catalogue names: `python -m fascil.verify drc --gds
 X.gds`, `python -m fascil.verify lvs --gds X.gds --cdl X.cdl`, `python -m
