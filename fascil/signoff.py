@@ -103,9 +103,10 @@ def prepare(pcell: str, params: dict, name: str | None = None) -> tuple[dict, st
     if pdef.schematic is None:
         raise ParamError(f"{pcell}: no schematic writer, so no LVS reference; the one-cell "
                          f"command takes the current-mode PCells")
-    if pcell not in TAILS and pcell not in ("cml_replica_bias", "cml2cmos_da",
-                                            "cml2cmos_sb"):
-        raise ParamError(f"{pcell}: not a current-mode PCell")
+    from .sim.functional import CLKCTL, CONVERTERS, KINDS
+    if pcell not in KINDS + CLKCTL + CONVERTERS:
+        raise ParamError(f"{pcell}: not a current-mode PCell with a functional bench "
+                         f"({', '.join(KINDS + CLKCTL + CONVERTERS)})")
     name = name or default_name(pcell, values)
     if not name.replace("_", "").isalnum():
         raise ParamError(f"name={name!r}: letters, digits and _ only (a GDS cell and a "
@@ -175,11 +176,13 @@ def _lef(gds: Path, name: str, cdl: Path, folder: Path) -> Check:
 
 
 def run(pcell: str, params: dict, *, name: str | None = None, out: Path | None = None,
-        corners=CORNERS, sweep: bool = True, jobs: int = 2, log=print) -> Outcome:
+        corners=CORNERS, sweep: bool = True, jobs: int = 2, log=print,
+        prepared: tuple[dict, str, str] | None = None) -> Outcome:
     """The one-cell command (module docstring).  ParamError / ValueError before
-    anything is written; otherwise an :class:`Outcome` with every check."""
+    anything is written; otherwise an :class:`Outcome` with every check.
+    ``prepared``: what :func:`prepare` already gave for these parameters."""
     t_start = time.monotonic()
-    values, name, cdl_text = prepare(pcell, params, name)
+    values, name, cdl_text = prepared or prepare(pcell, params, name)
     folder = (out or build_dir() / "cells") / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -291,10 +294,11 @@ def divider_figures(values, name, netlist, corners, jobs, oc, folder, log,
     plan = catalogue.plan(values["i_tail_ua"] * 1e-6, values.get("res", "rppd"), "latch")
     run_dir = f"cells/{name}/divider"
 
+    def say(m):
+        log(f"      {m}")
+
     def one(corner):
         t0 = time.monotonic()
-        def say(m):
-            log(f"      {m}")
         fm = divclock.fmax(netlist, name, plan, corner, log=say, run_dir=run_dir,
                            progress=say)
         sens = divclock.sensitivity(netlist, name, plan, corner, fm["fmax"],
@@ -454,7 +458,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         params = parse_params(" ".join(a.params))
-        prepare(a.pcell, params, a.name)
+        prepared = prepare(a.pcell, params, a.name)
     except (ParamError, ValueError) as exc:
         # the parameter check and the sizing's own (the schematic is written from the
         # plan): nothing is written
@@ -462,7 +466,7 @@ def main(argv=None) -> int:
         return 2
     try:
         oc = run(a.pcell, params, name=a.name, out=a.out, corners=tuple(a.corners),
-                 sweep=not a.no_sweep, jobs=a.jobs)
+                 sweep=not a.no_sweep, jobs=a.jobs, prepared=prepared)
     except SignoffError as exc:
         print(f"failed: {exc}", file=sys.stderr)
         return 1
